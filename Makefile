@@ -1,0 +1,41 @@
+# beicap-rx build and test
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/beicap_rx.toml
+CORNER ?= tt
+
+.PHONY: all venv test lane bench check clean
+
+all: check
+
+# Project venv
+$(VENV)/stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/stamp
+
+# Measurement and model tests
+test: venv
+	$(PY) -m pytest tests -q
+
+# Typical lane, its figures and its eye plot
+lane: venv
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+	$(PY) scripts/plot_lane_eye.py build/signoff/beicap_rx.sim.lane/spec/lane/$(CORNER) doc/plots/lane_eye_$(CORNER).png
+
+# One bench at one corner: make bench BENCH=channel CORNER=tt
+bench: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Tests, then the whole sign-off, then what stays open
+check: test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

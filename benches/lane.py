@@ -1,0 +1,624 @@
+#!/usr/bin/env python3
+# Lane bench
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import textwrap
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, bits, energy, eye, margin, waves  # noqa: E402
+from pi.encode import pi_controls  # noqa: E402
+
+BIT_RATE = 12e9
+UI = 1.0 / BIT_RATE
+PERIOD = 2 * UI
+CODES = 32
+PI_CODES = 128
+TX_EMF = 0.4          # per side, so 800 mVppd differential into a matched load
+TX_EDGE = 20e-12
+CLOCK_START = 7.5e-12
+CLOCK_SHARPNESS = 2.2  # 12.7 V/ns at the crossing, about 15 ps from 20% to 80%
+CLOCK_SWING = 0.15     # per side, around vdd - 0.15 V
+CLOCK_SOURCE_OHM = 50
+IREF = 20e-6
+IREF_SOURCE_OHM = 100e3
+CONTROL_SOURCE_OHM = 100
+SWING_CODE = 4
+MIN_BITS = 254
+SETTLE_BITS = 24      # the ISI of the idle start has died down
+PIPELINE = 1.4e-9     # sampler to demux output, with margin
+RST_RELEASE = 1e-9    # dividers start well before the first arrival
+STEP = 2e-12          # largest time step; 0.5 ps moved the clock edges by 0.1 ps
+PRINT_STEP = 1e-12
+
+COMPOSITES = {"ctle": "circuits/ctle.sp", "la": "circuits/la.sp", "pi": "circuits/pi.sp",
+              "rx_lane": "circuits/rx_lane.sp"}
+STANDIN_FILE = ROOT / "standins" / "standins.sp"
+
+
+def log(message):
+    print(f"lane: {message}", flush=True)
+
+
+class Setup:
+    """Corner, paths and the cell text of this run."""
+
+    def __init__(self):
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.standins = [name for name in os.environ.get("LANE_STANDINS", "").split(",") if name]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"lane: missing {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cells = self._cells()
+
+    def _cells(self):
+        text = self.netlist.read_text()
+        if not self.standins:
+            return text
+        # drop transistor cells that a stand-in replaces
+        keep = []
+        skipping = False
+        for line in text.splitlines():
+            match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+            if match and match.group(1).lower() in self.standins:
+                skipping = True
+            if not skipping:
+                keep.append(line)
+            if skipping and re.match(r"\s*\.ends", line, re.IGNORECASE):
+                skipping = False
+        return "\n".join(keep) + "\n"
+
+    def prologue(self, title, composites):
+        lines = [f"* {title}", f".include {self.header}", ".option noinit"]
+        cells = self.folder / "lane_cells.spice"
+        cells.write_text(self.cells)
+        lines.append(f".include {cells}")
+        standin_names = set(self.standins)
+        if standin_names:
+            lines.append(f".include {self._standin_subset(standin_names)}")
+        for name in composites:
+            if name not in standin_names:
+                lines.append(f".include {ROOT / COMPOSITES[name]}")
+        lines.append(f".include {ROOT / 'channel' / 'coax.sp'}")
+        return lines
+
+    def _standin_subset(self, names):
+        text = STANDIN_FILE.read_text()
+        blocks = re.findall(r"(\.subckt\s+(\S+).*?\.ends\s+\S+)", text, re.IGNORECASE | re.DOTALL)
+        chosen = [block for block, name in blocks if name.lower() in names]
+        path = self.folder / "lane_standins.spice"
+        path.write_text("* stand-ins\n" + "\n".join(chosen) + "\n")
+        return path
+
+
+def run_ngspice(setup, name, lines):
+    deck = setup.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    log_path = setup.folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=setup.folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(result.stdout)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # a singular matrix met and left again during gmin stepping is not a failure
+    bad = re.search(r"^(Error|.*Timestep too small|.*aborted|doAnalyses)", result.stdout,
+                    re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or bad or "lane-done" not in result.stdout:
+        raise SystemExit(f"lane: ngspice run {name} failed, see {log_path}")
+    return cpu
+
+
+# bench pieces
+
+def code_bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def control_sources(vdd, prefix, names, levels):
+    lines = []
+    for name, level in zip(names, levels):
+        lines.append(f"v{prefix}_{name} {prefix}_{name}_s 0 dc {vdd * level:.4f}")
+        lines.append(f"r{prefix}_{name} {prefix}_{name}_s {name} {CONTROL_SOURCE_OHM}")
+    return lines
+
+
+def ctle_code_lines(vdd, code):
+    return control_sources(vdd, "k", [f"code{b}" for b in range(4, -1, -1)], code_bits(code, 5))
+
+
+def swing_lines(vdd, code):
+    return control_sources(vdd, "k", [f"swing{b}" for b in range(2, -1, -1)], code_bits(code, 3))
+
+
+def pi_lines(vdd, code_data):
+    lines = []
+    for tag, code in (("d", code_data), ("e", (code_data + 32) % PI_CODES)):
+        therm, sign_i, sign_q = pi_controls(code)
+        names = [f"t{tag}{n}" for n in range(31, -1, -1)] + [f"si{tag}", f"sq{tag}"]
+        levels = [therm[n] for n in range(31, -1, -1)] + [sign_i, sign_q]
+        lines += control_sources(vdd, "k", names, levels)
+    return lines
+
+
+def clock_lines(vdd):
+    # smooth square waves: pulse corners would each force a time-step break
+    common = vdd - 0.15
+    lines = []
+    for name, delay in (("cip", 0.0), ("cin", PERIOD / 2), ("cqp", PERIOD / 4), ("cqn", 3 * PERIOD / 4)):
+        start = CLOCK_START + delay
+        lines.append(f"b{name} {name}_s 0 v = {common:.4f} + {CLOCK_SWING}*tanh({CLOCK_SHARPNESS}*sin(2*pi*"
+                     f"{1 / PERIOD:.6e}*(time - {start:.6e})))/tanh({CLOCK_SHARPNESS})")
+        lines.append(f"r{name} {name}_s {name} {CLOCK_SOURCE_OHM}")
+    return lines
+
+
+def clock_i_rising(n):
+    return CLOCK_START + n * PERIOD
+
+
+def iref_lines():
+    return [f"iref_src vdd iref {IREF}", f"riref_src vdd iref {IREF_SOURCE_OHM}"]
+
+
+def supply_lines(vdd):
+    return [f"vdd vdd 0 dc {vdd}", "vss vss 0 dc 0"]
+
+
+BIAS_OUTPUTS = ["ibias_ctle1", "ibias_ctle2", "ibias_mil1", "ibias_mil2", "ibias_la1", "ibias_la2", "ibias_la3",
+                "ibias_la4", "ibias_laoff", "ibias_clki", "ibias_clkq", "ibias_pid", "ibias_pie"]
+
+
+def bias_instance(used):
+    # outputs that no block of the deck sinks go into a diode like a block's own
+    lines = ["xbias iref " + " ".join(BIAS_OUTPUTS) + " vdd vss bias"]
+    for name in BIAS_OUTPUTS:
+        if not any(name.startswith(prefix) for prefix in used):
+            lines.append(f"nload_{name} {name} {name} vss vss nmos_slvt l=20n nfin=2 nf=1 "
+                         "asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7")
+    return lines
+
+
+def transmitter_lines(pattern=None, ac=False):
+    if ac:
+        lines = ["vtxp txp_s 0 dc 0 ac 0.5", "vtxn txn_s 0 dc 0 ac 0.5 180"]
+    else:
+        # a B-source table sets no time-step breaks at its corners, unlike a pwl source
+        lines = [f"btxp txp_s 0 v = pwl(time, {pwl(pattern, +TX_EMF)})",
+                 f"btxn txn_s 0 v = pwl(time, {pwl(pattern, -TX_EMF)})"]
+    lines += ["rtxp txp_s txp 50", "rtxn txn_s txn 50",
+              "ctxp txp 0 150f", "ctxn txn 0 150f",
+              "cacp txp chp 100n", "cacn txn chn 100n",
+              "xcable chp chn padp padn coax14"]
+    return lines
+
+
+def pwl(pattern, amplitude):
+    # starts at 0 V differential, then one level a UI with TX_EDGE edges centred on the boundaries
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, bit in enumerate(pattern):
+        new = amplitude if bit else -amplitude
+        edge = TX_START + index * UI
+        if new != level:
+            points.append((edge - TX_EDGE / 2, level))
+            points.append((edge + TX_EDGE / 2, new))
+            level = new
+    # hold the last level: a B-source table extrapolates its last segment
+    points.append((TX_START + (len(pattern) + 8) * UI, level))
+    text = ", ".join(f"{t:.5e}, {v:.4f}" for t, v in points)
+    return "\n+ ".join(textwrap.wrap(text, 120))
+
+
+TX_START = 100e-12
+
+
+# pick of the CTLE code from AC responses
+
+def pick_ctle_code(setup):
+    log("AC responses of the cable and CTLE at every code")
+    lines = setup.prologue("lane pick: AC of cable and CTLE", ["ctle", "la"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
+    lines += transmitter_lines(ac=True)
+    lines += ["xterm padp padn vdd vss rx_term",
+              "xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 "
+              "ibias_mil2 vdd vss ctle",
+              "xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff "
+              "vdd vss la",
+              "cw_ctlep ctlep vss {1f*wire}", "cw_ctlen ctlen vss {1f*wire}"]
+    lines += ctle_code_lines(setup.vdd, 0) + swing_lines(setup.vdd, SWING_CODE)
+    control = [".control", "set wr_singlescale", "option numdgt=8",
+               f"ac lin {PAD_POINTS} {PAD_STEP} {PAD_POINTS * PAD_STEP}",
+               "wrdata pad_ac.txt real(v(padp)-v(padn)) imag(v(padp)-v(padn))"]
+    for code in range(CODES):
+        for bit, level in zip(range(4, -1, -1), code_bits(code, 5)):
+            control.append(f"alter vk_code{bit} dc = {setup.vdd * level:.4f}")
+        control += ["ac dec 60 1e6 80e9",
+                    f"wrdata ctle_ac_{code}.txt real((v(ctlep)-v(ctlen))/(v(padp)-v(padn))) "
+                    "imag((v(ctlep)-v(ctlen))/(v(padp)-v(padn)))"]
+    control += ["echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "pick_ac", lines + control)
+
+    f_pad, pad = read_complex(setup.folder / "pad_ac.txt")
+    best = None
+    responses = {}
+    for code in range(CODES):
+        f_ctle, ctle = read_complex(setup.folder / f"ctle_ac_{code}.txt")
+        response = pad * interpolate_smooth(f_ctle, ctle, f_pad)
+        pulse_t, pulse = pulse_response(f_pad, response)
+        height, peak_time = pulse_eye(pulse_t, pulse)
+        responses[code] = (height, peak_time)
+        if best is None or height > best[1]:
+            best = (code, height, peak_time)
+    code, height, peak_time = best
+    log(f"code {code} gives {height * 1e3:.1f} mV of predicted inner eye at the CTLE output")
+    return code, height, peak_time, cpu
+
+
+PAD_STEP = 10e6
+PAD_POINTS = 8000
+
+
+def read_complex(path):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: cannot read {path}: {error}")
+    if data.ndim != 2 or data.shape[1] < 3 or not np.all(np.isfinite(data)):
+        raise SystemExit(f"lane: garbled {path}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def interpolate_smooth(f_from, values, f_to):
+    magnitude = np.interp(f_to, f_from, np.log(np.abs(values)))
+    phase = np.interp(f_to, f_from, np.unwrap(np.angle(values)))
+    return np.exp(magnitude + 1j * phase)
+
+
+def pulse_response(f, response):
+    # one UI of 2*TX_EMF differential EMF with TX_EDGE edges, launched at t = 0
+    spectrum = 2 * TX_EMF * UI * np.sinc(f * UI) * np.sinc(f * TX_EDGE) * np.exp(-1j * np.pi * f * UI)
+    step = f[1] - f[0]
+    # zero-pad to UI/64 time steps; the AC coupling makes the DC term zero
+    count = int(round(32 / UI / step)) + 1
+    full = np.zeros(count, dtype=complex)
+    full[1:len(f) + 1] = response * spectrum
+    n = 2 * (count - 1)
+    samples = np.fft.irfft(full, n=n) * step * n
+    t = np.arange(n) / (step * n)
+    return t, samples
+
+
+PRE_CURSORS = 3
+POST_CURSORS = 40
+
+
+def pulse_eye(t, pulse):
+    # inner eye of NRZ from the pulse: twice the main cursor less the sum of every other cursor
+    dt = t[1] - t[0]
+    per_ui = int(round(UI / dt))
+    peak = int(np.argmax(pulse))
+    best = (-np.inf, t[peak])
+    for shift in range(-per_ui // 2, per_ui // 2 + 1):
+        centre = peak + shift
+        cursors = pulse[centre - PRE_CURSORS * per_ui:centre + (POST_CURSORS + 1) * per_ui:per_ui]
+        main = pulse[centre]
+        height = 2 * (main - (np.sum(np.abs(cursors)) - abs(main)))
+        if height > best[0]:
+            best = (height, t[centre])
+    return best
+
+
+# absolute delays of the clock and data paths
+
+def clock_path_delay(setup, code):
+    lines = setup.prologue(f"lane pick: clock path at code {code}", ["pi"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_clk", "ibias_pi"]) + clock_lines(setup.vdd)
+    lines += pi_lines(setup.vdd, code) + clock_load_lines(setup.vdd)
+    lines += [".control", "set wr_singlescale", "option numdgt=8",
+              f"tran {PRINT_STEP} {12 * PERIOD} 0 {STEP}",
+              "wrdata clock_path.txt v(clkd) v(clke)", "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, f"pick_clock_{code}", lines)
+    table = waves.read_wrdata(setup.folder / "clock_path.txt", ["clkd", "clke"])
+    delays = []
+    for name in ("clkd", "clke"):
+        t, v = table[name]
+        rising = margin.crossings(t, v, setup.vdd / 2, rising=True)
+        rising = rising[rising > 6 * PERIOD]
+        if len(rising) < 3:
+            raise SystemExit(f"lane: {name} does not toggle at code {code}")
+        delays.append(float(np.mean([(edge - clock_i_rising(0)) % PERIOD for edge in rising])))
+    return delays[0], delays[1], cpu
+
+
+def pi_instance():
+    therm_d = " ".join(f"td{n}" for n in range(31, -1, -1))
+    therm_e = " ".join(f"te{n}" for n in range(31, -1, -1))
+    return [f"xpi cip cin cqp cqn {therm_d} sid sqd {therm_e} sie sqe clkd clkdb clke clkeb "
+            "ibias_clki ibias_clkq ibias_pid ibias_pie vdd vss pi"]
+
+
+def clock_load_lines(vdd):
+    # samplers, dividers and the reset flop load the clocks as in the lane
+    lines = pi_instance()
+    # the dividers are held in reset: a divider loop has no DC operating point while its clock sits mid-rail
+    lines += [f"vload_in load_in 0 dc {vdd - 0.15:.4f}", f"vload_rst load_rst 0 dc {vdd}",
+              "xl1 load_in load_in clkd l1 l1b vdd vss strongarm",
+              "xl2 load_in load_in clkdb l2 l2b vdd vss strongarm",
+              "xl3 load_in load_in clke l3 l3b vdd vss strongarm",
+              "xl4 load_in load_in clkeb l4 l4b vdd vss strongarm",
+              "xl5 load_rst clkdb l5 vdd vss rst_sync",
+              "xl6 clkd clkdb load_rst l6a l6b l6c vdd vss clk_div",
+              "xl7 clke clkeb load_rst l7a l7b l7c vdd vss clk_div"]
+    return lines
+
+
+def data_path_delay(setup, code, amplitude):
+    # CTLE output to sampler input, driven at the CTLE-output amplitude the pick predicts
+    lines = setup.prologue("lane pick: limiter delay", ["la"])
+    common = setup.vdd - 0.15
+    half = max(amplitude / 2, 0.01) / 2
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_la"]) + swing_lines(setup.vdd, SWING_CODE)
+    period = 8 * UI
+    width = period / 2 - TX_EDGE
+    lines += [f"vinp inp_s 0 pulse({common - half:.4f} {common + half:.4f} 0 {TX_EDGE} {TX_EDGE} {width:.4e} "
+              f"{period:.4e})",
+              f"vinn inn_s 0 pulse({common + half:.4f} {common - half:.4f} 0 {TX_EDGE} {TX_EDGE} {width:.4e} "
+              f"{period:.4e})",
+              "rinp inp_s ctlep 300", "rinn inn_s ctlen 300",
+              "cw_ctlep ctlep vss {1f*wire}", "cw_ctlen ctlen vss {1f*wire}",
+              "xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff "
+              "vdd vss la",
+              "vclk_off clk_off 0 dc 0",
+              "xs1 lap lan clk_off s1 s1b vdd vss strongarm", "xs2 lap lan clk_off s2 s2b vdd vss strongarm",
+              "xs3 lap lan clk_off s3 s3b vdd vss strongarm", "xs4 lap lan clk_off s4 s4b vdd vss strongarm",
+              ".control", "set wr_singlescale", "option numdgt=8",
+              f"tran {PRINT_STEP} {6 * period} 0 {STEP}",
+              "wrdata limiter_path.txt v(ctlep)-v(ctlen) v(lap)-v(lan)", "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "pick_limiter", lines)
+    table = waves.read_wrdata(setup.folder / "limiter_path.txt", ["in", "out"])
+    t_in, v_in = table["in"]
+    t_out, v_out = table["out"]
+    edges_in = margin.crossings(t_in, v_in, 0.0)
+    edges_out = margin.crossings(t_out, v_out, 0.0)
+    edges_in = edges_in[edges_in > 2 * period]
+    delays = []
+    for edge in edges_in:
+        later = edges_out[edges_out > edge]
+        if len(later):
+            delays.append(later[0] - edge)
+    if not delays:
+        raise SystemExit("lane: the limiter output does not follow its input")
+    return float(np.median(delays)), cpu
+
+
+def pick_phase(setup, target):
+    # the data clock must rise at the sampling instant, modulo one UI
+    step = PERIOD / PI_CODES
+    cpu = 0.0
+    delay0, _, spent = clock_path_delay(setup, 0)
+    cpu += spent
+    code = int(round(((target - delay0) % UI) / step)) % (PI_CODES // 2)
+    for _ in range(2):
+        delay, edge_delay, spent = clock_path_delay(setup, code)
+        cpu += spent
+        error = (target - delay + UI / 2) % UI - UI / 2
+        move = int(round(error / step))
+        if move == 0:
+            break
+        code = (code + move) % PI_CODES
+    log(f"PI code {code}: data clock {delay * 1e12:.1f} ps after the I rising edge, "
+        f"sampling target {target % UI * 1e12:.1f} ps modulo one UI")
+    return code, delay, edge_delay, cpu
+
+
+# the transistor lane
+
+def lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop):
+    lines = setup.prologue("lane: PRBS7 through the 14 dB cable", ["ctle", "la", "pi", "rx_lane"])
+    lines += ["vdd vdd_s 0 dc {vdd}", "rdd vdd_s vdd 0.01", "vss vss 0 dc 0"]
+    lines += iref_lines() + clock_lines(setup.vdd) + transmitter_lines(pattern)
+    lines += ctle_code_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, SWING_CODE)
+    lines += pi_lines(setup.vdd, pi_code)
+    lines += [f"vrst rst_s 0 pwl(0 {setup.vdd} {rst_release:.5e} {setup.vdd} {rst_release + 20e-12:.5e} 0)",
+              f"rrst rst_s rst {CONTROL_SOURCE_OHM}"]
+    therm_d = " ".join(f"td{n}" for n in range(31, -1, -1))
+    therm_e = " ".join(f"te{n}" for n in range(31, -1, -1))
+    outputs = " ".join(f"q{stream}_{n}" for stream in ("d0", "d180", "e90", "e270") for n in (3, 2, 1, 0))
+    lines += [f"xlane padp padn cip cin cqp cqn iref code4 code3 code2 code1 code0 swing2 swing1 swing0 "
+              f"{therm_d} sid sqd {therm_e} sie sqe rst {outputs} c1p5d vdd vss rx_lane"]
+    for name in outputs.split() + ["c1p5d"]:
+        lines.append(f"cload_{name} {name} vss 2f")
+    saved = [("ctle", "v(xlane.ctlep)-v(xlane.ctlen)"), ("limiter", "v(xlane.lap)-v(xlane.lan)"),
+             ("clkd", "v(xlane.clkd)"), ("clkdb", "v(xlane.clkdb)"), ("c1p5d", "v(c1p5d)"),
+             ("idd", "i(vdd)"), ("iref", "v(iref)")]
+    saved += [(name, f"v({name})") for name in outputs.split() if name.startswith("qd")]
+    if "demux4" not in setup.standins:
+        saved += HANDOVER_PROBES
+    # linearize to the step: XSPICE event times can repeat a time point
+    lines += [".control", "set wr_singlescale", "option numdgt=8",
+              f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}"]
+    lines += [f"let {name} = {expression}" for name, expression in saved]
+    names = " ".join(name for name, _ in saved)
+    lines += [f"linearize {names}", f"wrdata lane.txt {names}", "rusage all", "echo lane-done", ".endc"]
+    return lines, saved
+
+
+# demux handovers: (label, data nets, capture clock net, capture edge rising)
+HANDOVERS = [("stage1", ["d"], "c3", None), ("stage2", ["a4", "b2"], "c1p5", None),
+             ("final", ["af4", "bf4", "ar2", "br2"], "c1p5_data", False)]
+DEMUXES = {"d0": ("xdmd0", {"d": "sd0", "c3": "c3d", "c1p5": "c1p5d"}),
+           "d180": ("xdmd180", {"d": "sd180", "c3": "c3db", "c1p5": "c1p5d"}),
+           "e90": ("xdme90", {"d": "se90", "c3": "c3e", "c1p5": "c1p5e"}),
+           "e270": ("xdme270", {"d": "se270", "c3": "c3eb", "c1p5": "c1p5e"})}
+
+
+def handover_probes():
+    # ports are probed on the lane's nets, internal nodes inside each demux
+    probes = []
+    for stream, (instance, ports) in DEMUXES.items():
+        for label, nets, clock, _ in HANDOVERS:
+            for net in nets:
+                probes.append((f"{stream}_{label}_{net}", probe_path(instance, ports, net)))
+            probes.append((f"{stream}_{label}_clock", probe_path(instance, ports, clock)))
+    return probes
+
+
+def probe_path(instance, ports, net):
+    if net == "c1p5_data" or ports.get(net) == "c1p5d":
+        return "v(c1p5d)"
+    if net in ports:
+        return f"v(xlane.{ports[net]})"
+    return f"v(xlane.{instance}.{net})"
+
+
+HANDOVER_PROBES = handover_probes()
+
+
+def handover_margins(setup, table, window):
+    figures = {}
+    level = setup.vdd / 2
+    for stream in DEMUXES:
+        for label, nets, _, rising in HANDOVERS:
+            tk, vk = table[f"{stream}_{label}_clock"]
+            edges = margin.crossings(tk, vk, level, rising=rising)
+            edges = edges[(edges > window[0]) & (edges < window[1])]
+            changes = []
+            for net in nets:
+                td, vd = table[f"{stream}_{label}_{net}"]
+                changes.append(margin.crossings(td, vd, level))
+            changes = np.sort(np.concatenate(changes))
+            setup_ps, hold_ps = margin.capture_margin(changes, edges)
+            figures[f"demux_{stream}_{label}_setup_ps"] = setup_ps
+            figures[f"demux_{stream}_{label}_hold_ps"] = hold_ps
+    return figures
+
+
+def analyse(setup, table, pattern, rst_release, stop, pi_code):
+    figures = {}
+    t, ctle = table["ctle"]
+    first_bit = arrival_time(setup) + SETTLE_BITS * UI
+    window = (first_bit, stop)
+
+    # bits through the demultiplexers, taken where the logic takes them: c1p5d rising, q0 oldest
+    tc, c1p5 = table["c1p5d"]
+    capture = margin.crossings(tc, c1p5, setup.vdd / 2, rising=True)
+    capture = capture[capture > first_bit + PIPELINE]
+    streams = {}
+    for stream in ("d0", "d180"):
+        words = []
+        for n in (0, 1, 2, 3):
+            tq, vq = table[f"q{stream}_{n}"]
+            words.append(np.interp(capture, tq, vq) > setup.vdd / 2)
+        streams[stream] = np.array(words).T
+    best = None
+    for order in (("d0", "d180"), ("d180", "d0")):
+        received = np.stack([streams[order[0]], streams[order[1]]], axis=2).reshape(-1).astype(int)
+        try:
+            errors, compared, lag = bits.compare(pattern, received, MIN_BITS)
+        except MeasureError as error:
+            raise SystemExit(f"lane: bit comparison failed: {error}")
+        if best is None or errors < best[0]:
+            best = (errors, compared, lag)
+    figures["prbs_errors"] = best[0]
+    figures["prbs_bits"] = best[1]
+
+    # CTLE-output eye over the compared span
+    opening = eye.eye_opening(t, ctle, UI, window[0], window[1], sent=pattern)
+    figures["ctle_eye_mv"] = opening["height"] * 1e3
+    figures["ctle_eye_ui"] = opening["width"]
+
+    # data sampler margin each side
+    tl, limiter = table["limiter"]
+    data_crossings = margin.crossings(tl, limiter, 0.0)
+    data_crossings = data_crossings[data_crossings > window[0]]
+    edges = []
+    for name in ("clkd", "clkdb"):
+        tk, vk = table[name]
+        rising = margin.crossings(tk, vk, setup.vdd / 2, rising=True)
+        edges.append(rising[(rising > window[0]) & (rising < window[1] - UI)])
+    early, late = margin.sampler_margin(data_crossings, np.sort(np.concatenate(edges)), UI)
+    figures["sampler_early_ps"] = early
+    figures["sampler_late_ps"] = late
+
+    # energy from the supply and the reference
+    ti, current = table["idd"]
+    power_window = (window[0], window[1])
+    supply = energy.energy_per_bit(ti, -current, setup.vdd, power_window[0], power_window[1],
+                                   (power_window[1] - power_window[0]) / UI)
+    reference = IREF * setup.vdd * UI * 1e12
+    figures["energy_pj_per_bit"] = supply + reference
+
+    # demux handovers
+    if "demux4" not in setup.standins:
+        figures.update(handover_margins(setup, table, window))
+    return figures
+
+
+def arrival_time(setup):
+    return setup.flight
+
+
+def main():
+    setup = Setup()
+    started = time.time()
+    cpu = 0.0
+    log(f"corner {setup.corner}, vdd {setup.vdd} V, stand-ins: {', '.join(setup.standins) or 'none'}")
+
+    ctle_code, eye_height, peak_time, spent = pick_ctle_code(setup)
+    cpu += spent
+    setup.flight = TX_START + peak_time
+    limiter_delay, spent = data_path_delay(setup, ctle_code, eye_height)
+    cpu += spent
+    target = TX_START + peak_time + limiter_delay
+    pi_code, clock_delay, edge_delay, spent = pick_phase(setup, target)
+    cpu += spent
+
+    # deck length from the channel's delay
+    rst_release = RST_RELEASE
+    first_word = setup.flight + SETTLE_BITS * UI + PIPELINE
+    stop = first_word + (MIN_BITS // 8 + 2) * 8 * UI
+    n_bits = int(np.ceil((stop - TX_START) / UI)) + 8
+    pattern = bits.prbs7(n_bits)
+    log(f"flight {setup.flight * 1e9:.2f} ns, deck {stop * 1e9:.1f} ns, {n_bits} bits sent")
+
+    lines, saved = lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop)
+    lane_cpu = run_ngspice(setup, "lane_deck", lines)
+    cpu += lane_cpu
+    names = [name for name, _ in saved]
+    try:
+        table = waves.read_wrdata(setup.folder / "lane.txt", names)
+        figures = analyse(setup, table, pattern, rst_release, stop, pi_code)
+    except MeasureError as error:
+        raise SystemExit(f"lane: measurement failed: {error}")
+
+    figures["ctle_code"] = ctle_code
+    figures["swing_code"] = SWING_CODE
+    figures["pi_code"] = pi_code
+    figures["pi_code_edge"] = (pi_code + 32) % PI_CODES
+    figures["flight_ns"] = setup.flight * 1e9
+    figures["clock_delay_ps"] = clock_delay * 1e12
+    figures["limiter_delay_ps"] = limiter_delay * 1e12
+    figures["lane_deck_cpu_s"] = lane_cpu
+    figures["bench_cpu_s"] = cpu
+    log(f"done in {time.time() - started:.0f} s wall")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a fault that a simulation showed while the lane was built, with its cause and the fix. Figures are
+schematic simulations at the typical corner unless the entry says otherwise.
+
+Channel
+-------
+
+Dielectric branches lumped every tenth section
+   Putting the dielectric-loss branches in one section of ten, to save simulation time, left a periodic capacitance
+   mismatch that moved the insertion loss by 1.1 dB below 12 GHz. The branches stay in every section.
+
+Channel deck too slow
+   The first ladder (100 sections, four dielectric branches, a separate step source and 10 ns of transient) took
+   98 to 165 CPU seconds. Eighty sections with three dielectric branches, the delay taken from the running area of the
+   pulse response, and a 7.5 ns transient bring it to about 31 s with the loss still inside its limits.
+
+CTLE
+----
+
+Switch junctions on the Miller sub-amplifier outputs
+   The first code array used switches sized for a fifth of each branch resistance, 600 fins in all. Their junction
+   capacitance hung about 50 fF on the sub-amplifier outputs against a 24 fF Cs, and code 31 gave only 7.8 dB of
+   boost. Binary switch sizing (8 to 128 fins), with the switch resistance making up most of each branch, gave about
+   1 dB more.
+
+Series load array
+   A code array in series with the sub-amplifier loads needed least-significant switches of a few ohms. It was
+   replaced by a differential array between the two sub-amplifier outputs, which carries no DC current.
+
+Limiter and bias
+----------------
+
+Limiter offset loop charged by the stimulus
+   A stimulus that began at a bit level put 15 mV on the offset loop's 1 us filter at the operating point, and the first
+   eye was lopsided (-64 mV against +120 mV). Every deck that drives the limiter starts at 0 V differential.
+
+Bias outputs low
+   The replica amplifier's load, built from slvt devices at another gate voltage from the mirror, left the replica
+   10 to 15 mV under its reference, so every output was 3 to 10% low. The load is now the same stacked lvt devices at the
+   same current per fin as the mirror, and the output is 20.03 uA at tt.
+
+Bias output resistance
+   Two-high output stacks moved the current by 4% at tt and 7% at ss over pin voltages of 0.25 to 0.45 V. Three-high
+   stacks of 8 fins cut this to 2.5% and 4.5%.
+
+Bias start-up
+   Start-up took about 100 ns, slew-limited by 10 uA into a 2 pF compensation capacitor. A 0.5 pF capacitor gives 26 ns
+   with no ringing.
+
+Limiter gain at ss
+   At ss and 105 C the limiter had 19.6 dB of gain and a 30 mVppd eye did not limit fully. Pairs of 400 fins in place of
+   320 give 21.4 dB, at the cost of bandwidth at tt (10.3 to 8.45 GHz) and 26 fF of input load.
+
+Lane bench
+----------
+
+Pulse pick summed noise
+   The first pulse-response pick summed the magnitude of every cursor over the whole 100 ns record, so the numerical
+   floor of the inverse FFT outweighed the real inter-symbol interference and every code predicted a closed eye. The
+   pick now sums 3 cursors before and 40 after the main one.
+
+Repeated time points
+   The stand-in samplers and flops are event-driven, and ngspice wrote the same time twice at their events, which the
+   waveform reader rejects. The lane deck now interpolates its saved vectors onto the 1 ps step before writing them.
+
+Floating bias outputs in the pick decks
+   The pick decks hold only some blocks, so the bias outputs of the others floated and the operating point passed
+   through a singular matrix. Each unused output now feeds a two-fin diode like a block's own.

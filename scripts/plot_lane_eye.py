@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# Lane eye plot
+# Generates doc/plots/lane_eye_<corner>.png from the lane bench's run folder:
+#   .venv/bin/python scripts/plot_lane_eye.py RUN_FOLDER OUTPUT.png
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, waves  # noqa: E402
+
+UI = 1 / 12e9
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_lane_eye.py RUN_FOLDER OUTPUT.png")
+    folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+
+    # read the saved vectors named in the deck
+    deck = (folder / "lane_deck.sp").read_text().splitlines()
+    names = next(line.split()[2:] for line in deck if line.startswith("wrdata lane.txt"))
+    figures = read_figures(folder / "command.log") if (folder / "command.log").exists() else {}
+    try:
+        table = waves.read_wrdata(folder / "lane.txt", names)
+    except MeasureError as error:
+        raise SystemExit(f"plot_lane_eye: {error}")
+    start = float(figures.get("flight_ns", 5.0)) * 1e-9 + 24 * UI
+
+    # fold two UIs of the CTLE and limiter outputs
+    print(f"plot_lane_eye: folding {folder / 'lane.txt'} from {start * 1e9:.2f} ns")
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    for axis, name, title in ((axes[0], "ctle", "CTLE output"), (axes[1], "limiter", "sampler input")):
+        t, v = table[name]
+        keep = t > start
+        t, v = t[keep], v[keep]
+        phase = np.mod(t - start, 2 * UI)
+        breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+        for segment_t, segment_v in zip(np.split(phase, breaks), np.split(v, breaks)):
+            axis.plot(segment_t * 1e12, segment_v * 1e3, color="tab:blue", linewidth=0.4, alpha=0.35)
+        axis.set_title(title)
+        axis.set_xlabel("time (ps)")
+        axis.set_ylabel("differential (mV)")
+        axis.grid(True, linewidth=0.3)
+    corner = figures.get("corner", "")
+    fig.suptitle(f"PRBS7 at 12 Gb/s through the 14 dB cable, schematic {corner}".strip())
+    fig.tight_layout()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(output)
+    print(f"plot_lane_eye: wrote {output}")
+
+
+def read_figures(path):
+    figures = {}
+    for line in path.read_text().splitlines():
+        if " = " in line:
+            name, _, value = line.partition(" = ")
+            figures[name.strip()] = value.strip()
+    return figures
+
+
+if __name__ == "__main__":
+    main()
