@@ -83,7 +83,7 @@ class Setup:
         return "\n".join(keep) + "\n"
 
     def prologue(self, title, composites):
-        lines = [f"* {title}", f".include {self.header}", ".option noinit"]
+        lines = [f"* {title}", f".include {self.header}", ".option noinit klu"]
         cells = self.folder / "lane_cells.spice"
         cells.write_text(self.cells)
         lines.append(f".include {cells}")
@@ -430,8 +430,11 @@ def pick_phase(setup, target):
 
 def lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop):
     lines = setup.prologue("lane: PRBS7 through the 14 dB cable", ["ctle", "la", "pi", "rx_lane"])
-    lines += ["vdd vdd_s 0 dc {vdd}", "rdd vdd_s vdd 0.01", "vss vss 0 dc 0"]
-    lines += iref_lines() + clock_lines(setup.vdd) + transmitter_lines(pattern)
+    # The lane's supply net is not called vdd: ngspice 45 rewrites a node named like a parameter into that
+    # parameter in an instance of more than 100 nodes, and the header defines the parameter vdd.
+    lines += ["vdd supply 0 dc {vdd}", "vss vss 0 dc 0",
+              f"iref_src supply iref {IREF}", f"riref_src supply iref {IREF_SOURCE_OHM}"]
+    lines += clock_lines(setup.vdd) + transmitter_lines(pattern)
     lines += ctle_code_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, SWING_CODE)
     lines += pi_lines(setup.vdd, pi_code)
     lines += [f"vrst rst_s 0 pwl(0 {setup.vdd} {rst_release:.5e} {setup.vdd} {rst_release + 20e-12:.5e} 0)",
@@ -440,7 +443,7 @@ def lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop):
     therm_e = " ".join(f"te{n}" for n in range(31, -1, -1))
     outputs = " ".join(f"q{stream}_{n}" for stream in ("d0", "d180", "e90", "e270") for n in (3, 2, 1, 0))
     lines += [f"xlane padp padn cip cin cqp cqn iref code4 code3 code2 code1 code0 swing2 swing1 swing0 "
-              f"{therm_d} sid sqd {therm_e} sie sqe rst {outputs} c1p5d vdd vss rx_lane"]
+              f"{therm_d} sid sqd {therm_e} sie sqe rst {outputs} c1p5d supply vss rx_lane"]
     for name in outputs.split() + ["c1p5d"]:
         lines.append(f"cload_{name} {name} vss 2f")
     saved = [("ctle", "v(xlane.ctlep)-v(xlane.ctlen)"), ("limiter", "v(xlane.lap)-v(xlane.lan)"),
@@ -557,9 +560,8 @@ def analyse(setup, table, pattern, rst_release, stop, pi_code):
 
     # energy from the supply and the reference
     ti, current = table["idd"]
-    power_window = (window[0], window[1])
-    supply = energy.energy_per_bit(ti, -current, setup.vdd, power_window[0], power_window[1],
-                                   (power_window[1] - power_window[0]) / UI)
+    received = int((window[1] - window[0]) / UI)
+    supply = energy.energy_per_bit(ti, -current, setup.vdd, window[0], window[0] + received * UI, received)
     reference = IREF * setup.vdd * UI * 1e12
     figures["energy_pj_per_bit"] = supply + reference
 

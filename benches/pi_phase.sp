@@ -1,5 +1,7 @@
 pi_phase bench
 
+.include circuits/pi.sp
+
 * phase code, data slice at code and edge slice at code + 32
 .param code=0
 .param code_edge={code+32-128*floor((code+32)/128)}

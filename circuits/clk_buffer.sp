@@ -12,9 +12,9 @@ Ntail tail ibias vss vss nmos_slvt l=20n nfin=5 nf=14 asej=6.426e-14 adej=6.426e
 Ninp outn inp tail vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
 Ninn outp inn tail vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
 
-* loads, 500 ohm for 0.35 V a side into two interpolator slices
-Rp outp vdd {500*rscale}
-Rn outn vdd {500*rscale}
+* loads, 590 ohm for 0.35 V a side into two interpolator slices
+Rp outp vdd {590*rscale}
+Rn outn vdd {590*rscale}
 
 Cw_tail tail vss {0.15f*wire}
 .ends
