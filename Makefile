@@ -24,8 +24,9 @@ test: venv
 
 # Typical lane, its figures and its eye plot
 lane: venv
-	signoff sim $(CONFIG) lane --corner $(CORNER)
-	$(PY) scripts/plot_lane_eye.py build/signoff/beicap_rx.sim.lane/spec/lane/$(CORNER) doc/plots/lane_eye_$(CORNER).png
+	signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1
+	$(PY) scripts/plot_lane_eye.py $$(ls -d build/signoff/beicap_rx.sim.lane/spec/lane/$(CORNER)* | head -n 1) \
+		doc/plots/lane_eye_$(CORNER).png
 
 # One bench at one corner: make bench BENCH=channel CORNER=tt
 bench: venv

@@ -37,7 +37,7 @@ MIN_BITS = 254
 SETTLE_BITS = 24      # the ISI of the idle start has died down
 PIPELINE = 1.4e-9     # sampler to demux output, with margin
 RST_RELEASE = 1e-9    # dividers start well before the first arrival
-STEP = 2e-12          # largest time step; 0.5 ps moved the clock edges by 0.1 ps
+STEP = 3e-12          # largest time step; against 0.5 ps it moves the clock edges by 0.3 ps
 PRINT_STEP = 1e-12
 
 COMPOSITES = {"ctle": "circuits/ctle.sp", "la": "circuits/la.sp", "pi": "circuits/pi.sp",

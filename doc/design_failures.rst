@@ -53,8 +53,52 @@ Limiter gain at ss
    At ss and 105 C the limiter had 19.6 dB of gain and a 30 mVppd eye did not limit fully. Pairs of 400 fins in place of
    320 give 21.4 dB, at the cost of bandwidth at tt (10.3 to 8.45 GHz) and 26 fF of input load.
 
+Clock path
+----------
+
+Interpolator phase not linear in code
+   The first slice switched its pairs hard and filtered only its output, so the summed clock was a staircase.
+   Mid-quadrant codes came out 16 degrees late and the steps ran from 1.6 to 4 degrees. The pair gates are now low-pass
+   filtered (3.5 kohm and 6 fF) so the core stays nearly linear, and a limiting output buffer restores the swing.
+
+Slice swing at ss
+   The output buffer did not limit because the core swing was too small, and the slice gave 0.23 V a side at ss.
+   The core load went from 530 to 650 ohm, the buffer load to 820 ohm and the gate filter resistor from 4k to 3.5k.
+
+False INL from cml2cmos start-up
+   With 100 kohm feedback around the input inverters the AC coupling settled with a 0.55 ns time constant, so codes
+   with an inverted pair read about 3 ps late, an INL of 9.3 degrees at tt. The feedback is now 30 kohm.
+
+Samplers and demultiplexers
+---------------------------
+
+NAND output latch too slow
+   The StrongARM's NAND SR latch switched its second output 16 to 22 ps after the first, and the full decision took
+   57 ps at ss before mismatch, against 60 ps. A latch that drives q and qb together decides in 31 ps at ss.
+
+Dividers released by an unrelated reset
+   With reset fed straight to both dividers, the edge divider counted first in 2 of 8 releases over one 6 GHz cycle at
+   every corner, a word displaced by one 6 GHz cycle. ``rst_sync`` releases both on the data clock's falling edge, and
+   bench ``dividers`` finds no misaligned release.
+
 Lane bench
 ----------
+
+Supply node renamed by ngspice
+   In the first transistor lane nothing drew current. ngspice 45 rewrote the node ``vdd`` into the parameter
+   ``{vdd}`` inside ``rx_lane``, an instance of 103 nodes, because the header defines a parameter of that name. A
+   cut-down deck showed the same at 101 nodes and not at 100. The lane deck now calls its supply net ``supply``.
+
+Dividers with no operating point
+   The clock-path pick deck loads the clocks with real dividers. With reset low and the clock sitting mid-rail at the
+   operating point, the divider loop has no DC solution and every node went to NaN. The pick deck holds the dividers in
+   reset, as the lane does at its start.
+
+Lane deck over its CPU budget
+   With pulse sources the clocks and the transmitter set a time-step break at every corner, about 950 time points a
+   nanosecond. Smooth clock sources and a B-source table for the transmitter set none. The first whole lane at 2 ps
+   maximum step still took 20.6 CPU minutes (15,102 time points, 59,681 iterations at 21 ms). A 3 ps maximum step
+   moves the clock edges by 0.3 ps against 0.5 ps.
 
 Pulse pick summed noise
    The first pulse-response pick summed the magnitude of every cursor over the whole 100 ns record, so the numerical
