@@ -461,9 +461,11 @@ def lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop):
     return lines, saved
 
 
-# demux handovers: (label, data nets, capture clock net, capture edge rising)
-HANDOVERS = [("stage1", ["d"], "c3", None), ("stage2", ["a4", "b2"], "c1p5", None),
-             ("final", ["af4", "bf4", "ar2", "br2"], "c1p5_data", False)]
+# demux handovers: (label, data nets, capture clock net, capture edge rising); the second stage runs on pd,
+# two inverters behind c1p5, and the word latches shut on c1p5_data rising, the tightest hold
+HANDOVERS = [("stage1", ["d"], "c3", None), ("stage2", ["a4", "b2"], "pd", None),
+             ("final", ["af4", "bf4", "ar2", "br2"], "c1p5_data", False),
+             ("word", ["af4", "bf4", "ar2", "br2"], "c1p5_data", True)]
 DEMUXES = {"d0": ("xdmd0", {"d": "sd0", "c3": "c3d", "c1p5": "c1p5d"}),
            "d180": ("xdmd180", {"d": "sd180", "c3": "c3db", "c1p5": "c1p5d"}),
            "e90": ("xdme90", {"d": "se90", "c3": "c3e", "c1p5": "c1p5e"}),

@@ -2,112 +2,74 @@
 * divide-by-two chain, 6 to 3 to 1.5 GHz
 .subckt clk_div clk clkb rst c3 c3b c1p5 vdd vss
 
-* first divider, late latch transparent while clk is high
-* Reset forces both latch outputs low, a state that is stable while clk is high, so
-* c3b first rises on the first clk rising edge after rst falls.
-* 2-fin pass gate and NOR with 3-fin series pull-up, 1-fin keeper off while transparent
-Nlatn c3n clk la_x vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlatp c3n clkb la_x vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlafpr la_m rst vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nlafp outa la_x la_m vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nlafn outa la_x vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlafnr outa rst vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlakp la_k1 outa vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlakpc la_x clk la_k1 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlaknc la_x clkb la_k2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlakn la_k2 outa vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* divide clk by two, late latch open while clk is low
+* rst holds xb low with the pull-up cut, which keeps c3 low, and xb keeps that level while clk is high.
+* Whatever the clk phase at release, the loop first moves when this latch opens, and c3b first
+* rises on the next clk rising edge.
+* 3-fin pull-up stack of three, 2-fin pull-down stack of two, 1-fin reset
+Nbpr b_p1 rst vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nbpd b_p2 c3b b_p1 vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nbpc xb clk b_p2 vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nbnc xb clkb b_n1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nbnd b_n1 c3b vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nbnr xb rst vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* 2 fins: the c3 driver
+Nc3nip c3n xb vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nc3nin c3n xb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+* 3 fins: one demux first stage, a pass gate and the route
+Nc3ip c3 c3n vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nc3in c3 c3n vss vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
 
-* early latch transparent while clk is low
-* 2-fin pass gate and NOR with 3-fin series pull-up, 1-fin keeper off while transparent
-Nlbtn outa clkb lb_x vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlbtp outa clk lb_x vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlbfpr lb_m rst vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nlbfp outb lb_x lb_m vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nlbfn outb lb_x vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlbfnr outb rst vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlbkp lb_k1 outb vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlbkpc lb_x clkb lb_k1 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlbknc lb_x clk lb_k2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlbkn lb_k2 outb vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* latch c3 into c3b while clk is high
+* 2-fin pass gate, 1-fin lvt pull-down holds xa low through the reset and at dc
+Natn c3 clk xa vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Natp c3 clkb xa vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nar xa rst vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* 3 fins: the c3b driver and two clocked gates of the second divider
+Nc3bnip c3bn xa vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nc3bnin c3bn xa vss vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+* 4 fins: one demux first stage, the second divider and the route
+Nc3bip c3b c3bn vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nc3bin c3b c3bn vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 
-* 3 GHz buffers, c3 moves on clk falling and c3b on clk rising
-* The outputs are a quarter of the 3 GHz period apart, not complements. A demux fed with data
-* that changes after clk rising captures on c3, and one fed after clkb rising on c3b.
-* 2 fins: light load on the divider loop
-Nbufa1p c3bn outa vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nbufa1n c3bn outa vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-* 4 fins: one demux first stage, the next divider and the route
-Nbufa2p c3b c3bn vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
-Nbufa2n c3b c3bn vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
-* 2 fins: light load, also the loop inversion
-Nbufb1p c3n outb vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nbufb1n c3n outb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-* 4 fins: one demux first stage and the route
-Nbufb2p c3 c3n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
-Nbufb2n c3 c3n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+* divide c3b by two
+* latch open while c3b is low
+* 2-fin stacks: one clocked gate load in a 167 ps phase
+Ndpd d_p1 c1p5n vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Ndpc xd c3b d_p1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Ndnc xd c3bn d_n1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Ndnd d_n1 c1p5n vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+* latch open while c3b is high, held low by rst
+* c3b stays low through the reset, so this latch is closed at release and c1p5 first rises
+* on the first c3b rising edge.
+* 3-fin pull-up stack of three, 2-fin pull-down stack of two, 1-fin reset
+Ncpr c_p1 rst vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Ncpd c_p2 xd c_p1 vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Ncpc xc c3bn c_p2 vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Ncnc xc c3b c_n1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Ncnd c_n1 xd vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Ncnr xc rst vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* 2 fins: two gates of the open-low latch and the c1p5 driver
+Nc1p5nip c1p5n xc vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nc1p5nin c1p5n xc vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+* 4 fins: four demuxes and the route
+Nc1p5ip c1p5 c1p5n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nc1p5in c1p5 c1p5n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 
-* second divider on c3b, local complement
-* 2 fins: four pass gates and keepers
-Nc3invp c3c c3b vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nc3invn c3c c3b vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-* 2-fin pass gate and NOR with 3-fin series pull-up, 1-fin keeper off while transparent
-Nlctn outdn c3b lc_x vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlctp outdn c3c lc_x vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlcfpr lc_m rst vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nlcfp outc lc_x lc_m vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nlcfn outc lc_x vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nlcfnr outc rst vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlckp lc_k1 outc vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlckpc lc_x c3b lc_k1 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlcknc lc_x c3c lc_k2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nlckn lc_k2 outc vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* 2-fin pass gate and NOR with 3-fin series pull-up, 1-fin keeper off while transparent
-Nldtn outc c3c ld_x vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nldtp outc c3b ld_x vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nldfpr ld_m rst vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nldfp outd ld_x ld_m vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nldfn outd ld_x vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nldfnr outd rst vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nldkp ld_k1 outd vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nldkpc ld_x c3c ld_k1 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nldknc ld_x c3b ld_k2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nldkn ld_k2 outd vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* 2 fins: loop inversion
-Nldinvp outdn outd vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nldinvn outdn outd vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-
-* 1.5 GHz buffer, moves on c3b rising
-* 2 fins: light load on the loop
-Nbufc1p c1p5n outc vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nbufc1n c1p5n outc vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-* 4 fins: two demux second stages, four handover stages and the route
-Nbufc2p c1p5 c1p5n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
-Nbufc2n c1p5 c1p5n vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
-
-* local wiring
+* add local wiring
+Cw_b_p1 b_p1 vss {0.15f*wire}
+Cw_b_p2 b_p2 vss {0.15f*wire}
+Cw_b_n1 b_n1 vss {0.15f*wire}
+Cw_xb xb vss {0.15f*wire}
 Cw_c3n c3n vss {0.15f*wire}
-Cw_la_x la_x vss {0.15f*wire}
-Cw_la_m la_m vss {0.15f*wire}
-Cw_outa outa vss {0.15f*wire}
-Cw_la_k1 la_k1 vss {0.15f*wire}
-Cw_la_k2 la_k2 vss {0.15f*wire}
-Cw_lb_x lb_x vss {0.15f*wire}
-Cw_lb_m lb_m vss {0.15f*wire}
-Cw_outb outb vss {0.15f*wire}
-Cw_lb_k1 lb_k1 vss {0.15f*wire}
-Cw_lb_k2 lb_k2 vss {0.15f*wire}
+Cw_xa xa vss {0.15f*wire}
 Cw_c3bn c3bn vss {0.15f*wire}
-Cw_c3c c3c vss {0.15f*wire}
-Cw_outdn outdn vss {0.15f*wire}
-Cw_lc_x lc_x vss {0.15f*wire}
-Cw_lc_m lc_m vss {0.15f*wire}
-Cw_outc outc vss {0.15f*wire}
-Cw_lc_k1 lc_k1 vss {0.15f*wire}
-Cw_lc_k2 lc_k2 vss {0.15f*wire}
-Cw_ld_x ld_x vss {0.15f*wire}
-Cw_ld_m ld_m vss {0.15f*wire}
-Cw_outd outd vss {0.15f*wire}
-Cw_ld_k1 ld_k1 vss {0.15f*wire}
-Cw_ld_k2 ld_k2 vss {0.15f*wire}
+Cw_d_p1 d_p1 vss {0.15f*wire}
+Cw_d_n1 d_n1 vss {0.15f*wire}
+Cw_xd xd vss {0.15f*wire}
+Cw_c_p1 c_p1 vss {0.15f*wire}
+Cw_c_p2 c_p2 vss {0.15f*wire}
+Cw_c_n1 c_n1 vss {0.15f*wire}
+Cw_xc xc vss {0.15f*wire}
 Cw_c1p5n c1p5n vss {0.15f*wire}
 .ends

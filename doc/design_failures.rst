@@ -81,6 +81,21 @@ Dividers released by an unrelated reset
    every corner, a word displaced by one 6 GHz cycle. ``rst_sync`` releases both on the data clock's falling edge, and
    bench ``dividers`` finds no misaligned release.
 
+Demultiplexers too heavy for the lane's budget
+   The first demux4 (196 devices of static latches with keepers), clk_div (56) and rst_sync (48) made up more than
+   half of the lane's devices, and the typical lane took 16 CPU minutes at a 3 ps step. Dynamic latches without
+   keepers bring them to 86, 31 and 16 devices, with every handover still at least 18 ps at tt, ss and ff.
+
+Dynamic latches with no operating point at -40 C
+   Latches that are shut while the clocks rest low during reset left floating storage nodes, and gmin and source
+   stepping both failed at ff and at ss and -40 C. Six latches a demux got a clocked low-side keeper of two 1-fin
+   devices, and the divider node behind c3b a reset pull-down.
+
+Word-latch hold race
+   In the data demuxes c1p5 and c1p5_data are one net, so the second-stage output changed 13 ps after the word latch
+   shut. The second stage now runs on ``pd``, two inverters behind c1p5, which gives 23 ps at tt and 18 ps at ff. The
+   lane prints this hold as the ``word`` handover.
+
 Lane bench
 ----------
 
