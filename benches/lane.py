@@ -517,7 +517,8 @@ def analyse(setup, table, pattern, rst_release, stop, pi_code):
     figures = {}
     t, ctle = table["ctle"]
     first_bit = arrival_time(setup) + SETTLE_BITS * UI
-    window = (first_bit, stop)
+    # the linearized record ends on the last whole print step before the stop time
+    window = (first_bit, min(stop, t[-1]))
 
     # bits through the demultiplexers, taken where the logic takes them: c1p5d rising, q0 oldest
     tc, c1p5 = table["c1p5d"]
