@@ -127,3 +127,10 @@ Repeated time points
 Floating bias outputs in the pick decks
    The pick decks hold only some blocks, so the bias outputs of the others floated and the operating point passed
    through a singular matrix. Each unused output now feeds a two-fin diode like a block's own.
+
+Measurement window past the record
+   In the first whole sign-off run the lanes at ss and ff stopped with a measurement error: the deck's stop time is
+   printed to five digits, and the linearized record ended on the last whole picosecond before it, up to a picosecond
+   short of the window the script asked for. The window now ends at the record's last point. The lanes at ss and ff
+   then read 0 errors over 264 bits from the same waveforms.
+

@@ -56,7 +56,84 @@ in the order D0.q0, E90.q0, D180.q0, E270.q0, D0.q1 and so on.
 
 ## Results
 
-RESULTS_TABLE
+Every figure in this section comes from one run: `.ci/run` (that is, `make check`, whose `signoff run
+signoff/beicap_rx.toml` ran every bench at every corner) on a clean clone of commit c847680, on 2026-12-20. All
+silicon figures are schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is
+extracted, and the link model is not built yet. The cable is a bench model. The last line of that run was
+`SIGNOFF OPEN`: 21 of the 45 rows held, and every row that did not is listed in `signoff/pending`.
+
+### Rows of the specification
+
+| row | worst figure, and where | limit | status |
+|---|---|---|---|
+| channel_loss | 14.24 dB at tt (bench model) | 14.0 to 14.5 dB | met |
+| channel_pulse | 0.019 % at tt (bench model) | at most 5 % | met |
+| channel17_loss | 17.24 dB at tt (bench model) | 17.0 to 17.5 dB | stretch, met |
+| return_loss | 13.66 dB at ss (13.66 to 16.78) | at least 10 dB | met |
+| boost_code0 | 3.91 dB at ss and -40 C (3.62 at 105 C) | at most 4 dB | met |
+| boost_code31 | 9.31 dB at ss and 105 C (11.54 at -40 C) | at least 12 dB | missed, pending |
+| boost_step_min, boost_step_max | 0.008 dB and 2.30 dB at ff | 0.2 to 0.6 dB | stretch, missed |
+| prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | 0 errors, at least 254 bits | met |
+| prbs, prbs_bits | 0 errors in 264 bits at tt, ss and ff | 0 errors, at least 254 bits | met |
+| ctle_eye_height | 97.4 mV at ff (97.4 to 144.4) | at least 50 mV | met |
+| ctle_eye_width | 0.774 UI at ff (0.774 to 0.865) | at least 0.5 UI | met |
+| energy | 0.781 pJ/bit at tt | at most 1.8 pJ/bit | met |
+| prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss and -40 C | 0 errors, at least 254 bits | met |
+| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 181.5 mV and 0.890 UI at ss and -40 C | 50 mV, 0.5 UI | met |
+| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at tt, ss and ff with wire = 2 | 0 errors, at least 254 bits | met |
+| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 97.6 mV and 0.777 UI at ff with wire = 2 | 50 mV, 0.5 UI | met |
+| sampler_resolve, sampler_wrong, sampler_draws | bench `sampler` not built | | pending |
+| pi_step, pi_monotonic, pi_inl | bench `interpolator` not built | | pending |
+| adapt_from_code0, adapt_from_code31, adapt_words, opening_1e12 | bench `blocks` and the link model not built | | pending |
+| errors_17db | bench `blocks` not built | | stretch, not measured |
+| model_eye_height, model_eye_width | the link model is not built, so the lane prints no model eye | | pending |
+| logic_* and flow_* | the logic, its bench and its flow script are not built | | pending |
+| divider_alignment, divider_releases (project rows) | 0 misaligned in 8 releases at tt, ss and ff | 0, at least 8 | met |
+
+A PRBS7 run of 264 bits shows that the lane works at that corner. It proves no low error rate, and ngspice's devices
+carry no noise in transient.
+
+### Typical lane
+
+The typical lane (bench `lane` at tt, wire = 1) printed these figures. The eye at the CTLE output and at the sampler
+input is in `doc/plots/lane_eye_tt.png`, drawn by `scripts/plot_lane_eye.py` from the same run's waveforms.
+
+| figure | value | unit |
+|---|---|---|
+| prbs_errors | 0 | |
+| prbs_bits | 264 | |
+| ctle_eye_mv | 126.4 | mV |
+| ctle_eye_ui | 0.842 | UI |
+| sampler_early_ps, sampler_late_ps (data sampler margin each side) | 27.7, 41.9 | ps |
+| energy_pj_per_bit (supply and reference, clock buffers included) | 0.781 | pJ/bit |
+| ctle_code, swing_code | 31, 4 | |
+| pi_code, pi_code_edge | 47, 79 | |
+| flight_ns (TX to the pulse peak at the CTLE output) | 4.774 | ns |
+| clock_delay_ps (bench I pin to the data clock at code 47) | 127.6 | ps |
+| limiter_delay_ps (CTLE output to sampler input) | 19.9 | ps |
+| lane_deck_cpu_s (the transistor deck alone) | 552.9 | CPU s |
+| bench_cpu_s (pick and deck) | 697.1 | CPU s |
+
+The worst setup and hold of each demux handover at tt, in ps (D0, D180, E90, E270):
+
+| handover | setup | hold |
+|---|---|---|
+| sampler to first stage (c3) | 86.3, 80.9, 80.3, 75.5 | 78.1, 84.2, 78.4, 84.1 |
+| first to second stage (pd) | 258.7, 181.9, 249.0, 172.2 | 61.5, 138.3, 70.6, 147.5 |
+| second stage to c1p5_data falling | 239.2, 162.2, 197.8, 120.6 | 350.5, 350.6, 381.9, 381.9 |
+| word latches at c1p5_data rising | 565.8, 488.5, 524.4, 447.0 | 24.1, 24.2, 54.8, 54.9 |
+
+Over all seven lane runs the smallest handover margin is the word-latch hold of the data demuxes, 18.5 ps at ff.
+The deck takes 9.2 CPU minutes at tt, and each of the seven lane runs took between 8.6 and 9.7 CPU minutes for the
+deck and 10.9 to 12.5 for the whole bench.
+
+### Blocks at the typical corner
+
+Currents drawn from vdd at tt, from each block's own bench: CTLE 4.02 mA, limiter 4.85 mA, clock buffers, PI slices
+and CML-to-CMOS 3.91 mA, samplers 0.14 mA, dividers, reset retimer and demultiplexers 0.11 mA, bias 0.29 mA.
+The limiter's swing DAC gives 198 to 295 mVppd in 13.9 mV steps at tt, and the interpolator's 128 codes give an
+average step of 2.80 degrees with no reversal and an INL of 3.3 degrees at tt (hand sweep with `pi/sweep.py`, not
+the sign-off bench).
 
 ## Using it
 
