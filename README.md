@@ -129,7 +129,8 @@ deck and 10.9 to 12.5 for the whole bench.
 
 ### Blocks at the typical corner
 
-Currents drawn from vdd at tt, from each block's own bench: CTLE 4.02 mA, limiter 4.85 mA, clock buffers, PI slices
+Currents drawn from vdd at tt, from block-level hand simulations made during design and not repeated by a committed
+bench (schematic): CTLE 4.02 mA, limiter 4.85 mA, clock buffers, PI slices
 and CML-to-CMOS 3.91 mA, samplers 0.14 mA, dividers, reset retimer and demultiplexers 0.11 mA, bias 0.29 mA.
 The limiter's swing DAC gives 198 to 295 mVppd in 13.9 mV steps at tt, and the interpolator's 128 codes give an
 average step of 2.80 degrees with no reversal and an INL of 3.3 degrees at tt (hand sweep with `pi/sweep.py`, not
@@ -178,7 +179,8 @@ training. The pending row `logic_codes` says so.
 
 The sampler's output latch is not a NAND SR latch. A NAND latch's second output followed its first by 16 to 22 ps,
 and the full decision took 57 ps at ss before mismatch, against the 60 ps limit. The latch that drives q and qb
-together decides in 31 ps at ss.
+together decides in 31 ps at ss (hand simulation at 20 mV without mismatch, schematic). Bench `sampler` with its 30
+mismatch draws is not built yet.
 
 `rst_sync` is a leaf that the plan did not have. The data and edge dividers run on clocks 41.7 ps apart, so a reset
 that is not related to either clock started the edge divider a 6 GHz cycle early in 2 of 8 releases (bench
