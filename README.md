@@ -56,7 +56,8 @@ in the order D0.q0, E90.q0, D180.q0, E270.q0, D0.q1 and so on.
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` (that is, `make check`, whose `signoff run
+`make lane` at commit 38b8caa printed the same typical-lane figures as below. Every figure in this section comes
+from one run: `.ci/run` (that is, `make check`, whose `signoff run
 signoff/beicap_rx.toml` ran every bench at every corner) on a clean clone of commit c847680, on 2026-12-20. All
 silicon figures are schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is
 extracted, and the link model is not built yet. The cable is a bench model. The last line of that run was
@@ -144,7 +145,7 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/p
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, prints its figures and draws `doc/plots/lane_eye_tt.png` |
+| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim` (which also runs it at -40 C for the cold rows), prints its figures and draws `doc/plots/lane_eye_tt.png`; about 12 CPU minutes a run |
 | `make check` | makes the venv, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole, and prints `signoff/pending` |
 | `make test` | the pytest cases alone |
 | `make bench BENCH=ctle CORNER=ss` | one bench at one corner |
