@@ -367,7 +367,7 @@ def clock_load_lines(vdd):
     return lines
 
 
-def data_path_delay(setup, code, amplitude):
+def data_path_delay(setup, amplitude):
     # CTLE output to sampler input, driven at the CTLE-output amplitude the pick predicts
     lines = setup.prologue("lane pick: limiter delay", ["la"])
     common = setup.vdd - 0.15
@@ -513,10 +513,10 @@ def handover_margins(setup, table, window):
     return figures
 
 
-def analyse(setup, table, pattern, rst_release, stop, pi_code):
+def analyse(setup, table, pattern, stop):
     figures = {}
     t, ctle = table["ctle"]
-    first_bit = arrival_time(setup) + SETTLE_BITS * UI
+    first_bit = setup.flight + SETTLE_BITS * UI
     # the linearized record ends on the last whole print step before the stop time
     window = (first_bit, min(stop, t[-1]))
 
@@ -574,10 +574,6 @@ def analyse(setup, table, pattern, rst_release, stop, pi_code):
     return figures
 
 
-def arrival_time(setup):
-    return setup.flight
-
-
 def main():
     setup = Setup()
     started = time.time()
@@ -587,7 +583,7 @@ def main():
     ctle_code, eye_height, peak_time, spent = pick_ctle_code(setup)
     cpu += spent
     setup.flight = TX_START + peak_time
-    limiter_delay, spent = data_path_delay(setup, ctle_code, eye_height)
+    limiter_delay, spent = data_path_delay(setup, eye_height)
     cpu += spent
     target = TX_START + peak_time + limiter_delay
     pi_code, clock_delay, edge_delay, spent = pick_phase(setup, target)
@@ -607,7 +603,7 @@ def main():
     names = [name for name, _ in saved]
     try:
         table = waves.read_wrdata(setup.folder / "lane.txt", names)
-        figures = analyse(setup, table, pattern, rst_release, stop, pi_code)
+        figures = analyse(setup, table, pattern, stop)
     except MeasureError as error:
         raise SystemExit(f"lane: measurement failed: {error}")
 
