@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/beicap_rx.toml
 CORNER ?= tt
 
-.PHONY: all venv test lane bench check clean
+.PHONY: all venv rtl test lane bench check clean
 
 all: check
 
@@ -18,8 +18,17 @@ $(VENV)/stamp: requirements.txt
 
 venv: $(VENV)/stamp
 
+# Synthesis of the logic, failing on an error or a latch
+rtl:
+	@mkdir -p build/rtl
+	@echo "rtl: synthesising rtl/*.sv, log in build/rtl/synth.log"
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; check -assert; stat" > /dev/null
+	@if grep -E '\$$_DLATCH|\$$dlatch|^[[:space:]]*Latch inferred' build/rtl/synth.log; then \
+		echo "rtl: latch inferred"; exit 1; fi
+	@echo "rtl: synthesis clean, no latch"
+
 # Measurement and model tests
-test: venv
+test: venv rtl
 	$(PY) -m pytest tests -q
 
 # Typical lane, its figures and its eye plot
@@ -35,7 +44,7 @@ bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Tests, then the whole sign-off, then what stays open
-check: test
+check: rtl test
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

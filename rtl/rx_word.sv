@@ -1,0 +1,54 @@
+`timescale 1ps/1ps
+// Word assembly and word clock
+
+module rx_word (
+    input  logic        clk_half,
+    input  logic        rst_half,
+    input  logic [3:0]  d0,
+    input  logic [3:0]  d180,
+    input  logic [3:0]  e90,
+    input  logic [3:0]  e270,
+    output logic        clk_word,
+    output logic [15:0] data_word,
+    output logic [15:0] edge_word
+);
+
+    logic       word_phase;
+    logic [7:0] data_now, edge_now;
+    logic [7:0] data_first, edge_first;
+
+    // Interleave the demux streams, oldest bit first
+    always_comb begin
+        for (int j = 0; j < 4; j++) begin
+            data_now[2*j]     = d0[j];
+            data_now[2*j + 1] = d180[j];
+            edge_now[2*j]     = e90[j];
+            edge_now[2*j + 1] = e270[j];
+        end
+    end
+
+    // The word is loaded on the cycle that ends with the word clock low, so it is stable for a whole
+    // 1.5 GHz cycle before the next rising word clock edge takes it.
+    always_ff @(posedge clk_half or posedge rst_half) begin
+        if (rst_half) begin
+            word_phase <= 1'b0;
+            data_first <= '0;
+            edge_first <= '0;
+            data_word  <= '0;
+            edge_word  <= '0;
+        end else begin
+            word_phase <= ~word_phase;
+            if (!word_phase) begin
+                data_first <= data_now;
+                edge_first <= edge_now;
+            end else begin
+                data_word <= {data_now, data_first};
+                edge_word <= {edge_now, edge_first};
+            end
+        end
+    end
+
+    // Drive the word clock from the divider register through a buffer
+    assign clk_word = word_phase;
+
+endmodule
