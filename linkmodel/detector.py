@@ -1,0 +1,143 @@
+"""Spectral-balance detector."""
+
+import math
+
+import numpy as np
+
+from . import channel, ctle, limiter
+from .params import CTLE_CODES, SWING_CODES, UI
+
+NOMINAL_HP_CORNER = 2e9
+NOMINAL_HP_BAND = 5e9
+NOMINAL_LP_CORNER = 500e6
+NOMINAL_RECTIFIER_GAIN = 2.0
+NOMINAL_RECTIFIER_TAU = 50e-9
+SAMPLES_PER_UI = 32
+
+
+def nominal_filters(freq):
+    # First-order high-pass, band-limited below 6 GHz, and first-order low-pass
+    s = 1j * freq
+    high = (s / NOMINAL_HP_CORNER) / (1 + s / NOMINAL_HP_CORNER) / (1 + s / NOMINAL_HP_BAND)
+    low = 1 / (1 + s / NOMINAL_LP_CORNER)
+    return high, low
+
+
+def on_harmonics(freq, response, harmonics, dc=0.0):
+    # Response at the harmonics of a periodic signal; nothing above the grid
+    values = np.zeros(harmonics.size, dtype=complex)
+    inside = (harmonics > 0) & (harmonics <= freq[-1])
+    values[inside] = channel.interpolate_smooth(freq, response, harmonics[inside])
+    values[harmonics == 0] = dc
+    return values
+
+
+def mean_square(spectrum, length):
+    # Parseval for the rfft of a real sequence of the given length
+    power = np.abs(spectrum) ** 2
+    total = power[0] + 2 * np.sum(power[1:])
+    if length % 2 == 0:
+        total -= power[-1]
+    return total / length ** 2
+
+
+def filtered_power(samples, step, freq, band_filter):
+    # Mean square of one period of a signal after a band filter
+    samples = np.asarray(samples, dtype=float)
+    harmonics = np.fft.rfftfreq(samples.size, step)
+    spectrum = np.fft.rfft(samples) * on_harmonics(freq, band_filter, harmonics, dc=abs(band_filter[0]))
+    return mean_square(spectrum, samples.size)
+
+
+def rectify(power, gain):
+    # Square law: the output moves by gain times the mean square input
+    return gain * power
+
+
+def periodic_signals(params, ctle_code, swing_code, symbols, cable="14"):
+    # CTLE output for one period of the symbols, built from its Fourier series
+    symbols = np.asarray(symbols, dtype=float)
+    length = symbols.size * SAMPLES_PER_UI
+    step = UI / SAMPLES_PER_UI
+    harmonics = np.fft.rfftfreq(length, step)
+    path = params.pad(cable) * ctle.response(params, ctle_code)
+    launch = channel.launch_spectrum(harmonics, 1.0)
+    symbol_spectrum = np.fft.fft(symbols)[np.arange(harmonics.size) % symbols.size]
+    series = on_harmonics(params.freq, path, harmonics) * launch * symbol_spectrum / (symbols.size * UI)
+    ctle_out = np.fft.irfft(series * length, n=length)
+
+    # Limiter output from the same spectrum
+    linear = on_harmonics(params.freq, limiter.response(params, params.freq), harmonics, dc=params.limiter_gain)
+    limiter_in = np.fft.irfft(series * linear * length, n=length)
+    limiter_out = limiter.limit(limiter_in, limiter.half_swing(params, swing_code))
+    return step, ctle_out, limiter_out
+
+
+def band_powers(params, ctle_code, swing_code, symbols, cable="14"):
+    # Mean squares after each band filter: (ctle_hp, limiter_hp, ctle_lp, limiter_lp)
+    step, ctle_out, limiter_out = periodic_signals(params, ctle_code, swing_code, symbols, cable)
+    return tuple(filtered_power(signal, step, params.freq, band_filter)
+                 for band_filter in (params.hp_filter, params.lp_filter)
+                 for signal in (ctle_out, limiter_out))
+
+
+def settle(start, target, duration, tau):
+    return target + (start - target) * math.exp(-duration / tau)
+
+
+def two_phase(difference, state, duration, tau, offset):
+    """One decision of a rectifier pair and its comparator.
+
+    difference is the settled rectifier output of pair 1 less pair 2 in the az phase, and state is
+    that output when the decision starts. Returns (decision, state at its end).
+    """
+    # Settle in the az phase, then after the swap
+    az = settle(state, difference, duration, tau)
+    swapped = settle(az, -difference, duration, tau)
+
+    # Latch the sign of the change with the residual offset
+    return int(az - swapped + offset > 0), swapped
+
+
+def balance_codes(params, swing_code, symbols, cable="14"):
+    """CTLE code where the high-pass decision changes sign, and swing code where the low-pass one does.
+
+    Noise-free and offset-free. The swing code is found at the CTLE balance code. With swing_code
+    None, both are searched in turn until they stop moving.
+    """
+    joint = swing_code is None
+    swing = SWING_CODES // 2 if joint else int(swing_code)
+    code = None
+    for _ in range(4 if joint else 1):
+        # High-pass balance over the CTLE codes
+        differences = []
+        for candidate in range(CTLE_CODES):
+            ctle_hp, limiter_hp, _, _ = band_powers(params, candidate, swing, symbols, cable)
+            differences.append(ctle_hp - limiter_hp)
+        new_code = crossing_code(differences)
+
+        # Low-pass balance over the swing codes at that CTLE code
+        differences = []
+        for candidate in range(SWING_CODES):
+            _, _, ctle_lp, limiter_lp = band_powers(params, new_code, candidate, symbols, cable)
+            differences.append(limiter_lp - ctle_lp)
+        new_swing = crossing_code(differences)
+        if joint and new_code == code and new_swing == swing:
+            break
+        code = new_code
+        swing = new_swing if joint else swing
+        found_swing = new_swing
+    return code, found_swing
+
+
+def crossing_code(differences):
+    # Code nearest the rise through zero of a difference that grows with the code
+    differences = np.asarray(differences, dtype=float)
+    if differences[0] >= 0:
+        return 0
+    if differences[-1] <= 0:
+        return differences.size - 1
+    above = int(np.argmax(differences > 0))
+    below = above - 1
+    fraction = -differences[below] / (differences[above] - differences[below])
+    return int(below + (fraction >= 0.5))
