@@ -28,33 +28,20 @@ module rx_cdr (
 
     logic        last_data, last_edge;
     logic [16:0] data_bits;
-    logic [15:0] edge_bits;
+    logic [15:0] edge_bits, flips, edge_differs;
     logic [4:0]  early_count, late_count;
     logic [4:0]  early_now, late_now, transitions_now, equal_now, mismatch_now;
 
     // Pair every edge bit with the data bits on either side of it
-    always_comb begin
-        data_bits = {data_word, last_data};
-        edge_bits = {edge_word[14:0], last_edge};
-        early_now = '0;
-        late_now = '0;
-        transitions_now = '0;
-        equal_now = '0;
-        mismatch_now = '0;
-        for (int k = 0; k < 16; k++) begin
-            if (data_bits[k] != data_bits[k + 1]) begin
-                transitions_now++;
-                if (edge_bits[k] == data_bits[k])
-                    early_now++;
-                else
-                    late_now++;
-            end else begin
-                equal_now++;
-                if (edge_bits[k] != data_bits[k])
-                    mismatch_now++;
-            end
-        end
-    end
+    assign data_bits = {data_word, last_data};
+    assign edge_bits = {edge_word[14:0], last_edge};
+    assign flips = data_bits[16:1] ^ data_bits[15:0];
+    assign edge_differs = edge_bits ^ data_bits[15:0];
+    assign early_now = 5'($countones(flips & ~edge_differs));
+    assign late_now = 5'($countones(flips & edge_differs));
+    assign transitions_now = 5'($countones(flips));
+    assign equal_now = 5'($countones(~flips));
+    assign mismatch_now = 5'($countones(~flips & edge_differs));
 
     // Register the detector counts
     always_ff @(posedge clk or posedge rst) begin

@@ -22,12 +22,13 @@ module rx_pi_encode (
         else
             units_on = {1'b0, position};
 
-        for (int unit = 0; unit < 32; unit++)
-            therm[unit] = (unit < units_on);
-
         // Invert I in quadrants 1 and 2, Q in 2 and 3
         sign_i = (quadrant == 2'd1) || (quadrant == 2'd2);
         sign_q = quadrant[1];
+    end
+
+    for (genvar unit = 0; unit < 32; unit++) begin : units
+        assign therm[unit] = (units_on > unit);
     end
 
 endmodule

@@ -15,36 +15,33 @@ module rx_prbs (
     localparam logic [4:0] LOSS_ERRORS = 5'd8;
 
     logic [30:0] history, history_next;
+    logic [15:0] predicted7, predicted31, predicted, received, predicted_reversed;
     logic [5:0]  seeded, seeded_next;
     logic [4:0]  errors_next;
-    logic        predicted;
     logic        seed_ready;
 
-    // Seed from the data, then run on the own generator so that an error is counted once
-    always_comb begin
-        history_next = history;
-        seeded_next = seeded;
-        errors_next = '0;
-        for (int k = 0; k < 16; k++) begin
-            predicted = use_prbs31 ? (history_next[30] ^ history_next[27])
-                                   : (history_next[6] ^ history_next[5]);
-            if (synced) begin
-                if (data_word[k] != predicted)
-                    errors_next++;
-                history_next = {history_next[29:0], predicted};
-            end else begin
-                history_next = {history_next[29:0], data_word[k]};
-                if (seeded_next != 6'd63)
-                    seeded_next++;
-            end
-        end
-
-        // Reject an all-zero seed, the lock-up state of both polynomials
-        if (use_prbs31)
-            seed_ready = (seeded_next >= 6'd31) && (history_next != '0);
+    // Predict the word from the history, newest history bit at index 0
+    for (genvar k = 0; k < 16; k++) begin : predict
+        if (k < 6)
+            assign predicted7[k] = history[6 - k] ^ history[5 - k];
+        else if (k == 6)
+            assign predicted7[k] = history[0] ^ predicted7[0];
         else
-            seed_ready = (seeded_next >= 6'd7) && (history_next[6:0] != '0);
+            assign predicted7[k] = predicted7[k - 7] ^ predicted7[k - 6];
+        assign predicted31[k] = history[30 - k] ^ history[27 - k];
+        assign received[15 - k] = data_word[k];
+        assign predicted_reversed[15 - k] = predicted[k];
     end
+
+    // Seed from the data, then run on the own generator so that an error is counted once
+    assign predicted = use_prbs31 ? predicted31 : predicted7;
+    assign errors_next = 5'($countones(predicted ^ data_word));
+    assign history_next = synced ? {history[14:0], predicted_reversed} : {history[14:0], received};
+    assign seeded_next = (seeded > 6'd47) ? 6'd63 : seeded + 6'd16;
+
+    // Reject an all-zero seed, the lock-up state of both polynomials
+    assign seed_ready = use_prbs31 ? (seeded_next >= 6'd31) && (history_next != '0)
+                                   : (seeded_next >= 6'd7) && (history_next[6:0] != '0);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin

@@ -18,14 +18,8 @@ module rx_word (
     logic [7:0] data_first, edge_first;
 
     // Interleave the demux streams, oldest bit first
-    always_comb begin
-        for (int j = 0; j < 4; j++) begin
-            data_now[2*j]     = d0[j];
-            data_now[2*j + 1] = d180[j];
-            edge_now[2*j]     = e90[j];
-            edge_now[2*j + 1] = e270[j];
-        end
-    end
+    assign data_now = {d180[3], d0[3], d180[2], d0[2], d180[1], d0[1], d180[0], d0[0]};
+    assign edge_now = {e270[3], e90[3], e270[2], e90[2], e270[1], e90[1], e270[0], e90[0]};
 
     // The word is loaded on the cycle that ends with the word clock low, so it is stable for a whole
     // 1.5 GHz cycle before the next rising word clock edge takes it.
