@@ -7,6 +7,7 @@ from .params import TX_EDGE, UI
 SAMPLES_PER_UI = 64
 PRE_CURSORS = 3
 POST_CURSORS = 40
+BASELINE_HALF_WIDTH = 1e-9
 
 # Bench coax per metre of length
 LENGTH_17 = 1.213
@@ -74,9 +75,18 @@ def pulse_response(freq, response, amplitude):
     return t, samples
 
 
+def without_baseline(t, pulse):
+    # The inverse FFT spreads the pulse area evenly over its 100 ns period, because the 16 kHz AC coupling
+    # cannot show in it. Take that level back out, read half a period away from the peak.
+    span = t[-1] + (t[1] - t[0])
+    far = (t[int(np.argmax(np.abs(pulse)))] + span / 2) % span
+    window = np.abs(t - far) < BASELINE_HALF_WIDTH
+    return t, pulse - np.mean(pulse[window])
+
+
 def step_response(freq, response, amplitude):
     # Sum the pulses of every UI from launch on
-    t, pulse = pulse_response(freq, response, amplitude)
+    t, pulse = without_baseline(*pulse_response(freq, response, amplitude))
     per_ui = int(round(UI / (t[1] - t[0])))
     return t, np.cumsum(pulse.reshape(-1, per_ui), axis=0).reshape(-1)
 

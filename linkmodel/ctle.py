@@ -6,18 +6,19 @@ from scipy import optimize
 from .params import CTLE_CODES
 
 STAGES = 2
-DC_GAIN = 0.33
-DEGENERATION = 3.0
+DC_GAIN = 0.52
+STAGE_POLE_HZ = 3e9
 OUTPUT_POLE_HZ = 25e9
 BOOST_FREQ = 6e9
 BOOST_CODE0_DB = 3.5
 BOOST_CODE31_DB = 13.0
+DC_LOSS_PER_BOOST = 0.2
 
 
-def stage(freq, zero_hz, degeneration=DEGENERATION, output_pole_hz=OUTPUT_POLE_HZ):
-    # Degenerated pair: the zero of Rs*Ceff, its pole (1 + gm*Rs/2) above, and the load pole
+def stage(freq, zero_hz, pole_hz=STAGE_POLE_HZ, output_pole_hz=OUTPUT_POLE_HZ):
+    # Degenerated pair: zero, degeneration pole and load pole
     s = 1j * freq
-    return (1 + s / zero_hz) / ((1 + s / (degeneration * zero_hz)) * (1 + s / output_pole_hz))
+    return (1 + s / zero_hz) / ((1 + s / pole_hz) * (1 + s / output_pole_hz))
 
 
 def boost_db(freq, response):
@@ -31,16 +32,18 @@ def zero_for_boost(target_db):
         single = stage(np.array([1.0, BOOST_FREQ]), 10 ** log_zero)
         return STAGES * 20 * np.log10(abs(single[1]) / abs(single[0])) - target_db
 
-    return 10 ** optimize.brentq(error, 8.0, 12.0, xtol=1e-9)
+    return 10 ** optimize.brentq(error, 7.0, np.log10(STAGE_POLE_HZ), xtol=1e-9)
 
 
 def nominal_response(freq):
     # Boost in even dB steps from code 0 to code 31
     targets = np.linspace(BOOST_CODE0_DB, BOOST_CODE31_DB, CTLE_CODES)
     responses = np.empty((CTLE_CODES, freq.size), dtype=complex)
-    per_stage_gain = DC_GAIN ** (1 / STAGES)
     for code, target in enumerate(targets):
-        responses[code] = (per_stage_gain * stage(freq, zero_for_boost(target))) ** STAGES
+        # The pole stays put while the zero moves down, so the boost is a shelf from about 1 GHz on. The DC
+        # gain falls 0.2 dB a dB of boost, which makes over-equalizing a short cable cost eye height.
+        dc_gain = DC_GAIN * 10 ** (-DC_LOSS_PER_BOOST * (target - BOOST_CODE0_DB) / 20)
+        responses[code] = dc_gain * stage(freq, zero_for_boost(target)) ** STAGES
     return responses
 
 

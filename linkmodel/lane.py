@@ -16,7 +16,6 @@ PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "dead")
 CYCLE_BITS = 8
 PRE_UI = 4
 POST_UI = 160
-BASELINE_HALF_WIDTH = 1e-9
 PRBS31_PERIOD_BITS = 8192
 RANDOM_BLOCK = 1 << 16
 RUN_CHUNK = 1 << 14
@@ -54,15 +53,6 @@ def sample_kernel(times, jitter, noise, pulse, first, dt, symbols, tx_start, tx_
         # Limit, then decide with offset and noise
         limited = half * math.tanh(v / half)
         out[n] = 1 if limited + offset + noise[n] > 0 else 0
-
-
-def without_baseline(t, pulse):
-    # The inverse FFT spreads the pulse area evenly over its 100 ns period, because the 16 kHz AC coupling
-    # cannot show in it. Take that level back out, read half a period away from the peak.
-    span = t[-1] + (t[1] - t[0])
-    far = (t[int(np.argmax(np.abs(pulse)))] + span / 2) % span
-    window = np.abs(t - far) < BASELINE_HALF_WIDTH
-    return t, pulse - np.mean(pulse[window])
 
 
 class LaneModel:
@@ -145,7 +135,7 @@ class LaneModel:
             params = self.params
             path = (params.pad(self.cable) * ctle.response(params, ctle_code) * limiter.response(params, params.freq)
                     * sampler.aperture(params.freq, params.sampler_aperture))
-            t, pulse = without_baseline(*channel.pulse_response(params.freq, path, params.tx_emf))
+            t, pulse = channel.without_baseline(*channel.pulse_response(params.freq, path, params.tx_emf))
             dt = t[1] - t[0]
             per_ui = int(round(UI / dt))
             peak = int(np.argmax(np.abs(pulse)))
@@ -203,6 +193,11 @@ class LaneModel:
         elif data_code != self._code:
             self._phase += clock.phase_move(self.params.clock_delay, self._code, data_code)
         self._code = data_code
+
+    @property
+    def data_phase(self):
+        """Data clock phase after the bench I edge (s), accumulated over every code move so far."""
+        return self._phase
 
     def _check_codes(self, ctle_code, swing_code, data_code):
         if not (0 <= ctle_code < CTLE_CODES and 0 <= swing_code < SWING_CODES and 0 <= data_code < PI_CODES):
@@ -288,7 +283,7 @@ class LaneModel:
         """CTLE-output differential voltage at times t for bits launched from TX_START at 0 ppm."""
         bits = np.asarray(pattern_bits, dtype=float)
         t = np.asarray(t, dtype=float)
-        pulse_t, pulse = without_baseline(*self.ctle_pulse(int(ctle_code)))
+        pulse_t, pulse = channel.without_baseline(*self.ctle_pulse(int(ctle_code)))
         dt = pulse_t[1] - pulse_t[0]
         per_ui = int(round(UI / dt))
         train = np.zeros(bits.size * per_ui)
