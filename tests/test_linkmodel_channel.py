@@ -1,22 +1,34 @@
 # Link model channel and pulse
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from linkmodel import channel
 from linkmodel.params import TX_EDGE, UI, frequency_grid, nominal_params
 
-ROOT = Path(__file__).resolve().parent.parent
+
+def reference_pulse(f, response):
+    # The lane bench's first pick, written out again: 0.8 V for one UI, UI/64 steps, no DC term
+    spectrum = 0.8 * UI * np.sinc(f * UI) * np.sinc(f * TX_EDGE) * np.exp(-1j * np.pi * f * UI)
+    step = f[1] - f[0]
+    count = int(round(32 / UI / step)) + 1
+    full = np.zeros(count, dtype=complex)
+    full[1:len(f) + 1] = response * spectrum
+    n = 2 * (count - 1)
+    return np.arange(n) / (step * n), np.fft.irfft(full, n=n) * step * n
 
 
-def load_lane_bench():
-    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def reference_eye(t, pulse):
+    per_ui = int(round(UI / (t[1] - t[0])))
+    peak = int(np.argmax(pulse))
+    best = (-np.inf, t[peak])
+    for shift in range(-per_ui // 2, per_ui // 2 + 1):
+        centre = peak + shift
+        cursors = pulse[centre - 3 * per_ui:centre + 41 * per_ui:per_ui]
+        height = 2 * (pulse[centre] - (np.sum(np.abs(cursors)) - abs(pulse[centre])))
+        if height > best[0]:
+            best = (height, t[centre])
+    return best
 
 
 def ramp_response(t, tau):
@@ -42,16 +54,15 @@ def test_single_pole_pulse_matches_closed_form():
     assert UI - edge < peak < UI + edge
 
 
-def test_pulse_and_eye_match_the_lane_bench():
-    print("pulse response and pulse eye against benches/lane.py")
-    lane = load_lane_bench()
+def test_pulse_and_eye_match_the_lane_bench_method():
+    print("pulse response and pulse eye against the lane bench's method")
     params = nominal_params()
     response = params.pad14 * params.ctle[12]
     t, pulse = channel.pulse_response(params.freq, response, params.tx_emf)
-    t_bench, pulse_bench = lane.pulse_response(params.freq, response)
-    assert np.array_equal(t, t_bench)
-    assert np.allclose(pulse, pulse_bench, rtol=0, atol=1e-12)
-    assert channel.pulse_eye(t, pulse) == lane.pulse_eye(t_bench, pulse_bench)
+    t_reference, pulse_reference = reference_pulse(params.freq, response)
+    assert np.array_equal(t, t_reference)
+    assert np.allclose(pulse, pulse_reference, rtol=0, atol=1e-12)
+    assert channel.pulse_eye(t, pulse) == reference_eye(t_reference, pulse_reference)
 
 
 def test_step_is_the_running_sum_of_pulses():
