@@ -86,6 +86,8 @@ class LaneModel:
         self._cycle = 0
         self._code = None
         self._phase = 0.0
+        self._edge_code = None
+        self._edge_phase = 0.0
         self._rectifier_state = {"hp": 0.0, "lp": 0.0}
         self._data_steps = UI * np.arange(CYCLE_BITS)
         self._out = np.zeros(2 * CYCLE_BITS, dtype=np.uint8)
@@ -186,13 +188,18 @@ class LaneModel:
                       limiter.half_swing(self.params, swing_code), self.params.sampler_offset, out)
         return out
 
-    def _set_phase(self, data_code):
-        # Accumulate the interpolator's moves so that a turn through code 0 is one period and not a jump
+    def _set_phase(self, data_code, edge_code=None):
+        # Accumulate each slice's moves so that a turn through code 0 is one period and not a jump
+        delays = self.params.clock_delay
+        edge_code = clock.edge_code(data_code) if edge_code is None else edge_code
         if self._code is None:
-            self._phase = self.params.clock_delay[data_code]
-        elif data_code != self._code:
-            self._phase += clock.phase_move(self.params.clock_delay, self._code, data_code)
+            self._phase = delays[data_code]
+            self._edge_phase = self._phase + (delays[edge_code] - delays[data_code]) % PERIOD
+        else:
+            self._phase += clock.phase_move(delays, self._code, data_code)
+            self._edge_phase += clock.phase_move(delays, self._edge_code, edge_code)
         self._code = data_code
+        self._edge_code = edge_code
 
     @property
     def data_phase(self):
@@ -203,17 +210,23 @@ class LaneModel:
         if not (0 <= ctle_code < CTLE_CODES and 0 <= swing_code < SWING_CODES and 0 <= data_code < PI_CODES):
             raise ValueError(f"LaneModel: codes out of range: ctle {ctle_code}, swing {swing_code}, data {data_code}")
 
-    def cycle(self, ctle_code, swing_code, data_code):
-        """Data and edge bits of the next 1.5 GHz cycle, oldest first."""
+    def cycle(self, ctle_code, swing_code, data_code, edge_code=None):
+        """Data and edge bits of the next 1.5 GHz cycle, oldest first.
+
+        The edge slice runs at data_code + 32 unless edge_code is given.
+        """
         ctle_code, swing_code, data_code = int(ctle_code), int(swing_code), int(data_code)
         self._check_codes(ctle_code, swing_code, data_code)
-        self._set_phase(data_code)
+        if edge_code is not None:
+            edge_code = int(edge_code)
+            self._check_codes(ctle_code, swing_code, edge_code)
+        self._set_phase(data_code, edge_code)
 
-        # D0 and D180 alternate a UI apart, E90 and E270 lag them by the edge clock
-        start = CLOCK_START + self._cycle * 4 * PERIOD + self._phase
+        # D0 and D180 alternate a UI apart, and so do E90 and E270 on the edge clock
+        base = CLOCK_START + self._cycle * 4 * PERIOD
         times = self._times
-        np.add(self._data_steps, start, out=times[:CYCLE_BITS])
-        np.add(times[:CYCLE_BITS], clock.edge_lag(self.params.clock_delay, data_code), out=times[CYCLE_BITS:])
+        np.add(self._data_steps, base + self._phase, out=times[:CYCLE_BITS])
+        np.add(self._data_steps, base + self._edge_phase, out=times[CYCLE_BITS:])
         self._cycle += 1
         out = self._sample(ctle_code, swing_code, times, self._out)
         return out[:CYCLE_BITS].copy(), out[CYCLE_BITS:].copy()
@@ -223,7 +236,7 @@ class LaneModel:
         ctle_code, swing_code, data_code = int(ctle_code), int(swing_code), int(data_code)
         self._check_codes(ctle_code, swing_code, data_code)
         self._set_phase(data_code)
-        lag = clock.edge_lag(self.params.clock_delay, data_code)
+        lag = self._edge_phase - self._phase
         data_bits = np.empty(cycles * CYCLE_BITS, dtype=np.uint8)
         edge_bits = np.empty(cycles * CYCLE_BITS, dtype=np.uint8)
         done = 0

@@ -121,6 +121,7 @@ def test_dead_transmitter_decides_on_offset_and_noise(params, codes):
 
 def test_nominal_cable_reach():
     print("best-eye code at 4 and 19 dB, errors at 35 dB")
+    # PRBS7 still leaves a window of about 0.3 UI open at 30 dB, so the closed case is taken further out
     assert LaneModel(nominal_params(4.0)).best_code() == 0
     assert LaneModel(nominal_params(19.0)).best_code() == 31
     far = LaneModel(nominal_params(35.0))
@@ -140,3 +141,14 @@ def test_model_eye_against_the_pulse_eye(params, codes):
     print(f"height {height * 1e3:.1f} mV, width {width:.3f} UI, pulse estimate {predicted * 1e3:.1f} mV")
     assert height == pytest.approx(predicted, rel=0.2)
     assert 0.5 < width < 1.0
+
+
+def test_edge_slice_on_its_own_code(params, codes):
+    print("edge slice moved onto the data code")
+    best, centre = codes
+    model = LaneModel(params)
+    for _ in range(20):
+        data, edge = model.cycle(best, 4, centre)
+    for _ in range(20):
+        data, edge = model.cycle(best, 4, centre, edge_code=centre)
+    assert np.array_equal(data, edge)
