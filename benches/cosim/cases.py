@@ -1,0 +1,300 @@
+# Cocotb cases around the link model
+
+import json
+import os
+import time
+import traceback
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+
+from linkmodel.lane import LaneModel
+from linkmodel.params import LinkParams, nominal_params
+
+from . import registers as reg
+from .lane import Lane
+
+CLOCK_PS = 666
+CODES_PER_WORD_PER_PPM = 16 * 64 * 1e-6
+HISTOGRAM_WORDS = 4096
+CODE_TOLERANCE = 2
+
+# The model has no offset loop to settle, and failing cases end sooner with shorter time-outs
+QUICK = ((reg.OFFSET_WORDS, 64), (reg.LOCK_TIMEOUT, 4096), (reg.CHECK_TIMEOUT, 16384))
+
+
+def model_for(case):
+    if "params_path" in case:
+        params = LinkParams.load(case["params_path"])
+    else:
+        params = nominal_params(cable_loss_db=case.get("loss_db", 14.2))
+    return LaneModel(params, cable=case.get("cable", "14"), ppm=case.get("ppm", 0.0),
+                     jitter_rms=case.get("jitter_rms", 0.0), noise_rms=case.get("noise_rms", 0.0),
+                     seed=case.get("seed", 1), pattern=case.get("pattern", "prbs7"))
+
+
+def control_bits(case):
+    control = 0
+    if case.get("prbs31"):
+        control |= reg.PRBS31
+    if case.get("video"):
+        control |= reg.VIDEO
+    if case.get("skip_adapt"):
+        control |= reg.SKIP_ADAPT
+    return control
+
+
+async def bring_up(lane, case, start_code):
+    await lane.configure(control_bits(case), start_code=start_code, settings=QUICK)
+    await lane.bring_up(case.get("max_words", 40000))
+    status = await lane.status()
+    flags = await lane.read(reg.FLAGS)
+    return status, flags
+
+
+def summary(lane, status, flags):
+    ctle, swing, data_code = lane.codes
+    return {"ctle_code": ctle, "swing_code": swing, "pi_code": data_code,
+            "state": reg.STATES[min(status & reg.STATE_MASK, len(reg.STATES) - 1)],
+            "ready": bool(status & reg.READY), "beyond_reach": bool(status & reg.BEYOND_REACH),
+            "ctle_settled": bool(status & reg.CTLE_SETTLED), "swing_settled": bool(status & reg.SWING_SETTLED),
+            "ctle_pinned": bool(status & reg.CTLE_PINNED), "swing_pinned": bool(status & reg.SWING_PINNED),
+            "edge_misaligned": bool(flags & reg.EDGE_MISALIGNED), "flags": flags, "words": lane.words}
+
+
+# Cases
+
+async def case_reset(lane, case, unknown):
+    return {"passed": unknown == 0, "unknown_bits": unknown,
+            "message": f"{unknown} output bits unknown after reset"}
+
+
+async def case_registers(lane, case, unknown):
+    await lane.write(reg.CONTROL, 0)
+    mismatches = []
+    for address, data in ((reg.SCRATCH, 0xA5C3), (reg.SCRATCH, 0x5A3C), (reg.PHASE_WORDS, 300),
+                          (reg.LOOP_GAINS, 0x00A3), (reg.PRESET_17DB, 0x031F)):
+        await lane.write(address, data)
+        back = await lane.read(address)
+        if back != data:
+            mismatches.append(f"{address:#04x}: wrote {data:#06x}, read {back:#06x}")
+
+    # A read-only register keeps its value
+    before = await lane.read(reg.CODES)
+    await lane.write(reg.CODES, 0xFFFF)
+    if await lane.read(reg.CODES) != before:
+        mismatches.append("CODES took a write")
+    return {"passed": not mismatches, "message": "; ".join(mismatches) or "all registers read back"}
+
+
+async def case_adapt(lane, case, unknown):
+    best = lane.model.best_code()
+    status, flags = await bring_up(lane, case, case["start_code"])
+    result = summary(lane, status, flags)
+    result["best_code"] = best
+    result["adapt_words"] = await lane.read(reg.ADAPT_WORDS)
+    problems = []
+    if not result["ready"]:
+        problems.append(f"ended in {result['state']} without ready")
+    if abs(result["ctle_code"] - best) > CODE_TOLERANCE:
+        problems.append(f"CTLE code {result['ctle_code']} against best {best}")
+    if not result["ctle_settled"] or not result["swing_settled"]:
+        problems.append("a loop did not settle")
+    if result["beyond_reach"]:
+        problems.append("beyond_reach raised")
+    expected_pin = case.get("pinned_at")
+    if result["ctle_pinned"] and result["ctle_code"] != expected_pin:
+        problems.append(f"pinned at {result['ctle_code']}, which is not the end {expected_pin}")
+    result["passed"] = not problems
+    result["message"] = "; ".join(problems) or (f"CTLE {result['ctle_code']} (best {best}), "
+                                                 f"pinned {result['ctle_pinned']}, {result['adapt_words']} words")
+    return result
+
+
+async def case_no_lock(lane, case, unknown):
+    start = case.get("start_code", lane.model.best_code())
+    status, flags = await bring_up(lane, case, start)
+    result = summary(lane, status, flags)
+    result["ready_seen"] = lane.ready_seen
+    result["beyond_reach_seen"] = lane.beyond_seen
+    problems = []
+    if lane.ready_seen:
+        problems.append("ready asserted")
+    if case.get("expect") == "beyond_reach" and not result["beyond_reach"]:
+        problems.append(f"ended in {result['state']} without beyond_reach")
+    if case.get("expect") == "misaligned" and not result["edge_misaligned"]:
+        problems.append("edge_misaligned not flagged")
+    if case.get("expect_pinned") and not (result["ctle_settled"] and result["ctle_pinned"]):
+        problems.append("CTLE neither settled nor pinned")
+    result["passed"] = not problems
+    result["message"] = "; ".join(problems) or f"ended in {result['state']}, flags {flags:#04x}"
+    return result
+
+
+async def case_lock(lane, case, unknown):
+    status, flags = await bring_up(lane, case, lane.model.best_code())
+    result = summary(lane, status, flags)
+    if not result["ready"]:
+        result.update(passed=False, message=f"ended in {result['state']} without ready")
+        return result
+    codes = await lane.code_history(HISTOGRAM_WORDS)
+    words = np.arange(codes.size)
+    slope = np.polyfit(words, codes, 1)[0]
+    expected = abs(case["ppm"]) * CODES_PER_WORD_PER_PPM
+    residual = codes - np.polyval(np.polyfit(words, codes, 1), words)
+    result["slope_codes_per_word"] = float(slope)
+    result["dither_codes"] = float(np.ptp(residual))
+    result["dither_rms_codes"] = float(np.std(residual))
+    problems = []
+    # Judge the rate only, because the direction of the drift is the model's convention
+    if abs(abs(slope) - expected) > 0.1 * expected:
+        problems.append(f"code moved {slope:+.4f} a word against {expected:.4f} either way")
+    if result["edge_misaligned"]:
+        problems.append("edge_misaligned flagged on an aligned lane")
+    result["passed"] = not problems
+    result["message"] = "; ".join(problems) or (f"tracked {slope:.4f} codes a word, "
+                                                 f"dither {result['dither_codes']:.2f} codes")
+    return result
+
+
+async def case_eyescan(lane, case, unknown):
+    # The scan moves the data slice alone, which a model that ties the edge slice to it cannot show
+    if not lane.separate_edge:
+        return {"passed": False, "message": "the model's cycle() takes no edge code, so it puts the edge slice "
+                                            "at the data code + 32 and the data slice cannot be offset alone"}
+    status, flags = await bring_up(lane, case, lane.model.best_code())
+    result = summary(lane, status, flags)
+    if not result["ready"]:
+        result.update(passed=False, message=f"ended in {result['state']} without ready")
+        return result
+
+    # Note the lock phase, scan, then compare with where the lock phase has drifted to
+    before = await lane.code_history(256)
+    drift = np.polyfit(np.arange(before.size), before, 1)[0]
+    slope = np.sign(drift) * abs(case["ppm"]) * CODES_PER_WORD_PER_PPM
+    start_word = lane.words
+    lock_phase = np.mean(before - slope * np.arange(-before.size, 0))
+    await lane.write(reg.SCAN_WORDS, case.get("scan_words", 64))
+    await lane.write(reg.CONTROL, control_bits(case) | reg.RUN | reg.SCAN_START)
+    while lane.words < start_word + case.get("max_scan_words", 12000):
+        await lane.run_words(256)
+        if await lane.status() & reg.SCAN_DONE:
+            break
+    status = await lane.status()
+    done = bool(status & reg.SCAN_DONE)
+    after = await lane.code_history(64)
+    elapsed = np.arange(lane.words - after.size, lane.words) - start_word
+    # Unwrap the code after the scan onto the lock phase's turn
+    expected = lock_phase + slope * elapsed
+    offset = np.mean(after - expected)
+    offset -= 128 * np.round(offset / 128)
+    late = await lane.read(reg.SCAN_LATE)
+    early = await lane.read(reg.SCAN_EARLY)
+    limit = await lane.read(reg.SCAN_LIMIT)
+    result.update(scan_done=done, return_error_codes=float(offset), late_reach=late, early_reach=early)
+    problems = []
+    if not done:
+        problems.append("scan did not finish")
+    if abs(offset) > CODE_TOLERANCE:
+        problems.append(f"phase after return {offset:+.2f} codes from lock")
+    if not (0 < late < limit and 0 < early < limit):
+        problems.append(f"no eye edge found (reach {late} late, {early} early, limit {limit})")
+    result["passed"] = not problems
+    result["message"] = "; ".join(problems) or (f"returned {offset:+.2f} codes from lock, "
+                                                 f"eye {early} early to {late} late")
+    return result
+
+
+async def case_errors(lane, case, unknown):
+    status, flags = await bring_up(lane, case, lane.model.best_code())
+    result = summary(lane, status, flags)
+    if not result["ready"]:
+        result.update(passed=False, message=f"ended in {result['state']} without ready")
+        return result
+    await lane.run_words(64)
+    await lane.write(reg.ERROR_COUNT, 0)
+    await lane.run_words(256)
+    clean = await lane.read(reg.ERROR_COUNT)
+    injected = case.get("errors", 4)
+    for _ in range(injected):
+        lane.model.inject_error(1)
+        await lane.run_words(300)
+    counted = await lane.read(reg.ERROR_COUNT) - clean
+    result.update(errors_before=clean, injected=injected, counted=counted)
+    result["passed"] = clean == 0 and counted == injected
+    result["message"] = f"{injected} single errors injected, {counted} counted, {clean} before"
+    return result
+
+
+async def case_aligned(lane, case, unknown):
+    status, flags = await bring_up(lane, case, lane.model.best_code())
+    result = summary(lane, status, flags)
+    problems = []
+    if not result["ready"]:
+        problems.append(f"ended in {result['state']} without ready")
+    if result["edge_misaligned"]:
+        problems.append("edge_misaligned flagged on an aligned lane")
+    result["passed"] = not problems
+    result["message"] = "; ".join(problems) or "ready with the edge word aligned"
+    return result
+
+
+async def case_train(lane, case, unknown):
+    status, flags = await bring_up(lane, case, case["start_code"])
+    result = summary(lane, status, flags)
+    adapt_words = await lane.read(reg.ADAPT_WORDS)
+    train = {key: result[key] for key in ("ctle_code", "swing_code", "pi_code", "ready", "beyond_reach",
+                                          "ctle_settled", "swing_settled", "ctle_pinned", "swing_pinned")}
+    train["settled"] = bool(result["ctle_settled"] and result["swing_settled"])
+    train["pinned"] = bool(result["ctle_pinned"] or result["swing_pinned"])
+    train["adapt_words"] = adapt_words if bool(flags & reg.ADAPT_DONE) else None
+    train["histogram"] = {}
+    train["errors_after_ready"] = None
+    train["words_after_ready"] = 0
+    if result["ready"]:
+        await lane.write(reg.ERROR_COUNT, 0)
+        start = lane.words
+        codes = await lane.code_history(HISTOGRAM_WORDS)
+        wrapped = np.mod(np.round(codes).astype(int), 128)
+        values, counts = np.unique(wrapped, return_counts=True)
+        train["histogram"] = {str(int(v)): int(c) for v, c in zip(values, counts)}
+        train["errors_after_ready"] = await lane.read(reg.ERROR_COUNT)
+        train["words_after_ready"] = lane.words - start
+    train["trace"] = [{key: entry[key] for key in ("word", "ctle_code", "swing_code", "pi_code")}
+                      for entry in lane.trace]
+    result["train"] = train
+    result["passed"] = True
+    result["message"] = f"ended in {result['state']} at CTLE {result['ctle_code']}"
+    return result
+
+
+KINDS = {"reset": case_reset, "registers": case_registers, "adapt": case_adapt, "no_lock": case_no_lock,
+         "lock": case_lock, "eyescan": case_eyescan, "errors": case_errors, "aligned": case_aligned, "train": case_train}
+
+
+@cocotb.test()
+async def run_cases(dut):
+    config = json.loads(Path(os.environ["COSIM_CONFIG"]).read_text())
+    results_path = Path(os.environ["COSIM_RESULTS"])
+    cocotb.start_soon(Clock(dut.clk_half, CLOCK_PS, unit="ps", impl="gpi").start())
+    results = []
+    for case in config["cases"]:
+        started = time.process_time()
+        print(f"cosim: case {case['name']} starting", flush=True)
+        try:
+            lane = Lane(dut, model_for(case), edge_late=case.get("edge_late", False))
+            await lane.reset()
+            unknown = lane.unknown_output_bits()
+            result = await KINDS[case["kind"]](lane, case, unknown)
+            result["unknown_bits"] = unknown
+        except Exception as error:
+            result = {"passed": False, "message": f"{type(error).__name__}: {error}",
+                      "traceback": traceback.format_exc()}
+        result["name"] = case["name"]
+        result["cpu_s"] = round(time.process_time() - started, 1)
+        print(f"cosim: case {case['name']} {'passed' if result['passed'] else 'FAILED'}: {result['message']}",
+              flush=True)
+        results.append(result)
+        results_path.write_text(json.dumps(results, indent=1, default=float))
