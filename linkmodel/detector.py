@@ -105,29 +105,23 @@ def balance_codes(params, swing_code, symbols, cable="14"):
     Noise-free and offset-free. The swing code is found at the CTLE balance code. With swing_code
     None, both are searched in turn until they stop moving.
     """
-    joint = swing_code is None
-    swing = SWING_CODES // 2 if joint else int(swing_code)
-    code = None
-    for _ in range(4 if joint else 1):
+    swing = SWING_CODES // 2 if swing_code is None else int(swing_code)
+    found = None
+    for _ in range(4 if swing_code is None else 1):
         # High-pass balance over the CTLE codes
-        differences = []
-        for candidate in range(CTLE_CODES):
-            ctle_hp, limiter_hp, _, _ = band_powers(params, candidate, swing, symbols, cable)
-            differences.append(ctle_hp - limiter_hp)
-        new_code = crossing_code(differences)
+        high = [np.subtract(*band_powers(params, code, swing, symbols, cable)[:2]) for code in range(CTLE_CODES)]
+        code = crossing_code(high)
 
         # Low-pass balance over the swing codes at that CTLE code
-        differences = []
-        for candidate in range(SWING_CODES):
-            _, _, ctle_lp, limiter_lp = band_powers(params, new_code, candidate, symbols, cable)
-            differences.append(limiter_lp - ctle_lp)
-        new_swing = crossing_code(differences)
-        if joint and new_code == code and new_swing == swing:
+        low = [np.subtract(*band_powers(params, code, candidate, symbols, cable)[3:1:-1])
+               for candidate in range(SWING_CODES)]
+        result = (code, crossing_code(low))
+        if result == found:
             break
-        code = new_code
-        swing = new_swing if joint else swing
-        found_swing = new_swing
-    return code, found_swing
+        found = result
+        if swing_code is None:
+            swing = found[1]
+    return found
 
 
 def crossing_code(differences):

@@ -56,20 +56,13 @@ class LinkParams:
         # Coerce and check every field
         if not isinstance(self.corner, str) or not self.corner:
             raise ParamsError(f"{source}: corner must be a non-empty string")
-        nf = None
         for field in dataclasses.fields(self):
-            if field.name == "corner":
-                continue
-            shape = SHAPES[field.name]
-            value = self._coerce(field.name, shape, source)
-            if shape == "nf":
-                nf = value.size if nf is None else nf
-                if value.shape != (nf,):
-                    raise ParamsError(f"{source}: {field.name} has shape {value.shape}, expected ({nf},)")
-            elif shape == "code_nf":
-                if nf is not None and value.shape != (CTLE_CODES, nf):
-                    raise ParamsError(f"{source}: ctle has shape {value.shape}, expected ({CTLE_CODES}, {nf})")
-            setattr(self, field.name, value)
+            if field.name != "corner":
+                setattr(self, field.name, self._coerce(field.name, SHAPES[field.name], source))
+        nf = self.freq.size
+        for name in ("pad14", "pad17", "hp_filter", "lp_filter"):
+            if getattr(self, name).shape != (nf,):
+                raise ParamsError(f"{source}: {name} has shape {getattr(self, name).shape}, expected ({nf},)")
 
         # Frequency grid and signs
         steps = np.diff(self.freq)
