@@ -1,6 +1,6 @@
 * bias
 * replica-loop bias currents, I*R held over the resistor spread
-.subckt bias iref ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff ibias_clki ibias_clkq ibias_pid ibias_pie vdd vss
+.subckt bias iref ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff ibias_clki ibias_clkq ibias_pid ibias_pie ibias_rect_hp1 ibias_rect_lp1 ibias_rect_hp2 ibias_rect_lp2 ibias_cmp_hp ibias_cmp_lp vdd vss
 
 * reference diode, 2 fins at the bench's 20 uA
 Nref iref iref vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
@@ -79,6 +79,26 @@ Npiea pie_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e
 Npieb pie_s2 pgate pie_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
 Npiec ibias_pie pgate pie_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
 
+* detector sources, one a rectifier and one a comparator
+Nrecthp1a recthp1_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrecthp1b recthp1_s2 pgate recthp1_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrecthp1c ibias_rect_hp1 pgate recthp1_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrectlp1a rectlp1_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrectlp1b rectlp1_s2 pgate rectlp1_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrectlp1c ibias_rect_lp1 pgate rectlp1_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrecthp2a recthp2_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrecthp2b recthp2_s2 pgate recthp2_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrecthp2c ibias_rect_hp2 pgate recthp2_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrectlp2a rectlp2_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrectlp2b rectlp2_s2 pgate rectlp2_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nrectlp2c ibias_rect_lp2 pgate rectlp2_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Ncmphpa cmphp_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Ncmphpb cmphp_s2 pgate cmphp_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Ncmphpc ibias_cmp_hp pgate cmphp_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Ncmplpa cmplp_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Ncmplpb cmplp_s2 pgate cmplp_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Ncmplpc ibias_cmp_lp pgate cmplp_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+
 Cw_vref vref vss {0.15f*wire}
 Cw_replica replica vss {0.15f*wire}
 Cw_tail tail vss {0.15f*wire}
@@ -116,4 +136,16 @@ Cw_loadb_s1 loadb_s1 vss {0.15f*wire}
 Cw_loadb_s2 loadb_s2 vss {0.15f*wire}
 Cw_rep_s1 rep_s1 vss {0.15f*wire}
 Cw_rep_s2 rep_s2 vss {0.15f*wire}
+Cw_recthp1_s1 recthp1_s1 vss {0.15f*wire}
+Cw_recthp1_s2 recthp1_s2 vss {0.15f*wire}
+Cw_rectlp1_s1 rectlp1_s1 vss {0.15f*wire}
+Cw_rectlp1_s2 rectlp1_s2 vss {0.15f*wire}
+Cw_recthp2_s1 recthp2_s1 vss {0.15f*wire}
+Cw_recthp2_s2 recthp2_s2 vss {0.15f*wire}
+Cw_rectlp2_s1 rectlp2_s1 vss {0.15f*wire}
+Cw_rectlp2_s2 rectlp2_s2 vss {0.15f*wire}
+Cw_cmphp_s1 cmphp_s1 vss {0.15f*wire}
+Cw_cmphp_s2 cmphp_s2 vss {0.15f*wire}
+Cw_cmplp_s1 cmplp_s1 vss {0.15f*wire}
+Cw_cmplp_s2 cmplp_s2 vss {0.15f*wire}
 .ends

@@ -7,12 +7,16 @@
 + te31 te30 te29 te28 te27 te26 te25 te24 te23 te22 te21 te20 te19 te18 te17 te16 te15 te14 te13 te12
 + te11 te10 te9 te8 te7 te6 te5 te4 te3 te2 te1 te0 sie sqe
 + rst qd0_3 qd0_2 qd0_1 qd0_0 qd180_3 qd180_2 qd180_1 qd180_0 qe90_3 qe90_2 qe90_1 qe90_0
-+ qe270_3 qe270_2 qe270_1 qe270_0 c1p5d vdd vss
++ qe270_3 qe270_2 qe270_1 qe270_0 c1p5d swap az dclk hp lp vdd vss
 
 * input and equaliser
 xterm padp padn vdd vss rx_term
 xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd vss ctle
 xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff vdd vss la
+
+* spectral-balance detector
+xdet ctlep ctlen lap lan swap az dclk hp lp ibias_rect_hp1 ibias_rect_lp1 ibias_rect_hp2 ibias_rect_lp2
++ ibias_cmp_hp ibias_cmp_lp vdd vss detector
 
 * clock path
 xpi cip cin cqp cqn
@@ -41,7 +45,8 @@ xdme270 se270 c3eb c3e c1p5e c1p5d qe270_3 qe270_2 qe270_1 qe270_0 vdd vss demux
 
 * bias
 xbias iref ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff
-+ ibias_clki ibias_clkq ibias_pid ibias_pie vdd vss bias
++ ibias_clki ibias_clkq ibias_pid ibias_pie ibias_rect_hp1 ibias_rect_lp1 ibias_rect_hp2 ibias_rect_lp2
++ ibias_cmp_hp ibias_cmp_lp vdd vss bias
 
 * wire between leaves
 cw_padp padp vss {1f*wire}
@@ -74,4 +79,15 @@ cw_iclki ibias_clki vss {1f*wire}
 cw_iclkq ibias_clkq vss {1f*wire}
 cw_ipid ibias_pid vss {1f*wire}
 cw_ipie ibias_pie vss {1f*wire}
+cw_irhp1 ibias_rect_hp1 vss {1f*wire}
+cw_irlp1 ibias_rect_lp1 vss {1f*wire}
+cw_irhp2 ibias_rect_hp2 vss {1f*wire}
+cw_irlp2 ibias_rect_lp2 vss {1f*wire}
+cw_icmphp ibias_cmp_hp vss {1f*wire}
+cw_icmplp ibias_cmp_lp vss {1f*wire}
+cw_swap swap vss {1f*wire}
+cw_az az vss {1f*wire}
+cw_dclk dclk vss {1f*wire}
+cw_hp hp vss {1f*wire}
+cw_lp lp vss {1f*wire}
 .ends rx_lane
