@@ -51,3 +51,7 @@ check: rtl test
 
 clean:
 	rm -rf build
+
+# Full two-phase detector decision at tt, ss and ff, recorded in doc/detector_decision.txt
+detector-decision: venv
+	$(PY) benches/detector_decision.py tt ss ff

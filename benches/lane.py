@@ -41,7 +41,7 @@ STEP = 3e-12          # largest time step; against 0.5 ps it moves the clock edg
 PRINT_STEP = 1e-12
 
 COMPOSITES = {"ctle": "circuits/ctle.sp", "la": "circuits/la.sp", "pi": "circuits/pi.sp",
-              "rx_lane": "circuits/rx_lane.sp"}
+              "detector": "circuits/detector.sp", "rx_lane": "circuits/rx_lane.sp"}
 STANDIN_FILE = ROOT / "standins" / "standins.sp"
 
 
@@ -180,12 +180,13 @@ def supply_lines(vdd):
 
 
 BIAS_OUTPUTS = ["ibias_ctle1", "ibias_ctle2", "ibias_mil1", "ibias_mil2", "ibias_la1", "ibias_la2", "ibias_la3",
-                "ibias_la4", "ibias_laoff", "ibias_clki", "ibias_clkq", "ibias_pid", "ibias_pie"]
+                "ibias_la4", "ibias_laoff", "ibias_clki", "ibias_clkq", "ibias_pid", "ibias_pie",
+                "ibias_rect_hp1", "ibias_rect_lp1", "ibias_rect_hp2", "ibias_rect_lp2", "ibias_cmp_hp", "ibias_cmp_lp"]
 
 
 def bias_instance(used):
     # outputs that no block of the deck sinks go into a diode like a block's own
-    lines = ["xbias iref " + " ".join(BIAS_OUTPUTS) + " vdd vss bias"]
+    lines = ["xbias iref " + " ".join(BIAS_OUTPUTS[:13]), "+ " + " ".join(BIAS_OUTPUTS[13:]) + " vdd vss bias"]
     for name in BIAS_OUTPUTS:
         if not any(name.startswith(prefix) for prefix in used):
             lines.append(f"nload_{name} {name} {name} vss vss nmos_slvt l=20n nfin=2 nf=1 "
@@ -429,7 +430,7 @@ def pick_phase(setup, target):
 # the transistor lane
 
 def lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop):
-    lines = setup.prologue("lane: PRBS7 through the 14 dB cable", ["ctle", "la", "pi", "rx_lane"])
+    lines = setup.prologue("lane: PRBS7 through the 14 dB cable", ["ctle", "la", "pi", "detector", "rx_lane"])
     # The lane's supply net is not called vdd: ngspice 45 rewrites a node named like a parameter into that
     # parameter in an instance of more than 100 nodes, and the header defines the parameter vdd.
     lines += ["vdd supply 0 dc {vdd}", "vss vss 0 dc 0",
@@ -439,12 +440,14 @@ def lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop):
     lines += pi_lines(setup.vdd, pi_code)
     lines += [f"vrst rst_s 0 pwl(0 {setup.vdd} {rst_release:.5e} {setup.vdd} {rst_release + 20e-12:.5e} 0)",
               f"rrst rst_s rst {CONTROL_SOURCE_OHM}"]
+    # hold the detector in auto-zero with swap low and no clock
+    lines += control_sources(setup.vdd, "k", ["swap", "az", "dclk"], [0, 1, 0])
     therm_d = " ".join(f"td{n}" for n in range(31, -1, -1))
     therm_e = " ".join(f"te{n}" for n in range(31, -1, -1))
     outputs = " ".join(f"q{stream}_{n}" for stream in ("d0", "d180", "e90", "e270") for n in (3, 2, 1, 0))
     lines += [f"xlane padp padn cip cin cqp cqn iref code4 code3 code2 code1 code0 swing2 swing1 swing0 "
-              f"{therm_d} sid sqd {therm_e} sie sqe rst {outputs} c1p5d supply vss rx_lane"]
-    for name in outputs.split() + ["c1p5d"]:
+              f"{therm_d} sid sqd {therm_e} sie sqe rst {outputs} c1p5d swap az dclk hp lp supply vss rx_lane"]
+    for name in outputs.split() + ["c1p5d", "hp", "lp"]:
         lines.append(f"cload_{name} {name} vss 2f")
     saved = [("ctle", "v(xlane.ctlep)-v(xlane.ctlen)"), ("limiter", "v(xlane.lap)-v(xlane.lan)"),
              ("clkd", "v(xlane.clkd)"), ("clkdb", "v(xlane.clkdb)"), ("c1p5d", "v(c1p5d)"),
