@@ -52,7 +52,7 @@ def read_columns(path, columns):
     return table
 
 
-def rectifier_biases(tags):
+def bias_sources(tags):
     lines = []
     for tag in tags:
         lines += [f"i{tag} vdd {tag} {{{BIAS_CURRENT:g}/rscale}}", f"cw_{tag} {tag} vss {{1f*wire}}"]
@@ -78,7 +78,7 @@ def interpolate_response(f_from, values, f_to):
 
 
 def detector_bias_lines():
-    return rectifier_biases(DETECTOR_BIASES)
+    return bias_sources(DETECTOR_BIASES)
 
 
 def detector_instance(swap, az, clk):
@@ -95,8 +95,7 @@ def path_responses(setup, freq):
     common = setup.vdd - 0.15
     lines = setup.prologue("detector: filter responses", ["detector"])
     lines += supplies() + detector_bias_lines()
-    for side, (port, ohm) in {"c": ("ctle", CTLE_SOURCE_OHM), "l": ("la", LIMITER_SOURCE_OHM)}.items():
-        nets = ("ctlep", "ctlen") if side == "c" else ("lap", "lan")
+    for side, nets, ohm in (("c", ("ctlep", "ctlen"), CTLE_SOURCE_OHM), ("l", ("lap", "lan"), LIMITER_SOURCE_OHM)):
         lines += [f"v{side}p {side}p_s 0 dc {common:.4f} ac 0.5", f"v{side}n {side}n_s 0 dc {common:.4f} ac 0.5 180",
                   f"r{side}p {side}p_s {nets[0]} {ohm}", f"r{side}n {side}n_s {nets[1]} {ohm}"]
     lines += ["vswap swap 0 dc 0", "vaz az 0 dc {vdd}", "vclk clk 0 dc 0"] + detector_instance("swap", "az", "clk")
@@ -125,17 +124,23 @@ def path_responses(setup, freq):
     return responses, f_sim, table, cpu
 
 
+def half_power_band(f, response):
+    # first and last frequency within 3 dB of the peak
+    magnitude = np.abs(response)
+    inside = np.nonzero(magnitude >= magnitude.max() / np.sqrt(2))[0]
+    return f[inside[0]], f[inside[-1]]
+
+
 def filter_responses(setup, freq):
     log("detector filters: AC through the swap and both filters of each path")
     responses, f_sim, table, cpu = path_responses(setup, freq)
     hp_sim = table[:, 1] + 1j * table[:, 2]
     lp_sim = table[:, 5] + 1j * table[:, 6]
-    peak = int(np.argmax(np.abs(hp_sim)))
-    low = np.abs(hp_sim) > np.abs(hp_sim[peak]) / np.sqrt(2)
-    lp_corner = f_sim[int(np.argmax((np.abs(lp_sim) < np.abs(lp_sim).max() / np.sqrt(2)) & (f_sim > f_sim[np.argmax(np.abs(lp_sim))])))]
-    log(f"detector filters: high-pass {abs(hp_sim[peak]):.3f} at {f_sim[peak] / 1e9:.2f} GHz, "
-        f"-3 dB from {f_sim[low][0] / 1e9:.2f} to {f_sim[low][-1] / 1e9:.2f} GHz; "
-        f"low-pass {np.abs(lp_sim).max():.3f}, -3 dB at {lp_corner / 1e9:.2f} GHz")
+    hp_low, hp_high = half_power_band(f_sim, hp_sim)
+    lp_low, lp_high = half_power_band(f_sim, lp_sim)
+    log(f"detector filters: high-pass peak {np.abs(hp_sim).max():.3f}, 3 dB band {hp_low / 1e9:.2f} to "
+        f"{hp_high / 1e9:.2f} GHz; low-pass peak {np.abs(lp_sim).max():.3f}, 3 dB band {lp_low / 1e6:.1f} MHz "
+        f"to {lp_high / 1e9:.2f} GHz")
     return responses["hp_a"], responses["lp_a"], cpu
 
 
@@ -178,7 +183,7 @@ def rectifier_drive(level_expression):
 def rectifier_transfer(setup):
     log("detector rectifier: gain from DC inputs and one step")
     lines = setup.prologue("detector: rectifier gain", [])
-    lines += supplies() + rectifier_biases(["ibias_r"])
+    lines += supplies() + bias_sources(["ibias_r"])
     lines += ["vlevel level 0 dc 0"] + rectifier_drive("v(level)")
     lines += [".control", "set wr_singlescale", "option numdgt=8",
               f"dc vlevel {-GAIN_LEVEL:.4f} {GAIN_LEVEL:.4f} {GAIN_LEVEL / GAIN_POINTS:.5f}",
@@ -189,7 +194,7 @@ def rectifier_transfer(setup):
     gain = fit_square_gain(table[:, 0], table[:, 1], rest)
 
     lines = setup.prologue("detector: rectifier step", [])
-    lines += supplies() + rectifier_biases(["ibias_r"])
+    lines += supplies() + bias_sources(["ibias_r"])
     lines += [f"vlevel level 0 pwl(0 0 {STEP_START:.4e} 0 {STEP_START + 20e-12:.4e} {STEP_LEVEL})"]
     lines += rectifier_drive("v(level)")
     lines += [".control", "set wr_singlescale", "option numdgt=8",
@@ -333,8 +338,8 @@ def residual_offset(setup, seeds, scale=1.0):
         # Gear integration: the trapezoidal rule stalled on the latch kickback in one of six draws.
         lines = setup.prologue(f"detector: residual offset, seed {seed}", [])
         lines += [".option method=gear", f".include {cells}"] + supplies()
-        lines += rectifier_biases([f"ib_{tag}{index}" for tag in CHAINS for index in (1, 2)])
-        lines += rectifier_biases([f"ib_cmp{tag}" for tag in CHAINS])
+        lines += bias_sources([f"ib_{tag}{index}" for tag in CHAINS for index in (1, 2)])
+        lines += bias_sources([f"ib_cmp{tag}" for tag in CHAINS])
         lines += [f"vaz az_s 0 pwl(0 {setup.vdd} {AZ_RELEASE:.4e} {setup.vdd} {AZ_RELEASE + 20e-12:.4e} 0)",
                   "raz az_s az 100", "cw_az az vss {1f*wire}",
                   clock_source(setup.vdd, bottom),

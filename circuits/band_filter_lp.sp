@@ -2,7 +2,7 @@
 * detector low-pass filter
 .subckt band_filter_lp inp inn outp outn vdd vss
 
-* low-pass, 20 kohm and 13 fF near 600 MHz
+* low-pass, 20 kohm and 13 fF: 3 dB near 0.46 GHz behind the swap
 Rlp inp lowp {20k*rscale}
 Rln inn lown {20k*rscale}
 Clp lowp vss {13f*cscale}

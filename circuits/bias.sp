@@ -79,7 +79,7 @@ Npiea pie_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e
 Npieb pie_s2 pgate pie_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
 Npiec ibias_pie pgate pie_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
 
-* detector sources, one a rectifier and one a comparator
+* detector sources, one for each rectifier and comparator
 Nrecthp1a recthp1_s1 pgate vdd vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
 Nrecthp1b recthp1_s2 pgate recthp1_s1 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
 Nrecthp1c ibias_rect_hp1 pgate recthp1_s2 vdd pmos_lvt l=20n nfin=8 nf=1 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07

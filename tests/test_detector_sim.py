@@ -196,3 +196,12 @@ def test_mismatch_copy_renames_and_is_repeatable():
 def test_mismatch_copy_of_a_missing_cell_fails():
     with pytest.raises(SystemExit, match="not in the netlist"):
         detector_sim.mismatch_copy(CELL, "other", "other_1", np.random.default_rng(1))
+
+
+def test_half_power_band_of_a_band_pass():
+    f = np.logspace(7, 11, 4001)
+    response = (1j * f / 1e9) / (1 + 1j * f / 1e9) / (1 + 1j * f / 5e9)
+    # the two poles overlap, so the edges lie outside 1 and 5 GHz
+    low, high = detector_sim.half_power_band(f, response)
+    assert low == pytest.approx(0.742e9, rel=0.01)
+    assert high == pytest.approx(6.74e9, rel=0.01)
