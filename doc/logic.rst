@@ -284,4 +284,14 @@ Training on the model
 saved parameter file and writes the outcome as JSON: the final codes, ``adapt_words`` (words in the adapt state, or
 null when adaptation timed out), the settled, pinned, beyond_reach and ready bits, the errors counted over the 4,096
 words after ready, a trace of the codes every 64 words, and the histogram of the data slice code over those 4,096
-words. It compiles the RTL once into ``rtl_build`` beside ``out_json``.
+words. The drift that a frequency offset forces is taken out of the histogram, which is centred on the code at
+mid-window, and its rate is given as ``drift_codes_per_word``. The RTL is compiled once into ``rtl_build`` beside
+``out_json``.
+
+Each simulator process spends about 15 CPU seconds importing the model before the first word. To run several
+trainings, use ``cosim.train_many(runs, folder)``, which takes a list of dicts of ``train()``'s arguments and runs
+them all in one process.
+
+The harness gives the model the edge slice's own code, read back from its thermometer and sign bits, so that the
+check at +8 and -8 codes and the eye scan offset the data slice alone. It gives the detector the mean swing code
+since the previous decision, because the rectifiers average the dithered code.

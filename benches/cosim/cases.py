@@ -257,9 +257,15 @@ async def case_train(lane, case, unknown):
         await lane.write(reg.ERROR_COUNT, 0)
         start = lane.words
         codes = await lane.code_history(HISTOGRAM_WORDS)
-        wrapped = np.mod(np.round(codes).astype(int), 128)
+
+        # Take out the drift that a frequency offset forces, keeping the code at mid-window as reference
+        words = np.arange(codes.size)
+        fit = np.polyfit(words, codes, 1)
+        settled = codes - np.polyval(fit, words) + np.polyval(fit, codes.size / 2)
+        wrapped = np.mod(np.round(settled).astype(int), 128)
         values, counts = np.unique(wrapped, return_counts=True)
         train["histogram"] = {str(int(v)): int(c) for v, c in zip(values, counts)}
+        train["drift_codes_per_word"] = float(fit[0])
         train["errors_after_ready"] = await lane.read(reg.ERROR_COUNT)
         train["words_after_ready"] = lane.words - start
     train["trace"] = [{key: entry[key] for key in ("word", "ctle_code", "swing_code", "pi_code")}

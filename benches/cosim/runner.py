@@ -52,8 +52,11 @@ def run_cases(build_dir, cases, results_path, log_path=None):
     config_path.write_text(json.dumps({"cases": cases}, indent=1))
     if results_path.exists():
         results_path.unlink()
+    # One thread for every numerical library, so that idle worker threads burn no CPU
     environment = {"COSIM_CONFIG": str(config_path), "COSIM_RESULTS": str(results_path),
-                   "COCOTB_RANDOM_SEED": "1", "NUMBA_CACHE_DIR": str(build_dir / "numba")}
+                   "COCOTB_RANDOM_SEED": "1", "NUMBA_CACHE_DIR": str(build_dir / "numba"),
+                   "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1",
+                   "NUMBA_NUM_THREADS": "1"}
     try:
         runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", testcase="run_cases", build_dir=build_dir,
                     test_dir=build_dir, extra_env=environment, seed=1,
@@ -76,21 +79,32 @@ def run_cases(build_dir, cases, results_path, log_path=None):
     return results
 
 
+def train_many(runs, folder):
+    """Several trainings in one simulator process. Each run is a dict of train()'s arguments but folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cases = []
+    for index, run in enumerate(runs):
+        params_path = Path(run["params_path"])
+        if not params_path.is_file():
+            raise CosimError(f"train: missing parameter file {params_path}")
+        cases.append({"name": f"train_{index}_{Path(run['out_json']).stem}", "kind": "train",
+                      "params_path": str(params_path.resolve()), "start_code": int(run["start_code"]),
+                      "ppm": float(run["ppm"]), "cable": str(run["cable"]), "max_words": int(run["max_words"])})
+    results = run_cases(folder / "rtl_build", cases, folder / "train_cases.json")
+    outcomes = []
+    for run, result in zip(runs, results):
+        if "train" not in result:
+            raise CosimError(f"train: {result['name']}: {result.get('message', 'no result')}")
+        out_json = Path(run["out_json"])
+        out_json.parent.mkdir(parents=True, exist_ok=True)
+        out_json.write_text(json.dumps(result["train"], indent=1))
+        outcomes.append(result["train"])
+    return outcomes
+
+
 def train(params_path, start_code, ppm, cable, max_words, out_json):
     """Bring the lane up in PRBS7 mode on the model from params_path and write the outcome to out_json."""
-    params_path = Path(params_path)
-    if not params_path.is_file():
-        raise CosimError(f"train: missing parameter file {params_path}")
-    out_json = Path(out_json)
-    out_json.parent.mkdir(parents=True, exist_ok=True)
-    build_dir = out_json.parent / "rtl_build"
-    case = {"name": f"train_{out_json.stem}", "kind": "train", "params_path": str(params_path.resolve()),
-            "start_code": int(start_code), "ppm": float(ppm), "cable": str(cable), "max_words": int(max_words)}
-    results = run_cases(build_dir, [case], out_json.with_suffix(".cases.json"))
-    result = results[0]
-    if "train" not in result:
-        raise CosimError(f"train: {result.get('message', 'no result')}")
-    out_json.write_text(json.dumps(result["train"], indent=1))
-    return result["train"]
-
-
+    run = {"params_path": params_path, "start_code": start_code, "ppm": ppm, "cable": cable,
+           "max_words": max_words, "out_json": out_json}
+    return train_many([run], Path(out_json).parent)[0]
