@@ -18,13 +18,13 @@ STEP_START = 1e-9
 STEP_STOP = 41e-9
 
 # residual offset runs
-HP_LEVEL = 0.03               # differential DC levels with the rms of a 250 mVppd lane through each filter
-LP_LEVEL = 0.045
+HP_LEVEL = 0.03               # differential DC levels near the rms at each rectifier input at tt
+LP_LEVEL = 0.035
 AZ_RELEASE = 1.0e-9
 RAMP_START = 1.2e-9
-RAMP_SPAN = 0.005             # the difference ramps to -5 mV, up to +5 mV and back down to -5 mV
+RAMP_SPAN = 0.006             # the difference ramps to -6 mV, up to +6 mV and back down to -6 mV
 CLOCK_PERIOD = 300e-12        # the preamplifier recovers from the latch kickback between decisions
-RAMP_TIME = 12.25 * CLOCK_PERIOD  # the way down samples halfway between the way up's points
+RAMP_TIME = 13.25 * CLOCK_PERIOD  # the way down samples halfway between the way up's points
 CLOCK_SHARPNESS = 4.0
 OFFSET_STEP = 1e-12
 OFFSET_MAX_STEPS = (10e-12, 5e-12, 3e-12)
@@ -189,9 +189,9 @@ def rectifier_transfer(setup):
               f"dc vlevel {-GAIN_LEVEL:.4f} {GAIN_LEVEL:.4f} {GAIN_LEVEL / GAIN_POINTS:.5f}",
               "wrdata rect_dc.txt v(out)", "echo lane-done", ".endc"]
     cpu = run_ngspice(setup, "detector_rectifier_dc", lines)
-    table = read_columns(setup.folder / "rect_dc.txt", 2)
-    rest = float(np.interp(0.0, table[:, 0], table[:, 1]))
-    gain = fit_square_gain(table[:, 0], table[:, 1], rest)
+    sweep = read_columns(setup.folder / "rect_dc.txt", 2)
+    rest = float(np.interp(0.0, sweep[:, 0], sweep[:, 1]))
+    gain = fit_square_gain(sweep[:, 0], sweep[:, 1], rest)
 
     lines = setup.prologue("detector: rectifier step", [])
     lines += supplies() + bias_sources(["ibias_r"])
@@ -200,9 +200,9 @@ def rectifier_transfer(setup):
     lines += [".control", "set wr_singlescale", "option numdgt=8",
               f"tran 0.1n {STEP_STOP:.4e} 0 0.1n", "wrdata rect_step.txt v(out)", "echo lane-done", ".endc"]
     cpu += run_ngspice(setup, "detector_rectifier_step", lines)
-    table = read_columns(setup.folder / "rect_step.txt", 2)
-    final = rest + gain * STEP_LEVEL ** 2
-    tau = fit_time_constant(table[:, 0], table[:, 1], STEP_START, rest, final)
+    final = float(np.interp(STEP_LEVEL, sweep[:, 0], sweep[:, 1]))
+    step = read_columns(setup.folder / "rect_step.txt", 2)
+    tau = fit_time_constant(step[:, 0], step[:, 1], STEP_START, rest, final)
     log(f"detector rectifier: {gain:.3f} V/V2 at rest {rest:.3f} V, tau {tau * 1e9:.1f} ns")
     return gain, tau, cpu
 
