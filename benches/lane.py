@@ -120,6 +120,7 @@ def run_ngspice(setup, name, lines):
                     re.IGNORECASE | re.MULTILINE)
     if result.returncode != 0 or bad or "lane-done" not in result.stdout:
         raise SystemExit(f"lane: ngspice run {name} failed, see {log_path}")
+    log(f"{name} took {cpu:.1f} CPU s")
     return cpu
 
 
@@ -228,123 +229,7 @@ def pwl(pattern, amplitude):
 TX_START = 100e-12
 
 
-# pick of the CTLE code from AC responses
-
-def pick_ctle_code(setup):
-    log("AC responses of the cable and CTLE at every code")
-    lines = setup.prologue("lane pick: AC of cable and CTLE", ["ctle", "la"])
-    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
-    lines += transmitter_lines(ac=True)
-    lines += ["xterm padp padn vdd vss rx_term",
-              "xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 "
-              "ibias_mil2 vdd vss ctle",
-              "xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff "
-              "vdd vss la",
-              "cw_ctlep ctlep vss {1f*wire}", "cw_ctlen ctlen vss {1f*wire}"]
-    lines += ctle_code_lines(setup.vdd, 0) + swing_lines(setup.vdd, SWING_CODE)
-    control = [".control", "set wr_singlescale", "option numdgt=8",
-               f"ac lin {PAD_POINTS} {PAD_STEP} {PAD_POINTS * PAD_STEP}",
-               "wrdata pad_ac.txt real(v(padp)-v(padn)) imag(v(padp)-v(padn))"]
-    for code in range(CODES):
-        for bit, level in zip(range(4, -1, -1), code_bits(code, 5)):
-            control.append(f"alter vk_code{bit} dc = {setup.vdd * level:.4f}")
-        control += ["ac dec 60 1e6 80e9",
-                    f"wrdata ctle_ac_{code}.txt real((v(ctlep)-v(ctlen))/(v(padp)-v(padn))) "
-                    "imag((v(ctlep)-v(ctlen))/(v(padp)-v(padn)))"]
-    control += ["echo lane-done", ".endc"]
-    cpu = run_ngspice(setup, "pick_ac", lines + control)
-
-    f_pad, pad = read_complex(setup.folder / "pad_ac.txt")
-    best = None
-    responses = {}
-    for code in range(CODES):
-        f_ctle, ctle = read_complex(setup.folder / f"ctle_ac_{code}.txt")
-        response = pad * interpolate_smooth(f_ctle, ctle, f_pad)
-        pulse_t, pulse = pulse_response(f_pad, response)
-        height, peak_time = pulse_eye(pulse_t, pulse)
-        responses[code] = (height, peak_time)
-        if best is None or height > best[1]:
-            best = (code, height, peak_time)
-    code, height, peak_time = best
-    log(f"code {code} gives {height * 1e3:.1f} mV of predicted inner eye at the CTLE output")
-    return code, height, peak_time, cpu
-
-
-PAD_STEP = 10e6
-PAD_POINTS = 8000
-
-
-def read_complex(path):
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"lane: cannot read {path}: {error}")
-    if data.ndim != 2 or data.shape[1] < 3 or not np.all(np.isfinite(data)):
-        raise SystemExit(f"lane: garbled {path}")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
-
-
-def interpolate_smooth(f_from, values, f_to):
-    magnitude = np.interp(f_to, f_from, np.log(np.abs(values)))
-    phase = np.interp(f_to, f_from, np.unwrap(np.angle(values)))
-    return np.exp(magnitude + 1j * phase)
-
-
-def pulse_response(f, response):
-    # one UI of 2*TX_EMF differential EMF with TX_EDGE edges, launched at t = 0
-    spectrum = 2 * TX_EMF * UI * np.sinc(f * UI) * np.sinc(f * TX_EDGE) * np.exp(-1j * np.pi * f * UI)
-    step = f[1] - f[0]
-    # zero-pad to UI/64 time steps; the AC coupling makes the DC term zero
-    count = int(round(32 / UI / step)) + 1
-    full = np.zeros(count, dtype=complex)
-    full[1:len(f) + 1] = response * spectrum
-    n = 2 * (count - 1)
-    samples = np.fft.irfft(full, n=n) * step * n
-    t = np.arange(n) / (step * n)
-    return t, samples
-
-
-PRE_CURSORS = 3
-POST_CURSORS = 40
-
-
-def pulse_eye(t, pulse):
-    # inner eye of NRZ from the pulse: twice the main cursor less the sum of every other cursor
-    dt = t[1] - t[0]
-    per_ui = int(round(UI / dt))
-    peak = int(np.argmax(pulse))
-    best = (-np.inf, t[peak])
-    for shift in range(-per_ui // 2, per_ui // 2 + 1):
-        centre = peak + shift
-        cursors = pulse[centre - PRE_CURSORS * per_ui:centre + (POST_CURSORS + 1) * per_ui:per_ui]
-        main = pulse[centre]
-        height = 2 * (main - (np.sum(np.abs(cursors)) - abs(main)))
-        if height > best[0]:
-            best = (height, t[centre])
-    return best
-
-
-# absolute delays of the clock and data paths
-
-def clock_path_delay(setup, code):
-    lines = setup.prologue(f"lane pick: clock path at code {code}", ["pi"])
-    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_clk", "ibias_pi"]) + clock_lines(setup.vdd)
-    lines += pi_lines(setup.vdd, code) + clock_load_lines(setup.vdd)
-    lines += [".control", "set wr_singlescale", "option numdgt=8",
-              f"tran {PRINT_STEP} {12 * PERIOD} 0 {STEP}",
-              "wrdata clock_path.txt v(clkd) v(clke)", "echo lane-done", ".endc"]
-    cpu = run_ngspice(setup, f"pick_clock_{code}", lines)
-    table = waves.read_wrdata(setup.folder / "clock_path.txt", ["clkd", "clke"])
-    delays = []
-    for name in ("clkd", "clke"):
-        t, v = table[name]
-        rising = margin.crossings(t, v, setup.vdd / 2, rising=True)
-        rising = rising[rising > 6 * PERIOD]
-        if len(rising) < 3:
-            raise SystemExit(f"lane: {name} does not toggle at code {code}")
-        delays.append(float(np.mean([(edge - clock_i_rising(0)) % PERIOD for edge in rising])))
-    return delays[0], delays[1], cpu
-
+# clock loads and the limiter's delay
 
 def pi_instance():
     therm_d = " ".join(f"td{n}" for n in range(31, -1, -1))
@@ -369,8 +254,8 @@ def clock_load_lines(vdd):
 
 
 def data_path_delay(setup, amplitude):
-    # CTLE output to sampler input, driven at the CTLE-output amplitude the pick predicts
-    lines = setup.prologue("lane pick: limiter delay", ["la"])
+    # CTLE output to sampler input at a typical CTLE-output amplitude
+    lines = setup.prologue("blocks: limiter delay", ["la"])
     common = setup.vdd - 0.15
     half = max(amplitude / 2, 0.01) / 2
     lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_la"]) + swing_lines(setup.vdd, SWING_CODE)
@@ -390,7 +275,7 @@ def data_path_delay(setup, amplitude):
               ".control", "set wr_singlescale", "option numdgt=8",
               f"tran {PRINT_STEP} {6 * period} 0 {STEP}",
               "wrdata limiter_path.txt v(ctlep)-v(ctlen) v(lap)-v(lan)", "echo lane-done", ".endc"]
-    cpu = run_ngspice(setup, "pick_limiter", lines)
+    cpu = run_ngspice(setup, "blocks_limiter_delay", lines)
     table = waves.read_wrdata(setup.folder / "limiter_path.txt", ["in", "out"])
     t_in, v_in = table["in"]
     t_out, v_out = table["out"]
@@ -407,36 +292,16 @@ def data_path_delay(setup, amplitude):
     return float(np.median(delays)), cpu
 
 
-def pick_phase(setup, target):
-    # the data clock must rise at the sampling instant, modulo one UI
-    step = PERIOD / PI_CODES
-    cpu = 0.0
-    delay0, _, spent = clock_path_delay(setup, 0)
-    cpu += spent
-    code = int(round(((target - delay0) % UI) / step)) % (PI_CODES // 2)
-    for _ in range(2):
-        delay, edge_delay, spent = clock_path_delay(setup, code)
-        cpu += spent
-        error = (target - delay + UI / 2) % UI - UI / 2
-        move = int(round(error / step))
-        if move == 0:
-            break
-        code = (code + move) % PI_CODES
-    log(f"PI code {code}: data clock {delay * 1e12:.1f} ps after the I rising edge, "
-        f"sampling target {target % UI * 1e12:.1f} ps modulo one UI")
-    return code, delay, edge_delay, cpu
-
-
 # the transistor lane
 
-def lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop):
+def lane_deck(setup, ctle_code, swing_code, pi_code, pattern, rst_release, stop):
     lines = setup.prologue("lane: PRBS7 through the 14 dB cable", ["ctle", "la", "pi", "detector", "rx_lane"])
     # The lane's supply net is not called vdd: ngspice 45 rewrites a node named like a parameter into that
     # parameter in an instance of more than 100 nodes, and the header defines the parameter vdd.
     lines += ["vdd supply 0 dc {vdd}", "vss vss 0 dc 0",
               f"iref_src supply iref {IREF}", f"riref_src supply iref {IREF_SOURCE_OHM}"]
     lines += clock_lines(setup.vdd) + transmitter_lines(pattern)
-    lines += ctle_code_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, SWING_CODE)
+    lines += ctle_code_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, swing_code)
     lines += pi_lines(setup.vdd, pi_code)
     lines += [f"vrst rst_s 0 pwl(0 {setup.vdd} {rst_release:.5e} {setup.vdd} {rst_release + 20e-12:.5e} 0)",
               f"rrst rst_s rst {CONTROL_SOURCE_OHM}"]
@@ -577,48 +442,94 @@ def analyse(setup, table, pattern, stop):
     return figures
 
 
-def main():
-    setup = Setup()
-    started = time.time()
-    cpu = 0.0
-    log(f"corner {setup.corner}, vdd {setup.vdd} V, stand-ins: {', '.join(setup.standins) or 'none'}")
+def transistor_lane(setup, params, trained, instant):
+    from linkmodel.lane import LaneModel
 
-    ctle_code, eye_height, peak_time, spent = pick_ctle_code(setup)
-    cpu += spent
-    setup.flight = TX_START + peak_time
-    limiter_delay, spent = data_path_delay(setup, eye_height)
-    cpu += spent
-    target = TX_START + peak_time + limiter_delay
-    pi_code, clock_delay, edge_delay, spent = pick_phase(setup, target)
-    cpu += spent
+    ctle_code, swing_code, pi_code = trained["ctle_code"], trained["swing_code"], trained["pi_code"]
+    log(f"transistor lane at the logic's codes: ctle {ctle_code}, swing {swing_code}, pi {pi_code}")
+    model = LaneModel(params)
+    pulse_t, pulse = model.ctle_pulse(ctle_code)
+    setup.flight = TX_START + float(pulse_t[np.argmax(pulse)])
 
     # deck length from the channel's delay
-    rst_release = RST_RELEASE
     first_word = setup.flight + SETTLE_BITS * UI + PIPELINE
     stop = first_word + (MIN_BITS // 8 + 2) * 8 * UI
     n_bits = int(np.ceil((stop - TX_START) / UI)) + 8
     pattern = bits.prbs7(n_bits)
     log(f"flight {setup.flight * 1e9:.2f} ns, deck {stop * 1e9:.1f} ns, {n_bits} bits sent")
 
-    lines, saved = lane_deck(setup, ctle_code, pi_code, pattern, rst_release, stop)
+    lines, saved = lane_deck(setup, ctle_code, swing_code, pi_code, pattern, RST_RELEASE, stop)
     lane_cpu = run_ngspice(setup, "lane_deck", lines)
-    cpu += lane_cpu
     names = [name for name, _ in saved]
     try:
         table = waves.read_wrdata(setup.folder / "lane.txt", names)
         figures = analyse(setup, table, pattern, stop)
+        figures.update(model_agreement(setup, params, model, ctle_code, pi_code, pattern, table, stop, figures,
+                                       instant))
     except MeasureError as error:
         raise SystemExit(f"lane: measurement failed: {error}")
-
     figures["ctle_code"] = ctle_code
-    figures["swing_code"] = SWING_CODE
+    figures["swing_code"] = swing_code
     figures["pi_code"] = pi_code
     figures["pi_code_edge"] = (pi_code + 32) % PI_CODES
     figures["flight_ns"] = setup.flight * 1e9
-    figures["clock_delay_ps"] = clock_delay * 1e12
-    figures["limiter_delay_ps"] = limiter_delay * 1e12
     figures["lane_deck_cpu_s"] = lane_cpu
-    figures["bench_cpu_s"] = cpu
+    return figures, lane_cpu
+
+
+def model_agreement(setup, params, model, ctle_code, pi_code, pattern, table, stop, figures, instant):
+    # the model's CTLE-output eye over the same bits and window as the transistors'
+    t, _ = table["ctle"]
+    window = (setup.flight + SETTLE_BITS * UI, min(stop, t[-1]))
+    wave = model.ctle_waveform(ctle_code, pattern, t)
+    inside = (t >= window[0]) & (t <= window[1])
+    if not np.all(np.isfinite(wave[inside])):
+        raise MeasureError("the model's CTLE waveform does not cover the lane's window")
+    opening = eye.eye_opening(t, np.nan_to_num(wave), UI, window[0], window[1], sent=pattern)
+    result = {"model_ctle_eye_mv": opening["height"] * 1e3, "model_ctle_eye_ui": opening["width"]}
+    result["model_height_error_pct"] = abs(opening["height"] * 1e3 - figures["ctle_eye_mv"]) / figures["ctle_eye_mv"] * 100
+    result["model_width_error_pct"] = abs(opening["width"] - figures["ctle_eye_ui"]) / figures["ctle_eye_ui"] * 100
+
+    # the model's data sampler margin: its limiter-input crossings against its clock crossings
+    crossings = margin.crossings(t[inside], wave[inside], 0.0) + params.limiter_delay
+    first = CLOCK_START + params.clock_delay[pi_code] - instant
+    count = int((window[1] - first) / PERIOD)
+    edges = first + PERIOD * np.arange(count)
+    edges = np.sort(np.concatenate([edges, edges + UI]))
+    edges = edges[(edges > window[0]) & (edges < window[1] - UI)]
+    early, late = margin.sampler_margin(crossings, edges, UI)
+    result["model_sampler_early_ps"] = early
+    result["model_sampler_late_ps"] = late
+    return result
+
+
+def main():
+    setup = Setup()
+    started = time.time()
+    mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if mode not in ("blocks", "lane"):
+        raise SystemExit(f"lane: unknown mode {mode}")
+    log(f"bench {mode}, corner {setup.corner}, vdd {setup.vdd} V")
+    import blocks
+
+    # block runs, the model's fit, training on the logic
+    runs, cpu = blocks.characterise(setup, SWING_CODE)
+    params, figures = blocks.fit_params(setup, runs)
+    params_path = setup.folder / "params.npz"
+    params.save(params_path)
+    trained = blocks.train_all(setup, params_path)
+    figures.update(blocks.model_figures(setup, params, trained))
+    figures["block_runs_cpu_s"] = cpu
+
+    # the transistor lane at the codes the logic found from code 0
+    if mode == "lane":
+        instant = figures["fit_sampler_instant_ps"] * 1e-12
+        lane_figures, _ = transistor_lane(setup, params, trained["from0"], instant)
+        figures.update(lane_figures)
+
+    # every CPU second of the bench: this process, ngspice and the simulator of the logic
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["bench_cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
     log(f"done in {time.time() - started:.0f} s wall")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

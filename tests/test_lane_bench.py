@@ -1,6 +1,7 @@
-# Lane bench pick and stimulus
+# Lane bench stimulus and block-run parsing
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,10 @@ def load_lane():
 
 lane = load_lane()
 UI = lane.UI
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import blocks  # noqa: E402
+from linkmodel import channel  # noqa: E402
 
 
 def synthetic_pulse(cursors, main_index, dt):
@@ -31,7 +36,7 @@ def synthetic_pulse(cursors, main_index, dt):
 def test_flat_channel_returns_the_launched_pulse():
     # a lossless, delay-free response gives back one UI of 2 * TX_EMF
     f = np.arange(1, 20001) * 10e6
-    t, pulse = lane.pulse_response(f, np.ones_like(f, dtype=complex))
+    t, pulse = channel.pulse_response(f, np.ones_like(f, dtype=complex), 2 * lane.TX_EMF)
     middle = np.argmin(np.abs(t - UI / 2))
     assert pulse[middle] == pytest.approx(2 * lane.TX_EMF, rel=0.02)
     assert abs(pulse[np.argmin(np.abs(t - 2 * UI))]) < 0.02
@@ -41,7 +46,7 @@ def test_flat_channel_returns_the_launched_pulse():
 def test_delay_moves_the_pulse_later():
     f = np.arange(1, 20001) * 10e6
     delay = 1e-9
-    t, pulse = lane.pulse_response(f, np.exp(-2j * np.pi * f * delay))
+    t, pulse = channel.pulse_response(f, np.exp(-2j * np.pi * f * delay), 2 * lane.TX_EMF)
     high = t[pulse > lane.TX_EMF]
     assert high[0] == pytest.approx(delay, abs=2e-12)
     assert high[-1] == pytest.approx(delay + UI, abs=2e-12)
@@ -51,7 +56,7 @@ def test_pulse_eye_subtracts_every_cursor_magnitude():
     dt = UI / 64
     cursors = [0.0, 0.0, 0.0, 0.05, 0.5, 0.1, -0.08, 0.02, 0.0, 0.0]
     t, pulse, centre = synthetic_pulse(cursors, 4, dt)
-    height, when = lane.pulse_eye(t, pulse)
+    height, when = channel.pulse_eye(t, pulse)
     assert height == pytest.approx(2 * (0.5 - 0.05 - 0.1 - 0.08 - 0.02), abs=1e-9)
     assert when == pytest.approx(centre, abs=dt)
 
@@ -60,7 +65,7 @@ def test_pulse_eye_closed_when_isi_exceeds_main():
     dt = UI / 64
     cursors = [0.0, 0.0, 0.0, 0.3, 0.4, 0.3, 0.0, 0.0]
     t, pulse, _ = synthetic_pulse(cursors, 4, dt)
-    height, _ = lane.pulse_eye(t, pulse)
+    height, _ = channel.pulse_eye(t, pulse)
     assert height < 0
 
 
@@ -87,21 +92,69 @@ def test_pwl_negative_side_mirrors_positive():
 
 def test_read_complex_rejects_missing_and_garbled(tmp_path):
     with pytest.raises(SystemExit):
-        lane.read_complex(tmp_path / "missing.txt")
+        blocks.read_complex(tmp_path / "missing.txt")
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("1e6 0.5 0.1\n2e6 nan 0.2\n")
     with pytest.raises(SystemExit):
-        lane.read_complex(garbled)
+        blocks.read_complex(garbled)
     short = tmp_path / "short.txt"
     short.write_text("1e6 0.5\n2e6 0.4\n")
     with pytest.raises(SystemExit):
-        lane.read_complex(short)
+        blocks.read_complex(short)
 
 
 def test_read_complex_reads_real_and_imaginary(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("1e6 0.5 -0.25\n2e6 0.4 0.1\n")
-    f, values = lane.read_complex(good)
+    f, values = blocks.read_complex(good)
     assert list(f) == [1e6, 2e6]
     assert values[0] == complex(0.5, -0.25)
     assert values[1] == complex(0.4, 0.1)
+
+
+def test_cable_on_grid_keeps_a_long_delay(tmp_path):
+    # a 4.7 ns delay with a gentle loss, swept dense and sparse as the bench does
+    delay = 4.7e-9
+
+    def response(f):
+        return np.exp(-np.sqrt(f / 6e9) - 2j * np.pi * f * delay)
+
+    dense = blocks.FREQ_STEP * np.arange(1, blocks.DENSE_POINTS + 1)
+    sparse = np.logspace(np.log10(dense[-1]), np.log10(80e9), 161)
+    for name, f in (("cable_dense.txt", dense), ("cable_sparse.txt", sparse)):
+        values = response(f)
+        np.savetxt(tmp_path / name, np.column_stack([f, values.real, values.imag]))
+    freq = blocks.frequency_grid()
+    result = blocks.cable_on_grid(tmp_path, "cable", freq)
+    expected = response(freq)
+    check = freq < 20e9
+    assert np.max(np.abs(result[check] - expected[check])) < 0.01
+
+
+def test_cable_on_grid_rejects_a_short_sweep(tmp_path):
+    f = blocks.FREQ_STEP * np.arange(1, 11)
+    np.savetxt(tmp_path / "cable_dense.txt", np.column_stack([f, np.ones(10), np.zeros(10)]))
+    np.savetxt(tmp_path / "cable_sparse.txt", np.column_stack([f, np.ones(10), np.zeros(10)]))
+    with pytest.raises(SystemExit):
+        blocks.cable_on_grid(tmp_path, "cable", blocks.frequency_grid())
+
+
+def test_circular_mean_across_the_period_wrap():
+    period = blocks.PERIOD
+    mean = blocks.circular_mean([period - 2e-12, 2e-12])
+    assert min(mean, period - mean) < 1e-15
+    assert blocks.circular_mean([10e-12, 14e-12]) == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_clock_edge_error_takes_the_worst_in_both_orders():
+    period = blocks.PERIOD
+    codes = np.array([0, 32, 64, 96])
+    data = np.array([60e-12, 80e-12, 100e-12, 120e-12])
+    for order in ((1e-12, -3e-12), (-3e-12, 1e-12)):
+        # edge slice at code c sits near the data slice at code c + 32
+        edge = np.roll(data, -1).copy()
+        edge[0] += order[0]
+        edge[1] += order[1]
+        edge = np.mod(edge, period)
+        error = blocks.clock_edge_error({"codes": codes, "data": data, "edge": edge})
+        assert error == pytest.approx(3e-12, abs=1e-15)

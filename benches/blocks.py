@@ -1,0 +1,543 @@
+# Block runs for the link model
+
+import numpy as np
+
+import lane
+from lane import (CODES, IREF, PERIOD, PI_CODES, PRINT_STEP, STEP, TX_EDGE, UI, bias_instance, clock_lines,
+                  code_bits, ctle_code_lines, iref_lines, log, run_ngspice, supply_lines, swing_lines,
+                  transmitter_lines)
+from linkmodel import channel
+from measure import MeasureError, margin, waves
+
+FREQ_STEP = 10e6
+FREQ_POINTS = 8000
+SWING_CODES = 8
+CLOCK_CODES = list(range(0, PI_CODES, 32))
+TRANSIENT_CODES = (0, 31)
+TRANSIENT_BITS = 64
+LIMITER_DRIVE = 0.3          # differential, far past the limiter's linear range
+VERNIER_STEPS = 48
+DENSE_POINTS = 200
+DETECTOR_SEEDS = list(range(1, 31))
+SWING_HOLD = 0.4e-9
+CLOCK_HOLD = 3
+
+
+def frequency_grid():
+    return FREQ_STEP * np.arange(1, FREQ_POINTS + 1)
+
+
+def read_complex(path):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"blocks: cannot read {path}: {error}")
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 3 or not np.all(np.isfinite(table)):
+        raise SystemExit(f"blocks: garbled {path}")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise SystemExit(f"blocks: frequency not increasing in {path}")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def on_grid(f_from, values, f_to):
+    # interpolate magnitude in log and unwrapped phase, so a sparse sweep keeps its delay
+    magnitude = np.interp(f_to, f_from, np.log(np.abs(values)))
+    phase = np.interp(f_to, f_from, np.unwrap(np.angle(values)))
+    return np.exp(magnitude + 1j * phase)
+
+
+def read_table(path, names):
+    try:
+        return waves.read_wrdata(path, names)
+    except MeasureError as error:
+        raise SystemExit(f"blocks: {error}")
+
+
+def ctle_instance(tag, pad_p, pad_n, out_p, out_n, bias_tag=""):
+    return [f"xterm{tag} {pad_p} {pad_n} vdd vss rx_term",
+            f"xctle{tag} {pad_p} {pad_n} {out_p} {out_n} code4 code3 code2 code1 code0 ibias_ctle1{bias_tag} "
+            f"ibias_ctle2{bias_tag} ibias_mil1{bias_tag} ibias_mil2{bias_tag} vdd vss ctle",
+            f"cw_{out_p} {out_p} vss {{1f*wire}}", f"cw_{out_n} {out_n} vss {{1f*wire}}"]
+
+
+LIMITER = ("xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff "
+           "vdd vss la")
+
+
+# cable, pads and CTLE at every code; the limiter's small-signal response
+
+def ac_responses(setup, swing_code):
+    log("AC of both cables, the CTLE at every code and the limiter")
+    lines = setup.prologue("blocks: AC of cables, CTLE and limiter", ["ctle", "la"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
+    lines += transmitter_lines(ac=True) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
+    lines += ctle_code_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
+
+    # the 17 dB cable into a second CTLE with its own bias, loaded by a limiter stage
+    lines += ["vtx17p tx17p_s 0 dc 0 ac 0.5", "vtx17n tx17n_s 0 dc 0 ac 0.5 180",
+              "rtx17p tx17p_s tx17p 50", "rtx17n tx17n_s tx17n 50", "ctx17p tx17p 0 150f", "ctx17n tx17n 0 150f",
+              "cac17p tx17p ch17p 100n", "cac17n tx17n ch17n 100n", "xcable17 ch17p ch17n pad17p pad17n coax17",
+              f"iref17_src vdd iref17 {IREF}", f"riref17_src vdd iref17 {lane.IREF_SOURCE_OHM}",
+              "xbias17 iref17 " + " ".join(f"{name}_17" for name in lane.BIAS_OUTPUTS) + " vdd vss bias"]
+    lines += ctle_instance("17", "pad17p", "pad17n", "ctle17p", "ctle17n", "_17")
+    lines += ["xload17 ctle17p ctle17n load17p load17n ibias_la1_17 vdd vss la_stage"]
+    for name in lane.BIAS_OUTPUTS:
+        if not name.startswith(("ibias_ctle", "ibias_mil", "ibias_la1")):
+            lines.append(f"nload_{name}_17 {name}_17 {name}_17 vss vss nmos_slvt l=20n nfin=2 nf=1 "
+                         "asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7")
+
+    # A dense linear sweep finds the cable delay, and a log sweep covers the rest with the delay taken out.
+    control = [".control", "set wr_singlescale", "option numdgt=8",
+               f"ac lin {DENSE_POINTS} {FREQ_STEP} {DENSE_POINTS * FREQ_STEP}",
+               "wrdata pad14_dense.txt real(v(padp)-v(padn)) imag(v(padp)-v(padn))",
+               "wrdata pad17_dense.txt real(v(pad17p)-v(pad17n)) imag(v(pad17p)-v(pad17n))",
+               f"ac dec 100 {DENSE_POINTS * FREQ_STEP} {FREQ_POINTS * FREQ_STEP}",
+               "wrdata pad14_sparse.txt real(v(padp)-v(padn)) imag(v(padp)-v(padn))",
+               "wrdata pad17_sparse.txt real(v(pad17p)-v(pad17n)) imag(v(pad17p)-v(pad17n))",
+               "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "blocks_cable_ac", lines + control)
+
+    # The CTLE's response over its own input does not depend on what drives the pad, so the code
+    # sweep runs without the cables.
+    lines = setup.prologue("blocks: AC of CTLE and limiter", ["ctle", "la"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
+    lines += ["vtxp txp_s 0 dc 0 ac 0.5", "vtxn txn_s 0 dc 0 ac 0.5 180", "rtxp txp_s txp 50", "rtxn txn_s txn 50",
+              "cacp txp padp 100n", "cacn txn padn 100n"]
+    lines += ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
+    lines += ctle_code_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
+    control = [".control", "set wr_singlescale", "option numdgt=8", "ac dec 20 1e7 80e9",
+               "wrdata limiter_ac.txt real((v(lap)-v(lan))/(v(ctlep)-v(ctlen))) "
+               "imag((v(lap)-v(lan))/(v(ctlep)-v(ctlen)))"]
+    for code in range(CODES):
+        for bit, level in zip(range(4, -1, -1), code_bits(code, 5)):
+            control.append(f"alter vk_code{bit} dc = {setup.vdd * level:.4f}")
+        control += ["ac dec 20 1e7 80e9",
+                    f"wrdata ctle_ac_{code}.txt real((v(ctlep)-v(ctlen))/(v(padp)-v(padn))) "
+                    "imag((v(ctlep)-v(ctlen))/(v(padp)-v(padn)))"]
+    control += ["echo lane-done", ".endc"]
+    cpu += run_ngspice(setup, "blocks_ctle_ac", lines + control)
+
+    freq = frequency_grid()
+    pad14 = cable_on_grid(setup.folder, "pad14", freq)
+    pad17 = cable_on_grid(setup.folder, "pad17", freq)
+    ctle = np.empty((CODES, FREQ_POINTS), dtype=complex)
+    for code in range(CODES):
+        f_code, response = read_complex(setup.folder / f"ctle_ac_{code}.txt")
+        ctle[code] = on_grid(f_code, response, freq)
+    f_limiter, limiter = read_complex(setup.folder / "limiter_ac.txt")
+    return {"freq": freq, "pad14": pad14, "pad17": pad17, "ctle": ctle,
+            "limiter_freq": f_limiter, "limiter_ac": limiter}, cpu
+
+
+def cable_on_grid(folder, name, freq):
+    f_dense, dense = read_complex(folder / f"{name}_dense.txt")
+    f_sparse, sparse = read_complex(folder / f"{name}_sparse.txt")
+    if len(f_dense) != DENSE_POINTS:
+        raise SystemExit(f"blocks: {name}_dense.txt holds {len(f_dense)} points, expected {DENSE_POINTS}")
+
+    # delay from the phase slope over the upper half of the dense sweep
+    half = DENSE_POINTS // 2
+    phase = np.unwrap(np.angle(dense))
+    delay = -np.polyfit(2 * np.pi * f_dense[half:], phase[half:], 1)[0]
+    if not 0 < delay < 50e-9:
+        raise SystemExit(f"blocks: {name} delay of {delay * 1e9:.2f} ns is not a cable's")
+
+    # interpolate what is left after the delay, then put the delay back
+    keep = f_sparse > f_dense[-1]
+    f_all = np.concatenate([f_dense, f_sparse[keep]])
+    residual = np.concatenate([dense, sparse[keep]]) * np.exp(2j * np.pi * f_all * delay)
+    return on_grid(f_all, residual, freq) * np.exp(-2j * np.pi * freq * delay)
+
+
+# CTLE through the cable at full launch
+
+def ctle_transient(setup, pattern, swing_code):
+    # one PRBS7 period at each code, the code switched between them
+    log(f"large-signal CTLE through the cable at codes {TRANSIENT_CODES[0]} and {TRANSIENT_CODES[1]}")
+    lines = setup.prologue("blocks: CTLE through the cable", ["ctle", "la"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
+    lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
+    lines += swing_lines(setup.vdd, swing_code)
+    switch = lane.TX_START + TRANSIENT_BITS * UI + setup.flight_estimate
+    first, second = (code_bits(code, 5) for code in TRANSIENT_CODES)
+    for bit, low, high in zip(range(4, -1, -1), first, second):
+        a, b = setup.vdd * low, setup.vdd * high
+        lines += [f"vk_code{bit} k_code{bit}_s 0 pwl(0 {a:.4f} {switch:.5e} {a:.4f} {switch + 20e-12:.5e} {b:.4f})",
+                  f"rk_code{bit} k_code{bit}_s code{bit} {lane.CONTROL_SOURCE_OHM}"]
+    stop = switch + TRANSIENT_BITS * UI
+    lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
+              "let pad = v(padp)-v(padn)", "let out = v(ctlep)-v(ctlen)", "linearize pad out",
+              "wrdata ctle_tran.txt pad out", "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "blocks_ctle_tran", lines)
+    table = read_table(setup.folder / "ctle_tran.txt", ["pad", "out"])
+    t, pad = table["pad"]
+    _, out = table["out"]
+    return {"t": t, "pad": pad, "ctle": out, "switch": switch}, cpu
+
+
+# limiter swing per code and delay
+
+def limiter_swing(setup):
+    # One run steps the code and flips the input every SWING_HOLD, so the offset loop's 1 us filter
+    # never sees a DC input and each level settles within its hold.
+    log("limiter swing at every code")
+    common = setup.vdd - 0.15
+    quarter = LIMITER_DRIVE / 4
+    points_p = []
+    points_n = []
+    for index in range(2 * SWING_CODES):
+        level = quarter if index % 2 == 0 else -quarter
+        start = index * SWING_HOLD
+        points_p += [f"{start:.4e} {common + level:.4f}", f"{start + SWING_HOLD - TX_EDGE:.4e} {common + level:.4f}"]
+        points_n += [f"{start:.4e} {common - level:.4f}", f"{start + SWING_HOLD - TX_EDGE:.4e} {common - level:.4f}"]
+    lines = setup.prologue("blocks: limiter swing", ["la"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_la"])
+    lines += [f"vinp inp_s 0 pwl({' '.join(points_p)})", f"vinn inn_s 0 pwl({' '.join(points_n)})",
+              "rinp inp_s ctlep 300", "rinn inn_s ctlen 300", LIMITER]
+    for bit in range(2, -1, -1):
+        points = []
+        for code in range(SWING_CODES):
+            level = setup.vdd * code_bits(code, 3)[2 - bit]
+            start = 2 * code * SWING_HOLD
+            points += [f"{start:.4e} {level:.4f}", f"{start + 2 * SWING_HOLD - TX_EDGE:.4e} {level:.4f}"]
+        lines += [f"vk_swing{bit} k_swing{bit}_s 0 pwl({' '.join(points)})",
+                  f"rk_swing{bit} k_swing{bit}_s swing{bit} {lane.CONTROL_SOURCE_OHM}"]
+    stop = 2 * SWING_CODES * SWING_HOLD
+    lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.4e} 0 {STEP}",
+              "let out = v(lap)-v(lan)", "linearize out", "wrdata limiter_swing.txt out", "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "blocks_limiter_swing", lines)
+    t, out = read_table(setup.folder / "limiter_swing.txt", ["out"])["out"]
+    swings = []
+    for code in range(SWING_CODES):
+        # read each level near the end of its hold
+        high = np.interp((2 * code + 1) * SWING_HOLD - 2 * TX_EDGE, t, out)
+        low = np.interp((2 * code + 2) * SWING_HOLD - 2 * TX_EDGE, t, out)
+        swings.append(high - low)
+    swings = np.array(swings)
+    if not np.all(np.isfinite(swings)) or np.any(swings <= 0):
+        raise SystemExit("blocks: limiter swing not positive in limiter_swing.txt")
+    return swings, cpu
+
+
+# clock path delay at a few codes
+
+def clock_delays(setup):
+    # One run steps the interpolator code every CLOCK_HOLD periods after a settling start, and each
+    # code's delay is read from its last two data and edge clock edges.
+    log(f"clock path at codes {CLOCK_CODES[0]} to {CLOCK_CODES[-1]} in steps of {CLOCK_CODES[1]}")
+    lines = setup.prologue("blocks: clock path", ["pi"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_clk", "ibias_pi"])
+    lines += clock_lines(setup.vdd) + stepped_pi_lines(setup.vdd) + lane.clock_load_lines(setup.vdd)
+    stop = CLOCK_SETTLE + len(CLOCK_CODES) * CLOCK_HOLD * PERIOD
+    lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
+              "let data = v(clkd)", "let edge = v(clke)", "linearize data edge", "wrdata clock_path.txt data edge",
+              "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "blocks_clock", lines)
+    table = read_table(setup.folder / "clock_path.txt", ["data", "edge"])
+    delays = {"data": [], "edge": []}
+    for name in ("data", "edge"):
+        t, v = table[name]
+        rising = margin.crossings(t, v, setup.vdd / 2, rising=True)
+        for index, code in enumerate(CLOCK_CODES):
+            end = code_switch(index + 1)
+            found = rising[(rising > end - 2 * PERIOD) & (rising < end)]
+            if len(found) != 2:
+                raise SystemExit(f"blocks: the {name} clock gave {len(found)} edges at code {code} in clock_path.txt")
+            delays[name].append(circular_mean([(edge - lane.clock_i_rising(0)) % PERIOD for edge in found]))
+    return np.array(CLOCK_CODES), np.array(delays["data"]), np.array(delays["edge"]), cpu
+
+
+CLOCK_SETTLE = 4 * PERIOD
+
+
+def code_switch(index):
+    # time at which code index takes over; index = len(CLOCK_CODES) is the end of the run
+    if index == 0:
+        return 0.0
+    return CLOCK_SETTLE + index * CLOCK_HOLD * PERIOD
+
+
+def stepped_pi_lines(vdd):
+    # the code switches half a period after a data clock edge of the previous code
+    lines = []
+    for tag, shift in (("d", 0), ("e", 32)):
+        names = [f"t{tag}{n}" for n in range(31, -1, -1)] + [f"si{tag}", f"sq{tag}"]
+        levels_per_code = []
+        for code in CLOCK_CODES:
+            therm, sign_i, sign_q = lane.pi_controls((code + shift) % PI_CODES)
+            levels_per_code.append([therm[n] for n in range(31, -1, -1)] + [sign_i, sign_q])
+        for position, name in enumerate(names):
+            points = []
+            for index, levels in enumerate(levels_per_code):
+                start = code_switch(index)
+                start = start + 10e-12 if index else 0.0
+                end = code_switch(index + 1)
+                points += [f"{start:.5e} {vdd * levels[position]:.4f}", f"{end:.5e} {vdd * levels[position]:.4f}"]
+            lines += [f"vk_{name} k_{name}_s 0 pwl({' '.join(points)})",
+                      f"rk_{name} k_{name}_s {name} {lane.CONTROL_SOURCE_OHM}"]
+    return lines
+
+
+def alter_pi(vdd, code):
+    lines = []
+    for tag, value in (("d", code), ("e", (code + 32) % PI_CODES)):
+        therm, sign_i, sign_q = lane.pi_controls(value)
+        names = [f"t{tag}{n}" for n in range(31, -1, -1)] + [f"si{tag}", f"sq{tag}"]
+        levels = [therm[n] for n in range(31, -1, -1)] + [sign_i, sign_q]
+        lines += [f"alter vk_{name} dc = {vdd * level:.4f}" for name, level in zip(names, levels)]
+    return lines
+
+
+def circular_mean(values):
+    angles = 2 * np.pi * np.asarray(values) / PERIOD
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return float((mean % (2 * np.pi)) / (2 * np.pi) * PERIOD)
+
+
+# sampler decision instant against its clock
+
+def sampler_vernier(setup):
+    # Data edges at a slightly longer period than the clock walk through the sampling instant
+    # in steps of PERIOD / VERNIER_STEPS, so one run finds where the decision flips.
+    log("sampler decision instant by a vernier of data against clock")
+    step = PERIOD / VERNIER_STEPS
+    data_period = 2 * (PERIOD + step)
+    common = setup.vdd - 0.15
+    half = 0.06
+    lines = setup.prologue("blocks: sampler vernier", [])
+    lines += supply_lines(setup.vdd)
+    lines += [f"vin inp_s 0 pulse({common - half:.4f} {common + half:.4f} {PERIOD / 2:.4e} {TX_EDGE} {TX_EDGE} "
+              f"{data_period / 2 - TX_EDGE:.4e} {data_period:.4e})",
+              f"vinb inn_s 0 pulse({common + half:.4f} {common - half:.4f} {PERIOD / 2:.4e} {TX_EDGE} {TX_EDGE} "
+              f"{data_period / 2 - TX_EDGE:.4e} {data_period:.4e})",
+              "rinp inp_s lap 300", "rinn inn_s lan 300",
+              "cw_lap lap vss {1f*wire}", "cw_lan lan vss {1f*wire}",
+              f"vclk clk_s 0 pulse(0 {setup.vdd} 0 12p 12p {PERIOD / 2 - 12e-12:.4e} {PERIOD:.4e})",
+              "rclk clk_s clk 20", "croute clk vss {5f*wire}",
+              "xsampler lap lan clk q qb vdd vss strongarm", "cq q vss 2f", "cqb qb vss 2f",
+              ".control", "set wr_singlescale", "option numdgt=8",
+              f"tran {PRINT_STEP} {(2 * VERNIER_STEPS + 2) * PERIOD:.5e} 0 {STEP}",
+              "let clock = v(clk)", "let input = v(lap)-v(lan)", "let out = v(q)-v(qb)",
+              "linearize clock input out", "wrdata vernier.txt clock input out", "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "blocks_vernier", lines)
+    table = read_table(setup.folder / "vernier.txt", ["clock", "input", "out"])
+    t, clock = table["clock"]
+    _, data = table["input"]
+    _, out = table["out"]
+    edges = margin.crossings(t, clock, setup.vdd / 2, rising=True)
+    edges = edges[(edges > PERIOD) & (edges < t[-1] - PERIOD)]
+    crossings = margin.crossings(t, data, 0.0)
+    before = []
+    after = []
+    for edge in edges:
+        # each edge is judged against the data crossing nearest to it
+        crossing = crossings[np.argmin(np.abs(crossings - edge))]
+        offset = crossing - edge
+        if abs(offset) > PERIOD / 2:
+            continue
+        new_value = np.interp(crossing + 2 * TX_EDGE, t, data) > 0
+        decided = np.interp(edge + 0.4 * PERIOD, t, out) > 0
+        # a decision that took the new value sampled after the crossing
+        (after if decided == new_value else before).append(offset)
+    if not after or not before:
+        raise SystemExit("blocks: the sampler vernier found no decision change in vernier.txt")
+    low, high = max(after), min(before)
+    if low > high:
+        raise SystemExit(f"blocks: the sampler vernier is not monotonic ({low * 1e12:.1f} ps > {high * 1e12:.1f} ps)")
+    return (low + high) / 2, high - low, cpu
+
+
+# every block run of one corner
+
+def characterise(setup, swing_code):
+    cpu = 0.0
+    runs = {}
+    runs["ac"], spent = ac_responses(setup, swing_code)
+    cpu += spent
+
+    # flight time from the code-0 pulse, for the length of the transient runs
+    ac = runs["ac"]
+    t, pulse = channel.pulse_response(ac["freq"], ac["pad14"] * ac["ctle"][0], 2 * lane.TX_EMF)
+    setup.flight_estimate = float(t[np.argmax(pulse)])
+
+    pattern = lane.bits.prbs7(2 * TRANSIENT_BITS + int(setup.flight_estimate / UI) + 16)
+    runs["ctle_tran"], spent = ctle_transient(setup, pattern, swing_code)
+    runs["ctle_tran"]["pattern"] = pattern
+    cpu += spent
+    runs["limiter_swing"], spent = limiter_swing(setup)
+    cpu += spent
+    runs["limiter_delay"], spent = lane.data_path_delay(setup, 0.25)
+    cpu += spent
+    codes, delays, edge_delays, spent = clock_delays(setup)
+    runs["clock"] = {"codes": codes, "data": delays, "edge": edge_delays}
+    cpu += spent
+    instant, width, spent = sampler_vernier(setup)
+    runs["sampler"] = {"instant": instant, "resolution": width}
+    cpu += spent
+    runs["detector"], spent = detector_runs(setup, ac["freq"], DETECTOR_SEEDS)
+    cpu += spent
+    return runs, cpu
+
+
+# the model's parameters from this corner's runs
+
+def fit_params(setup, runs):
+    from linkmodel import fit
+    from linkmodel.params import LinkParams
+
+    ac = runs["ac"]
+    freq = ac["freq"]
+
+    # large-signal factor at the two transient codes, straight in code between them
+    tran = runs["ctle_tran"]
+    t, pad, out = tran["t"], tran["pad"], tran["ctle"]
+    scales = []
+    for code, keep in zip(TRANSIENT_CODES, (t < tran["switch"], t > tran["switch"] - TRANSIENT_LEAD)):
+        scales.append(fit.ctle_scale(t[keep] - t[keep][0], pad[keep], out[keep], freq, ac["ctle"][code]))
+    ctle_scale = np.interp(np.arange(CODES), TRANSIENT_CODES, scales)
+
+    # limiter from its small-signal response, swing per code, delay
+    limiter_gain, limiter_pole = fit.limiter_fit(ac["limiter_freq"], ac["limiter_ac"])
+
+    # the sampler's own decision instant is folded into the clock delay
+    clock = runs["clock"]
+    sampler = runs["sampler"]
+    clock_delay = np.mod(fit.clock_delay_fit(clock["codes"], clock["data"]) + sampler["instant"], PERIOD)
+
+    # The rectifier's output falls as its input power rises. The model counts a difference in power,
+    # so the gain is taken as a magnitude and the offsets are turned with its sign.
+    detector = runs["detector"]
+    sign = np.sign(detector["rectifier_gain"])
+    params = LinkParams(
+        corner=setup.corner, freq=freq, pad14=ac["pad14"], pad17=ac["pad17"], ctle=ac["ctle"],
+        ctle_scale=ctle_scale, limiter_gain=limiter_gain, limiter_pole_hz=limiter_pole,
+        limiter_swing=runs["limiter_swing"], limiter_delay=runs["limiter_delay"],
+        hp_filter=detector["hp_filter"], lp_filter=detector["lp_filter"],
+        rectifier_gain=abs(detector["rectifier_gain"]), rectifier_tau=detector["rectifier_tau"],
+        detector_offset_hp=sign * detector["offset_hp"], detector_offset_lp=sign * detector["offset_lp"],
+        sampler_offset=0.0, sampler_aperture=sampler["resolution"], clock_delay=clock_delay,
+        tx_emf=2 * lane.TX_EMF)
+    figures = {"fit_ctle_scale_code0": scales[0], "fit_ctle_scale_code31": scales[1],
+               "fit_limiter_gain": limiter_gain, "fit_limiter_pole_ghz": limiter_pole / 1e9,
+               "fit_limiter_swing0_mv": runs["limiter_swing"][0] * 1e3,
+               "fit_limiter_swing7_mv": runs["limiter_swing"][-1] * 1e3,
+               "fit_limiter_delay_ps": runs["limiter_delay"] * 1e12,
+               "fit_sampler_instant_ps": sampler["instant"] * 1e12,
+               "fit_clock_delay_code0_ps": clock_delay[0] * 1e12,
+               "fit_clock_edge_error_ps": clock_edge_error(clock) * 1e12,
+               "fit_rectifier_gain": detector["rectifier_gain"], "fit_rectifier_tau_ns": detector["rectifier_tau"] * 1e9,
+               "fit_detector_offset_hp_mv": detector["offset_hp"] * 1e3,
+               "fit_detector_offset_lp_mv": detector["offset_lp"] * 1e3}
+    return params, figures
+
+
+TRANSIENT_LEAD = 1e-9
+
+
+def clock_edge_error(clock):
+    # the edge slice at code + 32 against the data slice at that code, which the model assumes equal
+    codes = list(clock["codes"])
+    errors = []
+    for index, code in enumerate(codes):
+        partner = (code + 32) % PI_CODES
+        if partner in codes:
+            difference = clock["edge"][index] - clock["data"][codes.index(partner)]
+            errors.append((difference + PERIOD / 2) % PERIOD - PERIOD / 2)
+    return float(np.max(np.abs(errors))) if errors else float("nan")
+
+
+def detector_runs(setup, freq, seeds):
+    import detector_sim
+    hp, lp, cpu = detector_sim.filter_responses(setup, freq)
+    gain, tau, spent = detector_sim.rectifier_transfer(setup)
+    cpu += spent
+    offset_hp, offset_lp, spent = detector_sim.residual_offset(setup, seeds)
+    cpu += spent
+    return {"hp_filter": hp, "lp_filter": lp, "rectifier_gain": gain, "rectifier_tau": tau,
+            "offset_hp": offset_hp, "offset_lp": offset_lp}, cpu
+
+
+# adaptation and lock on the logic around the model
+
+TRAIN_WORDS = 40000
+TRAINS = [("from0", 0, 0.0, "14"), ("from31", 31, 0.0, "14"), ("plus300", 0, 300.0, "14"),
+          ("minus300", 0, -300.0, "14"), ("cable17", 31, 0.0, "17")]
+MODEL_BITS = 1_000_000
+SKIP_BITS = 256
+JITTER_RMS = 1e-12
+NOISE_RMS = 1e-3
+
+
+def train_all(setup, params_path):
+    from cosim import runner
+
+    cases = [{"name": f"train_{name}", "kind": "train", "params_path": str(params_path), "start_code": start,
+              "ppm": ppm, "cable": cable, "max_words": TRAIN_WORDS} for name, start, ppm, cable in TRAINS]
+    log(f"logic in Icarus around the model: {', '.join(name for name, *_ in TRAINS)}")
+    results = runner.run_cases(setup.folder / "rtl_build", cases, setup.folder / "train.cases.json",
+                               setup.folder / "train.log")
+    trained = {}
+    for (name, *_), result in zip(TRAINS, results):
+        if not result.get("passed") or "train" not in result:
+            raise SystemExit(f"blocks: training case {name} failed: {result.get('message', 'no result')} "
+                             f"(see {setup.folder / 'train.log'})")
+        trained[name] = result["train"]
+        outcome = result["train"]
+        log(f"{name}: ctle {outcome['ctle_code']}, swing {outcome['swing_code']}, pi {outcome['pi_code']}, "
+            f"adapt words {outcome['adapt_words']}, ready {outcome['ready']}, beyond_reach {outcome['beyond_reach']}")
+    return trained
+
+
+def model_figures(setup, params, trained):
+    import time as clock
+    from linkmodel import stats
+    from linkmodel.lane import LaneModel
+
+    figures = {}
+    model = LaneModel(params)
+    best = model.best_code()
+    figures["best_code"] = best
+    balance_ctle, balance_swing = model.balance_codes(trained["from0"]["swing_code"])
+    figures["balance_code"] = balance_ctle
+    for name in ("from0", "from31"):
+        figures[f"adapt_{name}_code_error"] = abs(trained[name]["ctle_code"] - best)
+        figures[f"adapt_{name}_ctle_code"] = trained[name]["ctle_code"]
+    words = []
+    for name in ("from0", "from31"):
+        if trained[name]["adapt_words"] is None:
+            raise SystemExit(f"blocks: adaptation {name} did not settle within {TRAIN_WORDS} words")
+        words.append(trained[name]["adapt_words"])
+    figures["adapt_words"] = max(words)
+
+    # statistical opening at each frequency offset, from the CDR's phase histogram
+    openings = []
+    for name in ("plus300", "minus300"):
+        outcome = trained[name]
+        histogram = {int(code): count for code, count in outcome["histogram"].items()}
+        if not histogram:
+            raise SystemExit(f"blocks: case {name} never reached ready, so it left no phase histogram")
+        opening = stats.opening_1e12(params, outcome["ctle_code"], outcome["swing_code"], histogram,
+                                     jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS)
+        figures[f"opening_{name}_ui"] = opening
+        openings.append(opening)
+    figures["opening_1e12_ui"] = min(openings)
+    histograms = {300: trained["plus300"]["histogram"], -300: trained["minus300"]["histogram"]}
+    stats.save_phase_histograms(setup.folder / "phase_histograms.json", trained["plus300"]["ctle_code"],
+                                trained["plus300"]["swing_code"], histograms)
+
+    # a million bits through the 17 dB cable at the codes the logic found there
+    outcome = trained["cable17"]
+    long_run = LaneModel(params, cable="17", jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS, seed=17)
+    started = clock.process_time()
+    cycles = MODEL_BITS // 8
+    received, _ = long_run.run(outcome["ctle_code"], outcome["swing_code"], outcome["pi_code"], cycles)
+    spent = clock.process_time() - started
+    # the first bits were sampled before the pattern arrived through the cable
+    received = received[SKIP_BITS:]
+    sent = long_run.sent_bits(received.size + SKIP_BITS)
+    errors, compared, _ = lane.bits.compare(sent, received, MODEL_BITS // 2)
+    figures["errors_17db"] = errors
+    figures["bits_17db"] = compared
+    figures["cable17_ctle_code"] = outcome["ctle_code"]
+    figures["model_bits_per_cpu_s"] = received.size / max(spent, 1e-9)
+    return figures
