@@ -1,8 +1,10 @@
-* ctle bench: small-signal boost at every code
+* ctle bench: boost at every code, Ceff and large-signal boost through the cable
 .include circuits/ctle.sp
+.include channel/coax.sp
 
-* supplies
+* supplies, the CTLE on its own rail to read its current
 vdd vdd 0 {vdd}
+vddctle vddctle 0 {vdd}
 vss vss 0 0
 
 * bias stand-ins, 20 uA held at I*R by the bias cell
@@ -12,17 +14,27 @@ imil1 vdd ibias_mil1 {20u/rscale}
 imil2 vdd ibias_mil2 {20u/rscale}
 iload vdd ibias_load {20u/rscale}
 
-* transmitter, 50 ohm a side, AC-coupled
-vtxp txp_s 0 dc 0 ac 0.5
-vtxn txn_s 0 dc 0 ac 0.5 180
+* transmitter, 800 mVppd EMF into 50 ohm a side, 20 ps edges, starts at 0 V differential
+* The pattern is 16 zeros, an isolated one, 24 zeros, a 7-bit run and 6 zeros, one bit every 83.33 ps from 100 ps.
+* The AC source in series carries the small-signal drive and nothing in transient.
+vamp amp 0 dc 0.4
+vtxacp txp_a 0 dc 0 ac 0.5
+vtxacn txn_a 0 dc 0 ac 0.5 180
+btxp txp_s txp_a v = v(amp)*pwl(time, 0, 0, 90e-12, 0, 110e-12, -1, 1423.33e-12, -1, 1443.33e-12, 1,
++ 1506.67e-12, 1, 1526.67e-12, -1, 3506.67e-12, -1, 3526.67e-12, 1, 4090e-12, 1, 4110e-12, -1, 5266.67e-12, -1)
+btxn txn_s txn_a v = -v(amp)*pwl(time, 0, 0, 90e-12, 0, 110e-12, -1, 1423.33e-12, -1, 1443.33e-12, 1,
++ 1506.67e-12, 1, 1526.67e-12, -1, 3506.67e-12, -1, 3526.67e-12, 1, 4090e-12, 1, 4110e-12, -1, 5266.67e-12, -1)
 rtxp txp_s txp 50
 rtxn txn_s txn 50
-cacp txp padp 100n
-cacn txn padn 100n
+ctxp txp 0 150f
+ctxn txn 0 150f
+cacp txp chp 100n
+cacn txn chn 100n
+xcable chp chn padp padn coax14
 
 * termination, CTLE, first limiter stage as the load
 xterm padp padn vdd vss rx_term
-xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd vss ctle
+xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vddctle vss ctle
 xload ctlep ctlen loadp loadn ibias_load vdd vss la_stage
 cw_padp padp vss {1f*wire}
 cw_padn padn vss {1f*wire}
@@ -41,11 +53,17 @@ rk2 k2 code2 1k
 rk1 k1 code1 1k
 rk0 k0 code0 1k
 
+* KLU for the cable ladder, which holds most of the deck's equations
+.option klu
+
 .control
-* read the supply from the operating point
+* read the supply and the CTLE current from the operating point
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let ctle_ma = -i(vddctle) * 1000
+echo "ctle_supply_ma = $&ctle_ma"
+set suffix = _db
 set boosts = ( )
 set lows = ( )
 set highs = ( )
@@ -62,16 +80,25 @@ dowhile $code < 32
     alter vk$bit dc = $&value
   end
 
-  * take the pad-to-output response at 1 MHz and at 6 GHz
-  ac lin 1 1e6 1e6
-  let hlow = db((v(ctlep) - v(ctlen)) / (v(padp) - v(padn)))
-  ac lin 1 6e9 6e9
-  let hhigh = db((v(ctlep) - v(ctlen)) / (v(padp) - v(padn)))
-  let boost = hhigh - ac1.hlow
-  echo code $code boost $&boost dB, DC $&ac1.hlow dB
+  * take the pad-to-output response at 1 MHz and 6 GHz
+  * Three points, because ac lin 2 returns only the first.
+  ac lin 3 1e6 6e9
+  let gain = db((v(ctlep) - v(ctlen)) / (v(padp) - v(padn)))
+  let hlow = gain[0]
+  let hhigh = gain[2]
+  let boost = hhigh - hlow
+  if $code = 31
+    * Ceff of the first miller_cap from the currents of its two capacitors at srcp
+    let vsrc = v(xctle.src1p)[2]
+    let imil = @c.xctle.xmiller1.cmilp[capacitance] * (vsrc - v(xctle.xmiller1.dp)[2])
+    let icoup = @c.xctle.xmiller1.ccoupp[capacitance] * (vsrc - v(xctle.xmiller1.gp)[2])
+    let ceff = real((imil + icoup) / vsrc) * 1e15
+    set ceff31 = "$&ceff"
+  end
+  echo code $code boost $&boost dB, DC $&hlow dB
   * keep the lists positive, since compose reads a leading minus sign as an option
   let boostshift = boost + 100
-  let lowshift = ac1.hlow + 100
+  let lowshift = hlow + 100
   let highshift = hhigh + 100
   set boosts = ( $boosts $&boostshift )
   set lows = ( $lows $&lowshift )
@@ -103,5 +130,47 @@ echo "boost_step_max_db = $&step_max"
 echo "dc_gain_code0_db = $&dcgain0"
 echo "dc_gain_code31_db = $&dcgain31"
 echo "gain6g_code31_db = $&hfgain31"
+
+echo "ceff_code31_ff = $ceff31"
+
+* large-signal boost at codes 0 and 31
+* The figure is the isolated bit's peak over the level of the run's last bit, each from the zero level
+* before it. A launch of 1/16 gives the linear figure. The cable's 4.6 ns puts the isolated bit at the
+* output near 6.05 ns and the run near 8.1 ns.
+foreach code 0 31
+  let value = $code / 31 * $supply
+  foreach bit 4 3 2 1 0
+    alter vk$bit dc = $&value
+  end
+  foreach amp 0.4 0.025
+    alter vamp dc = $amp
+    tran 1p 9.4n 0 3p
+    let out = v(ctlep) - v(ctlen)
+    meas tran base1 avg out from=5.6n to=5.95n
+    meas tran peak max out from=5.95n to=6.6n
+
+    * time the peak just before its top, then step to the last bit of the run 2.5833 ns later
+    let threshold = peak - 0.002 * (peak - base1)
+    meas tran tpeak when out=$&threshold rise=1 td=5.95n
+    let at_end = tpeak + 2.5833n
+    let from_end = at_end - 10p
+    let to_end = at_end + 10p
+    meas tran base2 avg out from=7.5n to=8.0n
+    meas tran level avg out from=$&from_end to=$&to_end
+    let ratio = db((peak - base1) / (level - base2))
+    if $amp = 0.4
+      echo "ls_boost_code$code$suffix = $&ratio"
+      if $code = 31
+        let swing1 = abs(v(xctle.xmiller1.dp) - v(xctle.xmiller1.dn))
+        let swing2 = abs(v(xctle.xmiller2.dp) - v(xctle.xmiller2.dn))
+        let peak_mv = max(vecmax(swing1), vecmax(swing2)) * 1000
+        echo "subamp_peak_mv = $&peak_mv"
+      end
+    else
+      echo "lin_boost_code$code$suffix = $&ratio"
+    end
+    destroy all
+  end
+end
 .endc
 .end
