@@ -31,13 +31,16 @@ rtl:
 test: venv rtl
 	$(PY) -m pytest tests -q
 
-# Typical lane, its figures and its eye plot
-# The sim exits non-zero while the pending model-eye rows print no figure, so its status is not used here.
-# The plot step fails when the lane left no waveforms.
+# Typical lane, its figures, its eye plot, the training trace and the bathtub
+# The sim exits non-zero while pending rows print no figure, so its status is not used here.
+# The plot steps fail when the lane left no waveforms or training results.
+LANE_RUN := build/signoff/beicap_rx.sim.lane/spec/lane/$(CORNER)_wire_1.0
 lane: venv
 	-signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1
-	$(PY) scripts/plot_lane_eye.py build/signoff/beicap_rx.sim.lane/spec/lane/$(CORNER)_wire_1.0 \
-		doc/plots/lane_eye_$(CORNER).png
+	$(PY) scripts/plot_lane_eye.py $(LANE_RUN) doc/plots/lane_eye_$(CORNER).png
+	$(PY) scripts/plot_training.py $(LANE_RUN) doc/plots/training_$(CORNER).png "bench lane at $(CORNER), model"
+	$(PY) scripts/plot_bathtub.py $(LANE_RUN)/params.npz $(LANE_RUN)/phase_histograms.json \
+		doc/plots/bathtub_$(CORNER).png "bench lane at $(CORNER), model"
 
 # One bench at one corner: make bench BENCH=channel CORNER=tt
 bench: venv

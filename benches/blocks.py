@@ -105,13 +105,13 @@ def ac_responses(setup, swing_code):
               "cacp txp padp 100n", "cacn txn padn 100n"]
     lines += ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
     lines += ctle_code_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
-    control = [".control", "set wr_singlescale", "option numdgt=8", "ac dec 20 1e7 80e9",
+    control = [".control", "set wr_singlescale", "option numdgt=8", "ac dec 10 1e7 80e9",
                "wrdata limiter_ac.txt real((v(lap)-v(lan))/(v(ctlep)-v(ctlen))) "
                "imag((v(lap)-v(lan))/(v(ctlep)-v(ctlen)))"]
     for code in range(CODES):
         for bit, level in zip(range(4, -1, -1), code_bits(code, 5)):
             control.append(f"alter vk_code{bit} dc = {setup.vdd * level:.4f}")
-        control += ["ac dec 20 1e7 80e9",
+        control += ["ac dec 10 1e7 80e9",
                     f"wrdata ctle_ac_{code}.txt real((v(ctlep)-v(ctlen))/(v(padp)-v(padn))) "
                     "imag((v(ctlep)-v(ctlen))/(v(padp)-v(padn)))"]
     control += ["echo lane-done", ".endc"]
@@ -510,20 +510,28 @@ def model_figures(setup, params, trained):
     figures["adapt_words"] = max(words)
 
     # statistical opening at each frequency offset, from the CDR's phase histogram
+    # A lane that never locked at an offset has no opening there.
     openings = []
     for name in ("plus300", "minus300"):
         outcome = trained[name]
         histogram = {int(code): count for code, count in outcome["histogram"].items()}
-        if not histogram:
-            raise SystemExit(f"blocks: case {name} never reached ready, so it left no phase histogram")
-        opening = stats.opening_1e12(params, outcome["ctle_code"], outcome["swing_code"], histogram,
-                                     jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS)
+        if outcome["ready"] and histogram:
+            opening = stats.opening_1e12(params, outcome["ctle_code"], outcome["swing_code"], histogram,
+                                         jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS)
+        else:
+            log(f"{name} never reached ready, so its opening counts as 0 UI")
+            opening = 0.0
         figures[f"opening_{name}_ui"] = opening
         openings.append(opening)
     figures["opening_1e12_ui"] = min(openings)
-    histograms = {300: trained["plus300"]["histogram"], -300: trained["minus300"]["histogram"]}
-    stats.save_phase_histograms(setup.folder / "phase_histograms.json", trained["plus300"]["ctle_code"],
-                                trained["plus300"]["swing_code"], histograms)
+    if all(trained[name]["ready"] for name in ("plus300", "minus300")):
+        histograms = {300: trained["plus300"]["histogram"], -300: trained["minus300"]["histogram"]}
+        stats.save_phase_histograms(setup.folder / "phase_histograms.json", trained["plus300"]["ctle_code"],
+                                    trained["plus300"]["swing_code"], histograms)
+    for name in ("from0", "from31", "cable17"):
+        if not trained[name]["ready"]:
+            log(f"{name} never reached ready")
+        figures[f"ready_{name}"] = int(bool(trained[name]["ready"]))
 
     # a million bits through the 17 dB cable at the codes the logic found there
     outcome = trained["cable17"]

@@ -134,3 +134,52 @@ Measurement window past the record
    short of the window the script asked for. The window now ends at the record's last point. The lanes at ss and ff
    then read 0 errors over 264 bits from the same waveforms.
 
+
+Link model
+----------
+
+Best code pinned at 31 on the nominal model
+   A nominal CTLE whose pole tracked its zero at a fixed DC gain kept gaining eye height with more boost, so the best
+   code sat at 31 for every cable of 8 dB or more. Each nominal stage now holds its pole at 3 GHz, so its boost is a
+   shelf, and its DC gain falls 0.2 dB for each dB of boost.
+
+Cursor tails summing to the peak
+   The inverse-FFT pulse carries a baseline of about -0.1% of its peak, because its area is spread over the 100 ns
+   period and the 16 kHz AC coupling cannot show in that window. Summed over every cursor it reached the peak. The
+   baseline, read half a period away from the peak, is taken out for the bit loop, the statistics and the waveforms.
+
+Bits skipped at the code wrap
+   The absolute clock delay modulo one period jumps by a whole period between codes 127 and 0, and two bits were
+   skipped each time the phase wrapped. Each slice's phase is now accumulated as the shortest move of every code step.
+
+Logic and its benches
+---------------------
+
+Slow Icarus simulation
+   The phase detector and the PRBS checker were loops inside combinational blocks, and Icarus spent 225 us on each
+   1.5 GHz cycle. Vector expressions with ``$countones`` and per-bit assigns take 40 us.
+
+Slow harness
+   A Python clock and four port writes a cycle cost about 600 us a word before the model ran. cocotb's C clock and a
+   wrapper that takes a whole word in one write cost 120 us.
+
+Swing code dithered under the detector
+   The model's detector takes one swing code, but the sigma-delta moves the code every word, so decisions near the
+   balance were random and the four reversals in a row came up to 20,000 words late. The harness passes the mean
+   swing code since the last decision, which is what the rectifiers average.
+
+Bench blocks
+------------
+
+Cable sweep over its CPU budget
+   One AC run of both cables and the CTLE at every code on the model's 10 MHz grid to 80 GHz took 87 CPU s. The
+   cables now take a dense sweep to 2 GHz, which gives their delay, and a logarithmic sweep above it with the delay
+   taken out before interpolation, while the code sweep runs without the cables. The two runs take 22 CPU s.
+
+Rectifier gain of the wrong sign
+   The rectifier's output falls as its input power rises, and the first fit refused the negative gain. The model counts
+   a difference of power, so the bench takes the gain as a magnitude and turns the measured offsets with its sign.
+
+Phase histogram at 300 ppm
+   The first training runs recorded the data code itself, which covers all 128 codes over 4,096 words at 300 ppm, and
+   the statistical opening came out 0 UI. The drift is now fitted and taken out before the histogram is made.
