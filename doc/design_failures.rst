@@ -29,6 +29,15 @@ Series load array
    A code array in series with the sub-amplifier loads needed least-significant switches of a few ohms. It was
    replaced by a differential array between the two sub-amplifier outputs, which carries no DC current.
 
+Thermometer decoder with no operating point
+   A static CMOS decoder driving 31 thermometer segments gave even steps (0.11 to 0.27 dB at ss and 105 C) but only
+   9.74 dB at code 31 there, and at ss and -40 C neither gmin nor source stepping found its operating point. The binary
+   array stays, and the miss of ``boost_code31`` is recorded below.
+
+Large-signal bench read the code from a comparison
+   In an ngspice ``.control`` block, ``>`` is output redirection, so a loop that set the code bits by comparison wrote
+   a stray file and left the code alone, and codes 0 and 31 gave the same figures. The bits are set by arithmetic.
+
 Limiter and bias
 ----------------
 
@@ -134,6 +143,32 @@ Measurement window past the record
    short of the window the script asked for. The window now ends at the record's last point. The lanes at ss and ff
    then read 0 errors over 264 bits from the same waveforms.
 
+
+Detector
+--------
+
+Rectifier signal too small
+   The rectifier pair first ran at 2.5 uA a fin into 25 kohm, and behind the high-pass filter its output change was
+   about 3 mV. The pair now runs at 1.25 uA a fin into 42 kohm, and the filter was resized to lose less signal.
+
+Rectifier time constant short
+   The pair's output resistance sits in parallel with the integrator's load, and the time constant came out at 40 ns
+   against 50 ns. The integrator capacitor went to 1.49 pF.
+
+Comparator latch stalled the time step
+   With a 20 ps largest step and sharp clock corners, the latch's regeneration gave "Timestep too small". The offset
+   runs use a smooth clock, Gear integration and a largest step of 10 ps, with retries at 5 and 3 ps.
+
+Lost operating point at -40 C
+   KLU lost the operating point of one mismatch draw at -40 C. The offset decks use the Sparse solver.
+
+Decisions alternating near the trip point
+   Clocked every 160 ps, the latch's kickback on the preamplifier outputs carried from one decision to the next. The
+   offset runs clock every 300 ps and place the trip point by counting decisions on each side.
+
+Residual offset of 1.3 mV sigma
+   The preamplifier and latch pairs had 4 and 8 fins. With 16 fins each, the worst of 30 draws is 1.7 mV (hp) and
+   2.1 mV (lp) at tt, and 2.9 mV and 2.7 mV at ss (bench ``blocks``, hand runs).
 
 Link model
 ----------

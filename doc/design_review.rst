@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second set of cases was later worked through the plan and the
-specification. Nothing was simulated for either review. The table keeps each case that held for the plan, its
+specification. Nothing was simulated for either review, and rows 18, 19 and 23 give what later simulations showed. The table keeps each case that held for the plan, its
 severity, what was done about it, and the test or run that covers it. A row whose test is not built yet says so, and
 the matching item stands in ``signoff/pending``.
 
@@ -25,19 +25,23 @@ the matching item stands in ``signoff/pending``.
      - Swapping the I and Q pairs while 31 units move puts the interpolator near 178 degrees for a moment.
      - Serious
      - ``pi_slice`` takes ``therm[31:0]``, ``sign_i`` and ``sign_q``. One code step moves one unit, and a sign flips only
-       a pair with no weight (``pi/encode.py``).
+       a pair with no weight (``pi/encode.py``, and ``rx_pi_encode``, which a test compares with it at all 128
+       codes).
      - Bench ``interpolator`` is not built yet (pending).
    * - 3
      - Swing DAC steps, rectifier and comparator offsets leave adaptation several codes off the best eye.
      - Serious
-     - Swing range 200 to 300 mVppd with a dithered LSB, chopped comparator, swapped rectifiers, band-limited high-pass
-       paths. The detector is not built yet.
-     - Bench ``blocks`` with 30 mismatch draws is not built yet (pending).
+     - Swing range 200 to 300 mVppd with a dithered LSB, signals swapped between matched rectifiers with the settled
+       difference held by an auto-zeroed comparator, the start phase alternated on every decision, band-limited
+       high-pass paths.
+     - Bench ``blocks`` draws 30 fixed mismatch seeds of the detector, fits the worst residual offset into the model,
+       and runs adaptation from codes 0 and 31 (rows ``adapt_from_code0`` and ``adapt_from_code31``).
    * - 4
      - The Miller sub-amplifier clips on long runs, and the large-signal boost collapses.
      - Serious
      - The sub-amplifier inputs are AC-coupled from the first cut, and its gm is at least 0.8 of the main pair's.
-     - Bench ``ctle`` prints the AC boost per code. The large-signal boost through the cable is not built yet (pending).
+     - Bench ``ctle`` prints the boost per code, and the large-signal boost through the cable at codes 0 and 31 with
+       the sub-amplifier's peak swing. Bench ``blocks`` fits the model's CTLE to a transient through the cable.
    * - 5
      - The CTLE zero moves 2.25 times between ss and ff, so a CTLE sized at ss gives too little boost at ff.
      - Serious
@@ -46,38 +50,39 @@ the matching item stands in ``signoff/pending``.
    * - 6
      - A proportional gain of 1/4 code a word with six words of latency dithers five codes.
      - Serious
-     - Proportional gain 1/16, integral 1/1024. The logic is not built yet.
-     - Row ``opening_1e12`` on the model is not built yet (pending).
+     - Proportional gain 1/16, integral 1/1024 (``rx_cdr``).
+     - Row ``opening_1e12`` on the model at both offsets, and the dither that bench ``logic`` prints at 300 ppm.
    * - 7
      - A phase found without absolute delays is not the transistors' sampling phase.
      - Serious
-     - The lane pick adds the absolute clock-path delay (bench I pin to the data sampler clock, simulated at the chosen
-       code) and the data-path delay (CTLE output to sampler input) to the cable and CTLE pulse.
-     - Bench ``lane`` prints the data sampler's margin on each side.
+     - Bench ``blocks`` fits the absolute clock-path delay (bench I pin to the data sampler clock, at four codes), the
+       sampler's decision instant and the limiter's delay into the model, so the phase that the logic finds on the
+       model is used as it is on the transistors.
+     - Bench ``lane`` prints the data sampler's margin on each side beside the model's.
    * - 8
      - ``beyond_reach`` trips on a cable that works when the balance point sits at code 31.
      - Serious
-     - A pinned code sets a status bit only. The logic is not built yet.
-     - Logic-bench cases are not built yet (pending).
+     - A pinned code sets a status bit only (``rx_adapt``).
+     - Bench ``logic``, cases with the best code at 0, at 31 and beyond reach.
    * - 9
      - An eye scan with the loop held drifts 19.7 UI over a count at 300 ppm.
      - Serious
-     - The loop stays closed and only the data slice is offset. The logic is not built yet.
-     - Logic-bench scan case is not built yet (pending).
+     - The loop stays closed and only the data slice is offset (``rx_eyescan``).
+     - Bench ``logic``, eye-scan cases at +300 and -300 ppm that check the phase after return.
    * - 10
      - The slow corner was never run at -40 C, where the CMOS clock and demux paths are slowest.
      - Minor
      - Locked rows at ss and -40 C.
-     - Rows ``prbs_ss_cold`` and the cold CTLE eye rows (pending until met).
+     - Rows ``prbs_ss_cold`` and the cold CTLE eye rows.
    * - 11
      - The PRBS7 checker counts each error three times.
      - Minor
-     - The checker seeds from the data, then runs on its own generator. The logic is not built yet.
-     - Logic-bench case with injected errors is not built yet (pending).
+     - The checker seeds from the data, then runs on its own generator (``rx_prbs``).
+     - Bench ``logic``, single injected errors in PRBS7 and PRBS31.
    * - 12
      - A lane deck of a few hundred bits spends 55 of them in the cable.
      - Minor
-     - The deck length is set from the flight time that the pick measures, plus settling and the pipeline.
+     - The deck length is set from the flight time of the model's pulse, plus settling and the pipeline.
      - Bench ``lane`` prints the flight time and the compared bit count.
    * - 13
      - A transmitter that holds its first bit at time zero charges the AC coupling for the whole run.
@@ -88,7 +93,7 @@ the matching item stands in ``signoff/pending``.
      - A fixed current in resistors 20% high moves the CML common mode, and the swing DAC moves la_last's.
      - Minor
      - Replica bias holds I times R, and ``la_last`` has a bleed DAC.
-     - Bench ``lane`` at every corner (pending off the typical corner).
+     - Bench ``lane`` at every corner.
    * - 15
      - CI time on two cores.
      - Minor
@@ -105,12 +110,67 @@ the matching item stands in ``signoff/pending``.
      - In video mode the ready check has no PRBS test, so a channel beyond reach can reach ready.
      - Serious
      - Every bring-up must pass the PRBS check at the lock phase and at plus and minus 8 codes before ready, whatever
-       the mode, and only then switch to video. The logic is not built yet.
-     - Logic-bench case beyond reach in video mode is not built yet (pending).
+       the mode, and only then switch to video (``rx_sequencer``).
+     - Bench ``logic``, beyond-reach cases in PRBS and in video mode (rows ``logic_false_locks`` and
+       ``logic_beyond_reach_flagged``).
    * - R3
      - Voting one-bit decisions over chop and swap phases leaves a dead zone of about four codes instead of removing
        the offset.
      - Serious
-     - The settled rectifier difference of one swap phase is to be held on capacitors and compared with the other
-       phase's, with an auto-zeroed comparator. The detector is not built yet.
-     - Adaptation rows from codes 0 and 31 with the worst mismatch draw are not built yet (pending).
+     - ``det_comparator`` holds one swap phase's settled rectifier difference on its input capacitors with its
+       preamplifier auto-zeroed, and latches the sign of the change after the swap.
+     - Bench ``blocks`` (30 mismatch draws, worst offset in the model, adaptation rows), and ``make
+       detector-decision``, which runs one full two-phase decision a corner.
+   * - 16
+     - With the transmitter off, both data streams sit at 0, the phase never moves and the checker seeds the all-zero
+       lock-up state, so the ready check passes with no signal.
+     - Serious
+     - The checker refuses an all-zero seed, and every lock and check window needs a minimum number of data
+       transitions (``rx_prbs``, ``rx_sequencer``).
+     - Bench ``logic``, cases with the data stuck at 0, stuck at 1 and dead, each ending in ``beyond_reach``.
+   * - 17
+     - A loop pinned at an end never reverses, so adaptation only ends at its time-out, and a beyond-reach channel
+       never reaches the check that raises ``beyond_reach``.
+     - Serious
+     - Four decisions in a row against the same end count as settled with the pinned status bit, and only the check
+       time-out raises ``beyond_reach`` (``rx_adapt``, ``rx_sequencer``).
+     - Bench ``logic``, cases with the best code at 0, at 31 and beyond reach, each checking the settled, pinned and
+       ``beyond_reach`` flags.
+   * - 18
+     - No weighting of a binary load array gives even steps, so the boost stays flat up to code 24 and then jumps.
+     - Serious
+     - The plan moves to a static decoder and 31 thermometer segments with a fixed ratio of 1 + A a code. A thermometer
+       design gave steps of 0.11 to 0.27 dB but only 9.7 dB at code 31 at ss, and its decoder had no operating point
+       at ss and -40 C in ngspice, so the binary array stays. The steps are stretch rows.
+     - Bench ``ctle`` prints every step at every corner (stretch rows ``boost_step_min`` and ``boost_step_max``).
+   * - 19
+     - The Miller sub-amplifier's output pole at code 31 sits near 6 GHz, 22% of gain and 39 degrees lost there.
+     - Serious
+     - Confirmed by simulation: at ss and 105 C the sub-amplifier lags 45 degrees at 6 GHz with about 56 fF on its
+       output. More current alone does not help, because the switch and wire capacitance grows with it. Not fixed.
+     - Bench ``ctle`` prints Ceff at 6 GHz at code 31, and row ``boost_code31`` (pending with its attempts).
+   * - 20
+     - Thirty detector draws of whole decisions cost about 230 CPU minutes a corner.
+     - Serious
+     - Each draw is a few nanoseconds around the auto-zero release, the swap and the clock, with the rectifier outputs
+       started by ``.ic``. The settling error comes from the filter time constant measured once a corner.
+     - Bench ``blocks`` (30 draws), and ``make detector-decision``, which checks the split against one full two-phase
+       decision a corner.
+   * - 21
+     - A swap phase sized at tt is only 3.5 time constants at ss.
+     - Minor
+     - The phase length register defaults to 270 words, five time constants at ss.
+     - Bench ``blocks`` at ss measures the rectifier time constant, and the model applies the settling error.
+   * - 22
+     - A steady phase code never holds at 300 ppm, so a lock judged on it never passes.
+     - Serious
+     - Lock is judged on a settled integrator and balanced early and late votes, with the transition floor.
+     - Bench ``logic``, lock cases at +300 and -300 ppm, and the training runs of bench ``blocks`` at both offsets.
+   * - 23
+     - The best eye sits at code 31, the end of the range, at every corner, so adaptation is judged against an end
+       stop.
+     - Serious
+     - Not fixed. With ideal capacitors in place of the Miller capacitor, the pulse-response eye of the 14 dB cable
+       keeps rising up to 19 to 22 dB of boost at 6 GHz, so no code range that holds code 0 at 4 dB at ss with steps of
+       0.6 dB or less puts the best code inside 3 to 28.
+     - Project row ``best_code_range`` on bench ``blocks`` (pending with its figure).
