@@ -23,6 +23,10 @@ PPM = 300.0
 JITTER_RMS = 1e-12
 NOISE_RMS = 1e-3
 
+# Clock delay errors at codes 0, 32, 64 and 96 from a slow-corner block fit, which give code steps from 0.7
+# to 1.9 ps
+UNEVEN_CLOCK_PS = [0.0, 0.54, 8.35, 5.07]
+
 CASES = [
     {"name": "reset", "kind": "reset"},
     {"name": "registers", "kind": "registers"},
@@ -42,6 +46,10 @@ CASES = [
      "skip_adapt": True},
     {"name": "lock_minus300", "kind": "lock", "ppm": -PPM, "jitter_rms": JITTER_RMS, "noise_rms": NOISE_RMS,
      "skip_adapt": True},
+    {"name": "lock_uneven_plus300", "kind": "lock", "ppm": PPM, "jitter_rms": JITTER_RMS, "noise_rms": NOISE_RMS,
+     "skip_adapt": True, "clock_error_ps": UNEVEN_CLOCK_PS},
+    {"name": "lock_uneven_minus300", "kind": "lock", "ppm": -PPM, "jitter_rms": JITTER_RMS, "noise_rms": NOISE_RMS,
+     "skip_adapt": True, "clock_error_ps": UNEVEN_CLOCK_PS},
     {"name": "eyescan_plus300", "kind": "eyescan", "ppm": PPM, "jitter_rms": JITTER_RMS, "noise_rms": NOISE_RMS,
      "skip_adapt": True},
     {"name": "eyescan_minus300", "kind": "eyescan", "ppm": -PPM, "jitter_rms": JITTER_RMS, "noise_rms": NOISE_RMS,
@@ -79,7 +87,7 @@ def main():
     false_locks = sum(1 for _, result in beyond if result.get("ready_seen", True))
     flagged = sum(1 for _, result in beyond if result.get("beyond_reach"))
     dither = {case["ppm"]: result.get("dither_codes") for case, result in zip(CASES, results)
-              if case["kind"] == "lock"}
+              if case["kind"] == "lock" and "clock_error_ps" not in case}
 
     (folder / "logic_summary.json").write_text(json.dumps(results, indent=1, default=float))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

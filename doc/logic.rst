@@ -83,15 +83,22 @@ code    state       what happens
 A lock window passes when all of these hold:
 
 * at least ``TRANSITION_FLOOR`` x 64 data transitions in the window,
-* early and late votes within 64 of each other,
-* an integrator that stays within 64 LSB (1/16 code a word),
+* early and late votes within 64 + m/2 of each other,
+* an integrator that stays within 64 + m/2 LSB, where m is the magnitude of the midpoint of its range in the window,
+* an integrator mean within 64 LSB (1/16 code a word) of its mean over the previous lock window,
 * edge-bit mismatches on equal data pairs below one in sixteen.
 
-The phase code itself is never judged, because it moves 0.31 code a word at 300 ppm.
+The phase code itself is never judged, because it moves 0.31 code a word at 300 ppm. Under a frequency offset the
+integrator holds the code rate, and that rate follows the interpolator's step size as the code turns. The ideal
+interpolator law alone has steps from 0.86 to 1.66 ps, which make the integrator swing by 40 to 65 LSB in a window
+from 50 to 300 ppm, and a slice with a few picoseconds of INL swings further. The swing and vote limits therefore
+grow with the offset. The ripple moves the window mean by less than 20 LSB, while a loop still settling after
+frequency acquisition moves it by more than 130, so the mean rule holds such a loop back. The first lock window after
+the lock state is entered only records its mean and never passes.
 
 A check window passes when the checker stays in sync with no error for 4,096 words, with at least
 ``TRANSITION_FLOOR`` x 256 transitions and an aligned edge word. An error ends the attempt at once. The data slice
-then returns to the lock phase, and the next attempt begins with a fresh lock window. When the lock state times out,
+then returns to the lock phase, and the next attempt begins with fresh lock windows. When the lock state times out,
 the check state starts with a lock window too, so ``ready`` always follows a passed lock window. Only the check
 time-out raises ``beyond_reach``. An adaptation that ends pinned at a code end goes on to lock like any other.
 
@@ -265,6 +272,7 @@ stuck_at_0, _1      a constant input ends in ``beyond_reach``, never ready
 dead_input          no transmitter, 1 mV rms noise, ends in ``beyond_reach``, never ready
 lock_plus300        ready at +300 ppm, and the code then follows the offset within 10%
 lock_minus300       the same at -300 ppm
+lock_uneven_*       the same at +300 and -300 ppm with interpolator steps from 0.7 to 1.9 ps
 eyescan_plus300     a scan at +300 ppm finds an eye edge on both sides and returns within 2 codes of lock
 eyescan_minus300    the same at -300 ppm
 single_errors_*     four single injected errors count as four, for PRBS7 and PRBS31

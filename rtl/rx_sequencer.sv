@@ -39,8 +39,7 @@ module rx_sequencer (
 
     localparam int LOCK_WINDOW = 1024;
     localparam int CHECK_WINDOW = 4096;
-    localparam int VOTE_BALANCE = 64;
-    localparam int INTEGRATOR_SPREAD = 64;
+    localparam int LOCK_BALANCE = 64;
     localparam int ALIGN_MINIMUM = 1024;
     localparam int SETTLE_WORDS = 8;
     localparam logic signed [6:0] CHECK_STEP = 7'sd8;
@@ -70,12 +69,17 @@ module rx_sequencer (
     logic [16:0] transition_sum, equal_sum, mismatch_sum;
     logic [12:0] early_sum, late_sum;
     logic signed [11:0] integrator_low, integrator_high;
+    logic signed [23:0] integrator_sum;
+    logic signed [12:0] last_mean;
+    logic        last_mean_valid;
     logic        saw_error, saw_unsynced;
 
-    logic        window_end, lock_ok, aligned, misaligned, check_ok;
+    logic        window_end, lock_ok, aligned, misaligned, check_ok, attempt_failed;
     logic [16:0] lock_floor, check_floor;
     logic [12:0] vote_gap;
     logic [12:0] spread;
+    logic signed [12:0] middle, window_mean, mean_shift;
+    logic [12:0] magnitude, allowance, shift_size;
     logic        timed_out;
 
     // Judge the window that has just filled
@@ -84,15 +88,27 @@ module rx_sequencer (
         check_floor = {1'b0, transition_floor, 8'd0};
         vote_gap = (early_sum > late_sum) ? early_sum - late_sum : late_sum - early_sum;
         spread = 13'(integrator_high) - 13'(integrator_low);
+
+        // Widen the swing and vote limits by half the integrator's mid value, and judge settling by the
+        // change of its window mean. Under a frequency offset the integrator follows the interpolator's
+        // uneven code steps as the code turns, and that ripple grows with the offset.
+        middle = (13'(integrator_high) + 13'(integrator_low)) >>> 1;
+        magnitude = middle[12] ? 13'(-middle) : 13'(middle);
+        allowance = 13'(LOCK_BALANCE) + (magnitude >> 1);
+        window_mean = 13'(integrator_sum >>> $clog2(LOCK_WINDOW));
+        mean_shift = window_mean - last_mean;
+        shift_size = mean_shift[12] ? 13'(-mean_shift) : 13'(mean_shift);
+
         aligned = {mismatch_sum, 4'd0} <= {4'd0, equal_sum};
         misaligned = (equal_sum >= ALIGN_MINIMUM) && ({mismatch_sum, 2'd0} > {2'd0, equal_sum});
-        lock_ok = (transition_sum >= lock_floor) && (vote_gap <= VOTE_BALANCE)
-                  && (spread <= INTEGRATOR_SPREAD) && aligned;
+        lock_ok = (transition_sum >= lock_floor) && (vote_gap <= allowance) && (spread <= allowance)
+                  && last_mean_valid && (shift_size <= 13'(LOCK_BALANCE)) && aligned;
         check_ok = (transition_sum >= check_floor) && aligned && !saw_error && !saw_unsynced;
         if (state == CHECK_RUN)
             window_end = (window_words == 13'(CHECK_WINDOW));
         else
             window_end = (window_words == 13'(LOCK_WINDOW));
+        attempt_failed = (state == CHECK_RUN) && ((errors != 0) || !synced || (window_end && !check_ok));
         case (state)
             ADAPT: timed_out = state_words >= adapt_timeout;
             LOCK: timed_out = state_words >= lock_timeout;
@@ -112,9 +128,11 @@ module rx_sequencer (
             late_sum <= '0;
             integrator_low <= '0;
             integrator_high <= '0;
+            integrator_sum <= '0;
             saw_error <= 1'b0;
             saw_unsynced <= 1'b0;
-        end else if (window_end || !(state == LOCK || state == CHECK_LOCK || state == CHECK_RUN)) begin
+        end else if (window_end || attempt_failed
+                     || !(state == LOCK || state == CHECK_LOCK || state == CHECK_RUN)) begin
             window_words <= '0;
             transition_sum <= '0;
             equal_sum <= '0;
@@ -123,6 +141,7 @@ module rx_sequencer (
             late_sum <= '0;
             integrator_low <= integrator;
             integrator_high <= integrator;
+            integrator_sum <= '0;
             saw_error <= 1'b0;
             saw_unsynced <= 1'b0;
         end else begin
@@ -136,8 +155,22 @@ module rx_sequencer (
                 integrator_low <= integrator;
             if (integrator > integrator_high)
                 integrator_high <= integrator;
+            integrator_sum <= integrator_sum + 24'(integrator);
             saw_error <= saw_error || (errors != 0);
             saw_unsynced <= saw_unsynced || !synced;
+        end
+    end
+
+    // Keep each lock window's integrator mean for the next window
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            last_mean <= '0;
+            last_mean_valid <= 1'b0;
+        end else if (!(state == LOCK || state == CHECK_LOCK)) begin
+            last_mean_valid <= 1'b0;
+        end else if (window_end) begin
+            last_mean <= window_mean;
+            last_mean_valid <= 1'b1;
         end
     end
 
@@ -241,7 +274,7 @@ module rx_sequencer (
 
                     // Count errors at one phase; an error ends the attempt at once
                     CHECK_RUN: begin
-                        if ((errors != 0) || !synced || (window_end && !check_ok)) begin
+                        if (attempt_failed) begin
                             state <= CHECK_LOCK;
                             target_offset <= '0;
                             if (check_attempts != 16'hffff)

@@ -1,5 +1,6 @@
 # Cocotb cases around the link model
 
+import dataclasses
 import json
 import os
 import time
@@ -10,8 +11,9 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 
+from linkmodel.fit import clock_delay_fit
 from linkmodel.lane import LaneModel
-from linkmodel.params import LinkParams, nominal_params
+from linkmodel.params import PI_CODES, LinkParams, nominal_params
 
 from . import registers as reg
 from .lane import Lane
@@ -30,6 +32,13 @@ def model_for(case):
         params = LinkParams.load(case["params_path"])
     else:
         params = nominal_params(cable_loss_db=case.get("loss_db", 14.2))
+
+    # Add clock delay errors at evenly spaced codes, interpolated in between as the block fit does
+    if "clock_error_ps" in case:
+        errors = np.asarray(case["clock_error_ps"]) * 1e-12
+        codes = np.arange(errors.size) * (PI_CODES // errors.size)
+        table = clock_delay_fit(codes, params.clock_delay[codes] + errors)
+        params = dataclasses.replace(params, clock_delay=table)
     return LaneModel(params, cable=case.get("cable", "14"), ppm=case.get("ppm", 0.0),
                      jitter_rms=case.get("jitter_rms", 0.0), noise_rms=case.get("noise_rms", 0.0),
                      seed=case.get("seed", 1), pattern=case.get("pattern", "prbs7"))
