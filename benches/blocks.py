@@ -20,7 +20,7 @@ VERNIER_STEPS = 48
 DENSE_POINTS = 200
 DETECTOR_SEEDS = list(range(1, 31))
 SWING_HOLD = 0.4e-9
-CLOCK_HOLD = 3
+CLOCK_HOLD = 8
 
 
 def frequency_grid():

@@ -203,6 +203,13 @@ Swing code dithered under the detector
    balance were random and the four reversals in a row came up to 20,000 words late. The harness passes the mean
    swing code since the last decision, which is what the rectifiers average.
 
+Lock windows never passed at ss and 300 ppm
+   At a frequency offset the loop's integrator holds the code rate, which follows the interpolator's step size as the
+   code turns, so the integrator ripples. The ideal interpolator law alone swings it by 40 to 65 LSB in a 1,024-word
+   window against a 64 LSB limit, and with the fitted ss clock table (steps of 0.7 to 1.9 ps) it reached 115 LSB, so
+   no lock window passed although the check windows passed with no error. The swing and vote limits now grow by half
+   the integrator's mid value, and settling is judged by the change of the integrator's window mean (at most 64 LSB).
+
 Bench blocks
 ------------
 
@@ -218,3 +225,8 @@ Rectifier gain of the wrong sign
 Phase histogram at 300 ppm
    The first training runs recorded the data code itself, which covers all 128 codes over 4,096 words at 300 ppm, and
    the statistical opening came out 0 UI. The drift is now fitted and taken out before the histogram is made.
+
+Clock path read before it settled
+   The clock-path run held each code for three periods after a 32-code jump, and at ss the readings at codes 64 and 96
+   came out 8.4 ps and 5.1 ps late, which made the model's interpolator steps run from 0.7 to 1.9 ps. Each code is now
+   held for eight periods, and the readings follow the ideal interpolator law within 0.3 ps.
