@@ -83,7 +83,7 @@ class Setup:
         return "\n".join(keep) + "\n"
 
     def prologue(self, title, composites):
-        lines = [f"* {title}", f".include {self.header}", ".option noinit klu"]
+        lines = [f"* {title}", f".include {self.header}", KLU_OPTION]
         cells = self.folder / "lane_cells.spice"
         cells.write_text(self.cells)
         lines.append(f".include {cells}")
@@ -106,6 +106,25 @@ class Setup:
 
 
 def run_ngspice(setup, name, lines):
+    cpu, failed = run_deck(setup, name, lines)
+    if failed and KLU_OPTION in lines:
+        # KLU lost the operating point of some decks at ss and -40 C where the Sparse solver finds it,
+        # so a failed deck is run once more on the Sparse solver.
+        log(f"{name} failed on KLU, running it again on the Sparse solver")
+        lines = [SPARSE_OPTION if line == KLU_OPTION else line for line in lines]
+        spent, failed = run_deck(setup, name, lines)
+        cpu += spent
+    if failed:
+        raise SystemExit(f"lane: ngspice run {name} failed, see {setup.folder / f'{name}.log'}")
+    log(f"{name} took {cpu:.1f} CPU s")
+    return cpu
+
+
+KLU_OPTION = ".option noinit klu"
+SPARSE_OPTION = ".option noinit sparse"
+
+
+def run_deck(setup, name, lines):
     deck = setup.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     log_path = setup.folder / f"{name}.log"
@@ -118,10 +137,7 @@ def run_ngspice(setup, name, lines):
     # a singular matrix met and left again during gmin stepping is not a failure
     bad = re.search(r"^(Error|.*Timestep too small|.*aborted|doAnalyses)", result.stdout,
                     re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or bad or "lane-done" not in result.stdout:
-        raise SystemExit(f"lane: ngspice run {name} failed, see {log_path}")
-    log(f"{name} took {cpu:.1f} CPU s")
-    return cpu
+    return cpu, bool(result.returncode != 0 or bad or "lane-done" not in result.stdout)
 
 
 # bench pieces

@@ -230,3 +230,8 @@ Clock path read before it settled
    The clock-path run held each code for three periods after a 32-code jump, and at ss the readings at codes 64 and 96
    came out 8.4 ps and 5.1 ps late, which made the model's interpolator steps run from 0.7 to 1.9 ps. Each code is now
    held for eight periods, and the readings follow the ideal interpolator law within 0.3 ps.
+
+Operating point lost on KLU at ss and -40 C
+   In the first lane run at ss and -40 C through the model, the CTLE's AC code sweep lost its operating point on KLU
+   at one code, and every node went to NaN. The same deck on the Sparse solver converges. A deck that fails on KLU is
+   now run once more on the Sparse solver, and the retry is logged.
