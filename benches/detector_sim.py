@@ -336,9 +336,10 @@ def residual_offset(setup, seeds, scale=1.0):
         cells.write_text("\n".join(copies) + "\n")
 
         # Gear integration, because the trapezoidal rule stalled on the latch kickback in one of six draws,
-        # and the Sparse solver, because KLU lost the operating point of one draw at -40 C.
+        # the Sparse solver, because KLU lost the operating point of one draw at -40 C, and a 1 Tohm shunt
+        # on every node, because one draw at ss and -40 C found no operating point without it.
         lines = setup.prologue(f"detector: residual offset, seed {seed}", [])
-        lines += [".option method=gear sparse", f".include {cells}"] + supplies()
+        lines += [".option method=gear sparse rshunt=1e12", f".include {cells}"] + supplies()
         lines += bias_sources([f"ib_{tag}{index}" for tag in CHAINS for index in (1, 2)])
         lines += bias_sources([f"ib_cmp{tag}" for tag in CHAINS])
         lines += [f"vaz az_s 0 pwl(0 {setup.vdd} {AZ_RELEASE:.4e} {setup.vdd} {AZ_RELEASE + 20e-12:.4e} 0)",

@@ -107,7 +107,7 @@ class Setup:
 
 def run_ngspice(setup, name, lines):
     cpu, failed = run_deck(setup, name, lines)
-    if failed and KLU_OPTION in lines:
+    if failed and KLU_OPTION in lines and not any("sparse" in line for line in lines):
         # KLU lost the operating point of some decks at ss and -40 C where the Sparse solver finds it,
         # so a failed deck is run once more on the Sparse solver.
         log(f"{name} failed on KLU, running it again on the Sparse solver")

@@ -235,3 +235,8 @@ Operating point lost on KLU at ss and -40 C
    In the first lane run at ss and -40 C through the model, the CTLE's AC code sweep lost its operating point on KLU
    at one code, and every node went to NaN. The same deck on the Sparse solver converges. A deck that fails on KLU is
    now run once more on the Sparse solver, and the retry is logged.
+
+Detector draw with no operating point at ss and -40 C
+   In the first lane run at ss and -40 C through the model, mismatch draw 30 of the detector found no operating point
+   on either solver, and the bench stopped. A 1 Tohm shunt on every node of the offset decks (``rshunt``) lets it
+   converge, and it moves no node by more than a picoampere's worth.
