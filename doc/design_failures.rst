@@ -239,4 +239,26 @@ Operating point lost on KLU at ss and -40 C
 Detector draw with no operating point at ss and -40 C
    In the first lane run at ss and -40 C through the model, mismatch draw 30 of the detector found no operating point
    on either solver, and the bench stopped. A 1 Tohm shunt on every node of the offset decks (``rshunt``) lets it
-   converge, and it moves no node by more than a picoampere's worth.
+   converge. The shunt carries under a picoampere at these node voltages, against bias currents of microamperes.
+
+Misses under work
+-----------------
+
+``boost_code31``, three recorded attempts
+   1. The first lane's binary array of five switched resistors (Cs 24 fF, 128-fin sub-amplifier) gives 9.31 dB at ss
+      and 105 C and 11.54 dB at ss and -40 C (bench ``ctle``). Its binary array also leaves the boost within 2 dB of
+      code 0 up to code 24.
+   2. A static decoder into 31 thermometer load segments, Cs 20 fF and a 180-fin sub-amplifier at 0.92 mA gave steps
+      of 0.11 to 0.27 dB but 9.74 dB at ss and 105 C (hand runs of bench ``ctle``). The segment switches and wiring put
+      about 56 fF on the sub-amplifier outputs, its output pole sat near 6 GHz (45 degrees of lag there), and doubling
+      its current gave only 10.03 dB. Its decoder found no operating point at ss and -40 C.
+   3. The code switches the sub-amplifier's transconductance instead of its load: 31 thermometer gm segments (7 to 46
+      fins a side) behind a static decoder, each with a source switch at the differential virtual ground, 640 ohm loads
+      with a 12-fin cross-coupled PMOS pair, Cs 24 fF. Bench ``ctle`` (hand runs) gave 3.55 and 12.67 dB at codes 0
+      and 31 at ss and 105 C, 3.38 and 15.69 dB at ss and -40 C, and steps of 0.25 to 0.59 dB, so it meets both boost
+      rows and the step rows. A lane at tt and 25 C through the model was error-free over 264 bits with the best-eye
+      code at 25. It is not in the lane yet, for two reasons. Its decoder needs gmin stepping for every operating
+      point, which made the block runs of bench ``blocks`` about three times slower (the CTLE's AC code sweep 140 to
+      157 CPU s and its transient through the cable 159 to 163 CPU s, against 18 and 40), beyond the CI budget with
+      seven lanes. In the lane's AC code sweep at tt and -40 C it lost its operating point between codes 29 and 30 on
+      KLU. The next step is a decoder and segment bias that converge without gmin stepping.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second set of cases was later worked through the plan and the
-specification. Nothing was simulated for either review, and rows 18, 19 and 23 give what later simulations showed. The table keeps each case that held for the plan, its
+specification. Nothing was simulated for either review. Rows 18, 19 and 23 also give what later simulations showed. The table keeps each case that held for the plan, its
 severity, what was done about it, and the test or run that covers it. A row whose test is not built yet says so, and
 the matching item stands in ``signoff/pending``.
 
@@ -139,15 +139,17 @@ the matching item stands in ``signoff/pending``.
    * - 18
      - No weighting of a binary load array gives even steps, so the boost stays flat up to code 24 and then jumps.
      - Serious
-     - The plan moves to a static decoder and 31 thermometer segments with a fixed ratio of 1 + A a code. A thermometer
-       design gave steps of 0.11 to 0.27 dB but only 9.7 dB at code 31 at ss, and its decoder had no operating point
-       at ss and -40 C in ngspice, so the binary array stays. The steps are stretch rows.
+     - A static decoder into 31 thermometer segments. Switching load segments gave even steps but only 9.7 dB at code
+       31 at ss. Switching gm segments gave steps of 0.25 to 0.59 dB and 12.7 dB at ss and 105 C in bench ``ctle``, but
+       its decoder needs gmin stepping at every operating point and is not in the lane yet, so the lane keeps the
+       binary array (``doc/design_failures.rst``, misses under work).
      - Bench ``ctle`` prints every step at every corner (stretch rows ``boost_step_min`` and ``boost_step_max``).
    * - 19
      - The Miller sub-amplifier's output pole at code 31 sits near 6 GHz, 22% of gain and 39 degrees lost there.
      - Serious
-     - Confirmed by simulation: at ss and 105 C the sub-amplifier lags 45 degrees at 6 GHz with about 56 fF on its
-       output. More current alone does not help, because the switch and wire capacitance grows with it. Not fixed.
+     - Confirmed by simulation: with load switching the sub-amplifier lags 45 degrees at 6 GHz at ss and 105 C with
+       about 56 fF on its output, and more current alone does not help. Switching gm instead keeps every switch off the
+       outputs and reaches 12.7 dB, but that design is not in the lane yet.
      - Bench ``ctle`` prints Ceff at 6 GHz at code 31, and row ``boost_code31`` (pending with its attempts).
    * - 20
      - Thirty detector draws of whole decisions cost about 230 CPU minutes a corner.
@@ -170,7 +172,6 @@ the matching item stands in ``signoff/pending``.
      - The best eye sits at code 31, the end of the range, at every corner, so adaptation is judged against an end
        stop.
      - Serious
-     - Not fixed. With ideal capacitors in place of the Miller capacitor, the pulse-response eye of the 14 dB cable
-       keeps rising up to 19 to 22 dB of boost at 6 GHz, so no code range that holds code 0 at 4 dB at ss with steps of
-       0.6 dB or less puts the best code inside 3 to 28.
+     - Not fixed in the lane, whose best code is still 31. The gm-switched CTLE of row 18 put the best code at 25 at
+       tt through the model, with eye heights within 3% of each other from code 20 to 29.
      - Project row ``best_code_range`` on bench ``blocks`` (pending with its figure).
