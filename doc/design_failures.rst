@@ -262,3 +262,10 @@ Misses under work
       157 CPU s and its transient through the cable 159 to 163 CPU s, against 18 and 40), beyond the CI budget with
       seven lanes. In the lane's AC code sweep at tt and -40 C it lost its operating point between codes 29 and 30 on
       KLU. The next step is a decoder and segment bias that converge without gmin stepping.
+
+Bench CPU time over its aim at ff
+   In the CI run of commit 6e03f76, bench ``blocks`` took 460 CPU s at ff against 360, and bench ``lane`` 1,084 CPU s
+   at ff against 1,080. At ff, 26 of the 30 detector offset draws stalled at a 10 ps largest step on the comparator's
+   bias node at a clock edge and ran again at 5 ps, which took 130 CPU s against 93 at tt. Starting every draw at
+   8 ps stalled only one draw in 30 but took 120 CPU s, so the step alone gives little. The clock-path run (88 CPU s)
+   and the training on the logic (70 CPU s) are the other large parts.

@@ -6,8 +6,14 @@ from -40 to 105 °C. The analog path is hand-written SPICE clocked at half rate.
 capacitance of each CTLE stage from a Miller active capacitor, a fixed capacitor around an inverting sub-amplifier
 whose gain is set by a 5-bit load code, so that Ceff = Cs(1 - G).
 
+The lane trains itself. A spectral-balance detector compares the high and low bands of the CTLE output with those of
+the limiter output, and the lane logic (SystemVerilog) steps the CTLE and swing codes from its decisions, recovers
+the clock with a bang-bang loop that steers the phase interpolator, and checks PRBS on the received words. A link
+model in Python, fitted at each corner to the block simulations of the same run, carries the logic's training, and
+the transistor lane then runs at the codes and phase that the logic found.
+
 This is a pre-layout design. Every figure below says whether it comes from the schematic, the link model or an
-extracted layout, and names the run that made it.
+extracted layout, and names the run that made it. Nothing is extracted yet.
 
 ## Block diagram
 
@@ -16,20 +22,29 @@ extracted layout, and names the run that made it.
     |  coax14: 1 m thin coax with connectors, 14.24 dB at 6 GHz (channel/coax.sp)
     v
  rx_term -> ctle_stage+miller_cap -> ctle_stage+miller_cap -> la_stage x3 -> la_last --+--> strongarm D0   -> demux4 -+
- 50 ohm, 150 fF   code[4:0]             code[4:0]            ^ la_offset  swing[2:0]   +--> strongarm D180 -> demux4  |-> 16 bits
-                                                                                       +--> strongarm E90  -> demux4  |   at 1.5 GHz
-                                                                                       +--> strongarm E270 -> demux4 -+
+ 50 ohm, 150 fF   code[4:0]           |  code[4:0]             ^ la_offset  swing[2:0] |  +--> strongarm D180 -> demux4  |
+                                      |                                                |  +--> strongarm E90  -> demux4  |
+                                      v CTLE output                   limiter output   v  +--> strongarm E270 -> demux4 -+
+                                   detector: det_swap -> band_filter_hp/lp x2 -> rectifier x4 -> det_comparator x2  |
+                                      ^ swap, az, clk                                  | hp, lp                      |
+                                      |                                                v                             v
+                                   rx_logic (750 MHz word clock): rx_word, rx_adapt, rx_cdr, rx_pi_encode, rx_prbs,
+                                   rx_eyescan, rx_sequencer, rx_regs  -> code[4:0], swing[2:0], interpolator units,
+                                                                         16-bit data and edge words, ready
  bench I/Q 6 GHz -> clk_buffer x2 -> pi_slice data (code), pi_slice edge (code + 32) -> cml2cmos x2 -> samplers
- rst -> rst_sync (data clock) -> clk_div data, clk_div edge -> demux4 clocks
+ rst -> rst_sync (data clock) -> clk_div data, clk_div edge -> demux4 clocks, 1.5 GHz clock to rx_logic
  bench 20 uA -> bias (replica holds I*R) -> one current a block
 ```
 
+The transistor lane ends at the demux outputs and the detector's comparator outputs. The logic is RTL, run in
+Icarus Verilog around the link model. Its codes reach the transistor lane as static levels (see below).
+
 ## Blocks
 
-Each leaf is one file under `circuits/`. The composite levels `ctle.sp`, `la.sp`, `pi.sp` and `rx_lane.sp` only
-instantiate leaves and add the 1 fF wire capacitors between them, and 5 fF on each sampler clock route. Every
-resistor and capacitor is scaled by `rscale` or `cscale`, every wire capacitor by `wire`, and every device carries
-its junction areas.
+Each leaf is one file under `circuits/`. The composite levels `ctle.sp`, `la.sp`, `pi.sp`, `detector.sp` and
+`rx_lane.sp` only instantiate leaves and add the 1 fF wire capacitors between them, and 5 fF on each sampler clock
+route. Every resistor and capacitor is scaled by `rscale` or `cscale`, every wire capacitor by `wire`, and every
+device carries its junction areas.
 
 | cell | function | ports (before vdd vss) |
 |---|---|---|
@@ -39,6 +54,11 @@ its junction areas.
 | la_stage | resistively loaded CML stage | inp inn outp outn ibias |
 | la_last | last limiter stage with a 3-bit swing DAC and a matching bleed DAC | inp inn outp outn swing2..swing0 ibias |
 | la_offset | 1 us low-pass of the limiter output into a transconductor at the first stage's outputs | sensep sensen injp injn ibias |
+| det_swap | transmission-gate swap of the CTLE and limiter outputs into the two detector paths | ap an bp bn swap oap oan obp obn |
+| band_filter_hp | high-pass band of one detector path, limited below 6 GHz | inp inn outp outn |
+| band_filter_lp | low-pass band of one detector path | inp inn outp outn |
+| rectifier | square-law full-wave rectifier with an RC integrator | inp inn out ibias |
+| det_comparator | auto-zeroed switched-capacitor comparator | inp inn az clk out ibias |
 | clk_buffer | CML receiver for one bench clock | inp inn outp outn ibias |
 | pi_slice | quadrature interpolator, 32 thermometer units and a sign bit a pair | ip in qp qn therm31..therm0 sign_i sign_q outp outn ibias |
 | cml2cmos | CML-to-CMOS converter and clock driver | inp inn clk clkb |
@@ -46,112 +66,205 @@ its junction areas.
 | clk_div | divide-by-two chain 6 to 3 to 1.5 GHz, held by rst | clk clkb rst c3 c3b c1p5 |
 | rst_sync | two flops that release reset on the data clock's falling edge | rst clk rsts |
 | demux4 | 1:4 of one sampler stream, handed to the data divider's 1.5 GHz clock | d c3 c3b c1p5 c1p5_data q3..q0 |
-| bias | 20 uA reference, replica loop that holds I*R, 13 outputs | iref ibias_* |
+| bias | 20 uA reference, replica loop that holds I*R, 19 outputs | iref ibias_* |
 
 Codes are static CMOS levels. `code4` and `swing2` are the most significant bits. The interpolator code maps to
-`therm`, `sign_i` and `sign_q` as in `pi/encode.py`: units fill in even quadrants and empty in odd ones, so each step
-moves one unit, or flips the sign of a pair that carries no weight. In each demux `q0` is the oldest bit, the outputs
-change on the falling edge of `c1p5_data`, and the logic takes them on its rising edge. Within one word the bits arrive
-in the order D0.q0, E90.q0, D180.q0, E270.q0, D0.q1 and so on.
+`therm`, `sign_i` and `sign_q` as in `pi/encode.py` and `rtl/rx_pi_encode.sv`: units fill in even quadrants and empty
+in odd ones, so each step moves one unit, or flips the sign of a pair that carries no weight. In each demux `q0` is
+the oldest bit, the outputs change on the falling edge of `c1p5_data`, and the logic takes them on its rising edge.
+Within one word the bits arrive in the order D0.q0, E90.q0, D180.q0, E270.q0, D0.q1 and so on.
+
+The detector takes one decision in two phases. While `swap` is low the CTLE output feeds path a and the limiter
+output path b. Each comparator samples the settled difference of its band's two rectifiers with its preamplifier
+auto-zeroed while `az` is high. After `az` falls, `swap` exchanges the paths, and `clk` latches the sign of the
+change, so the rectifiers' own offsets cancel. `hp` is high when the CTLE output carries more high-band power than
+the limiter output, and `lp` likewise for the low band. `make detector-decision` runs one full two-phase decision a
+corner and records it in `doc/detector_decision.txt`.
+
+## Logic
+
+`rtl/` holds the lane logic, one module a file. `doc/logic.rst` gives its ports, registers, bring-up states and
+loops. In short, the sequencer waits for the limiter offset loop, runs the CTLE and swing loops from the detector's
+decisions until both settle, judges lock windows of 1,024 words on the clock loop, checks PRBS at the lock phase and
+at 8 codes either side, and then asserts `ready`, or `beyond_reach` after a time-out. Every code output moves by at
+most one step a word. `make rtl` synthesises it with Yosys (read_slang) and fails on a latch or an error.
+
+## Link model
+
+`linkmodel/` is a statistical and bit-true model of the lane, a module a block. Bench `blocks` fits it at each
+corner from that run's own block simulations and reads no figure from an earlier run.
+
+| module | what it holds | fitted from |
+|---|---|---|
+| channel | pad-to-pad S21 of both cables and the pulse response | AC runs of `channel/coax.sp` with `rx_term` |
+| ctle | CTLE response at each of the 32 codes, and a large-signal factor | AC run at every code, transients through the cable at codes 0 and 31 |
+| limiter | small-signal gain and pole, swing at each of the 8 swing codes, delay | AC run, stepped swing run, delay run |
+| detector | both filters, rectifier gain and time constant, worst residual offset | AC run, DC and step runs, 30 fixed mismatch draws |
+| sampler | decision instant and aperture | vernier run of one StrongARM |
+| clock | delay from the bench I pin to each sampler clock at each interpolator code | clock-path run at four codes |
+| lane | bit-true run of the whole lane, best-eye code, detector balance | the above |
+| stats | statistical opening at 1e-12 from the CDR's phase histogram, 1 ps rms jitter and 1 mV rms noise | the above |
+
+The model runs a million bits in 2 to 4 CPU seconds (`model_bits_per_cpu_s` of bench `blocks`).
+
+## How the codes reach the transistor lane
+
+Bench `lane` first does all that bench `blocks` does: the block runs at the corner, the model's fit, and training on
+the logic in Icarus through cocotb around the model (from code 0 and from code 31 at 0 ppm, at +300 and -300 ppm,
+and through the 17 dB cable). It then writes the CTLE, swing and interpolator codes that the logic reached from code
+0 at 0 ppm into the transistor deck as fixed CMOS levels on `code`, `swing`, `td`/`te`, `sid`/`sqd` and `sie`/`sqe`,
+and sends PRBS7 through the cable into the transistor lane. The loops do not run inside the transistor deck, so the
+deck shows whether the trained codes carry data. It does not show the loops settling.
 
 ## Results
 
-`make lane` at commit 38b8caa printed the same typical-lane figures as below. Every figure in this section comes
-from one run: `.ci/run` (that is, `make check`, whose `signoff run
-signoff/beicap_rx.toml` ran every bench at every corner) on a clean clone of commit c847680, on 2026-12-20. All
-silicon figures are schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is
-extracted, and the link model is not built yet. The cable is a bench model. The last line of that run was
-`SIGNOFF OPEN`: 21 of the 45 rows held, and every row that did not is listed in `signoff/pending`.
+Every figure in this section comes from one run, unless a row says otherwise: `.ci/run` (which calls `make check`,
+whose `signoff run signoff/beicap_rx.toml` ran every bench at every corner) on a clean clone of commit 6e03f76, on
+2026-12-20. It took 31 minutes 12 s of wall time and 162.5 CPU minutes (9,752 CPU s, user and system) on 8 cores.
+Silicon figures are schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is
+extracted. Figures marked model come from the link model fitted in the same bench run. The cable is a bench model.
+The last line of that run was `SIGNOFF OPEN`. In the spec group 32 of 46 items held, both faults were caught, and
+every item that did not hold is listed in `signoff/pending`.
 
 ### Rows of the specification
 
-| row | worst figure, and where | limit | status |
-|---|---|---|---|
-| channel_loss | 14.24 dB at tt (bench model) | 14.0 to 14.5 dB | met |
-| channel_pulse | 0.019 % at tt (bench model) | at most 5 % | met |
-| channel17_loss | 17.24 dB at tt (bench model) | 17.0 to 17.5 dB | stretch, met |
-| return_loss | 13.66 dB at ss (13.66 to 16.78) | at least 10 dB | met |
-| boost_code0 | 3.91 dB at ss and -40 C (3.62 at 105 C) | at most 4 dB | met |
-| boost_code31 | 9.31 dB at ss and 105 C (11.54 at -40 C) | at least 12 dB | missed, pending |
-| boost_step_min, boost_step_max | 0.008 dB and 2.30 dB at ff | 0.2 to 0.6 dB | stretch, missed |
-| prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | 0 errors, at least 254 bits | met |
-| prbs, prbs_bits | 0 errors in 264 bits at tt, ss and ff | 0 errors, at least 254 bits | met |
-| ctle_eye_height | 97.4 mV at ff (97.4 to 144.4) | at least 50 mV | met |
-| ctle_eye_width | 0.774 UI at ff (0.774 to 0.865) | at least 0.5 UI | met |
-| energy | 0.781 pJ/bit at tt | at most 1.8 pJ/bit | met |
-| prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss and -40 C | 0 errors, at least 254 bits | met |
-| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 181.5 mV and 0.890 UI at ss and -40 C | 50 mV, 0.5 UI | met |
-| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at tt, ss and ff with wire = 2 | 0 errors, at least 254 bits | met |
-| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 97.6 mV and 0.777 UI at ff with wire = 2 | 50 mV, 0.5 UI | met |
-| sampler_resolve, sampler_wrong, sampler_draws | bench `sampler` not built | | pending |
-| pi_step, pi_monotonic, pi_inl | bench `interpolator` not built | | pending |
-| adapt_from_code0, adapt_from_code31, adapt_words, opening_1e12 | bench `blocks` and the link model not built | | pending |
-| errors_17db | bench `blocks` not built | | stretch, not measured |
-| model_eye_height, model_eye_width | the link model is not built, so the lane prints no model eye | | pending |
-| logic_* and flow_* | the logic, its bench and its flow script are not built | | pending |
-| divider_alignment, divider_releases (project rows) | 0 misaligned in 8 releases at tt, ss and ff | 0, at least 8 | met |
+| row | worst figure, and where | source | limit | status |
+|---|---|---|---|---|
+| channel_loss | 14.24 dB at tt | bench model | 14.0 to 14.5 dB | met |
+| channel_pulse | 0.019 % at tt | bench model | at most 5 % | met |
+| channel17_loss | 17.24 dB at tt | bench model | 17.0 to 17.5 dB | stretch, met |
+| return_loss | 13.66 dB at ss (13.66 to 16.78) | schematic | at least 10 dB | met |
+| boost_code0 | 3.91 dB at ss and -40 C (3.62 at 105 C) | schematic | at most 4 dB | met |
+| boost_code31 | 9.31 dB at ss and 105 C (11.54 at -40 C) | schematic | at least 12 dB | missed, pending |
+| boost_step_min, boost_step_max | 0.008 dB and 2.29 dB at ff | schematic | 0.2 to 0.6 dB | stretch, missed, pending |
+| sampler_resolve, sampler_wrong, sampler_draws | bench `sampler` not built | | | pending |
+| pi_step, pi_monotonic, pi_inl | bench `interpolator` not built | | | pending |
+| adapt_from_code0, adapt_from_code31 | 0 codes at tt, ss and ff | model and RTL | at most 2 codes | met against the end stop, see below |
+| adapt_words | 6,506 words at tt, ss and ff | model and RTL | at most 20,000 | met |
+| opening_1e12 | 0.484 UI at ff (0.484 to 0.603) | model and RTL | at least 0.25 UI | met |
+| errors_17db | 0 errors in 999,744 bits at tt, ss and ff | model and RTL | 0 | stretch, met |
+| prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0 errors, at least 254 bits | met |
+| prbs, prbs_bits | 0 errors in 264 bits at tt, ss and ff | schematic | 0 errors, at least 254 bits | met |
+| ctle_eye_height | 93.6 mV at ff (93.6 to 140.7) | schematic | at least 50 mV | met |
+| ctle_eye_width | 0.763 UI at ff (0.763 to 0.859) | schematic | at least 0.5 UI | met |
+| energy | 0.793 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met |
+| model_eye_height | 13.6 % at tt (4.3 to 13.6) | model against schematic | at most 20 % | met |
+| model_eye_width | 9.0 % at ff (3.7 to 9.0) | model against schematic | at most 20 % | met |
+| prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss and -40 C | schematic | 0 errors, at least 254 bits | met |
+| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 168.8 mV and 0.858 UI at ss and -40 C | schematic | 50 mV, 0.5 UI | met |
+| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at tt, ss and ff with wire = 2 | schematic | 0 errors, at least 254 bits | met |
+| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 93.5 mV and 0.764 UI at ff with wire = 2 | schematic | 50 mV, 0.5 UI | met |
+| logic_failures, logic_cases | 0 failures in 21 cases | RTL in Icarus | 0, at least 8 | met |
+| logic_reset_unknowns | 0 unknown output bits after reset | RTL in Icarus | 0 | met |
+| logic_false_locks, logic_beyond_reach_flagged | 0 ready and 2 time-out flags beyond reach | RTL in Icarus | 0, at least 1 | met |
+| flow_* (six rows) | the logic's flow script is not built | | | pending |
 
-A PRBS7 run of 264 bits shows that the lane works at that corner. It proves no low error rate, and ngspice's devices
-carry no noise in transient.
+The project's own rows:
 
-### Typical lane
+| row | worst figure, and where | source | limit | status |
+|---|---|---|---|---|
+| best_code_range | 31 at tt, ss and ff | model | 3 to 28 | missed, pending |
+| divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff | schematic | 0, at least 8 | met |
 
-The typical lane (bench `lane` at tt, wire = 1) printed these figures. The eye at the CTLE output and at the sampler
-input is in `doc/plots/lane_eye_tt.png`, drawn by `scripts/plot_lane_eye.py` from the same run's waveforms.
+The adaptation rows pass only against the end stop. The lane's CTLE gives its best eye through the 14 dB cable at
+code 31, the top of its range, at every corner, so adaptation from either end reaches code 31 and the code error is 0
+(`doc/design_review.rst`, row 23). The rows will judge a real optimum only once `best_code_range` holds, which waits
+for the CTLE redesign recorded under `boost_code31` in `doc/design_failures.rst`.
 
-| figure | value | unit |
-|---|---|---|
-| prbs_errors | 0 | |
-| prbs_bits | 264 | |
-| ctle_eye_mv | 126.4 | mV |
-| ctle_eye_ui | 0.842 | UI |
-| sampler_early_ps, sampler_late_ps (data sampler margin each side) | 27.7, 41.9 | ps |
-| energy_pj_per_bit (supply and reference, clock buffers included) | 0.781 | pJ/bit |
-| ctle_code, swing_code | 31, 4 | |
-| pi_code, pi_code_edge | 47, 79 | |
-| flight_ns (TX to the pulse peak at the CTLE output) | 4.774 | ns |
-| clock_delay_ps (bench I pin to the data clock at code 47) | 127.6 | ps |
-| limiter_delay_ps (CTLE output to sampler input) | 19.9 | ps |
-| lane_deck_cpu_s (the transistor deck alone) | 552.9 | CPU s |
-| bench_cpu_s (pick and deck) | 697.1 | CPU s |
+A PRBS7 run of 264 bits shows that the transistor lane works at that corner. It proves no low error rate, and
+ngspice's devices carry no noise in transient. The statistical opening and the million-bit run through the 17 dB
+cable are model figures.
 
-The worst setup and hold of each demux handover at tt, in ps (D0, D180, E90, E270):
+### Lane at every corner
+
+Bench `lane` in the same CI run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the
+columns marked model).
+
+| corner | CTLE, swing, PI code | PRBS7 errors / bits | CTLE eye | model error height, width | sampler margin early, late (model) | energy |
+|---|---|---|---|---|---|---|
+| tt | 31, 0, 110 | 0 / 264 | 121.8 mV, 0.836 UI | 13.6 %, 3.7 % | 25.3, 43.7 ps (32.3, 39.8) | 0.793 pJ/bit |
+| ss | 31, 0, 104 | 0 / 264 | 140.7 mV, 0.859 UI | 4.3 %, 4.2 % | 29.5, 41.2 ps (34.2, 40.4) | 0.597 pJ/bit |
+| ff | 31, 0, 115 | 0 / 264 | 93.6 mV, 0.763 UI | 5.0 %, 9.0 % | 24.3, 38.6 ps (30.8, 38.5) | 1.094 pJ/bit |
+| ss, -40 C | 30, 3, 103 | 0 / 264 | 168.8 mV, 0.858 UI | 5.8 %, 2.4 % | 25.9, 45.2 ps (31.1, 42.1) | 0.590 pJ/bit |
+| tt, wire 2 | 31, 0, 107 | 0 / 264 | 122.5 mV, 0.835 UI | 13.5 %, 3.7 % | 24.9, 44.0 ps (32.2, 40.0) | 0.801 pJ/bit |
+| ss, wire 2 | 31, 0, 97 | 0 / 264 | 140.5 mV, 0.859 UI | 3.9 %, 4.2 % | 25.8, 44.9 ps (33.4, 41.2) | 0.603 pJ/bit |
+| ff, wire 2 | 31, 0, 113 | 0 / 264 | 93.5 mV, 0.764 UI | 5.9 %, 8.9 % | 22.5, 40.4 ps (30.9, 38.5) | 1.103 pJ/bit |
+
+At ss and -40 C the logic settled at CTLE code 30 and swing code 3 after 12,468 words. At every other corner the
+swing loop pins at code 0, because the CTLE's low-frequency amplitude is below the limiter's smallest swing of
+198 mVppd (185 mV at ss, fitted), so the detector asks for less swing at every step.
+
+The smallest demux handover margin over the seven lane runs is the word-latch hold of the D0 demux, 18.4 ps at ff
+(24.1 ps at tt). At tt the worst setup and hold of each handover, in ps (D0, D180, E90, E270), were:
 
 | handover | setup | hold |
 |---|---|---|
-| sampler to first stage (c3) | 86.3, 80.9, 80.3, 75.5 | 78.1, 84.2, 78.4, 84.1 |
-| first to second stage (pd) | 258.7, 181.9, 249.0, 172.2 | 61.5, 138.3, 70.6, 147.5 |
-| second stage to c1p5_data falling | 239.2, 162.2, 197.8, 120.6 | 350.5, 350.6, 381.9, 381.9 |
-| word latches at c1p5_data rising | 565.8, 488.5, 524.4, 447.0 | 24.1, 24.2, 54.8, 54.9 |
+| sampler to first stage (c3) | 86.0, 80.7, 84.5, 78.4 | 78.2, 84.3, 78.5, 84.3 |
+| first to second stage (pd) | 258.9, 182.2, 249.1, 172.2 | 61.4, 138.2, 70.6, 147.5 |
+| second stage to c1p5_data falling | 239.3, 162.1, 197.9, 120.6 | 350.7, 350.8, 382.0, 381.9 |
+| word latches at c1p5_data rising | 566.0, 488.7, 524.6, 447.2 | 24.1, 24.1, 54.7, 54.7 |
 
-Over all seven lane runs the smallest handover margin is the word-latch hold of the data demuxes, 18.5 ps at ff.
-The deck takes 9.2 CPU minutes at tt, and each of the seven lane runs took between 8.6 and 9.7 CPU minutes for the
-deck and 10.9 to 12.5 for the whole bench.
+The eye at the CTLE output and at the sampler input at tt is in `doc/plots/lane_eye_tt.png`, drawn by
+`scripts/plot_lane_eye.py` from the waveforms of the CI run's bench `lane` at tt (schematic). The training trace,
+`doc/plots/training_tt.png` (`scripts/plot_training.py`), shows the CTLE and swing codes against words from code 0
+and from code 31 on the model in the same run. The bathtub, `doc/plots/bathtub_tt.png` (`scripts/plot_bathtub.py`),
+gives the model's error rate against sampling phase at +300 and -300 ppm from the CDR's phase histograms of that run.
+
+### Model and logic at each corner
+
+Bench `blocks` in the same CI run (model and RTL):
+
+| corner | best-eye code | adapted code from 0 and 31 | adapt words | opening at +300, -300 ppm | detector offset hp, lp | errors through 17 dB |
+|---|---|---|---|---|---|---|
+| tt | 31 | 31, 31 | 6,506 | 0.578, 0.585 UI | -1.66, -2.10 mV | 0 in 999,744 |
+| ss | 31 | 31, 31 | 6,506 | 0.603, 0.632 UI | -2.88, +2.66 mV | 0 in 999,744 |
+| ff | 31 | 31, 31 | 6,506 | 0.504, 0.484 UI | -2.03, -2.02 mV | 0 in 999,744 |
+
+Bench `logic` (no corner, RTL in Icarus around the model at nominal parameters) ran 21 cases with no failure. Its
+lock cases at +300 and -300 ppm tracked 0.307 codes a word with a dither of 3.17 and 3.33 codes.
+
+### Bench CPU time
+
+Each bench prints its own CPU time, ngspice and Icarus included (`bench_cpu_s`). The aims are 6 CPU minutes for a
+run of bench `blocks` and 18 for a run of bench `lane`.
+
+| bench | tt | ss | ff | ss, -40 C | wire 2 (tt, ss, ff) | aim |
+|---|---|---|---|---|---|---|
+| blocks | 337 s | 343 s | 460 s | | | 360 s |
+| lane | 942 s | 905 s | 1,084 s | 954 s | 916, 818, 904 s | 1,080 s |
+
+Both aims are missed at ff, which is listed in `signoff/pending`. At ff, 26 of the 30 detector offset draws stalled
+at a 10 ps largest time step and ran again at 5 ps (130 CPU s against 93 at tt), and the clock-path run took 88 CPU s.
+Training on the logic took 70 CPU s when it was run again alone on that run's fitted parameters. The
+transistor deck alone takes 9.4 to 10.5 CPU minutes.
 
 ### Blocks at the typical corner
 
 Currents drawn from vdd at tt, from block-level hand simulations made during design and not repeated by a committed
-bench (schematic): CTLE 4.02 mA, limiter 4.85 mA, clock buffers, PI slices
-and CML-to-CMOS 3.91 mA, samplers 0.14 mA, dividers, reset retimer and demultiplexers 0.11 mA, bias 0.29 mA.
-The limiter's swing DAC gives 198 to 295 mVppd in 13.9 mV steps at tt, and the interpolator's 128 codes give an
-average step of 2.80 degrees with no reversal and an INL of 3.3 degrees at tt (hand sweep with `pi/sweep.py`, not
-the sign-off bench).
+bench (schematic): CTLE 4.02 mA, limiter 4.85 mA, clock buffers, PI slices and CML-to-CMOS 3.91 mA, samplers
+0.14 mA, dividers, reset retimer and demultiplexers 0.11 mA, bias 0.29 mA. The detector draws 0.2 mA (block-level
+hand simulation at tt, schematic). The limiter's swing DAC gives 198 to 295 mVppd at tt (fitted in the CI run's
+bench `blocks`), and the interpolator's 128 codes give an average step of 2.80 degrees with no reversal and an INL
+of 3.3 degrees at tt (hand sweep with `pi/sweep.py`, not the sign-off bench).
 
 ## Using it
 
-You need ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and the `signoff` command. `signoff` is the
-project's sign-off tool and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. A last
-line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with the read_slang frontend, Python 3.11
+and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Only a last
+line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim` (which also runs it at -40 C for the cold rows), prints its figures and draws `doc/plots/lane_eye_tt.png`; about 12 CPU minutes a run |
-| `make check` | makes the venv, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole, and prints `signoff/pending` |
-| `make test` | the pytest cases alone |
+| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye, the training trace and the bathtub into `doc/plots/`; about 16 CPU minutes |
+| `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole, and prints `signoff/pending` |
+| `make test` | the RTL synthesis and the pytest cases alone |
+| `make rtl` | the RTL synthesis alone |
 | `make bench BENCH=ctle CORNER=ss` | one bench at one corner |
+| `make detector-decision` | one full two-phase detector decision at tt, ss and ff, into `doc/detector_decision.txt` |
 
-Both `make lane` and `make check` install what they need into `.venv` (numpy, scipy, numba, matplotlib, pytest) on a
-fresh machine. CI runs `.ci/run`, which calls `make check`.
+Both `make lane` and `make check` install what they need into `.venv` (numpy, scipy, numba, matplotlib, pytest,
+cocotb) on a fresh machine. CI runs `.ci/run`, which calls `make check`.
 
 ## Benches
 
@@ -159,22 +272,15 @@ fresh machine. CI runs `.ci/run`, which calls `make check`.
 |---|---|---|
 | channel | deck with a post script | loss of both cables at 6 GHz, pulse error against the inverse FFT of S21, delay |
 | rx_input | deck | worst differential return loss from 10 MHz to 6 GHz |
-| ctle | deck | boost at every code, smallest and largest step, DC gain |
+| ctle | deck | boost at every code, smallest and largest step, DC gain, Ceff at code 31, large-signal boost through the cable |
 | dividers | deck | misaligned divider releases over one 6 GHz cycle of reset release |
-| lane | command, every leaf in cell | the pick, then PRBS7 through the transistor lane (see below) |
+| blocks | command, every leaf in cell | block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures |
+| lane | command, every leaf in cell | all of `blocks`, then PRBS7 through the transistor lane at the trained codes, model agreement, margins, energy |
+| logic | command, no corners | 21 cocotb cases of the logic in Icarus around the model |
 
-The lane bench (`benches/lane.py`) picks the CTLE code from the simulated AC responses of the cable and CTLE at every
-code. It takes the pulse response at the CTLE output by inverse FFT and keeps the code with the largest inner eye
-(main cursor less 3 pre-cursors and 40 post-cursors). It then simulates the limiter's delay from the CTLE output to
-the sampler input, and the clock path from the bench I pin to the data sampler clock, and sets the interpolator code
-so that the data clock rises at the peak of the pulse at the sampler input. The edge slice runs 32 codes later. The
-deck length follows from the flight time that the pick finds. The transmitter starts at 0 V differential and sends
-PRBS7 from 100 ps on. The dividers are released at 1 ns through `rst_sync`. Bits are taken from the D0 and D180
-demux outputs on the rising edge of the data divider's 1.5 GHz clock, interleaved, and compared with what was sent
-after an alignment search.
-
-Until the logic runs on the link model, the codes and the phase come from that pick and not from the logic's
-training. The pending row `logic_codes` says so.
+Two faults are planted by patches under `tests/faults/`, each applied by `signoff` to a copy: the early and late
+votes of the phase detector swapped (caught by bench `logic`), and the band-limit capacitors of the detector's
+high-pass filter entered a decade too large (caught by `adapt_from_code0` through bench `blocks`).
 
 ## Deviations from the plan
 
@@ -188,17 +294,28 @@ that is not related to either clock started the edge divider a 6 GHz cycle early
 `dividers` without `rst_sync`). Both dividers are now released from one reset retimed on the data clock's falling
 edge.
 
+`miller_cap` keeps the first lane's binary load array. The thermometer arrays that replaced it in hand runs either
+missed the boost at code 31 or need gmin stepping at every operating point (`doc/design_failures.rst`, under
+`boost_code31`), so neither is in the lane yet.
+
+The detector draws 0.2 mA against the plan's 0.8 mA. Its residual offset is measured over 30 fixed mismatch
+draws with short runs in which the rectifiers start at their settled operating point and a current ramp at their
+outputs walks the difference through the comparator's trip point after `az` release. Thirty whole decisions would cost
+about 230 CPU minutes a corner (`doc/design_review.rst`, row 20).
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | leaf cells and composite levels |
 | channel/ | bench cable models, kept apart from the IP |
-| benches/ | ngspice decks and the lane bench script |
+| rtl/ | the lane logic in SystemVerilog |
+| linkmodel/ | the link model |
+| benches/ | ngspice decks, the lane, blocks, logic and detector bench scripts, and the cocotb harness in `cosim/` |
 | measure/ | eye, bit comparison, energy, margin and loss measurements |
 | pi/ | interpolator code encoding |
 | standins/ | behavioural stand-ins that closed the lane before the transistor blocks existed, never listed as cells |
 | scripts/ | plot generators |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
-| doc/ | design review table, design failures, plots |
+| tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | logic, design review table, design failures, detector decisions, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
