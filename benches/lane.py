@@ -310,6 +310,10 @@ def data_path_delay(setup, amplitude):
 
 # the transistor lane
 
+# supply monitors in rx_lane.sp: pad load, CTLE, limiter, detector, clock path, samplers, dividers and demux, bias
+SUPPLY_GROUPS = ("term", "ctle", "la", "det", "clk", "samp", "div", "bias")
+
+
 def lane_deck(setup, ctle_code, swing_code, pi_code, pattern, rst_release, stop):
     lines = setup.prologue("lane: PRBS7 through the 14 dB cable", ["ctle", "la", "pi", "detector", "rx_lane"])
     # The lane's supply net is not called vdd: ngspice 45 rewrites a node named like a parameter into that
@@ -333,6 +337,7 @@ def lane_deck(setup, ctle_code, swing_code, pi_code, pattern, rst_release, stop)
     saved = [("ctle", "v(xlane.ctlep)-v(xlane.ctlen)"), ("limiter", "v(xlane.lap)-v(xlane.lan)"),
              ("clkd", "v(xlane.clkd)"), ("clkdb", "v(xlane.clkdb)"), ("c1p5d", "v(c1p5d)"),
              ("idd", "i(vdd)"), ("iref", "v(iref)")]
+    saved += [(f"i_{group}", f"i(v.xlane.vmon_{group})") for group in SUPPLY_GROUPS]
     saved += [(name, f"v({name})") for name in outputs.split() if name.startswith("qd")]
     if "demux4" not in setup.standins:
         saved += HANDOVER_PROBES
@@ -451,6 +456,20 @@ def analyse(setup, table, pattern, stop):
     supply = energy.energy_per_bit(ti, -current, setup.vdd, window[0], window[0] + received * UI, received)
     reference = IREF * setup.vdd * UI * 1e12
     figures["energy_pj_per_bit"] = supply + reference
+
+    # supply current of each block group, and what the groups leave of the whole
+    total = 0.0
+    for group in SUPPLY_GROUPS:
+        tg, drawn = table[f"i_{group}"]
+        try:
+            average = energy.average_power(tg, drawn, window[0], window[0] + received * UI)
+        except MeasureError as error:
+            raise SystemExit(f"lane: supply current of {group}: {error}")
+        figures[f"supply_{group}_ma"] = average * 1e3
+        total += average
+    whole = energy.average_power(ti, -current, window[0], window[0] + received * UI)
+    figures["supply_total_ma"] = whole * 1e3
+    figures["supply_unassigned_ma"] = (whole - total) * 1e3
 
     # demux handovers
     if "demux4" not in setup.standins:

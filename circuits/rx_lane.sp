@@ -9,14 +9,24 @@
 + rst qd0_3 qd0_2 qd0_1 qd0_0 qd180_3 qd180_2 qd180_1 qd180_0 qe90_3 qe90_2 qe90_1 qe90_0
 + qe270_3 qe270_2 qe270_1 qe270_0 c1p5d swap az dclk hp lp vdd vss
 
+* supply monitors, one a block group
+vmon_term vdd vdd_term 0
+vmon_ctle vdd vdd_ctle 0
+vmon_la vdd vdd_la 0
+vmon_det vdd vdd_det 0
+vmon_clk vdd vdd_clk 0
+vmon_samp vdd vdd_samp 0
+vmon_div vdd vdd_div 0
+vmon_bias vdd vdd_bias 0
+
 * input and equaliser
-xterm padp padn vdd vss rx_term
-xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd vss ctle
-xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff vdd vss la
+xterm padp padn vdd_term vss rx_term
+xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd_ctle vss ctle
+xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff vdd_la vss la
 
 * spectral-balance detector
 xdet ctlep ctlen lap lan swap az dclk hp lp ibias_rect_hp1 ibias_rect_lp1 ibias_rect_hp2 ibias_rect_lp2
-+ ibias_cmp_hp ibias_cmp_lp vdd vss detector
++ ibias_cmp_hp ibias_cmp_lp vdd_det vss detector
 
 * clock path
 xpi cip cin cqp cqn
@@ -24,29 +34,29 @@ xpi cip cin cqp cqn
 + td11 td10 td9 td8 td7 td6 td5 td4 td3 td2 td1 td0 sid sqd
 + te31 te30 te29 te28 te27 te26 te25 te24 te23 te22 te21 te20 te19 te18 te17 te16 te15 te14 te13 te12
 + te11 te10 te9 te8 te7 te6 te5 te4 te3 te2 te1 te0 sie sqe
-+ clkd clkdb clke clkeb ibias_clki ibias_clkq ibias_pid ibias_pie vdd vss pi
++ clkd clkdb clke clkeb ibias_clki ibias_clkq ibias_pid ibias_pie vdd_clk vss pi
 
 * samplers
-xsd0 lap lan clkd sd0 sd0b vdd vss strongarm
-xsd180 lap lan clkdb sd180 sd180b vdd vss strongarm
-xse90 lap lan clke se90 se90b vdd vss strongarm
-xse270 lap lan clkeb se270 se270b vdd vss strongarm
+xsd0 lap lan clkd sd0 sd0b vdd_samp vss strongarm
+xsd180 lap lan clkdb sd180 sd180b vdd_samp vss strongarm
+xse90 lap lan clke se90 se90b vdd_samp vss strongarm
+xse270 lap lan clkeb se270 se270b vdd_samp vss strongarm
 
 * dividers, released together from one retimed reset
-xrsync rst clkdb rsts vdd vss rst_sync
-xdivd clkd clkdb rsts c3d c3db c1p5d vdd vss clk_div
-xdive clke clkeb rsts c3e c3eb c1p5e vdd vss clk_div
+xrsync rst clkdb rsts vdd_div vss rst_sync
+xdivd clkd clkdb rsts c3d c3db c1p5d vdd_div vss clk_div
+xdive clke clkeb rsts c3e c3eb c1p5e vdd_div vss clk_div
 
 * demultiplexers, each first stage on its own sampler's divider
-xdmd0 sd0 c3d c3db c1p5d c1p5d qd0_3 qd0_2 qd0_1 qd0_0 vdd vss demux4
-xdmd180 sd180 c3db c3d c1p5d c1p5d qd180_3 qd180_2 qd180_1 qd180_0 vdd vss demux4
-xdme90 se90 c3e c3eb c1p5e c1p5d qe90_3 qe90_2 qe90_1 qe90_0 vdd vss demux4
-xdme270 se270 c3eb c3e c1p5e c1p5d qe270_3 qe270_2 qe270_1 qe270_0 vdd vss demux4
+xdmd0 sd0 c3d c3db c1p5d c1p5d qd0_3 qd0_2 qd0_1 qd0_0 vdd_div vss demux4
+xdmd180 sd180 c3db c3d c1p5d c1p5d qd180_3 qd180_2 qd180_1 qd180_0 vdd_div vss demux4
+xdme90 se90 c3e c3eb c1p5e c1p5d qe90_3 qe90_2 qe90_1 qe90_0 vdd_div vss demux4
+xdme270 se270 c3eb c3e c1p5e c1p5d qe270_3 qe270_2 qe270_1 qe270_0 vdd_div vss demux4
 
 * bias
 xbias iref ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff
 + ibias_clki ibias_clkq ibias_pid ibias_pie ibias_rect_hp1 ibias_rect_lp1 ibias_rect_hp2 ibias_rect_lp2
-+ ibias_cmp_hp ibias_cmp_lp vdd vss bias
++ ibias_cmp_hp ibias_cmp_lp vdd_bias vss bias
 
 * wire between leaves
 cw_padp padp vss {1f*wire}
