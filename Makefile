@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/beicap_rx.toml
 CORNER ?= tt
 
-.PHONY: all venv rtl test lane bench check clean
+.PHONY: all venv rtl test lane bench check clean detector-decision crossed
 
 all: check
 
@@ -58,3 +58,19 @@ clean:
 # Full two-phase detector decision at tt, ss and ff, recorded in doc/detector_decision.txt
 detector-decision: venv
 	$(PY) benches/detector_decision.py tt ss ff
+
+# Crossed corners, outside CI: each block's shortest bench where the specification's ranges cross.
+# Every crossing runs to the end, its log is kept in build/crossed/, and the rows it printed are listed.
+CROSSED_BENCHES := rx_input ctle dividers sampler interpolator blocks
+CROSSINGS := ss_cold:ss:temp=-40 ff_hot_low:ff:temp=105,vdd=0.665 \
+	ss_fast_passives:ss:rscale=0.8,cscale=0.8 ff_slow_passives:ff:rscale=1.2,cscale=1.2
+crossed: venv
+	@mkdir -p build/crossed
+	@status=0; for crossing in $(CROSSINGS); do \
+		name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
+		at=""; for setting in $$(echo $$settings | tr ',' ' '); do at="$$at --at $$setting"; done; \
+		echo "crossed: $$name, corner $$corner,$$at"; \
+		signoff sim $(CONFIG) $(CROSSED_BENCHES) --corner $$corner $$at --out build/crossed/$$name \
+			> build/crossed/$$name.log 2>&1 || status=1; \
+		grep -E '^row |rror' build/crossed/$$name.log | sed "s/^/$$name: /"; \
+	done; exit $$status

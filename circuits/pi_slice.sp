@@ -52,6 +52,14 @@ Nin core_p gin si vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14
 Nqp core_n gqp sq vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
 Nqn core_p gqn sq vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
 
+* neutralisation, 4 fF from each pair gate to the opposite core node
+* A pair that carries no weight still couples its gate swing into the core, and a sign flip at a
+* quadrant crossing turns that over, so the edge jumped 2.2 codes at ss and 105 C without these.
+Cneu_ip gip core_p {4f*cscale}
+Cneu_in gin core_n {4f*cscale}
+Cneu_qp gqp core_p {4f*cscale}
+Cneu_qn gqn core_n {4f*cscale}
+
 * core loads, 650 ohm x 0.64 mA keeps the core linear and the buffer pair above its tail
 Rp core_p vdd {650*rscale}
 Rn core_n vdd {650*rscale}

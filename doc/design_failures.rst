@@ -78,6 +78,19 @@ False INL from cml2cmos start-up
    With 100 kohm feedback around the input inverters the AC coupling settled with a 0.55 ns time constant, so codes
    with an inverted pair read about 3 ps late, an INL of 9.3 degrees at tt. The feedback is now 30 kohm.
 
+Edge jump at the quadrant crossings
+   Bench ``interpolator`` at ss and 105 C gave a largest edge jump of 2.22 codes at a quadrant crossing against the
+   2-code row (1.75 at -40 C). The static step at each crossing was 4.7 to 5.0 degrees, and the sign flip added an
+   overshoot of 1.1 to 1.4 degrees for one cycle. A pair that carries no weight still couples its gate swing into the
+   core, and the sign flip turns that coupling over, the more so when hot, where the pairs' gain falls. Capacitors
+   from each pair gate to the opposite core node cancel it: 2 fF gave 2.01 codes, a 20-fin dummy pair 2.09, 3 fF
+   1.94 and 4 fF 1.82 (hand runs of bench ``interpolator`` at ss). The slice keeps 4 fF.
+
+Interpolator bench over its CPU budget
+   A sweep of all 128 codes through one slice, holding each code four cycles, took 1,145 CPU s at tt. The data slice
+   now walks codes 0 to 64 and the edge slice 64 to 127 and back to 0, each code held two cycles and three at a
+   crossing, which takes 290 to 310 CPU s a run.
+
 Samplers and demultiplexers
 ---------------------------
 
@@ -104,6 +117,17 @@ Word-latch hold race
    In the data demuxes c1p5 and c1p5_data are one net, so the second-stage output changed 13 ps after the word latch
    shut. The second stage now runs on ``pd``, two inverters behind c1p5, which gives 23 ps at tt and 18 ps at ff. The
    lane prints this hold as the ``word`` handover.
+
+Sampler offset over the mismatch draws
+   Bench ``sampler`` at ss and 105 C, with 16 input fins a side and 6-fin latch NMOS, gave an offset near 7.2 mV
+   sigma, and draw 18 tripped at +21.3 mV, so it made 2 wrong decisions at 20 mV. The latch NMOS reached the input at
+   0.64 of their own shift, about as much as the input pair. The input pair is now 32 fins a side and the latch NMOS
+   12 fins, near 4.6 mV sigma, and all 30 draws decide right at both temperatures of ss.
+
+Sampler draws with no operating point at ss and -40 C
+   The self-biased cml2cmos holds the sampler clock at mid-rail at DC, and draw 15 alone, and groups of five draws,
+   found no operating point on either solver. Bench ``sampler`` ramps the supply up from 0 V over 100 ps and runs one
+   draw a deck.
 
 Lane bench
 ----------
