@@ -47,8 +47,11 @@ bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Tests, then the whole sign-off, then what stays open
+# signoff gave each of three faults two of eight cores, which ran the detector fault's three corners
+# two at a time, so it is given one core more than the machine has.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 check: rtl test
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

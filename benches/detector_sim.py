@@ -324,6 +324,7 @@ def residual_offset(setup, seeds, scale=1.0):
     offsets = {tag: [] for tag in CHAINS}
     cpu = 0.0
     _, _, bottom, stop = ramp_points()
+    first_step = 0
     for seed in seeds:
         rng = np.random.default_rng(seed)
         copies = []
@@ -355,12 +356,14 @@ def residual_offset(setup, seeds, scale=1.0):
                     "echo lane-done", ".endc"]
 
         # A time step that lands badly in the latch's regeneration can stall the run, so a stall is
-        # retried with a smaller largest step before it counts as a failure.
-        for attempt, max_step in enumerate(OFFSET_MAX_STEPS):
+        # retried with a smaller largest step before it counts as a failure. Later draws start at the
+        # step that served, because at ff most draws stalled at the first one.
+        for attempt, max_step in enumerate(OFFSET_MAX_STEPS[first_step:], start=first_step):
             transient = [".control", "set wr_singlescale", "option numdgt=8",
                          f"tran {OFFSET_STEP:.1e} {stop:.4e} 0 {max_step:.1e}"]
             try:
                 cpu += run_ngspice(setup, f"detector_offset_{seed}", lines + transient + control)
+                first_step = attempt
                 break
             except SystemExit:
                 log_path = setup.folder / f"detector_offset_{seed}.log"
