@@ -63,17 +63,19 @@ detector-decision: venv
 	$(PY) benches/detector_decision.py tt ss ff
 
 # Crossed corners, outside CI: each block's shortest bench where the specification's ranges cross.
-# Every crossing runs to the end, its log is kept in build/crossed/, and the rows it printed are listed.
+# Each crossing keeps its log in build/crossed/ and lists the rows it printed; signoff sim exits
+# non-zero on any missed row, so its status is printed rather than stopping the other crossings.
+# make -j4 crossed runs the four crossings side by side.
 CROSSED_BENCHES := rx_input ctle dividers sampler interpolator blocks
-CROSSINGS := ss_cold:ss:temp=-40 ff_hot_low:ff:temp=105,vdd=0.665 \
-	ss_fast_passives:ss:rscale=0.8,cscale=0.8 ff_slow_passives:ff:rscale=1.2,cscale=1.2
-crossed: venv
+CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+crossed_ss_cold := --corner ss --at temp=-40
+crossed_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665
+crossed_ss_fast_passives := --corner ss --at rscale=0.8 --at cscale=0.8
+crossed_ff_slow_passives := --corner ff --at rscale=1.2 --at cscale=1.2
+crossed: $(addprefix crossed-,$(CROSSINGS))
+crossed-%: venv
 	@mkdir -p build/crossed
-	@status=0; for crossing in $(CROSSINGS); do \
-		name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
-		at=""; for setting in $$(echo $$settings | tr ',' ' '); do at="$$at --at $$setting"; done; \
-		echo "crossed: $$name, corner $$corner,$$at"; \
-		signoff sim $(CONFIG) $(CROSSED_BENCHES) --corner $$corner $$at --out build/crossed/$$name \
-			> build/crossed/$$name.log 2>&1 || status=1; \
-		grep -E '^row |rror' build/crossed/$$name.log | sed "s/^/$$name: /"; \
-	done; exit $$status
+	@echo "crossed: $*, $(crossed_$*)"
+	@signoff sim -j 2 $(CONFIG) $(CROSSED_BENCHES) $(crossed_$*) --out build/crossed/$* \
+		> build/crossed/$*.log 2>&1; echo "crossed: $*: signoff sim exit $$?" | tee -a build/crossed/$*.log
+	@grep -E '^row |rror' build/crossed/$*.log | sed "s/^/$*: /"
