@@ -66,16 +66,23 @@ detector-decision: venv
 # Each crossing keeps its log in build/crossed/ and lists the rows it printed; signoff sim exits
 # non-zero on any missed row, so its status is printed rather than stopping the other crossings.
 # make -j4 crossed runs the four crossings side by side.
+# signoff refuses rscale or cscale on a deck whose own text never names them, although the cells
+# do, so the passive crossings leave out the rx_input, ctle and dividers decks.
 CROSSED_BENCHES := rx_input ctle dividers sampler interpolator blocks
+PASSIVE_BENCHES := sampler interpolator blocks
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 crossed_ss_cold := --corner ss --at temp=-40
 crossed_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665
 crossed_ss_fast_passives := --corner ss --at rscale=0.8 --at cscale=0.8
 crossed_ff_slow_passives := --corner ff --at rscale=1.2 --at cscale=1.2
+benches_ss_cold := $(CROSSED_BENCHES)
+benches_ff_hot_low := $(CROSSED_BENCHES)
+benches_ss_fast_passives := $(PASSIVE_BENCHES)
+benches_ff_slow_passives := $(PASSIVE_BENCHES)
 crossed: $(addprefix crossed-,$(CROSSINGS))
 crossed-%: venv
 	@mkdir -p build/crossed
 	@echo "crossed: $*, $(crossed_$*)"
-	@signoff sim -j 2 $(CONFIG) $(CROSSED_BENCHES) $(crossed_$*) --out build/crossed/$* \
+	@signoff sim -j 2 $(CONFIG) $(benches_$*) $(crossed_$*) --out build/crossed/$* \
 		> build/crossed/$*.log 2>&1; echo "crossed: $*: signoff sim exit $$?" | tee -a build/crossed/$*.log
 	@grep -E '^row |rror' build/crossed/$*.log | sed "s/^/$*: /"

@@ -119,12 +119,13 @@ deck shows whether the trained codes carry data. It does not show the loops sett
 ## Results
 
 Every figure in this section comes from one run, unless a row says otherwise: `.ci/run` (which calls `make check`,
-whose `signoff run signoff/beicap_rx.toml` ran every bench at every corner) on a clean clone of commit 6e03f76, on
-2026-12-20. It took 31 minutes 12 s of wall time and 162.5 CPU minutes (9,752 CPU s, user and system) on 8 cores.
+whose `signoff run signoff/beicap_rx.toml` ran every bench at every corner) on a clean clone of commit e44cf32, on
+2026-12-20. It took 33 minutes 54 s of wall time and 182.4 CPU minutes (10,944 CPU s, user and system) on 8 cores.
 Silicon figures are schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is
 extracted. Figures marked model come from the link model fitted in the same bench run. The cable is a bench model.
-The last line of that run was `SIGNOFF OPEN`. In the spec group 32 of 46 items held, both faults were caught, and
-every item that did not hold is listed in `signoff/pending`.
+The last line of that run was `SIGNOFF OPEN`. In the spec group 39 of 47 items held, all three faults were caught,
+and every item that did not hold is listed in `signoff/pending`. The commits after e44cf32 change the README, the
+pending list, the order of the benches in the configuration and the `crossed` make target, which CI does not run.
 
 ### Rows of the specification
 
@@ -137,17 +138,20 @@ every item that did not hold is listed in `signoff/pending`.
 | boost_code0 | 3.91 dB at ss and -40 C (3.62 at 105 C) | schematic | at most 4 dB | met |
 | boost_code31 | 9.31 dB at ss and 105 C (11.54 at -40 C) | schematic | at least 12 dB | missed, pending |
 | boost_step_min, boost_step_max | 0.008 dB and 2.29 dB at ff | schematic | 0.2 to 0.6 dB | stretch, missed, pending |
-| sampler_resolve, sampler_wrong, sampler_draws | bench `sampler` not built | | | pending |
-| pi_step, pi_monotonic, pi_inl | bench `interpolator` not built | | | pending |
+| sampler_resolve | 41.3 ps at ss and 105 C (33.9 at -40 C) | schematic | at most 60 ps | met |
+| sampler_wrong, sampler_draws | 0 wrong decisions over 30 draws at ss, both temperatures | schematic | 0, at least 30 | met |
+| pi_step | 2.81 degrees at ss, both temperatures | schematic | 2.52 to 3.08 degrees | met |
+| pi_monotonic | 0 reversals at ss, both temperatures | schematic | 0 | met |
+| pi_inl | 4.82 degrees at ss and 105 C (2.13 at -40 C) | schematic | at most 15 degrees | met |
 | adapt_from_code0, adapt_from_code31 | 0 codes at tt, ss and ff | model and RTL | at most 2 codes | met against the end stop, see below |
 | adapt_words | 6,506 words at tt, ss and ff | model and RTL | at most 20,000 | met |
-| opening_1e12 | 0.484 UI at ff (0.484 to 0.603) | model and RTL | at least 0.25 UI | met |
+| opening_1e12 | 0.484 UI at ff (0.484 to 0.619) | model and RTL | at least 0.25 UI | met |
 | errors_17db | 0 errors in 999,744 bits at tt, ss and ff | model and RTL | 0 | stretch, met |
 | prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0 errors, at least 254 bits | met |
 | prbs, prbs_bits | 0 errors in 264 bits at tt, ss and ff | schematic | 0 errors, at least 254 bits | met |
 | ctle_eye_height | 93.6 mV at ff (93.6 to 140.7) | schematic | at least 50 mV | met |
 | ctle_eye_width | 0.763 UI at ff (0.763 to 0.859) | schematic | at least 0.5 UI | met |
-| energy | 0.793 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met |
+| energy | 0.795 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met |
 | model_eye_height | 13.6 % at tt (4.3 to 13.6) | model against schematic | at most 20 % | met |
 | model_eye_width | 9.0 % at ff (3.7 to 9.0) | model against schematic | at most 20 % | met |
 | prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss and -40 C | schematic | 0 errors, at least 254 bits | met |
@@ -164,6 +168,7 @@ The project's own rows:
 | row | worst figure, and where | source | limit | status |
 |---|---|---|---|---|
 | best_code_range | 31 at tt, ss and ff | model | 3 to 28 | missed, pending |
+| pi_crossing_jump | 1.82 codes at ss and 105 C (1.64 at -40 C) | schematic | at most 2 codes | met |
 | divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff | schematic | 0, at least 8 | met |
 
 The adaptation rows pass only against the end stop. The lane's CTLE gives its best eye through the 14 dB cable at
@@ -180,48 +185,77 @@ cable are model figures.
 Bench `lane` in the same CI run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the
 columns marked model).
 
-| corner | CTLE, swing, PI code | PRBS7 errors / bits | CTLE eye | model error height, width | sampler margin early, late (model) | energy |
-|---|---|---|---|---|---|---|
-| tt | 31, 0, 110 | 0 / 264 | 121.8 mV, 0.836 UI | 13.6 %, 3.7 % | 25.3, 43.7 ps (32.3, 39.8) | 0.793 pJ/bit |
-| ss | 31, 0, 104 | 0 / 264 | 140.7 mV, 0.859 UI | 4.3 %, 4.2 % | 29.5, 41.2 ps (34.2, 40.4) | 0.597 pJ/bit |
-| ff | 31, 0, 115 | 0 / 264 | 93.6 mV, 0.763 UI | 5.0 %, 9.0 % | 24.3, 38.6 ps (30.8, 38.5) | 1.094 pJ/bit |
-| ss, -40 C | 30, 3, 103 | 0 / 264 | 168.8 mV, 0.858 UI | 5.8 %, 2.4 % | 25.9, 45.2 ps (31.1, 42.1) | 0.590 pJ/bit |
-| tt, wire 2 | 31, 0, 107 | 0 / 264 | 122.5 mV, 0.835 UI | 13.5 %, 3.7 % | 24.9, 44.0 ps (32.2, 40.0) | 0.801 pJ/bit |
-| ss, wire 2 | 31, 0, 97 | 0 / 264 | 140.5 mV, 0.859 UI | 3.9 %, 4.2 % | 25.8, 44.9 ps (33.4, 41.2) | 0.603 pJ/bit |
-| ff, wire 2 | 31, 0, 113 | 0 / 264 | 93.5 mV, 0.764 UI | 5.9 %, 8.9 % | 22.5, 40.4 ps (30.9, 38.5) | 1.103 pJ/bit |
+| corner | CTLE, swing, PI code | PRBS7 errors / bits | CTLE eye | model error height, width | data sampler margin early, late (model) | smallest demux margin | energy |
+|---|---|---|---|---|---|---|---|
+| tt | 31, 0, 106 | 0 / 264 | 121.8 mV, 0.836 UI | 13.6 %, 3.7 % | 24.8, 44.0 ps (32.5, 39.7) | 24.1 ps | 0.795 pJ/bit |
+| ss | 31, 0, 28 | 0 / 264 | 140.7 mV, 0.859 UI | 4.3 %, 4.2 % | 18.7, 52.1 ps (30.9, 43.7) | 32.0 ps | 0.599 pJ/bit |
+| ff | 31, 0, 113 | 0 / 264 | 93.6 mV, 0.763 UI | 5.0 %, 9.0 % | 20.3, 42.6 ps (30.3, 39.1) | 18.5 ps | 1.098 pJ/bit |
+| ss, -40 C | 30, 3, 26 | 0 / 264 | 168.8 mV, 0.858 UI | 5.8 %, 2.4 % | 18.2, 53.0 ps (28.8, 44.4) | 28.7 ps | 0.593 pJ/bit |
+| tt, wire 2 | 31, 0, 102 | 0 / 264 | 122.5 mV, 0.835 UI | 13.5 %, 3.7 % | 24.1, 44.7 ps (31.7, 40.5) | 29.4 ps | 0.803 pJ/bit |
+| ss, wire 2 | 31, 0, 22 | 0 / 264 | 140.5 mV, 0.859 UI | 3.9 %, 4.2 % | 17.0, 53.7 ps (30.1, 44.5) | 39.5 ps | 0.607 pJ/bit |
+| ff, wire 2 | 31, 0, 111 | 0 / 264 | 93.5 mV, 0.764 UI | 5.9 %, 8.9 % | 19.6, 43.2 ps (30.3, 39.1) | 22.2 ps | 1.106 pJ/bit |
 
-At ss and -40 C the logic settled at CTLE code 30 and swing code 3 after 12,468 words. At every other corner the
-swing loop pins at code 0, because the CTLE's low-frequency amplitude is below the limiter's smallest swing of
-198 mVppd (185 mV at ss, fitted), so the detector asks for less swing at every step.
-
-The smallest demux handover margin over the seven lane runs is the word-latch hold of the D0 demux, 18.4 ps at ff
-(24.1 ps at tt). At tt the worst setup and hold of each handover, in ps (D0, D180, E90, E270), were:
-
-| handover | setup | hold |
-|---|---|---|
-| sampler to first stage (c3) | 86.0, 80.7, 84.5, 78.4 | 78.2, 84.3, 78.5, 84.3 |
-| first to second stage (pd) | 258.9, 182.2, 249.1, 172.2 | 61.4, 138.2, 70.6, 147.5 |
-| second stage to c1p5_data falling | 239.3, 162.1, 197.9, 120.6 | 350.7, 350.8, 382.0, 381.9 |
-| word latches at c1p5_data rising | 566.0, 488.7, 524.6, 447.2 | 24.1, 24.1, 54.7, 54.7 |
+The smallest demux margin is the word-latch hold of one data demux at every corner. At ss the clock loop settles
+about 17 ps early of the transistor lane's centre, where the model puts the phase 6 ps early, so the early margin
+is the smaller by 33 to 37 ps. At ss and -40 C the logic settled at CTLE code 30 and swing code 3 after 12,468 words.
+At every other corner the swing loop pins at code 0, because the CTLE's low-frequency amplitude is below the
+limiter's smallest swing of 198 mVppd (185 mV at ss, fitted), so the detector asks for less swing at every step.
 
 The eye at the CTLE output and at the sampler input at tt is in `doc/plots/lane_eye_tt.png`, drawn by
-`scripts/plot_lane_eye.py` from the waveforms of the CI run's bench `lane` at tt (schematic). The training trace,
-`doc/plots/training_tt.png` (`scripts/plot_training.py`), shows the CTLE and swing codes against words from code 0
-and from code 31 on the model in the same run. The bathtub, `doc/plots/bathtub_tt.png` (`scripts/plot_bathtub.py`),
-gives the model's error rate against sampling phase at +300 and -300 ppm from the CDR's phase histograms of that run.
+`scripts/plot_lane_eye.py` from the waveforms of bench `lane` at tt in the same CI run (schematic). The training
+trace, `doc/plots/training_tt.png` (`scripts/plot_training.py`), shows the CTLE and swing codes against words from
+code 0 and from code 31 on the model in that run. The bathtub, `doc/plots/bathtub_tt.png` (`scripts/plot_bathtub.py`),
+gives the model's error rate against sampling phase at +300 and -300 ppm from the CDR's phase histograms of that
+run.
+
+### Supply current at the typical corner
+
+Each block group of `rx_lane.sp` draws its supply through its own zero-volt monitor, and bench `lane` at tt in the
+same CI run averaged each over the compared bits (schematic).
+
+| block | current | plan |
+|---|---|---|
+| CTLE, both stages with their Miller sub-amplifiers | 4.01 mA | 6.1 mA |
+| limiter, four stages and offset loop | 4.79 mA | 5.3 mA |
+| detector, held in auto-zero as the lane deck drives it | 0.08 mA | 0.8 mA |
+| clock buffers, interpolator slices and CML-to-CMOS | 3.94 mA | 6.4 mA |
+| samplers | 0.20 mA | 0.8 mA |
+| dividers, reset retimer and demultiplexers | 0.11 mA | 2.0 mA |
+| bias | 0.42 mA | 0.3 mA |
+| pad tap of rx_term | 0.05 mA | |
+| bench reference current and the rest | 0.02 mA | |
+| whole lane | 13.62 mA, 0.795 pJ/bit | 30.9 mA, 1.8 pJ/bit |
+
+The detector's comparators are not clocked in the lane deck, so its figure leaves out their switching. The bias
+block is over its plan because it gained six outputs for the detector.
 
 ### Model and logic at each corner
 
 Bench `blocks` in the same CI run (model and RTL):
 
-| corner | best-eye code | adapted code from 0 and 31 | adapt words | opening at +300, -300 ppm | detector offset hp, lp | errors through 17 dB |
-|---|---|---|---|---|---|---|
-| tt | 31 | 31, 31 | 6,506 | 0.578, 0.585 UI | -1.66, -2.10 mV | 0 in 999,744 |
-| ss | 31 | 31, 31 | 6,506 | 0.603, 0.632 UI | -2.88, +2.66 mV | 0 in 999,744 |
-| ff | 31 | 31, 31 | 6,506 | 0.504, 0.484 UI | -2.03, -2.02 mV | 0 in 999,744 |
+| corner | best-eye code | adapted code from 0 and 31 | adapt words | opening at +300, -300 ppm | errors through 17 dB |
+|---|---|---|---|---|---|
+| tt | 31 | 31, 31 | 6,506 | 0.574, 0.596 UI | 0 in 999,744 |
+| ss | 31 | 31, 31 | 6,506 | 0.631, 0.619 UI | 0 in 999,744 |
+| ff | 31 | 31, 31 | 6,506 | 0.499, 0.484 UI | 0 in 999,744 |
 
 Bench `logic` (no corner, RTL in Icarus around the model at nominal parameters) ran 21 cases with no failure. Its
 lock cases at +300 and -300 ppm tracked 0.307 codes a word with a dither of 3.17 and 3.33 codes.
+
+### Sampler and interpolator
+
+| figure | ss, -40 C | ss, 105 C |
+|---|---|---|
+| sampler resolve time, worst of 30 draws and both signs | 33.9 ps | 41.3 ps |
+| sampler wrong decisions at ±20 mV | 0 | 0 |
+| interpolator average step | 2.81 degrees | 2.81 degrees |
+| interpolator smallest and largest step | 1.91, 3.80 degrees | 2.06, 4.59 degrees |
+| interpolator INL | 2.13 degrees | 4.82 degrees |
+| largest edge jump at a quadrant crossing | 1.64 codes | 1.82 codes |
+
+While the sampler clock is low, the held output drooped from 0.70 V to about 0.58 V at tt and 105 C, by charge
+sharing with the demux's first-stage pass gate while only the 1-fin keepers hold q (hand run of bench `sampler`). It
+is not counted in the resolve time, and the lane's demux margins above include it.
 
 ### Bench CPU time
 
@@ -230,22 +264,19 @@ run of bench `blocks` and 18 for a run of bench `lane`.
 
 | bench | tt | ss | ff | ss, -40 C | wire 2 (tt, ss, ff) | aim |
 |---|---|---|---|---|---|---|
-| blocks | 337 s | 343 s | 460 s | | | 360 s |
-| lane | 942 s | 905 s | 1,084 s | 954 s | 916, 818, 904 s | 1,080 s |
+| blocks | 314 s | 304 s | 398 s | | | 360 s |
+| lane | 1,003 s | 933 s | 1,118 s | 1,030 s | 969, 927, 1,097 s | 1,080 s |
+| sampler | | 136 to 140 s | | | | |
+| interpolator | | 256 to 282 s | | | | |
 
-Both aims are missed at ff, which is listed in `signoff/pending`. At ff, 26 of the 30 detector offset draws stalled
-at a 10 ps largest time step and ran again at 5 ps (130 CPU s against 93 at tt), and the clock-path run took 88 CPU s.
-Training on the logic took 70 CPU s when it was run again alone on that run's fitted parameters. The
-transistor deck alone takes 9.4 to 10.5 CPU minutes.
+Both aims are missed at ff, which is listed in `signoff/pending`. The lane deck alone took 10.6 to 12.2 CPU minutes
+in this run, with eight runs sharing the machine, against 9.4 to 10.5 in the CI run of commit 6e03f76. At ff most
+detector offset draws stall at a 10 ps largest time step, so the draws after the first stall start at 5 ps.
 
-### Blocks at the typical corner
+### Typical figures from hand runs
 
-Currents drawn from vdd at tt, from block-level hand simulations made during design and not repeated by a committed
-bench (schematic): CTLE 4.02 mA, limiter 4.85 mA, clock buffers, PI slices and CML-to-CMOS 3.91 mA, samplers
-0.14 mA, dividers, reset retimer and demultiplexers 0.11 mA, bias 0.29 mA. The detector draws 0.2 mA (block-level
-hand simulation at tt, schematic). The limiter's swing DAC gives 198 to 295 mVppd at tt (fitted in the CI run's
-bench `blocks`), and the interpolator's 128 codes give an average step of 2.80 degrees with no reversal and an INL
-of 3.3 degrees at tt (hand sweep with `pi/sweep.py`, not the sign-off bench).
+The limiter's swing DAC gives 198 to 295 mVppd at tt (fitted in bench `blocks` of the CI run). The detector draws
+0.2 mA with its comparators clocked (block-level hand simulation at tt, schematic).
 
 ## Using it
 
@@ -262,6 +293,7 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 | `make rtl` | the RTL synthesis alone |
 | `make bench BENCH=ctle CORNER=ss` | one bench at one corner |
 | `make detector-decision` | one full two-phase detector decision at tt, ss and ff, into `doc/detector_decision.txt` |
+| `make -j4 crossed` | the short benches at the four crossed corners, outside CI, logs in `build/crossed/` |
 
 Both `make lane` and `make check` install what they need into `.venv` (numpy, scipy, numba, matplotlib, pytest,
 cocotb) on a fresh machine. CI runs `.ci/run`, which calls `make check`.
@@ -274,20 +306,22 @@ cocotb) on a fresh machine. CI runs `.ci/run`, which calls `make check`.
 | rx_input | deck | worst differential return loss from 10 MHz to 6 GHz |
 | ctle | deck | boost at every code, smallest and largest step, DC gain, Ceff at code 31, large-signal boost through the cable |
 | dividers | deck | misaligned divider releases over one 6 GHz cycle of reset release |
+| sampler | command | worst resolve time and wrong decisions at ±20 mV over 30 fixed mismatch draws of the StrongARM and its output latch, each with its own cml2cmos clock driver and demux load |
+| interpolator | command | average step, reversals and INL over all 128 codes through clk_buffer, pi_slice and cml2cmos, and the largest edge jump at the four quadrant crossings with the clock running |
 | blocks | command, every leaf in cell | block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures |
 | lane | command, every leaf in cell | all of `blocks`, then PRBS7 through the transistor lane at the trained codes, model agreement, margins, energy |
 | logic | command, no corners | 21 cocotb cases of the logic in Icarus around the model |
 
-Two faults are planted by patches under `tests/faults/`, each applied by `signoff` to a copy: the early and late
-votes of the phase detector swapped (caught by bench `logic`), and the band-limit capacitors of the detector's
-high-pass filter entered a decade too large (caught by `adapt_from_code0` through bench `blocks`).
+Three faults are planted by patches under `tests/faults/`, each applied by `signoff` to a copy: the early and late
+votes of the phase detector swapped (caught by bench `logic`), the band-limit capacitors of the detector's high-pass
+filter entered a decade too large (caught by `adapt_from_code0` through bench `blocks`), and the StrongARM's tail cut
+from 16 fins to 2 (caught by `sampler_resolve` through bench `sampler`).
 
 ## Deviations from the plan
 
 The sampler's output latch is not a NAND SR latch. A NAND latch's second output followed its first by 16 to 22 ps,
 and the full decision took 57 ps at ss before mismatch, against the 60 ps limit. The latch that drives q and qb
-together decides in 31 ps at ss (hand simulation at 20 mV without mismatch, schematic). Bench `sampler` with its 30
-mismatch draws is not built yet.
+together decides in 31 ps at ss (hand simulation at 20 mV without mismatch, schematic).
 
 `rst_sync` is a leaf that the plan did not have. The data and edge dividers run on clocks 41.7 ps apart, so a reset
 that is not related to either clock started the edge divider a 6 GHz cycle early in 2 of 8 releases (bench
