@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Interpolator bench
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -10,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lane import (CONTROL_SOURCE_OHM, PERIOD, PI_CODES, PRINT_STEP, STEP, Setup, bias_instance,  # noqa: E402
-                  clock_lines, clock_load_lines, iref_lines, log, pi_controls, run_ngspice, supply_lines)
+                  clock_lines, clock_load_lines, iref_lines, log, pi_controls, report, run_ngspice,
+                  supply_lines)
 from measure import MeasureError, margin, waves  # noqa: E402
 
 UNITS = 32
@@ -265,11 +265,7 @@ def main():
     figures["codes"] = PI_CODES
     figures["sim_cpu_s"] = run_cpu
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures["bench_cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    log(f"done in {time.time() - started:.0f} s wall")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    report(figures, started)
 
 
 if __name__ == "__main__":

@@ -562,10 +562,14 @@ def main():
         lane_figures, _ = transistor_lane(setup, params, trained["from0"], instant)
         figures.update(lane_figures)
 
+    report(figures, started)
+
+
+def report(figures, started, note=""):
     # every CPU second of the bench: this process, ngspice and the simulator of the logic
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["bench_cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    log(f"done in {time.time() - started:.0f} s wall")
+    log(f"done in {time.time() - started:.0f} s wall{note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

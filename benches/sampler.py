@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Sampler resolve bench
 
-import resource
 import time
 from dataclasses import dataclass
 
@@ -9,7 +8,7 @@ import numpy as np
 
 from detector_sim import mismatch_copy
 from lane import (CLOCK_SHARPNESS, CLOCK_START, CLOCK_SWING, CONTROL_SOURCE_OHM, PERIOD, TX_EDGE, Setup, log,
-                  run_ngspice)
+                  report, run_ngspice)
 from measure import MeasureError, margin, waves
 
 SEEDS = list(range(1, 31))
@@ -279,13 +278,8 @@ def main():
         draws += 1
 
     resolve, wrong = summarise(decisions)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(item.ru_utime + item.ru_stime for item in usage)
-    log(f"done in {time.time() - started:.0f} s wall, {len(decisions)} decisions")
-    print(f"resolve_ps = {resolve * 1e12:.3f}")
-    print(f"wrong_decisions = {wrong}")
-    print(f"mismatch_draws = {draws}")
-    print(f"bench_cpu_s = {cpu:.1f}")
+    figures = {"resolve_ps": round(resolve * 1e12, 3), "wrong_decisions": wrong, "mismatch_draws": draws}
+    report(figures, started, f", {len(decisions)} decisions")
 
 
 if __name__ == "__main__":
