@@ -273,6 +273,24 @@ Both aims are missed at ff, which is listed in `signoff/pending`. The lane deck 
 in this run, with eight runs sharing the machine, against 9.4 to 10.5 in the CI run of commit 6e03f76. At ff most
 detector offset draws stall at a 10 ps largest time step, so the draws after the first stall start at 5 ps.
 
+### Crossed corners
+
+`make -j4 crossed` ran each block's shortest bench once, outside CI, at commit 3933116 on 2026-12-20, where the
+specification's ranges cross: ss at -40 C, ff at 105 C and 0.665 V, ss with rscale and cscale of 0.8, and ff with
+1.2. Bench `blocks` stands for the CTLE, limiter, detector, clock path and logic. signoff refuses an rscale or cscale
+setting on a deck whose own text never names it, although the cells it includes do, so the two passive crossings
+ran only benches `sampler`, `interpolator` and `blocks`. Every bench ran to the end at every crossing.
+
+| crossing | rows missed (the locked corners' known misses aside) | other figures |
+|---|---|---|
+| ss, -40 C | none | adaptation from code 0 ended at code 30 (error 1), opening 0.623 UI, resolve 33.9 ps, crossing jump 1.64 codes |
+| ff, 105 C, 0.665 V | pi_crossing_jump 2.91 codes | boost at code 31 6.3 dB (the row is set at ss), opening 0.356 UI, resolve 28.6 ps, return loss 16.4 dB |
+| ss, passives 0.8 | opening_1e12 0.209 UI (model), pi_crossing_jump 2.81 codes | INL 6.93 degrees, resolve 41.2 ps |
+| ff, passives 1.2 | pi_crossing_jump 2.43 codes | best-eye code 30, opening 0.483 UI, resolve 27.2 ps |
+
+The locked corners' known misses (`boost_code31`, `best_code_range` and the stretch boost steps) recur where their
+benches ran. The new misses are listed in `signoff/pending` and are not mended yet.
+
 ### Typical figures from hand runs
 
 The limiter's swing DAC gives 198 to 295 mVppd at tt (fitted in bench `blocks` of the CI run). The detector draws
