@@ -124,8 +124,13 @@ whose `signoff run signoff/beicap_rx.toml` ran every bench at every corner) on a
 Silicon figures are schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is
 extracted. Figures marked model come from the link model fitted in the same bench run. The cable is a bench model.
 The last line of that run was `SIGNOFF OPEN`. In the spec group 39 of 47 items held, all three faults were caught,
-and every item that did not hold is listed in `signoff/pending`. The commits after e44cf32 change the README, the
-pending list, the order of the benches in the configuration and the `crossed` make target, which CI does not run.
+and every item that did not hold is listed in `signoff/pending`.
+
+The last `.ci/run`, on a clean clone of commit 795bad1 on 2026-12-20, printed the same design figures as that run at
+every corner, and ended `SIGNOFF OPEN` with the same items open. It took 37 minutes 29 s of wall time and 205.0 CPU
+minutes (12,301 CPU s) on 8 cores, over the 35-minute aim, because every bench took 10 to 28 % more CPU time than in
+the run of e44cf32 (bench `blocks` at tt 394 CPU s against 314). Between the two commits only the printing of the
+figures, the `crossed` make target, the README and the pending list changed.
 
 ### Rows of the specification
 
