@@ -1,6 +1,5 @@
 # Interpolator bench measurements
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,18 +7,13 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import interpolator as bench  # noqa: E402
+
 VDD = 0.7
 RAMP = 10e-12
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("interpolator_bench", ROOT / "benches" / "interpolator.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
 PERIOD = bench.PERIOD
 CODES = bench.PI_CODES
 CLOCK_START = sys.modules["lane"].CLOCK_START

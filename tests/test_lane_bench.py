@@ -1,6 +1,5 @@
 # Lane bench stimulus and block-run parsing
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,20 +7,13 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def load_lane():
-    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-lane = load_lane()
-UI = lane.UI
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+
 import blocks  # noqa: E402
+import lane  # noqa: E402
+
+UI = lane.UI
 from linkmodel import channel  # noqa: E402
 
 
