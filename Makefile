@@ -47,9 +47,10 @@ bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Tests, then the whole sign-off, then what stays open
-# signoff gave each of three faults two of eight cores, which ran the detector fault's three corners
-# two at a time, so it is given one core more than the machine has.
-JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# signoff starts runs in the order of the specification's rows, which puts the seven lanes behind the
+# other benches. With twice as many runs as cores, every lane starts within the first minutes and the
+# short runs share the cores with them.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 check: rtl test
 	signoff run -j $(JOBS) $(CONFIG)
 	@echo "signoff/pending:"

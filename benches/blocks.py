@@ -350,12 +350,31 @@ def sampler_vernier(setup):
 # every block run of one corner
 
 def characterise(setup, swing_code):
-    cpu = 0.0
-    runs = {}
-    runs["ac"], spent = ac_responses(setup, swing_code)
-    cpu += spent
+    # The runs do not depend on each other, except the CTLE transient on the AC run, so they run side by
+    # side, the longest first.
+    clock, detector, ac_and_tran, swing, delay, vernier = lane.side_by_side([
+        (clock_delays, setup),
+        (detector_runs, setup, frequency_grid(), DETECTOR_SEEDS),
+        (ac_and_transient, setup, swing_code),
+        (limiter_swing, setup),
+        (lane.data_path_delay, setup, 0.25),
+        (sampler_vernier, setup)])
+    runs = dict(ac_and_tran[0])
+    runs["limiter_swing"] = swing[0]
+    runs["limiter_delay"] = delay[0]
+    codes, delays, edge_delays, _ = clock
+    runs["clock"] = {"codes": codes, "data": delays, "edge": edge_delays}
+    runs["sampler"] = {"instant": vernier[0], "resolution": vernier[1]}
+    runs["detector"] = detector[0]
+    cpu = clock[3] + detector[1] + ac_and_tran[1] + swing[1] + delay[1] + vernier[2]
+    return runs, cpu
 
-    # flight time from the code-0 pulse, for the length of the transient runs
+
+def ac_and_transient(setup, swing_code):
+    runs = {}
+    runs["ac"], cpu = ac_responses(setup, swing_code)
+
+    # flight time from the code-0 pulse, for the length of the transient run
     ac = runs["ac"]
     t, pulse = channel.pulse_response(ac["freq"], ac["pad14"] * ac["ctle"][0], 2 * lane.TX_EMF)
     setup.flight_estimate = float(t[np.argmax(pulse)])
@@ -363,20 +382,7 @@ def characterise(setup, swing_code):
     pattern = lane.bits.prbs7(2 * TRANSIENT_BITS + int(setup.flight_estimate / UI) + 16)
     runs["ctle_tran"], spent = ctle_transient(setup, pattern, swing_code)
     runs["ctle_tran"]["pattern"] = pattern
-    cpu += spent
-    runs["limiter_swing"], spent = limiter_swing(setup)
-    cpu += spent
-    runs["limiter_delay"], spent = lane.data_path_delay(setup, 0.25)
-    cpu += spent
-    codes, delays, edge_delays, spent = clock_delays(setup)
-    runs["clock"] = {"codes": codes, "data": delays, "edge": edge_delays}
-    cpu += spent
-    instant, width, spent = sampler_vernier(setup)
-    runs["sampler"] = {"instant": instant, "resolution": width}
-    cpu += spent
-    runs["detector"], spent = detector_runs(setup, ac["freq"], DETECTOR_SEEDS)
-    cpu += spent
-    return runs, cpu
+    return runs, cpu + spent
 
 
 # the model's parameters from this corner's runs

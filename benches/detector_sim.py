@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from lane import log, run_ngspice
+from lane import DECK_WORKERS, log, run_ngspice, side_by_side
 
 WORD = 1 / 750e6
 BIAS_CURRENT = 20e-6
@@ -320,12 +320,26 @@ def worst(values):
 
 def residual_offset(setup, seeds, scale=1.0):
     # scale 0 gives the chains without mismatch
+    # The draws are split into contiguous groups that run side by side, each group in seed order.
     text = setup.netlist.read_text()
+    count = min(DECK_WORKERS, len(seeds))
+    groups = [list(group) for group in np.array_split(np.asarray(seeds), count)]
+    results = side_by_side([(offset_draws, setup, text, group, scale) for group in groups])
+    offsets = {tag: [value for group, _ in results for value in group[tag]] for tag in CHAINS}
+    cpu = sum(spent for _, spent in results)
+    hp, lp = worst(offsets["hp"]), worst(offsets["lp"])
+    log(f"detector offset: worst hp {hp * 1e3:+.2f} mV, worst lp {lp * 1e3:+.2f} mV over {len(seeds)} seeds, "
+        f"{cpu:.1f} CPU s")
+    return hp, lp, cpu
+
+
+def offset_draws(setup, text, seeds, scale):
     offsets = {tag: [] for tag in CHAINS}
     cpu = 0.0
     _, _, bottom, stop = ramp_points()
     first_step = 0
     for seed in seeds:
+        seed = int(seed)
         rng = np.random.default_rng(seed)
         copies = []
         for tag in CHAINS:
@@ -356,8 +370,8 @@ def residual_offset(setup, seeds, scale=1.0):
                     "echo lane-done", ".endc"]
 
         # A time step that lands badly in the latch's regeneration can stall the run, so a stall is
-        # retried with a smaller largest step before it counts as a failure. Later draws start at the
-        # step that served, because at ff most draws stalled at the first one.
+        # retried with a smaller largest step before it counts as a failure. Later draws of the same group
+        # start at the step that served, because at ff most draws stalled at the first one.
         for attempt, max_step in enumerate(OFFSET_MAX_STEPS[first_step:], start=first_step):
             transient = [".control", "set wr_singlescale", "option numdgt=8",
                          f"tran {OFFSET_STEP:.1e} {stop:.4e} 0 {max_step:.1e}"]
@@ -389,7 +403,4 @@ def residual_offset(setup, seeds, scale=1.0):
             offsets[tag].append(offset)
             results.append(f"{tag} {offset * 1e3:+.2f} mV")
         log(f"detector offset seed {seed}: {', '.join(results)}")
-    hp, lp = worst(offsets["hp"]), worst(offsets["lp"])
-    log(f"detector offset: worst hp {hp * 1e3:+.2f} mV, worst lp {lp * 1e3:+.2f} mV over {len(seeds)} seeds, "
-        f"{cpu:.1f} CPU s")
-    return hp, lp, cpu
+    return offsets, cpu

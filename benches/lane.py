@@ -7,7 +7,9 @@ import resource
 import subprocess
 import sys
 import textwrap
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -64,6 +66,9 @@ class Setup:
                 raise SystemExit(f"lane: missing {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cells = self._cells()
+        self.lock = threading.Lock()
+        self.cells_written = False
+        self.standin_path = None
 
     def _cells(self):
         text = self.netlist.read_text()
@@ -84,12 +89,17 @@ class Setup:
 
     def prologue(self, title, composites):
         lines = [f"* {title}", f".include {self.header}", KLU_OPTION]
+        # written once, before any deck runs, so that decks running side by side never read it half-written
         cells = self.folder / "lane_cells.spice"
-        cells.write_text(self.cells)
+        with self.lock:
+            if not self.cells_written:
+                cells.write_text(self.cells)
+                self.standin_path = self._standin_subset(set(self.standins)) if self.standins else None
+                self.cells_written = True
         lines.append(f".include {cells}")
         standin_names = set(self.standins)
         if standin_names:
-            lines.append(f".include {self._standin_subset(standin_names)}")
+            lines.append(f".include {self.standin_path}")
         for name in composites:
             if name not in standin_names:
                 lines.append(f".include {ROOT / COMPOSITES[name]}")
@@ -128,16 +138,29 @@ def run_deck(setup, name, lines):
     deck = setup.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     log_path = setup.folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=setup.folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log_path.write_text(result.stdout)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # the run's own CPU time from its own wait, since other decks may be running beside it
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=setup.folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log_path.read_text(errors="replace")
     # a singular matrix met and left again during gmin stepping is not a failure
-    bad = re.search(r"^(Error|.*Timestep too small|.*aborted|doAnalyses)", result.stdout,
-                    re.IGNORECASE | re.MULTILINE)
-    return cpu, bool(result.returncode != 0 or bad or "lane-done" not in result.stdout)
+    bad = re.search(r"^(Error|.*Timestep too small|.*aborted|doAnalyses)", text, re.IGNORECASE | re.MULTILINE)
+    return cpu, bool(process.returncode != 0 or bad or "lane-done" not in text)
+
+
+# Independent decks of one bench run side by side, each a single-threaded ngspice, at most this many at once.
+DECK_WORKERS = 4
+
+
+def side_by_side(calls, workers=DECK_WORKERS):
+    """Run (function, arguments...) calls side by side and return their results in the order given.
+    A failure in any call is raised once all have ended."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        return [future.result() for future in futures]
 
 
 # bench pieces

@@ -148,6 +148,13 @@ Lane deck over its CPU budget
    maximum step still took 20.6 CPU minutes (15,102 time points, 59,681 iterations at 21 ms). A 3 ps maximum step
    moves the clock edges by 0.3 ps against 0.5 ps.
 
+Lane deck at a larger time step
+   To bring CI under its time aim, the lane deck was tried at a 4 ps and a 5 ps largest step (hand runs of the deck
+   of bench ``lane``). At tt, 4 ps took 20% less CPU time and moved the sampler margins by 0.4 ps, but at ff it
+   stopped at 0.26 ns with ``Timestep too small`` on the reference input ``iref``, and 5 ps stopped the same way at tt
+   at 7.9 ns. A 1 fF wire capacitor on ``iref`` only moved the stop to 0.47 ns. The lane deck stays at 3 ps, and CI
+   time was found in the schedule and in bench ``blocks`` instead.
+
 Pulse pick summed noise
    The first pulse-response pick summed the magnitude of every cursor over the whole 100 ns record, so the numerical
    floor of the inverse FFT outweighed the real inter-symbol interference and every code predicted a closed eye. The
@@ -264,6 +271,14 @@ Detector draw with no operating point at ss and -40 C
    In the first lane run at ss and -40 C through the model, mismatch draw 30 of the detector found no operating point
    on either solver, and the bench stopped. A 1 Tohm shunt on every node of the offset decks (``rshunt``) lets it
    converge. The shunt carries under a picoampere at these node voltages, against bias currents of microamperes.
+
+Block runs one after another
+   Bench ``blocks`` ran its decks one at a time, about 6 CPU minutes a corner, and in the fault group the detector
+   fault's three runs of it set the group's wall time at about 7 minutes. The block runs do not depend on each other,
+   except the CTLE transient on the AC run, so they now run side by side, at most four single-threaded ngspice runs at
+   once, with the detector's 30 offset draws split into four groups in seed order. Through ``signoff sim`` at tt,
+   with other runs on the machine, bench ``blocks`` took 171 s of wall time and 366 CPU s, and printed the same
+   figures as before. One deck at a time, its wall time was about its CPU time, 314 to 394 s in the last CI runs.
 
 Misses under work
 -----------------

@@ -150,3 +150,23 @@ def test_clock_edge_error_takes_the_worst_in_both_orders():
         edge = np.mod(edge, period)
         error = blocks.clock_edge_error({"codes": codes, "data": data, "edge": edge})
         assert error == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_side_by_side_keeps_the_order_given():
+    # later calls finish first, but the results come back in call order
+    import time
+
+    def late(value, wait):
+        time.sleep(wait)
+        return value
+
+    calls = [(late, index, 0.05 * (4 - index)) for index in range(4)]
+    assert lane.side_by_side(calls, workers=4) == [0, 1, 2, 3]
+
+
+def test_side_by_side_raises_a_failed_call():
+    def fails():
+        raise SystemExit("lane: ngspice run failed")
+
+    with pytest.raises(SystemExit, match="ngspice run failed"):
+        lane.side_by_side([(int, "1"), (fails,)], workers=2)
