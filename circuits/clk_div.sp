@@ -6,19 +6,22 @@
 * rst holds xb low with the pull-up cut, which keeps c3 low, and xb keeps that level while clk is high.
 * Whatever the clk phase at release, the loop first moves when this latch opens, and c3b first
 * rises on the next clk rising edge.
+* In the data divider rst falls inside this low phase, and xb and c3 must both rise before it
+* ends, or the first c3b edge comes late. The reset pull-up is placed next to xb, so the nodes above
+* it are already charged when rst falls.
 * 3-fin pull-up stack of three, 2-fin pull-down stack of two, 1-fin reset
-Nbpr b_p1 rst vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nbpd b_p2 c3b b_p1 vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nbpc xb clk b_p2 vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nbpd b_p1 c3b vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nbpc b_p2 clk b_p1 vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nbpr xb rst b_p2 vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
 Nbnc xb clkb b_n1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nbnd b_n1 c3b vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nbnr xb rst vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* 2 fins: the c3 driver
-Nc3nip c3n xb vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nc3nin c3n xb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-* 3 fins: one demux first stage, a pass gate and the route
-Nc3ip c3 c3n vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nc3in c3 c3n vss vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+* 3 fins: the c3 driver
+Nc3nip c3n xb vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nc3nin c3n xb vss vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+* 6 fins: one demux first stage, a pass gate and the route, within the release phase
+Nc3ip c3 c3n vdd vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+Nc3in c3 c3n vss vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
 
 * latch c3 into c3b while clk is high
 * 2-fin pass gate, 1-fin lvt pull-down holds xa low through the reset and at dc

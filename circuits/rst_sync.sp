@@ -29,12 +29,14 @@ Nn4c n4 clk s4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.7
 Nn4d s4 n3 vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
 * buffer the output
-* 1 fin: light load on n4
-Nb1p rsts_n n4 vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nb1n rsts_n n4 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* 3 fins: reset gates of both dividers and the routes
-Nb2p rsts rsts_n vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-Nb2n rsts rsts_n vss vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+* rsts falls while the data divider's first latch is open, and that divider's xb and c3 must
+* follow before the phase ends, so the release edge is driven hard.
+* 3 fins: the rsts driver
+Nb1p rsts_n n4 vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nb1n rsts_n n4 vss vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+* 8 fins: reset gates of both dividers and the routes
+Nb2p rsts rsts_n vdd vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nb2n rsts rsts_n vss vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
 
 * add local wiring
 Cw_n1 n1 vss {0.15f*wire}

@@ -103,6 +103,17 @@ Dividers released by an unrelated reset
    every corner, a word displaced by one 6 GHz cycle. ``rst_sync`` releases both on the data clock's falling edge, and
    bench ``dividers`` finds no misaligned release.
 
+First divider edge late after reset at ss with doubled wire load
+   The reset retimer releases both dividers on the data clock's falling edge, and the data divider's ``xb`` and
+   ``c3`` must then rise within the same 83 ps low phase. At ss and 105 C with every wire capacitor doubled, the
+   release (43 ps), ``xb`` (30 ps) and ``c3`` (46 ps) took 119 ps, so the data divider's first ``c3b`` edge came
+   35 ps late and its first 1.5 GHz edge led the edge divider's by 10.3 ps after every release. Bench ``dividers``
+   counted 8 misaligned releases, although no 6 GHz cycle was lost. The retimer's output buffer went from 1 and 3
+   fins to 3 and 8, the ``c3`` buffer of ``clk_div`` from 2 and 3 fins to 3 and 6, and the reset pull-up of ``xb``
+   moved next to ``xb``, so that the stack above it is already charged at release. The three steps now take 75 ps
+   there, and the edge lag is 19.8 to 37.0 ps at tt, ss and ff at wire 1 and 2 (``signoff sim`` of bench
+   ``dividers``).
+
 Demultiplexers too heavy for the lane's budget
    The first demux4 (196 devices of static latches with keepers), clk_div (56) and rst_sync (48) made up more than
    half of the lane's devices, and the typical lane took 16 CPU minutes at a 3 ps step. Dynamic latches without
