@@ -313,6 +313,17 @@ Misses under work
       seven lanes. In the lane's AC code sweep at tt and -40 C it lost its operating point between codes 29 and 30 on
       KLU. The next step is a decoder and segment bias that converge without gmin stepping.
 
+Opening at ss with fast passives
+   At ss and 105 C with rscale and cscale of 0.8 (``make crossed``), the model's opening at 1e-12 was 0.209 UI against
+   0.25. The CTLE's boost at code 31 falls there to 5.1 dB loaded by the limiter, against 9.3 dB with the locked
+   corner's 1.2 passives, because its zeros follow the product of the resistor and capacitor spread (hand runs of
+   copies of the AC deck of bench ``blocks``). Each part of the ss fit was put in turn into the crossing's model and
+   the logic trained again in Icarus: the CTLE response gave 0.621 UI, while the limiter's gain, pole, swing or delay
+   gave 0.211, 0, 0.209 and 0.214 UI. The limiter's gain halves there (5.4 against 11.2), but its wider bandwidth
+   (14.5 against 9.5 GHz) keeps the opening above zero, so the limiter stays as it is. The fix belongs to the CTLE
+   redesign under ``boost_code31``, which must be checked at this crossing, because about 5.3 dB at code 31 is the
+   edge of the row there.
+
 Bench CPU time over its aim at ff
    In the CI run of commit 6e03f76, bench ``blocks`` took 460 CPU s at ff against 360, and bench ``lane`` 1,084 CPU s
    at ff against 1,080. At ff, 26 of the 30 detector offset draws stalled at a 10 ps largest step on the comparator's
