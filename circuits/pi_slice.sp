@@ -52,13 +52,18 @@ Nin core_p gin si vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14
 Nqp core_n gqp sq vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
 Nqn core_p gqn sq vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
 
-* neutralisation, 4 fF from each pair gate to the opposite core node
-* A pair that carries no weight still couples its gate swing into the core, and a sign flip at a
-* quadrant crossing turns that over, so the edge jumped 2.2 codes at ss and 105 C without these.
-Cneu_ip gip core_p {4f*cscale}
-Cneu_in gin core_n {4f*cscale}
-Cneu_qp gqp core_p {4f*cscale}
-Cneu_qn gqn core_n {4f*cscale}
+* replica pairs, 40 fins each, gates crossed to the opposite core node
+* A pair that carries no weight still couples its gate into the core through its channel, and a sign
+* flip at a quadrant crossing turns that over. A fixed capacitor matched the coupling at ss only, while
+* a replica at the same bias cancels it at every corner.
+Ndip core_p gip sdi vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
+Ndin core_n gin sdi vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
+Ndqp core_p gqp sdq vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
+Ndqn core_n gqn sdq vss nmos_slvt l=20n nfin=4 nf=10 asej=3.672e-14 adej=3.672e-14 psej=2.84e-06 pdej=2.84e-06
+* replica sources, 64 fins held off like the 32 idle unit sources, so that the
+* replica source floats to the same level as an unweighted pair's
+Nleak_i sdi vss vss vss nmos_slvt l=20n nfin=2 nf=32 asej=5.875e-14 adej=5.875e-14 psej=5.632e-06 pdej=5.632e-06
+Nleak_q sdq vss vss vss nmos_slvt l=20n nfin=2 nf=32 asej=5.875e-14 adej=5.875e-14 psej=5.632e-06 pdej=5.632e-06
 
 * core loads, 650 ohm x 0.64 mA keeps the core linear and the buffer pair above its tail
 Rp core_p vdd {650*rscale}
@@ -274,6 +279,8 @@ Nuq31 sq gq31 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 
 * wire load
 Cw_si si vss {0.15f*wire}
 Cw_sq sq vss {0.15f*wire}
+Cw_sdi sdi vss {0.15f*wire}
+Cw_sdq sdq vss {0.15f*wire}
 Cw_gip gip vss {0.15f*wire}
 Cw_gin gin vss {0.15f*wire}
 Cw_gqp gqp vss {0.15f*wire}

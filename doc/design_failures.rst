@@ -86,6 +86,19 @@ Edge jump at the quadrant crossings
    from each pair gate to the opposite core node cancel it: 2 fF gave 2.01 codes, a 20-fin dummy pair 2.09, 3 fF
    1.94 and 4 fF 1.82 (hand runs of bench ``interpolator`` at ss). The slice keeps 4 fF.
 
+Edge jump at the quadrant crossings at the crossed corners
+   The 4 fF capacitors, sized at ss, left crossing jumps of 2.91 codes at ff, 105 C and 0.665 V, 2.38 and 2.81 codes
+   at ss with passives at 0.8, and 2.02 and 2.43 codes at ff with passives at 1.2 (``make crossed``), where the static
+   step at a crossing was 5.3 to 7.6 degrees. A pair with no units keeps a floating source, and its channel then
+   couples the gate into the core by 3.3 fF at ss and -40 C and 6.5 fF at ff and 105 C, partly in phase with the
+   gate, which a capacitor scaled by cscale cannot follow. At ff, 105 C and 0.665 V the static crossing step was 4.5
+   degrees without the capacitors, 7.3 with 4 fF and 9.7 with 8 fF. A 40-fin replica of each pair, with its gates
+   crossed to the opposite core node and its source loaded by 64 off fins like the idle unit sources, takes their
+   place and gives 1.07 to 1.82 codes at every crossing and at ss, at wire 1 and 2 (``signoff sim`` of bench
+   ``interpolator``), for at most 5 uA more a slice. A 10 uA bleed on every pair and replica source gave 0.98 to 1.55
+   codes for 37 uA more a slice, but the bench found no edge in one cycle at ss, 105 C, fast passives and wire 2,
+   where an edge fell 0.1 ps after a code switch, so it was not kept.
+
 Interpolator bench over its CPU budget
    A sweep of all 128 codes through one slice, holding each code four cycles, took 1,145 CPU s at tt. The data slice
    now walks codes 0 to 64 and the edge slice 64 to 127 and back to 0, each code held two cycles and three at a
