@@ -51,8 +51,12 @@ bench: venv
 # other benches. With twice as many runs as cores, every lane starts within the first minutes and the
 # short runs share the cores with them.
 JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# Benches blocks and lane at the same corner share one set of block runs through a folder that each run
+# empties first (see shared_block_runs in benches/lane.py).
+SHARED_RUNS := $(CURDIR)/build/block_runs
 check: rtl test
-	signoff run -j $(JOBS) $(CONFIG)
+	rm -rf $(SHARED_RUNS) && mkdir -p $(SHARED_RUNS)
+	BLOCK_RUNS_SHARED=$(SHARED_RUNS) signoff run -j $(JOBS) $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

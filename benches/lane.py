@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 # Lane bench
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import textwrap
@@ -568,16 +572,9 @@ def main():
     if mode not in ("blocks", "lane"):
         raise SystemExit(f"lane: unknown mode {mode}")
     log(f"bench {mode}, corner {setup.corner}, vdd {setup.vdd} V")
-    import blocks
 
     # block runs, the model's fit, training on the logic
-    runs, cpu = blocks.characterise(setup, SWING_CODE)
-    params, figures = blocks.fit_params(setup, runs)
-    params_path = setup.folder / "params.npz"
-    params.save(params_path)
-    trained = blocks.train_all(setup, params_path)
-    figures.update(blocks.model_figures(setup, params, trained))
-    figures["block_runs_cpu_s"] = cpu
+    params, figures, trained = shared_block_runs(setup)
 
     # the transistor lane at the codes the logic found from code 0
     if mode == "lane":
@@ -586,6 +583,73 @@ def main():
         figures.update(lane_figures)
 
     report(figures, started)
+
+
+def block_runs(setup):
+    import blocks
+
+    runs, cpu = blocks.characterise(setup, SWING_CODE)
+    params, figures = blocks.fit_params(setup, runs)
+    params_path = setup.folder / "params.npz"
+    params.save(params_path)
+    trained = blocks.train_all(setup, params_path)
+    figures.update(blocks.model_figures(setup, params, trained))
+    figures["block_runs_cpu_s"] = cpu
+    return params, figures, trained
+
+
+# Benches blocks and lane at the same corner make the same block runs. Under make check, which names a fresh
+# folder in BLOCK_RUNS_SHARED for each run, the first of them to start makes the runs and the other waits
+# for them and takes its results. The key covers the corner's header, the cells and every source file that
+# the runs read, so a planted fault never takes the runs of the unpatched design.
+SHARED_FILES = ["*.py", "*.sp", "*.sv", "*.json"]
+SHARED_FOLDERS = ["benches", "circuits", "channel", "linkmodel", "measure", "pi", "rtl", "standins"]
+SHARED_OUTPUTS = ["params.npz", "phase_histograms.json"]
+
+
+def shared_key(setup):
+    digest = hashlib.sha256()
+    digest.update(setup.header.read_bytes())
+    cells = [line for line in setup.cells.splitlines() if not line.lstrip().startswith("*")]
+    digest.update("\n".join(cells).encode())
+    digest.update(",".join(setup.standins).encode())
+    for folder in SHARED_FOLDERS:
+        for pattern in SHARED_FILES:
+            for path in sorted((ROOT / folder).rglob(pattern)):
+                digest.update(str(path.relative_to(ROOT)).encode())
+                digest.update(path.read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def shared_block_runs(setup):
+    from linkmodel.params import LinkParams
+
+    share = os.environ.get("BLOCK_RUNS_SHARED")
+    if not share:
+        return block_runs(setup)
+    folder = Path(share) / shared_key(setup)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "results.json"
+        if done.is_file():
+            log(f"block runs taken from the bench that made them at this corner, {folder}")
+            results = json.loads(done.read_text())
+            for name in SHARED_OUTPUTS:
+                if (folder / name).is_file():
+                    shutil.copy(folder / name, setup.folder / name)
+            params = LinkParams.load(setup.folder / "params.npz")
+            figures = results["figures"]
+            figures["block_runs_shared"] = 1
+            return params, figures, results["trained"]
+        params, figures, trained = block_runs(setup)
+        for name in SHARED_OUTPUTS:
+            if (setup.folder / name).is_file():
+                shutil.copy(setup.folder / name, folder / name)
+        saved = {"figures": figures, "trained": trained}
+        done.write_text(json.dumps(saved, default=lambda value: value.item()))
+        figures["block_runs_shared"] = 0
+        return params, figures, trained
 
 
 def report(figures, started, note=""):

@@ -303,6 +303,10 @@ Block runs one after another
    once, with the detector's 30 offset draws split into four groups in seed order. Through ``signoff sim`` at tt,
    with other runs on the machine, bench ``blocks`` took 171 s of wall time and 366 CPU s, and printed the same
    figures as before. One deck at a time, its wall time was about its CPU time, 314 to 394 s in the last CI runs.
+   With this and twice as many signoff runs as cores, CI on a clean clone of commit 242a2a3 took 33 minutes 6 s with
+   the wire-2 runs added, against 37 minutes 29 s at commit 795bad1 without them, but 226.9 CPU minutes against 205.0,
+   because many runs at once made the same decks cost more CPU time. Benches ``blocks`` and ``lane`` at the same corner
+   made the same block runs, so under ``make check`` they now make them once between them.
 
 Misses under work
 -----------------

@@ -170,3 +170,20 @@ def test_side_by_side_raises_a_failed_call():
 
     with pytest.raises(SystemExit, match="ngspice run failed"):
         lane.side_by_side([(int, "1"), (fails,)], workers=2)
+
+
+def test_shared_key_follows_the_cells_not_their_comments(tmp_path):
+    import types
+
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param wire=1\n")
+    other = tmp_path / "other.spice"
+    other.write_text("* tt\n.param wire=2\n")
+    cells = ".subckt a x y\nr1 x y 1k\n.ends\n"
+    first = types.SimpleNamespace(header=header, cells="* The cells of bench blocks\n" + cells, standins=[])
+    second = types.SimpleNamespace(header=header, cells="* The cells of bench lane\n" + cells, standins=[])
+    changed = types.SimpleNamespace(header=header, cells=cells.replace("1k", "2k"), standins=[])
+    assert lane.shared_key(first) == lane.shared_key(second)
+    assert lane.shared_key(first) != lane.shared_key(changed)
+    doubled = types.SimpleNamespace(header=other, cells=first.cells, standins=[])
+    assert lane.shared_key(first) != lane.shared_key(doubled)

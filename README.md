@@ -116,21 +116,22 @@ and through the 17 dB cable). It then writes the CTLE, swing and interpolator co
 and sends PRBS7 through the cable into the transistor lane. The loops do not run inside the transistor deck, so the
 deck shows whether the trained codes carry data. It does not show the loops settling.
 
+Both benches run their independent block decks side by side, at most four single-threaded ngspice runs at once.
+Under `make check`, benches `blocks` and `lane` at the same corner make one set of block runs between them. The
+first to start makes the runs, fits the model and trains the logic, and the other waits for it and takes its results
+and its `params.npz`. The two are matched on a hash of the corner's header, the cells and every source file that the
+runs read, and the folder that carries the results (`build/block_runs`) is emptied at the start of each `make
+check`, so no run takes a figure from an earlier one. A bench that took the runs prints `block_runs_shared = 1`.
+
 ## Results
 
 Every figure in this section comes from one run, unless a row says otherwise: `.ci/run` (which calls `make check`,
-whose `signoff run signoff/beicap_rx.toml` ran every bench at every corner) on a clean clone of commit e44cf32, on
-2026-12-20. It took 33 minutes 54 s of wall time and 182.4 CPU minutes (10,944 CPU s, user and system) on 8 cores.
+whose `signoff run signoff/beicap_rx.toml` ran every bench at every corner) on a clean clone of commit 242a2a3, on
+2026-12-20. It took 33 minutes 6 s of wall time and 226.9 CPU minutes (13,614 CPU s, user and system) on 8 cores.
 Silicon figures are schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is
 extracted. Figures marked model come from the link model fitted in the same bench run. The cable is a bench model.
-The last line of that run was `SIGNOFF OPEN`. In the spec group 39 of 47 items held, all three faults were caught,
-and every item that did not hold is listed in `signoff/pending`.
-
-The last `.ci/run`, on a clean clone of commit 795bad1 on 2026-12-20, printed the same design figures as that run at
-every corner, and ended `SIGNOFF OPEN` with the same items open. It took 37 minutes 29 s of wall time and 205.0 CPU
-minutes (12,301 CPU s) on 8 cores, over the 35-minute aim, because every bench took 10 to 28 % more CPU time than in
-the run of e44cf32 (bench `blocks` at tt 394 CPU s against 314). Between the two commits only the printing of the
-figures, the `crossed` make target, the README and the pending list changed.
+The last line of that run was `SIGNOFF OPEN`. In the spec group 55 of 64 items held (1,611 s), all three faults were
+caught (265 s), and every item that did not hold is listed in `signoff/pending`.
 
 ### Rows of the specification
 
@@ -143,20 +144,20 @@ figures, the `crossed` make target, the README and the pending list changed.
 | boost_code0 | 3.91 dB at ss and -40 C (3.62 at 105 C) | schematic | at most 4 dB | met |
 | boost_code31 | 9.31 dB at ss and 105 C (11.54 at -40 C) | schematic | at least 12 dB | missed, pending |
 | boost_step_min, boost_step_max | 0.008 dB and 2.29 dB at ff | schematic | 0.2 to 0.6 dB | stretch, missed, pending |
-| sampler_resolve | 41.3 ps at ss and 105 C (33.9 at -40 C) | schematic | at most 60 ps | met |
+| sampler_resolve | 41.2 ps at ss and 105 C (33.9 at -40 C) | schematic | at most 60 ps | met |
 | sampler_wrong, sampler_draws | 0 wrong decisions over 30 draws at ss, both temperatures | schematic | 0, at least 30 | met |
 | pi_step | 2.81 degrees at ss, both temperatures | schematic | 2.52 to 3.08 degrees | met |
 | pi_monotonic | 0 reversals at ss, both temperatures | schematic | 0 | met |
-| pi_inl | 4.82 degrees at ss and 105 C (2.13 at -40 C) | schematic | at most 15 degrees | met |
+| pi_inl | 4.92 degrees at ss and 105 C (1.43 at -40 C) | schematic | at most 15 degrees | met |
 | adapt_from_code0, adapt_from_code31 | 0 codes at tt, ss and ff | model and RTL | at most 2 codes | met against the end stop, see below |
 | adapt_words | 6,506 words at tt, ss and ff | model and RTL | at most 20,000 | met |
-| opening_1e12 | 0.484 UI at ff (0.484 to 0.619) | model and RTL | at least 0.25 UI | met |
+| opening_1e12 | 0.483 UI at ff (0.483 to 0.617) | model and RTL | at least 0.25 UI | met |
 | errors_17db | 0 errors in 999,744 bits at tt, ss and ff | model and RTL | 0 | stretch, met |
 | prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0 errors, at least 254 bits | met |
 | prbs, prbs_bits | 0 errors in 264 bits at tt, ss and ff | schematic | 0 errors, at least 254 bits | met |
 | ctle_eye_height | 93.6 mV at ff (93.6 to 140.7) | schematic | at least 50 mV | met |
 | ctle_eye_width | 0.763 UI at ff (0.763 to 0.859) | schematic | at least 0.5 UI | met |
-| energy | 0.795 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met |
+| energy | 0.797 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met |
 | model_eye_height | 13.6 % at tt (4.3 to 13.6) | model against schematic | at most 20 % | met |
 | model_eye_width | 9.0 % at ff (3.7 to 9.0) | model against schematic | at most 20 % | met |
 | prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss and -40 C | schematic | 0 errors, at least 254 bits | met |
@@ -168,50 +169,104 @@ figures, the `crossed` make target, the README and the pending list changed.
 | logic_false_locks, logic_beyond_reach_flagged | 0 ready and 2 time-out flags beyond reach | RTL in Icarus | 0, at least 1 | met |
 | flow_* (six rows) | the logic's flow script is not built | | | pending |
 
-The project's own rows:
+The project's own rows. Each row named `*_wire2x` holds the figure of the specification's row of the same stem to
+the same limit with every estimated wire capacitor doubled. The blocks rows at wire 2 read bench `lane` at wire 2,
+which fits the model and trains the logic from its own block runs at wire 2 before its transistor run.
 
 | row | worst figure, and where | source | limit | status |
 |---|---|---|---|---|
 | best_code_range | 31 at tt, ss and ff | model | 3 to 28 | missed, pending |
-| pi_crossing_jump | 1.82 codes at ss and 105 C (1.64 at -40 C) | schematic | at most 2 codes | met |
-| divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff | schematic | 0, at least 8 | met |
+| pi_crossing_jump | 1.75 codes at ss and 105 C (1.59 at -40 C) | schematic | at most 2 codes | met |
+| divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff, edge lag 31.8 to 37.0 ps | schematic | 0, at least 8 | met |
+| return_loss_wire2x | 13.63 dB at ss | schematic | at least 10 dB | met |
+| boost_code0_wire2x | 3.97 dB at ss and -40 C (3.68 at 105 C) | schematic | at most 4 dB | met |
+| boost_code31_wire2x | 9.22 dB at ss and 105 C (11.43 at -40 C) | schematic | at least 12 dB | missed, pending |
+| sampler_resolve_wire2x | 52.6 ps at ss and 105 C (43.2 at -40 C) | schematic | at most 60 ps | met |
+| sampler_wrong_wire2x, sampler_draws_wire2x | 0 wrong decisions over 30 draws | schematic | 0, at least 30 | met |
+| pi_step_wire2x, pi_monotonic_wire2x | 2.81 degrees, 0 reversals | schematic | 2.52 to 3.08 degrees, 0 | met |
+| pi_inl_wire2x | 4.79 degrees at ss and 105 C | schematic | at most 15 degrees | met |
+| pi_crossing_jump_wire2x | 1.79 codes at ss and 105 C | schematic | at most 2 codes | met |
+| adapt_from_code0_wire2x, adapt_from_code31_wire2x | 0 codes at tt, ss and ff | model and RTL | at most 2 codes | met against the end stop |
+| adapt_words_wire2x | 6,506 words | model and RTL | at most 20,000 | met |
+| opening_1e12_wire2x | 0.486 UI at ff (0.486 to 0.622) | model and RTL | at least 0.25 UI | met |
+| model_eye_height_wire2x, model_eye_width_wire2x | 13.5 % at tt, 8.9 % at ff | model against schematic | at most 20 % | met |
+| divider_alignment_wire2x | 0 misaligned, edge lag 19.8 ps at ss (19.8 to 32.5) | schematic | 0 | met |
 
 The adaptation rows pass only against the end stop. The lane's CTLE gives its best eye through the 14 dB cable at
 code 31, the top of its range, at every corner, so adaptation from either end reaches code 31 and the code error is 0
-(`doc/design_review.rst`, row 23). The rows will judge a real optimum only once `best_code_range` holds, which waits
-for the CTLE redesign recorded under `boost_code31` in `doc/design_failures.rst`.
+(design review, the finding on the best eye at the end of the range). The rows will judge a real optimum only once
+`best_code_range` holds, which waits for the CTLE redesign recorded under `boost_code31` in the design failures.
 
 A PRBS7 run of 264 bits shows that the transistor lane works at that corner. It proves no low error rate, and
 ngspice's devices carry no noise in transient. The statistical opening and the million-bit run through the 17 dB
 cable are model figures.
 
+### Margins at wire 1 and wire 2
+
+Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, from the same CI run, as
+printed by `scripts/margin_table.py` from its run folder (schematic, except the rows marked model). The lane at ss and
+-40 C runs at wire 1 only.
+
+| figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | ss, -40 C, wire 1 |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors in bits | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 |
+| CTLE eye height | 121.8 mV | 122.5 mV | 140.7 mV | 140.5 mV | 93.6 mV | 93.5 mV | 168.8 mV |
+| CTLE eye width | 0.836 UI | 0.835 UI | 0.859 UI | 0.859 UI | 0.763 UI | 0.764 UI | 0.858 UI |
+| data sampler margin, early | 25.6 ps | 25.6 ps | 22.9 ps | 17.4 ps | 23.2 ps | 18.4 ps | 20.5 ps |
+| data sampler margin, late | 43.3 ps | 43.2 ps | 47.7 ps | 53.3 ps | 39.6 ps | 44.4 ps | 50.6 ps |
+| smallest demux setup margin | 72.3 ps | 77.0 ps | 75.0 ps | 76.6 ps | 77.7 ps | 79.1 ps | 78.2 ps |
+| smallest demux hold margin | 24.1 ps | 29.4 ps | 32.0 ps | 39.5 ps | 18.4 ps | 22.2 ps | 28.7 ps |
+| model error, eye height | 13.6 % | 13.5 % | 4.3 % | 3.9 % | 5.0 % | 5.9 % | 5.8 % |
+| model error, eye width | 3.7 % | 3.7 % | 4.2 % | 4.2 % | 9.0 % | 8.9 % | 2.4 % |
+| opening at 1e-12 (model) | 0.571 UI | 0.568 UI | 0.617 UI | 0.622 UI | 0.483 UI | 0.486 UI | 0.620 UI |
+| adapted code error from 0 and 31 (model) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 1, 0 |
+
+The data sampler margin is the distance from the sampling clock edge to the nearest limiter-output crossing, on the
+early and the late side. The demux margins are the smallest setup and hold over the four handovers of each of the four
+demultiplexers (`demux_*` figures of bench `lane`).
+
+| figure | ss, -40 C, wire 1 | ss, -40 C, wire 2 | ss, 105 C, wire 1 | ss, 105 C, wire 2 |
+|---|---|---|---|---|
+| sampler resolve time | 33.9 ps | 43.2 ps | 41.2 ps | 52.6 ps |
+| sampler wrong decisions | 0 | 0 | 0 | 0 |
+| interpolator average step | 2.81 degrees | 2.81 degrees | 2.81 degrees | 2.81 degrees |
+| interpolator INL | 1.43 degrees | 1.43 degrees | 4.92 degrees | 4.79 degrees |
+| interpolator reversals | 0 | 0 | 0 | 0 |
+| edge jump at a quadrant crossing | 1.59 codes | 1.66 codes | 1.75 codes | 1.79 codes |
+| CTLE boost at code 0 | 3.91 dB | 3.97 dB | 3.62 dB | 3.68 dB |
+| CTLE boost at code 31 | 11.54 dB | 11.43 dB | 9.31 dB | 9.22 dB |
+
+With doubled wires the slow corner's resolve time grows by 9 to 11 ps and keeps 7.4 ps to its limit, and the early
+sampler margin at ss falls from 22.9 to 17.4 ps. The word-latch hold is the smallest demux margin everywhere, least at
+ff (18.4 ps).
+
 ### Lane at every corner
 
-Bench `lane` in the same CI run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the
-columns marked model).
+Bench `lane` in the same CI run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the model
+sampler margins).
 
-| corner | CTLE, swing, PI code | PRBS7 errors / bits | CTLE eye | model error height, width | data sampler margin early, late (model) | smallest demux margin | energy |
-|---|---|---|---|---|---|---|---|
-| tt | 31, 0, 106 | 0 / 264 | 121.8 mV, 0.836 UI | 13.6 %, 3.7 % | 24.8, 44.0 ps (32.5, 39.7) | 24.1 ps | 0.795 pJ/bit |
-| ss | 31, 0, 28 | 0 / 264 | 140.7 mV, 0.859 UI | 4.3 %, 4.2 % | 18.7, 52.1 ps (30.9, 43.7) | 32.0 ps | 0.599 pJ/bit |
-| ff | 31, 0, 113 | 0 / 264 | 93.6 mV, 0.763 UI | 5.0 %, 9.0 % | 20.3, 42.6 ps (30.3, 39.1) | 18.5 ps | 1.098 pJ/bit |
-| ss, -40 C | 30, 3, 26 | 0 / 264 | 168.8 mV, 0.858 UI | 5.8 %, 2.4 % | 18.2, 53.0 ps (28.8, 44.4) | 28.7 ps | 0.593 pJ/bit |
-| tt, wire 2 | 31, 0, 102 | 0 / 264 | 122.5 mV, 0.835 UI | 13.5 %, 3.7 % | 24.1, 44.7 ps (31.7, 40.5) | 29.4 ps | 0.803 pJ/bit |
-| ss, wire 2 | 31, 0, 22 | 0 / 264 | 140.5 mV, 0.859 UI | 3.9 %, 4.2 % | 17.0, 53.7 ps (30.1, 44.5) | 39.5 ps | 0.607 pJ/bit |
-| ff, wire 2 | 31, 0, 111 | 0 / 264 | 93.5 mV, 0.764 UI | 5.9 %, 8.9 % | 19.6, 43.2 ps (30.3, 39.1) | 22.2 ps | 1.106 pJ/bit |
+| corner | CTLE, swing, PI code | model sampler margin early, late | energy |
+|---|---|---|---|
+| tt | 31, 0, 109 | 32.9, 39.2 ps | 0.797 pJ/bit |
+| ss | 31, 0, 98 | 29.9, 44.7 ps | 0.599 pJ/bit |
+| ff | 31, 0, 114 | 30.8, 38.5 ps | 1.099 pJ/bit |
+| ss, -40 C | 30, 3, 97 | 27.3, 45.9 ps | 0.592 pJ/bit |
+| tt, wire 2 | 31, 0, 106 | 33.0, 39.2 ps | 0.804 pJ/bit |
+| ss, wire 2 | 31, 0, 27 | 30.3, 44.3 ps | 0.607 pJ/bit |
+| ff, wire 2 | 31, 0, 111 | 29.2, 40.2 ps | 1.108 pJ/bit |
 
-The smallest demux margin is the word-latch hold of one data demux at every corner. At ss the clock loop settles
-about 17 ps early of the transistor lane's centre, where the model puts the phase 6 ps early, so the early margin
-is the smaller by 33 to 37 ps. At ss and -40 C the logic settled at CTLE code 30 and swing code 3 after 12,468 words.
-At every other corner the swing loop pins at code 0, because the CTLE's low-frequency amplitude is below the
-limiter's smallest swing of 198 mVppd (185 mV at ss, fitted), so the detector asks for less swing at every step.
+The interpolator code of the edge slice is 32 above the data slice's. At ss the clock loop locked at code 98 with wire
+1 and at code 27 with wire 2, 71 codes apart, near the 64 codes of one UI, and the bit comparison takes either order
+of the two data streams. At ss and -40 C the logic settled at CTLE code 30 and swing code 3 after 12,468 words. At every other corner the swing loop pins
+at code 0, because the CTLE's low-frequency amplitude is below the limiter's smallest swing of 198 mVppd (185 mV at
+ss, fitted), so the detector asks for less swing at every step.
 
 The eye at the CTLE output and at the sampler input at tt is in `doc/plots/lane_eye_tt.png`, drawn by
-`scripts/plot_lane_eye.py` from the waveforms of bench `lane` at tt in the same CI run (schematic). The training
-trace, `doc/plots/training_tt.png` (`scripts/plot_training.py`), shows the CTLE and swing codes against words from
-code 0 and from code 31 on the model in that run. The bathtub, `doc/plots/bathtub_tt.png` (`scripts/plot_bathtub.py`),
-gives the model's error rate against sampling phase at +300 and -300 ppm from the CDR's phase histograms of that
-run.
+`scripts/plot_lane_eye.py` from the waveforms of bench `lane` at tt in the same CI run (schematic). The
+training trace, `doc/plots/training_tt.png` (`scripts/plot_training.py`), shows the CTLE and swing codes against
+words from code 0 and from code 31 on the model in that run. The bathtub, `doc/plots/bathtub_tt.png`
+(`scripts/plot_bathtub.py`), gives the model's error rate against sampling phase at +300 and -300 ppm from the CDR's
+phase histograms of that run.
 
 ### Supply current at the typical corner
 
@@ -223,13 +278,13 @@ same CI run averaged each over the compared bits (schematic).
 | CTLE, both stages with their Miller sub-amplifiers | 4.01 mA | 6.1 mA |
 | limiter, four stages and offset loop | 4.79 mA | 5.3 mA |
 | detector, held in auto-zero as the lane deck drives it | 0.08 mA | 0.8 mA |
-| clock buffers, interpolator slices and CML-to-CMOS | 3.94 mA | 6.4 mA |
+| clock buffers, interpolator slices and CML-to-CMOS | 3.96 mA | 6.4 mA |
 | samplers | 0.20 mA | 0.8 mA |
 | dividers, reset retimer and demultiplexers | 0.11 mA | 2.0 mA |
 | bias | 0.42 mA | 0.3 mA |
 | pad tap of rx_term | 0.05 mA | |
 | bench reference current and the rest | 0.02 mA | |
-| whole lane | 13.62 mA, 0.795 pJ/bit | 30.9 mA, 1.8 pJ/bit |
+| whole lane | 13.64 mA, 0.797 pJ/bit | 30.9 mA, 1.8 pJ/bit |
 
 The detector's comparators are not clocked in the lane deck, so its figure leaves out their switching. The bias
 block is over its plan because it gained six outputs for the detector.
@@ -240,23 +295,18 @@ Bench `blocks` in the same CI run (model and RTL):
 
 | corner | best-eye code | adapted code from 0 and 31 | adapt words | opening at +300, -300 ppm | errors through 17 dB |
 |---|---|---|---|---|---|
-| tt | 31 | 31, 31 | 6,506 | 0.574, 0.596 UI | 0 in 999,744 |
-| ss | 31 | 31, 31 | 6,506 | 0.631, 0.619 UI | 0 in 999,744 |
-| ff | 31 | 31, 31 | 6,506 | 0.499, 0.484 UI | 0 in 999,744 |
+| tt | 31 | 31, 31 | 6,506 | 0.571, 0.586 UI | 0 in 999,744 |
+| ss | 31 | 31, 31 | 6,506 | 0.617, 0.633 UI | 0 in 999,744 |
+| ff | 31 | 31, 31 | 6,506 | 0.502, 0.483 UI | 0 in 999,744 |
 
-Bench `logic` (no corner, RTL in Icarus around the model at nominal parameters) ran 21 cases with no failure. Its
-lock cases at +300 and -300 ppm tracked 0.307 codes a word with a dither of 3.17 and 3.33 codes.
+Bench `logic` (no corner, RTL in Icarus around the model at nominal parameters) ran 21 cases with no failure.
 
 ### Sampler and interpolator
 
-| figure | ss, -40 C | ss, 105 C |
-|---|---|---|
-| sampler resolve time, worst of 30 draws and both signs | 33.9 ps | 41.3 ps |
-| sampler wrong decisions at ±20 mV | 0 | 0 |
-| interpolator average step | 2.81 degrees | 2.81 degrees |
-| interpolator smallest and largest step | 1.91, 3.80 degrees | 2.06, 4.59 degrees |
-| interpolator INL | 2.13 degrees | 4.82 degrees |
-| largest edge jump at a quadrant crossing | 1.64 codes | 1.82 codes |
+The interpolator's smallest and largest steps were 2.32 and 3.99 degrees at ss and -40 C, and 1.98 and 4.70 degrees
+at ss and 105 C, and one lap of 128 codes came to 359.8 to 360.3 degrees at both wires. Each slice cancels the gate
+coupling of a pair that carries no weight with a replica pair at the same bias, which holds the edge jump at a
+quadrant crossing under 2 codes at every corner and crossing (see the design failures, clock path).
 
 While the sampler clock is low, the held output drooped from 0.70 V to about 0.58 V at tt and 105 C, by charge
 sharing with the demux's first-stage pass gate while only the 1-fin keepers hold q (hand run of bench `sampler`). It
@@ -269,14 +319,16 @@ run of bench `blocks` and 18 for a run of bench `lane`.
 
 | bench | tt | ss | ff | ss, -40 C | wire 2 (tt, ss, ff) | aim |
 |---|---|---|---|---|---|---|
-| blocks | 314 s | 304 s | 398 s | | | 360 s |
-| lane | 1,003 s | 933 s | 1,118 s | 1,030 s | 969, 927, 1,097 s | 1,080 s |
-| sampler | | 136 to 140 s | | | | |
-| interpolator | | 256 to 282 s | | | | |
+| blocks | 397 s | 372 s | 513 s | | | 360 s |
+| lane | 1,117 s | 1,061 s | 1,250 s | 1,124 s | 1,089, 1,029, 1,171 s | 1,080 s |
+| sampler | | 133 to 147 s, wire 1 and 2 | | | | |
+| interpolator | | 289 to 314 s, wire 1 and 2 | | | | |
 
-Both aims are missed at ff, which is listed in `signoff/pending`. The lane deck alone took 10.6 to 12.2 CPU minutes
-in this run, with eight runs sharing the machine, against 9.4 to 10.5 in the CI run of commit 6e03f76. At ff most
-detector offset draws stall at a 10 ps largest time step, so the draws after the first stall start at 5 ps.
+In this run signoff ran twice as many benches as cores, and benches `blocks` and `lane` ran up to four ngspice runs
+each side by side, so every run shared the cores with many others, and the same decks took more CPU time than in the
+earlier runs with fewer at once (bench `blocks` at ff 513 CPU s against 398). The lane deck alone took 653 to 733 CPU s.
+Both aims are missed, which is listed in `signoff/pending`. At ff most detector offset draws stall at a 10 ps largest
+time step, so the draws of a group after the first stall start at 5 ps.
 
 ### Crossed corners
 
@@ -311,7 +363,7 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 | command | what it does |
 |---|---|
 | `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye, the training trace and the bathtub into `doc/plots/`; about 16 CPU minutes |
-| `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole, and prints `signoff/pending` |
+| `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
 | `make test` | the RTL synthesis and the pytest cases alone |
 | `make rtl` | the RTL synthesis alone |
 | `make bench BENCH=ctle CORNER=ss` | one bench at one corner |
@@ -352,13 +404,13 @@ that is not related to either clock started the edge divider a 6 GHz cycle early
 edge.
 
 `miller_cap` keeps the first lane's binary load array. The thermometer arrays that replaced it in hand runs either
-missed the boost at code 31 or need gmin stepping at every operating point (`doc/design_failures.rst`, under
+missed the boost at code 31 or need gmin stepping at every operating point (design failures, under
 `boost_code31`), so neither is in the lane yet.
 
 The detector draws 0.2 mA against the plan's 0.8 mA. Its residual offset is measured over 30 fixed mismatch
 draws with short runs in which the rectifiers start at their settled operating point and a current ramp at their
 outputs walks the difference through the comparator's trip point after `az` release. Thirty whole decisions would cost
-about 230 CPU minutes a corner (`doc/design_review.rst`, row 20).
+about 230 CPU minutes a corner (design review, the finding on thirty whole detector decisions).
 
 ## Layout of the repository
 
@@ -372,7 +424,7 @@ about 230 CPU minutes a corner (`doc/design_review.rst`, row 20).
 | measure/ | eye, bit comparison, energy, margin and loss measurements |
 | pi/ | interpolator code encoding |
 | standins/ | behavioural stand-ins that closed the lane before the transistor blocks existed, never listed as cells |
-| scripts/ | plot generators |
+| scripts/ | plot generators and the margin tables of the README |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | logic, design review table, design failures, detector decisions, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
