@@ -332,21 +332,26 @@ time step, so the draws of a group after the first stall start at 5 ps.
 
 ### Crossed corners
 
-`make -j4 crossed` ran each block's shortest bench once, outside CI, at commit 3933116 on 2026-12-20, where the
-specification's ranges cross: ss at -40 C, ff at 105 C and 0.665 V, ss with rscale and cscale of 0.8, and ff with
-1.2. Bench `blocks` stands for the CTLE, limiter, detector, clock path and logic. signoff refuses an rscale or cscale
-setting on a deck whose own text never names it, although the cells it includes do, so the two passive crossings
-ran only benches `sampler`, `interpolator` and `blocks`. Every bench ran to the end at every crossing.
+`make -j4 crossed` ran each block's shortest bench once, outside CI, on a clone of commit 242a2a3 on 2026-12-20,
+where the specification's ranges cross: ss at -40 C, ff at 105 C and 0.665 V, ss with rscale and cscale of 0.8, and
+ff with 1.2. Each crossing ran at wire 1 and, for the benches that have wire-2 rows, at wire 2. Bench `blocks` stands
+for the CTLE, limiter, detector, clock path and logic. signoff refuses an rscale or cscale setting on a deck whose own
+text never names it, although the cells it includes do, so the two passive crossings ran only benches `sampler`,
+`interpolator` and `blocks`. Every bench ran to the end at every crossing.
 
-| crossing | rows missed (the locked corners' known misses aside) | other figures |
+| crossing | rows missed (the locked corners' known misses aside) | other figures, worst of wire 1 and 2 |
 |---|---|---|
-| ss, -40 C | none | adaptation from code 0 ended at code 30 (error 1), opening 0.623 UI, resolve 33.9 ps, crossing jump 1.64 codes |
-| ff, 105 C, 0.665 V | pi_crossing_jump 2.91 codes | boost at code 31 6.3 dB (the row is set at ss), opening 0.356 UI, resolve 28.6 ps, return loss 16.4 dB |
-| ss, passives 0.8 | opening_1e12 0.209 UI (model), pi_crossing_jump 2.81 codes | INL 6.93 degrees, resolve 41.2 ps |
-| ff, passives 1.2 | pi_crossing_jump 2.43 codes | best-eye code 30, opening 0.483 UI, resolve 27.2 ps |
+| ss, -40 C | none | adaptation from code 0 ended at code 30 (error 1), opening 0.620 UI, resolve 43.2 ps, crossing jump 1.66 codes |
+| ff, 105 C, 0.665 V | none | boost at code 31 6.3 dB (the row is set at ss), opening 0.357 UI, resolve 35.8 ps, crossing jump 1.13 codes, return loss 16.3 dB |
+| ss, passives 0.8 | opening_1e12 0.210 UI (model) | INL 5.25 degrees, resolve 52.3 ps, crossing jump 1.82 codes |
+| ff, passives 1.2 | none | best-eye code 30, opening 0.491 UI, resolve 32.8 ps, INL 5.66 degrees, crossing jump 1.44 codes |
 
 The locked corners' known misses (`boost_code31`, `best_code_range` and the stretch boost steps) recur where their
-benches ran. The new misses are listed in `signoff/pending` and are not mended yet.
+benches ran. The first run of the crossings, at commit 3933116, also found the interpolator's crossing jump at 2.43
+to 2.91 codes at three crossings, which the replica pairs of `pi_slice` mended. The opening at ss with fast passives
+is the CTLE's: its boost at code 31 falls to 5.1 dB there, and the ss corner's CTLE response in that crossing's model
+gives 0.621 UI, while no change of the limiter helps (hand runs of copies of the decks of bench `blocks`). It is
+listed in `signoff/pending` and waits for the CTLE redesign under `boost_code31`.
 
 ### Typical figures from hand runs
 
