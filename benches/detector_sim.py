@@ -323,7 +323,7 @@ def residual_offset(setup, seeds, scale=1.0):
     # The draws are split into contiguous groups that run side by side, each group in seed order.
     text = setup.netlist.read_text()
     count = min(DECK_WORKERS, len(seeds))
-    groups = [list(group) for group in np.array_split(np.asarray(seeds), count)]
+    groups = [[int(seed) for seed in group] for group in np.array_split(np.asarray(seeds), count)]
     results = side_by_side([(offset_draws, setup, text, group, scale) for group in groups])
     offsets = {tag: [value for group, _ in results for value in group[tag]] for tag in CHAINS}
     cpu = sum(spent for _, spent in results)
@@ -339,7 +339,6 @@ def offset_draws(setup, text, seeds, scale):
     _, _, bottom, stop = ramp_points()
     first_step = 0
     for seed in seeds:
-        seed = int(seed)
         rng = np.random.default_rng(seed)
         copies = []
         for tag in CHAINS:

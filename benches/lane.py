@@ -11,7 +11,6 @@ import shutil
 import subprocess
 import sys
 import textwrap
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -70,9 +69,10 @@ class Setup:
                 raise SystemExit(f"lane: missing {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cells = self._cells()
-        self.lock = threading.Lock()
-        self.cells_written = False
-        self.standin_path = None
+        # written once, before any deck runs, so that decks running side by side never read them half-written
+        self.cells_path = self.folder / "lane_cells.spice"
+        self.cells_path.write_text(self.cells)
+        self.standin_path = self._standin_subset(set(self.standins)) if self.standins else None
 
     def _cells(self):
         text = self.netlist.read_text()
@@ -92,15 +92,7 @@ class Setup:
         return "\n".join(keep) + "\n"
 
     def prologue(self, title, composites):
-        lines = [f"* {title}", f".include {self.header}", KLU_OPTION]
-        # written once, before any deck runs, so that decks running side by side never read it half-written
-        cells = self.folder / "lane_cells.spice"
-        with self.lock:
-            if not self.cells_written:
-                cells.write_text(self.cells)
-                self.standin_path = self._standin_subset(set(self.standins)) if self.standins else None
-                self.cells_written = True
-        lines.append(f".include {cells}")
+        lines = [f"* {title}", f".include {self.header}", KLU_OPTION, f".include {self.cells_path}"]
         standin_names = set(self.standins)
         if standin_names:
             lines.append(f".include {self.standin_path}")

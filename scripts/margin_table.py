@@ -6,28 +6,21 @@
 # reads the figures that each bench printed into its log and prints the README's margin tables in
 # Markdown. A figure that a run did not print is an error.
 
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.figures import read_figures  # noqa: E402
 
 
-def read_figures(folder):
+def run_figures(folder):
     # a command bench logs to command.log, a deck to run.log
     logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
     if not logs:
         raise SystemExit(f"margin_table: no command.log or run.log in {folder}")
-    log = logs[0]
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
+    return read_figures(logs[0])
 
 
 def run_key(name):
@@ -47,7 +40,7 @@ def runs(spec, bench):
         raise SystemExit(f"margin_table: no runs of bench {bench} in {spec}")
     for run in sorted(folder.iterdir()):
         if run.is_dir():
-            found[run_key(run.name)] = read_figures(run)
+            found[run_key(run.name)] = run_figures(run)
     return found
 
 

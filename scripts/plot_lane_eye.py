@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, waves  # noqa: E402
+from measure.figures import read_figures  # noqa: E402
 
 UI = 1 / 12e9
 
@@ -33,7 +34,7 @@ def main():
         table = waves.read_wrdata(folder / "lane.txt", names)
     except MeasureError as error:
         raise SystemExit(f"plot_lane_eye: {error}")
-    start = float(figures.get("flight_ns", 5.0)) * 1e-9 + 24 * UI
+    start = figures.get("flight_ns", 5.0) * 1e-9 + 24 * UI
 
     # fold two UIs of the CTLE and limiter outputs
     print(f"plot_lane_eye: folding {folder / 'lane.txt'} from {start * 1e9:.2f} ns")
@@ -50,21 +51,11 @@ def main():
         axis.set_xlabel("time (ps)")
         axis.set_ylabel("differential (mV)")
         axis.grid(True, linewidth=0.3)
-    corner = figures.get("corner", "")
-    fig.suptitle(f"PRBS7 at 12 Gb/s through the 14 dB cable, schematic {corner}".strip())
+    fig.suptitle("PRBS7 at 12 Gb/s through the 14 dB cable, schematic")
     fig.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(output)
     print(f"plot_lane_eye: wrote {output}")
-
-
-def read_figures(path):
-    figures = {}
-    for line in path.read_text().splitlines():
-        if " = " in line:
-            name, _, value = line.partition(" = ")
-            figures[name.strip()] = value.strip()
-    return figures
 
 
 if __name__ == "__main__":

@@ -84,3 +84,12 @@ def test_names_must_be_given_once(tmp_path):
         read_wrdata(path, ["a", "a"])
     with pytest.raises(MeasureError):
         read_wrdata(path, [])
+
+
+def test_read_figures_keeps_numbers_only(tmp_path):
+    from measure.figures import read_figures
+
+    log = tmp_path / "command.log"
+    log.write_text("lane: bench lane, corner tt\nprbs_errors = 0\nctle_eye_mv = 121.8\nnote = text\n"
+                   "vsupply             =  6.65e-01\n")
+    assert read_figures(log) == {"prbs_errors": 0.0, "ctle_eye_mv": 121.8}
