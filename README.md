@@ -133,11 +133,11 @@ extracted. Figures marked model come from the link model fitted in the same benc
 The last line of that run was `SIGNOFF OPEN`. In the spec group 55 of 64 items held (1,611 s), all three faults were
 caught (265 s), and every item that did not hold is listed in `signoff/pending`.
 
-The last `.ci/run`, on a clean clone of commit 38aced0 on 2026-12-20, printed the same value for each of the 138
-figures of the rows at every corner, and ended `SIGNOFF OPEN` with the same items open (spec group 1,394 s, faults
-268 s). In it benches `blocks` and `lane` at tt, ss and ff shared their block runs, and it took 29 minutes 15 s of
-wall time and 199.1 CPU minutes (11,945 CPU s) on 8 cores. After commit 242a2a3 only that sharing, the README, the
-plots, the margin-table script and the pending list changed.
+Two later `.ci/run` runs on clean clones, of commits 38aced0 and ca00355 on 2026-12-20, printed the same value for
+each of the 138 figures of the rows at every corner, and ended `SIGNOFF OPEN` with the same items open. In them
+benches `blocks` and `lane` at tt, ss and ff shared their block runs, and they took 29 minutes 15 s and 29 minutes
+59 s of wall time, and 199.1 and 203.0 CPU minutes, on 8 cores. After commit 242a2a3 only that sharing, the
+README, the plots, the margin-table script, the reader of printed figures and the pending list changed.
 
 ### Rows of the specification
 
