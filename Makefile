@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/beicap_rx.toml
 CORNER ?= tt
 
-.PHONY: all venv rtl test lane lane17 bench flow check release clean detector-decision crossed
+.PHONY: all venv rtl test lane blocks-plots lane-deck lane17 bench flow check release clean detector-decision crossed
 
 all: check
 
@@ -31,16 +31,40 @@ rtl:
 test: venv rtl
 	$(PY) -m pytest tests -q
 
-# Typical lane, its figures, its eye plot, the training trace and the bathtub
+# Typical lane, its figures and its eye plot
 # The sim exits non-zero while pending rows print no figure, so its status is not used here.
-# The plot steps fail when the lane left no waveforms or training results.
+# The plot step fails when the lane left no waveforms.
 LANE_RUN := build/signoff/beicap_rx.sim.lane/spec/lane/$(CORNER)_wire_1.0
 lane: venv
 	-signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1
 	$(PY) scripts/plot_lane_eye.py $(LANE_RUN) doc/plots/lane_eye_$(CORNER).png
-	$(PY) scripts/plot_training.py $(LANE_RUN) doc/plots/training_$(CORNER).png "bench lane at $(CORNER), model"
-	$(PY) scripts/plot_bathtub.py $(LANE_RUN)/params.npz $(LANE_RUN)/phase_histograms.json \
-		doc/plots/bathtub_$(CORNER).png "bench lane at $(CORNER), model"
+
+# Bench blocks at one corner, then the training trace and the bathtub from its trainings on the model
+BLOCKS_RUN := build/blocks_plots
+blocks-plots: venv
+	-signoff sim $(CONFIG) blocks --corner $(CORNER) --at wire=1 --out $(BLOCKS_RUN)
+	$(PY) scripts/plot_training.py $(BLOCKS_RUN)/spec/blocks/$(CORNER)_wire_1.0 doc/plots/training_$(CORNER).png \
+		"bench blocks at $(CORNER), model"
+	$(PY) scripts/plot_bathtub.py $(BLOCKS_RUN)/spec/blocks/$(CORNER)_wire_1.0/params.npz \
+		$(BLOCKS_RUN)/spec/blocks/$(CORNER)_wire_1.0/phase_histograms.json doc/plots/bathtub_$(CORNER).png \
+		"bench blocks at $(CORNER), model"
+
+# The lane deck alone at given codes, without block runs or training: make lane-deck CORNER=tt CODES="31 0 109"
+# gives the CTLE, swing and interpolator data codes, and CABLE=17 the longer cable. The deck, its two includes
+# and its waveforms stay in the run folder, where ngspice can run the deck again by hand. The sim's status is
+# not used, since the lane's model rows print no figure in this mode.
+CABLE ?= 14
+TEMP ?= 25
+LANE_DECK_RUN := build/lane_deck
+lane-deck: venv
+	@test -n "$(CODES)" || { echo 'lane-deck: give the codes, as in CODES="31 0 109"'; exit 1; }
+	-LANE_CODES="$(CODES)" LANE_CABLE=$(CABLE) signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1 \
+		--at temp=$(TEMP) --out $(LANE_DECK_RUN)
+	@for log in $(LANE_DECK_RUN)/spec/lane/*/command.log; do \
+		echo "lane-deck: $$log"; \
+		if ! grep -q -E '^prbs_errors = ' $$log; then tail -n 5 $$log; exit 1; fi; \
+		grep -h -E '^(lane_cable_db|ctle_code|swing_code|pi_code|prbs_errors|prbs_bits|ctle_eye_mv|ctle_eye_ui) = ' $$log; \
+	done
 
 # Transistor lane through the 17 dB cable at tt and 25 C, at the codes that the logic found on the model from
 # the 17 dB preset. The lane's rows are set for the 14 dB cable, so the sim's status is printed, not used, and
@@ -70,19 +94,14 @@ flow: venv
 # other benches. With twice as many runs as cores, every lane starts within the first minutes and the
 # short runs share the cores with them.
 JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
-# Benches blocks and lane at the same corner share one set of block runs through a folder that each run
-# empties first (see shared_block_runs in benches/lane.py).
-SHARED_RUNS := $(CURDIR)/build/block_runs
 check: rtl test
-	rm -rf $(SHARED_RUNS) && mkdir -p $(SHARED_RUNS)
-	BLOCK_RUNS_SHARED=$(SHARED_RUNS) signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # The release check: the same runs with the release bars, at which nothing may stand open
 release: rtl test
-	rm -rf $(SHARED_RUNS) && mkdir -p $(SHARED_RUNS)
-	BLOCK_RUNS_SHARED=$(SHARED_RUNS) signoff run -j $(JOBS) $(CONFIG) --release
+	signoff run -j $(JOBS) $(CONFIG) --release
 
 clean:
 	rm -rf build

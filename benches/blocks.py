@@ -1,13 +1,16 @@
+#!/usr/bin/env python3
 # Block runs for the link model
+
+import time
 
 import numpy as np
 
-import lane
-from lane import (CODES, IREF, PERIOD, PI_CODES, PRINT_STEP, STEP, TX_EDGE, UI, bias_instance, clock_lines,
-                  code_bits, ctle_code_lines, iref_lines, log, run_ngspice, supply_lines, swing_lines,
-                  transmitter_lines)
+from spice import (BIAS_OUTPUTS, CODES, CONTROL_SOURCE_OHM, IREF, IREF_SOURCE_OHM, PERIOD, PI_CODES, PRINT_STEP,
+                   STEP, TX_EDGE, TX_EMF, TX_START, UI, Setup, bias_instance, clock_i_rising, clock_lines,
+                   clock_load_lines, code_bits, ctle_code_lines, iref_lines, log, pi_controls, report, run_ngspice,
+                   side_by_side, supply_lines, swing_lines, transmitter_lines)
 from linkmodel import channel
-from measure import MeasureError, margin, waves
+from measure import MeasureError, bits, margin, waves
 
 FREQ_STEP = 10e6
 FREQ_POINTS = 8000
@@ -20,6 +23,7 @@ VERNIER_STEPS = 48
 DENSE_POINTS = 200
 DETECTOR_SEEDS = list(range(1, 31))
 SWING_HOLD = 0.4e-9
+SWING_CODE = 4               # limiter swing of the block runs
 CLOCK_HOLD = 8
 
 
@@ -77,11 +81,11 @@ def ac_responses(setup, swing_code):
     lines += ["vtx17p tx17p_s 0 dc 0 ac 0.5", "vtx17n tx17n_s 0 dc 0 ac 0.5 180",
               "rtx17p tx17p_s tx17p 50", "rtx17n tx17n_s tx17n 50", "ctx17p tx17p 0 150f", "ctx17n tx17n 0 150f",
               "cac17p tx17p ch17p 100n", "cac17n tx17n ch17n 100n", "xcable17 ch17p ch17n pad17p pad17n coax17",
-              f"iref17_src vdd iref17 {IREF}", f"riref17_src vdd iref17 {lane.IREF_SOURCE_OHM}",
-              "xbias17 iref17 " + " ".join(f"{name}_17" for name in lane.BIAS_OUTPUTS) + " vdd vss bias"]
+              f"iref17_src vdd iref17 {IREF}", f"riref17_src vdd iref17 {IREF_SOURCE_OHM}",
+              "xbias17 iref17 " + " ".join(f"{name}_17" for name in BIAS_OUTPUTS) + " vdd vss bias"]
     lines += ctle_instance("17", "pad17p", "pad17n", "ctle17p", "ctle17n", "_17")
     lines += ["xload17 ctle17p ctle17n load17p load17n ibias_la1_17 vdd vss la_stage"]
-    for name in lane.BIAS_OUTPUTS:
+    for name in BIAS_OUTPUTS:
         if not name.startswith(("ibias_ctle", "ibias_mil", "ibias_la1")):
             lines.append(f"nload_{name}_17 {name}_17 {name}_17 vss vss nmos_slvt l=20n nfin=2 nf=1 "
                          "asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7")
@@ -158,12 +162,12 @@ def ctle_transient(setup, pattern, swing_code):
     lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
     lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
     lines += swing_lines(setup.vdd, swing_code)
-    switch = lane.TX_START + TRANSIENT_BITS * UI + setup.flight_estimate
+    switch = TX_START + TRANSIENT_BITS * UI + setup.flight_estimate
     first, second = (code_bits(code, 5) for code in TRANSIENT_CODES)
     for bit, low, high in zip(range(4, -1, -1), first, second):
         a, b = setup.vdd * low, setup.vdd * high
         lines += [f"vk_code{bit} k_code{bit}_s 0 pwl(0 {a:.4f} {switch:.5e} {a:.4f} {switch + 20e-12:.5e} {b:.4f})",
-                  f"rk_code{bit} k_code{bit}_s code{bit} {lane.CONTROL_SOURCE_OHM}"]
+                  f"rk_code{bit} k_code{bit}_s code{bit} {CONTROL_SOURCE_OHM}"]
     stop = switch + TRANSIENT_BITS * UI
     lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
               "let pad = v(padp)-v(padn)", "let out = v(ctlep)-v(ctlen)", "linearize pad out",
@@ -201,7 +205,7 @@ def limiter_swing(setup):
             start = 2 * code * SWING_HOLD
             points += [f"{start:.4e} {level:.4f}", f"{start + 2 * SWING_HOLD - TX_EDGE:.4e} {level:.4f}"]
         lines += [f"vk_swing{bit} k_swing{bit}_s 0 pwl({' '.join(points)})",
-                  f"rk_swing{bit} k_swing{bit}_s swing{bit} {lane.CONTROL_SOURCE_OHM}"]
+                  f"rk_swing{bit} k_swing{bit}_s swing{bit} {CONTROL_SOURCE_OHM}"]
     stop = 2 * SWING_CODES * SWING_HOLD
     lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.4e} 0 {STEP}",
               "let out = v(lap)-v(lan)", "linearize out", "wrdata limiter_swing.txt out", "echo lane-done", ".endc"]
@@ -227,7 +231,7 @@ def clock_delays(setup):
     log(f"clock path at codes {CLOCK_CODES[0]} to {CLOCK_CODES[-1]} in steps of {CLOCK_CODES[1]}")
     lines = setup.prologue("blocks: clock path", ["pi"])
     lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_clk", "ibias_pi"])
-    lines += clock_lines(setup.vdd) + stepped_pi_lines(setup.vdd) + lane.clock_load_lines(setup.vdd)
+    lines += clock_lines(setup.vdd) + stepped_pi_lines(setup.vdd) + clock_load_lines(setup.vdd)
     stop = CLOCK_SETTLE + len(CLOCK_CODES) * CLOCK_HOLD * PERIOD
     lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
               "let data = v(clkd)", "let edge = v(clke)", "linearize data edge", "wrdata clock_path.txt data edge",
@@ -243,7 +247,7 @@ def clock_delays(setup):
             found = rising[(rising > end - 2 * PERIOD) & (rising < end)]
             if len(found) != 2:
                 raise SystemExit(f"blocks: the {name} clock gave {len(found)} edges at code {code} in clock_path.txt")
-            delays[name].append(circular_mean([(edge - lane.clock_i_rising(0)) % PERIOD for edge in found]))
+            delays[name].append(circular_mean([(edge - clock_i_rising(0)) % PERIOD for edge in found]))
     return np.array(CLOCK_CODES), np.array(delays["data"]), np.array(delays["edge"]), cpu
 
 
@@ -264,7 +268,7 @@ def stepped_pi_lines(vdd):
         names = [f"t{tag}{n}" for n in range(31, -1, -1)] + [f"si{tag}", f"sq{tag}"]
         levels_per_code = []
         for code in CLOCK_CODES:
-            therm, sign_i, sign_q = lane.pi_controls((code + shift) % PI_CODES)
+            therm, sign_i, sign_q = pi_controls((code + shift) % PI_CODES)
             levels_per_code.append([therm[n] for n in range(31, -1, -1)] + [sign_i, sign_q])
         for position, name in enumerate(names):
             points = []
@@ -274,14 +278,14 @@ def stepped_pi_lines(vdd):
                 end = code_switch(index + 1)
                 points += [f"{start:.5e} {vdd * levels[position]:.4f}", f"{end:.5e} {vdd * levels[position]:.4f}"]
             lines += [f"vk_{name} k_{name}_s 0 pwl({' '.join(points)})",
-                      f"rk_{name} k_{name}_s {name} {lane.CONTROL_SOURCE_OHM}"]
+                      f"rk_{name} k_{name}_s {name} {CONTROL_SOURCE_OHM}"]
     return lines
 
 
 def alter_pi(vdd, code):
     lines = []
     for tag, value in (("d", code), ("e", (code + 32) % PI_CODES)):
-        therm, sign_i, sign_q = lane.pi_controls(value)
+        therm, sign_i, sign_q = pi_controls(value)
         names = [f"t{tag}{n}" for n in range(31, -1, -1)] + [f"si{tag}", f"sq{tag}"]
         levels = [therm[n] for n in range(31, -1, -1)] + [sign_i, sign_q]
         lines += [f"alter vk_{name} dc = {vdd * level:.4f}" for name, level in zip(names, levels)]
@@ -292,6 +296,47 @@ def circular_mean(values):
     angles = 2 * np.pi * np.asarray(values) / PERIOD
     mean = np.angle(np.mean(np.exp(1j * angles)))
     return float((mean % (2 * np.pi)) / (2 * np.pi) * PERIOD)
+
+
+# limiter delay from the CTLE output to the samplers
+
+def data_path_delay(setup, amplitude):
+    # CTLE output to sampler input at a typical CTLE-output amplitude
+    lines = setup.prologue("blocks: limiter delay", ["la"])
+    common = setup.vdd - 0.15
+    half = max(amplitude / 2, 0.01) / 2
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_la"]) + swing_lines(setup.vdd, SWING_CODE)
+    period = 8 * UI
+    width = period / 2 - TX_EDGE
+    lines += [f"vinp inp_s 0 pulse({common - half:.4f} {common + half:.4f} 0 {TX_EDGE} {TX_EDGE} {width:.4e} "
+              f"{period:.4e})",
+              f"vinn inn_s 0 pulse({common + half:.4f} {common - half:.4f} 0 {TX_EDGE} {TX_EDGE} {width:.4e} "
+              f"{period:.4e})",
+              "rinp inp_s ctlep 300", "rinn inn_s ctlen 300",
+              "cw_ctlep ctlep vss {1f*wire}", "cw_ctlen ctlen vss {1f*wire}",
+              "xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff "
+              "vdd vss la",
+              "vclk_off clk_off 0 dc 0",
+              "xs1 lap lan clk_off s1 s1b vdd vss strongarm", "xs2 lap lan clk_off s2 s2b vdd vss strongarm",
+              "xs3 lap lan clk_off s3 s3b vdd vss strongarm", "xs4 lap lan clk_off s4 s4b vdd vss strongarm",
+              ".control", "set wr_singlescale", "option numdgt=8",
+              f"tran {PRINT_STEP} {6 * period} 0 {STEP}",
+              "wrdata limiter_path.txt v(ctlep)-v(ctlen) v(lap)-v(lan)", "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "blocks_limiter_delay", lines)
+    table = read_table(setup.folder / "limiter_path.txt", ["in", "out"])
+    t_in, v_in = table["in"]
+    t_out, v_out = table["out"]
+    edges_in = margin.crossings(t_in, v_in, 0.0)
+    edges_out = margin.crossings(t_out, v_out, 0.0)
+    edges_in = edges_in[edges_in > 2 * period]
+    delays = []
+    for edge in edges_in:
+        later = edges_out[edges_out > edge]
+        if len(later):
+            delays.append(later[0] - edge)
+    if not delays:
+        raise SystemExit("blocks: the limiter output does not follow its input")
+    return float(np.median(delays)), cpu
 
 
 # sampler decision instant against its clock
@@ -352,12 +397,12 @@ def sampler_vernier(setup):
 def characterise(setup, swing_code):
     # The runs do not depend on each other, except the CTLE transient on the AC run, so they run side by
     # side, the longest first.
-    clock, detector, ac_and_tran, swing, delay, vernier = lane.side_by_side([
+    clock, detector, ac_and_tran, swing, delay, vernier = side_by_side([
         (clock_delays, setup),
         (detector_runs, setup, frequency_grid(), DETECTOR_SEEDS),
         (ac_and_transient, setup, swing_code),
         (limiter_swing, setup),
-        (lane.data_path_delay, setup, 0.25),
+        (data_path_delay, setup, 0.25),
         (sampler_vernier, setup)])
     runs = dict(ac_and_tran[0])
     runs["limiter_swing"] = swing[0]
@@ -376,10 +421,10 @@ def ac_and_transient(setup, swing_code):
 
     # flight time from the code-0 pulse, for the length of the transient run
     ac = runs["ac"]
-    t, pulse = channel.pulse_response(ac["freq"], ac["pad14"] * ac["ctle"][0], 2 * lane.TX_EMF)
+    t, pulse = channel.pulse_response(ac["freq"], ac["pad14"] * ac["ctle"][0], 2 * TX_EMF)
     setup.flight_estimate = float(t[np.argmax(pulse)])
 
-    pattern = lane.bits.prbs7(2 * TRANSIENT_BITS + int(setup.flight_estimate / UI) + 16)
+    pattern = bits.prbs7(2 * TRANSIENT_BITS + int(setup.flight_estimate / UI) + 16)
     runs["ctle_tran"], spent = ctle_transient(setup, pattern, swing_code)
     runs["ctle_tran"]["pattern"] = pattern
     return runs, cpu + spent
@@ -422,7 +467,7 @@ def fit_params(setup, runs):
         rectifier_gain=abs(detector["rectifier_gain"]), rectifier_tau=detector["rectifier_tau"],
         detector_offset_hp=sign * detector["offset_hp"], detector_offset_lp=sign * detector["offset_lp"],
         sampler_offset=0.0, sampler_aperture=sampler["resolution"], clock_delay=clock_delay,
-        tx_emf=2 * lane.TX_EMF)
+        tx_emf=2 * TX_EMF)
     figures = {"fit_ctle_scale_code0": scales[0], "fit_ctle_scale_code31": scales[1],
                "fit_limiter_gain": limiter_gain, "fit_limiter_pole_ghz": limiter_pole / 1e9,
                "fit_limiter_swing0_mv": runs["limiter_swing"][0] * 1e3,
@@ -475,17 +520,17 @@ JITTER_RMS = 1e-12
 NOISE_RMS = 1e-3
 
 
-def train_all(setup, params_path):
+def train(setup, params_path, trains):
     from cosim import runner
 
     cases = [{"name": f"train_{name}", "kind": "train", "params_path": str(params_path), "start_code": start,
               "preset17": cable == "17", "ppm": ppm, "cable": cable, "max_words": TRAIN_WORDS}
-             for name, start, ppm, cable in TRAINS]
-    log(f"logic in Icarus around the model: {', '.join(name for name, *_ in TRAINS)}")
+             for name, start, ppm, cable in trains]
+    log(f"logic in Icarus around the model: {', '.join(name for name, *_ in trains)}")
     results = runner.run_cases(setup.folder / "rtl_build", cases, setup.folder / "train.cases.json",
                                setup.folder / "train.log")
     trained = {}
-    for (name, *_), result in zip(TRAINS, results):
+    for (name, *_), result in zip(trains, results):
         if not result.get("passed") or "train" not in result:
             raise SystemExit(f"blocks: training case {name} failed: {result.get('message', 'no result')} "
                              f"(see {setup.folder / 'train.log'})")
@@ -497,7 +542,6 @@ def train_all(setup, params_path):
 
 
 def model_figures(setup, params, trained):
-    import time as clock
     from linkmodel import stats
     from linkmodel.lane import LaneModel
 
@@ -545,14 +589,14 @@ def model_figures(setup, params, trained):
     # a million bits through the 17 dB cable at the codes the logic found there
     outcome = trained["cable17"]
     long_run = LaneModel(params, cable="17", jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS, seed=17)
-    started = clock.process_time()
+    started = time.process_time()
     cycles = MODEL_BITS // 8
     received, _ = long_run.run(outcome["ctle_code"], outcome["swing_code"], outcome["pi_code"], cycles)
-    spent = clock.process_time() - started
+    spent = time.process_time() - started
     # the first bits were sampled before the pattern arrived through the cable
     received = received[SKIP_BITS:]
     sent = long_run.sent_bits(received.size + SKIP_BITS)
-    errors, compared, _ = lane.bits.compare(sent, received, MODEL_BITS // 2)
+    errors, compared, _ = bits.compare(sent, received, MODEL_BITS // 2)
     figures["errors_17db"] = errors
     figures["bits_17db"] = compared
     figures["cable17_ctle_code"] = outcome["ctle_code"]
@@ -561,3 +605,29 @@ def model_figures(setup, params, trained):
         figures["cable17_adapt_words"] = outcome["adapt_words"]
     figures["model_bits_per_cpu_s"] = received.size / max(spent, 1e-9)
     return figures
+
+
+# bench blocks
+
+def block_runs(setup, trains):
+    """Every block run at the corner, the model's fit from them and the trainings on the logic."""
+    runs, cpu = characterise(setup, SWING_CODE)
+    params, figures = fit_params(setup, runs)
+    params_path = setup.folder / "params.npz"
+    params.save(params_path)
+    trained = train(setup, params_path, trains)
+    return params, figures, trained, cpu
+
+
+def main():
+    setup = Setup()
+    started = time.time()
+    log(f"bench blocks, corner {setup.corner}, vdd {setup.vdd} V")
+    params, figures, trained, cpu = block_runs(setup, TRAINS)
+    figures.update(model_figures(setup, params, trained))
+    figures["block_runs_cpu_s"] = cpu
+    report(figures, started)
+
+
+if __name__ == "__main__":
+    main()

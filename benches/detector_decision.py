@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import detector_sim  # noqa: E402
-import lane  # noqa: E402
+import spice  # noqa: E402
 from measure import bits  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "beicap_rx.limits.toml"
@@ -85,8 +85,7 @@ def corner_setup(name):
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_CORNER=name,
                       SPICE_USERINIT_DIR=str(folder))
-    os.environ.pop("LANE_STANDINS", None)
-    return lane.Setup()
+    return spice.Setup()
 
 
 # stimulus, one PRBS7 period repeated
@@ -135,7 +134,7 @@ def control_line(name, vdd, high_from, high_to=None):
     if high_to is not None:
         points += [(high_to, vdd), (high_to + CONTROL_EDGE, 0)]
     table = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    return [f"v{name} {name}_s 0 pwl({table})", f"r{name} {name}_s {name} {lane.CONTROL_SOURCE_OHM}"]
+    return [f"v{name} {name}_s 0 pwl({table})", f"r{name} {name}_s {name} {spice.CONTROL_SOURCE_OHM}"]
 
 
 # prediction from the split
@@ -174,7 +173,7 @@ def full_decision(setup, pattern, period):
     lines += stimulus_lines(pattern, period, common)
     lines += control_line("swap", setup.vdd, swap)
     lines += [f"vaz az_s 0 pwl(0 {setup.vdd} {release:.6e} {setup.vdd} {release + CONTROL_EDGE:.6e} 0)",
-              f"raz az_s az {lane.CONTROL_SOURCE_OHM}"]
+              f"raz az_s az {spice.CONTROL_SOURCE_OHM}"]
     lines += control_line("clk", setup.vdd, clock, clock + WORD)
     lines += detector_sim.detector_instance("swap", "az", "clk")
     lines += ["cw_swap swap vss {1f*wire}", "cw_az az vss {1f*wire}", "cw_clk clk vss {1f*wire}",
@@ -188,7 +187,7 @@ def full_decision(setup, pattern, period):
         transient = [".control", "set wr_singlescale", "option numdgt=8"] + control + \
                     [f"tran 1p {stop:.6e} 0 {max_step:.1e}"]
         try:
-            cpu += lane.run_ngspice(setup, "detector_decision", lines + transient + control_tail)
+            cpu += spice.run_ngspice(setup, "detector_decision", lines + transient + control_tail)
             break
         except SystemExit:
             log_path = setup.folder / "detector_decision.log"

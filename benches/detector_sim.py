@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from lane import DECK_WORKERS, log, run_ngspice, side_by_side
+from spice import DECK_WORKERS, log, run_ngspice, side_by_side
 
 WORD = 1 / 750e6
 BIAS_CURRENT = 20e-6

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lane import (CONTROL_SOURCE_OHM, PERIOD, PI_CODES, PRINT_STEP, STEP, Setup, bias_instance,  # noqa: E402
+from spice import (CONTROL_SOURCE_OHM, PERIOD, PI_CODES, PRINT_STEP, STEP, Setup, bias_instance,  # noqa: E402
                   clock_lines, clock_load_lines, iref_lines, log, pi_controls, report, run_ngspice,
                   supply_lines)
 from measure import MeasureError, margin, waves  # noqa: E402

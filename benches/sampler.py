@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from detector_sim import mismatch_copy
-from lane import (CLOCK_SHARPNESS, CLOCK_START, CLOCK_SWING, CONTROL_SOURCE_OHM, PERIOD, TX_EDGE, Setup, log,
+from spice import (CLOCK_SHARPNESS, CLOCK_START, CLOCK_SWING, CONTROL_SOURCE_OHM, PERIOD, TX_EDGE, Setup, log,
                   report, run_ngspice)
 from measure import MeasureError, margin, waves
 

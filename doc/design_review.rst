@@ -83,13 +83,14 @@ the matching item stands in ``signoff/pending``.
    * - 12
      - A lane deck of a few hundred bits spends 55 of them in the cable.
      - Minor
-     - The deck length is set from the flight time of the model's pulse, plus settling and the pipeline.
-     - Bench ``lane`` prints the flight time and the compared bit count.
+     - The deck's length is fixed for each cable from a bound on the flight time of the model's pulse, plus
+       settling and the pipeline, and the compared bits start from the model's own flight.
+     - Bench ``lane`` prints the flight time and the compared bit count, and stops when the flight passes the bound.
    * - 13
      - A transmitter that holds its first bit at time zero charges the AC coupling for the whole run.
      - Minor
      - The bench transmitter starts at 0 V differential.
-     - Bench ``lane`` (``pwl`` in ``benches/lane.py``).
+     - Bench ``lane`` (``pwl`` in ``benches/spice.py``).
    * - 14
      - A fixed current in resistors 20% high moves the CML common mode, and the swing DAC moves la_last's.
      - Minor

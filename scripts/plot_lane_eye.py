@@ -26,15 +26,15 @@ def main():
         raise SystemExit("usage: plot_lane_eye.py RUN_FOLDER OUTPUT.png")
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
 
-    # read the saved vectors named in the deck
-    deck = (folder / "lane_deck.sp").read_text().splitlines()
+    # read the saved vectors named in the deck's copy, its continuation lines joined
+    deck = (folder / "lane.sp").read_text().replace("\n+", " ").splitlines()
     names = next(line.split()[2:] for line in deck if line.startswith("wrdata lane.txt"))
     figures = read_figures(folder / "command.log") if (folder / "command.log").exists() else {}
     try:
         table = waves.read_wrdata(folder / "lane.txt", names)
     except MeasureError as error:
         raise SystemExit(f"plot_lane_eye: {error}")
-    start = figures.get("flight_ns", 5.0) * 1e-9 + 24 * UI
+    start = figures.get("flight_ns", figures.get("flight_bound_ns", 5.0)) * 1e-9 + 24 * UI
 
     # fold two UIs of the CTLE and limiter outputs
     print(f"plot_lane_eye: folding {folder / 'lane.txt'} from {start * 1e9:.2f} ns")

@@ -16,7 +16,7 @@ VDD = 0.7
 RAMP = 10e-12
 PERIOD = bench.PERIOD
 CODES = bench.PI_CODES
-CLOCK_START = sys.modules["lane"].CLOCK_START
+CLOCK_START = sys.modules["spice"].CLOCK_START
 
 
 def linear_phases(step, start=20.0):

@@ -1,5 +1,6 @@
-# Lane bench stimulus and block-run parsing
+# Lane bench stimulus, deck and block-run parsing
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,9 +13,10 @@ sys.path.insert(0, str(ROOT))
 
 import blocks  # noqa: E402
 import lane  # noqa: E402
-
-UI = lane.UI
+import spice  # noqa: E402
 from linkmodel import channel  # noqa: E402
+
+UI = spice.UI
 
 
 def synthetic_pulse(cursors, main_index, dt):
@@ -28,9 +30,9 @@ def synthetic_pulse(cursors, main_index, dt):
 def test_flat_channel_returns_the_launched_pulse():
     # a lossless, delay-free response gives back one UI of 2 * TX_EMF
     f = np.arange(1, 20001) * 10e6
-    t, pulse = channel.pulse_response(f, np.ones_like(f, dtype=complex), 2 * lane.TX_EMF)
+    t, pulse = channel.pulse_response(f, np.ones_like(f, dtype=complex), 2 * spice.TX_EMF)
     middle = np.argmin(np.abs(t - UI / 2))
-    assert pulse[middle] == pytest.approx(2 * lane.TX_EMF, rel=0.02)
+    assert pulse[middle] == pytest.approx(2 * spice.TX_EMF, rel=0.02)
     assert abs(pulse[np.argmin(np.abs(t - 2 * UI))]) < 0.02
     assert abs(pulse[np.argmin(np.abs(t - (100e-9 - UI)))]) < 0.02
 
@@ -38,8 +40,8 @@ def test_flat_channel_returns_the_launched_pulse():
 def test_delay_moves_the_pulse_later():
     f = np.arange(1, 20001) * 10e6
     delay = 1e-9
-    t, pulse = channel.pulse_response(f, np.exp(-2j * np.pi * f * delay), 2 * lane.TX_EMF)
-    high = t[pulse > lane.TX_EMF]
+    t, pulse = channel.pulse_response(f, np.exp(-2j * np.pi * f * delay), 2 * spice.TX_EMF)
+    high = t[pulse > spice.TX_EMF]
     assert high[0] == pytest.approx(delay, abs=2e-12)
     assert high[-1] == pytest.approx(delay + UI, abs=2e-12)
 
@@ -62,21 +64,21 @@ def test_pulse_eye_closed_when_isi_exceeds_main():
 
 
 def test_pwl_starts_at_zero_and_holds_the_last_level():
-    text = lane.pwl([1, 1, 0, 1], 0.4).replace("\n+ ", " ")
+    text = spice.pwl([1, 1, 0, 1], 0.4).replace("\n+ ", " ")
     values = [float(item) for item in text.split(",")]
     times, levels = values[0::2], values[1::2]
     assert levels[0] == 0.0 and times[0] == 0.0
     assert levels[-1] == 0.4
-    assert times[-1] > lane.TX_START + 4 * UI
+    assert times[-1] > spice.TX_START + 4 * UI
     assert all(b >= a for a, b in zip(times, times[1:]))
     # the first edge is centred on the first bit boundary
-    assert (times[1] + times[2]) / 2 == pytest.approx(lane.TX_START, abs=1e-15)
+    assert (times[1] + times[2]) / 2 == pytest.approx(spice.TX_START, abs=1e-15)
     assert levels[2] == 0.4
 
 
 def test_pwl_negative_side_mirrors_positive():
-    positive = lane.pwl([1, 0, 0, 1], 0.4).replace("\n+ ", " ")
-    negative = lane.pwl([1, 0, 0, 1], -0.4).replace("\n+ ", " ")
+    positive = spice.pwl([1, 0, 0, 1], 0.4).replace("\n+ ", " ")
+    negative = spice.pwl([1, 0, 0, 1], -0.4).replace("\n+ ", " ")
     p = [float(item) for item in positive.split(",")][1::2]
     n = [float(item) for item in negative.split(",")][1::2]
     assert p == [-value for value in n]
@@ -161,7 +163,7 @@ def test_side_by_side_keeps_the_order_given():
         return value
 
     calls = [(late, index, 0.05 * (4 - index)) for index in range(4)]
-    assert lane.side_by_side(calls, workers=4) == [0, 1, 2, 3]
+    assert spice.side_by_side(calls, workers=4) == [0, 1, 2, 3]
 
 
 def test_side_by_side_raises_a_failed_call():
@@ -169,21 +171,109 @@ def test_side_by_side_raises_a_failed_call():
         raise SystemExit("lane: ngspice run failed")
 
     with pytest.raises(SystemExit, match="ngspice run failed"):
-        lane.side_by_side([(int, "1"), (fails,)], workers=2)
+        spice.side_by_side([(int, "1"), (fails,)], workers=2)
 
 
-def test_shared_key_follows_the_cells_not_their_comments(tmp_path):
+# the lane deck and its includes
+
+def deck_statements(prefix):
+    return [line for line in lane.deck_lines(lane.DECK.read_text()) if line.startswith(prefix)]
+
+
+def test_lane_deck_writes_every_signal_the_bench_reads():
+    text = lane.DECK.read_text()
+    written = lane.deck_names(text)
+    assert set(lane.signals_read()) <= set(written)
+    linearized = deck_statements("linearize ")[0].split()[1:]
+    assert linearized == written
+
+    # each written name is a let of saved vectors only
+    lets = {line.split()[1]: line.split("=", 1)[1] for line in deck_statements("let ")}
+    saved = set(deck_statements(".save ")[0].split()[1:])
+    for name in written:
+        assert name in lets, name
+        for vector in re.findall(r"[vi]\([^)]*\)", lets[name]):
+            assert vector in saved, (name, vector)
+
+
+def test_lane_deck_clocks_start_where_the_analysis_expects():
+    # the model's sampler edges are placed from CLOCK_START, so the deck's I clock must start there
+    scale = {"p": 1e-12, "n": 1e-9}
+    starts = {}
+    for line in deck_statements("bc"):
+        name = line.split()[0][1:]
+        text = line.split("(time - ")[1].split(")")[0]
+        starts[name] = float(text[:-1]) * scale[text[-1]]
+    expected = {"cip": 0.0, "cin": spice.PERIOD / 2, "cqp": spice.PERIOD / 4, "cqn": 3 * spice.PERIOD / 4}
+    assert set(starts) == set(expected)
+    for name, delay in expected.items():
+        assert starts[name] == pytest.approx(spice.CLOCK_START + delay, abs=1e-17)
+
+
+def test_lane_deck_keeps_its_solver_where_the_retry_finds_it():
+    assert spice.KLU_OPTION in lane.DECK.read_text().splitlines()
+    assert deck_statements(".tran ") == [".tran 1p {lane_stop} 0 3p"]
+
+
+@pytest.mark.parametrize("cable", ["14", "17"])
+def test_deck_length_leaves_every_compared_word_past_the_flight_bound(cable):
+    bound = lane.FLIGHT_BOUND[cable]
+    stop = lane.stop_time(bound)
+    compared = (stop - bound - lane.SETTLE_BITS * UI - lane.PIPELINE) / UI
+    assert compared >= 264 - 0.01
+    assert spice.TX_START + (lane.sent_bits(cable) - 8) * UI >= stop
+
+
+@pytest.mark.parametrize("cable", ["14", "17"])
+def test_stimulus_include_carries_codes_cable_and_stop(tmp_path, cable):
     import types
 
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param wire=1\n")
-    other = tmp_path / "other.spice"
-    other.write_text("* tt\n.param wire=2\n")
-    cells = ".subckt a x y\nr1 x y 1k\n.ends\n"
-    first = types.SimpleNamespace(header=header, cells="* The cells of bench blocks\n" + cells, standins=[])
-    second = types.SimpleNamespace(header=header, cells="* The cells of bench lane\n" + cells, standins=[])
-    changed = types.SimpleNamespace(header=header, cells=cells.replace("1k", "2k"), standins=[])
-    assert lane.shared_key(first) == lane.shared_key(second)
-    assert lane.shared_key(first) != lane.shared_key(changed)
-    doubled = types.SimpleNamespace(header=other, cells=first.cells, standins=[])
-    assert lane.shared_key(first) != lane.shared_key(doubled)
+    setup = types.SimpleNamespace(folder=tmp_path, vdd=0.7)
+    pattern = lane.write_stimulus_include(setup, cable, 31, 2, 109)
+    text = (tmp_path / lane.STIMULUS_INCLUDE).read_text()
+    assert len(pattern) == lane.sent_bits(cable)
+    assert f"xcoax inp inn outp outn coax{cable}" in text
+    assert f".param lane_stop = {lane.stop_time(lane.FLIGHT_BOUND[cable]):.5e}" in text
+    assert "vk_code0 k_code0_s 0 dc 0.7000" in text and "vk_swing1 k_swing1_s 0 dc 0.7000" in text
+    assert "vk_swing0 k_swing0_s 0 dc 0.0000" in text
+    assert text.count("btxp ") == 1 and text.count("btxn ") == 1
+
+
+@pytest.mark.parametrize("text, words", [
+    ("31 0", ["'31 0'"]),
+    ("31 0 x", ["'31 0 x'"]),
+    ("31 0 -1", ["'31 0 -1'"]),
+    ("32 0 109", ["CTLE code 32"]),
+    ("31 8 109", ["swing code 8"]),
+    ("31 0 128", ["interpolator code 128"]),
+])
+def test_bad_codes_name_the_value(text, words):
+    with pytest.raises(SystemExit) as stop:
+        lane.given_codes(text)
+    for word in words:
+        assert word in str(stop.value)
+
+
+def test_given_codes_in_order():
+    assert lane.given_codes(" 31 0 109 ") == [31, 0, 109]
+
+
+def leaf_cells(leave_out=()):
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "beicap_rx.toml").read_text())
+    return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in config["library"]["cells"]
+                     if cell not in leave_out)
+
+
+def test_cells_lacking_a_leaf_are_named(tmp_path):
+    import types
+
+    cells = tmp_path / "cells.spice"
+    setup = types.SimpleNamespace(cells_path=cells, netlist=cells)
+    cells.write_text(leaf_cells())
+    lane.check_cells(setup)
+    cells.write_text(leaf_cells(["strongarm", "bias"]))
+    with pytest.raises(SystemExit) as stop:
+        lane.check_cells(setup)
+    assert "strongarm (used in rx_lane.sp)" in str(stop.value) and "bias" in str(stop.value)
