@@ -34,11 +34,6 @@ SOURCES = {
     "blocks": "model",
     # transistor lane in ngspice at the codes found on the model
     "lane": "schematic",
-    # the same bench's model fit and training at its own corner and wire setting
-    "lane.adapt_from0_code_error": "model",
-    "lane.adapt_from31_code_error": "model",
-    "lane.adapt_words": "model",
-    "lane.opening_1e12_ui": "model",
     # the model's eye compared with the transistor lane's eye
     "lane.model_height_error_pct": "model against schematic",
     "lane.model_width_error_pct": "model against schematic",

@@ -4,7 +4,8 @@
 # Usage: margin_table.py RUN_SPEC_FOLDER
 # RUN_SPEC_FOLDER is the spec folder of a signoff run, for example build/signoff/beicap_rx/spec. The script
 # reads the figures that each bench printed into its log and prints the README's margin tables in
-# Markdown. A figure that a run did not print is an error.
+# Markdown. A figure that a run did not print is an error. The model rows come from bench blocks, which
+# runs at every corner at wire 1 and 2 but not at ss and -40 C.
 
 import sys
 from pathlib import Path
@@ -67,30 +68,40 @@ def markdown(header, rows):
 
 def lane_table(spec):
     lane = runs(spec, "lane")
-    # the slow corner at -40 C runs at wire 1 only
+    blocks = runs(spec, "blocks")
+    # the slow corner at -40 C runs at wire 1 only, and bench blocks does not run there
     keys = [(corner, None, wire) for corner in ("tt", "ss", "ff") for wire in (1.0, 2.0)] + [("ss", -40.0, 1.0)]
+    model_keys = keys[:-1]
     header = ["figure"] + [f"{corner}, wire {wire:.0f}" if temp is None else f"{corner}, {temp:.0f} C, wire {wire:.0f}"
                            for corner, temp, wire in keys]
     entries = [
-        ("PRBS7 errors in bits", lambda f: f"{f['prbs_errors']:.0f} in {f['prbs_bits']:.0f}"),
-        ("CTLE eye height", lambda f: f"{f['ctle_eye_mv']:.1f} mV"),
-        ("CTLE eye width", lambda f: f"{f['ctle_eye_ui']:.3f} UI"),
-        ("data sampler margin, early", lambda f: f"{f['sampler_early_ps']:.1f} ps"),
-        ("data sampler margin, late", lambda f: f"{f['sampler_late_ps']:.1f} ps"),
-        ("smallest demux setup margin", lambda f: f"{demux_smallest(f, 'setup'):.1f} ps"),
-        ("smallest demux hold margin", lambda f: f"{demux_smallest(f, 'hold'):.1f} ps"),
-        ("model error, eye height", lambda f: f"{f['model_height_error_pct']:.1f} %"),
-        ("model error, eye width", lambda f: f"{f['model_width_error_pct']:.1f} %"),
-        ("opening at 1e-12 (model)", lambda f: f"{f['opening_1e12_ui']:.3f} UI"),
-        ("adapted code error from 0 and 31 (model)",
+        ("PRBS7 errors in bits", lane, lambda f: f"{f['prbs_errors']:.0f} in {f['prbs_bits']:.0f}"),
+        ("CTLE eye height", lane, lambda f: f"{f['ctle_eye_mv']:.1f} mV"),
+        ("CTLE eye width", lane, lambda f: f"{f['ctle_eye_ui']:.3f} UI"),
+        ("data sampler margin, early", lane, lambda f: f"{f['sampler_early_ps']:.1f} ps"),
+        ("data sampler margin, late", lane, lambda f: f"{f['sampler_late_ps']:.1f} ps"),
+        ("smallest demux setup margin", lane, lambda f: f"{demux_smallest(f, 'setup'):.1f} ps"),
+        ("smallest demux hold margin", lane, lambda f: f"{demux_smallest(f, 'hold'):.1f} ps"),
+        ("model error, eye height", lane, lambda f: f"{f['model_height_error_pct']:.1f} %"),
+        ("model error, eye width", lane, lambda f: f"{f['model_width_error_pct']:.1f} %"),
+        ("opening at 1e-12 (model)", blocks, lambda f: f"{f['opening_1e12_ui']:.3f} UI"),
+        ("adapted code error from 0 and 31 (model)", blocks,
          lambda f: f"{f['adapt_from0_code_error']:.0f}, {f['adapt_from31_code_error']:.0f}"),
     ]
     rows = []
-    for label, text in entries:
+    for label, table, text in entries:
+        bench = "lane" if table is lane else "blocks"
         row = [label]
         for key in keys:
-            figure(lane, key, "prbs_errors")
-            row.append(text(lane[key]))
+            if table is blocks and key not in model_keys:
+                row.append("not run")
+                continue
+            if key not in table:
+                raise SystemExit(f"margin_table: no run of bench {bench} at {key}")
+            try:
+                row.append(text(table[key]))
+            except KeyError as error:
+                raise SystemExit(f"margin_table: the run of bench {bench} at {key} printed no {error.args[0]}")
         rows.append(row)
     return markdown(header, rows)
 

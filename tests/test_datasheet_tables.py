@@ -112,3 +112,10 @@ def test_missing_bench_stops_unless_skipped(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "left out" in result.stdout and "flow_setup_slack" in result.stdout
     assert row_cells((tmp_path / "skipped.rst").read_text(), "flow_setup_slack")[2] == "not in this run"
+
+
+def test_model_row_at_wire_2_reads_bench_blocks(good):
+    row = row_cells(good, "opening_1e12_wire2x")
+    assert row[1] == "at least 0.25 UI"
+    assert row[2:5] == ["wire 2: 0.568", "wire 2: 0.617", "wire 2: 0.486"]
+    assert row[5] == "model"

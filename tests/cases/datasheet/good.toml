@@ -34,3 +34,11 @@ about = "longer cable"
 corners = ["tt"]
 reason = "bench model"
 stretch = true
+
+[[spec]]
+name = "opening_1e12_wire2x"
+figure = "blocks.opening_1e12_ui"
+min = 0.25
+unit = "UI"
+at = {wire = 2}
+about = "opening on the model fitted with wires doubled"
