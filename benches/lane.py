@@ -106,7 +106,6 @@ def check_cells(setup):
 
 
 def write_setup_include(setup):
-    check_cells(setup)
     lines = ["* corner, cells, composite levels and cables of this run"] + setup.includes(COMPOSITES)
     (setup.folder / SETUP_INCLUDE).write_text("\n".join(lines) + "\n")
 
@@ -338,6 +337,7 @@ def main():
     if cable not in FLIGHT_BOUND:
         raise SystemExit(f"lane: LANE_CABLE must be 14 or 17, not {cable!r}")
     log(f"bench lane, corner {setup.corner}, vdd {setup.vdd} V, {cable} dB cable")
+    check_cells(setup)
 
     # the deck alone at the codes that make lane-deck names
     if "LANE_CODES" in os.environ:

@@ -277,3 +277,21 @@ def test_cells_lacking_a_leaf_are_named(tmp_path):
     with pytest.raises(SystemExit) as stop:
         lane.check_cells(setup)
     assert "strongarm (used in rx_lane.sp)" in str(stop.value) and "bias" in str(stop.value)
+
+
+def test_garbled_lane_waves_fail_the_bench(tmp_path, monkeypatch):
+    import types
+
+    setup = types.SimpleNamespace(folder=tmp_path, vdd=0.7, includes=lambda composites: [".include header.spice"])
+    names = lane.deck_names(lane.DECK.read_text())
+
+    def garbled_run(setup, name, lines):
+        assert lines == lane.DECK.read_text().splitlines()
+        rows = ["0 " + " ".join(["0.1"] * len(names)), "1e-12 " + " ".join(["nan"] * len(names))]
+        (tmp_path / lane.WAVES).write_text("\n".join(rows) + "\n")
+        return 1.0
+
+    monkeypatch.setattr(lane, "run_ngspice", garbled_run)
+    with pytest.raises(SystemExit, match="non-finite"):
+        lane.run_lane_deck(setup, "14", 31, 0, 109)
+    assert (tmp_path / lane.SETUP_INCLUDE).is_file() and (tmp_path / lane.STIMULUS_INCLUDE).is_file()
