@@ -130,19 +130,37 @@ The model runs a million bits in 2 to 4 CPU seconds (`model_bits_per_cpu_s` of b
 
 ## How the codes reach the transistor lane
 
-Bench `lane` first does all that bench `blocks` does: the block runs at the corner, the model's fit, and training on
-the logic in Icarus through cocotb around the model (from code 0 and from code 31 at 0 ppm, at +300 and -300 ppm,
-and through the 17 dB cable). It then writes the CTLE, swing and interpolator codes that the logic reached from code
-0 at 0 ppm into the transistor deck as fixed CMOS levels on `code`, `swing`, `td`/`te`, `sid`/`sqd` and `sie`/`sqe`,
-and sends PRBS7 through the cable into the transistor lane. The loops do not run inside the transistor deck, so the
-deck shows whether the trained codes carry data. It does not show the loops settling.
+Bench `lane` makes the block runs of bench `blocks` at its corner, the 30 detector draws included, fits the model
+from them and trains the logic once in Icarus through cocotb around the model, from code 0 at 0 ppm. With
+`LANE_CABLE=17` (`make lane17`) it trains through the 17 dB cable from its preset instead. The other trainings, the
+opening and the million-bit run are left to bench `blocks`. The CTLE, swing and interpolator codes that the logic
+reached are then held as fixed CMOS levels on `code`, `swing`, `td`/`te`, `sid`/`sqd` and `sie`/`sqe`, and PRBS7 is
+sent through the cable into the transistor lane. The loops do not run inside the transistor deck, so the deck shows
+whether the trained codes carry data. It does not show the loops settling.
 
-Both benches run their independent block decks side by side, at most four single-threaded ngspice runs at once.
-Under `make check`, benches `blocks` and `lane` at the same corner make one set of block runs between them. The
-first to start makes the runs, fits the model and trains the logic, and the other waits for it and takes its results
-and its `params.npz`. The two are matched on a hash of the corner's header, the cells and every source file that the
-runs read, and the folder that carries the results (`build/block_runs`) is emptied at the start of each `make
-check`, so no run takes a figure from an earlier one. A bench that took the runs prints `block_runs_shared = 1`.
+The transistor lane is a plain ngspice deck, `benches/lane.sp`. The bench copies it unchanged into its run folder
+and writes two includes beside it: `lane_setup.spice` names the corner's header, the cells, the composite levels and
+the cables, and `lane_stimulus.spice` holds the code levels, the transmitter's PRBS7 sources, the cable (14 or 17 dB)
+and the stop time. You can run the deck again from that folder with `ngspice -b lane.sp`, given a `.spiceinit` that
+loads the BSIM-CMG model and sets one thread. The deck's length is fixed for each cable, from a bound on the flight
+time to the CTLE output of 5.0 ns through the 14 dB cable and 6.0 ns through the 17 dB cable, so the waveforms do not
+depend on the model. The bench compares 264 bits, counted from the model's own flight time after 24 settling bits,
+and it stops if that flight passes the bound.
+
+To run the deck alone at codes of your choice, give the CTLE, swing and interpolator data codes:
+
+```
+make lane-deck CORNER=tt CODES="31 0 109"
+```
+
+This runs bench `lane` at the corner, at wire 1 and 25 °C (`TEMP=` and `CABLE=17` change these), with no block
+runs, fit or training, and prints the PRBS7 errors and bits and the CTLE-output eye, whose window starts from the
+cable's flight bound. The deck, its includes and `lane.txt` are left in `build/lane_deck/`. At the codes that bench
+`lane` used, the deck gives the same waveforms as the bench.
+
+Every bench makes its own runs from the sources, and no file carries a figure from one bench or one run to another.
+Benches `blocks` and `lane` at the same corner therefore both make the block runs, each running its independent
+block decks side by side, at most four single-threaded ngspice runs at once.
 
 ## Results
 
@@ -223,8 +241,9 @@ the new preset values before a training case writes its start code, so the train
 | flow_word_clock, flow_half_word_clock | 1,332 ps and 666 ps | routed layout | at most 1,333.4 and 666.7 ps | met |
 
 The project's own rows. Each row named `*_wire2x` holds the figure of the specification's row of the same stem to
-the same limit with every estimated wire capacitor doubled. The blocks rows at wire 2 read bench `lane` at wire 2,
-which fits the model and trains the logic from its own block runs at wire 2 before its transistor run.
+the same limit with every estimated wire capacitor doubled. The adaptation and opening rows at wire 2 now run bench
+`blocks` at wire 2. In the release run they read bench `lane` at wire 2, which made the same block runs, fit and
+trainings before its transistor run.
 
 | row | worst figure, and where | source | limit | status |
 |---|---|---|---|---|
@@ -258,7 +277,8 @@ cable are model figures.
 
 Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, from the same run, as
 printed by `scripts/margin_table.py` from its run folder (schematic, except the rows marked model). The lane at ss and
--40 C runs at wire 1 only.
+-40 C runs at wire 1 only. The script now reads the model rows from bench `blocks`, which does not run at ss and
+-40 C, so that column shows no model figure. In the release run they came from bench `lane`.
 
 | figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | ss, -40 C, wire 1 |
 |---|---|---|---|---|---|---|---|
@@ -423,6 +443,13 @@ nearly all the lane deck, which alone took 654 to 748 CPU s. The lanes took 1,40
 are missed, which is listed in `signoff/pending`. At ff most detector offset draws stall at a 10 ps largest time
 step, so the draws of a group after the first stall start at 5 ps.
 
+Bench `lane` now makes its own block runs and one training, and its deck runs 0.2 ns longer than before at tt. At tt
+and 25 °C on commit ed16c98, run by hand beside three other benches, it took 848 CPU s: 256 in the block runs, 562 in
+the lane deck (10,153 time points) and the rest in the training and the analysis. It printed the same 75 lane
+figures as the bench before the change, which took 766 CPU s on a less loaded machine (159 in the block runs, 553
+in the deck, 10,082 time points). Bench `blocks` at tt on the same commit printed the same figures as before, in
+311 CPU s against 198.
+
 ### Crossed corners
 
 `make -j4 crossed` ran each block's shortest bench once, outside CI, on a clone of commit 242a2a3 on 2026-12-20,
@@ -460,7 +487,9 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye, the training trace and the bathtub into `doc/plots/`; about 16 CPU minutes |
+| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 14 CPU minutes a run |
+| `make blocks-plots` | runs bench `blocks` at the typical corner and draws the training trace and the bathtub into `doc/plots/`; about 4 CPU minutes |
+| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 9 CPU minutes |
 | `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
 | `make release` | the same runs as `make check` with the release bars (`signoff run --release`), at which nothing may stand open |
 | `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes |
@@ -485,7 +514,7 @@ cocotb) on a fresh machine. CI runs `.ci/run`, which calls `make check`.
 | sampler | command | worst resolve time and wrong decisions at ±20 mV over 30 fixed mismatch draws of the StrongARM and its output latch, each with its own cml2cmos clock driver and demux load |
 | interpolator | command | average step, reversals and INL over all 128 codes through clk_buffer, pi_slice and cml2cmos, and the largest edge jump at the four quadrant crossings with the clock running |
 | blocks | command, every leaf in cell | block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures |
-| lane | command, every leaf in cell | all of `blocks`, then PRBS7 through the transistor lane at the trained codes, model agreement, margins, energy |
+| lane | command, every leaf in cell | the block runs and fit of `blocks` and one training, then PRBS7 through the transistor lane deck `benches/lane.sp` at the trained codes, model agreement, margins, energy |
 | logic | command, no corners | 22 cocotb cases of the logic in Icarus around the model |
 | flow | command, no corners | worst setup and hold slack of the routed logic at the kit's slow and fast corners with a 5% derate, router violations, derate and both clock periods |
 
@@ -525,10 +554,10 @@ about 230 CPU minutes a corner (design review, the finding on thirty whole detec
 | rtl/ | the lane logic in SystemVerilog |
 | flow/ | the logic's layout flow script, its OpenROAD-flow-scripts configuration, SDC and hooks |
 | linkmodel/ | the link model |
-| benches/ | ngspice decks, the lane, blocks, logic and detector bench scripts, and the cocotb harness in `cosim/` |
+| benches/ | ngspice decks with the lane deck `lane.sp`, the ngspice plumbing and shared sources in `spice.py`, the lane, blocks, logic and detector bench scripts, and the cocotb harness in `cosim/` |
 | measure/ | eye, bit comparison, energy, margin and loss measurements, and the readers of the flow's reports |
 | pi/ | interpolator code encoding |
-| standins/ | behavioural stand-ins that closed the lane before the transistor blocks existed, never listed as cells |
+| standins/ | behavioural stand-ins that closed the lane before the transistor blocks existed, never listed as cells and used by no bench |
 | scripts/ | plot generators, the margin tables of the README and the datasheet's tables |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, logic, design review table, design failures, detector decisions, plots |
