@@ -444,7 +444,7 @@ are missed, which is listed in `signoff/pending`. At ff most detector offset dra
 step, so the draws of a group after the first stall start at 5 ps.
 
 Bench `lane` now makes its own block runs and one training, and its deck runs 0.2 ns longer than before at tt. At tt
-and 25 °C on commit ed16c98, run by hand beside three other benches, it took 848 CPU s: 256 in the block runs, 562 in
+and 25 °C on commit ed16c98, run by hand beside other runs, it took 848 CPU s: 256 in the block runs, 562 in
 the lane deck (10,153 time points) and the rest in the training and the analysis. It printed the same 75 lane
 figures as the bench before the change, which took 766 CPU s on a less loaded machine (159 in the block runs, 553
 in the deck, 10,082 time points). Bench `blocks` at tt on the same commit printed the same figures as before, in
