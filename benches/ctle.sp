@@ -137,12 +137,16 @@ echo "ceff_code31_ff = $ceff31"
 * The figure is the isolated bit's peak over the level of the run's last bit, each from the zero level
 * before it. A launch of 1/16 gives the linear figure. The cable's 4.6 ns puts the isolated bit at the
 * output near 6.05 ns and the run near 8.1 ns.
+* ngspice 45's T line keeps the history count of the last transient when the next one sets it up, and
+* reads past its new delay table at the first time point, so every transient starts from a reset. The
+* reset drops earlier alters, so the code and the launch are set after it.
 foreach code 0 31
-  let value = $code / 31 * $supply
-  foreach bit 4 3 2 1 0
-    alter vk$bit dc = $&value
-  end
   foreach amp 0.4 0.025
+    reset
+    let value = $code / 31 * $supply
+    foreach bit 4 3 2 1 0
+      alter vk$bit dc = $&value
+    end
     alter vamp dc = $amp
     tran 1p 9.4n 0 3p
     let out = v(ctlep) - v(ctlen)

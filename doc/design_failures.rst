@@ -313,6 +313,14 @@ Block runs one after another
    because many runs at once made the same decks cost more CPU time. Benches ``blocks`` and ``lane`` at the same corner
    made the same block runs, so under ``make check`` they now make them once between them.
 
+Block runs shared between benches
+   From commit 1bc4211, benches ``blocks`` and ``lane`` at the same corner made one set of block runs under ``make
+   check``: the first to start wrote its results into a folder keyed by a hash of the sources, and the other took
+   them. That carried figures from one bench to another, against the project's rule that every run starts from the
+   sources. Each bench now makes its own runs. The lane makes only what its rows read: the block runs and the fit
+   at its corner, one training from code 0, and the transistor deck. The model rows at wire 2 moved to bench
+   ``blocks`` at wire 2.
+
 Layout of the logic
 -------------------
 
@@ -341,10 +349,17 @@ Lane past its time-out beside the flow
 
 ngspice crash in the CTLE deck at ff
    In the CI run of commit f7e43ef, ngspice exited with signal 11 in bench ``ctle``'s deck at ff, during the code-31
-   transients that follow the AC sweep, so the stretch rows of the boost steps had no figure at ff. The same deck ran
-   to the end in the release run of commit 2279e86 and in two hand runs at ff through ``signoff sim`` on commit
-   f7e43ef, with the same figures. The crash is intermittent, its cause is not found, and it stays in the pending
-   list.
+   transients that follow the AC sweep, so the stretch rows of the boost steps had no figure at ff. Twenty runs of
+   bench ``ctle`` at ff through ``signoff sim`` (100 decks) on commit 2195a4e ran to the end with identical logs. Under
+   valgrind the ff deck read 8 bytes past a 120-byte table six times, in ngspice's lossless line (the ``T`` lines of
+   ``channel/coax.sp``): every analysis of a control block sets the line up again with a fresh delay table but keeps
+   the history count of the last transient, and the first time point of the next transient reads and may write with
+   that count. What lies at the stray address depends on the heap, which moved with the run folder's name, and from
+   one folder name the deck died every time in ngspice's vector clean-up. A two-line deck with one ``T`` line and two
+   transients shows the same fault. It lies in ngspice 45. The deck now runs ``reset`` before each of its transients,
+   which sets the count back, and sets the code and the launch again after it. Valgrind then reported no error, the
+   crashing folder ran to the end, and the five ff decks gave the same figures as before. ``tests/test_decks.py``
+   holds every bench deck that includes the cable to a reset before each transient that can follow another.
 
 Misses under work
 -----------------

@@ -1,0 +1,81 @@
+# Bench decks that run the cable more than once
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+LOOP_START = re.compile(r"^\s*(foreach|dowhile|while|repeat)\b", re.IGNORECASE)
+IF_START = re.compile(r"^\s*if\b", re.IGNORECASE)
+BLOCK_END = re.compile(r"^\s*end\s*$", re.IGNORECASE)
+
+
+def control_lines(text):
+    inside = False
+    for line in text.splitlines():
+        if line.strip().lower() == ".control":
+            inside = True
+            continue
+        if line.strip().lower() == ".endc":
+            inside = False
+        if inside and not line.lstrip().startswith("*"):
+            yield line
+
+
+def unreset_transients(text):
+    """Transients that can follow another transient in the same ngspice session with no reset between."""
+    found = []
+    since_reset = 0        # transients run since the last reset
+    blocks = []            # open loops and ifs, each with whether a reset came before in its body
+    for line in control_lines(text):
+        if LOOP_START.match(line):
+            blocks.append(["loop", False])
+            continue
+        if IF_START.match(line):
+            blocks.append(["if", False])
+            continue
+        if BLOCK_END.match(line) and blocks:
+            blocks.pop()
+            continue
+        word = line.split()[0].lower() if line.split() else ""
+        if word == "reset":
+            since_reset = 0
+            for block in blocks:
+                block[1] = True
+        elif word == "tran":
+            # a loop runs its body again, so the reset must come inside the innermost loop, before the tran
+            loops = [reset for kind, reset in blocks if kind == "loop"]
+            if since_reset or (loops and not loops[-1]):
+                found.append(line.strip())
+            since_reset += 1
+    return found
+
+
+def cable_decks():
+    return sorted(path for path in (ROOT / "benches").glob("*.sp") if "coax.sp" in path.read_text())
+
+
+def test_some_deck_runs_the_cable():
+    assert cable_decks(), "no bench deck includes channel/coax.sp"
+
+
+@pytest.mark.parametrize("deck", cable_decks(), ids=lambda path: path.name)
+def test_every_transient_with_the_cable_starts_from_a_reset(deck):
+    # ngspice 45's T line reads past its delay table on a second transient that is not reset first
+    assert unreset_transients(deck.read_text()) == []
+
+
+def test_a_second_transient_without_reset_is_found():
+    text = ".control\nforeach amp 1 2\n  alter vamp dc = $amp\n  tran 1p 9n\nend\n.endc\n"
+    assert unreset_transients(text) == ["tran 1p 9n"]
+
+
+def test_a_reset_in_the_loop_is_accepted():
+    text = ".control\nforeach amp 1 2\n  reset\n  alter vamp dc = $amp\n  tran 1p 9n\nend\n.endc\n"
+    assert unreset_transients(text) == []
+
+
+def test_two_transients_in_a_row_are_found():
+    text = ".control\ntran 1p 9n\nmeas tran a avg v(x)\ntran 1p 9n\n.endc\n"
+    assert unreset_transients(text) == ["tran 1p 9n"]
