@@ -90,10 +90,10 @@ flow: venv
 		$(FLOW_RUN) doc/plots/routed_logic.png
 
 # Tests, then the whole sign-off, then what stays open
-# signoff starts runs in the order of the specification's rows, which puts the seven lanes behind the
-# other benches. With twice as many runs as cores, every lane starts within the first minutes and the
-# short runs share the cores with them.
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# signoff starts runs in the order of the specification's rows, which puts the layout flow last. Every run
+# of a group starts at once, so that on a two-core machine the flow does not wait for a free slot behind
+# forty shorter runs, and the kernel shares the cores among them.
+JOBS ?= 64
 check: rtl test
 	signoff run -j $(JOBS) $(CONFIG)
 	@echo "signoff/pending:"
