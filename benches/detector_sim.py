@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from lane import DECK_WORKERS, log, run_ngspice, side_by_side
+from lane import DECK_WORKERS, log, run_deck, run_ngspice, side_by_side
 
 WORD = 1 / 750e6
 BIAS_CURRENT = 20e-6
@@ -321,23 +321,27 @@ def worst(values):
 def residual_offset(setup, seeds, scale=1.0):
     # scale 0 gives the chains without mismatch
     # The draws are split into contiguous groups that run side by side, each group in seed order.
+    # The first draw runs alone and every group starts at the step that served it. At ff the first draw
+    # of each group stalled at the first step, and a stall costs up to 4 CPU s.
     text = setup.netlist.read_text()
     count = min(DECK_WORKERS, len(seeds))
     groups = [[int(seed) for seed in group] for group in np.array_split(np.asarray(seeds), count)]
-    results = side_by_side([(offset_draws, setup, text, group, scale) for group in groups])
-    offsets = {tag: [value for group, _ in results for value in group[tag]] for tag in CHAINS}
-    cpu = sum(spent for _, spent in results)
+    first = offset_draws(setup, text, groups[0][:1], scale, 0)
+    groups[0] = groups[0][1:]
+    calls = [(offset_draws, setup, text, group, scale, first[2]) for group in groups if group]
+    results = [first] + side_by_side(calls)
+    offsets = {tag: [value for group, _, _ in results for value in group[tag]] for tag in CHAINS}
+    cpu = sum(spent for _, spent, _ in results)
     hp, lp = worst(offsets["hp"]), worst(offsets["lp"])
     log(f"detector offset: worst hp {hp * 1e3:+.2f} mV, worst lp {lp * 1e3:+.2f} mV over {len(seeds)} seeds, "
         f"{cpu:.1f} CPU s")
     return hp, lp, cpu
 
 
-def offset_draws(setup, text, seeds, scale):
+def offset_draws(setup, text, seeds, scale, first_step):
     offsets = {tag: [] for tag in CHAINS}
     cpu = 0.0
     _, _, bottom, stop = ramp_points()
-    first_step = 0
     for seed in seeds:
         rng = np.random.default_rng(seed)
         copies = []
@@ -370,20 +374,23 @@ def offset_draws(setup, text, seeds, scale):
 
         # A time step that lands badly in the latch's regeneration can stall the run, so a stall is
         # retried with a smaller largest step before it counts as a failure. Later draws of the same group
-        # start at the step that served, because at ff most draws stalled at the first one.
+        # start at the step that served. A stalled run's CPU time is counted with the draw.
+        name = f"detector_offset_{seed}"
         for attempt, max_step in enumerate(OFFSET_MAX_STEPS[first_step:], start=first_step):
             transient = [".control", "set wr_singlescale", "option numdgt=8",
                          f"tran {OFFSET_STEP:.1e} {stop:.4e} 0 {max_step:.1e}"]
-            try:
-                cpu += run_ngspice(setup, f"detector_offset_{seed}", lines + transient + control)
+            spent, failed = run_deck(setup, name, lines + transient + control)
+            cpu += spent
+            if not failed:
+                log(f"{name} took {spent:.1f} CPU s")
                 first_step = attempt
                 break
-            except SystemExit:
-                log_path = setup.folder / f"detector_offset_{seed}.log"
-                stalled = log_path.is_file() and "Timestep too small" in log_path.read_text()
-                if not stalled or attempt == len(OFFSET_MAX_STEPS) - 1:
-                    raise
-                log(f"detector offset seed {seed}: time step stalled at {max_step:.0e} s, run again")
+            log_path = setup.folder / f"{name}.log"
+            stalled = log_path.is_file() and "Timestep too small" in log_path.read_text(errors="replace")
+            if not stalled or attempt == len(OFFSET_MAX_STEPS) - 1:
+                raise SystemExit(f"lane: ngspice run {name} failed, see {log_path}")
+            log(f"detector offset seed {seed}: time step stalled at {max_step:.0e} s after {spent:.1f} CPU s, "
+                "run again")
 
         path = setup.folder / f"offset_{seed}.txt"
         table = read_columns(path, 1 + len(names))
@@ -402,4 +409,4 @@ def offset_draws(setup, text, seeds, scale):
             offsets[tag].append(offset)
             results.append(f"{tag} {offset * 1e3:+.2f} mV")
         log(f"detector offset seed {seed}: {', '.join(results)}")
-    return offsets, cpu
+    return offsets, cpu, first_step
