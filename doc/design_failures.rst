@@ -400,3 +400,11 @@ Bench CPU time over its aim at ff
    bias node at a clock edge and ran again at 5 ps, which took 130 CPU s against 93 at tt. Starting every draw at
    8 ps stalled only one draw in 30 but took 120 CPU s, so the step alone gives little. The clock-path run (88 CPU s)
    and the training on the logic (70 CPU s) are the other large parts.
+
+Detector offset draws read at a 10 ps step
+   Each offset draw starts at a 10 ps largest step and falls back to 5 and 3 ps only when a run stalls. Against
+   runs of all 30 draws at 5 ps, which agree with 3 ps within 0.004 mV, 8 of the 30 draws at tt and wire 1 land one
+   reading step (0.44 mV) away, and 1 to 4 at the other corners, and the worst high-pass offset at tt moves from
+   -1.66 to -2.10 mV (hand runs of the draws from bench ``blocks``). The worst offsets feed the model's detector. Every
+   draw at 5 ps costs about 72 % more iterations at tt and ss, and the draws stay at 10 ps until the CPU time for it
+   is found. The finer reading of the draws (design review, finding 37) is the place to take both up.
