@@ -19,10 +19,23 @@ from measure import MeasureError  # noqa: E402
 
 FLOW_DIR = ROOT / "flow"
 SDC = FLOW_DIR / "constraints.sdc"
+DIVISION_BENCH = ROOT / "benches" / "word_clock_division.sv"
 DESIGN = "rx_logic"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 FLOW_MINUTES = 55
 SESSION_MINUTES = 10
+ICARUS_MINUTES = 2
+
+SYNTHESIS_TCL = """\
+foreach library {{{libraries}}} {{
+  read_liberty $library
+}}
+read_db {odb}
+read_sdc {sdc}
+
+report_clock_properties
+report_checks -path_delay max -digits 1
+"""
 
 TIMING_TCL = """\
 set ::clock_tree_built 1
@@ -60,24 +73,31 @@ puts "flow_timing: core_area_um2 [format %.2f [expr {{double([$core dx]) * [$cor
 """
 
 
+class FlowStopped(MeasureError):
+    """Raised when the flow is stopped before placement, with the figures that stopped it."""
+
+    def __init__(self, reason, figures):
+        super().__init__(reason)
+        self.figures = figures
+
+
 def log(message):
     print(f"flow: {message}", flush=True)
 
 
-def run_flow(work, flow_log):
+def run_flow(work, flow_log, deadline, targets=(), mode="w"):
     # Stream the stage names, keep the whole output in the run folder
-    command = [str(FLOW_DIR / "run_flow.sh"), str(work)]
+    command = [str(FLOW_DIR / "run_flow.sh"), str(work), *targets]
     log(f"running {' '.join(command)}, output in {flow_log}")
-    with open(flow_log, "w") as output:
+    with open(flow_log, mode) as output:
         process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                    start_new_session=True)
-        started = time.monotonic()
         for line in process.stdout:
             output.write(line)
             if line.startswith(("Running ", "run_flow:")) or "Elapsed time" in line:
                 log(line.rstrip())
             # Stop make and its tools with the script, which leads their process group
-            if time.monotonic() - started > FLOW_MINUTES * 60:
+            if time.monotonic() > deadline:
                 os.killpg(process.pid, signal.SIGTERM)
                 process.wait()
                 raise MeasureError(f"the flow ran longer than {FLOW_MINUTES} minutes")
@@ -100,6 +120,67 @@ def flow_variable(work, name):
     raise MeasureError(f"the flow does not define {name}")
 
 
+def rtl_word_clock_division(folder):
+    # Count clk_half cycles per word clock cycle in an Icarus run of rx_logic, so that the check follows the RTL
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(DIVISION_BENCH)]
+    simulation = folder / "word_clock_division.vvp"
+    simulation_log = folder / "word_clock_division.log"
+    log(f"counting the word clock division of rx_logic in Icarus, log in {simulation_log.name}")
+    steps = [["iverilog", "-g2012", "-s", "word_clock_division", "-o", str(simulation), *sources],
+             ["vvp", "-n", str(simulation)]]
+    output = ""
+    for step in steps:
+        try:
+            result = subprocess.run(step, capture_output=True, text=True, timeout=ICARUS_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{step[0]} ran longer than {ICARUS_MINUTES} minutes") from None
+        output += result.stdout + result.stderr
+        simulation_log.write_text(output)
+        if result.returncode != 0:
+            print("\n".join(output.splitlines()[-20:]), flush=True)
+            raise MeasureError(f"{step[0]} exited with status {result.returncode}")
+    return flow_reports.word_clock_division(output)
+
+
+def run_session(name, script_text, folder):
+    script = folder / f"{name}.tcl"
+    script.write_text(script_text)
+    report_path = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                                text=True, timeout=SESSION_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: the session ran longer than {SESSION_MINUTES} minutes") from None
+    report = result.stdout + result.stderr
+    report_path.write_text(report)
+    if result.returncode != 0:
+        print("\n".join(report.splitlines()[-20:]), flush=True)
+        raise MeasureError(f"{name}: the session exited with status {result.returncode}")
+    return report
+
+
+def check_synthesis(work, results, folder, division):
+    # Time the synthesised netlist at the slow corner and hold its clocks against the RTL
+    odb = results / "1_synth.odb"
+    if not odb.is_file():
+        raise MeasureError(f"{odb} is missing")
+    libraries = flow_variable(work, CORNERS["slow"])
+    log(f"timing 1_synth.odb with {SDC.name} at the slow corner, log in timing_synthesis.log")
+    report = run_session("timing_synthesis", SYNTHESIS_TCL.format(libraries=" ".join(libraries), odb=odb, sdc=SDC),
+                         folder)
+    figures = {
+        "word_clock_period_ps": flow_reports.clock_period(report, "clk_word"),
+        "fast_clock_period_ps": flow_reports.clock_period(report, "clk_half"),
+    }
+    log(f"synthesised netlist: word clock {figures['word_clock_period_ps']:g} ps, "
+        f"clk_half {figures['fast_clock_period_ps']:g} ps")
+    mismatch = flow_reports.generated_clock_mismatch(figures["word_clock_period_ps"],
+                                                     figures["fast_clock_period_ps"], division)
+    if mismatch:
+        raise FlowStopped(f"stopped after synthesis without placing or routing, because {mismatch}", figures)
+    log(f"the word clock is clk_half divided by {division}, as in the RTL")
+
+
 def time_corner(corner, libraries, results, folder):
     odb = results / "6_final.odb"
     spef = results / "6_final.spef"
@@ -107,22 +188,10 @@ def time_corner(corner, libraries, results, folder):
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
     written_sdc = folder / f"timing_{corner}.sdc"
-    script = folder / f"timing_{corner}.tcl"
-    script.write_text(TIMING_TCL.format(libraries=" ".join(libraries), odb=odb, spef=spef, sdc=SDC,
-                                        written_sdc=written_sdc))
-    report_path = folder / f"timing_{corner}.log"
     log(f"{corner}: timing 6_final.odb with its extracted 6_final.spef and {SDC.name}, "
-        f"{len(libraries)} libraries, log in {report_path.name}")
-    try:
-        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                text=True, timeout=SESSION_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{corner}: the timing session ran longer than {SESSION_MINUTES} minutes") from None
-    report = result.stdout + result.stderr
-    report_path.write_text(report)
-    if result.returncode != 0:
-        print("\n".join(report.splitlines()[-20:]), flush=True)
-        raise MeasureError(f"{corner}: the timing session exited with status {result.returncode}")
+        f"{len(libraries)} libraries, log in timing_{corner}.log")
+    report = run_session(f"timing_{corner}", TIMING_TCL.format(libraries=" ".join(libraries), odb=odb, spef=spef,
+                                                               sdc=SDC, written_sdc=written_sdc), folder)
     if not written_sdc.is_file():
         raise MeasureError(f"{corner}: the timing session wrote no SDC")
     return {
@@ -148,13 +217,21 @@ def measure(folder):
     work = folder / "orfs"
     results = work / "results" / "asap7" / DESIGN / "base"
     logs = work / "logs" / "asap7" / DESIGN / "base"
+    flow_log = folder / "orfs_flow.log"
+    deadline = time.monotonic() + FLOW_MINUTES * 60
     figures = {}
 
     # Start from an empty work folder, so that no stage is taken from an earlier run
     if "FLOW_HOME" not in os.environ:
         raise MeasureError("FLOW_HOME is not set")
     shutil.rmtree(work, ignore_errors=True)
-    run_flow(work, folder / "orfs_flow.log")
+    division = rtl_word_clock_division(folder)
+    log(f"rx_logic divides clk_half by {division} for the word clock")
+
+    # Check the generated clocks on the synthesised netlist before placement, then go on from synthesis
+    run_flow(work, flow_log, deadline, ["synth"])
+    check_synthesis(work, results, folder, division)
+    run_flow(work, flow_log, deadline, mode="a")
 
     # Router violations
     route_log = logs / "5_2_route.log"
@@ -188,6 +265,10 @@ def main():
     try:
         figures = measure(folder)
         status = 0
+    except FlowStopped as error:
+        log(f"failed: {error}")
+        figures = error.figures
+        status = 1
     except (MeasureError, OSError, subprocess.SubprocessError) as error:
         log(f"failed: {error}")
         figures = {}

@@ -8,6 +8,7 @@ from measure import MeasureError, finite_number
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 VIOLATIONS = re.compile(r"Number of violations = (\d+)")
 DERATE = re.compile(r"^set_timing_derate\b(.*)$", re.MULTILINE)
+DIVISION = re.compile(r"^word_clock_division: clk_half cycles per word clock cycle (\S+)\s*$", re.MULTILINE)
 
 
 def worst_slack(report, check):
@@ -81,3 +82,23 @@ def session_lines(report, key):
     if len(found) != 1:
         raise MeasureError(f"expected one 'flow_timing: {key}' line, found {len(found)}")
     return finite_number(found[0], key)
+
+
+def word_clock_division(simulation_log):
+    """clk_half cycles in one word clock cycle, as the Icarus run of the RTL counted them."""
+    found = DIVISION.findall(simulation_log)
+    if len(found) != 1:
+        raise MeasureError(f"expected one word clock division line from the RTL, found {len(found)}")
+    division = finite_number(found[0], "word clock division")
+    if division < 1 or division != int(division):
+        raise MeasureError(f"word clock division {found[0]} is not a whole number of clk_half cycles")
+    return int(division)
+
+
+def generated_clock_mismatch(word_period, half_period, division, tolerance=0.05):
+    """Why the word clock period differs from the RTL's division of clk_half, or None when they agree (ps)."""
+    expected = division * half_period
+    if abs(word_period - expected) <= tolerance:
+        return None
+    return (f"the SDC holds the word clock to {word_period:g} ps, but the RTL divides clk_half "
+            f"({half_period:g} ps) by {division}, which gives {expected:g} ps")

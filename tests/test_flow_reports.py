@@ -102,3 +102,45 @@ def test_unfinished_or_missing_route_fails():
         flow_reports.route_violations(case("route_unfinished.log"))
     with pytest.raises(MeasureError):
         flow_reports.route_violations("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_word_clock_division_from_the_rtl_run():
+    assert flow_reports.word_clock_division(case("word_clock_division.log")) == 2
+
+
+def test_word_clock_without_a_steady_division_fails():
+    with pytest.raises(MeasureError):
+        flow_reports.word_clock_division(case("word_clock_division_stopped.log"))
+    with pytest.raises(MeasureError):
+        flow_reports.word_clock_division("")
+    with pytest.raises(MeasureError):
+        flow_reports.word_clock_division(case("word_clock_division.log") * 2)
+
+
+def test_word_clock_division_must_be_whole():
+    line = "word_clock_division: clk_half cycles per word clock cycle {}\n"
+    for value in ("0", "2.5", "-2", "x"):
+        with pytest.raises(MeasureError):
+            flow_reports.word_clock_division(line.format(value))
+
+
+def test_generated_clock_that_follows_the_rtl():
+    report = case("timing_slow.log")
+    word = flow_reports.clock_period(report, "clk_word")
+    half = flow_reports.clock_period(report, "clk_half")
+    assert flow_reports.generated_clock_mismatch(word, half, 2) is None
+    assert flow_reports.generated_clock_mismatch(1332.04, 666.0, 2) is None
+
+
+def test_word_clock_divided_by_4_in_the_sdc_is_caught():
+    report = case("timing_synthesis_divided_by_4.log")
+    word = flow_reports.clock_period(report, "clk_word")
+    half = flow_reports.clock_period(report, "clk_half")
+    assert word == pytest.approx(2664.0)
+    reason = flow_reports.generated_clock_mismatch(word, half, 2)
+    assert "2664 ps" in reason and "by 2" in reason and "1332 ps" in reason
+
+
+def test_word_clock_slightly_off_the_division_is_caught():
+    assert flow_reports.generated_clock_mismatch(1333.4, 666.0, 2) is not None
+    assert flow_reports.generated_clock_mismatch(1332.0, 666.0, 4) is not None
