@@ -260,7 +260,7 @@ def measure(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    os.environ.setdefault("NUM_CORES", "4")
+    os.environ.setdefault("NUM_CORES", "2")
     started = time.monotonic()
     try:
         figures = measure(folder)

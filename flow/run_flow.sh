@@ -10,7 +10,7 @@ flow_dir=$(cd "$(dirname "$0")" && pwd)
 work_home=$(realpath -m "$1")
 shift
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
-export NUM_CORES=${NUM_CORES:-4}
+export NUM_CORES=${NUM_CORES:-2}
 
 # Run the stock asap7 flow with its work folder outside the kit and the sources
 mkdir -p "$work_home"

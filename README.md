@@ -101,14 +101,27 @@ figures of every row at each corner.
 
 `flow/run_flow.sh` takes `rtl/` through the stock asap7 platform of OpenROAD-flow-scripts (`$FLOW_HOME`) with
 `flow/config.mk` and `flow/constraints.sdc`, in a work folder of its caller. Synthesis maps at the slow corner
-(`CORNER = WC`), and the repairs see the slow and fast corners (`CORNERS = slow fast` with the WC and BC NLDM
-lists), with 15 ps of hold margin. The SDC is in ps and fF. The 1.5 GHz `clk_half` is the primary clock at 666 ps,
-and the word clock is generated from it, divided by two, on the output of a kit buffer after the divider register
-in `rx_word`. The RTL keeps a plain assignment there, and the flow defines `ASAP7_CELLS` to get the buffer. A 5%
-early and late derate and 20 ps of setup uncertainty apply to every path, and every port has its delay against the
-clock that the analog side or the host uses. Bench `flow` runs the script, then times the routed design with its
-extracted parasitics in one OpenROAD session for each corner, each with only that corner's libraries loaded. The
-routed database and GDS stay in the run folder, and `make flow` draws `doc/plots/routed_logic.png` from them.
+(`CORNER = WC`) with ABC's area script, and the repairs see the slow and fast corners (`CORNERS = slow fast` with
+the WC and BC NLDM lists), with 15 ps of hold margin. The SDC is in ps and fF. The 1.5 GHz `clk_half` is the primary
+clock at 666 ps, and the word clock is generated from it, divided by two, on the output of a kit buffer after the
+divider register in `rx_word`. The RTL keeps a plain assignment there, and the flow defines `ASAP7_CELLS` to get the
+buffer. A 5% early and late derate and 20 ps of setup uncertainty apply to every path, and every port has its delay
+against the clock that the analog side or the host uses.
+
+Most of the flow's time is detailed routing, so the settings are chosen to shorten it. Every cell has a free site on
+each side, which makes pin access cheap, and the detailed router reuses the access points found before global
+routing instead of searching again. Global routing sees only a tenth of the M2 tracks (`flow/fastroute.tcl`), so
+M2 is left to the pin connections and the detailed router starts from fewer violations. The final report skips
+the IR drop analysis, which the bench does not read. `NUM_CORES` sets the flow's threads (2 unless you set it).
+
+Bench `flow` first checks the generated clocks against the RTL. An Icarus run of `rx_logic`
+(`benches/word_clock_division.sv`) counts the `clk_half` cycles in one word clock cycle, the flow runs up to
+synthesis, and an OpenROAD session times the synthesised netlist with the SDC and reports both clock periods. If
+the word clock period is not that division times the `clk_half` period, the bench prints both periods, says why it
+stopped and exits non-zero without placing or routing. Otherwise the flow goes on from synthesis, and the bench
+times the routed design with its extracted parasitics in one OpenROAD session for each corner, each with only that
+corner's libraries loaded. Every figure that the bench prints then comes from the routed design. The routed
+database and GDS stay in the run folder, and `make flow` draws `doc/plots/routed_logic.png` from them.
 
 ## Link model
 
@@ -494,7 +507,7 @@ votes of the phase detector swapped (caught by bench `logic`), the band-limit ca
 filter entered a decade too large (caught by `adapt_from_code0` through bench `blocks`), the StrongARM's tail cut
 from 16 fins to 2 (caught by `sampler_resolve` through bench `sampler`), and the word clock generated from
 `clk_half` divided by 4 in the flow's SDC, where `rx_word` divides by 2 (caught by `flow_word_clock` through bench
-`flow`, which then reports 2,664 ps).
+`flow`, which stops after synthesis and reports 2,664 ps).
 
 ## Deviations from the plan
 
