@@ -22,9 +22,10 @@ SDC = FLOW_DIR / "constraints.sdc"
 DIVISION_BENCH = ROOT / "benches" / "word_clock_division.sv"
 DESIGN = "rx_logic"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
-FLOW_MINUTES = 55
-SESSION_MINUTES = 10
-ICARUS_MINUTES = 2
+# Wall-clock limits, sized for a two-core machine on which every other bench of make check runs beside the flow
+FLOW_MINUTES = 85
+SESSION_MINUTES = 20
+ICARUS_MINUTES = 20
 
 SYNTHESIS_TCL = """\
 foreach library {{{libraries}}} {{
@@ -111,7 +112,7 @@ def run_flow(work, flow_log, deadline, targets=(), mode="w"):
 def flow_variable(work, name):
     # Ask the flow's own makefiles, so that the timing reads the libraries the flow used
     result = subprocess.run([str(FLOW_DIR / "run_flow.sh"), str(work), f"print-{name}"], capture_output=True,
-                            text=True, timeout=120)
+                            text=True, timeout=SESSION_MINUTES * 60)
     for line in result.stdout.splitlines():
         if line.startswith(f"{name}: "):
             value = line.split(":", 1)[1].split()

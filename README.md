@@ -503,7 +503,7 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 | `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 14 CPU minutes a run |
 | `make blocks-plots` | runs bench `blocks` at the typical corner and draws the training trace and the bathtub into `doc/plots/`; about 4 CPU minutes |
 | `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 9 CPU minutes |
-| `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
+| `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with every run of a group started at once, and prints `signoff/pending` |
 | `make release` | the same runs as `make check` with the release bars (`signoff run --release`), at which nothing may stand open |
 | `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes |
 | `make flow` | bench `flow` (the logic through OpenROAD-flow-scripts) and the drawing of the routed logic into `doc/plots/routed_logic.png`; about 40 CPU minutes on 4 threads, 17 to 19 minutes of wall time |
