@@ -477,7 +477,7 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 | `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
 | `make release` | the same runs as `make check` with the release bars (`signoff run --release`), at which nothing may stand open |
 | `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes |
-| `make flow` | bench `flow` (the logic through OpenROAD-flow-scripts) and the drawing of the routed logic into `doc/plots/routed_logic.png`; about 40 CPU minutes on 4 threads, 17 to 19 minutes of wall time |
+| `make flow` | bench `flow` (the logic through OpenROAD-flow-scripts) and the drawing of the routed logic into `doc/plots/routed_logic.png`; about 25 CPU minutes on two threads, 17 minutes of wall time |
 | `make test` | the RTL synthesis and the pytest cases alone |
 | `make rtl` | the RTL synthesis alone |
 | `make bench BENCH=ctle CORNER=ss` | one bench at one corner |
