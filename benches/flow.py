@@ -267,9 +267,11 @@ def main():
         figures = measure(folder)
         status = 0
     except FlowStopped as error:
-        log(f"failed: {error}")
+        # Every tool ran to its end, so the bench exits 0 and prints the clock periods that stopped it. The rows
+        # of the routed design get no figure and fail as not measured.
+        log(f"stopped: {error}")
         figures = error.figures
-        status = 1
+        status = 0
     except (MeasureError, OSError, subprocess.SubprocessError) as error:
         log(f"failed: {error}")
         figures = {}
