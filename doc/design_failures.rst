@@ -347,6 +347,24 @@ Lane past its time-out beside the flow
    command benches' time-outs now allow for the flow (the lane 50 minutes), and the next release run's lanes took 1,400
    to 1,649 s.
 
+Layout fault found only after a second whole flow
+   The planted fault that generates the word clock divided by 4 in the SDC was caught only by the routed design's
+   timing, so the fault group ran the whole flow a second time, about 2,275 CPU s. Bench ``flow`` now counts the
+   RTL's division in Icarus and times the synthesised netlist with the SDC before placement, and on a copy with the
+   fault it stopped after 67 CPU s with a word clock of 2,664 ps (hand run through ``signoff sim``). Its first form
+   exited 1 on that stop, and ``signoff sim`` then dropped the printed period, so every flow row read as not measured
+   and none failed on its figure. The bench now ends with exit 0 after such a stop, ``flow_word_clock`` misses on
+   2,664 ps, and the rows of the routed design fail as not measured.
+
+Flow run time
+   The flow took 2,266 CPU s on two threads, most of it in the detailed router (1,485 CPU s, of which 261 s in its
+   own pin access) and in the pin access before global routing (241 s). A free site beside every cell cut that pin
+   access to 44 s, the detailed router reuses the access points found before global routing, global routing keeps
+   off nine tenths of the M2 tracks so that the router starts from 931 violations in place of 1,659, ABC's area script
+   maps about 3 % fewer cells, and the final report leaves out the IR drop that the bench does not read. The flow then
+   took 1,498 CPU s and 17 minutes 20 s of wall time, with 94.0 ps of setup slack at the slow corner (119.7 before,
+   because of the area script) and 15.2 ps of hold slack (hand runs through ``signoff sim`` beside other runs).
+
 ngspice crash in the CTLE deck at ff
    In the CI run of commit f7e43ef, ngspice exited with signal 11 in bench ``ctle``'s deck at ff, during the code-31
    transients that follow the AC sweep, so the stretch rows of the boost steps had no figure at ff. Twenty runs of

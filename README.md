@@ -118,7 +118,7 @@ Bench `flow` first checks the generated clocks against the RTL. An Icarus run of
 (`benches/word_clock_division.sv`) counts the `clk_half` cycles in one word clock cycle, the flow runs up to
 synthesis, and an OpenROAD session times the synthesised netlist with the SDC and reports both clock periods. If
 the word clock period is not that division times the `clk_half` period, the bench prints both periods, says why it
-stopped and exits non-zero without placing or routing. Otherwise the flow goes on from synthesis, and the bench
+stopped and ends without placing or routing, so the rows of the routed design get no figure. Otherwise the flow goes on from synthesis, and the bench
 times the routed design with its extracted parasitics in one OpenROAD session for each corner, each with only that
 corner's libraries loaded. Every figure that the bench prints then comes from the routed design. The routed
 database and GDS stay in the run folder, and `make flow` draws `doc/plots/routed_logic.png` from them.
