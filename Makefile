@@ -90,10 +90,10 @@ flow: venv
 		$(FLOW_RUN) doc/plots/routed_logic.png
 
 # Tests, then the whole sign-off, then what stays open
-# signoff starts runs in the order of the specification's rows, which puts the layout flow last. Every run
-# of a group starts at once, so that on a two-core machine the flow does not wait for a free slot behind
-# forty shorter runs, and the kernel shares the cores among them.
-JOBS ?= 64
+# signoff starts runs in the order of the specification's rows, which puts the layout flow last. Twice as many
+# runs as cores keeps the cores busy. Every run of a group at once on two cores (64 jobs) made each ngspice deck
+# take twice its CPU time (CI run of commit 29b7cf6, stopped after 81 minutes), so the job count follows the cores.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 check: rtl test
 	signoff run -j $(JOBS) $(CONFIG)
 	@echo "signoff/pending:"

@@ -361,10 +361,10 @@ CTLE-output eye through the 17 dB cable                     88.7 mV, 0.735 UI   
 data sampler margin through the 17 dB cable, early, late    18.1 ps, 41.8 ps       schematic, the same run
 model agreement through the 17 dB cable, height, width      10.3 %, 12.8 %         model against schematic, the same run
 energy at tt                                                0.797 pJ/bit           schematic, release run of commit 2279e86
-routed logic                                                7,890 cells, 1,002 um2 routed layout, release run of commit
-                                                            in a 2,640 um2 core    2279e86
-setup and hold slack of the routed logic at the slow corner 119.7 ps, 12.8 ps      routed layout, the same run
-setup and hold slack of the routed logic at the fast corner 380.0 ps, 17.0 ps      routed layout, the same run
+routed logic                                                7,616 cells, 917.6 um2 routed layout, CI run of commit
+                                                            in a 2,344 um2 core    29b7cf6 on two cores
+setup and hold slack of the routed logic at the slow corner 94.0 ps, 15.2 ps       routed layout, the same run
+setup and hold slack of the routed logic at the fast corner 420.0 ps, 19.7 ps      routed layout, the same run
 =========================================================== ====================== ==========================================
 
 The figures of bench ``flow`` are timed with the flow's extracted parasitics of the routed logic (``6_final.spef``)

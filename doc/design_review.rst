@@ -177,3 +177,25 @@ the matching item stands in ``signoff/pending``.
      - Not fixed in the lane, whose best code is still 31. The gm-switched CTLE of row 18 put the best code at 25 at
        tt through the model, with eye heights within 3% of each other from code 20 to 29.
      - Project row ``best_code_range`` on bench ``blocks`` (pending with its figure).
+   * - 27
+     - Benches ``blocks`` and ``lane`` shared block runs through a folder keyed by a hash of the sources, so one bench
+       took another's results.
+     - Serious
+     - Each bench makes its own runs from the sources, and the lane makes only what its rows read: the block runs and
+       the fit at its corner, one training from code 0 and the transistor deck. The model rows at wire 2 run bench
+       ``blocks`` at wire 2.
+     - The Makefile and the benches name no shared folder. The bench tests run the lane's own pass, and bench
+       ``lane`` at tt printed the same figures as before (hand run through ``signoff sim``).
+   * - 28
+     - CI does not fit a two-core machine: about 300 CPU minutes would take over 150 minutes against CI's 120.
+     - Serious
+     - The layout fault is caught after synthesis, the flow's settings cut its time by about a third, and every
+       time-out allows for two cores. Not closed: the benches run alone still add up to about 210 CPU minutes.
+     - Not covered yet. The CI run of commit 29b7cf6 limited to two cores was stopped after 81 minutes (README, run
+       time), and ``ci_time`` stands in ``signoff/pending``.
+   * - 34
+     - Each lane run repeats all of bench ``blocks``.
+     - Serious
+     - The lane pass makes the block runs, the fit, one training and the deck, and bench ``blocks`` keeps both
+       starts, the offsets, the opening and the 17 dB run.
+     - Bench ``lane`` prints its block runs' and its deck's CPU time (README, run time).

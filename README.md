@@ -183,7 +183,8 @@ as `make check` does, with the release bars. It took 50 minutes 7 s of wall time
 user and system) on 8 cores. Silicon figures are schematic simulations in ngspice with junction areas and estimated
 wire loads. Nothing is extracted. Figures marked model come from the link model fitted in the same bench run, and
 the flow figures from the routed logic. The cable is a bench model. `doc/datasheet.rst` gives every row at each
-corner from the same run, in tables that `scripts/datasheet_tables.py` writes from its run folder.
+corner from the same run, in tables that `scripts/datasheet_tables.py` writes from its run folder. The flow's
+figures come from the CI run of commit 29b7cf6, after the flow's settings changed for run time (see below).
 
 `.ci/run` on a clean clone of commit f7e43ef, which adds the datasheet and the README's figures to commit 2279e86,
 ended `SIGNOFF OPEN` on 2026-12-21 after 49 minutes 36 s of wall time and 290.8 CPU minutes on 8 cores (spec 61 of
@@ -247,8 +248,8 @@ the new preset values before a training case writes its start code, so the train
 | logic_failures, logic_cases | 0 failures in 22 cases | RTL in Icarus | 0, at least 8 | met |
 | logic_reset_unknowns | 0 unknown output bits after reset | RTL in Icarus | 0 | met |
 | logic_false_locks, logic_beyond_reach_flagged | 0 ready and 2 time-out flags beyond reach | RTL in Icarus | 0, at least 1 | met |
-| flow_setup_slack | 119.7 ps at the slow corner (380.0 at the fast) | routed layout | at least 0 ps | met |
-| flow_hold_slack | 12.8 ps at the slow corner (17.0 at the fast) | routed layout | at least 0 ps | met |
+| flow_setup_slack | 94.0 ps at the slow corner (420.0 at the fast), CI run of commit 29b7cf6 | routed layout | at least 0 ps | met |
+| flow_hold_slack | 15.2 ps at the slow corner (19.7 at the fast), CI run of commit 29b7cf6 | routed layout | at least 0 ps | met |
 | flow_route_violations | 0 | routed layout | 0 | met |
 | flow_derate | 5 %, early and late | routed layout | at least 5 % | met |
 | flow_word_clock, flow_half_word_clock | 1,332 ps and 666 ps | routed layout | at most 1,333.4 and 666.7 ps | met |
@@ -409,20 +410,23 @@ bench took 1,005 CPU s and 855 s of wall time, the lane deck 674 CPU s.
 
 ### Layout of the logic
 
-Bench `flow` in the same run (routed layout, the flow's extracted parasitics):
+Bench `flow` in the CI run of commit 29b7cf6 on two cores (routed layout, the flow's extracted parasitics). The
+release run's flow, before the settings for run time, gave 119.7 and 380.0 ps of setup slack, 12.8 and 17.0 ps of
+hold slack and 7,890 cells of 1,002 um2 in a core of 2,640 um2.
 
 | figure | slow corner | fast corner |
 |---|---|---|
-| worst setup slack | 119.7 ps | 380.0 ps |
-| worst hold slack | 12.8 ps | 17.0 ps |
+| worst setup slack | 94.0 ps | 420.0 ps |
+| worst hold slack | 15.2 ps | 19.7 ps |
 | router violations | 0 | |
 | derate, early and late | 5 % | 5 % |
 | word clock and clk_half periods held | 1,332 ps, 666 ps | 1,332 ps, 666 ps |
-| cells, cell area, core | 7,890 cells, 1,002 um2 in 2,640 um2 (35 %) | |
+| cells, cell area, core | 7,616 cells, 917.6 um2 in 2,343.6 um2 (39 %) | |
 
 The slow corner closes only with SLVT cells beside RVT and without the kit's full-adder mapping, which left the
-clock loop's update a ripple chain of full adders (design failures, layout of the logic). The routed logic is
-drawn in `doc/plots/routed_logic.png` (`scripts/plot_routed_logic.py`, from that run's GDS).
+clock loop's update a ripple chain of full adders (design failures, layout of the logic). ABC's area script, chosen
+for the flow's run time, maps fewer cells and leaves the slow corner with less setup slack than the release run. The routed logic in
+`doc/plots/routed_logic.png` (`scripts/plot_routed_logic.py`) is drawn from the release run's GDS.
 
 ### Sampler and interpolator
 
@@ -435,33 +439,43 @@ While the sampler clock is low, the held output drooped from 0.70 V to about 0.5
 sharing with the demux's first-stage pass gate while only the 1-fin keepers hold q (hand run of bench `sampler`). It
 is not counted in the resolve time, and the lane's demux margins above include it.
 
-### Bench CPU time
+### Run time
 
-Each bench prints its own CPU time, ngspice and Icarus included (`bench_cpu_s`). The aims are 6 CPU minutes for a
-run of bench `blocks` and 18 for a run of bench `lane`.
+Each bench makes its own block runs now, the lane pass makes only the block runs, the fit, one training and its
+deck, the layout fault stops after synthesis, and the flow's settings cut its own time by about a third. The whole of
+CI with these changes has not yet run to its end, on either machine size.
 
-| bench | tt | ss | ff | ss, -40 C | wire 2 (tt, ss, ff) | aim |
-|---|---|---|---|---|---|---|
-| blocks | 371 s | 349 s | 482 s | | | 360 s |
-| lane | 694 s | 668 s | 743 s | 1,097 s | 1,017, 964, 1,145 s | 1,080 s |
-| sampler | | 112 to 136 s, wire 1 and 2 | | | | |
-| interpolator | | 238 to 281 s, wire 1 and 2 | | | | |
-| logic | 166 s of Icarus, no corner | | | | | |
-| flow | 2,275 s on 4 threads, no corner | | | | | |
+`.ci/run` on a clean clone of commit 29b7cf6, limited to two cores (`taskset -c 0,1`) with an empty HOME and
+`make check` starting every run of a group at once (64 jobs), was stopped by hand after 81 minutes, with the lanes'
+transistor decks just begun. By then the two cores had spent about 157 CPU minutes. Bench `flow` had ended in 57
+minutes of wall time and 1,506 CPU s with every flow row met (figures above), bench `sampler` in 143 to 152 CPU s a
+run, and every run of benches `rx_input`, `ctle`, `dividers` and `channel`. With some hundred runnable threads on two
+cores, every ngspice deck took about twice the CPU time it takes alone (the lane's clock-path run 91.5 CPU s against
+44.8, the CTLE transient 53.6 against 20.4, each detector draw 3.8 against 1.8), so `make check` is back to twice
+as many runs as cores. The time-outs allow 100 minutes a run.
 
-In this run signoff ran twice as many benches as cores, benches `blocks` and `lane` ran up to four ngspice runs each
-side by side, and the layout flow ran on four threads beside them, so every run shared the cores with many others.
-Bench `lane` at tt, ss and ff took its block runs from bench `blocks` at the same corner, and its figure there is
-nearly all the lane deck, which alone took 654 to 748 CPU s. The lanes took 1,400 to 1,649 s of wall time. Both aims
-are missed, which is listed in `signoff/pending`. At ff most detector offset draws stall at a 10 ps largest time
-step, so the draws of a group after the first stall start at 5 ps.
+Run alone on this machine, with other work on other cores, the benches took (CPU s a run):
 
-Bench `lane` now makes its own block runs and one training, and its deck runs 0.2 ns longer than before at tt. At tt
-and 25 °C on commit ed16c98, run by hand beside other runs, it took 848 CPU s: 256 in the block runs, 562 in
-the lane deck (10,153 time points) and the rest in the training and the analysis. It printed the same 75 lane
-figures as the bench before the change, which took 766 CPU s on a less loaded machine (159 in the block runs, 553
-in the deck, 10,082 time points). Bench `blocks` at tt on the same commit printed the same figures as before, in
-311 CPU s against 198.
+| bench | runs in CI | CPU s a run | source |
+|---|---|---|---|
+| lane | 7 | 766 at tt (553 of it the deck, 159 the block runs) | `signoff sim` on commit 2e31c06 |
+| blocks | 6 | 198 at tt, 390 at ss | `signoff sim` on commits 2e31c06 and 2195a4e |
+| flow | 1 | 1,498 | `signoff sim` on commit ef81e5a |
+| interpolator | 4 | 226 to 342 | `signoff sim` on commit 2195a4e |
+| sampler | 4 | 130 | the same |
+| ctle | 7 | 45 | the same |
+| dividers | 6 | 38 | the same |
+| logic | 1 | 145 | the same |
+| channel, rx_input | 1 and 6 | 36 in all | the same |
+
+With bench `blocks` taken at about 480 CPU s at ff, as in the release run, those add up to about 190 CPU minutes
+for the spec group, and the faults (bench `blocks` three times, `sampler` twice, `logic` and the short flow) to
+about 20 more, so CI still stands a little over its aim of 200 CPU minutes before the cost of sharing the cores.
+Bench `lane` keeps its aim of 18 CPU minutes a run at tt, while bench `blocks` took 390 CPU s at ss against its aim
+of 6 minutes. The lane deck's step stays at 3 ps:
+at 4 ps the deck took 24 % less CPU time, but its sampler margins moved by 0.4 ps and two demux setup margins by 3 to
+4 ps, against 0.5 ps between 3 and 1.5 ps (hand runs of copies of the tt deck). Saving only the vectors that the
+bench reads cut the deck's memory from 540 to 82 MB and its CPU time by under 4 %.
 
 ### Crossed corners
 
@@ -503,7 +517,7 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 | `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 14 CPU minutes a run |
 | `make blocks-plots` | runs bench `blocks` at the typical corner and draws the training trace and the bathtub into `doc/plots/`; about 4 CPU minutes |
 | `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 9 CPU minutes |
-| `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with every run of a group started at once, and prints `signoff/pending` |
+| `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
 | `make release` | the same runs as `make check` with the release bars (`signoff run --release`), at which nothing may stand open |
 | `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes |
 | `make flow` | bench `flow` (the logic through OpenROAD-flow-scripts) and the drawing of the routed logic into `doc/plots/routed_logic.png`; about 25 CPU minutes on two threads, 17 minutes of wall time |
