@@ -459,7 +459,7 @@ Run alone on this machine, with other work on other cores, the benches took (CPU
 | bench | runs in CI | CPU s a run | source |
 |---|---|---|---|
 | lane | 7 | 766 at tt (553 of it the deck, 159 the block runs) | `signoff sim` on commit 2e31c06 |
-| blocks | 6 | 198 at tt, 390 at ss | `signoff sim` on commits 2e31c06 and 2195a4e |
+| blocks | 6 | 198 at tt, 390 at ss, 415 at ff with wire 2 | `signoff sim` on commits 2e31c06, 2195a4e and 7f3c970 |
 | flow | 1 | 1,498 | `signoff sim` on commit ef81e5a |
 | interpolator | 4 | 226 to 342 | `signoff sim` on commit 2195a4e |
 | sampler | 4 | 130 | the same |
@@ -468,7 +468,7 @@ Run alone on this machine, with other work on other cores, the benches took (CPU
 | logic | 1 | 145 | the same |
 | channel, rx_input | 1 and 6 | 36 in all | the same |
 
-With bench `blocks` taken at about 480 CPU s at ff, as in the release run, those add up to about 190 CPU minutes
+With bench `blocks` taken at about 420 CPU s at ff, those add up to about 190 CPU minutes
 for the spec group, and the faults (bench `blocks` three times, `sampler` twice, `logic` and the short flow) to
 about 20 more, so CI still stands a little over its aim of 200 CPU minutes before the cost of sharing the cores.
 Bench `lane` keeps its aim of 18 CPU minutes a run at tt, while bench `blocks` took 390 CPU s at ss against its aim
