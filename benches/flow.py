@@ -35,7 +35,6 @@ read_db {odb}
 read_sdc {sdc}
 
 report_clock_properties
-report_checks -path_delay max -digits 1
 """
 
 TIMING_TCL = """\

@@ -446,8 +446,10 @@ deck, the layout fault stops after synthesis, and the flow's settings cut its ow
 CI with these changes has not yet run to its end, on either machine size.
 
 `.ci/run` on a clean clone of commit 29b7cf6, limited to two cores (`taskset -c 0,1`) with an empty HOME and
-`make check` starting every run of a group at once (64 jobs), was stopped by hand after 81 minutes, with the lanes'
-transistor decks just begun. By then the two cores had spent about 157 CPU minutes. Bench `flow` had ended in 57
+`make check` starting every run of a group at once (64 jobs), had its benches' processes killed by hand after 81
+minutes, with the lanes' transistor decks just begun. By then the two cores had spent about 157 CPU minutes. signoff
+itself went on, counted the killed runs as failures (spec group `ERROR`, 21 of 64 items in 4,798 s) and was stopped
+in the fault group, so the run has no verdict on the design. Bench `flow` had ended in 57
 minutes of wall time and 1,506 CPU s with every flow row met (figures above), bench `sampler` in 143 to 152 CPU s a
 run, and every run of benches `rx_input`, `ctle`, `dividers` and `channel`. With some hundred runnable threads on two
 cores, every ngspice deck took about twice the CPU time it takes alone (the lane's clock-path run 91.5 CPU s against
