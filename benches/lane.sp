@@ -75,9 +75,14 @@ cload_c1p5d c1p5d vss 2f
 cload_hp hp vss 2f
 cload_lp lp vss 2f
 
-* transient: print step, stop time, largest step and solver
+* transient: print step, stop time, largest step, step control and solver
+* Against a 1.5 ps largest step, 3 ps at the default trtol of 7 moved the margins at tt by up to 3.2 ps (one demux
+* setup margin; 0.5 ps at the samplers). 3.5 ps with trtol 3 moved them by up to 1.3 ps (0.6 ps at the samplers)
+* in 8 % fewer iterations at tt and 5 % at ff, since the truncation error then sets the step on the edges. 4 ps
+* stalled at ff at 0.56 ns on either solver at trtol 2 to 4 (hand runs of copies of the bench's decks).
 .option noinit klu
-.tran 1p {lane_stop} 0 3p
+.option trtol=3
+.tran 1p {lane_stop} 0 3.5p
 
 * signals that the bench reads
 .save v(xlane.ctlep) v(xlane.ctlen) v(xlane.lap) v(xlane.lan) v(xlane.clkd) v(xlane.clkdb) v(c1p5d) i(vdd)

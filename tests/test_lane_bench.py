@@ -212,7 +212,8 @@ def test_lane_deck_clocks_start_where_the_analysis_expects():
 
 def test_lane_deck_keeps_its_solver_where_the_retry_finds_it():
     assert spice.KLU_OPTION in lane.DECK.read_text().splitlines()
-    assert deck_statements(".tran ") == [".tran 1p {lane_stop} 0 3p"]
+    assert deck_statements(".tran ") == [".tran 1p {lane_stop} 0 3.5p"]
+    assert ".option trtol=3" in lane.DECK.read_text().splitlines()
 
 
 @pytest.mark.parametrize("cable", ["14", "17"])
