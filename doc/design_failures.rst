@@ -316,16 +316,16 @@ Detector draw with no operating point at ss and -40 C
 Block runs one after another
    Bench ``blocks`` ran its decks one at a time, about 6 CPU minutes a corner, and in the fault group the detector
    fault's three runs of it set the group's wall time at about 7 minutes. The block runs do not depend on each other,
-   except the CTLE transient on the AC run, so they now run side by side, with the detector's 30 offset draws split
-   into four groups in seed order. A bench now runs one ngspice at a time for every four cores it may use (two on
-   eight cores, one on two), because with every bench starting four or more at once, the two-core CI run of commit
-   29b7cf6 kept some hundred threads runnable and each deck took about twice its CPU time alone. Through ``signoff sim`` at tt,
-   with other runs on the machine, bench ``blocks`` took 171 s of wall time and 366 CPU s, and printed the same
-   figures as before. One deck at a time, its wall time was about its CPU time, 314 to 394 s in the last CI runs.
-   With this and twice as many signoff runs as cores, CI on a clean clone of commit 242a2a3 took 33 minutes 6 s with
-   the wire-2 runs added, against 37 minutes 29 s at commit 795bad1 without them, but 226.9 CPU minutes against 205.0,
-   because many runs at once made the same decks cost more CPU time. Benches ``blocks`` and ``lane`` at the same corner
-   made the same block runs, so under ``make check`` they now make them once between them.
+   except the CTLE transient on the AC run, so they now run side by side, with the detector's 30 offset draws split into
+   four groups in seed order. A bench now runs one ngspice at a time for every four cores it may use (two on eight
+   cores, one on two), because with every bench starting four or more at once, the two-core CI run of commit 29b7cf6
+   kept some hundred threads runnable and each deck took about twice its CPU time alone. Through ``signoff sim`` at tt,
+   with other runs on the machine, bench ``blocks`` took 171 s of wall time and 366 CPU s, and printed the same figures
+   as before. One deck at a time, its wall time was about its CPU time, 314 to 394 s in the last CI runs. With this and
+   twice as many signoff runs as cores, CI on a clean clone of commit 242a2a3 took 33 minutes 6 s with the wire-2 runs
+   added, against 37 minutes 29 s at commit 795bad1 without them, but 226.9 CPU minutes against 205.0, because many runs
+   at once made the same decks cost more CPU time. Benches ``blocks`` and ``lane`` at the same corner made the same
+   block runs, so under ``make check`` they now make them once between them.
 
 Block runs shared between benches
    From commit 1bc4211, benches ``blocks`` and ``lane`` at the same corner made one set of block runs under ``make
@@ -378,6 +378,16 @@ Flow run time
    maps about 3 % fewer cells, and the final report leaves out the IR drop that the bench does not read. The flow then
    took 1,498 CPU s and 17 minutes 20 s of wall time, with 94.0 ps of setup slack at the slow corner (119.7 before,
    because of the area script) and 15.2 ps of hold slack (hand runs through ``signoff sim`` beside other runs).
+
+CI on two cores past its cut
+   ``.ci/run`` on a clean clone of commit 44b5d7c, limited to two cores, ended ``SIGNOFF OPEN`` after 2 hours 2 minutes
+   30 s and 228.1 CPU minutes, past CI's 120 minutes on such a machine. Bench ``lane`` took 48 % of it: each of its
+   seven runs spent 620 to 712 CPU s in the transistor deck and 241 to 334 s in its block runs. Sharing a core cost
+   little CPU time (hand runs during that run): the same clock-path deck took 78.6 CPU s alone, 72 s each with two on
+   one core, and 80 s each on two cores, while it took 44.8 s on the same machine in an earlier session, so the earlier
+   sums of CPU time per bench undercounted what a run costs now. The fix lies in the lane: about 5 ns of each deck is
+   the cable's flight, during which the whole lane is simulated at the full step before any bit arrives, and the lane's
+   block runs repeat at seven corners.
 
 ngspice crash in the CTLE deck at ff
    In the CI run of commit f7e43ef, ngspice exited with signal 11 in bench ``ctle``'s deck at ff, during the code-31

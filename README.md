@@ -173,7 +173,8 @@ cable's flight bound. The deck, its includes and `lane.txt` are left in `build/l
 
 Every bench makes its own runs from the sources, and no file carries a figure from one bench or one run to another.
 Benches `blocks` and `lane` at the same corner therefore both make the block runs, each running its independent
-block decks side by side, at most four single-threaded ngspice runs at once.
+block decks side by side. Each ngspice run is single-threaded, and a bench runs one at a time for every four cores
+that it may use, and at least one: two on 8 cores, one on 2, while `make check` runs twice as many benches as cores.
 
 ## Results
 
@@ -184,7 +185,9 @@ user and system) on 8 cores. Silicon figures are schematic simulations in ngspic
 wire loads. Nothing is extracted. Figures marked model come from the link model fitted in the same bench run, and
 the flow figures from the routed logic. The cable is a bench model. `doc/datasheet.rst` gives every row at each
 corner from the same run, in tables that `scripts/datasheet_tables.py` writes from its run folder. The flow's
-figures come from the CI run of commit 29b7cf6, after the flow's settings changed for run time (see below).
+figures come from the CI run of commit 29b7cf6, after the flow's settings changed for run time (see below). The lane's
+figures (PRBS7 errors and bits, CTLE eye, energy, model agreement and the margins below) come from the two-core CI run
+of commit 44b5d7c, after the lane deck's largest step changed from 3 to 3.5 ps with trtol 3.
 
 `.ci/run` on a clean clone of commit f7e43ef, which adds the datasheet and the README's figures to commit 2279e86,
 ended `SIGNOFF OPEN` on 2026-12-21 after 49 minutes 36 s of wall time and 290.8 CPU minutes on 8 cores (spec 61 of
@@ -236,15 +239,15 @@ the new preset values before a training case writes its start code, so the train
 | errors_17db | 0 errors in 999,744 bits at tt, ss and ff, adapted from the 17 dB preset | model and RTL | 0 | stretch, met |
 | prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0 errors, at least 254 bits | met |
 | prbs, prbs_bits | 0 errors in 264 bits at tt, ss and ff | schematic | 0 errors, at least 254 bits | met |
-| ctle_eye_height | 93.6 mV at ff (93.6 to 140.7) | schematic | at least 50 mV | met |
-| ctle_eye_width | 0.763 UI at ff (0.763 to 0.859) | schematic | at least 0.5 UI | met |
+| ctle_eye_height | 93.6 mV at ff (93.6 to 140.9) | schematic | at least 50 mV | met |
+| ctle_eye_width | 0.762 UI at ff (0.762 to 0.859) | schematic | at least 0.5 UI | met |
 | energy | 0.797 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met |
-| model_eye_height | 13.6 % at tt (4.3 to 13.6) | model against schematic | at most 20 % | met |
-| model_eye_width | 9.0 % at ff (3.7 to 9.0) | model against schematic | at most 20 % | met |
+| model_eye_height | 13.7 % at tt (4.1 to 13.7) | model against schematic | at most 20 % | met |
+| model_eye_width | 9.3 % at ff (3.9 to 9.3) | model against schematic | at most 20 % | met |
 | prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss and -40 C | schematic | 0 errors, at least 254 bits | met |
-| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 168.8 mV and 0.858 UI at ss and -40 C | schematic | 50 mV, 0.5 UI | met |
+| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 169.0 mV and 0.857 UI at ss and -40 C | schematic | 50 mV, 0.5 UI | met |
 | prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at tt, ss and ff with wire = 2 | schematic | 0 errors, at least 254 bits | met |
-| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 93.5 mV and 0.764 UI at ff with wire = 2 | schematic | 50 mV, 0.5 UI | met |
+| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 93.6 mV and 0.763 UI at ff with wire = 2 | schematic | 50 mV, 0.5 UI | met |
 | logic_failures, logic_cases | 0 failures in 22 cases | RTL in Icarus | 0, at least 8 | met |
 | logic_reset_unknowns | 0 unknown output bits after reset | RTL in Icarus | 0 | met |
 | logic_false_locks, logic_beyond_reach_flagged | 0 ready and 2 time-out flags beyond reach | RTL in Icarus | 0, at least 1 | met |
@@ -275,7 +278,7 @@ trainings before its transistor run.
 | adapt_from_code0_wire2x, adapt_from_code31_wire2x | 0 codes at tt, ss and ff | model and RTL | at most 2 codes | met against the end stop |
 | adapt_words_wire2x | 6,506 words | model and RTL | at most 20,000 | met |
 | opening_1e12_wire2x | 0.486 UI at ff (0.486 to 0.617) | model and RTL | at least 0.25 UI | met |
-| model_eye_height_wire2x, model_eye_width_wire2x | 13.5 % at tt, 8.9 % at ff | model against schematic | at most 20 % | met |
+| model_eye_height_wire2x, model_eye_width_wire2x | 13.6 % at tt, 9.1 % at ff | model against schematic | at most 20 % | met |
 | divider_alignment_wire2x | 0 misaligned, edge lag 19.8 ps at ss (19.8 to 32.5) | schematic | 0 | met |
 
 The adaptation rows pass only against the end stop. The lane's CTLE gives its best eye through the 14 dB cable at
@@ -289,24 +292,28 @@ cable are model figures.
 
 ### Margins at wire 1 and wire 2
 
-Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, from the same run, as
-printed by `scripts/margin_table.py` from its run folder (schematic, except the rows marked model). The lane at ss and
--40 C runs at wire 1 only. The script now reads the model rows from bench `blocks`, which does not run at ss and
--40 C, so that column shows no model figure. In the release run they came from bench `lane`.
+Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, as printed by
+`scripts/margin_table.py` from the run folder of the two-core CI run of commit 44b5d7c (run time, below), after the lane
+deck's step changed to 3.5 ps with trtol 3 (schematic, except the rows marked model). The lane at ss and -40 C runs at
+wire 1 only. The script reads the model rows from bench `blocks`, which does not run at ss and -40 C, so that column
+shows no model figure. Against the release run, the smallest demux setup margins moved by up to 2.4 ps (at tt, 72.3 to
+74.2 ps with wire 1, where a 1.5 ps step gives 75.5 ps, and 77.0 to 74.6 ps with wire 2), the hold margins and the
+sampler margins by up to 0.2 ps, the CTLE eye by up to 0.2 mV and 0.002 UI, and the model's eye errors by up to 0.3
+points. The second table is unchanged.
 
 | figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | ss, -40 C, wire 1 |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors in bits | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 |
-| CTLE eye height | 121.8 mV | 122.5 mV | 140.7 mV | 140.5 mV | 93.6 mV | 93.5 mV | 168.8 mV |
-| CTLE eye width | 0.836 UI | 0.835 UI | 0.859 UI | 0.859 UI | 0.763 UI | 0.764 UI | 0.858 UI |
-| data sampler margin, early | 25.6 ps | 25.6 ps | 22.9 ps | 15.9 ps | 23.2 ps | 18.4 ps | 20.5 ps |
-| data sampler margin, late | 43.3 ps | 43.2 ps | 47.7 ps | 54.9 ps | 39.6 ps | 44.4 ps | 50.6 ps |
-| smallest demux setup margin | 72.3 ps | 77.0 ps | 75.0 ps | 76.7 ps | 77.7 ps | 79.1 ps | 78.2 ps |
-| smallest demux hold margin | 24.1 ps | 29.4 ps | 32.0 ps | 39.5 ps | 18.4 ps | 22.2 ps | 28.7 ps |
-| model error, eye height | 13.6 % | 13.5 % | 4.3 % | 3.9 % | 5.0 % | 5.9 % | 5.8 % |
-| model error, eye width | 3.7 % | 3.7 % | 4.2 % | 4.2 % | 9.0 % | 8.9 % | 2.4 % |
-| opening at 1e-12 (model) | 0.571 UI | 0.568 UI | 0.617 UI | 0.617 UI | 0.483 UI | 0.486 UI | 0.620 UI |
-| adapted code error from 0 and 31 (model) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 1, 0 |
+| CTLE eye height | 121.7 mV | 122.4 mV | 140.9 mV | 140.7 mV | 93.6 mV | 93.6 mV | 169.0 mV |
+| CTLE eye width | 0.834 UI | 0.834 UI | 0.859 UI | 0.860 UI | 0.762 UI | 0.763 UI | 0.857 UI |
+| data sampler margin, early | 25.4 ps | 25.4 ps | 22.7 ps | 15.8 ps | 23.3 ps | 18.5 ps | 20.4 ps |
+| data sampler margin, late | 43.4 ps | 43.3 ps | 47.9 ps | 55.0 ps | 39.8 ps | 44.6 ps | 50.8 ps |
+| smallest demux setup margin | 74.2 ps | 74.6 ps | 75.4 ps | 76.8 ps | 79.3 ps | 80.1 ps | 78.0 ps |
+| smallest demux hold margin | 24.1 ps | 29.5 ps | 32.1 ps | 39.6 ps | 18.5 ps | 22.3 ps | 28.8 ps |
+| model error, eye height | 13.7 % | 13.6 % | 4.1 % | 3.7 % | 4.9 % | 5.7 % | 5.7 % |
+| model error, eye width | 3.9 % | 3.9 % | 4.2 % | 4.1 % | 9.3 % | 9.1 % | 2.5 % |
+| opening at 1e-12 (model) | 0.571 UI | 0.568 UI | 0.617 UI | 0.617 UI | 0.483 UI | 0.486 UI | not run |
+| adapted code error from 0 and 31 (model) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | not run |
 
 The data sampler margin is the distance from the sampling clock edge to the nearest limiter-output crossing, on the
 early and the late side. The demux margins are the smallest setup and hold over the four handovers of each of the four
@@ -324,13 +331,13 @@ demultiplexers (`demux_*` figures of bench `lane`).
 | CTLE boost at code 31 | 11.54 dB | 11.43 dB | 9.31 dB | 9.22 dB |
 
 With doubled wires the slow corner's resolve time grows by 9 to 11 ps and keeps 7.4 ps to its limit, and the early
-sampler margin at ss falls from 22.9 to 15.9 ps. The word-latch hold is the smallest demux margin everywhere, least at
-ff (18.4 ps).
+sampler margin at ss falls from 22.7 to 15.8 ps. The word-latch hold is the smallest demux margin everywhere, least at
+ff (18.5 ps).
 
 ### Lane at every corner
 
-Bench `lane` in the same run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the model
-sampler margins).
+Bench `lane` in the release run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the model
+sampler margins). The two-core CI run of commit 44b5d7c printed the same figures to these digits.
 
 | corner | CTLE, swing, PI code | model sampler margin early, late | energy |
 |---|---|---|---|
@@ -441,43 +448,42 @@ is not counted in the resolve time, and the lane's demux margins above include i
 
 ### Run time
 
-Each bench makes its own block runs now, the lane pass makes only the block runs, the fit, one training and its
-deck, the layout fault stops after synthesis, and the flow's settings cut its own time by about a third. The whole of
-CI with these changes has not yet run to its end, on either machine size.
+Each bench makes its own block runs, the lane pass makes only the block runs, the fit, one training and its deck,
+the layout fault stops after synthesis, the flow's settings cut its own time by about a third, a bench runs one
+ngspice at a time for every four cores, and the lane deck steps at most 3.5 ps with trtol 3.
 
-`.ci/run` on a clean clone of commit 29b7cf6, limited to two cores (`taskset -c 0,1`) with an empty HOME and
-`make check` starting every run of a group at once (64 jobs), had its benches' processes killed by hand after 81
-minutes, with the lanes' transistor decks just begun. By then the two cores had spent about 157 CPU minutes. signoff
-itself went on, counted the killed runs as failures (spec group `ERROR`, 21 of 64 items in 4,798 s) and was stopped
-in the fault group, so the run has no verdict on the design. Bench `flow` had ended in 57
-minutes of wall time and 1,506 CPU s with every flow row met (figures above), bench `sampler` in 143 to 152 CPU s a
-run, and every run of benches `rx_input`, `ctle`, `dividers` and `channel`. With some hundred runnable threads on two
-cores, every ngspice deck took about twice the CPU time it takes alone (the lane's clock-path run 91.5 CPU s against
-44.8, the CTLE transient 53.6 against 20.4, each detector draw 3.8 against 1.8), so `make check` is back to twice
-as many runs as cores. The time-outs allow 100 minutes a run.
+`.ci/run` on a clean clone of commit 44b5d7c, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches
+at once and each bench one ngspice at a time), with an empty HOME and the machine's other six cores idle, ended
+`SIGNOFF OPEN` on 2026-12-21 after **2 hours 2 minutes 30 s** of wall time and **228.1 CPU minutes** (13,539 s user
+and 149 s system, `/usr/bin/time`): spec 61 of 64 items (6,255 s), faults 4 of 4 (991 s), 293 pytest cases. It
+misses both aims: 110 minutes on two cores, and so CI's 120-minute cut, and 200 CPU minutes. The three open spec
+items are the CTLE rows of `signoff/pending`. Each bench's share, from the `bench_cpu_s` that each command bench
+prints (every CPU second of the bench, its ngspice runs and the logic simulator included):
 
-Run alone on this machine, with other work on other cores, the benches took (CPU s a run):
-
-| bench | runs in CI | CPU s a run | source |
+| bench | runs | CPU s | CPU s a run |
 |---|---|---|---|
-| lane | 7 | 766 at tt (553 of it the deck, 159 the block runs) | `signoff sim` on commit 2e31c06 |
-| blocks | 6 | 198 at tt, 390 at ss, 415 at ff with wire 2 | `signoff sim` on commits 2e31c06, 2195a4e and 7f3c970 |
-| flow | 1 | 1,498 | `signoff sim` on commit ef81e5a |
-| interpolator | 4 | 226 to 342 | `signoff sim` on commit 2195a4e |
-| sampler | 4 | 130 | the same |
-| ctle | 7 | 45 | the same |
-| dividers | 6 | 38 | the same |
-| logic | 1 | 145 | the same |
-| channel, rx_input | 1 and 6 | 36 in all | the same |
+| lane | 7 | 6,593 | 882 to 1,063, of which the deck 620 to 712 and the block runs 241 to 334 |
+| blocks | 6 | 2,031 | 256 (ss, wire 2) to 446 (ff) |
+| flow | 1 | 1,279 | 1,497 s of wall time |
+| interpolator | 4 | 1,135 | 232 to 327 |
+| sampler | 4 | 464 | 98 to 134 |
+| faults: `blocks` for `detector_band_cap` | 3 | 898 | 235 to 413 |
+| faults: `sampler` for `sampler_tail_cut` | 2 | 191 | |
+| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 46 | 72 s of wall time |
+| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 1,051 | |
 
-With bench `blocks` taken at about 420 CPU s at ff, those add up to about 190 CPU minutes
-for the spec group, and the faults (bench `blocks` three times, `sampler` twice, `logic` and the short flow) to
-about 20 more, so CI still stands a little over its aim of 200 CPU minutes before the cost of sharing the cores.
-Bench `lane` keeps its aim of 18 CPU minutes a run at tt, while bench `blocks` took 390 CPU s at ss against its aim
-of 6 minutes. The lane deck's step stays at 3 ps:
-at 4 ps the deck took 24 % less CPU time, but its sampler margins moved by 0.4 ps and two demux setup margins by 3 to
-4 ps, against 0.5 ps between 3 and 1.5 ps (hand runs of copies of the tt deck). Saving only the vectors that the
-bench reads cut the deck's memory from 540 to 82 MB and its CPU time by under 4 %.
+The lane is 48 % of the whole. The runs at wire 2, started later in the same run, took 20 to 30 % less CPU time
+than the same benches at wire 1 (bench `blocks` 271 against 376 CPU s at tt, bench `interpolator` 240 against 327),
+and the same clock-path deck took 44.8 CPU s on this machine in an earlier session and 72 to 81 s on an idle core
+during this one, so CPU time here moves with the host's load by more than the changes above save. The lane deck's
+new step took 8 % fewer iterations at tt and 5 % at ff. The landing CI run of commit 707a751 on 8 cores took 2,495 s
+(41 minutes 35 s) of wall time, against the 35-minute aim; its CPU time was not recorded.
+
+The deck's step: at 3 ps and the default trtol, nearly every time point sat at the largest step, and one demux setup
+margin was 3.2 ps from a 1.5 ps reference. At 3.5 ps with trtol 3 the truncation error sets the step on the edges,
+and every margin came within 1.3 ps of the reference (0.6 ps at the samplers). 4 ps stalled at ff (hand runs of copies
+of the decks; design failures, the lane deck at a larger time step). Saving only the vectors that the bench reads
+cut the deck's memory from 540 to 82 MB.
 
 ### Crossed corners
 
