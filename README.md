@@ -472,12 +472,13 @@ prints (every CPU second of the bench, its ngspice runs and the logic simulator 
 | faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 46 | 72 s of wall time |
 | the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 1,051 | |
 
-The lane is 48 % of the whole. The runs at wire 2, started later in the same run, took 20 to 30 % less CPU time
-than the same benches at wire 1 (bench `blocks` 271 against 376 CPU s at tt, bench `interpolator` 240 against 327),
-and the same clock-path deck took 44.8 CPU s on this machine in an earlier session and 72 to 81 s on an idle core
-during this one, so CPU time here moves with the host's load by more than the changes above save. The lane deck's
-new step took 8 % fewer iterations at tt and 5 % at ff. The landing CI run of commit 707a751 on 8 cores took 2,495 s
-(41 minutes 35 s) of wall time, against the 35-minute aim; its CPU time was not recorded.
+The lane is 48 % of the whole. The same clock-path deck of bench `blocks` took 44.8 CPU s at tt on this machine in
+an earlier session and 72 to 81 s during this run, alone on an idle core, two at once on one core or one on each of
+two cores (hand runs), so CPU time here moved with the host by more than the changes above save, while sharing a core
+cost little. At wire 2, bench `blocks` took 28 to 30 % less CPU time than at wire 1 and bench `interpolator` 27 %
+less, as it did in earlier hand runs. The lane deck's new step took 8 % fewer iterations at tt and 5 % at ff. The
+landing CI run of commit 707a751 on 8 cores took 2,495 s (41 minutes 35 s) of wall time, against the 35-minute aim;
+its CPU time was not recorded.
 
 The deck's step: at 3 ps and the default trtol, nearly every time point sat at the largest step, and one demux setup
 margin was 3.2 ps from a 1.5 ps reference. At 3.5 ps with trtol 3 the truncation error sets the step on the edges,
