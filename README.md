@@ -472,13 +472,16 @@ prints (every CPU second of the bench, its ngspice runs and the logic simulator 
 | faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 46 | 72 s of wall time |
 | the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 1,051 | |
 
-The lane is 48 % of the whole. The same clock-path deck of bench `blocks` took 44.8 CPU s at tt on this machine in
-an earlier session and 72 to 81 s during this run, alone on an idle core, two at once on one core or one on each of
-two cores (hand runs), so CPU time here moved with the host by more than the changes above save, while sharing a core
-cost little. At wire 2, bench `blocks` took 28 to 30 % less CPU time than at wire 1 and bench `interpolator` 27 %
-less, as it did in earlier hand runs. The lane deck's new step took 8 % fewer iterations at tt and 5 % at ff. The
-landing CI run of commit 707a751 on 8 cores took 2,495 s (41 minutes 35 s) of wall time, against the 35-minute aim;
-its CPU time was not recorded.
+The lane is 48 % of the whole. The same clock-path deck of bench `blocks` took 44.8 CPU s at tt on this machine in an
+earlier session and 72 to 81 s during this run, alone on an idle core, two at once on one core or one on each of two
+cores (hand runs), so CPU time here moved with the host by more than the changes above save, while sharing a core cost
+little. At wire 2, bench `blocks` took 28 to 30 % less CPU time than at wire 1 and bench `interpolator` 27 % less, as it
+did in earlier hand runs. The lane deck's new step took 8 % fewer iterations at tt and 5 % at ff. On 8 cores, `.ci/run`
+on a clean clone of commit aef1fa3, which changes only the README, the design docs and the reasons in `signoff/pending`
+after commit 44b5d7c, ended `SIGNOFF OPEN` after 35 minutes 21 s of wall time and 243.6 CPU minutes (spec 61 of 64
+items, 1,737 s; faults 4 of 4, 299 s), against aims of 35 minutes and 200 CPU minutes. Its lane took 6,775 CPU s, bench
+`blocks` 2,212, the flow 1,375 and bench `interpolator` 1,148. The landing CI run of commit 707a751 on 8 cores took 41
+minutes 35 s; its CPU time was not recorded.
 
 The deck's step: at 3 ps and the default trtol, nearly every time point sat at the largest step, and one demux setup
 margin was 3.2 ps from a 1.5 ps reference. At 3.5 ps with trtol 3 the truncation error sets the step on the edges,
