@@ -79,7 +79,7 @@ cload_lp lp vss 2f
 * Against a 1.5 ps largest step, 3 ps at the default trtol of 7 moved the margins at tt by up to 3.2 ps (one demux
 * setup margin; 0.5 ps at the samplers). 3.5 ps with trtol 3 moved them by up to 1.3 ps (0.6 ps at the samplers)
 * in 8 % fewer iterations at tt and 5 % at ff, since the truncation error then sets the step on the edges. 4 ps
-* stalled at ff at 0.56 ns on either solver at trtol 2 to 4 (hand runs of copies of the bench's decks).
+* stalled at ff at 0.56 ns at trtol 2, 3 and 4, and on Sparse at trtol 3 (hand runs of copies of the bench's decks).
 .option noinit klu
 .option trtol=3
 .tran 1p {lane_stop} 0 3.5p

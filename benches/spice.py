@@ -6,7 +6,6 @@ import resource
 import subprocess
 import sys
 import textwrap
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -39,15 +38,8 @@ COMPOSITES = {"ctle": "circuits/ctle.sp", "la": "circuits/la.sp", "pi": "circuit
 KLU_OPTION = ".option noinit klu"
 SPARSE_OPTION = ".option noinit sparse"
 
-# Independent decks of one bench are handed to this many threads side by side.
+# Independent decks of one bench run side by side, each a single-threaded ngspice, at most this many at once.
 DECK_WORKERS = 4
-
-# Each ngspice is single-threaded. make check runs twice as many benches as cores, so one bench runs one ngspice
-# for every four cores that this process may use, and at least one: two on eight cores, one on two. With every
-# bench starting four or more at once, the two-core CI run of commit 29b7cf6 kept some hundred threads runnable
-# and each deck took about twice its CPU time alone.
-NGSPICE_AT_ONCE = max(1, len(os.sched_getaffinity(0)) // 4)
-_NGSPICE_SLOTS = threading.BoundedSemaphore(NGSPICE_AT_ONCE)
 
 BENCH = Path(sys.argv[0]).stem or "bench"
 
@@ -109,7 +101,7 @@ def run_deck(setup, name, lines):
     deck.write_text("\n".join(lines + ending) + "\n")
     log_path = setup.folder / f"{name}.log"
     # the run's own CPU time from its own wait, since other decks may be running beside it
-    with _NGSPICE_SLOTS, open(log_path, "w") as output:
+    with open(log_path, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=setup.folder, stdout=output,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

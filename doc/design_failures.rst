@@ -179,17 +179,17 @@ Lane deck at a larger time step
    at 7.9 ns. A 1 fF wire capacitor on ``iref`` only moved the stop to 0.47 ns. The lane deck stays at 3 ps, and CI
    time was found in the schedule and in bench ``blocks`` instead.
 
-   Later, with the plain deck, the step was set against a 1.5 ps reference run of the tt deck (hand runs of copies
-   of the decks of the CI run of commit 29b7cf6, scored by the bench's own analysis). At 3 ps and the default trtol
-   of 7, the largest step set nearly every time point, and one demux setup margin (e270, first stage) was 3.2 ps off
-   the reference, the sampler margins 0.5 ps. With trtol 3, the truncation error sets the step on the edges: 4 ps
-   took 15 % fewer iterations at tt and moved the margins about as far as 3 ps did, but stalled at ff at 0.56 ns
-   (``Timestep too small`` on ``code4``) at trtol 2, 3 and 4 and on both solvers. 3.5 ps with trtol 3 came within
-   1.3 ps of the reference on every margin (0.6 ps at the samplers) in 8 % fewer iterations at tt and 5 % at ff,
-   and ran through at ff with wire 2 and at ss and -40 C, so the deck now uses it. A 20 or 40 ps largest step, at
-   trtol 7 or 3, was also tried on the 30 detector offset draws of bench ``blocks`` at tt and ss: at tt, 29 of 30 runs at
-   20 ps and all 30 at 40 ps exited non-zero, the two draws that gave a reading moved by one and two reading steps,
-   and at ss the first draw at 20 ps did not trip within 6 mV, so the draws keep their steps.
+   Later, with the plain deck, the step was set against a 1.5 ps reference run of the tt deck (hand runs of copies of
+   the decks of the CI run of commit 29b7cf6, scored by the bench's own analysis). At 3 ps and the default trtol of 7,
+   the largest step set nearly every time point, and one demux setup margin (e270, first stage) was 3.2 ps off the
+   reference, the sampler margins 0.5 ps. With trtol 3, the truncation error sets the step on the edges: 4 ps took 15 %
+   fewer iterations at tt and moved the margins about as far as 3 ps did, but stalled at ff at 0.56 ns (``Timestep too
+   small`` on ``code4``) at trtol 2, 3 and 4, and on the Sparse solver at trtol 3. 3.5 ps with trtol 3 came within 1.3
+   ps of the reference on every margin (0.6 ps at the samplers) in 8 % fewer iterations at tt and 5 % at ff, and ran
+   through at ff with wire 2 and at ss and -40 C, so the deck now uses it. A 20 or 40 ps largest step, at trtol 7 or 3,
+   was also tried on the 30 detector offset draws of bench ``blocks`` at tt and ss: at tt, 29 of 30 runs at 20 ps and
+   all 30 at 40 ps exited non-zero, the two draws that gave a reading moved by one and two reading steps, and at ss the
+   first draw at 20 ps did not trip within 6 mV, so the draws keep their steps.
 
 Pulse pick summed noise
    The first pulse-response pick summed the magnitude of every cursor over the whole 100 ns record, so the numerical
@@ -316,16 +316,17 @@ Detector draw with no operating point at ss and -40 C
 Block runs one after another
    Bench ``blocks`` ran its decks one at a time, about 6 CPU minutes a corner, and in the fault group the detector
    fault's three runs of it set the group's wall time at about 7 minutes. The block runs do not depend on each other,
-   except the CTLE transient on the AC run, so they now run side by side, with the detector's 30 offset draws split into
-   four groups in seed order. A bench now runs one ngspice at a time for every four cores it may use (two on eight
-   cores, one on two), because with every bench starting four or more at once, the two-core CI run of commit 29b7cf6
-   kept some hundred threads runnable and each deck took about twice its CPU time alone. Through ``signoff sim`` at tt,
-   with other runs on the machine, bench ``blocks`` took 171 s of wall time and 366 CPU s, and printed the same figures
-   as before. One deck at a time, its wall time was about its CPU time, 314 to 394 s in the last CI runs. With this and
-   twice as many signoff runs as cores, CI on a clean clone of commit 242a2a3 took 33 minutes 6 s with the wire-2 runs
-   added, against 37 minutes 29 s at commit 795bad1 without them, but 226.9 CPU minutes against 205.0, because many runs
-   at once made the same decks cost more CPU time. Benches ``blocks`` and ``lane`` at the same corner made the same
-   block runs, so under ``make check`` they now make them once between them.
+   except the CTLE transient on the AC run, so they now run side by side in the bench's threads, with the detector's 30
+   offset draws split into four groups in seed order. Through ``signoff sim`` at tt, with other runs on the machine,
+   bench ``blocks`` took 171 s of wall time and 366 CPU s, and printed the same figures as before. One deck at a time,
+   its wall time was about its CPU time, 314 to 394 s in the last CI runs. With this and twice as many signoff runs as
+   cores, CI on a clean clone of commit 242a2a3 took 33 minutes 6 s with the wire-2 runs added, against 37 minutes 29 s
+   at commit 795bad1 without them, but 226.9 CPU minutes against 205.0, because many runs at once made the same decks
+   cost more CPU time. Benches ``blocks`` and ``lane`` at the same corner made the same block runs, so under ``make
+   check`` they now make them once between them. Commit 44b5d7c capped a bench at one ngspice for every four cores, and
+   the cap was taken out again after the two-core CI run of that commit: the clock-path deck took 72 CPU s each with two
+   on one core against 78.6 alone, so sharing a core cost little, while the cap ran a bench's block runs one after
+   another on two cores.
 
 Block runs shared between benches
    From commit 1bc4211, benches ``blocks`` and ``lane`` at the same corner made one set of block runs under ``make

@@ -173,8 +173,7 @@ cable's flight bound. The deck, its includes and `lane.txt` are left in `build/l
 
 Every bench makes its own runs from the sources, and no file carries a figure from one bench or one run to another.
 Benches `blocks` and `lane` at the same corner therefore both make the block runs, each running its independent
-block decks side by side. Each ngspice run is single-threaded, and a bench runs one at a time for every four cores
-that it may use, and at least one: two on 8 cores, one on 2, while `make check` runs twice as many benches as cores.
+block decks side by side, each a single-threaded ngspice, while `make check` runs twice as many benches as cores.
 
 ## Results
 
@@ -449,16 +448,16 @@ is not counted in the resolve time, and the lane's demux margins above include i
 ### Run time
 
 Each bench makes its own block runs, the lane pass makes only the block runs, the fit, one training and its deck,
-the layout fault stops after synthesis, the flow's settings cut its own time by about a third, a bench runs one
-ngspice at a time for every four cores, and the lane deck steps at most 3.5 ps with trtol 3.
+the layout fault stops after synthesis, the flow's settings cut its own time by about a third, and the lane deck
+steps at most 3.5 ps with trtol 3.
 
-`.ci/run` on a clean clone of commit 44b5d7c, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches
-at once and each bench one ngspice at a time), with an empty HOME and the machine's other six cores idle, ended
-`SIGNOFF OPEN` on 2026-12-21 after **2 hours 2 minutes 30 s** of wall time and **228.1 CPU minutes** (13,539 s user
-and 149 s system, `/usr/bin/time`): spec 61 of 64 items (6,255 s), faults 4 of 4 (991 s), 293 pytest cases. It
-misses both aims: 110 minutes on two cores, and so CI's 120-minute cut, and 200 CPU minutes. The three open spec
-items are the CTLE rows of `signoff/pending`. Each bench's share, from the `bench_cpu_s` that each command bench
-prints (every CPU second of the bench, its ngspice runs and the logic simulator included):
+`.ci/run` on a clean clone of commit 44b5d7c, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
+once and, under a cap that was taken out after this run, each bench one ngspice at a time), with an empty HOME and the
+machine's other six cores idle, ended `SIGNOFF OPEN` on 2026-12-21 after **2 hours 2 minutes 30 s** of wall time and
+**228.1 CPU minutes** (13,539 s user and 149 s system, `/usr/bin/time`): spec 61 of 64 items (6,255 s), faults 4 of 4
+(991 s), 293 pytest cases. It misses both aims: 110 minutes on two cores, and so CI's 120-minute cut, and 200 CPU
+minutes. The three open spec items are the CTLE rows of `signoff/pending`. Each bench's share, from the `bench_cpu_s`
+that each command bench prints (every CPU second of the bench, its ngspice runs and the logic simulator included):
 
 | bench | runs | CPU s | CPU s a run |
 |---|---|---|---|
@@ -483,11 +482,8 @@ items, 1,737 s; faults 4 of 4, 299 s), against aims of 35 minutes and 200 CPU mi
 `blocks` 2,212, the flow 1,375 and bench `interpolator` 1,148. The landing CI run of commit 707a751 on 8 cores took 41
 minutes 35 s; its CPU time was not recorded.
 
-The deck's step: at 3 ps and the default trtol, nearly every time point sat at the largest step, and one demux setup
-margin was 3.2 ps from a 1.5 ps reference. At 3.5 ps with trtol 3 the truncation error sets the step on the edges,
-and every margin came within 1.3 ps of the reference (0.6 ps at the samplers). 4 ps stalled at ff (hand runs of copies
-of the decks; design failures, the lane deck at a larger time step). Saving only the vectors that the bench reads
-cut the deck's memory from 540 to 82 MB.
+The lane deck's step and the runs behind it (a 1.5 ps reference, 3, 3.5 and 4 ps) are in the design failures, under the
+lane deck at a larger time step. Saving only the vectors that the bench reads cut the deck's memory from 540 to 82 MB.
 
 ### Crossed corners
 
