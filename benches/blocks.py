@@ -24,7 +24,10 @@ DENSE_POINTS = 200
 DETECTOR_SEEDS = list(range(1, 31))
 SWING_HOLD = 0.4e-9
 SWING_CODE = 4               # limiter swing of the block runs
-CLOCK_HOLD = 8
+# Periods at each clock-path code. The delay still creeps after a code step, as the clock path's bias settles: at
+# tt the mean of the 5th and 6th edge lies within 0.2 ps of the 7th and 8th, against 0.35 ps between a 3 ps and a
+# 0.5 ps largest step (hand runs of copies of the bench's deck), in 22 % less of the deck than 8 periods.
+CLOCK_HOLD = 6
 
 
 def frequency_grid():

@@ -23,11 +23,17 @@ COMPARED_WORDS = MIN_BITS // 8 + 2
 SETTLE_BITS = 24      # the ISI of the idle start has died down
 PIPELINE = 1.4e-9     # sampler to demux output, with margin
 
+# The deck's cable carries 48 UI (4 ns) less pure delay in its T line than the cable of the block runs and the
+# model, so that the deck does not run the whole lane for 4 ns before the first bit arrives. 48 UI is three word
+# periods, so the bits meet the clocks and the word boundaries at the same phase as through the whole cable. The
+# echo between the receiver and the loss ladder comes 2.4 UI after the cursor instead of 98 UI (channel README).
+CABLE_TRIM = 48 * UI
+
 # The deck's length is fixed for each cable so that a hand run at any corner repeats the bench's waveforms.
 # Bench lane at tt put the model's flight at 4.78 ns through the 14 dB cable and 5.77 ns through the 17 dB
 # cable, and the CTLE code moves it by 13 ps. The cable model has no corner, so the bounds leave about 0.2 ns
-# for the CTLE's delay at the other corners.
-FLIGHT_BOUND = {"14": 5.0e-9, "17": 6.0e-9}
+# for the CTLE's delay at the other corners. The deck's bounds are these less the trim.
+FLIGHT_BOUND = {"14": 5.0e-9 - CABLE_TRIM, "17": 6.0e-9 - CABLE_TRIM}
 
 # supply monitors in rx_lane.sp: pad load, CTLE, limiter, detector, clock path, samplers, dividers and demux, bias
 SUPPLY_GROUPS = ("term", "ctle", "la", "det", "clk", "samp", "div", "bias")
@@ -115,7 +121,8 @@ def write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code):
     lines = [f"* CTLE code {ctle_code}, swing code {swing_code}, interpolator code {pi_code} "
              f"(edge {(pi_code + 32) % PI_CODES}), PRBS7 through the {cable} dB cable",
              f".param lane_stop = {stop_time(FLIGHT_BOUND[cable]):.5e}", "",
-             "* cable", ".subckt lane_cable inp inn outp outn", f"xcoax inp inn outp outn coax{cable}", ".ends", "",
+             "* cable, its T line 48 UI short", ".subckt lane_cable inp inn outp outn",
+             f"xcoax inp inn outp outn coax{cable} trim={CABLE_TRIM:.5e}", ".ends", "",
              "* code levels"]
     lines += ctle_code_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, swing_code) + pi_lines(setup.vdd, pi_code)
     lines += ["", f"* transmitter, {len(pattern)} bits from {TX_START * 1e12:.0f} ps"] + transmitter_sources(pattern)
@@ -235,9 +242,9 @@ def analyse(setup, table, pattern, window):
 
 
 def model_agreement(params, model, ctle_code, pi_code, pattern, table, window, figures, instant):
-    # the model's CTLE-output eye over the same bits and window as the transistors'
+    # the model's CTLE-output eye over the same bits and window as the transistors', through the whole cable
     t, _ = table["ctle"]
-    wave = model.ctle_waveform(ctle_code, pattern, t)
+    wave = model.ctle_waveform(ctle_code, pattern, t + CABLE_TRIM)
     inside = (t >= window[0]) & (t <= window[1])
     if not np.all(np.isfinite(wave[inside])):
         raise MeasureError("the model's CTLE waveform does not cover the lane's window")
@@ -275,10 +282,11 @@ def transistor_lane(setup, cable, params, trained, instant):
     log(f"transistor lane at the logic's codes: ctle {ctle_code}, swing {swing_code}, pi {pi_code}")
     model = LaneModel(params, cable=cable)
     pulse_t, pulse = model.ctle_pulse(ctle_code)
-    flight = TX_START + float(pulse_t[np.argmax(pulse)])
+    # the model's flight through the deck's cable
+    flight = TX_START + float(pulse_t[np.argmax(pulse)]) - CABLE_TRIM
     if flight > FLIGHT_BOUND[cable]:
-        raise SystemExit(f"lane: the model's flight of {flight * 1e9:.2f} ns is past the deck's bound of "
-                         f"{FLIGHT_BOUND[cable] * 1e9:.2f} ns for the {cable} dB cable")
+        raise SystemExit(f"lane: the model's flight of {flight * 1e9:.2f} ns through the deck's cable is past the "
+                         f"deck's bound of {FLIGHT_BOUND[cable] * 1e9:.2f} ns for the {cable} dB cable")
 
     # the compared bits start from the model's flight, and the deck runs on past them
     stop = stop_time(flight)

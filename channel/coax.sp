@@ -60,8 +60,9 @@ Lc2 n1 b 0.1n
 
 * One conductor of the pair
 * The loss sections sit at the launch end, so the receiver looks into the lossless T line.
-* The line carries 4.6 ns/m in all, 0.5 ns/m of it in the ladder.
-.subckt coax_side in out params: len=1
+* The line carries 4.6 ns/m in all, 0.5 ns/m of it in the ladder. trim takes that much pure delay out of the
+* T line, for a transient whose receiver needs no time while the first bit is on its way.
+.subckt coax_side in out params: len=1 trim=0
 xc1 in c1 coax_connector
 xl1 c1 l1 coax_ladder len={len}
 xl2 l1 l2 coax_ladder len={len}
@@ -72,18 +73,18 @@ xl6 l5 l6 coax_ladder len={len}
 xl7 l6 l7 coax_ladder len={len}
 xl8 l7 l8 coax_ladder len={len}
 * 4.1 ns/m: the delay that the ladder does not carry
-T1 l8 0 c2 0 z0=50 td={4.1n*len} rel=10
+T1 l8 0 c2 0 z0=50 td={4.1n*len-trim} rel=10
 xc2 c2 out coax_connector
 .ends
 
 * 1 m assembly, 14.25 dB at 6 GHz
-.subckt coax14 inp inn outp outn
-xp inp outp coax_side len=1
-xn inn outn coax_side len=1
+.subckt coax14 inp inn outp outn params: trim=0
+xp inp outp coax_side len=1 trim={trim}
+xn inn outn coax_side len=1 trim={trim}
 .ends
 
 * 1.213 m assembly, 17.25 dB at 6 GHz
-.subckt coax17 inp inn outp outn
-xp inp outp coax_side len=1.213
-xn inn outn coax_side len=1.213
+.subckt coax17 inp inn outp outn params: trim=0
+xp inp outp coax_side len=1.213 trim={trim}
+xn inn outn coax_side len=1.213 trim={trim}
 .ends

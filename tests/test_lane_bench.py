@@ -225,6 +225,13 @@ def test_deck_length_leaves_every_compared_word_past_the_flight_bound(cable):
     assert spice.TX_START + (lane.sent_bits(cable) - 8) * UI >= stop
 
 
+def test_cable_trim_keeps_the_phase_of_clocks_and_words():
+    # the deck's cable is shorter by whole word periods, so the bits meet the clocks and words as through the cable
+    words = lane.CABLE_TRIM / (16 * UI)
+    assert words == pytest.approx(round(words), abs=1e-9) and round(words) >= 1
+    assert lane.CABLE_TRIM < 4.1e-9
+
+
 @pytest.mark.parametrize("cable", ["14", "17"])
 def test_stimulus_include_carries_codes_cable_and_stop(tmp_path, cable):
     import types
@@ -233,7 +240,7 @@ def test_stimulus_include_carries_codes_cable_and_stop(tmp_path, cable):
     pattern = lane.write_stimulus_include(setup, cable, 31, 2, 109)
     text = (tmp_path / lane.STIMULUS_INCLUDE).read_text()
     assert len(pattern) == lane.sent_bits(cable)
-    assert f"xcoax inp inn outp outn coax{cable}" in text
+    assert f"xcoax inp inn outp outn coax{cable} trim={lane.CABLE_TRIM:.5e}" in text
     assert f".param lane_stop = {lane.stop_time(lane.FLIGHT_BOUND[cable]):.5e}" in text
     assert "vk_code0 k_code0_s 0 dc 0.7000" in text and "vk_swing1 k_swing1_s 0 dc 0.7000" in text
     assert "vk_swing0 k_swing0_s 0 dc 0.0000" in text

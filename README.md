@@ -155,10 +155,14 @@ The transistor lane is a plain ngspice deck, `benches/lane.sp`. The bench copies
 and writes two includes beside it: `lane_setup.spice` names the corner's header, the cells, the composite levels and
 the cables, and `lane_stimulus.spice` holds the code levels, the transmitter's PRBS7 sources, the cable (14 or 17 dB)
 and the stop time. You can run the deck again from that folder with `ngspice -b lane.sp`, given a `.spiceinit` that
-loads the BSIM-CMG model and sets one thread. The deck's length is fixed for each cable, from a bound on the flight
-time to the CTLE output of 5.0 ns through the 14 dB cable and 6.0 ns through the 17 dB cable, so the waveforms do not
-depend on the model. The bench compares 264 bits, counted from the model's own flight time after 24 settling bits,
-and it stops if that flight passes the bound.
+loads the BSIM-CMG model and sets one thread. The deck's cable carries 4 ns (48 UI, three word periods) less pure
+delay in its lossless line than the cable itself, so that the deck does not run the whole lane while the first bit
+is on its way; the bits meet the clocks and words at the same phase, and the only other change is where an echo of
+about 1 % of the pulse falls (channel README). The deck's length is fixed for each cable, from a bound on the flight
+time to the CTLE output through the deck's cable of 1.0 ns for the 14 dB cable and 2.0 ns for the 17 dB cable, so
+the waveforms do not depend on the model. The bench compares 264 bits, counted from the model's own flight time,
+less the trim, after 24 settling bits, and it stops if that flight passes the bound. The model's own CTLE output,
+which the bench compares with the transistors', runs through the whole cable and is read 4 ns later.
 
 To run the deck alone at codes of your choice, give the CTLE, swing and interpolator data codes:
 

@@ -70,6 +70,16 @@ Results at tt from benches/channel.sp and its post script (ss and ff give the sa
 The deck takes about 31 CPU seconds (AC of 4001 points and 7.5 ns of transient with both cables in the circuit).
 In a lane deck, one coax14 adds about 1.3 ms for every 1 ps time step.
 
+Both assemblies take a parameter `trim` (0 by default, as every bench but the lane uses them), which takes that
+much pure delay out of the T line. The transistor lane deck runs its cable with `trim` at 48 UI (4 ns), three word
+periods, so that the bits meet the clocks and words at the same phase while the deck does not run the whole lane for
+4 ns before the first bit arrives. The trim moves the echo between the receiver and the end of the ladder from 98 UI
+after the cursor to 2.4 UI, and changes nothing else. A hand run of a one-UI pulse through coax14 from 50 ohm and
+150 fF into 50 ohm and 250 fF, with and without the trim, put that echo at 1.3 % of the pulse's peak; the two pulses
+differ by 0.14 % of the peak in RMS from 10 UI before the peak on. A copy of bench lane's deck at tt from a CI run
+(commit 6283688), run with the trimmed cable, moved every demux and sampler margin by at most 1.34 ps and the CTLE
+eye by 0.77 mV, in 13 % fewer time points (schematic, hand run).
+
 `scripts/plot_channel_loss.py RUN_FOLDER` draws `doc/plots/channel_loss.png` from the S21 files of a run.
 
 ## Limitations
