@@ -388,7 +388,11 @@ CI on two cores past its cut
    one core, and 80 s each on two cores, while it took 44.8 s on the same machine in an earlier session, so the earlier
    sums of CPU time per bench undercounted what a run costs now. The fix lies in the lane: about 5 ns of each deck is
    the cable's flight, during which the whole lane is simulated at the full step before any bit arrives, and the lane's
-   block runs repeat at seven corners.
+   block runs repeat at seven corners. Commit c345017 took 4 ns (48 UI, three word periods) out of the lane deck's
+   lossless line, which cut its time points by 13 % at tt, and held each clock-path code 6 periods instead of 8, within
+   0.2 ps of the 8-period reading at tt (hand runs). Its two-core CI run ended after 1 hour 44 minutes 17 s and 203.4
+   CPU minutes, with the lane at 5,257 CPU s. The shorter line moved the lane's CTLE eye by -3.5 to +6.4 mV, because
+   the echo between the receiver and the cable's loss ladder falls 2.4 UI after the cursor instead of 98 UI.
 
 ngspice crash in the CTLE deck at ff
    In the CI run of commit f7e43ef, ngspice exited with signal 11 in bench ``ctle``'s deck at ff, during the code-31

@@ -190,11 +190,12 @@ the matching item stands in ``signoff/pending``.
      - CI does not fit a two-core machine: about 300 CPU minutes would take over 150 minutes against CI's 120.
      - Serious
      - The layout fault is caught after synthesis, the flow's settings cut its time by about a third, every
-       time-out allows for two cores, and the lane deck steps at 3.5 ps with trtol 3. Not closed: the lane is
-       48 % of CI, and its seven decks and block runs must shrink.
-     - Measured, not met: ``.ci/run`` on a clean clone of commit 44b5d7c limited to two cores ended ``SIGNOFF
-       OPEN`` after 2 hours 2 minutes 30 s and 228.1 CPU minutes (README, run time), so ``ci_time`` and
-       ``bench_cpu`` stand in ``signoff/pending`` with these figures.
+       time-out allows for two cores, the lane deck steps at 3.5 ps with trtol 3, its cable's lossless line is 4 ns
+       shorter so that it does not simulate the lane while the first bit is on its way, and the clock-path run
+       holds each code 6 periods instead of 8. Not closed: CI still takes a little over 200 CPU minutes.
+     - Measured: ``.ci/run`` on a clean clone of commit c345017 limited to two cores ended ``SIGNOFF OPEN`` after
+       1 hour 44 minutes 17 s, inside 110 minutes, and 203.4 CPU minutes, against 200 (README, run time), so
+       ``ci_time`` and ``bench_cpu`` stand in ``signoff/pending`` with these figures.
    * - 34
      - Each lane run repeats all of bench ``blocks``.
      - Serious

@@ -158,7 +158,7 @@ and the stop time. You can run the deck again from that folder with `ngspice -b 
 loads the BSIM-CMG model and sets one thread. The deck's cable carries 4 ns (48 UI, three word periods) less pure
 delay in its lossless line than the cable itself, so that the deck does not run the whole lane while the first bit
 is on its way; the bits meet the clocks and words at the same phase, and the only other change is where an echo of
-about 1 % of the pulse falls (channel README). The deck's length is fixed for each cable, from a bound on the flight
+about 1 % of the pulse falls, which moved the CTLE eye by -3.5 to +6.4 mV across the corners (channel README). The deck's length is fixed for each cable, from a bound on the flight
 time to the CTLE output through the deck's cable of 1.0 ns for the 14 dB cable and 2.0 ns for the 17 dB cable, so
 the waveforms do not depend on the model. The bench compares 264 bits, counted from the model's own flight time,
 less the trim, after 24 settling bits, and it stops if that flight passes the bound. The model's own CTLE output,
@@ -190,7 +190,8 @@ the flow figures from the routed logic. The cable is a bench model. `doc/datashe
 corner from the same run, in tables that `scripts/datasheet_tables.py` writes from its run folder. The flow's
 figures come from the CI run of commit 29b7cf6, after the flow's settings changed for run time (see below). The lane's
 figures (PRBS7 errors and bits, CTLE eye, energy, model agreement and the margins below) come from the two-core CI run
-of commit 44b5d7c, after the lane deck's largest step changed from 3 to 3.5 ps with trtol 3.
+of commit c345017, after the lane deck's largest step changed from 3 to 3.5 ps with trtol 3, its cable's lossless line
+became 4 ns shorter and the clock-path run's hold fell from 8 to 6 periods.
 
 `.ci/run` on a clean clone of commit f7e43ef, which adds the datasheet and the README's figures to commit 2279e86,
 ended `SIGNOFF OPEN` on 2026-12-21 after 49 minutes 36 s of wall time and 290.8 CPU minutes on 8 cores (spec 61 of
@@ -296,26 +297,28 @@ cable are model figures.
 ### Margins at wire 1 and wire 2
 
 Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, as printed by
-`scripts/margin_table.py` from the run folder of the two-core CI run of commit 44b5d7c (run time, below), after the lane
-deck's step changed to 3.5 ps with trtol 3 (schematic, except the rows marked model). The lane at ss and -40 C runs at
-wire 1 only. The script reads the model rows from bench `blocks`, which does not run at ss and -40 C, so that column
-shows no model figure. Against the release run, the smallest demux setup margins moved by up to 2.4 ps (at tt, 72.3 to
-74.2 ps with wire 1, where a 1.5 ps step gives 75.5 ps, and 77.0 to 74.6 ps with wire 2), the hold margins and the
-sampler margins by up to 0.2 ps, the CTLE eye by up to 0.2 mV and 0.002 UI, and the model's eye errors by up to 0.3
-points. The second table is unchanged.
+`scripts/margin_table.py` from the run folder of the two-core CI run of commit c345017 (run time, below) (schematic,
+except the rows marked model). The lane at ss and -40 C runs at wire 1 only. The script reads the model rows from bench
+`blocks`, which does not run at ss and -40 C, so that column shows no model figure. Against the two-core CI run of
+commit 44b5d7c, whose deck ran through the whole cable, every CTLE code was the same and the interpolator code moved by
+one at tt, ss and ff with wire 2 (the clock-path run's shorter hold). The CTLE eye moved by -3.5 mV (ss, -40 C) to
++6.4 mV (ff, wire 2), because the shorter line puts the echo between the receiver and the cable's loss ladder 2.4 UI after
+the cursor instead of 98 UI (channel README); the eye width by -0.011 to +0.013 UI; the smallest demux setup margins by
+-2.2 to +1.3 ps; the sampler margins by -2.4 to +3.2 ps; the hold margins by up to 0.1 ps; and the model's eye errors
+by -4.7 to +2.2 points, all still inside their rows. The second table is unchanged.
 
 | figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | ss, -40 C, wire 1 |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors in bits | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 |
-| CTLE eye height | 121.7 mV | 122.4 mV | 140.9 mV | 140.7 mV | 93.6 mV | 93.6 mV | 169.0 mV |
-| CTLE eye width | 0.834 UI | 0.834 UI | 0.859 UI | 0.860 UI | 0.762 UI | 0.763 UI | 0.857 UI |
-| data sampler margin, early | 25.4 ps | 25.4 ps | 22.7 ps | 15.8 ps | 23.3 ps | 18.5 ps | 20.4 ps |
-| data sampler margin, late | 43.4 ps | 43.3 ps | 47.9 ps | 55.0 ps | 39.8 ps | 44.6 ps | 50.8 ps |
-| smallest demux setup margin | 74.2 ps | 74.6 ps | 75.4 ps | 76.8 ps | 79.3 ps | 80.1 ps | 78.0 ps |
-| smallest demux hold margin | 24.1 ps | 29.5 ps | 32.1 ps | 39.6 ps | 18.5 ps | 22.3 ps | 28.8 ps |
-| model error, eye height | 13.7 % | 13.6 % | 4.1 % | 3.7 % | 4.9 % | 5.7 % | 5.7 % |
-| model error, eye width | 3.9 % | 3.9 % | 4.2 % | 4.1 % | 9.3 % | 9.1 % | 2.5 % |
-| opening at 1e-12 (model) | 0.571 UI | 0.568 UI | 0.617 UI | 0.617 UI | 0.483 UI | 0.486 UI | not run |
+| CTLE eye height | 122.5 mV | 123.1 mV | 138.6 mV | 138.5 mV | 99.9 mV | 100.0 mV | 165.5 mV |
+| CTLE eye width | 0.842 UI | 0.842 UI | 0.848 UI | 0.849 UI | 0.775 UI | 0.776 UI | 0.849 UI |
+| data sampler margin, early | 25.8 ps | 24.3 ps | 23.0 ps | 14.6 ps | 23.6 ps | 21.7 ps | 20.5 ps |
+| data sampler margin, late | 43.7 ps | 45.1 ps | 46.8 ps | 55.3 ps | 40.3 ps | 42.2 ps | 49.8 ps |
+| smallest demux setup margin | 73.3 ps | 75.9 ps | 73.2 ps | 76.8 ps | 77.5 ps | 80.4 ps | 78.1 ps |
+| smallest demux hold margin | 24.1 ps | 29.5 ps | 32.1 ps | 39.6 ps | 18.5 ps | 22.2 ps | 28.8 ps |
+| model error, eye height | 13.0 % | 13.0 % | 5.8 % | 5.3 % | 1.6 % | 1.0 % | 7.9 % |
+| model error, eye width | 2.8 % | 2.9 % | 5.5 % | 5.4 % | 7.4 % | 7.2 % | 3.5 % |
+| opening at 1e-12 (model) | 0.571 UI | 0.568 UI | 0.615 UI | 0.612 UI | 0.483 UI | 0.487 UI | not run |
 | adapted code error from 0 and 31 (model) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | not run |
 
 The data sampler margin is the distance from the sampling clock edge to the nearest limiter-output crossing, on the
@@ -334,26 +337,26 @@ demultiplexers (`demux_*` figures of bench `lane`).
 | CTLE boost at code 31 | 11.54 dB | 11.43 dB | 9.31 dB | 9.22 dB |
 
 With doubled wires the slow corner's resolve time grows by 9 to 11 ps and keeps 7.4 ps to its limit, and the early
-sampler margin at ss falls from 22.7 to 15.8 ps. The word-latch hold is the smallest demux margin everywhere, least at
+sampler margin at ss falls from 23.0 to 14.6 ps. The word-latch hold is the smallest demux margin everywhere, least at
 ff (18.5 ps).
 
 ### Lane at every corner
 
-Bench `lane` in the release run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the model
-sampler margins). The two-core CI run of commit 44b5d7c printed the same figures to these digits.
+Bench `lane` in the two-core CI run of commit c345017, at the codes that the logic found from code 0 at 0 ppm
+(schematic, except the model sampler margins).
 
 | corner | CTLE, swing, PI code | model sampler margin early, late | energy |
 |---|---|---|---|
-| tt | 31, 0, 109 | 32.9, 39.2 ps | 0.797 pJ/bit |
-| ss | 31, 0, 98 | 29.9, 44.7 ps | 0.599 pJ/bit |
-| ff | 31, 0, 114 | 30.8, 38.5 ps | 1.099 pJ/bit |
-| ss, -40 C | 30, 3, 97 | 27.3, 45.9 ps | 0.592 pJ/bit |
-| tt, wire 2 | 31, 0, 106 | 33.0, 39.2 ps | 0.804 pJ/bit |
-| ss, wire 2 | 31, 0, 26 | 29.2, 45.4 ps | 0.608 pJ/bit |
-| ff, wire 2 | 31, 0, 111 | 29.2, 40.2 ps | 1.108 pJ/bit |
+| tt | 31, 0, 109 | 32.9, 39.3 ps | 0.797 pJ/bit |
+| ss | 31, 0, 98 | 30.1, 44.5 ps | 0.599 pJ/bit |
+| ff | 31, 0, 114 | 30.7, 38.6 ps | 1.099 pJ/bit |
+| ss, -40 C | 30, 3, 97 | 27.4, 45.8 ps | 0.592 pJ/bit |
+| tt, wire 2 | 31, 0, 105 | 31.3, 40.9 ps | 0.804 pJ/bit |
+| ss, wire 2 | 31, 0, 25 | 28.1, 46.5 ps | 0.608 pJ/bit |
+| ff, wire 2 | 31, 0, 112 | 30.8, 38.6 ps | 1.108 pJ/bit |
 
 The interpolator code of the edge slice is 32 above the data slice's. At ss the clock loop locked at code 98 with wire
-1 and at code 26 with wire 2, 72 codes apart, near the 64 codes of one UI, and the bit comparison takes either order
+1 and at code 25 with wire 2, 73 codes apart, near the 64 codes of one UI, and the bit comparison takes either order
 of the two data streams. At ss and -40 C the logic settled at CTLE code 30 and swing code 3 after 12,468 words. At every other corner the swing loop pins
 at code 0, because the CTLE's low-frequency amplitude is below the limiter's smallest swing of 198 mVppd (185 mV at
 ss, fitted), so the detector asks for less swing at every step.
@@ -452,39 +455,44 @@ is not counted in the resolve time, and the lane's demux margins above include i
 ### Run time
 
 Each bench makes its own block runs, the lane pass makes only the block runs, the fit, one training and its deck,
-the layout fault stops after synthesis, the flow's settings cut its own time by about a third, and the lane deck
-steps at most 3.5 ps with trtol 3.
+the layout fault stops after synthesis, the flow's settings cut its own time by about a third, the lane deck steps at
+most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
+while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
 
-`.ci/run` on a clean clone of commit 44b5d7c, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
-once and, under a cap that was taken out after this run, each bench one ngspice at a time), with an empty HOME and the
-machine's other six cores idle, ended `SIGNOFF OPEN` on 2026-12-21 after **2 hours 2 minutes 30 s** of wall time and
-**228.1 CPU minutes** (13,539 s user and 149 s system, `/usr/bin/time`): spec 61 of 64 items (6,255 s), faults 4 of 4
-(991 s), 293 pytest cases. It misses both aims: 110 minutes on two cores, and so CI's 120-minute cut, and 200 CPU
-minutes. The three open spec items are the CTLE rows of `signoff/pending`. Each bench's share, from the `bench_cpu_s`
-that each command bench prints (every CPU second of the bench, its ngspice runs and the logic simulator included):
+`.ci/run` on a clean clone of commit c345017, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
+once, each with up to four ngspice runs side by side), with an empty HOME and the machine's other six cores idle, ended
+`SIGNOFF OPEN` on 2026-12-21 after **1 hour 44 minutes 17 s** of wall time and **203.4 CPU minutes** (12,060 s user
+and 142 s system, `/usr/bin/time`): spec 61 of 64 items (5,372 s), faults 4 of 4 (804 s), 294 pytest cases. It ends
+inside 110 minutes on two cores, and so inside CI's 120-minute cut, and misses the 200 CPU minutes by 3.4. The three
+open spec items are the CTLE rows of `signoff/pending`. Each bench's share, from the `bench_cpu_s` that each command
+bench prints (every CPU second of the bench, its ngspice runs and the logic simulator included), beside the two-core
+run of commit 44b5d7c:
 
-| bench | runs | CPU s | CPU s a run |
-|---|---|---|---|
-| lane | 7 | 6,593 | 882 to 1,063, of which the deck 620 to 712 and the block runs 241 to 334 |
-| blocks | 6 | 2,031 | 256 (ss, wire 2) to 446 (ff) |
-| flow | 1 | 1,279 | 1,497 s of wall time |
-| interpolator | 4 | 1,135 | 232 to 327 |
-| sampler | 4 | 464 | 98 to 134 |
-| faults: `blocks` for `detector_band_cap` | 3 | 898 | 235 to 413 |
-| faults: `sampler` for `sampler_tail_cut` | 2 | 191 | |
-| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 46 | 72 s of wall time |
-| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 1,051 | |
+| bench | runs | CPU s | CPU s a run | 44b5d7c, CPU s |
+|---|---|---|---|---|
+| lane | 7 | 5,257 | 687 to 811, of which the deck 454 to 544 and the block runs 178 to 287 | 6,593 |
+| blocks | 6 | 1,973 | 272 (ss) to 373 (ff, wire 2) | 2,031 |
+| flow | 1 | 1,185 | 1,376 s of wall time | 1,279 |
+| interpolator | 4 | 1,061 | 232 to 302 | 1,135 |
+| sampler | 4 | 429 | 96 to 122 | 464 |
+| faults: `blocks` for `detector_band_cap` | 3 | 997 | 307 to 359 | 898 |
+| faults: `sampler` for `sampler_tail_cut` | 2 | 224 | | 191 |
+| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 57 | 105 s of wall time | 46 |
+| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 1,019 | | 1,051 |
 
-The lane is 48 % of the whole. The same clock-path deck of bench `blocks` took 44.8 CPU s at tt on this machine in an
-earlier session and 72 to 81 s during this run, alone on an idle core, two at once on one core or one on each of two
-cores (hand runs), so CPU time here moved with the host by more than the changes above save, while sharing a core cost
-little. At wire 2, bench `blocks` took 28 to 30 % less CPU time than at wire 1 and bench `interpolator` 27 % less, as it
-did in earlier hand runs. The lane deck's new step took 8 % fewer iterations at tt and 5 % at ff. On 8 cores, `.ci/run`
-on a clean clone of commit aef1fa3, which changes only the README, the design docs and the reasons in `signoff/pending`
-after commit 44b5d7c, ended `SIGNOFF OPEN` after 35 minutes 21 s of wall time and 243.6 CPU minutes (spec 61 of 64
-items, 1,737 s; faults 4 of 4, 299 s), against aims of 35 minutes and 200 CPU minutes. Its lane took 6,775 CPU s, bench
-`blocks` 2,212, the flow 1,375 and bench `interpolator` 1,148. The landing CI run of commit 707a751 on 8 cores took 41
-minutes 35 s; its CPU time was not recorded.
+The lane is 43 % of the whole, 20 % less than before. CPU time on this machine still moves with the host and with what
+runs beside a bench: benches `sampler` and `interpolator`, which nothing between the two runs changes, took 23 to 29 %
+less CPU time than in the run of commit 44b5d7c at wire 1, where they ran early beside the lanes, and 16 to 21 % more
+at wire 2, where they ran late beside the flow; over all their runs they took 7 % less. Each bench ran its block decks
+side by side in this run, after commit 6283688 took out the cap of one ngspice for every four cores under which the
+run of commit 44b5d7c ran them one at a time, and the faults took 804 s of wall time instead of 991. The same clock-path deck of bench `blocks` took 44.8 CPU s at tt on this machine in an earlier session, 72 to
+81 s during the run of commit 44b5d7c and 70.5 s alone on an idle core before this run (hand runs).
+
+The run of commit 44b5d7c, under the cap, took 2 hours 2 minutes 30 s and 228.1 CPU minutes (spec 6,255 s, faults 991
+s). On 8 cores, `.ci/run` on a clean clone of commit aef1fa3 (the README and design docs after commit 44b5d7c) ended
+`SIGNOFF OPEN` after 35 minutes 21 s of wall time and 243.6 CPU minutes, and one of commit 6283688, after the cap was
+taken out, after 36 minutes 16 s and 255.1 CPU minutes, against aims of 35 minutes and 200 CPU minutes. The landing
+CI run of commit 707a751 on 8 cores took 41 minutes 35 s; its CPU time was not recorded.
 
 The lane deck's step and the runs behind it (a 1.5 ps reference, 3, 3.5 and 4 ps) are in the design failures, under the
 lane deck at a larger time step. Saving only the vectors that the bench reads cut the deck's memory from 540 to 82 MB.
@@ -526,12 +534,12 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 14 CPU minutes a run |
+| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 12 CPU minutes a run (730 CPU s at tt in the two-core CI run of commit c345017) |
 | `make blocks-plots` | runs bench `blocks` at the typical corner and draws the training trace and the bathtub into `doc/plots/`; about 4 CPU minutes |
-| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 9 CPU minutes |
+| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 8 CPU minutes (the deck took 495 CPU s at tt in the two-core CI run of commit c345017) |
 | `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
 | `make release` | the same runs as `make check` with the release bars (`signoff run --release`), at which nothing may stand open |
-| `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes |
+| `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes when its cable's line was 4 ns longer |
 | `make flow` | bench `flow` (the logic through OpenROAD-flow-scripts) and the drawing of the routed logic into `doc/plots/routed_logic.png`; about 25 CPU minutes on two threads, 17 minutes of wall time |
 | `make test` | the RTL synthesis and the pytest cases alone |
 | `make rtl` | the RTL synthesis alone |

@@ -78,7 +78,9 @@ after the cursor to 2.4 UI, and changes nothing else. A hand run of a one-UI pul
 150 fF into 50 ohm and 250 fF, with and without the trim, put that echo at 1.3 % of the pulse's peak; the two pulses
 differ by 0.14 % of the peak in RMS from 10 UI before the peak on. A copy of bench lane's deck at tt from a CI run
 (commit 6283688), run with the trimmed cable, moved every demux and sampler margin by at most 1.34 ps and the CTLE
-eye by 0.77 mV, in 13 % fewer time points (schematic, hand run).
+eye by 0.77 mV, in 13 % fewer time points (schematic, hand run). At the other corners the echo weighs more: in the
+two-core CI run of commit c345017 the lane's CTLE eye lay 3.5 mV below (ss, -40 C) to 6.4 mV above (ff, wire 2) the
+two-core CI run of commit 44b5d7c through the whole cable, with every CTLE code the same (README, margins).
 
 `scripts/plot_channel_loss.py RUN_FOLDER` draws `doc/plots/channel_loss.png` from the S21 files of a run.
 
