@@ -177,6 +177,31 @@ the matching item stands in ``signoff/pending``.
      - Not fixed in the lane, whose best code is still 31. The gm-switched CTLE of row 18 put the best code at 25 at
        tt through the model, with eye heights within 3% of each other from code 20 to 29.
      - Project row ``best_code_range`` on bench ``blocks`` (pending with its figure).
+   * - 24
+     - The swing reference pins at code 0 and pushes the CTLE loop up: a reference too large makes the high-pass
+       comparator ask for more boost.
+     - Serious
+     - Not made yet. The plan centres ``la_last``'s swing range on the CTLE output's low-band amplitude at the
+       best-eye code. In the two-core CI run of commit c345017 the swing code ended at 0 at every corner but ss and
+       -40 C, where it ended at 3.
+     - Not built: a project row holding the swing code that adaptation reaches from codes 0 and 31 inside codes 1
+       to 6 (``swing_code_range`` in ``signoff/pending``).
+   * - 25
+     - The boost rows are measured with more bias than the lane has, since bench ``ctle`` feeds the CTLE from ideal
+       20 uA/rscale sources.
+     - Serious
+     - Not made yet. Hand runs of a copy of bench ``ctle``'s deck biased through the bias cell from the 20 uA
+       reference, at ss on the cells of commit 0eaa279, gave 2.7 to 3.9 % less CTLE current, 9.41 dB at code 31 at
+       105 C and 11.62 dB at -40 C (0.10 and 0.08 dB more than with the ideal sources), and 3.96 dB at code 0 at
+       -40 C, 4.02 dB with wire 2, against at most 4. At -40 C that deck found no operating point on KLU, and did on
+       Sparse. The change waits for the new Miller capacitor, which moves both ends of the boost.
+     - Not built: the boost rows through the bias cell (``ctle_bench_bias`` in ``signoff/pending``).
+   * - 26
+     - No headroom table, and the second CTLE stage's tails have 71 to 80 mV above saturation at DC at ss.
+     - Serious
+     - Not made yet.
+     - Not built: a project row of the least Vds - Vdsat of every tail and input device of the CTLE and limiter
+       through the cable at ss (``headroom`` in ``signoff/pending``).
    * - 27
      - Benches ``blocks`` and ``lane`` shared block runs through a folder keyed by a hash of the sources, so one bench
        took another's results.
@@ -196,9 +221,66 @@ the matching item stands in ``signoff/pending``.
      - Measured: ``.ci/run`` on a clean clone of commit c345017 limited to two cores ended ``SIGNOFF OPEN`` after
        1 hour 44 minutes 17 s, inside 110 minutes, and 203.4 CPU minutes, against 200 (README, run time), so
        ``ci_time`` and ``bench_cpu`` stand in ``signoff/pending`` with these figures.
+   * - 29
+     - A parallel array of switched load segments cannot reach its output pole by current, since its switch
+       junctions scale with the segments.
+     - Serious
+     - Not made yet: the lane keeps the binary array. The three recorded attempts are in the design failures,
+       under ``boost_code31``.
+     - Row ``boost_code31`` (pending with its attempts). Not built: the project rows of the sub-amplifier's and each
+       stage's output pole at ss and 105 C (``ctle_poles`` in ``signoff/pending``).
+   * - 30
+     - A loop that follows spread-spectrum clocking needs a larger integral gain and a lock test that does not wait
+       for a settled integrator.
+     - Serious
+     - Not made yet: the clock loop has only its +-300 ppm mode.
+     - Not built: the SSC rows on the model with the RTL (``ssc_tracking`` in ``signoff/pending``).
+   * - 31
+     - A step of several interpolator codes through a quadrant crossing passes the far side.
+     - Serious
+     - Does not arise yet: the clock loop moves the interpolator one code a word. It comes with the SSC mode.
+     - Not built: bench ``interpolator`` stepping 8 codes at a time through every crossing
+       (``pi_multi_code_step`` in ``signoff/pending``).
+   * - 32
+     - The logic's code never meets the cell: the benches decode the CTLE code in Python, so a line order that
+       differs between the RTL and the cell passes the end-code rows.
+     - Serious
+     - Not made yet: ``rx_adapt`` puts out the 5-bit code, and the benches drive the cell's five code lines.
+     - Not built: the table of lines written by an Icarus run of the RTL and read by the benches and the model
+       (``ctle_code_table`` in ``signoff/pending``).
+   * - 33
+     - The transistor detector is never checked through the cable at codes around the optimum.
+     - Serious
+     - Not made yet.
+     - Not built: a project row of the transistor detector's decisions at the best-eye code minus and plus 4 that
+       do not point towards it (``detector_direction`` in ``signoff/pending``).
    * - 34
      - Each lane run repeats all of bench ``blocks``.
      - Serious
      - The lane pass makes the block runs, the fit, one training and the deck, and bench ``blocks`` keeps both
        starts, the offsets, the opening and the 17 dB run.
      - Bench ``lane`` prints its block runs' and its deck's CPU time (README, run time).
+   * - 35
+     - A fixed ratio of 1 + \|G\| a code gives steps near 0.1 dB at the low codes at ff.
+     - Minor
+     - The stretch step rows are judged at every corner, ff included.
+     - Bench ``ctle``: the binary array gives 0.008 dB at ff today (``boost_steps_stretch`` in ``signoff/pending``).
+   * - 36
+     - Freezing the swing at the sigma-delta modulator's last output can hold it a whole LSB off.
+     - Minor
+     - ``rx_adapt`` stops updating the modulator's input once the swing settles, and the modulator goes on dithering
+       (read in the RTL).
+     - No logic case checks it yet (``swing_freeze_case`` in ``signoff/pending``).
+   * - 37
+     - The detector offset draws are read on a 0.44 mV grid, a quarter of the worst figure.
+     - Minor
+     - Not made yet: the draws still read the trip on the ramp's sampling points.
+     - Bench ``blocks`` prints the worst offsets (``detector_offset_grid`` in ``signoff/pending``).
+   * - 38
+     - The Miller sub-amplifier leaves its linear range on data, and its large-signal boost through the cable falls
+       below the linear one.
+     - Serious
+     - Not made yet. Bench ``ctle`` prints the sub-amplifier's peak swing and both boosts at code 31. In the two-core
+       CI run of commit c345017 at ss, the large-signal boost lay 0.64 dB below the linear one at 105 C and 1.05 dB
+       below it at -40 C (1.03 dB with wire 2), against the planned 1 dB.
+     - Not built: a project row on that difference at ss (``ls_boost_drop`` in ``signoff/pending``).

@@ -214,8 +214,9 @@ planted faults were caught (1,190 s). At the release bars an open item counts as
 
 A row that analysis and three recorded attempts show out of reach is released only with its out-of-reach record in
 the locked limits, which the project does not edit, so these three rows stay listed with their best figures. The
-project's own items in `signoff/pending` (the stretch boost steps, the bench CPU time, the CI time and the crossed
-opening) are printed by CI and judged by no bar. The earlier CI run of commit 242a2a3, before the flow, ended
+project's own items in `signoff/pending` (the stretch boost steps, the bench CPU time, the CI time, the crossed
+opening, and the checks that the third design review asks for and that are not built yet, each named by its row in
+`doc/design_review.rst`) are printed by CI and judged by no bar. The earlier CI run of commit 242a2a3, before the flow, ended
 `SIGNOFF OPEN` in 33 minutes 6 s. Compared figure by figure from the two run folders, the release run printed the
 same figures to the third digit except at ss with wire 2, where the clock loop now locks one code lower (data sampler
 margin 15.9 and 54.9 ps against 17.4 and 53.3 ps, opening 0.617 against 0.622 UI). The codes move from reset towards
