@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second set of cases was later worked through the plan and the
-specification. Nothing was simulated for either review. Rows 18, 19 and 23 also give what later simulations showed. The table keeps each case that held for the plan, its
+specification. Nothing was simulated for either review. Rows 18, 19 and 23 also give what later simulations showed.
+Rows 24 to 38 come from a third review, after the whole specification was built, partly from measuring the built lane
+and reading its netlists and logs. The table keeps each case that held for the plan, its
 severity, what was done about it, and the test or run that covers it. A row whose test is not built yet says so, and
 the matching item stands in ``signoff/pending``.
 
