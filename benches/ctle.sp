@@ -1,4 +1,4 @@
-* ctle bench: boost at every code, Ceff and large-signal boost through the cable
+* ctle bench: boost at every code, Ceff, output poles and large-signal boost through the cable
 .include circuits/ctle.sp
 .include channel/coax.sp
 
@@ -7,12 +7,28 @@ vdd vdd 0 {vdd}
 vddctle vddctle 0 {vdd}
 vss vss 0 0
 
-* bias stand-ins, 20 uA held at I*R by the bias cell
-ictle1 vdd ibias_ctle1 {20u/rscale}
-ictle2 vdd ibias_ctle2 {20u/rscale}
-imil1 vdd ibias_mil1 {20u/rscale}
-imil2 vdd ibias_mil2 {20u/rscale}
-iload vdd ibias_load {20u/rscale}
+* bias cell from the 20 uA reference, as in the lane
+iref_src vdd iref 20u
+riref_src vdd iref 100k
+xbias iref ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff
++ ibias_clki ibias_clkq ibias_pid ibias_pie ibias_rect_hp1 ibias_rect_lp1 ibias_rect_hp2 ibias_rect_lp2 ibias_cmp_hp
++ ibias_cmp_lp vdd vss bias
+
+* outputs that no block here sinks go into a diode like a block's own
+nload_la2 ibias_la2 ibias_la2 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_la3 ibias_la3 ibias_la3 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_la4 ibias_la4 ibias_la4 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_laoff ibias_laoff ibias_laoff vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_clki ibias_clki ibias_clki vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_clkq ibias_clkq ibias_clkq vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_pid ibias_pid ibias_pid vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_pie ibias_pie ibias_pie vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_rect_hp1 ibias_rect_hp1 ibias_rect_hp1 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_rect_lp1 ibias_rect_lp1 ibias_rect_lp1 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_rect_hp2 ibias_rect_hp2 ibias_rect_hp2 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_rect_lp2 ibias_rect_lp2 ibias_rect_lp2 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_cmp_hp ibias_cmp_hp ibias_cmp_hp vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
+nload_cmp_lp ibias_cmp_lp ibias_cmp_lp vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
 
 * transmitter, 800 mVppd EMF into 50 ohm a side, 20 ps edges, starts at 0 V differential
 * The pattern is 16 zeros, an isolated one, 24 zeros, a 7-bit run and 6 zeros, one bit every 83.33 ps from 100 ps.
@@ -35,7 +51,7 @@ xcable chp chn padp padn coax14
 * termination, CTLE, first limiter stage as the load
 xterm padp padn vdd vss rx_term
 xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vddctle vss ctle
-xload ctlep ctlen loadp loadn ibias_load vdd vss la_stage
+xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage
 cw_padp padp vss {1f*wire}
 cw_padn padn vss {1f*wire}
 cw_ctlep ctlep vss {1f*wire}
@@ -53,8 +69,24 @@ rk2 k2 code2 1k
 rk1 k1 code1 1k
 rk0 k0 code0 1k
 
-* KLU for the cable ladder, which holds most of the deck's equations
-.option klu
+* AC current into the nodes whose poles are read, off but for the pole sweeps
+isub1p vss xctle.xmiller1.dp dc 0 ac 0
+isub1n vss xctle.xmiller1.dn dc 0 ac 0
+isub2p vss xctle.xmiller2.dp dc 0 ac 0
+isub2n vss xctle.xmiller2.dn dc 0 ac 0
+istage1p vss xctle.mid_p dc 0 ac 0
+istage1n vss xctle.mid_n dc 0 ac 0
+istage2p vss ctlep dc 0 ac 0
+istage2n vss ctlen dc 0 ac 0
+
+* sub-amplifier gates, held at AC ground for the pole sweeps so that each output shows its own load and capacitance
+chold1p xctle.xmiller1.gp 0 1e-21
+chold1n xctle.xmiller1.gn 0 1e-21
+chold2p xctle.xmiller2.gp 0 1e-21
+chold2n xctle.xmiller2.gn 0 1e-21
+
+* Sparse, because KLU lost the operating point at ss and -40 C once the bias cell was in
+.option sparse
 
 .control
 * read the supply and the CTLE current from the operating point
@@ -133,6 +165,73 @@ echo "gain6g_code31_db = $&hfgain31"
 
 echo "ceff_code31_ff = $ceff31"
 
+* output poles at code 31: the half-power point of each node's impedance to a differential AC current, with the
+* sub-amplifiers' gates held at AC ground
+alter vtxacp acmag = 0
+alter vtxacn acmag = 0
+alter chold1p capacitance = 1e-6
+alter chold1n capacitance = 1e-6
+alter chold2p capacitance = 1e-6
+alter chold2n capacitance = 1e-6
+alter isub1p acmag = 0.5
+alter isub1n acmag = 0.5
+alter isub1n acphase = 180
+ac dec 100 1e8 1e11
+let z = mag(v(xctle.xmiller1.dp) - v(xctle.xmiller1.dn))
+let zhalf = vecmax(z) / sqrt(2)
+meas ac pole_sub1 when z=zhalf fall=1
+let pole_sub1_ghz = pole_sub1 / 1e9
+set pole_sub1 = "$&pole_sub1_ghz"
+alter isub1p acmag = 0
+alter isub1n acmag = 0
+destroy all
+alter isub2p acmag = 0.5
+alter isub2n acmag = 0.5
+alter isub2n acphase = 180
+ac dec 100 1e8 1e11
+let z = mag(v(xctle.xmiller2.dp) - v(xctle.xmiller2.dn))
+let zhalf = vecmax(z) / sqrt(2)
+meas ac pole_sub2 when z=zhalf fall=1
+let pole_sub2_ghz = pole_sub2 / 1e9
+set pole_sub2 = "$&pole_sub2_ghz"
+alter isub2p acmag = 0
+alter isub2n acmag = 0
+destroy all
+alter istage1p acmag = 0.5
+alter istage1n acmag = 0.5
+alter istage1n acphase = 180
+ac dec 100 1e8 1e11
+let z = mag(v(xctle.mid_p) - v(xctle.mid_n))
+let zhalf = vecmax(z) / sqrt(2)
+meas ac pole_stage1 when z=zhalf fall=1
+let pole_stage1_ghz = pole_stage1 / 1e9
+set pole_stage1 = "$&pole_stage1_ghz"
+alter istage1p acmag = 0
+alter istage1n acmag = 0
+destroy all
+alter istage2p acmag = 0.5
+alter istage2n acmag = 0.5
+alter istage2n acphase = 180
+ac dec 100 1e8 1e11
+let z = mag(v(ctlep) - v(ctlen))
+let zhalf = vecmax(z) / sqrt(2)
+meas ac pole_stage2 when z=zhalf fall=1
+let pole_stage2_ghz = pole_stage2 / 1e9
+set pole_stage2 = "$&pole_stage2_ghz"
+alter istage2p acmag = 0
+alter istage2n acmag = 0
+destroy all
+compose subpoles values $pole_sub1 $pole_sub2
+compose stagepoles values $pole_stage1 $pole_stage2
+let subamp = vecmin(subpoles)
+let stage = vecmin(stagepoles)
+echo "subamp1_pole_ghz = $pole_sub1"
+echo "subamp2_pole_ghz = $pole_sub2"
+echo "stage1_pole_ghz = $pole_stage1"
+echo "stage2_pole_ghz = $pole_stage2"
+echo "subamp_pole_ghz = $&subamp"
+echo "stage_pole_ghz = $&stage"
+
 * large-signal boost at codes 0 and 31
 * The figure is the isolated bit's peak over the level of the run's last bit, each from the zero level
 * before it. A launch of 1/16 gives the linear figure. The cable's 4.6 ns puts the isolated bit at the
@@ -164,6 +263,7 @@ foreach code 0 31
     let ratio = db((peak - base1) / (level - base2))
     if $amp = 0.4
       echo "ls_boost_code$code$suffix = $&ratio"
+      set ls_boost = "$&ratio"
       if $code = 31
         let swing1 = abs(v(xctle.xmiller1.dp) - v(xctle.xmiller1.dn))
         let swing2 = abs(v(xctle.xmiller2.dp) - v(xctle.xmiller2.dn))
@@ -172,6 +272,11 @@ foreach code 0 31
       end
     else
       echo "lin_boost_code$code$suffix = $&ratio"
+      if $code = 31
+        * the large-signal run comes first, so its figure is set
+        let drop = ratio - $ls_boost
+        echo "ls_boost_drop_code31_db = $&drop"
+      end
     end
     destroy all
   end
