@@ -192,12 +192,11 @@ the matching item stands in ``signoff/pending``.
      - The boost rows are measured with more bias than the lane has, since bench ``ctle`` feeds the CTLE from ideal
        20 uA/rscale sources.
      - Serious
-     - Not made yet. Hand runs of a copy of bench ``ctle``'s deck biased through the bias cell from the 20 uA
-       reference, at ss on the cells of commit 0eaa279, gave 2.7 to 3.9 % less CTLE current, 9.41 dB at code 31 at
-       105 C and 11.62 dB at -40 C (0.10 and 0.08 dB more than with the ideal sources), and 3.96 dB at code 0 at
-       -40 C, 4.02 dB with wire 2, against at most 4. At -40 C that deck found no operating point on KLU, and did on
-       Sparse. The change waits for the new Miller capacitor, which moves both ends of the boost.
-     - Not built: the boost rows through the bias cell (``ctle_bench_bias`` in ``signoff/pending``).
+     - Bench ``ctle`` biases the CTLE through the bias cell from the 20 uA reference, on the Sparse solver, since
+       KLU found no operating point at ss and -40 C with the bias cell in. At ss the CTLE draws 2.7 to 3.9 % less
+       current than with the ideal sources, and the boost is 0.05 to 0.10 dB higher: 9.41 dB at code 31 at 105 C,
+       11.62 dB at -40 C, and 4.02 dB at code 0 at -40 C with wire 2 (``signoff sim`` on commit 1d21d78).
+     - The boost rows themselves; ``boost_code0_wire2x`` is now missed and stands in ``signoff/pending``.
    * - 26
      - No headroom table, and the second CTLE stage's tails have 71 to 80 mV above saturation at DC at ss.
      - Serious
@@ -229,8 +228,10 @@ the matching item stands in ``signoff/pending``.
      - Serious
      - Not made yet: the lane keeps the binary array. The three recorded attempts are in the design failures,
        under ``boost_code31``.
-     - Row ``boost_code31`` (pending with its attempts). Not built: the project rows of the sub-amplifier's and each
-       stage's output pole at ss and 105 C (``ctle_poles`` in ``signoff/pending``).
+     - Row ``boost_code31`` (pending with its attempts), and the project rows ``subamp_pole`` and ``stage_pole``
+       with their wire-2 rows: bench ``ctle`` reads each output pole at code 31 as the half-power point of the node's
+       impedance to a differential AC current, with the sub-amplifiers' gates held at AC ground. At ss and 105 C the
+       sub-amplifiers give 4.19 GHz (pending) and the stages 12.7 GHz (``signoff sim`` on commit 1d21d78).
    * - 30
      - A loop that follows spread-spectrum clocking needs a larger integral gain and a lock test that does not wait
        for a settled integrator.
@@ -282,7 +283,8 @@ the matching item stands in ``signoff/pending``.
      - The Miller sub-amplifier leaves its linear range on data, and its large-signal boost through the cable falls
        below the linear one.
      - Serious
-     - Not made yet. Bench ``ctle`` prints the sub-amplifier's peak swing and both boosts at code 31. In the two-core
-       CI run of commit c345017 at ss, the large-signal boost lay 0.64 dB below the linear one at 105 C and 1.05 dB
-       below it at -40 C (1.03 dB with wire 2), against the planned 1 dB.
-     - Not built: a project row on that difference at ss (``ls_boost_drop`` in ``signoff/pending``).
+     - Not made in the cell yet. Bench ``ctle`` prints the sub-amplifier's peak swing, both boosts at code 31 and
+       their difference. With ideal bias sources (two-core CI run of commit c345017) the large-signal boost lay 0.64
+       dB below the linear one at ss and 105 C and 1.05 dB below it at -40 C. Through the bias cell it lies 0.60 and
+       0.99 dB below (``signoff sim`` on commit 1d21d78), with 1.01 dB at -40 C with wire 2.
+     - Project row ``ls_boost_drop`` at ss, both temperatures, at most 1 dB.

@@ -188,7 +188,11 @@ user and system) on 8 cores. Silicon figures are schematic simulations in ngspic
 wire loads. Nothing is extracted. Figures marked model come from the link model fitted in the same bench run, and
 the flow figures from the routed logic. The cable is a bench model. `doc/datasheet.rst` gives every row at each
 corner from the same run, in tables that `scripts/datasheet_tables.py` writes from its run folder. The flow's
-figures come from the CI run of commit 29b7cf6, after the flow's settings changed for run time (see below). The lane's
+figures come from the CI run of commit 29b7cf6, after the flow's settings changed for run time (see below). The
+CTLE's rows (boost, steps, output poles and the large-signal boost's drop) come from `signoff sim` of bench `ctle` at
+tt, ss and ff on commit 1d21d78, after the bench came to bias the CTLE through the bias cell from the 20 uA reference
+as the lane does, instead of ideal 20 uA/rscale sources. That moved the boost at ss by +0.05 to +0.10 dB and put
+`boost_code0_wire2x` at 4.02 dB, over its 4 dB. The lane's
 figures (PRBS7 errors and bits, CTLE eye, energy, model agreement and the margins below) come from the two-core CI run
 of commit c345017, after the lane deck's largest step changed from 3 to 3.5 ps with trtol 3, its cable's lossless line
 became 4 ns shorter and the clock-path run's hold fell from 8 to 6 periods.
@@ -230,9 +234,9 @@ the new preset values before a training case writes its start code, so the train
 | channel_pulse | 0.019 % at tt | bench model | at most 5 % | met |
 | channel17_loss | 17.24 dB at tt | bench model | 17.0 to 17.5 dB | stretch, met |
 | return_loss | 13.66 dB at ss (13.66 to 16.78) | schematic | at least 10 dB | met |
-| boost_code0 | 3.91 dB at ss and -40 C (3.62 at 105 C) | schematic | at most 4 dB | met |
-| boost_code31 | 9.31 dB at ss and 105 C (11.54 at -40 C) | schematic | at least 12 dB | missed, pending |
-| boost_step_min, boost_step_max | 0.008 dB and 2.29 dB at ff | schematic | 0.2 to 0.6 dB | stretch, missed, pending |
+| boost_code0 | 3.96 dB at ss and -40 C (3.71 at 105 C) | schematic | at most 4 dB | met |
+| boost_code31 | 9.41 dB at ss and 105 C (11.62 at -40 C) | schematic | at least 12 dB | missed, pending |
+| boost_step_min, boost_step_max | 0.008 dB and 2.18 dB at ff | schematic | 0.2 to 0.6 dB | stretch, missed, pending |
 | sampler_resolve | 41.2 ps at ss and 105 C (33.9 at -40 C) | schematic | at most 60 ps | met |
 | sampler_wrong, sampler_draws | 0 wrong decisions over 30 draws at ss, both temperatures | schematic | 0, at least 30 | met |
 | pi_step | 2.81 degrees at ss, both temperatures | schematic | 2.52 to 3.08 degrees | met |
@@ -270,11 +274,14 @@ trainings before its transistor run.
 | row | worst figure, and where | source | limit | status |
 |---|---|---|---|---|
 | best_code_range | 31 at tt, ss and ff | model | 3 to 28 | missed, pending |
+| subamp_pole, subamp_pole_wire2x | 4.19 GHz at ss and 105 C (4.11 with wire 2) | schematic | at least 15 GHz | missed, pending |
+| stage_pole, stage_pole_wire2x | 12.7 GHz at ss and 105 C (12.3 with wire 2) | schematic | at least 9 GHz | met |
+| ls_boost_drop | 0.99 dB at ss and -40 C (0.60 at 105 C) | schematic | at most 1 dB | met |
 | pi_crossing_jump | 1.75 codes at ss and 105 C (1.59 at -40 C) | schematic | at most 2 codes | met |
 | divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff, edge lag 31.8 to 37.0 ps | schematic | 0, at least 8 | met |
 | return_loss_wire2x | 13.63 dB at ss | schematic | at least 10 dB | met |
-| boost_code0_wire2x | 3.97 dB at ss and -40 C (3.68 at 105 C) | schematic | at most 4 dB | met |
-| boost_code31_wire2x | 9.22 dB at ss and 105 C (11.43 at -40 C) | schematic | at least 12 dB | missed, pending |
+| boost_code0_wire2x | 4.02 dB at ss and -40 C (3.76 at 105 C) | schematic | at most 4 dB | missed, pending |
+| boost_code31_wire2x | 9.32 dB at ss and 105 C (11.52 at -40 C) | schematic | at least 12 dB | missed, pending |
 | sampler_resolve_wire2x | 52.6 ps at ss and 105 C (43.2 at -40 C) | schematic | at most 60 ps | met |
 | sampler_wrong_wire2x, sampler_draws_wire2x | 0 wrong decisions over 30 draws | schematic | 0, at least 30 | met |
 | pi_step_wire2x, pi_monotonic_wire2x | 2.81 degrees, 0 reversals | schematic | 2.52 to 3.08 degrees, 0 | met |
@@ -306,7 +313,7 @@ one at tt, ss and ff with wire 2 (the clock-path run's shorter hold). The CTLE e
 +6.4 mV (ff, wire 2), because the shorter line puts the echo between the receiver and the cable's loss ladder 2.4 UI after
 the cursor instead of 98 UI (channel README); the eye width by -0.011 to +0.013 UI; the smallest demux setup margins by
 -2.2 to +1.3 ps; the sampler margins by -2.4 to +3.2 ps; the hold margins by up to 0.1 ps; and the model's eye errors
-by -4.7 to +2.2 points, all still inside their rows. The second table is unchanged.
+by -4.7 to +2.2 points, all still inside their rows. In the second table the CTLE's boost comes from `signoff sim` of bench `ctle` at ss on commit 1d21d78, through the bias cell, and the rest from the same CI run.
 
 | figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | ss, -40 C, wire 1 |
 |---|---|---|---|---|---|---|---|
@@ -334,8 +341,8 @@ demultiplexers (`demux_*` figures of bench `lane`).
 | interpolator INL | 1.43 degrees | 1.43 degrees | 4.92 degrees | 4.79 degrees |
 | interpolator reversals | 0 | 0 | 0 | 0 |
 | edge jump at a quadrant crossing | 1.59 codes | 1.66 codes | 1.75 codes | 1.79 codes |
-| CTLE boost at code 0 | 3.91 dB | 3.97 dB | 3.62 dB | 3.68 dB |
-| CTLE boost at code 31 | 11.54 dB | 11.43 dB | 9.31 dB | 9.22 dB |
+| CTLE boost at code 0 | 3.96 dB | 4.02 dB | 3.71 dB | 3.76 dB |
+| CTLE boost at code 31 | 11.62 dB | 11.52 dB | 9.41 dB | 9.32 dB |
 
 With doubled wires the slow corner's resolve time grows by 9 to 11 ps and keeps 7.4 ps to its limit, and the early
 sampler margin at ss falls from 23.0 to 14.6 ps. The word-latch hold is the smallest demux margin everywhere, least at
@@ -557,7 +564,7 @@ cocotb) on a fresh machine. CI runs `.ci/run`, which calls `make check`.
 |---|---|---|
 | channel | deck with a post script | loss of both cables at 6 GHz, pulse error against the inverse FFT of S21, delay |
 | rx_input | deck | worst differential return loss from 10 MHz to 6 GHz |
-| ctle | deck | boost at every code, smallest and largest step, DC gain, Ceff at code 31, large-signal boost through the cable |
+| ctle | deck | boost at every code, smallest and largest step, DC gain, Ceff at code 31, output poles of the Miller sub-amplifiers and of each stage at code 31, large-signal boost through the cable and its drop below the linear one |
 | dividers | deck | misaligned divider releases over one 6 GHz cycle of reset release |
 | sampler | command | worst resolve time and wrong decisions at ±20 mV over 30 fixed mismatch draws of the StrongARM and its output latch, each with its own cml2cmos clock driver and demux load |
 | interpolator | command | average step, reversals and INL over all 128 codes through clk_buffer, pi_slice and cml2cmos, and the largest edge jump at the four quadrant crossings with the clock running |
