@@ -411,7 +411,7 @@ ngspice crash in the CTLE deck at ff
 Misses under work
 -----------------
 
-``boost_code31``, three recorded attempts
+``boost_code31``, four recorded attempts
    1. The first lane's binary array of five switched resistors (Cs 24 fF, 128-fin sub-amplifier) gives 9.31 dB at ss
       and 105 C and 11.54 dB at ss and -40 C (bench ``ctle``). Its binary array also leaves the boost within 2 dB of
       code 0 up to code 24.
@@ -429,6 +429,21 @@ Misses under work
       157 CPU s and its transient through the cable 159 to 163 CPU s, against 18 and 40), beyond the CI budget with
       seven lanes. In the lane's AC code sweep at tt and -40 C it lost its operating point between codes 29 and 30 on
       KLU. The next step is a decoder and segment bias that converge without gmin stepping.
+   4. A load-coded cell with no decoder: a complementary pseudo-differential sub-amplifier (320 NMOS and 228 PMOS
+      fins a side, each half AC-coupled from the source nodes, 1.8 kohm fixed loads, Cmil 13.5 fF) whose load is one
+      640-fin triode NMOS shunt between the outputs. A resistor ladder of 30 segments from a 200 kohm pull-up sets the
+      shunt's gate, each of the 31 thermometer lines switching one tap to a 0.2 V reference through a 2-fin switch,
+      and the last line turning the shunt off. Hand runs of a copy of bench ``ctle``'s deck with ideal bias sources,
+      driving 31 lines, gave 3.62 and 12.20 dB at codes 0 and 31 at ss and 105 C (12.16 dB with wire 2) and 3.81 and
+      14.82 dB at ss and -40 C (3.87 dB at code 0 with wire 2), with steps of 0.07 to 0.73 dB at ss, so it meets both
+      boost rows at ss with wire 1 and 2. It misses elsewhere. Its output pole at code 31 sits near 4.3 GHz (about
+      0.54 kohm and 69 fF a side at ss, 105 C and wire 2, of which 28 fF is the shunt), since Cmil and the input
+      coupling set a floor on the node's capacitance, so the row is met by gain and not by the 15 GHz pole. Its
+      large-signal boost at code 31 falls 1.27 dB (105 C) and 1.66 dB (-40 C) below the linear one, against 1 dB,
+      with 576 to 635 mV of sub-amplifier swing. The CTLE draws 8.5 mA at tt but 10.7 to 11.0 mA at ff. Its operating
+      points, like the lane cell's, still take dynamic gmin steps at 25 and -40 C. Variants with a cross-coupled PMOS
+      pair reached 12.27 dB with even steps but took four times the Newton iterations. It is not in the lane: it needs
+      the 31 lines from the logic, the bench through the bias cell, and a fix for the swing at code 31.
 
 Opening at ss with fast passives
    At ss and 105 C with rscale and cscale of 0.8 (``make crossed``), the model's opening at 1e-12 was 0.209 UI against

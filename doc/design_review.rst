@@ -226,7 +226,7 @@ the matching item stands in ``signoff/pending``.
      - A parallel array of switched load segments cannot reach its output pole by current, since its switch
        junctions scale with the segments.
      - Serious
-     - Not made yet: the lane keeps the binary array. The three recorded attempts are in the design failures,
+     - Not made yet: the lane keeps the binary array. The four recorded attempts are in the design failures,
        under ``boost_code31``.
      - Row ``boost_code31`` (pending with its attempts), and the project rows ``subamp_pole`` and ``stage_pole``
        with their wire-2 rows: bench ``ctle`` reads each output pole at code 31 as the half-power point of the node's
