@@ -496,6 +496,15 @@ side by side in this run, after commit 6283688 took out the cap of one ngspice f
 run of commit 44b5d7c ran them one at a time, and the faults took 804 s of wall time instead of 991. The same clock-path deck of bench `blocks` took 44.8 CPU s at tt on this machine in an earlier session, 72 to
 81 s during the run of commit 44b5d7c and 70.5 s alone on an idle core before this run (hand runs).
 
+On 8 cores, `.ci/run` on a clean clone of commit 11acfae, after bench `ctle` came to run through the bias cell on the
+Sparse solver with its pole sweeps, ended `SIGNOFF OPEN` on 2026-12-22 after **29 minutes 42 s** of wall time and
+**207.9 CPU minutes** (12,319 s user and 157 s system): spec 63 of 69 items (1,464 s), faults 4 of 4 (223 s), 297
+pytest cases. The six open spec items are the CTLE rows of `signoff/pending`. Bench `lane` took 5,333 CPU s, bench
+`blocks` 1,871, the flow 1,115, bench `interpolator` 963, bench `sampler` 444, the detector fault's three blocks runs
+1,023, the sampler fault's runs 233, the layout fault's run 64, and the rest 1,432. Its lane printed the same
+figures as the two-core run. The new `ctle` deck took 66 CPU s at tt on KLU and 78 s on Sparse in hand runs, against
+46 s for the deck before it.
+
 The run of commit 44b5d7c, under the cap, took 2 hours 2 minutes 30 s and 228.1 CPU minutes (spec 6,255 s, faults 991
 s). On 8 cores, `.ci/run` on a clean clone of commit aef1fa3 (the README and design docs after commit 44b5d7c) ended
 `SIGNOFF OPEN` after 35 minutes 21 s of wall time and 243.6 CPU minutes, and one of commit 6283688, after the cap was
