@@ -220,8 +220,9 @@ the matching item stands in ``signoff/pending``.
        shorter so that it does not simulate the lane while the first bit is on its way, and the clock-path run
        holds each code 6 periods instead of 8. Not closed: CI still takes a little over 200 CPU minutes.
      - Measured: ``.ci/run`` on a clean clone of commit c345017 limited to two cores ended ``SIGNOFF OPEN`` after
-       1 hour 44 minutes 17 s, inside 110 minutes, and 203.4 CPU minutes, against 200 (README, run time), so
-       ``ci_time`` and ``bench_cpu`` stand in ``signoff/pending`` with these figures.
+       1 hour 44 minutes 17 s, inside 110 minutes, and 203.4 CPU minutes, against 200 (README, run time). On 8
+       cores, commit 11acfae took 29 minutes 42 s and 207.9 CPU minutes. ``ci_time`` and ``bench_cpu`` stand in
+       ``signoff/pending`` with these figures.
    * - 29
      - A parallel array of switched load segments cannot reach its output pole by current, since its switch
        junctions scale with the segments.
