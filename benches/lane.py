@@ -121,7 +121,7 @@ def write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code):
     lines = [f"* CTLE code {ctle_code}, swing code {swing_code}, interpolator code {pi_code} "
              f"(edge {(pi_code + 32) % PI_CODES}), PRBS7 through the {cable} dB cable",
              f".param lane_stop = {stop_time(FLIGHT_BOUND[cable]):.5e}", "",
-             "* cable, its T line 48 UI short", ".subckt lane_cable inp inn outp outn",
+             f"* cable, its T line {CABLE_TRIM / UI:.0f} UI short", ".subckt lane_cable inp inn outp outn",
              f"xcoax inp inn outp outn coax{cable} trim={CABLE_TRIM:.5e}", ".ends", "",
              "* code levels"]
     lines += ctle_code_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, swing_code) + pi_lines(setup.vdd, pi_code)
