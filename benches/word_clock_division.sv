@@ -14,7 +14,7 @@ module word_clock_division;
         .clk_half, .rst,
         .d0(4'd0), .d180(4'd0), .e90(4'd0), .e270(4'd0), .det_hp(1'b0), .det_lp(1'b0),
         .reg_addr(6'd0), .reg_write(1'b0), .reg_wdata(16'd0),
-        .det_swap(), .det_az(), .det_clk(), .ctle_code(), .swing_code(), .pi_code(),
+        .det_swap(), .det_az(), .det_clk(), .ctle_code(), .ctle_therm(), .swing_code(), .pi_code(),
         .pi_therm_data(), .pi_therm_edge(), .pi_sign_i_data(), .pi_sign_q_data(),
         .pi_sign_i_edge(), .pi_sign_q_edge(), .clk_word, .data_word(), .edge_word(),
         .ready(), .beyond_reach(), .reg_rdata()

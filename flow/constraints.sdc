@@ -66,7 +66,7 @@ set_output_delay -clock clk_word -reference_pin $word_clock_port -min -30 $statu
 
 # The analog controls must settle within the word that follows each code change, and 400 ps is left
 # for their level shifters and wires.
-set analog_outputs [get_ports {det_swap det_az det_clk ctle_code[*] swing_code[*] pi_code[*] \
+set analog_outputs [get_ports {det_swap det_az det_clk ctle_code[*] ctle_therm[*] swing_code[*] pi_code[*] \
   pi_therm_data[*] pi_therm_edge[*] pi_sign_i_data pi_sign_q_data pi_sign_i_edge pi_sign_q_edge}]
 set_output_delay -clock clk_word -reference_pin $word_clock_port -max 400 $analog_outputs
 set_output_delay -clock clk_word -reference_pin $word_clock_port -min -30 $analog_outputs

@@ -19,6 +19,7 @@ module rx_adapt (
     output logic        det_az,
     output logic        det_clk,
     output logic [4:0]  ctle_code,
+    output logic [30:0] ctle_therm,
     output logic [2:0]  swing_code,
     output logic        ctle_settled,
     output logic        swing_settled,
@@ -207,9 +208,10 @@ module rx_adapt (
         end
     end
 
-    logic [4:0] ctle_target;
-    logic [2:0] swing_target, swing_dithered;
-    logic [2:0] sigma_sum;
+    logic [4:0]  ctle_target, ctle_step;
+    logic [30:0] ctle_step_therm;
+    logic [2:0]  swing_target, swing_dithered;
+    logic [2:0]  sigma_sum;
 
     // Dither the swing LSB with a first-order sigma-delta
     always_comb begin
@@ -219,18 +221,29 @@ module rx_adapt (
         swing_target = swing_override ? swing_override_code : swing_dithered;
     end
 
+    // Step the CTLE code and decode the step into thermometer lines
+    always_comb begin
+        if (ctle_target > ctle_code)
+            ctle_step = ctle_code + 5'd1;
+        else if (ctle_target < ctle_code)
+            ctle_step = ctle_code - 5'd1;
+        else
+            ctle_step = ctle_code;
+        for (int line = 0; line < 31; line++)
+            ctle_step_therm[line] = (ctle_step > 5'(line));
+    end
+
     // Move each code at most one step a word
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             sigma_delta <= '0;
             ctle_code <= '0;
+            ctle_therm <= '0;
             swing_code <= '0;
         end else begin
             sigma_delta <= sigma_sum[1:0];
-            if (ctle_target > ctle_code)
-                ctle_code <= ctle_code + 5'd1;
-            else if (ctle_target < ctle_code)
-                ctle_code <= ctle_code - 5'd1;
+            ctle_code <= ctle_step;
+            ctle_therm <= ctle_step_therm;
             if (swing_target > swing_code)
                 swing_code <= swing_code + 3'd1;
             else if (swing_target < swing_code)

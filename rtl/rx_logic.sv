@@ -14,6 +14,7 @@ module rx_logic (
     output logic        det_az,
     output logic        det_clk,
     output logic [4:0]  ctle_code,
+    output logic [30:0] ctle_therm,
     output logic [2:0]  swing_code,
     output logic [6:0]  pi_code,
     output logic [31:0] pi_therm_data,
@@ -107,8 +108,8 @@ module rx_logic (
     rx_adapt adapt (
         .clk(clk_word), .rst(rst_word), .load(adapt_load), .adapt_run, .ctle_start, .swing_start,
         .phase_words, .det_hp, .det_lp, .ctle_override, .ctle_override_code,
-        .swing_override, .swing_override_code, .det_swap, .det_az, .det_clk, .ctle_code, .swing_code,
-        .ctle_settled, .swing_settled, .ctle_pinned, .swing_pinned, .adapt_done
+        .swing_override, .swing_override_code, .det_swap, .det_az, .det_clk, .ctle_code, .ctle_therm,
+        .swing_code, .ctle_settled, .swing_settled, .ctle_pinned, .swing_pinned, .adapt_done
     );
 
     // The eye scan owns the data slice once ready, the sequencer before

@@ -11,12 +11,13 @@ module cosim_top (
     input  logic        reg_write,
     input  logic [15:0] reg_wdata,
     output logic        word_strobe,
-    output logic [26:0] observe
+    output logic [57:0] observe
 );
 
     logic [3:0]  d0, d180, e90, e270;
     logic        det_swap, det_az, det_clk, clk_word, ready, beyond_reach;
     logic [4:0]  ctle_code;
+    logic [30:0] ctle_therm;
     logic [2:0]  swing_code;
     logic [6:0]  pi_code, edge_code;
     logic [31:0] pi_therm_data, pi_therm_edge;
@@ -51,6 +52,7 @@ module cosim_top (
         edge_code = {edge_quadrant, 5'd0} + (edge_quadrant[0] ? 7'd32 - 7'(edge_units) : 7'(edge_units));
     end
 
-    assign observe = {edge_code, det_clk, det_az, det_swap, ready, beyond_reach, pi_code, swing_code, ctle_code};
+    assign observe = {ctle_therm, edge_code, det_clk, det_az, det_swap, ready, beyond_reach, pi_code, swing_code,
+                      ctle_code};
 
 endmodule
