@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/beicap_rx.toml
 CORNER ?= tt
 
-.PHONY: all venv rtl test lane blocks-plots lane-deck lane17 bench flow check release clean detector-decision crossed
+.PHONY: all venv rtl ctle-code-table test lane blocks-plots lane-deck lane17 bench flow check release clean detector-decision crossed
 
 all: check
 
@@ -26,6 +26,10 @@ rtl:
 	@if grep -E '\$$_DLATCH|\$$dlatch|^[[:space:]]*Latch inferred' build/rtl/synth.log; then \
 		echo "rtl: latch inferred"; exit 1; fi
 	@echo "rtl: synthesis clean, no latch"
+
+# Table of the CTLE's thermometer lines at each code, written from an Icarus run of rx_adapt
+ctle-code-table: venv
+	$(PY) scripts/ctle_code_table.py
 
 # Measurement and model tests
 test: venv rtl

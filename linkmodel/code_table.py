@@ -1,0 +1,65 @@
+"""CTLE code table."""
+
+import re
+from pathlib import Path
+
+TABLE = Path(__file__).resolve().parent.parent / "circuits" / "ctle_code_table.sp"
+CODES = 32
+LINES = 31
+LINE_NAMES = tuple(f"therm{line}" for line in range(LINES - 1, -1, -1))
+
+ROW = re.compile(r"compose\s+therm_code(\d+)\s+values((?:\s+\S+)*)\s*$", re.IGNORECASE)
+
+
+def read_table(path=TABLE):
+    """Levels of the lines therm30 .. therm0 at each CTLE code, one row a code, as the RTL decodes them.
+
+    Any fault in the table ends the run with a message that names the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing CTLE code table")
+    rows = {}
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.lower() == ".control" and not inside:
+            inside = True
+            continue
+        if text.lower() == ".endc" and inside:
+            inside = False
+            continue
+        match = ROW.match(text) if inside else None
+        if match is None:
+            raise SystemExit(f"{path}: line {number} is not part of a code table: {text}")
+        code = int(match.group(1))
+        if code >= CODES:
+            raise SystemExit(f"{path}: line {number} names code {code}, past the last code {CODES - 1}")
+        if code in rows:
+            raise SystemExit(f"{path}: line {number} gives code {code} a second time")
+        rows[code] = (number, match.group(2).split())
+    if inside:
+        raise SystemExit(f"{path}: the .control block has no .endc")
+
+    missing = [str(code) for code in range(CODES) if code not in rows]
+    if missing:
+        raise SystemExit(f"{path}: no lines for code {', '.join(missing)}")
+
+    table = []
+    for code in range(CODES):
+        number, values = rows[code]
+        if len(values) != LINES:
+            raise SystemExit(f"{path}: line {number} gives code {code} a row of {len(values)} lines, "
+                             f"expected {LINES}")
+        if any(value not in ("0", "1") for value in values):
+            raise SystemExit(f"{path}: line {number} gives code {code} a level other than 0 or 1")
+        levels = tuple(int(value) for value in values)
+
+        # therm30 comes first, so a thermometer reads as zeros then ones
+        if list(levels) != sorted(levels):
+            raise SystemExit(f"{path}: line {number} gives code {code} a pattern that is not a thermometer")
+        if sum(levels) != code:
+            raise SystemExit(f"{path}: line {number} sets {sum(levels)} lines for code {code}")
+        table.append(levels)
+    return tuple(table)
