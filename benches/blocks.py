@@ -6,10 +6,11 @@ import time
 import numpy as np
 
 from spice import (BIAS_OUTPUTS, CODES, CONTROL_SOURCE_OHM, IREF, IREF_SOURCE_OHM, PERIOD, PI_CODES, PRINT_STEP,
-                   STEP, TX_EDGE, TX_EMF, TX_START, UI, Setup, bias_instance, clock_i_rising, clock_lines,
-                   clock_load_lines, code_bits, ctle_code_lines, iref_lines, log, pi_controls, report, run_ngspice,
+                   ROOT, STEP, TX_EDGE, TX_EMF, TX_START, UI, Setup, bias_instance, clock_i_rising, clock_lines,
+                   clock_load_lines, code_bits, ctle_therm_lines, iref_lines, log, pi_controls, report, run_ngspice,
                    side_by_side, supply_lines, swing_lines, transmitter_lines)
 from linkmodel import channel
+from linkmodel.code_table import LINE_NAMES, TABLE, read_table
 from measure import MeasureError, bits, margin, waves
 
 FREQ_STEP = 10e6
@@ -62,7 +63,7 @@ def read_table(path, names):
 
 def ctle_instance(tag, pad_p, pad_n, out_p, out_n, bias_tag=""):
     return [f"xterm{tag} {pad_p} {pad_n} vdd vss rx_term",
-            f"xctle{tag} {pad_p} {pad_n} {out_p} {out_n} code4 code3 code2 code1 code0 ibias_ctle1{bias_tag} "
+            f"xctle{tag} {pad_p} {pad_n} {out_p} {out_n} {' '.join(LINE_NAMES)} ibias_ctle1{bias_tag} "
             f"ibias_ctle2{bias_tag} ibias_mil1{bias_tag} ibias_mil2{bias_tag} vdd vss ctle",
             f"cw_{out_p} {out_p} vss {{1f*wire}}", f"cw_{out_n} {out_n} vss {{1f*wire}}"]
 
@@ -78,7 +79,7 @@ def ac_responses(setup, swing_code):
     lines = setup.prologue("blocks: AC of cables, CTLE and limiter", ["ctle", "la"])
     lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
     lines += transmitter_lines(ac=True) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
-    lines += ctle_code_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
+    lines += ctle_therm_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
 
     # the 17 dB cable into a second CTLE with its own bias, loaded by a limiter stage
     lines += ["vtx17p tx17p_s 0 dc 0 ac 0.5", "vtx17n tx17n_s 0 dc 0 ac 0.5 180",
@@ -111,13 +112,14 @@ def ac_responses(setup, swing_code):
     lines += ["vtxp txp_s 0 dc 0 ac 0.5", "vtxn txn_s 0 dc 0 ac 0.5 180", "rtxp txp_s txp 50", "rtxn txn_s txn 50",
               "cacp txp padp 100n", "cacn txn padn 100n"]
     lines += ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
-    lines += ctle_code_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
+    lines += ctle_therm_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
     control = [".control", "set wr_singlescale", "option numdgt=8", "ac dec 10 1e7 80e9",
                "wrdata limiter_ac.txt real((v(lap)-v(lan))/(v(ctlep)-v(ctlen))) "
                "imag((v(lap)-v(lan))/(v(ctlep)-v(ctlen)))"]
+    table = read_table()
     for code in range(CODES):
-        for bit, level in zip(range(4, -1, -1), code_bits(code, 5)):
-            control.append(f"alter vk_code{bit} dc = {setup.vdd * level:.4f}")
+        for name, level in zip(LINE_NAMES, table[code]):
+            control.append(f"alter vk_{name} dc = {setup.vdd * level:.4f}")
         control += ["ac dec 10 1e7 80e9",
                     f"wrdata ctle_ac_{code}.txt real((v(ctlep)-v(ctlen))/(v(padp)-v(padn))) "
                     "imag((v(ctlep)-v(ctlen))/(v(padp)-v(padn)))"]
@@ -166,11 +168,12 @@ def ctle_transient(setup, pattern, swing_code):
     lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
     lines += swing_lines(setup.vdd, swing_code)
     switch = TX_START + TRANSIENT_BITS * UI + setup.flight_estimate
-    first, second = (code_bits(code, 5) for code in TRANSIENT_CODES)
-    for bit, low, high in zip(range(4, -1, -1), first, second):
+    table = read_table()
+    first, second = (table[code] for code in TRANSIENT_CODES)
+    for name, low, high in zip(LINE_NAMES, first, second):
         a, b = setup.vdd * low, setup.vdd * high
-        lines += [f"vk_code{bit} k_code{bit}_s 0 pwl(0 {a:.4f} {switch:.5e} {a:.4f} {switch + 20e-12:.5e} {b:.4f})",
-                  f"rk_code{bit} k_code{bit}_s code{bit} {CONTROL_SOURCE_OHM}"]
+        lines += [f"vk_{name} k_{name}_s 0 pwl(0 {a:.4f} {switch:.5e} {a:.4f} {switch + 20e-12:.5e} {b:.4f})",
+                  f"rk_{name} k_{name}_s {name} {CONTROL_SOURCE_OHM}"]
     stop = switch + TRANSIENT_BITS * UI
     lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
               "let pad = v(padp)-v(padn)", "let out = v(ctlep)-v(ctlen)", "linearize pad out",
@@ -614,6 +617,10 @@ def model_figures(setup, params, trained):
 
 def block_runs(setup, trains):
     """Every block run at the corner, the model's fit from them and the trainings on the logic."""
+    # Read the code table before any run starts, because a faulty table would otherwise stop the bench only
+    # once the runs beside the CTLE's had spent their time.
+    read_table()
+    log(f"CTLE lines from {TABLE.relative_to(ROOT)}")
     runs, cpu = characterise(setup, SWING_CODE)
     params, figures = fit_params(setup, runs)
     params_path = setup.folder / "params.npz"

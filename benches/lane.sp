@@ -47,7 +47,11 @@ vk_dclk k_dclk_s 0 dc 0
 rk_dclk k_dclk_s dclk 100
 
 * lane
-xlane padp padn cip cin cqp cqn iref code4 code3 code2 code1 code0 swing2 swing1 swing0 td31 td30 td29 td28
+xlane padp padn cip cin cqp cqn iref
++ therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
++ therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
++ therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ swing2 swing1 swing0 td31 td30 td29 td28
 + td27 td26 td25 td24 td23 td22 td21 td20 td19 td18 td17 td16 td15 td14 td13 td12 td11 td10 td9 td8 td7 td6 td5
 + td4 td3 td2 td1 td0 sid sqd te31 te30 te29 te28 te27 te26 te25 te24 te23 te22 te21 te20 te19 te18 te17 te16
 + te15 te14 te13 te12 te11 te10 te9 te8 te7 te6 te5 te4 te3 te2 te1 te0 sie sqe rst qd0_3 qd0_2 qd0_1 qd0_0

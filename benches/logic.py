@@ -31,6 +31,7 @@ CASES = [
     {"name": "reset", "kind": "reset"},
     {"name": "registers", "kind": "registers"},
     {"name": "cable_presets", "kind": "presets"},
+    {"name": "ctle_lines", "kind": "ctle_lines"},
     {"name": "adapt_from_code0", "kind": "adapt", "start_code": 0},
     {"name": "adapt_from_code31", "kind": "adapt", "start_code": 31},
     {"name": "best_code_at_0", "kind": "adapt", "loss_db": SHORT_LOSS_DB, "start_code": 16, "pinned_at": 0},

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pi.encode import pi_controls  # noqa: E402
+from linkmodel.code_table import LINE_NAMES, read_table  # noqa: E402
 
 BIT_RATE = 12e9
 UI = 1.0 / BIT_RATE
@@ -144,8 +145,8 @@ def control_sources(vdd, prefix, names, levels):
     return lines
 
 
-def ctle_code_lines(vdd, code):
-    return control_sources(vdd, "k", [f"code{b}" for b in range(4, -1, -1)], code_bits(code, 5))
+def ctle_therm_lines(vdd, code):
+    return control_sources(vdd, "k", LINE_NAMES, read_table()[code])
 
 
 def swing_lines(vdd, code):

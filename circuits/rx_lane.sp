@@ -1,7 +1,11 @@
 * rx_lane
 * beicap-rx receive lane, pad to 1.5 GHz demux outputs
 
-.subckt rx_lane padp padn cip cin cqp cqn iref code4 code3 code2 code1 code0 swing2 swing1 swing0
+.subckt rx_lane padp padn cip cin cqp cqn iref
++ therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
++ therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
++ therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ swing2 swing1 swing0
 + td31 td30 td29 td28 td27 td26 td25 td24 td23 td22 td21 td20 td19 td18 td17 td16 td15 td14 td13 td12
 + td11 td10 td9 td8 td7 td6 td5 td4 td3 td2 td1 td0 sid sqd
 + te31 te30 te29 te28 te27 te26 te25 te24 te23 te22 te21 te20 te19 te18 te17 te16 te15 te14 te13 te12
@@ -21,7 +25,11 @@ vmon_bias vdd vdd_bias 0
 
 * input and equaliser
 xterm padp padn vdd_term vss rx_term
-xctle padp padn ctlep ctlen code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd_ctle vss ctle
+xctle padp padn ctlep ctlen
++ therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
++ therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
++ therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd_ctle vss ctle
 xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff vdd_la vss la
 
 * spectral-balance detector

@@ -9,7 +9,7 @@ from scipy import signal
 from measure.bits import prbs7
 from measure.eye import eye_opening
 
-from . import channel, clock, ctle, detector, limiter, sampler
+from . import channel, clock, code_table, ctle, detector, limiter, sampler
 from .params import (CLOCK_START, CTLE_CODES, PERIOD, PI_CODES, SWING_CODES, TX_START, UI, WORD, ParamsError)
 
 PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "dead")
@@ -68,6 +68,7 @@ class LaneModel:
         if jitter_rms < 0 or noise_rms < 0 or phase_words <= 0:
             raise ValueError("LaneModel: jitter_rms and noise_rms must not be negative, phase_words must be positive")
         self.params = params
+        self.ctle_lines = code_table.read_table()
         self.cable = str(cable)
         self.ppm = float(ppm)
         self.jitter_rms = float(jitter_rms)

@@ -1,7 +1,12 @@
-# Bench ctle's bias and pole sweeps
+# Bench ctle's bias, pole sweeps and code table
 
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = (ROOT / "benches" / "ctle.sp").read_text()
@@ -48,3 +53,85 @@ def test_pole_holds_leave_the_boost_sweep_alone():
     control = DECK.split(".control")[1]
     assert control.index("alter chold1p capacitance") > control.index("ceff_code31_ff")
     assert control.index("alter chold1p capacitance") < control.index("reset")
+
+
+# the code table check, cut out of the deck and run alone on ngspice
+
+TABLE_INCLUDE = ".include circuits/ctle_code_table.sp"
+CHECK_END = "* read the supply and the CTLE current from the operating point"
+CASES = ROOT / "tests" / "cases"
+
+
+def table_check():
+    control = DECK.split(".control\n", 1)[1]
+    assert CHECK_END in control, "the deck's control block no longer starts with the table check"
+    return control.split(CHECK_END)[0]
+
+
+def run_table_check(folder, table):
+    # Fail, never skip, when the simulator is missing
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (folder / "circuits").mkdir()
+    (folder / "circuits" / "ctle_code_table.sp").write_text(table.read_text())
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / "table_check.sp"
+    deck.write_text("\n".join(["* ctle bench's code table check", TABLE_INCLUDE, "rload one 0 1k", ".control",
+                               table_check(), "echo table-accepted", "quit 0", ".endc", ".end"]) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    return subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=60)
+
+
+def test_deck_includes_the_table_before_its_control_block():
+    assert TABLE_INCLUDE in DECK.splitlines()
+    assert DECK.index(TABLE_INCLUDE) < DECK.index(".control")
+
+
+def test_table_check_comes_before_any_figure():
+    control = DECK.split(".control\n", 1)[1]
+    check = table_check()
+    assert "quit 1" in check
+    assert "op" not in [line.strip() for line in check.splitlines()]
+    assert control.index("quit 1") < control.index(" = $&")
+
+
+def test_committed_table_passes_the_check(tmp_path):
+    print("running the deck's table check on the committed table")
+    result = run_table_check(tmp_path, ROOT / "circuits" / "ctle_code_table.sp")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "table-accepted" in result.stdout
+
+
+@pytest.mark.parametrize("case", ["ctle_code_table_missing_code.sp", "ctle_code_table_not_thermometer.sp",
+                                  "ctle_code_table_30_lines.sp", "ctle_code_table_wrong_count.sp"])
+def test_faulty_table_stops_the_deck(tmp_path, case):
+    print(f"running the deck's table check on {case}")
+    result = run_table_check(tmp_path, CASES / case)
+    assert result.returncode != 0
+    assert "circuits/ctle_code_table.sp" in result.stdout
+    assert "table-accepted" not in result.stdout
+
+
+def test_lines_follow_the_table_at_every_code():
+    # each sweep sets all 31 lines from the table's row, after the reset of every transient
+    control = DECK.split(".control\n", 1)[1].split(CHECK_END)[1]
+    lines = [line.strip() for line in control.splitlines()]
+    sweeps = [index for index, line in enumerate(lines) if line.startswith("foreach line ")]
+    assert len(sweeps) == 2
+    for index in sweeps:
+        assert lines[index].split()[2:] == [str(line) for line in range(30, -1, -1)]
+        assert lines[index - 1] == "let levels = therm_code$code * $supply"
+        assert lines[index + 1:index + 3] == ["let value = levels[30 - $line]", "alter vk$line dc = $&value"]
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert resets and len(resets) == len(trans)
+    for reset, tran in zip(resets, trans):
+        assert reset < sweeps[1] < tran
+
+
+def test_every_line_has_its_source():
+    netlist = deck_netlist()
+    for line in range(31):
+        assert f"vk{line} k{line} 0 dc 0" in netlist
+        assert f"rk{line} k{line} therm{line} 1k" in netlist

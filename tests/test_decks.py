@@ -79,3 +79,61 @@ def test_a_reset_in_the_loop_is_accepted():
 def test_two_transients_in_a_row_are_found():
     text = ".control\ntran 1p 9n\nmeas tran a avg v(x)\ntran 1p 9n\n.endc\n"
     assert unreset_transients(text) == ["tran 1p 9n"]
+
+
+# the CTLE's code lines, from the lane down to each miller_cap
+
+THERM_LINES = [f"therm{line}" for line in range(30, -1, -1)]
+
+
+def statements(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_ports(path, name):
+    for line in statements(path.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise AssertionError(f"{path.name} defines no {name}")
+
+
+def instances(path, model):
+    return [line.split()[1:-1] for line in statements(path.read_text())
+            if line.lower().startswith("x") and line.split()[-1] == model]
+
+
+def test_ctle_takes_the_31_lines_and_passes_them_to_both_miller_caps():
+    ctle = ROOT / "circuits" / "ctle.sp"
+    ports = subckt_ports(ctle, "ctle")
+    assert ports == ["inp", "inn", "outp", "outn"] + THERM_LINES + ["ibias_ctle1", "ibias_ctle2", "ibias_mil1",
+                                                                     "ibias_mil2", "vdd", "vss"]
+    millers = instances(ctle, "miller_cap")
+    assert len(millers) == 2
+    for stage, nodes in zip((1, 2), millers):
+        assert nodes == [f"src{stage}p", f"src{stage}n"] + THERM_LINES + [f"ibias_mil{stage}", "vdd", "vss"]
+    wires = [line.split()[:3] for line in statements(ctle.read_text()) if line.startswith("cw_therm")]
+    assert wires == [[f"cw_{name}", name, "vss"] for name in THERM_LINES]
+
+
+@pytest.mark.parametrize("path", ["circuits/rx_lane.sp", "benches/ctle.sp", "benches/rx_input.sp"])
+def test_every_ctle_instance_names_the_lines_in_port_order(path):
+    found = instances(ROOT / path, "ctle")
+    assert len(found) == 1
+    assert found[0][4:4 + len(THERM_LINES)] == THERM_LINES
+    assert len(found[0]) == len(subckt_ports(ROOT / "circuits" / "ctle.sp", "ctle"))
+
+
+def test_lane_deck_drives_the_lines_of_rx_lane():
+    ports = subckt_ports(ROOT / "circuits" / "rx_lane.sp", "rx_lane")
+    assert ports[7:7 + len(THERM_LINES)] == THERM_LINES
+    found = instances(ROOT / "benches" / "lane.sp", "rx_lane")
+    assert len(found) == 1 and len(found[0]) == len(ports)
+    assert found[0][7:7 + len(THERM_LINES)] == THERM_LINES
+    assert not [port for port in ports if re.fullmatch(r"code\d", port)]

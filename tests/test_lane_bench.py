@@ -237,12 +237,15 @@ def test_stimulus_include_carries_codes_cable_and_stop(tmp_path, cable):
     import types
 
     setup = types.SimpleNamespace(folder=tmp_path, vdd=0.7)
-    pattern = lane.write_stimulus_include(setup, cable, 31, 2, 109)
+    pattern = lane.write_stimulus_include(setup, cable, 17, 2, 109)
     text = (tmp_path / lane.STIMULUS_INCLUDE).read_text()
     assert len(pattern) == lane.sent_bits(cable)
     assert f"xcoax inp inn outp outn coax{cable} trim={lane.CABLE_TRIM:.5e}" in text
     assert f".param lane_stop = {lane.stop_time(lane.FLIGHT_BOUND[cable]):.5e}" in text
-    assert "vk_code0 k_code0_s 0 dc 0.7000" in text and "vk_swing1 k_swing1_s 0 dc 0.7000" in text
+    # code 17 raises therm16 down to therm0
+    assert text.count("vk_therm") == 31
+    assert "vk_therm16 k_therm16_s 0 dc 0.7000" in text and "vk_therm17 k_therm17_s 0 dc 0.0000" in text
+    assert "vk_swing1 k_swing1_s 0 dc 0.7000" in text
     assert "vk_swing0 k_swing0_s 0 dc 0.0000" in text
     assert text.count("btxp ") == 1 and text.count("btxn ") == 1
 
@@ -303,3 +306,14 @@ def test_garbled_lane_waves_fail_the_bench(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="non-finite"):
         lane.run_lane_deck(setup, "14", 31, 0, 109)
     assert (tmp_path / lane.SETUP_INCLUDE).is_file() and (tmp_path / lane.STIMULUS_INCLUDE).is_file()
+
+
+def test_block_runs_drive_the_ctle_on_its_31_lines():
+    lines = [f"therm{line}" for line in range(30, -1, -1)]
+    instance = blocks.ctle_instance("17", "pad17p", "pad17n", "ctle17p", "ctle17n", "_17")[1].split()
+    assert instance[5:5 + len(lines)] == lines
+    assert instance[-1] == "ctle" and instance[-3:-1] == ["vdd", "vss"]
+    sources = spice.ctle_therm_lines(0.7, 3)
+    assert len(sources) == 2 * len(lines)
+    assert "vk_therm2 k_therm2_s 0 dc 0.7000" in sources and "vk_therm3 k_therm3_s 0 dc 0.0000" in sources
+    assert f"rk_therm0 k_therm0_s therm0 {spice.CONTROL_SOURCE_OHM}" in sources

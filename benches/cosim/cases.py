@@ -117,6 +117,52 @@ async def case_presets(lane, case, unknown):
     return {"passed": not problems, "message": "; ".join(problems) or "each preset's codes held with adaptation off"}
 
 
+def line_word(levels):
+    """A table row, therm30 first, as the bits of ctle_therm."""
+    return sum(level << (len(levels) - 1 - index) for index, level in enumerate(levels))
+
+
+async def case_ctle_lines(lane, case, unknown):
+    table = lane.model.ctle_lines
+    problems = []
+
+    # Reset gives the table's lines for the reset code
+    code_text, lines_text = lane.reset_ctle
+    if not code_text or set(code_text + lines_text) - {"0", "1"}:
+        problems.append(f"reset left code {code_text or 'unread'} and lines {lines_text or 'unread'}")
+    elif int(lines_text, 2) != line_word(table[int(code_text, 2)]):
+        problems.append(f"reset left lines {lines_text} at code {int(code_text, 2)}")
+
+    # Slew the code down, up and down again through the override, watching every word
+    lane.line_history = []
+    for target in (0, 31, 0):
+        await lane.write(reg.CTLE_OVERRIDE, reg.OVERRIDE_ENABLE | target)
+        await lane.run_words(case.get("slew_words", 40))
+    history = lane.line_history
+    lane.line_history = None
+
+    steps = set()
+    for word, (code, lines) in enumerate(history):
+        if lines != line_word(table[code]):
+            problems.append(f"word {word}: lines {lines:031b} at code {code}")
+        if word == 0:
+            continue
+        last_code, last_lines = history[word - 1]
+        moved = bin(lines ^ last_lines).count("1")
+        if code != last_code and (abs(code - last_code) != 1 or moved != 1):
+            problems.append(f"word {word}: code {last_code} to {code} moved {moved} lines")
+        elif code == last_code and moved:
+            problems.append(f"word {word}: {moved} lines moved at code {code}")
+        if code != last_code:
+            steps.add((last_code, code))
+    every_step = {(code, code + 1) for code in range(31)} | {(code + 1, code) for code in range(31)}
+    if every_step - steps:
+        problems.append(f"{len(every_step - steps)} of the 62 code steps never seen")
+    return {"passed": not problems, "steps": len(steps),
+            "message": "; ".join(problems[:4]) or f"all {len(steps)} code steps moved one line, "
+                                                   f"reset code {int(code_text, 2)} with its table lines"}
+
+
 async def case_adapt(lane, case, unknown):
     best = lane.model.best_code()
     status, flags = await bring_up(lane, case, case["start_code"])
@@ -304,8 +350,9 @@ async def case_train(lane, case, unknown):
     return result
 
 
-KINDS = {"reset": case_reset, "registers": case_registers, "presets": case_presets, "adapt": case_adapt, "no_lock": case_no_lock,
-         "lock": case_lock, "eyescan": case_eyescan, "errors": case_errors, "aligned": case_aligned, "train": case_train}
+KINDS = {"reset": case_reset, "registers": case_registers, "presets": case_presets, "ctle_lines": case_ctle_lines,
+         "adapt": case_adapt, "no_lock": case_no_lock, "lock": case_lock, "eyescan": case_eyescan, "errors": case_errors,
+         "aligned": case_aligned, "train": case_train}
 
 
 @cocotb.test()

@@ -9,7 +9,7 @@ from . import registers as reg
 
 TRACE_WORDS = 64
 
-OUTPUTS = ("det_swap", "det_az", "det_clk", "ctle_code", "swing_code", "pi_code", "pi_therm_data",
+OUTPUTS = ("det_swap", "det_az", "det_clk", "ctle_code", "ctle_therm", "swing_code", "pi_code", "pi_therm_data",
            "pi_therm_edge", "pi_sign_i_data", "pi_sign_q_data", "pi_sign_i_edge", "pi_sign_q_edge",
            "clk_word", "data_word", "edge_word", "ready", "beyond_reach", "reg_rdata")
 
@@ -45,6 +45,9 @@ class Lane:
         self.beyond_seen = False
         self.codes = (0, 0, 0)
         self.status_bits = (0, 0)
+        self.ctle_lines = 0
+        self.reset_ctle = ("", "")
+        self.line_history = None
 
     def value(self, name):
         return int(getattr(self.logic, name).value)
@@ -56,6 +59,9 @@ class Lane:
             getattr(dut, name).value = 0
         for _ in range(4):
             await FallingEdge(dut.clk_half)
+
+        # Keep the CTLE code and lines that reset leaves, as text so that an unknown bit shows
+        self.reset_ctle = (str(self.logic.ctle_code.value), str(self.logic.ctle_therm.value))
         dut.rst.value = 0
         await self.run_words(words)
 
@@ -81,9 +87,12 @@ class Lane:
         det_swap = (observed >> 17) & 1
         det_az = (observed >> 18) & 1
         det_clk = (observed >> 19) & 1
-        edge_code = observed >> 20
+        edge_code = (observed >> 20) & 0x7F
+        self.ctle_lines = observed >> 27
         self.codes = (ctle, swing, data_code)
         self.status_bits = (ready, beyond)
+        if self.line_history is not None:
+            self.line_history.append((ctle, self.ctle_lines))
 
         first = self.sample(ctle, swing, data_code, edge_code)
         second = self.sample(ctle, swing, data_code, edge_code)

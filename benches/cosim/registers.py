@@ -38,6 +38,9 @@ SKIP_ADAPT = 1 << 4
 SCAN_START = 1 << 5
 RESEED = 1 << 6
 
+# Override register bits
+OVERRIDE_ENABLE = 1 << 15
+
 # STATUS bits
 STATE_MASK = 0x7
 READY = 1 << 3
