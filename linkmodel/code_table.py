@@ -11,11 +11,12 @@ LINE_NAMES = tuple(f"therm{line}" for line in range(LINES - 1, -1, -1))
 ROW = re.compile(r"compose\s+therm_code(\d+)\s+values((?:\s+\S+)*)\s*$", re.IGNORECASE)
 
 
-def read_table(path=TABLE):
+def read_table(path=None):
     """Levels of the lines therm30 .. therm0 at each CTLE code, one row a code, as the RTL decodes them.
 
-    Any fault in the table ends the run with a message that names the file."""
-    path = Path(path)
+    The committed table is read unless a path is given. Any fault in the table ends the run with a message that
+    names the file."""
+    path = Path(path or TABLE)
     if not path.is_file():
         raise SystemExit(f"{path}: missing CTLE code table")
     rows = {}

@@ -1,10 +1,12 @@
 # Lane bit loop
 
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from linkmodel import code_table
 from linkmodel.lane import LaneModel, model_eye
 from linkmodel.params import nominal_params
 from measure.bits import compare, prbs7
@@ -152,3 +154,16 @@ def test_edge_slice_on_its_own_code(params, codes):
     for _ in range(20):
         data, edge = model.cycle(best, 4, centre, edge_code=centre)
     assert np.array_equal(data, edge)
+
+
+def test_model_carries_the_table_lines(params):
+    model = LaneModel(params)
+    assert len(model.ctle_lines) == 32
+    assert sum(model.ctle_lines[12]) == 12 and model.ctle_lines[12][-1] == 1
+
+
+def test_faulty_table_stops_the_model(params, monkeypatch):
+    faulty = Path(__file__).resolve().parent / "cases" / "ctle_code_table_not_thermometer.sp"
+    monkeypatch.setattr(code_table, "TABLE", faulty)
+    with pytest.raises(SystemExit, match="ctle_code_table_not_thermometer.sp"):
+        LaneModel(params)
