@@ -9,8 +9,8 @@ from spice import (BIAS_OUTPUTS, CODES, CONTROL_SOURCE_OHM, IREF, IREF_SOURCE_OH
                    ROOT, STEP, TX_EDGE, TX_EMF, TX_START, UI, Setup, bias_instance, clock_i_rising, clock_lines,
                    clock_load_lines, code_bits, ctle_therm_lines, iref_lines, log, pi_controls, report, run_ngspice,
                    side_by_side, supply_lines, swing_lines, transmitter_lines)
-from linkmodel import channel
-from linkmodel.code_table import LINE_NAMES, TABLE, read_table
+from linkmodel import channel, code_table
+from linkmodel.code_table import LINE_NAMES
 from measure import MeasureError, bits, margin, waves
 
 FREQ_STEP = 10e6
@@ -116,9 +116,9 @@ def ac_responses(setup, swing_code):
     control = [".control", "set wr_singlescale", "option numdgt=8", "ac dec 10 1e7 80e9",
                "wrdata limiter_ac.txt real((v(lap)-v(lan))/(v(ctlep)-v(ctlen))) "
                "imag((v(lap)-v(lan))/(v(ctlep)-v(ctlen)))"]
-    table = read_table()
+    rows = code_table.read_table()
     for code in range(CODES):
-        for name, level in zip(LINE_NAMES, table[code]):
+        for name, level in zip(LINE_NAMES, rows[code]):
             control.append(f"alter vk_{name} dc = {setup.vdd * level:.4f}")
         control += ["ac dec 10 1e7 80e9",
                     f"wrdata ctle_ac_{code}.txt real((v(ctlep)-v(ctlen))/(v(padp)-v(padn))) "
@@ -168,8 +168,8 @@ def ctle_transient(setup, pattern, swing_code):
     lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
     lines += swing_lines(setup.vdd, swing_code)
     switch = TX_START + TRANSIENT_BITS * UI + setup.flight_estimate
-    table = read_table()
-    first, second = (table[code] for code in TRANSIENT_CODES)
+    rows = code_table.read_table()
+    first, second = (rows[code] for code in TRANSIENT_CODES)
     for name, low, high in zip(LINE_NAMES, first, second):
         a, b = setup.vdd * low, setup.vdd * high
         lines += [f"vk_{name} k_{name}_s 0 pwl(0 {a:.4f} {switch:.5e} {a:.4f} {switch + 20e-12:.5e} {b:.4f})",
@@ -619,8 +619,8 @@ def block_runs(setup, trains):
     """Every block run at the corner, the model's fit from them and the trainings on the logic."""
     # Read the code table before any run starts, because a faulty table would otherwise stop the bench only
     # once the runs beside the CTLE's had spent their time.
-    read_table()
-    log(f"CTLE lines from {TABLE.relative_to(ROOT)}")
+    code_table.read_table()
+    log(f"CTLE lines from {code_table.TABLE.relative_to(ROOT)}")
     runs, cpu = characterise(setup, SWING_CODE)
     params, figures = fit_params(setup, runs)
     params_path = setup.folder / "params.npz"

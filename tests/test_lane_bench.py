@@ -317,3 +317,44 @@ def test_block_runs_drive_the_ctle_on_its_31_lines():
     assert len(sources) == 2 * len(lines)
     assert "vk_therm2 k_therm2_s 0 dc 0.7000" in sources and "vk_therm3 k_therm3_s 0 dc 0.0000" in sources
     assert f"rk_therm0 k_therm0_s therm0 {spice.CONTROL_SOURCE_OHM}" in sources
+
+
+class DeckWritten(Exception):
+    pass
+
+
+def captured_deck(monkeypatch, function, *arguments, skip=0):
+    """The lines of the deck that function hands to ngspice after skip earlier decks, without running it."""
+    import types
+
+    decks = []
+
+    def fake_run(setup, name, lines):
+        decks.append(lines)
+        if len(decks) > skip:
+            raise DeckWritten
+        return 0.0
+
+    monkeypatch.setattr(blocks, "run_ngspice", fake_run)
+    setup = types.SimpleNamespace(vdd=0.7, flight_estimate=5e-9, prologue=lambda title, composites: [f"* {title}"])
+    with pytest.raises(DeckWritten):
+        function(setup, *arguments)
+    return decks[-1]
+
+
+def test_code_sweep_sets_every_line_from_the_table(monkeypatch):
+    lines = captured_deck(monkeypatch, blocks.ac_responses, 4, skip=1)
+    alters = [line for line in lines if line.startswith("alter vk_therm")]
+    assert len(alters) == 32 * 31
+    # code 5 is the sixth group of 31: therm4 high, therm5 low
+    code5 = alters[5 * 31:6 * 31]
+    assert "alter vk_therm4 dc = 0.7000" in code5 and "alter vk_therm5 dc = 0.0000" in code5
+
+
+def test_transient_switches_the_lines_from_code_0_to_31(monkeypatch):
+    lines = captured_deck(monkeypatch, blocks.ctle_transient, [0, 1] * 8, 4)
+    sources = [line for line in lines if line.startswith("vk_therm")]
+    assert len(sources) == 31
+    for line in sources:
+        levels = line.split("pwl(")[1].rstrip(")").split()[1::2]
+        assert [float(level) for level in levels] == [0.0, 0.0, 0.7]
