@@ -54,7 +54,7 @@ port                                   dir   meaning
 padp, padn                             in    differential line input at the pads, 50 ohm a side
 cip, cin, cqp, cqn                     in    6 GHz quadrature clock, I and Q pairs
 iref                                   in    20 uA bias reference current
-code4 .. code0                         in    CTLE code, code4 most significant
+therm30 .. therm0                      in    CTLE code as thermometer lines, code n raises therm0 .. therm(n-1)
 swing2 .. swing0                       in    limiter swing code, swing2 most significant
 td31 .. td0, sid, sqd                  in    data slice thermometer units and I and Q sign bits
 te31 .. te0, sie, sqe                  in    edge slice thermometer units and I and Q sign bits
@@ -84,7 +84,8 @@ rst                            in    1     asynchronous reset, active high
 d0, d180, e90, e270            in    4     demultiplexer outputs q3..q0, bit 0 oldest
 det_hp, det_lp                 in    1     detector decisions, from ``hp`` and ``lp``
 det_swap, det_az, det_clk      out   1     detector sequencing, to ``swap``, ``az`` and ``dclk``
-ctle_code                      out   5     CTLE code, to ``code4`` .. ``code0``
+ctle_code                      out   5     CTLE code, for information
+ctle_therm                     out   31    CTLE thermometer lines, to ``therm30`` .. ``therm0``
 swing_code                     out   3     limiter swing code, to ``swing2`` .. ``swing0``
 pi_code                        out   7     data slice phase code, for information
 pi_therm_data, pi_therm_edge   out   32    thermometer units, to ``td31`` .. ``td0`` and ``te31`` .. ``te0``

@@ -249,9 +249,13 @@ the matching item stands in ``signoff/pending``.
      - The logic's code never meets the cell: the benches decode the CTLE code in Python, so a line order that
        differs between the RTL and the cell passes the end-code rows.
      - Serious
-     - Not made yet: ``rx_adapt`` puts out the 5-bit code, and the benches drive the cell's five code lines.
-     - Not built: the table of lines written by an Icarus run of the RTL and read by the benches and the model
-       (``ctle_code_table`` in ``signoff/pending``).
+     - ``rx_adapt`` decodes the code into 31 thermometer lines in its output flops (``ctle_therm``), and
+       ``scripts/ctle_code_table.py`` writes their table, ``circuits/ctle_code_table.sp``, from an Icarus run of it.
+       Bench ``ctle``, the lane deck's stimulus, bench ``blocks`` and the model read that table, and each refuses a
+       missing code, a row that is not 31 levels of 0 or 1 and a pattern that is not a thermometer of its code.
+     - A test runs the generator again and compares with the committed table. Bench ``logic``, case ``ctle_lines``,
+       checks the lines at reset and at every code step. The cell with the 31 line ports is not in yet
+       (``miller_cap_lines`` in ``signoff/pending``).
    * - 33
      - The transistor detector is never checked through the cable at codes around the optimum.
      - Serious

@@ -25,7 +25,7 @@ module         function
 rx_logic       top, reset release in each domain, the two interpolator encoders
 rx_word        1:2 stage, word clock divider
 rx_sequencer   bring-up states, lock and check windows, time-outs, flags
-rx_adapt       detector sequencing, CTLE and swing loops, swing sigma-delta
+rx_adapt       detector sequencing, CTLE and swing loops, swing sigma-delta, CTLE thermometer decoder
 rx_cdr         Alexander phase detector, second-order loop, slice codes
 rx_prbs        PRBS7 and PRBS31 checker
 rx_eyescan     data-slice offset scan
@@ -45,6 +45,7 @@ d0, d180, e90, e270            in    4     demux outputs q3..q0, bit 0 oldest
 det_hp, det_lp                 in    1     detector comparator outputs
 det_swap, det_az, det_clk      out   1     detector sequencing
 ctle_code                      out   5     CTLE code
+ctle_therm                     out   31    CTLE code as thermometer lines, line k high when the code is above k
 swing_code                     out   3     limiter swing code
 pi_code                        out   7     data slice phase code
 pi_therm_data, pi_therm_edge   out   32    interpolator thermometer units
@@ -59,7 +60,8 @@ reg_rdata                      out   16    read data, one word clock after the a
 ============================== ===== ===== =============================================================
 
 Every code output moves by at most one step a word. Larger moves, such as a coarse adaptation step or a code
-override, are slewed one step a word.
+override, are slewed one step a word. ``ctle_therm`` is registered in the same flops as ``ctle_code``, decoded from the
+code's next value, so each step of the code moves exactly one line and reset leaves every line low at code 0.
 
 Bring-up
 --------
@@ -266,6 +268,9 @@ case                passes when
 =================== =========================================================================================
 reset               no output bit is x or z eight words after reset
 registers           five registers read back what was written and a read-only register ignores a write
+ctle_lines          reset leaves the lines of the reset code in ``circuits/ctle_code_table.sp``, and while the
+                    override slews the code 0 to 31 and back, every word shows the table's lines for its code
+                    and every code step moves exactly one line
 adapt_from_code0    the lane is ready with both loops settled and the CTLE code within 2 of ``best_code()``
 adapt_from_code31   the same from code 31
 best_code_at_0      the same on a 4 dB cable, and a pinned CTLE loop sits at code 0

@@ -23,14 +23,14 @@ it. Nothing is extracted.
     |  coax14: 1 m thin coax with connectors, 14.24 dB at 6 GHz (channel/coax.sp)
     v
  rx_term -> ctle_stage+miller_cap -> ctle_stage+miller_cap -> la_stage x3 -> la_last --+--> strongarm D0   -> demux4 -+
- 50 ohm, 150 fF   code[4:0]           |  code[4:0]             ^ la_offset  swing[2:0] |  +--> strongarm D180 -> demux4  |
+ 50 ohm, 150 fF   therm[30:0]         |  therm[30:0]           ^ la_offset  swing[2:0] |  +--> strongarm D180 -> demux4  |
                                       |                                                |  +--> strongarm E90  -> demux4  |
                                       v CTLE output                   limiter output   v  +--> strongarm E270 -> demux4 -+
                                    detector: det_swap -> band_filter_hp/lp x2 -> rectifier x4 -> det_comparator x2  |
                                       ^ swap, az, clk                                  | hp, lp                      |
                                       |                                                v                             v
                                    rx_logic (750 MHz word clock): rx_word, rx_adapt, rx_cdr, rx_pi_encode, rx_prbs,
-                                   rx_eyescan, rx_sequencer, rx_regs  -> code[4:0], swing[2:0], interpolator units,
+                                   rx_eyescan, rx_sequencer, rx_regs  -> therm[30:0], swing[2:0], interpolator units,
                                                                          16-bit data and edge words, ready
  bench I/Q 6 GHz -> clk_buffer x2 -> pi_slice data (code), pi_slice edge (code + 32) -> cml2cmos x2 -> samplers
  rst -> rst_sync (data clock) -> clk_div data, clk_div edge -> demux4 clocks, 1.5 GHz clock to rx_logic
@@ -51,7 +51,7 @@ device carries its junction areas.
 |---|---|---|
 | rx_term | pad and ESD load, 50 ohm a side to a tap at vdd - 0.1 V | padp padn |
 | ctle_stage | source-degenerated CML stage, Rs between the sources | inp inn outp outn srcp srcn ibias |
-| miller_cap | 24 fF from each source to the opposite output of an AC-coupled sub-amplifier with a 5-bit load array | srcp srcn code4..code0 ibias |
+| miller_cap | Miller capacitor from each source to the opposite output of an AC-coupled sub-amplifier whose load the CTLE code sets through its 31 thermometer lines | srcp srcn therm30..therm0 ibias |
 | la_stage | resistively loaded CML stage | inp inn outp outn ibias |
 | la_last | last limiter stage with a 3-bit swing DAC and a matching bleed DAC | inp inn outp outn swing2..swing0 ibias |
 | la_offset | 1 us low-pass of the limiter output into a transconductor at the first stage's outputs | sensep sensen injp injn ibias |
@@ -69,11 +69,24 @@ device carries its junction areas.
 | demux4 | 1:4 of one sampler stream, handed to the data divider's 1.5 GHz clock | d c3 c3b c1p5 c1p5_data q3..q0 |
 | bias | 20 uA reference, replica loop that holds I*R, 19 outputs | iref ibias_* |
 
-Codes are static CMOS levels. `code4` and `swing2` are the most significant bits. The interpolator code maps to
-`therm`, `sign_i` and `sign_q` as in `pi/encode.py` and `rtl/rx_pi_encode.sv`: units fill in even quadrants and empty
-in odd ones, so each step moves one unit, or flips the sign of a pair that carries no weight. In each demux `q0` is
-the oldest bit, the outputs change on the falling edge of `c1p5_data`, and the logic takes them on its rising edge.
-Within one word the bits arrive in the order D0.q0, E90.q0, D180.q0, E270.q0, D0.q1 and so on.
+Codes are static CMOS levels. The CTLE code reaches both `miller_cap` cells as 31 thermometer lines, `therm30` down to
+`therm0`, where code n raises `therm0` up to `therm(n-1)`, so that a code step moves one line. `swing2` is the swing
+code's most significant bit. The interpolator code maps to `therm`, `sign_i` and `sign_q` as in `pi/encode.py` and
+`rtl/rx_pi_encode.sv`: units fill in even quadrants and empty in odd ones, so each step moves one unit, or flips the
+sign of a pair that carries no weight. In each demux `q0` is the oldest bit, the outputs change on the falling edge of
+`c1p5_data`, and the logic takes them on its rising edge. Within one word the bits arrive in the order D0.q0, E90.q0,
+D180.q0, E270.q0, D0.q1 and so on.
+
+The CTLE code is decoded in the output flops of `rx_adapt`, which drive `ctle_therm[30:0]`. Bench `ctle`, the lane
+deck's stimulus include, bench `blocks` and the model take the lines of each code from `circuits/ctle_code_table.sp`,
+which `scripts/ctle_code_table.py` (`make ctle-code-table`) writes from an Icarus run of `rx_adapt` that slews the
+code override from 0 to 31 and back. The file is one control block of lines `compose therm_codeN values ...`, one a
+code with `therm30` first, so that a deck can include it and use the vectors in its own control block. Python reads it
+through `read_table()` in `linkmodel/code_table.py`, which stops with a message naming the file when a code is
+missing, a row does not hold 31 levels of 0 or 1, a row is not a thermometer of its own code, or a line cannot be
+read. Bench `ctle` makes the same checks before it prints any figure and quits with status 1 on a faulty table. A test
+runs the generator again and compares its output with the committed file byte for byte, so you must run `make
+ctle-code-table` and commit the table with any change to the decoder.
 
 The detector takes one decision in two phases. While `swap` is low the CTLE output feeds path a and the limiter
 output path b. Each comparator samples the settled difference of its band's two rectifiers with its preamplifier
@@ -147,7 +160,7 @@ Bench `lane` makes the block runs of bench `blocks` at its corner, the 30 detect
 from them and trains the logic once in Icarus through cocotb around the model, from code 0 at 0 ppm. With
 `LANE_CABLE=17` (`make lane17`) it trains through the 17 dB cable from its preset instead. The other trainings, the
 opening and the million-bit run are left to bench `blocks`. The CTLE, swing and interpolator codes that the logic
-reached are then held as fixed CMOS levels on `code`, `swing`, `td`/`te`, `sid`/`sqd` and `sie`/`sqe`, and PRBS7 is
+reached are then held as fixed CMOS levels on `therm`, `swing`, `td`/`te`, `sid`/`sqd` and `sie`/`sqe`, and PRBS7 is
 sent through the cable into the transistor lane. The loops do not run inside the transistor deck, so the deck shows
 whether the trained codes carry data. It does not show the loops settling.
 
@@ -600,9 +613,11 @@ that is not related to either clock started the edge divider a 6 GHz cycle early
 `dividers` without `rst_sync`). Both dividers are now released from one reset retimed on the data clock's falling
 edge.
 
-`miller_cap` keeps the first lane's binary load array. The thermometer arrays that replaced it in hand runs either
-missed the boost at code 31 or need gmin stepping at every operating point (design failures, under
-`boost_code31`), so neither is in the lane yet.
+`miller_cap` keeps the first lane's binary load array on five code ports. The thermometer arrays that replaced it in
+hand runs either missed the boost at code 31 or need gmin stepping at every operating point (design failures, under
+`boost_code31`), so neither is in the lane yet. `circuits/ctle.sp` already drives both `miller_cap` instances through
+the 31 thermometer lines, so every bench that includes the CTLE (`ctle`, `rx_input`, `blocks` and `lane`) stops at its
+netlist until a cell with those ports replaces the binary one (`miller_cap_lines` in `signoff/pending`).
 
 The detector draws 0.2 mA against the plan's 0.8 mA. Its residual offset is measured over 30 fixed mismatch
 draws with short runs in which the rectifiers start at their settled operating point and a current ramp at their
@@ -622,7 +637,7 @@ about 230 CPU minutes a corner (design review, the finding on thirty whole detec
 | measure/ | eye, bit comparison, energy, margin and loss measurements, and the readers of the flow's reports |
 | pi/ | interpolator code encoding |
 | standins/ | behavioural stand-ins that closed the lane before the transistor blocks existed, never listed as cells and used by no bench |
-| scripts/ | plot generators, the margin tables of the README and the datasheet's tables |
+| scripts/ | plot generators, the margin tables of the README, the datasheet's tables and the CTLE code table with its testbench |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, logic, design review table, design failures, detector decisions, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
