@@ -13,8 +13,15 @@ cpn padn vss {150f*cscale}
 .ends rx_term
 
 * linear two-stage CTLE, boost set by the code
-.subckt ctle inp inn outp outn code4 code3 code2 code1 code0 ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd vss
-bk k 0 v = (16*v(code4)+8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/v(vdd)/31
+.subckt ctle inp inn outp outn
++ therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
++ therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
++ therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd vss
+bk k 0 v = (v(therm30)+v(therm29)+v(therm28)+v(therm27)+v(therm26)+v(therm25)+v(therm24)+v(therm23)
++ +v(therm22)+v(therm21)+v(therm20)+v(therm19)+v(therm18)+v(therm17)+v(therm16)+v(therm15)
++ +v(therm14)+v(therm13)+v(therm12)+v(therm11)+v(therm10)+v(therm9)+v(therm8)+v(therm7)
++ +v(therm6)+v(therm5)+v(therm4)+v(therm3)+v(therm2)+v(therm1)+v(therm0))/v(vdd)/31
 bin x1 0 v = v(inp)-v(inn)
 * first stage
 ch1 x1 h1 0.1p
