@@ -124,7 +124,8 @@ def write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code):
              f"* cable, its T line {CABLE_TRIM / UI:.0f} UI short", ".subckt lane_cable inp inn outp outn",
              f"xcoax inp inn outp outn coax{cable} trim={CABLE_TRIM:.5e}", ".ends", "",
              "* code levels"]
-    lines += ctle_therm_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, swing_code) + pi_lines(setup.vdd, pi_code)
+    lines += ctle_therm_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, swing_code)
+    lines += pi_lines(setup.vdd, pi_code)
     lines += ["", f"* transmitter, {len(pattern)} bits from {TX_START * 1e12:.0f} ps"] + transmitter_sources(pattern)
     (setup.folder / STIMULUS_INCLUDE).write_text("\n".join(lines) + "\n")
     return pattern

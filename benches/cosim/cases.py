@@ -351,8 +351,8 @@ async def case_train(lane, case, unknown):
 
 
 KINDS = {"reset": case_reset, "registers": case_registers, "presets": case_presets, "ctle_lines": case_ctle_lines,
-         "adapt": case_adapt, "no_lock": case_no_lock, "lock": case_lock, "eyescan": case_eyescan, "errors": case_errors,
-         "aligned": case_aligned, "train": case_train}
+         "adapt": case_adapt, "no_lock": case_no_lock, "lock": case_lock, "eyescan": case_eyescan,
+         "errors": case_errors, "aligned": case_aligned, "train": case_train}
 
 
 @cocotb.test()
