@@ -270,6 +270,9 @@ adapt_from_code0    the lane is ready with both loops settled and the CTLE code 
 adapt_from_code31   the same from code 31
 best_code_at_0      the same on a 4 dB cable, and a pinned CTLE loop sits at code 0
 best_code_at_31     the same on a 19 dB cable, and a pinned CTLE loop sits at code 31
+swing_freeze_dither the swing settles between two codes from CTLE code 16, and over the next 8,192 words its
+                    level holds, the code stays on those two codes, and the code summed over the words, and over
+                    those after adaptation ends, is within 1 of the level times their count
 beyond_reach_prbs   a 32 dB cable ends in ``beyond_reach`` with the CTLE loop pinned, never ready
 beyond_reach_video  the same with video requested
 stuck_at_0, _1      a constant input ends in ``beyond_reach``, never ready

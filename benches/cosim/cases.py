@@ -141,6 +141,63 @@ async def case_adapt(lane, case, unknown):
     return result
 
 
+async def case_swing_freeze(lane, case, unknown):
+    adapt = lane.logic.adapt
+    await lane.configure(control_bits(case), start_code=case["start_code"], settings=QUICK)
+
+    # Run to the swing freeze
+    start = lane.words
+    while not int(adapt.swing_settled.value):
+        if lane.words - start >= case.get("max_words", 40000):
+            return {"passed": False, "message": f"swing loop not settled after {lane.words - start} words"}
+        await lane.run_words(1)
+    level = int(adapt.swing_level.value)
+    low = level >> 2
+    result = {"swing_level": level, "swing_pinned": bool(int(adapt.swing_pinned.value)),
+              "freeze_word": lane.words - start}
+    if level % 4 == 0:
+        result.update(passed=False, message=f"swing settled on a whole code ({low}), so no dither can be judged")
+        return result
+
+    # Let the code slew onto the dithered target, then record it every word
+    await lane.run_words(case.get("slew_words", 4))
+    window = case.get("window_words", 8192)
+    codes = np.empty(window, dtype=int)
+    levels = np.empty(window, dtype=int)
+    done = np.empty(window, dtype=bool)
+    for index in range(window):
+        await lane.run_words(1)
+        codes[index] = lane.codes[1]
+        levels[index] = int(adapt.swing_level.value)
+        done[index] = bool(int(adapt.adapt_done.value))
+
+    # Judge the duty over the window and after adaptation, because a held modulator output gives a steady code
+    problems = []
+    moved = np.flatnonzero(levels != level)
+    if moved.size:
+        problems.append(f"swing level moved from {level} to {levels[moved[0]]} quarter codes "
+                        f"{moved[0]} words into the window")
+    stray = sorted(set(codes.tolist()) - {low, low + 1})
+    if stray:
+        problems.append(f"codes {stray} outside {low} and {low + 1}")
+    if not done.any():
+        problems.append("adaptation did not end inside the window")
+    spans = {"window": codes}
+    if done.any():
+        spans["after adaptation"] = codes[int(np.argmax(done)):]
+    for span, values in spans.items():
+        error = values.sum() - values.size * level / 4
+        result[f"code_sum_error_{span.replace(' ', '_')}"] = float(error)
+        if abs(error) > 1:
+            problems.append(f"mean code {values.mean():.5f} over {values.size} words {span}, "
+                            f"against {level / 4:.2f}")
+    result["mean_code"] = float(codes.mean())
+    result["passed"] = not problems
+    result["message"] = "; ".join(problems) or (f"held level {level / 4:.2f}, mean code {codes.mean():.5f} over "
+                                                 f"{window} words, {int(np.count_nonzero(np.diff(codes)))} moves")
+    return result
+
+
 async def case_no_lock(lane, case, unknown):
     start = case.get("start_code", lane.model.best_code())
     status, flags = await bring_up(lane, case, start)
@@ -304,8 +361,9 @@ async def case_train(lane, case, unknown):
     return result
 
 
-KINDS = {"reset": case_reset, "registers": case_registers, "presets": case_presets, "adapt": case_adapt, "no_lock": case_no_lock,
-         "lock": case_lock, "eyescan": case_eyescan, "errors": case_errors, "aligned": case_aligned, "train": case_train}
+KINDS = {"reset": case_reset, "registers": case_registers, "presets": case_presets, "adapt": case_adapt,
+         "swing_freeze": case_swing_freeze, "no_lock": case_no_lock, "lock": case_lock, "eyescan": case_eyescan,
+         "errors": case_errors, "aligned": case_aligned, "train": case_train}
 
 
 @cocotb.test()
