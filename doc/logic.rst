@@ -127,7 +127,10 @@ fractional bits, so its unit is a quarter of a swing code, and a first-order sig
 every word to give the fraction. A loop has settled after four reversals in a row, or after four decisions in a row
 that push against the same end of its range. In the second case its pinned bit is set in ``STATUS``, which is a
 status bit only. The swing loop is frozen when it settles, and the CTLE loop is not allowed to settle until it has
-made four more decisions on the frozen swing.
+made four more decisions on the frozen swing. The freeze holds the swing level, which is the sigma-delta's input,
+and the modulator goes on dithering, so the swing code keeps moving between the two codes either side of the level
+with the level's fraction as its duty. Holding the modulator's last output instead could leave the swing a whole
+code off the level.
 
 Clock recovery
 --------------
