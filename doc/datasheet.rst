@@ -100,8 +100,9 @@ reg_rdata                      out   16    read data, one word clock after the a
 ============================== ===== ===== =============================================================
 
 Every code output moves by at most one step a word, so a code override or a coarse adaptation step is slewed one
-step a word. While the swing loop runs, the LSB of ``swing_code`` can change every word, because a first-order
-sigma-delta dithers it to give quarter steps of swing. The word clock comes from a divide-by-two register on ``clk_half`` through a buffer. A word is loaded on
+step a word. The LSB of ``swing_code`` can change every word, because a first-order sigma-delta dithers it to give
+quarter steps of swing. It goes on changing after the swing loop has settled, since the freeze holds the level and
+not the code. The word clock comes from a divide-by-two register on ``clk_half`` through a buffer. A word is loaded on
 the ``clk_half`` edge that takes the word clock low, so it is stable for a whole 1.5 GHz cycle before the word clock
 rises. When you time the logic, put the generated clock on that buffer and not on the register output.
 
