@@ -137,10 +137,14 @@ istage2p vss ctlep dc 0 ac 0
 istage2n vss ctlen dc 0 ac 0
 
 * sub-amplifier gates, held at AC ground for the pole sweeps so that each output shows its own load and capacitance
-chold1p xctle.xmiller1.gp 0 1e-21
-chold1n xctle.xmiller1.gn 0 1e-21
-chold2p xctle.xmiller2.gp 0 1e-21
-chold2n xctle.xmiller2.gn 0 1e-21
+chold1gnp xctle.xmiller1.gnp 0 1e-21
+chold1gnn xctle.xmiller1.gnn 0 1e-21
+chold1gpp xctle.xmiller1.gpp 0 1e-21
+chold1gpn xctle.xmiller1.gpn 0 1e-21
+chold2gnp xctle.xmiller2.gnp 0 1e-21
+chold2gnn xctle.xmiller2.gnn 0 1e-21
+chold2gpp xctle.xmiller2.gpp 0 1e-21
+chold2gpn xctle.xmiller2.gpn 0 1e-21
 
 * Sparse, because KLU lost the operating point at ss and -40 C once the bias cell was in
 .option sparse
@@ -198,12 +202,20 @@ dowhile $code < 32
   let hhigh = gain[2]
   let boost = hhigh - hlow
   if $code = 31
-    * Ceff of the first miller_cap from the currents of its two capacitors at srcp
+    * Ceff of the first miller_cap from the currents of its three capacitors at srcp
     let vsrc = v(xctle.src1p)[2]
     let imil = @c.xctle.xmiller1.cmilp[capacitance] * (vsrc - v(xctle.xmiller1.dp)[2])
-    let icoup = @c.xctle.xmiller1.ccoupp[capacitance] * (vsrc - v(xctle.xmiller1.gp)[2])
-    let ceff = real((imil + icoup) / vsrc) * 1e15
+    let icoupn = @c.xctle.xmiller1.ccoupnp[capacitance] * (vsrc - v(xctle.xmiller1.gnp)[2])
+    let icoupp = @c.xctle.xmiller1.ccouppp[capacitance] * (vsrc - v(xctle.xmiller1.gpp)[2])
+    let ceff = real((imil + icoupn + icoupp) / vsrc) * 1e15
     set ceff31 = "$&ceff"
+
+    * rise from 3 to 6 GHz at code 31, beside the cable's loss over the same octave
+    let rise = gain[2] - gain[1]
+    let cable = db((v(padp) - v(padn)) / (v(txp) - v(txn)))
+    let cable_octave = cable[1] - cable[2]
+    set rise31 = "$&rise"
+    set cable_octave = "$&cable_octave"
   end
   echo code $code boost $&boost dB, DC $&hlow dB
   * keep the lists positive, since compose reads a leading minus sign as an option
@@ -242,15 +254,21 @@ echo "dc_gain_code31_db = $&dcgain31"
 echo "gain6g_code31_db = $&hfgain31"
 
 echo "ceff_code31_ff = $ceff31"
+echo "rise_3g_6g_code31_db = $rise31"
+echo "cable_loss_3g_6g_db = $cable_octave"
 
 * output poles at code 31: the half-power point of each node's impedance to a differential AC current, with the
 * sub-amplifiers' gates held at AC ground
 alter vtxacp acmag = 0
 alter vtxacn acmag = 0
-alter chold1p capacitance = 1e-6
-alter chold1n capacitance = 1e-6
-alter chold2p capacitance = 1e-6
-alter chold2n capacitance = 1e-6
+alter chold1gnp capacitance = 1e-6
+alter chold1gnn capacitance = 1e-6
+alter chold1gpp capacitance = 1e-6
+alter chold1gpn capacitance = 1e-6
+alter chold2gnp capacitance = 1e-6
+alter chold2gnn capacitance = 1e-6
+alter chold2gpp capacitance = 1e-6
+alter chold2gpn capacitance = 1e-6
 alter isub1p acmag = 0.5
 alter isub1n acmag = 0.5
 alter isub1n acphase = 180
@@ -346,7 +364,11 @@ foreach code 0 31
       if $code = 31
         let swing1 = abs(v(xctle.xmiller1.dp) - v(xctle.xmiller1.dn))
         let swing2 = abs(v(xctle.xmiller2.dp) - v(xctle.xmiller2.dn))
-        let peak_mv = max(vecmax(swing1), vecmax(swing2)) * 1000
+        let peak1_mv = vecmax(swing1) * 1000
+        let peak2_mv = vecmax(swing2) * 1000
+        let peak_mv = max(peak1_mv, peak2_mv)
+        echo "subamp1_peak_mv = $&peak1_mv"
+        echo "subamp2_peak_mv = $&peak2_mv"
         echo "subamp_peak_mv = $&peak_mv"
       end
     else
