@@ -561,6 +561,10 @@ def model_figures(setup, params, trained):
     for name in ("from0", "from31"):
         figures[f"adapt_{name}_code_error"] = abs(trained[name]["ctle_code"] - best)
         figures[f"adapt_{name}_ctle_code"] = trained[name]["ctle_code"]
+        figures[f"adapt_{name}_swing_code"] = trained[name]["swing_code"]
+    swings = [trained[name]["swing_code"] for name in ("from0", "from31")]
+    figures["adapt_swing_code_min"] = min(swings)
+    figures["adapt_swing_code_max"] = max(swings)
     words = []
     for name in ("from0", "from31"):
         if trained[name]["adapt_words"] is None:
