@@ -178,9 +178,7 @@ module rx_adapt (
                         swing_last_up <= swing_up;
                         swing_reversals <= swing_reversals_next;
                         swing_pushes <= swing_pushes_next;
-                        // Keep the swing following the CTLE's low band until the CTLE loop has turned or pinned
-                        if ((swing_reversals_next >= SETTLE_COUNT || swing_pushes_next >= SETTLE_COUNT)
-                            && (ctle_fine || ctle_pushes >= SETTLE_COUNT)) begin
+                        if (swing_reversals_next >= SETTLE_COUNT || swing_pushes_next >= SETTLE_COUNT) begin
                             swing_settled <= 1'b1;
                             swing_pinned <= swing_pushes_next >= SETTLE_COUNT;
                         end
