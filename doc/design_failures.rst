@@ -34,6 +34,20 @@ Thermometer decoder with no operating point
    9.74 dB at code 31 there, and at ss and -40 C neither gmin nor source stepping found its operating point. The binary
    array stays, and the miss of ``boost_code31`` is recorded below.
 
+Swing range re-centred on the new CTLE's low band
+   With the load-coded CTLE, the CTLE output's low-band amplitude at the best-eye code was 175 mVppd at tt, 180 at ss
+   and 155 at ff, in the units of the limiter swing. Commit 0f89671 cut ``la_last``'s fixed tail from 14 to 9 units, so
+   that the swing codes spanned 128 to 226 mVppd at tt and that amplitude fell near code 3 at tt. Bench ``blocks`` at
+   tt and ss with wire 1 and 2 then trained the logic to CTLE codes 28 and 30 at tt, but to 15 (wire 1) and 7 (wire 2)
+   from code 0 at ss, against a best-eye code of 31, and the opening at 1e-12 fell to 0 at ss. The training trace at ss
+   shows the cause. The swing loop settled at code 1 while the CTLE was still low, and the high-pass balance then sat
+   at code 15. From code 31 the swing settled at 3 and the balance sat at 27. One swing code moves the high-pass
+   balance by about six CTLE codes at ss, where this CTLE's steps are near 0.13 dB, and the low-pass dead band at ss
+   is 16 to 22 mVppd, more than one swing step. Holding the swing loop open until the CTLE loop had turned (commit
+   cac4284, reverted in 3f19080) gave the same trainings, because the CTLE loop had already turned. Commit 329b0bf restores the 14-unit tail, so the swing stays
+   pinned at code 0 and the larger reference drives the CTLE to the end of its range, where the best eye lies with
+   this cell. The swing rows stay open until the CTLE's steps at ss and the swing steps fit each other.
+
 Large-signal bench read the code from a comparison
    In an ngspice ``.control`` block, ``>`` is output redirection, so a loop that set the code bits by comparison wrote
    a stray file and left the code alone, and codes 0 and 31 gave the same figures. The bits are set by arithmetic.
@@ -411,7 +425,7 @@ ngspice crash in the CTLE deck at ff
 Misses under work
 -----------------
 
-``boost_code31``, four recorded attempts
+``best_code_range`` and the boost at code 31, five recorded attempts
    1. The first lane's binary array of five switched resistors (Cs 24 fF, 128-fin sub-amplifier) gives 9.31 dB at ss
       and 105 C and 11.54 dB at ss and -40 C (bench ``ctle``). Its binary array also leaves the boost within 2 dB of
       code 0 up to code 24.
@@ -444,6 +458,34 @@ Misses under work
       points, like the lane cell's, still take dynamic gmin steps at 25 and -40 C. Variants with a cross-coupled PMOS
       pair reached 12.27 dB with even steps but took four times the Newton iterations. It is not in the lane: it needs
       the 31 lines from the logic, the bench through the bias cell, and a fix for the swing at code 31.
+   5. The cell that stands (commit d5a8280) keeps the fourth attempt's plan with new sizes. The sub-amplifier has 320
+      NMOS and 144 PMOS fins a side, mirrored 80 times from a 4-fin diode, and each gate is coupled through 25 fF on
+      20 kohm. Each PMOS gate is biased from the output common mode through 1.8 kohm sense resistors, so the common mode
+      sits one PMOS gate-source voltage below vdd (0.28 V at ss) and the shunt has more overdrive at code 0. The
+      Miller capacitors are 22 fF, the shunt has 640 fins, and the ladder has a 50 kohm pull-up with taps switched to
+      vss. Its segments were set for even dB steps on the mean of tt, ss and ff from a sweep of the shunt gate. The
+      higher gate bias resistance took most of the code-independent boost out of the coupling network, which had put
+      code 0 at 4.85 dB. Bench ``ctle`` (``signoff sim`` at ss at commit d5a8280, at tt and ff at commit a313ff7) gives:
+
+      - code 31 at ss: 12.17 dB at 105 C and 14.85 dB at -40 C, and 12.13 dB at 105 C with wire 2;
+      - code 0 at ss and -40 C: 3.72 dB, and 3.81 dB with wire 2;
+      - large-signal drop at code 31: 0.81 dB at -40 C and 0.71 dB at 105 C, with sub-amplifier swings of 612 and 552
+        mV (first and second stage) at -40 C;
+      - stage pole 12.9 GHz, and sub-amplifier pole 4.23 GHz;
+      - CTLE current 8.75 mA at tt, 6.93 mA at ss and 11.6 mA at ff;
+      - steps of 0.20 to 0.47 dB at tt, 0.12 to 1.09 dB at ss and 0.03 to 0.34 dB at ff;
+      - rise from 3 to 6 GHz at code 31 of 4.5 dB at tt and 3.0 dB at ss and 105 C, against 4.7 to 4.8 dB of cable loss
+        over that octave.
+
+      It meets every boost row at ss with wire 1 and 2, ``ls_boost_drop`` and ``stage_pole``, and its operating
+      points converged on the bench's solver at every corner, with dynamic gmin steps as before. Its AC responses went
+      through the model in bench ``blocks`` at tt, ss and ff (commit d5a8280). The best-eye code stayed at 31 at all
+      three corners, because code 31 gives only 11.67 dB at tt and 8.53 dB at ff against the about 12 dB that the
+      cable's best eye asks. Adaptation from codes 0 and 31 landed on 31 and 31 at tt, 31 and 30 at ss, and 31 and 31
+      at ff. The opening at 1e-12 was 0.61 UI at tt, 0.63 UI at ss and 0.49 UI at ff. In hand runs of the cell, coupling
+      capacitors of 40 to 80 fF raised code 31 at ff by 2.3 to 4 dB for 0.3 dB more at code 0 at ss and -40 C, but the
+      large-signal drop at ss rose to 1.7 to 3.3 dB, since the sub-amplifier then swings far out of its linear range.
+      ``best_code_range`` stays open with this cell.
 
 Opening at ss with fast passives
    At ss and 105 C with rscale and cscale of 0.8 (``make crossed``), the model's opening at 1e-12 was 0.209 UI against
