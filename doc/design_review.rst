@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, and a second set of cases was later worked through the plan and the
 specification. Nothing was simulated for either review. Rows 18, 19 and 23 also give what later simulations showed.
 Rows 24 to 38 come from a third review, after the whole specification was built, partly from measuring the built lane
-and reading its netlists and logs. The table keeps each case that held for the plan, its
+and reading its netlists and logs. Rows 39 to 47 come from a fourth review, after the fourth recorded attempt at the
+CTLE's boost, worked by hand and with a one-stage numerical model. The table keeps each case that held for the plan, its
 severity, what was done about it, and the test or run that covers it. A row whose test is not built yet says so, and
 the matching item stands in ``signoff/pending``.
 
@@ -183,11 +184,12 @@ the matching item stands in ``signoff/pending``.
      - The swing reference pins at code 0 and pushes the CTLE loop up: a reference too large makes the high-pass
        comparator ask for more boost.
      - Serious
-     - Not made yet. The plan centres ``la_last``'s swing range on the CTLE output's low-band amplitude at the
-       best-eye code. In the two-core CI run of commit c345017 the swing code ended at 0 at every corner but ss and
-       -40 C, where it ended at 3.
-     - Not built: a project row holding the swing code that adaptation reaches from codes 0 and 31 inside codes 1
-       to 6 (``swing_code_range`` in ``signoff/pending``).
+     - Tried and taken back. With the load-coded CTLE, centring the swing range on the CTLE's low band at the best-eye
+       code (commit 0f89671) let one swing code move the high-pass balance by about six CTLE codes at ss, and
+       adaptation from code 0 settled at code 15 and 7 there (design failures, swing range re-centred). The 14-unit
+       tail stands, and with the best eye at code 31 the pinned swing drives the CTLE to it.
+     - Project rows ``swing_code_low`` and ``swing_code_high`` with their wire-2 rows on bench ``blocks``; the low
+       rows are open in ``signoff/pending``.
    * - 25
      - The boost rows are measured with more bias than the lane has, since bench ``ctle`` feeds the CTLE from ideal
        20 uA/rscale sources.
@@ -196,7 +198,8 @@ the matching item stands in ``signoff/pending``.
        KLU found no operating point at ss and -40 C with the bias cell in. At ss the CTLE draws 2.7 to 3.9 % less
        current than with the ideal sources, and the boost is 0.05 to 0.10 dB higher: 9.41 dB at code 31 at 105 C,
        11.62 dB at -40 C, and 4.02 dB at code 0 at -40 C with wire 2 (``signoff sim`` on commit 1d21d78).
-     - The boost rows themselves; ``boost_code0_wire2x`` is now missed and stands in ``signoff/pending``.
+     - The boost rows themselves, all met with the load-coded CTLE (``signoff sim`` of bench ``ctle`` at ss on
+       commit d5a8280).
    * - 26
      - No headroom table, and the second CTLE stage's tails have 71 to 80 mV above saturation at DC at ss.
      - Serious
@@ -227,12 +230,12 @@ the matching item stands in ``signoff/pending``.
      - A parallel array of switched load segments cannot reach its output pole by current, since its switch
        junctions scale with the segments.
      - Serious
-     - Not made yet: the lane keeps the binary array. The four recorded attempts are in the design failures,
-       under ``boost_code31``.
-     - Row ``boost_code31`` (pending with its attempts), and the project rows ``subamp_pole`` and ``stage_pole``
-       with their wire-2 rows: bench ``ctle`` reads each output pole at code 31 as the half-power point of the node's
-       impedance to a differential AC current, with the sub-amplifiers' gates held at AC ground. At ss and 105 C the
-       sub-amplifiers give 4.19 GHz (pending) and the stages 12.7 GHz (``signoff sim`` on commit 1d21d78).
+     - The lane's ``miller_cap`` is now one triode shunt whose gate a ladder sets from the 31 lines (commit
+       d5a8280). Its pole stays near 4.2 GHz, and row 39 gives why the boost does not need a higher one.
+     - Row ``boost_code31``, met, and the project rows ``subamp_pole`` and ``stage_pole`` with their wire-2 rows:
+       bench ``ctle`` reads each output pole at code 31 as the half-power point of the node's impedance to a
+       differential AC current, with the sub-amplifiers' gates held at AC ground. At ss and 105 C the sub-amplifiers
+       give 4.23 GHz (out of reach, open) and the stages 12.9 GHz (``signoff sim`` on commit d5a8280).
    * - 30
      - A loop that follows spread-spectrum clocking needs a larger integral gain and a lock test that does not wait
        for a settled integrator.
@@ -272,13 +275,15 @@ the matching item stands in ``signoff/pending``.
      - A fixed ratio of 1 + \|G\| a code gives steps near 0.1 dB at the low codes at ff.
      - Minor
      - The stretch step rows are judged at every corner, ff included.
-     - Bench ``ctle``: the binary array gives 0.008 dB at ff today (``boost_steps_stretch`` in ``signoff/pending``).
+     - Bench ``ctle``: the shunt's ladder gives steps of 0.20 to 0.47 dB at tt, 0.12 to 1.09 dB at ss and 0.03 to
+       0.34 dB at ff (``boost_steps_stretch`` in ``signoff/pending``).
    * - 36
      - Freezing the swing at the sigma-delta modulator's last output can hold it a whole LSB off.
      - Minor
      - ``rx_adapt`` stops updating the modulator's input once the swing settles, and the modulator goes on dithering
        (read in the RTL).
-     - No logic case checks it yet (``swing_freeze_case`` in ``signoff/pending``).
+     - Logic case ``swing_freeze_dither`` of bench ``logic``: after the swing settles on a fractional level, the
+       level never moves and the code's mean over 8,192 words equals it.
    * - 37
      - The detector offset draws are read on a 0.44 mV grid, a quarter of the worst figure.
      - Minor
@@ -288,8 +293,68 @@ the matching item stands in ``signoff/pending``.
      - The Miller sub-amplifier leaves its linear range on data, and its large-signal boost through the cable falls
        below the linear one.
      - Serious
-     - Not made in the cell yet. Bench ``ctle`` prints the sub-amplifier's peak swing, both boosts at code 31 and
-       their difference. With ideal bias sources (two-core CI run of commit c345017) the large-signal boost lay 0.64
-       dB below the linear one at ss and 105 C and 1.05 dB below it at -40 C. Through the bias cell it lies 0.60 and
-       0.99 dB below (``signoff sim`` on commit 1d21d78), with 1.01 dB at -40 C with wire 2.
+     - The load-coded cell couples each sub-amplifier gate through 25 fF on 20 kohm and uses 22 fF Miller
+       capacitors. Bench ``ctle`` prints each stage's sub-amplifier peak swing, both boosts at code 31 and their
+       difference: 0.81 dB at ss and -40 C and 0.71 dB at 105 C, with 612 and 552 mV of swing at -40 C
+       (``signoff sim`` on commit d5a8280).
      - Project row ``ls_boost_drop`` at ss, both temperatures, at most 1 dB.
+   * - 39
+     - The sub-amplifier pole target is out of reach, and the boost does not need it.
+     - Serious
+     - The pole rows stay printed with out_of_reach records of the three attempts that measured the pole (binary
+       array 4.19 GHz, thermometer array near 6 GHz, triode shunt 4.23 GHz) and this analysis, in
+       ``signoff/beicap_rx.toml``.
+     - Rows ``subamp_pole`` and ``subamp_pole_wire2x`` (open, out of reach), the boost rows, rows 41 and 42.
+   * - 40
+     - The best-eye row is decided at ff, where the zeros sit 2.25 times higher than at ss.
+     - Serious
+     - Not met. The load-coded cell gives 8.53 dB at code 31 at ff and 11.67 dB at tt, against the about 12 dB that
+       the cable's best eye asks, so the best-eye code stays at 31 at tt, ss and ff (bench ``blocks`` on commit
+       d5a8280). Larger gate couplings reach 12.5 dB at ff in hand runs but put the large-signal drop at ss near 2 to
+       3 dB (design failures, fifth attempt).
+     - Row ``best_code_range`` at tt, ss and ff (open in ``signoff/pending`` with its figures), and bench ``ctle`` at
+       ff.
+   * - 41
+     - A low sub-amplifier pole flattens the boost between 3 and 6 GHz.
+     - Serious
+     - Bench ``ctle`` prints the rise from 3 to 6 GHz at code 31 beside the cable's loss over that octave: 4.5
+       against 4.7 dB at tt and 3.0 against 4.8 dB at ss and 105 C (``signoff sim`` on commits d5a8280 and a313ff7).
+       The cell's AC responses went through the model at tt, ss and ff before it went into the lane.
+     - Figures ``rise_3g_6g_code31_db`` and ``cable_loss_3g_6g_db`` of bench ``ctle``, and ``best_code_range``.
+   * - 42
+     - Boost, code 0 and linear range leave little room together.
+     - Serious
+     - The gate couplings carry a 20 kohm bias, which took most of the code-independent boost out of the coupling
+       network, and the PMOS devices set the output common mode near 0.28 V at ss, which gives the shunt more
+       overdrive at code 0. Margins at ss: 0.13 dB at code 31 with wire 2, 0.19 dB at code 0 with wire 2, and 0.19 dB
+       on the large-signal drop.
+     - Rows ``boost_code31``, ``boost_code0``, their wire-2 rows and ``ls_boost_drop``, all met.
+   * - 43
+     - The pinned swing breaks the adaptation rows once the optimum is inside the range.
+     - Serious
+     - The optimum did not move inside the range with this cell (row 40). Centring the swing range on the CTLE's low
+       band was tried and broke adaptation at ss instead (row 24), so the 14-unit tail stands.
+     - Rows ``adapt_from_code0``, ``adapt_from_code31`` and the swing code rows of bench ``blocks``.
+   * - 44
+     - An 8-core CPU figure is no proxy for the two-core cut.
+     - Serious
+     - The whole-CI run that closes this work was made on a clean clone limited to two cores, and the README prices
+       each bench from it and scales its wall time by the lane deck's CPU time at tt.
+     - That run, recorded in the README.
+   * - 45
+     - ``ls_boost_drop`` is read at code 31 alone, where the shunt is off.
+     - Minor
+     - Not built. In every bench ``blocks`` run on the cell (commit d5a8280) adaptation landed on code 30 or 31,
+       where the shunt is off or nearly off, so the drop at code 31 stands near the drop at the adapted code today.
+     - Not built: a reading at the adapted code (``ls_boost_drop_adapted`` in ``signoff/pending``).
+   * - 46
+     - Bench ``ctle`` prints only the larger sub-amplifier swing.
+     - Minor
+     - Bench ``ctle`` prints each stage's swing (``subamp1_peak_mv``, ``subamp2_peak_mv``) beside the larger one.
+     - Those figures of bench ``ctle``.
+   * - 47
+     - An attempt committed as the cell would turn main red.
+     - Minor
+     - Every attempt is a commit named in its design-failure entry, and main ends on the cell that stands. A failing
+       attempt is reverted in its own commit.
+     - The design failures (fifth attempt, and the swing range re-centred).
