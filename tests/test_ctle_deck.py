@@ -48,11 +48,13 @@ def test_every_bias_output_is_sunk():
 def test_pole_holds_leave_the_boost_sweep_alone():
     # the gate holds are tiny in the netlist and grow only for the pole sweeps, which every later transient resets
     holds = [line.split() for line in deck_netlist() if line.lower().startswith("chold")]
-    assert len(holds) == 4
+    # one hold on each sub-amplifier gate, both devices of both sides of both cells
+    assert len(holds) == 8
     assert all(float(words[3]) <= 1e-18 for words in holds)
     control = DECK.split(".control")[1]
-    assert control.index("alter chold1p capacitance") > control.index("ceff_code31_ff")
-    assert control.index("alter chold1p capacitance") < control.index("reset")
+    first_alter = control.index("alter chold1gnp capacitance")
+    assert first_alter > control.index("ceff_code31_ff")
+    assert first_alter < control.index("reset")
 
 
 # the code table check, cut out of the deck and run alone on ngspice
