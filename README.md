@@ -69,6 +69,17 @@ device carries its junction areas.
 | demux4 | 1:4 of one sampler stream, handed to the data divider's 1.5 GHz clock | d c3 c3b c1p5 c1p5_data q3..q0 |
 | bias | 20 uA reference, replica loop that holds I*R, 19 outputs | iref ibias_* |
 
+The CTLE that stands is the load-coded `miller_cap` of commit d5a8280, the fifth recorded attempt at the boost
+(`doc/design_failures.rst`, misses under work). Each source node of a CTLE stage drives a complementary sub-amplifier
+(320 NMOS and 144 PMOS fins a side) through 25 fF gate couplings, and a 22 fF Miller capacitor runs from the source
+node to the sub-amplifier's output. The load between the two outputs is one 640-fin triode shunt. A 50 kohm pull-up
+and a 30-segment ladder set its gate from the 31 lines, so code 0 leaves the shunt fully on and code 31 turns it off.
+The cell holds no decoder. In `signoff sim` of bench `ctle` at ss (commit d5a8280) it gives 12.17 dB at code 31 at
+105 C (12.13 dB with wire 2) and 3.72 dB at code 0 at -40 C (3.81 dB with wire 2), a large-signal drop of at most
+0.81 dB, and 8.75 mA at tt (commit a313ff7). Its sub-amplifier pole stays near 4.2 GHz, which the design review's
+finding 39 shows to be out of reach for a 15 GHz target inside the energy row. Code 31 gives 11.67 dB at tt and 8.53
+dB at ff, so the best eye of the 14 dB cable still lies at code 31.
+
 Codes are static CMOS levels. The CTLE code reaches both `miller_cap` cells as 31 thermometer lines, `therm30` down to
 `therm0`, where code n raises `therm0` up to `therm(n-1)`, so that a code step moves one line. `swing2` is the swing
 code's most significant bit. The interpolator code maps to `therm`, `sign_i` and `sign_q` as in `pi/encode.py` and
