@@ -485,7 +485,12 @@ Misses under work
       at ff. The opening at 1e-12 was 0.61 UI at tt, 0.63 UI at ss and 0.49 UI at ff. In hand runs of the cell, coupling
       capacitors of 40 to 80 fF raised code 31 at ff by 2.3 to 4 dB for 0.3 dB more at code 0 at ss and -40 C, but the
       large-signal drop at ss rose to 1.7 to 3.3 dB, since the sub-amplifier then swings far out of its linear range.
-      ``best_code_range`` stays open with this cell.
+      Further hand runs of the cell's sizes (fewer NMOS fins at the same current, larger couplings and fixed loads,
+      less current with more Miller capacitance, a neutralizing capacitor across each sub-amplifier gate and drain,
+      other PMOS flavours with a larger shunt) all fell near one line: each dB more at code 31 at ff cost 0.35 to 0.4
+      dB more large-signal drop at ss and -40 C, where the sub-amplifier output already swings from 0.02 to 0.60 V.
+      The best of them that kept every row at ss gave 9.08 dB at ff and 11.95 dB at tt, too little to move the best eye,
+      so the cell stays as committed. ``best_code_range`` stays open with this cell.
 
 Opening at ss with fast passives
    At ss and 105 C with rscale and cscale of 0.8 (``make crossed``), the model's opening at 1e-12 was 0.209 UI against
