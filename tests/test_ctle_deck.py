@@ -8,19 +8,11 @@ from pathlib import Path
 
 import pytest
 
+from spice_text import statements
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = (ROOT / "benches" / "ctle.sp").read_text()
 BIAS = (ROOT / "circuits" / "bias.sp").read_text()
-
-
-def statements(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    return lines
 
 
 def deck_netlist():

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from spice_text import statements
+
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_START = re.compile(r"^\s*(foreach|dowhile|while|repeat)\b", re.IGNORECASE)
 IF_START = re.compile(r"^\s*if\b", re.IGNORECASE)
@@ -84,16 +86,6 @@ def test_two_transients_in_a_row_are_found():
 # the CTLE's code lines, from the lane down to each miller_cap
 
 THERM_LINES = [f"therm{line}" for line in range(30, -1, -1)]
-
-
-def statements(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    return lines
 
 
 def subckt_ports(path, name):
