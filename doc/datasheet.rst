@@ -7,7 +7,9 @@ pre-layout design on the ASAP7 predictive FinFET PDK and runs from one 0.7 V sup
 105 °C. The analog path is clocked at half rate from a 6 GHz quadrature clock.
 
 The equaliser is a two-stage CTLE whose source degeneration capacitance comes from a Miller active capacitor: a fixed
-capacitor Cs around an inverting sub-amplifier whose gain G is set by a 5-bit load code, so that Ceff = Cs(1 - G).
+capacitor Cs around an inverting sub-amplifier of gain -G, so that Ceff = Cs(1 + G). The sub-amplifier's load is a
+triode shunt between its outputs, whose gate a resistor ladder sets from the 5-bit CTLE code decoded into 31
+thermometer lines, so code 0 leaves the shunt on (least boost) and code 31 turns it off (most boost).
 The lane adapts this code itself. A spectral-balance detector compares the high-band and low-band power of the CTLE
 output with that of the limiter output, and the logic steps the CTLE code from the high-band decision and the
 limiter's swing code from the low-band decision. A bang-bang CDR steers a quadrature phase interpolator that clocks
@@ -29,7 +31,7 @@ edges of a data clock and of an edge clock that runs half a UI later. Each sampl
 .. code-block:: text
 
    padp/padn -> rx_term -> CTLE stage 1 -> CTLE stage 2 -> limiter x4 -> samplers D0 D180 E90 E270 -> demux4 x4
-                            code[4:0]      code[4:0]        swing[2:0]     ^                              |
+                          therm[30:0]    therm[30:0]        swing[2:0]     ^                              |
                                |                                |          | data and edge clocks         | 1.5 GHz
                                +--> spectral-balance detector <-+          |                              v
                                         hp, lp                       clk_buffer -> pi_slice x2 -> cml2cmos

@@ -624,11 +624,15 @@ that is not related to either clock started the edge divider a 6 GHz cycle early
 `dividers` without `rst_sync`). Both dividers are now released from one reset retimed on the data clock's falling
 edge.
 
-`miller_cap` keeps the first lane's binary load array on five code ports. The thermometer arrays that replaced it in
-hand runs either missed the boost at code 31 or need gmin stepping at every operating point (design failures, under
-`boost_code31`), so neither is in the lane yet. `circuits/ctle.sp` already drives both `miller_cap` instances through
-the 31 thermometer lines, so every bench that includes the CTLE (`ctle`, `rx_input`, `blocks` and `lane`) stops at its
-netlist until a cell with those ports replaces the binary one (`miller_cap_lines` in `signoff/pending`).
+The sub-amplifier of `miller_cap` has its output pole near 4.2 GHz at ss and 105 C, against the 15 GHz that the plan
+first set. The boost at 6 GHz that its gain-bandwidth product buys meets the boost rows, and the same boost with a 15
+GHz pole would take about 1.8 times that product, some 26 mA of sub-amplifier current against the energy row (design
+review, finding 39). The pole rows stay printed with their out-of-reach records.
+
+The limiter's swing range is not centred on the CTLE's low band. With the load-coded CTLE one swing code moved the
+high-pass balance by about six CTLE codes at ss, and a centred range broke adaptation there (design failures, swing
+range re-centred). The swing stays pinned at code 0, and its larger reference drives the CTLE to code 31, where the
+best eye lies with this cell.
 
 The detector draws 0.2 mA against the plan's 0.8 mA. Its residual offset is measured over 30 fixed mismatch
 draws with short runs in which the rectifiers start at their settled operating point and a current ramp at their
