@@ -438,20 +438,20 @@ adaptation off.
 
 ### Through the 17 dB cable on transistors
 
-`make lane17` ran bench `lane` at tt and 25 C through the 17 dB cable, on the sources of commit d6fadf3 before
-it was committed, at the codes that the logic found on that run's model from the 17 dB preset.
+`make lane17` ran bench `lane` at tt and 25 C through the 17 dB cable, on the sources of commit ba5f115 on
+2026-12-22, at the codes that the logic found on that run's model from the 17 dB preset.
 
 | figure | value | source |
 |---|---|---|
-| codes from the 17 dB preset (CTLE, swing, phase) | 31, 0, 100 after 4,338 words | model and RTL |
+| codes from the 17 dB preset (CTLE, swing, phase) | 31, 0, 30 after 4,338 words | model and RTL |
 | PRBS7 errors | 0 in 264 bits | schematic |
-| CTLE-output eye | 88.7 mV, 0.735 UI | schematic |
-| data sampler margin, early and late | 18.1 ps, 41.8 ps | schematic |
-| model agreement, height and width | 10.3 %, 12.8 % | model against schematic |
-| errors on the model through the same cable | 0 in 999,744 bits | model |
+| CTLE-output eye | 96.4 mV, 0.729 UI | schematic |
+| data sampler margin, early and late | 16.3 ps, 43.6 ps | schematic |
+| model agreement, height and width | 13.4 %, 17.8 % | model against schematic |
 
 The run printed the lane's rows too, but those rows are set for the 14 dB cable and are not judged here. The whole
-bench took 1,005 CPU s and 855 s of wall time, the lane deck 674 CPU s.
+bench took 569 CPU s and 830 s of wall time beside `make crossed` on six cores, the lane deck 392 CPU s. The
+model's million-bit run through the same cable is bench `blocks`' `errors_17db` row.
 
 ### Layout of the logic
 
@@ -540,26 +540,29 @@ lane deck at a larger time step. Saving only the vectors that the bench reads cu
 
 ### Crossed corners
 
-`make -j4 crossed` ran each block's shortest bench once, outside CI, on a clone of commit 242a2a3 on 2026-12-20,
+`make -j4 crossed` ran each block's shortest bench once, outside CI, on the sources of commit ba5f115 on 2026-12-22,
 where the specification's ranges cross: ss at -40 C, ff at 105 C and 0.665 V, ss with rscale and cscale of 0.8, and
 ff with 1.2. Each crossing ran at wire 1 and, for the benches that have wire-2 rows, at wire 2. Bench `blocks` stands
 for the CTLE, limiter, detector, clock path and logic. signoff refuses an rscale or cscale setting on a deck whose own
 text never names it, although the cells it includes do, so the two passive crossings ran only benches `sampler`,
 `interpolator` and `blocks`. Every bench ran to the end at every crossing.
 
-| crossing | rows missed (the locked corners' known misses aside) | other figures, worst of wire 1 and 2 |
+| crossing | rows missed (the known open rows aside) | other figures, worst of wire 1 and 2 |
 |---|---|---|
-| ss, -40 C | none | adaptation from code 0 ended at code 30 (error 1), opening 0.620 UI, resolve 43.2 ps, crossing jump 1.66 codes |
-| ff, 105 C, 0.665 V | none | boost at code 31 6.3 dB (the row is set at ss), opening 0.357 UI, resolve 35.8 ps, crossing jump 1.13 codes, return loss 16.3 dB |
-| ss, passives 0.8 | opening_1e12 0.210 UI (model) | INL 5.25 degrees, resolve 52.3 ps, crossing jump 1.82 codes |
-| ff, passives 1.2 | none | best-eye code 30, opening 0.491 UI, resolve 32.8 ps, INL 5.66 degrees, crossing jump 1.44 codes |
+| ss, -40 C | adaptation from codes 0 and 31 ended 13 and 10 codes from the best-eye code 30 | opening 0.595 UI, resolve 43.2 ps, crossing jump 1.66 codes, code 0 3.81 dB |
+| ff, 105 C, 0.665 V | none | boost at code 31 6.8 dB (the row is set at ss), opening 0.373 UI, resolve 35.8 ps, crossing jump 1.13 codes |
+| ss, passives 0.8 | opening_1e12 0.228 UI (model), and 0 UI with wire 2, where adaptation from code 0 ended 15 codes from the best-eye code 31 | INL 5.25 degrees, resolve 52.3 ps, crossing jump 1.82 codes |
+| ff, passives 1.2 | adaptation from codes 0 and 31 ended 17 and 18 codes from the best-eye code 26 | opening 0.607 UI, resolve 32.8 ps, INL 5.66 degrees, crossing jump 1.44 codes |
 
-The locked corners' known misses (`boost_code31`, `best_code_range` and the stretch boost steps) recur where their
-benches ran. The first run of the crossings, at commit 3933116, also found the interpolator's crossing jump at 2.43
-to 2.91 codes at three crossings, which the replica pairs of `pi_slice` mended. The opening at ss with fast passives
-is the CTLE's: its boost at code 31 falls to 5.1 dB there, and the ss corner's CTLE response in that crossing's model
-gives 0.621 UI, while no change of the limiter helps (hand runs of copies of the decks of bench `blocks`). It is
-listed in `signoff/pending` and waits for the CTLE redesign under `boost_code31`.
+The known open rows (`best_code_range`, the pole rows, `swing_code_low` and the stretch boost steps) recur where their
+benches ran. With the load-coded CTLE the detector's balance moves away from the best eye at three crossings. At ss
+and -40 C the boost rises by only 2.7 dB from code 17 to code 31, so the high-pass balance lands near code 17 while
+the best eye lies at 30; the lane at ss and -40 C in CI runs at such a code. At ff with slow passives the best eye
+moves inside the range, to code 26, and adaptation lands 17 codes below it. Both are listed in `signoff/pending` as
+`crossed_adaptation`, and the opening at ss with fast passives as `crossed_opening_1e12`.
+
+The first run of the crossings, at commit 3933116, found the interpolator's crossing jump at 2.43 to 2.91 codes at
+three crossings, which the replica pairs of `pi_slice` mended.
 
 ### Typical figures from hand runs
 
