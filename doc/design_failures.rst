@@ -492,6 +492,17 @@ Misses under work
       The best of them that kept every row at ss gave 9.08 dB at ff and 11.95 dB at tt, too little to move the best eye,
       so the cell stays as committed. ``best_code_range`` stays open with this cell.
 
+Adaptation away from the best eye at crossed corners
+   ``make crossed`` on the sources of commit ba5f115 found adaptation from codes 0 and 31 ending 13 and 10 codes from
+   the best-eye code 30 at ss and -40 C, and 17 and 18 codes from the best-eye code 26 at ff with passives at 1.2
+   (model and RTL, bench ``blocks``). The shunt's ladder divides vdd, while the shunt turns off at its threshold above
+   the output common mode, which rises at -40 C, so at ss and -40 C the boost reaches 12.1 dB by code 17 and rises
+   only 2.7 dB more up to code 31 (hand runs of the cell through bench ``ctle``'s decks). The high-pass balance then
+   lands near code 17, where the eye is close to the best one in height but far from it in codes. At ff with slow
+   passives the best eye moves inside the range for the first time, and the balance does not follow it with the swing
+   pinned. Not fixed yet: a ladder referred to a replica of the shunt's threshold would spread the boost over the codes
+   alike at every corner, and the swing steps must then fit the CTLE's steps (swing range re-centred, above).
+
 Opening at ss with fast passives
    At ss and 105 C with rscale and cscale of 0.8 (``make crossed``), the model's opening at 1e-12 was 0.209 UI against
    0.25. The CTLE's boost at code 31 falls there to 5.1 dB loaded by the limiter, against 9.3 dB with the locked
