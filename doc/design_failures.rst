@@ -496,7 +496,7 @@ Adaptation away from the best eye at crossed corners
    ``make crossed`` on the sources of commit ba5f115 found adaptation from codes 0 and 31 ending 13 and 10 codes from
    the best-eye code 30 at ss and -40 C, and 17 and 18 codes from the best-eye code 26 at ff with passives at 1.2
    (model and RTL, bench ``blocks``). The shunt's ladder divides vdd, while the shunt turns off at its threshold above
-   the output common mode, which rises at -40 C, so at ss and -40 C the boost reaches 12.1 dB by code 17 and rises
+   the output common mode, and that threshold rises at -40 C, so at ss and -40 C the boost reaches 12.1 dB by code 17 and rises
    only 2.7 dB more up to code 31 (hand runs of the cell through bench ``ctle``'s decks). The high-pass balance then
    lands near code 17, where the eye is close to the best one in height but far from it in codes. At ff with slow
    passives the best eye moves inside the range for the first time, and the balance does not follow it with the swing
