@@ -124,18 +124,18 @@ rst            held high until the 6 GHz clock runs, then released
 
 The lane has been simulated with these inputs only, and with the transmitter of the testbench: 800 mVppd into
 50 ohm with 20 ps edges behind a 150 fF pad, AC-coupled through 100 nF. The lane's supply current by block group at
-tt was 13.6 mA in all (bench ``lane``, schematic, release run of commit 2279e86):
+tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit ba5f115):
 
 =========================== =========
 block group                 mA
 =========================== =========
 termination                 0.05
-CTLE                        4.01
+CTLE                        8.53
 limiter                     4.79
 detector                    0.08
-clock path                  3.96
+clock path                  3.95
 samplers                    0.20
-dividers and demux          0.11
+dividers and demux          0.12
 bias                        0.42
 =========================== =========
 
@@ -358,17 +358,17 @@ Further figures
 figure                                                      value                  source and run
 =========================================================== ====================== ==========================================
 PRBS7 through the 17 dB cable at tt and 25 °C, transistors  0 errors in 264 bits   schematic, ``make lane17`` on the sources
-                                                                                   of commit d6fadf3
-codes found from the 17 dB preset (CTLE, swing, phase)      31, 0, 100             model, the same run
+                                                                                   of commit ba5f115
+codes found from the 17 dB preset (CTLE, swing, phase)      31, 0, 30              model, the same run
 words of adaptation from the 17 dB preset                   4,338                  model, the same run
-CTLE-output eye through the 17 dB cable                     88.7 mV, 0.735 UI      schematic, the same run
-data sampler margin through the 17 dB cable, early, late    18.1 ps, 41.8 ps       schematic, the same run
-model agreement through the 17 dB cable, height, width      10.3 %, 12.8 %         model against schematic, the same run
-energy at tt                                                0.797 pJ/bit           schematic, release run of commit 2279e86
-routed logic                                                7,616 cells, 917.6 um2 routed layout, CI run of commit
-                                                            in a 2,344 um2 core    29b7cf6 on two cores
-setup and hold slack of the routed logic at the slow corner 94.0 ps, 15.2 ps       routed layout, the same run
-setup and hold slack of the routed logic at the fast corner 420.0 ps, 19.7 ps      routed layout, the same run
+CTLE-output eye through the 17 dB cable                     96.4 mV, 0.729 UI      schematic, the same run
+data sampler margin through the 17 dB cable, early, late    16.3 ps, 43.6 ps       schematic, the same run
+model agreement through the 17 dB cable, height, width      13.4 %, 17.8 %         model against schematic, the same run
+energy at tt                                                1.060 pJ/bit           schematic, two-core CI run of commit ba5f115
+routed logic                                                7,690 cells, 933.2 um2 routed layout, two-core CI run of commit ba5f115
+                                                            in a 2,367 um2 core
+setup and hold slack of the routed logic at the slow corner 92.5 ps, 9.0 ps        routed layout, the same run
+setup and hold slack of the routed logic at the fast corner 419.2 ps, 16.3 ps      routed layout, the same run
 =========================================================== ====================== ==========================================
 
 The figures of bench ``flow`` are timed with the flow's extracted parasitics of the routed logic (``6_final.spef``)
@@ -385,25 +385,25 @@ Plots
 .. figure:: plots/lane_eye_tt.png
 
    Eyes at the CTLE output and at the sampler input, PRBS7 at 12 Gb/s through the 14 dB cable (bench ``lane`` at tt,
-   schematic, release run of commit 2279e86).
+   schematic, two-core CI run of commit ba5f115).
 
 .. figure:: plots/lane_eye_ss.png
 
-   The same at ss (bench ``lane`` at ss, schematic, release run of commit 2279e86).
+   The same at ss (bench ``lane`` at ss, schematic, two-core CI run of commit ba5f115).
 
 .. figure:: plots/lane_eye_ff.png
 
-   The same at ff (bench ``lane`` at ff, schematic, release run of commit 2279e86).
+   The same at ff (bench ``lane`` at ff, schematic, two-core CI run of commit ba5f115).
 
 .. figure:: plots/bathtub_tt.png
 
-   Bathtub of the estimated error rate against sampling phase at +300 and -300 ppm (bench ``lane`` at tt, model,
-   release run of commit 2279e86).
+   Bathtub of the estimated error rate against sampling phase at +300 and -300 ppm (bench ``blocks`` at tt, model,
+   two-core CI run of commit ba5f115).
 
 .. figure:: plots/training_tt.png
 
    CTLE, swing and phase codes during bring-up from code 0 and code 31 (bench ``blocks`` at tt, model, with the
-   logic in Icarus, release run of commit 2279e86).
+   logic in Icarus, two-core CI run of commit ba5f115).
 
 .. figure:: plots/interpolator_ss.png
 
@@ -419,36 +419,34 @@ What is not met
 ---------------
 
 The items below stand in the pending list of the sign-off configuration. signoff still runs and prints each of them.
-The figures are those of the release run of commit 2279e86 unless an item says otherwise.
+The figures are those of the two-core CI run of commit ba5f115 unless an item says otherwise.
 
 ================================ =====================================================================================
 item                             figure and reason
 ================================ =====================================================================================
-boost_code31                     The CTLE boost at code 31 is 9.31 dB at ss and 105 °C and 11.54 dB at ss and -40 °C,
-                                 against at least 12 dB. Three designs were tried: the binary load array in the lane,
-                                 a thermometer load array (9.74 dB) and gm-switched segments. The gm-switched design
-                                 meets the row in hand runs of bench ``ctle``, but its decoder needs gmin stepping at
-                                 every operating point and would triple the CTLE's block simulations. The row is out
-                                 of reach after three attempts.
-boost_code31_wire2x              The same with every wire capacitor doubled: 9.22 dB at 105 °C and 11.43 dB at
-                                 -40 °C at ss. It shares the three attempts of ``boost_code31``.
+subamp_pole                      The output pole of the CTLE's Miller sub-amplifiers at code 31 is 4.23 GHz at ss and
+                                 105 °C (4.21 GHz with wire 2), against at least 15 GHz. The boost at 6 GHz that the
+                                 sub-amplifier's gain-bandwidth product buys meets every boost row, and the same boost
+                                 with a 15 GHz pole would take about 1.8 times that product, some 26 mA against the
+                                 energy row. Three attempts measured the pole, and the row carries their out-of-reach
+                                 records.
 best_code_range                  The best-eye code of the 14 dB cable is 31, the top of the range, at tt, ss and ff,
-                                 so adaptation is judged against an end stop. It follows from the same CTLE and
-                                 shares its three attempts. The gm-switched CTLE put it at 25 at tt but is not in the
-                                 lane.
-boost_steps_stretch              The stretch rows ``boost_step_min`` and ``boost_step_max`` give 0.008 dB and
-                                 2.29 dB at ff against 0.2 to 0.6 dB, from the binary load array of ``miller_cap``.
-                                 signoff prints a missed stretch row only as a note, so it is listed here.
-bench_cpu                        Bench ``blocks`` took up to 482 CPU s against an aim of 6 minutes, and bench
-                                 ``lane`` up to 1,145 CPU s against 18 minutes, with twice as many runs as cores and
-                                 the layout flow beside them.
-ci_time                          The whole sign-off takes about an hour of wall time on 8 cores against an aim of
-                                 30 minutes, because the layout flow and its planted fault add about 19 minutes each.
-crossed_opening_1e12             Outside CI, at ss with resistors and capacitors scaled by 0.8, the estimated
-                                 opening at 1e-12 is 0.210 UI on the model against 0.25 UI (``make crossed`` at
-                                 commit 242a2a3, with the same circuits). The CTLE's boost at code 31 falls to
-                                 5.1 dB there, and no change of the limiter helps. It waits for the CTLE redesign of
-                                 ``boost_code31``.
+                                 so adaptation is judged against an end stop. Code 31 gives 11.67 dB at tt and 8.53 dB
+                                 at ff, under the about 12 dB that the cable's best eye asks. Five designs were
+                                 recorded, and the fifth stands.
+swing_code_low                   Adaptation leaves the limiter swing code at 0 at tt, ss and ff, with wire 1 and 2,
+                                 against at least 1. A swing range centred on the CTLE's low band made one swing code
+                                 worth about six CTLE codes at ss and broke adaptation there, so the range was taken
+                                 back.
+boost_steps_stretch              The stretch rows ``boost_step_min`` and ``boost_step_max`` give 0.034 dB at ff and
+                                 1.09 dB at ss against 0.2 to 0.6 dB. signoff prints a missed stretch row only as a
+                                 note, so it is listed here.
+crossed_opening_1e12             Outside CI, at ss with resistors and capacitors scaled by 0.8, the estimated opening
+                                 at 1e-12 is 0.228 UI on the model against 0.25 UI, and 0 UI with wire 2 (``make
+                                 crossed`` on the sources of commit ba5f115).
+crossed_adaptation               Outside CI, adaptation ends 13 and 10 codes from the best-eye code at ss and -40 °C,
+                                 and 17 and 18 codes from it at ff with passives scaled by 1.2, where the best eye
+                                 lies at code 26 (``make crossed`` on the sources of commit ba5f115).
 ================================ =====================================================================================
 
 The pending column of the performance tables is written from the pending list when the tables are generated, so it

@@ -221,11 +221,12 @@ the matching item stands in ``signoff/pending``.
      - The layout fault is caught after synthesis, the flow's settings cut its time by about a third, every
        time-out allows for two cores, the lane deck steps at 3.5 ps with trtol 3, its cable's lossless line is 4 ns
        shorter so that it does not simulate the lane while the first bit is on its way, and the clock-path run
-       holds each code 6 periods instead of 8. Not closed: CI still takes a little over 200 CPU minutes.
-     - Measured: ``.ci/run`` on a clean clone of commit c345017 limited to two cores ended ``SIGNOFF OPEN`` after
-       1 hour 44 minutes 17 s, inside 110 minutes, and 203.4 CPU minutes, against 200 (README, run time). On 8
-       cores, commit 11acfae took 29 minutes 42 s and 207.9 CPU minutes. ``ci_time`` and ``bench_cpu`` stand in
-       ``signoff/pending`` with these figures.
+       holds each code 6 periods instead of 8.
+     - Measured: ``.ci/run`` on a clean clone of commit ba5f115 limited to two cores ended ``SIGNOFF OPEN`` after
+       1 hour 6 minutes 4 s and 129.5 CPU minutes, on a host where the lane deck at tt took 354.6 CPU s. Scaled to
+       the slower host of the run of commit c345017 (495 CPU s), that is 92 minutes and 181 CPU minutes, inside
+       the 100 minutes and the 200 CPU minutes (README, run time). Every bench ``blocks`` run took under 6 CPU
+       minutes and every bench ``lane`` run under 18.
    * - 29
      - A parallel array of switched load segments cannot reach its output pole by current, since its switch
        junctions scale with the segments.

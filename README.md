@@ -205,50 +205,32 @@ block decks side by side, each a single-threaded ngspice, while `make check` run
 
 ## Results
 
-Every figure in this section comes from one run, unless a row says otherwise: `make release` on a clean clone of
-commit 2279e86, on 2026-12-21, which ran `signoff run signoff/beicap_rx.toml --release`, every bench at every corner
-as `make check` does, with the release bars. It took 50 minutes 7 s of wall time and 279.0 CPU minutes (16,738 CPU s,
-user and system) on 8 cores. Silicon figures are schematic simulations in ngspice with junction areas and estimated
-wire loads. Nothing is extracted. Figures marked model come from the link model fitted in the same bench run, and
-the flow figures from the routed logic. The cable is a bench model. `doc/datasheet.rst` gives every row at each
-corner from the same run, in tables that `scripts/datasheet_tables.py` writes from its run folder. The flow's
-figures come from the CI run of commit 29b7cf6, after the flow's settings changed for run time (see below). The
-CTLE's rows (boost, steps, output poles and the large-signal boost's drop) come from `signoff sim` of bench `ctle` at
-tt, ss and ff on commit 1d21d78, after the bench came to bias the CTLE through the bias cell from the 20 uA reference
-as the lane does, instead of ideal 20 uA/rscale sources. That moved the boost at ss by +0.05 to +0.10 dB and put
-`boost_code0_wire2x` at 4.02 dB, over its 4 dB. The lane's
-figures (PRBS7 errors and bits, CTLE eye, energy, model agreement and the margins below) come from the two-core CI run
-of commit c345017, after the lane deck's largest step changed from 3 to 3.5 ps with trtol 3, its cable's lossless line
-became 4 ns shorter and the clock-path run's hold fell from 8 to 6 periods.
+Every figure in this section comes from one run, unless a row says otherwise: `.ci/run` on a clean clone of commit
+ba5f115, limited to two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22, which ran `signoff run
+signoff/beicap_rx.toml` with every bench at every corner, the four planted faults and 325 pytest cases. It ended
+`SIGNOFF OPEN` after 1 hour 6 minutes 4 s of wall time and 129.5 CPU minutes (run time, below). Silicon figures are
+schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is extracted. Figures marked
+model come from the link model fitted in the same bench run, and the flow figures from the routed logic. The cable is
+a bench model. `doc/datasheet.rst` gives every row at each corner from the same run, in tables that
+`scripts/datasheet_tables.py` writes from its run folder. The commits after ba5f115 change tests, documents and the
+pending list only.
 
-`.ci/run` on a clean clone of commit f7e43ef, which adds the datasheet and the README's figures to commit 2279e86,
-ended `SIGNOFF OPEN` on 2026-12-21 after 49 minutes 36 s of wall time and 290.8 CPU minutes on 8 cores (spec 61 of
-64 items, 1,736 s; faults 4 of 4, 1,129 s; 261 pytest cases passed). Compared figure by figure, it printed the same
-965 figures as the release run. The three that it lacked are those of bench `ctle` at ff after ngspice exited with
-signal 11 in its code-31 transients, which left the stretch boost-step rows without a figure at ff. The crash did not
-come back in two hand runs of that deck and is listed in `signoff/pending`.
+### Open rows
 
-### Release check
-
-The last line of the release run was `SIGNOFF FAIL`. In the spec group 61 of 64 items held (1,706 s), and all four
-planted faults were caught (1,190 s). At the release bars an open item counts as a failure, and three rows of
-`signoff/pending` stand in the way:
+The run's spec group held 68 of 73 items (3,504 s), and all four planted faults were caught (398 s). The five open
+items are these rows of `signoff/pending`:
 
 | row | figure | why it is open |
 |---|---|---|
-| boost_code31 | 9.31 dB at ss and 105 C (11.54 at -40 C), against at least 12 dB | three recorded attempts at the CTLE (design failures, misses under work) |
-| boost_code31_wire2x | 9.22 dB at ss and 105 C (11.43 at -40 C) | the same CTLE |
-| best_code_range | best-eye code 31 at tt, ss and ff, against 3 to 28 | follows from the boost at code 31 |
+| subamp_pole, subamp_pole_wire2x | 4.23 GHz at ss and 105 C (4.21 with wire 2), against at least 15 GHz | out of reach, with the records of three attempts and the analysis of the design review's finding 39 |
+| best_code_range | best-eye code 31 at tt, ss and ff, against 3 to 28 | code 31 gives 11.67 dB at tt and 8.53 dB at ff, under the about 12 dB that the cable's best eye asks; five recorded attempts |
+| swing_code_low, swing_code_low_wire2x | swing code 0 at tt, ss and ff, against at least 1 | the swing range is not centred on the CTLE's low band, because a centred range broke adaptation at ss |
 
-A row that analysis and three recorded attempts show out of reach is released only with its out-of-reach record in
-the locked limits, which the project does not edit, so these three rows stay listed with their best figures. The
-project's own items in `signoff/pending` (the stretch boost steps, the bench CPU time, the CI time, the crossed
-opening, and the checks that the third design review asks for and that are not built yet, each named by its row in
-`doc/design_review.rst`) are printed by CI and judged by no bar. The earlier CI run of commit 242a2a3, before the flow, ended
-`SIGNOFF OPEN` in 33 minutes 6 s. Compared figure by figure from the two run folders, the release run printed the
-same figures to the third digit except at ss with wire 2, where the clock loop now locks one code lower (data sampler
-margin 15.9 and 54.9 ps against 17.4 and 53.3 ps, opening 0.617 against 0.622 UI). The codes move from reset towards
-the new preset values before a training case writes its start code, so the training runs differ in their first words.
+A row that analysis and three recorded attempts show out of reach may stand at a release only with its out-of-reach
+records, which the two pole rows carry. No release run was made on the load-coded CTLE. The project's own items in
+`signoff/pending` (the stretch boost steps, the crossed corners, the ngspice tool item, and the checks of the design
+review that are not built yet, each named by its row in `doc/design_review.rst`) are printed by CI and judged by no
+bar.
 
 ### Rows of the specification
 
@@ -257,35 +239,35 @@ the new preset values before a training case writes its start code, so the train
 | channel_loss | 14.24 dB at tt | bench model | 14.0 to 14.5 dB | met |
 | channel_pulse | 0.019 % at tt | bench model | at most 5 % | met |
 | channel17_loss | 17.24 dB at tt | bench model | 17.0 to 17.5 dB | stretch, met |
-| return_loss | 13.66 dB at ss (13.66 to 16.78) | schematic | at least 10 dB | met |
-| boost_code0 | 3.96 dB at ss and -40 C (3.71 at 105 C) | schematic | at most 4 dB | met |
-| boost_code31 | 9.41 dB at ss and 105 C (11.62 at -40 C) | schematic | at least 12 dB | missed, pending |
-| boost_step_min, boost_step_max | 0.008 dB and 2.18 dB at ff | schematic | 0.2 to 0.6 dB | stretch, missed, pending |
+| return_loss | 13.64 dB at ss (13.64 to 16.76) | schematic | at least 10 dB | met |
+| boost_code0 | 3.72 dB at ss and -40 C (3.54 at 105 C) | schematic | at most 4 dB | met |
+| boost_code31 | 12.17 dB at ss and 105 C (14.85 at -40 C) | schematic | at least 12 dB | met |
+| boost_step_min, boost_step_max | 0.034 dB at ff and 1.09 dB at ss | schematic | 0.2 to 0.6 dB | stretch, missed, pending |
 | sampler_resolve | 41.2 ps at ss and 105 C (33.9 at -40 C) | schematic | at most 60 ps | met |
 | sampler_wrong, sampler_draws | 0 wrong decisions over 30 draws at ss, both temperatures | schematic | 0, at least 30 | met |
 | pi_step | 2.81 degrees at ss, both temperatures | schematic | 2.52 to 3.08 degrees | met |
 | pi_monotonic | 0 reversals at ss, both temperatures | schematic | 0 | met |
 | pi_inl | 4.92 degrees at ss and 105 C (1.43 at -40 C) | schematic | at most 15 degrees | met |
-| adapt_from_code0, adapt_from_code31 | 0 codes at tt, ss and ff | model and RTL | at most 2 codes | met against the end stop, see below |
-| adapt_words | 6,506 words at tt, ss and ff | model and RTL | at most 20,000 | met |
-| opening_1e12 | 0.483 UI at ff (0.483 to 0.617) | model and RTL | at least 0.25 UI | met |
+| adapt_from_code0, adapt_from_code31 | 0 and 1 codes at ss (0 at tt and ff) | model and RTL | at most 2 codes | met against the end stop, see below |
+| adapt_words | 9,216 words at ss (6,506 at tt and ff) | model and RTL | at most 20,000 | met |
+| opening_1e12 | 0.489 UI at ff (0.489 to 0.634) | model and RTL | at least 0.25 UI | met |
 | errors_17db | 0 errors in 999,744 bits at tt, ss and ff, adapted from the 17 dB preset | model and RTL | 0 | stretch, met |
 | prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0 errors, at least 254 bits | met |
 | prbs, prbs_bits | 0 errors in 264 bits at tt, ss and ff | schematic | 0 errors, at least 254 bits | met |
-| ctle_eye_height | 93.6 mV at ff (93.6 to 140.9) | schematic | at least 50 mV | met |
-| ctle_eye_width | 0.762 UI at ff (0.762 to 0.859) | schematic | at least 0.5 UI | met |
-| energy | 0.797 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met |
-| model_eye_height | 13.7 % at tt (4.1 to 13.7) | model against schematic | at most 20 % | met |
-| model_eye_width | 9.3 % at ff (3.9 to 9.3) | model against schematic | at most 20 % | met |
+| ctle_eye_height | 98.0 mV at ff (98.0 to 124.3) | schematic | at least 50 mV | met |
+| ctle_eye_width | 0.746 UI at ff (0.746 to 0.825) | schematic | at least 0.5 UI | met |
+| energy | 1.060 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met |
+| model_eye_height | 18.0 % at ss (1.8 to 18.0) | model against schematic | at most 20 % | met |
+| model_eye_width | 10.0 % at ff (5.5 to 10.0) | model against schematic | at most 20 % | met |
 | prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss and -40 C | schematic | 0 errors, at least 254 bits | met |
-| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 169.0 mV and 0.857 UI at ss and -40 C | schematic | 50 mV, 0.5 UI | met |
+| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 115.3 mV and 0.712 UI at ss and -40 C | schematic | 50 mV, 0.5 UI | met |
 | prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at tt, ss and ff with wire = 2 | schematic | 0 errors, at least 254 bits | met |
-| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 93.6 mV and 0.763 UI at ff with wire = 2 | schematic | 50 mV, 0.5 UI | met |
-| logic_failures, logic_cases | 0 failures in 22 cases | RTL in Icarus | 0, at least 8 | met |
+| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 98.1 mV and 0.747 UI at ff with wire = 2 | schematic | 50 mV, 0.5 UI | met |
+| logic_failures, logic_cases | 0 failures in 24 cases | RTL in Icarus | 0, at least 8 | met |
 | logic_reset_unknowns | 0 unknown output bits after reset | RTL in Icarus | 0 | met |
 | logic_false_locks, logic_beyond_reach_flagged | 0 ready and 2 time-out flags beyond reach | RTL in Icarus | 0, at least 1 | met |
-| flow_setup_slack | 94.0 ps at the slow corner (420.0 at the fast), CI run of commit 29b7cf6 | routed layout | at least 0 ps | met |
-| flow_hold_slack | 15.2 ps at the slow corner (19.7 at the fast), CI run of commit 29b7cf6 | routed layout | at least 0 ps | met |
+| flow_setup_slack | 92.5 ps at the slow corner (419.2 at the fast) | routed layout | at least 0 ps | met |
+| flow_hold_slack | 9.0 ps at the slow corner (16.3 at the fast) | routed layout | at least 0 ps | met |
 | flow_route_violations | 0 | routed layout | 0 | met |
 | flow_derate | 5 %, early and late | routed layout | at least 5 % | met |
 | flow_word_clock, flow_half_word_clock | 1,332 ps and 666 ps | routed layout | at most 1,333.4 and 666.7 ps | met |
@@ -298,29 +280,32 @@ trainings before its transistor run.
 | row | worst figure, and where | source | limit | status |
 |---|---|---|---|---|
 | best_code_range | 31 at tt, ss and ff | model | 3 to 28 | missed, pending |
-| subamp_pole, subamp_pole_wire2x | 4.19 GHz at ss and 105 C (4.11 with wire 2) | schematic | at least 15 GHz | missed, pending |
-| stage_pole, stage_pole_wire2x | 12.7 GHz at ss and 105 C (12.3 with wire 2) | schematic | at least 9 GHz | met |
-| ls_boost_drop | 0.99 dB at ss and -40 C (0.60 at 105 C) | schematic | at most 1 dB | met |
+| swing_code_low, swing_code_low_wire2x | 0 at tt, ss and ff | model and RTL | at least 1 | missed, pending |
+| swing_code_high, swing_code_high_wire2x | 0 at tt, ss and ff | model and RTL | at most 6 | met |
+| subamp_pole, subamp_pole_wire2x | 4.23 GHz at ss and 105 C (4.21 with wire 2) | schematic | at least 15 GHz | missed, out of reach, pending |
+| stage_pole, stage_pole_wire2x | 12.9 GHz at ss and 105 C (12.5 with wire 2) | schematic | at least 9 GHz | met |
+| ls_boost_drop | 0.81 dB at ss and -40 C (0.71 at 105 C) | schematic | at most 1 dB | met |
 | pi_crossing_jump | 1.75 codes at ss and 105 C (1.59 at -40 C) | schematic | at most 2 codes | met |
 | divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff, edge lag 31.8 to 37.0 ps | schematic | 0, at least 8 | met |
-| return_loss_wire2x | 13.63 dB at ss | schematic | at least 10 dB | met |
-| boost_code0_wire2x | 4.02 dB at ss and -40 C (3.76 at 105 C) | schematic | at most 4 dB | missed, pending |
-| boost_code31_wire2x | 9.32 dB at ss and 105 C (11.52 at -40 C) | schematic | at least 12 dB | missed, pending |
+| return_loss_wire2x | 13.60 dB at ss | schematic | at least 10 dB | met |
+| boost_code0_wire2x | 3.81 dB at ss and -40 C (3.62 at 105 C) | schematic | at most 4 dB | met |
+| boost_code31_wire2x | 12.13 dB at ss and 105 C (14.79 at -40 C) | schematic | at least 12 dB | met |
 | sampler_resolve_wire2x | 52.6 ps at ss and 105 C (43.2 at -40 C) | schematic | at most 60 ps | met |
 | sampler_wrong_wire2x, sampler_draws_wire2x | 0 wrong decisions over 30 draws | schematic | 0, at least 30 | met |
 | pi_step_wire2x, pi_monotonic_wire2x | 2.81 degrees, 0 reversals | schematic | 2.52 to 3.08 degrees, 0 | met |
 | pi_inl_wire2x | 4.79 degrees at ss and 105 C | schematic | at most 15 degrees | met |
 | pi_crossing_jump_wire2x | 1.79 codes at ss and 105 C | schematic | at most 2 codes | met |
-| adapt_from_code0_wire2x, adapt_from_code31_wire2x | 0 codes at tt, ss and ff | model and RTL | at most 2 codes | met against the end stop |
-| adapt_words_wire2x | 6,506 words | model and RTL | at most 20,000 | met |
-| opening_1e12_wire2x | 0.486 UI at ff (0.486 to 0.617) | model and RTL | at least 0.25 UI | met |
-| model_eye_height_wire2x, model_eye_width_wire2x | 13.6 % at tt, 9.1 % at ff | model against schematic | at most 20 % | met |
+| adapt_from_code0_wire2x, adapt_from_code31_wire2x | 0 and 1 codes at ss (0 at tt and ff) | model and RTL | at most 2 codes | met against the end stop |
+| adapt_words_wire2x | 9,216 words at ss | model and RTL | at most 20,000 | met |
+| opening_1e12_wire2x | 0.484 UI at ff (0.484 to 0.617) | model and RTL | at least 0.25 UI | met |
+| model_eye_height_wire2x, model_eye_width_wire2x | 18.1 % at ss, 10.0 % at ff | model against schematic | at most 20 % | met |
 | divider_alignment_wire2x | 0 misaligned, edge lag 19.8 ps at ss (19.8 to 32.5) | schematic | 0 | met |
 
-The adaptation rows pass only against the end stop. The lane's CTLE gives its best eye through the 14 dB cable at
-code 31, the top of its range, at every corner, so adaptation from either end reaches code 31 and the code error is 0
-(design review, the finding on the best eye at the end of the range). The rows will judge a real optimum only once
-`best_code_range` holds, which waits for the CTLE redesign recorded under `boost_code31` in the design failures.
+The adaptation rows pass only against the end stop. The load-coded CTLE gives its best eye through the 14 dB cable
+at code 31, the top of its range, at tt, ss and ff, so adaptation from either end reaches code 30 or 31 and the code
+error is 0 or 1. The rows will judge a real optimum only once `best_code_range` holds. `make crossed` shows what
+happens when the optimum moves: at ff with slow passives the best eye lies at code 26, and adaptation lands 17
+codes from it (crossed corners, below).
 
 A PRBS7 run of 264 bits shows that the transistor lane works at that corner. It proves no low error rate, and
 ngspice's devices carry no noise in transient. The statistical opening and the million-bit run through the 17 dB
@@ -329,29 +314,25 @@ cable are model figures.
 ### Margins at wire 1 and wire 2
 
 Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, as printed by
-`scripts/margin_table.py` from the run folder of the two-core CI run of commit c345017 (run time, below) (schematic,
-except the rows marked model). The lane at ss and -40 C runs at wire 1 only. The script reads the model rows from bench
-`blocks`, which does not run at ss and -40 C, so that column shows no model figure. Against the two-core CI run of
-commit 44b5d7c, whose deck ran through the whole cable, every CTLE code was the same and the interpolator code moved by
-one at tt, ss and ff with wire 2 (the clock-path run's shorter hold). The CTLE eye moved by -3.5 mV (ss, -40 C) to
-+6.4 mV (ff, wire 2), because the shorter line puts the echo between the receiver and the cable's loss ladder 2.4 UI after
-the cursor instead of 98 UI (channel README); the eye width by -0.011 to +0.013 UI; the smallest demux setup margins by
--2.2 to +1.3 ps; the sampler margins by -2.4 to +3.2 ps; the hold margins by up to 0.1 ps; and the model's eye errors
-by -4.7 to +2.2 points, all still inside their rows. In the second table the CTLE's boost comes from `signoff sim` of bench `ctle` at ss on commit 1d21d78, through the bias cell, and the rest from the same CI run.
+`scripts/margin_table.py` from the run folder of the same CI run (schematic, except the rows marked model). The lane
+at ss and -40 C runs at wire 1 only. The script reads the model rows from bench `blocks`, which does not run at ss and
+-40 C, so that column shows no model figure. At ss and -40 C the logic settled at CTLE code 17 and swing code 1, where
+the early data sampler margin is 8.9 ps and the model's eye errors are 30.4 and 24.9 % (no row judges the model
+there). In the second table the CTLE's boost comes from bench `ctle` in the same run.
 
 | figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | ss, -40 C, wire 1 |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors in bits | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 |
-| CTLE eye height | 122.5 mV | 123.1 mV | 138.6 mV | 138.5 mV | 99.9 mV | 100.0 mV | 165.5 mV |
-| CTLE eye width | 0.842 UI | 0.842 UI | 0.848 UI | 0.849 UI | 0.775 UI | 0.776 UI | 0.849 UI |
-| data sampler margin, early | 25.8 ps | 24.3 ps | 23.0 ps | 14.6 ps | 23.6 ps | 21.7 ps | 20.5 ps |
-| data sampler margin, late | 43.7 ps | 45.1 ps | 46.8 ps | 55.3 ps | 40.3 ps | 42.2 ps | 49.8 ps |
-| smallest demux setup margin | 73.3 ps | 75.9 ps | 73.2 ps | 76.8 ps | 77.5 ps | 80.4 ps | 78.1 ps |
-| smallest demux hold margin | 24.1 ps | 29.5 ps | 32.1 ps | 39.6 ps | 18.5 ps | 22.2 ps | 28.8 ps |
-| model error, eye height | 13.0 % | 13.0 % | 5.8 % | 5.3 % | 1.6 % | 1.0 % | 7.9 % |
-| model error, eye width | 2.8 % | 2.9 % | 5.5 % | 5.4 % | 7.4 % | 7.2 % | 3.5 % |
-| opening at 1e-12 (model) | 0.571 UI | 0.568 UI | 0.615 UI | 0.612 UI | 0.483 UI | 0.487 UI | not run |
-| adapted code error from 0 and 31 (model) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | not run |
+| CTLE eye height | 116.2 mV | 116.6 mV | 124.3 mV | 124.4 mV | 98.0 mV | 98.1 mV | 115.3 mV |
+| CTLE eye width | 0.810 UI | 0.810 UI | 0.825 UI | 0.826 UI | 0.746 UI | 0.747 UI | 0.712 UI |
+| data sampler margin, early | 22.6 ps | 21.9 ps | 15.1 ps | 15.3 ps | 18.1 ps | 17.0 ps | 8.9 ps |
+| data sampler margin, late | 44.3 ps | 45.0 ps | 52.9 ps | 52.7 ps | 43.5 ps | 44.9 ps | 50.0 ps |
+| smallest demux setup margin | 78.2 ps | 76.0 ps | 76.9 ps | 76.6 ps | 78.4 ps | 80.2 ps | 78.3 ps |
+| smallest demux hold margin | 24.1 ps | 29.4 ps | 32.1 ps | 39.6 ps | 18.6 ps | 22.3 ps | 28.8 ps |
+| model error, eye height | 17.8 % | 17.7 % | 18.0 % | 18.1 % | 1.8 % | 2.0 % | 30.4 % |
+| model error, eye width | 8.9 % | 8.8 % | 5.5 % | 5.3 % | 10.0 % | 10.0 % | 24.9 % |
+| opening at 1e-12 (model) | 0.611 UI | 0.617 UI | 0.634 UI | 0.616 UI | 0.489 UI | 0.484 UI | not run |
+| adapted code error from 0 and 31 (model) | 0, 0 | 0, 0 | 0, 1 | 0, 1 | 0, 0 | 0, 0 | not run |
 
 The data sampler margin is the distance from the sampling clock edge to the nearest limiter-output crossing, on the
 early and the late side. The demux margins are the smallest setup and hold over the four handovers of each of the four
@@ -365,33 +346,32 @@ demultiplexers (`demux_*` figures of bench `lane`).
 | interpolator INL | 1.43 degrees | 1.43 degrees | 4.92 degrees | 4.79 degrees |
 | interpolator reversals | 0 | 0 | 0 | 0 |
 | edge jump at a quadrant crossing | 1.59 codes | 1.66 codes | 1.75 codes | 1.79 codes |
-| CTLE boost at code 0 | 3.96 dB | 4.02 dB | 3.71 dB | 3.76 dB |
-| CTLE boost at code 31 | 11.62 dB | 11.52 dB | 9.41 dB | 9.32 dB |
+| CTLE boost at code 0 | 3.72 dB | 3.81 dB | 3.54 dB | 3.62 dB |
+| CTLE boost at code 31 | 14.85 dB | 14.79 dB | 12.17 dB | 12.13 dB |
 
-With doubled wires the slow corner's resolve time grows by 9 to 11 ps and keeps 7.4 ps to its limit, and the early
-sampler margin at ss falls from 23.0 to 14.6 ps. The word-latch hold is the smallest demux margin everywhere, least at
-ff (18.5 ps).
+With doubled wires the slow corner's resolve time grows by 9 to 11 ps and keeps 7.4 ps to its limit. The word-latch
+hold is the smallest demux margin everywhere, least at ff (18.6 ps).
 
 ### Lane at every corner
 
-Bench `lane` in the two-core CI run of commit c345017, at the codes that the logic found from code 0 at 0 ppm
-(schematic, except the model sampler margins).
+Bench `lane` in the same CI run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the model
+sampler margins).
 
 | corner | CTLE, swing, PI code | model sampler margin early, late | energy |
 |---|---|---|---|
-| tt | 31, 0, 109 | 32.9, 39.3 ps | 0.797 pJ/bit |
-| ss | 31, 0, 98 | 30.1, 44.5 ps | 0.599 pJ/bit |
-| ff | 31, 0, 114 | 30.7, 38.6 ps | 1.099 pJ/bit |
-| ss, -40 C | 30, 3, 97 | 27.4, 45.8 ps | 0.592 pJ/bit |
-| tt, wire 2 | 31, 0, 105 | 31.3, 40.9 ps | 0.804 pJ/bit |
-| ss, wire 2 | 31, 0, 25 | 28.1, 46.5 ps | 0.608 pJ/bit |
-| ff, wire 2 | 31, 0, 112 | 30.8, 38.6 ps | 1.108 pJ/bit |
+| tt | 31, 0, 104 | 31.5, 42.0 ps | 1.060 pJ/bit |
+| ss | 31, 0, 26 | 26.5, 46.0 ps | 0.794 pJ/bit |
+| ff | 31, 0, 111 | 29.4, 39.0 ps | 1.479 pJ/bit |
+| ss, -40 C | 17, 1, 89 | 27.1, 47.0 ps | 0.796 pJ/bit |
+| tt, wire 2 | 31, 0, 100 | 31.2, 42.2 ps | 1.067 pJ/bit |
+| ss, wire 2 | 31, 0, 21 | 26.8, 45.7 ps | 0.802 pJ/bit |
+| ff, wire 2 | 31, 0, 109 | 29.5, 39.0 ps | 1.487 pJ/bit |
 
-The interpolator code of the edge slice is 32 above the data slice's. At ss the clock loop locked at code 98 with wire
-1 and at code 25 with wire 2, 73 codes apart, near the 64 codes of one UI, and the bit comparison takes either order
-of the two data streams. At ss and -40 C the logic settled at CTLE code 30 and swing code 3 after 12,468 words. At every other corner the swing loop pins
-at code 0, because the CTLE's low-frequency amplitude is below the limiter's smallest swing of 198 mVppd (185 mV at
-ss, fitted), so the detector asks for less swing at every step.
+The interpolator code of the edge slice is 32 above the data slice's. At ss and -40 C the logic settled at CTLE code
+17 and swing code 1 after 8,132 words, because there the boost rises only 2.7 dB from code 17 to code 31 (design
+failures, adaptation away from the best eye at crossed corners). At every other corner the swing loop pins at code 0,
+because the CTLE's low-frequency amplitude is below the limiter's smallest swing of 198 mVppd (185 mVppd at ss,
+fitted), so the detector asks for less swing at every step.
 
 The eyes at the CTLE output and at the sampler input are in `doc/plots/lane_eye_tt.png`, `lane_eye_ss.png` and
 `lane_eye_ff.png`, drawn by `scripts/plot_lane_eye.py` from the waveforms of bench `lane` at each corner in the same
@@ -407,19 +387,18 @@ same run averaged each over the compared bits (schematic).
 
 | block | current | plan |
 |---|---|---|
-| CTLE, both stages with their Miller sub-amplifiers | 4.01 mA | 6.1 mA |
+| CTLE, both stages with their Miller sub-amplifiers | 8.53 mA | 9.0 mA |
 | limiter, four stages and offset loop | 4.79 mA | 5.3 mA |
 | detector, held in auto-zero as the lane deck drives it | 0.08 mA | 0.8 mA |
-| clock buffers, interpolator slices and CML-to-CMOS | 3.96 mA | 6.4 mA |
+| clock buffers, interpolator slices and CML-to-CMOS | 3.95 mA | 6.4 mA |
 | samplers | 0.20 mA | 0.8 mA |
-| dividers, reset retimer and demultiplexers | 0.11 mA | 2.0 mA |
+| dividers, reset retimer and demultiplexers | 0.12 mA | 2.0 mA |
 | bias | 0.42 mA | 0.3 mA |
 | pad tap of rx_term | 0.05 mA | |
 | bench reference current and the rest | 0.02 mA | |
-| whole lane | 13.64 mA, 0.797 pJ/bit | 30.9 mA, 1.8 pJ/bit |
+| whole lane | 18.15 mA, 1.060 pJ/bit | 30.9 mA, 1.8 pJ/bit |
 
-The detector's comparators are not clocked in the lane deck, so its figure leaves out their switching. The bias
-block is over its plan because it gained six outputs for the detector.
+The CTLE draws 8.53 mA on data at code 31, against 8.75 mA at its operating point in bench `ctle` at tt.
 
 ### Model and logic at each corner
 
@@ -427,14 +406,16 @@ Bench `blocks` in the same run (model and RTL):
 
 | corner | best-eye code, 14 and 17 dB | adapted code from 0 and 31 | adapt words | opening at +300, -300 ppm | 17 dB: codes and words from its preset | errors through 17 dB |
 |---|---|---|---|---|---|---|
-| tt | 31, 31 | 31, 31 | 6,506 | 0.571, 0.586 UI | 31, 0 in 4,338 | 0 in 999,744 |
-| ss | 31, 31 | 31, 31 | 6,506 | 0.617, 0.633 UI | 31, 0 in 4,338 | 0 in 999,744 |
-| ff | 31, 31 | 31, 31 | 6,506 | 0.502, 0.483 UI | 31, 0 in 4,338 | 0 in 999,744 |
+| tt | 31, 31 | 31, 31 | 6,506 | 0.611, 0.630 UI | 31, 0 in 4,338 | 0 in 999,744 |
+| ss | 31, 31 | 31, 30 | 9,216 | 0.639, 0.634 UI | 31, 0 in 4,880 | 0 in 999,744 |
+| ff | 31, 31 | 31, 31 | 6,506 | 0.491, 0.489 UI | 31, 0 in 4,338 | 0 in 999,744 |
 
-The 17 dB cable is trained from its preset at the reset value (CTLE 31, swing 0), which no start code overwrites.
-Bench `logic` (no corner, RTL in Icarus around the model at nominal parameters) ran 22 cases with no failure,
-among them one that gives the two presets unlike codes and checks that each is held as the fixed codes with
-adaptation off.
+The 17 dB cable is trained from its preset at the reset value (CTLE 31, swing 0), which no start code overwrites, and
+adaptation from it reaches those codes at tt, so both presets keep their reset values. Bench `logic` (no corner, RTL
+in Icarus around the model at nominal parameters) ran 24 cases with no failure, among them one that gives the two
+presets unlike codes and checks that each is held as the fixed codes with adaptation off, one that checks that every
+CTLE code step moves exactly one thermometer line, and one that checks that the swing modulator goes on dithering
+around its held level after the freeze.
 
 ### Through the 17 dB cable on transistors
 
@@ -455,23 +436,24 @@ model's million-bit run through the same cable is bench `blocks`' `errors_17db` 
 
 ### Layout of the logic
 
-Bench `flow` in the CI run of commit 29b7cf6 on two cores (routed layout, the flow's extracted parasitics). The
-release run's flow, before the settings for run time, gave 119.7 and 380.0 ps of setup slack, 12.8 and 17.0 ps of
-hold slack and 7,890 cells of 1,002 um2 in a core of 2,640 um2.
+Bench `flow` in the same CI run (routed layout, the flow's extracted parasitics), with the 31 thermometer lines of
+`ctle_therm` among the logic's outputs. The release run's flow of commit 2279e86, before the settings for run time,
+gave 119.7 and 380.0 ps of setup slack, 12.8 and 17.0 ps of hold slack and 7,890 cells of 1,002 um2 in a core of
+2,640 um2.
 
 | figure | slow corner | fast corner |
 |---|---|---|
-| worst setup slack | 94.0 ps | 420.0 ps |
-| worst hold slack | 15.2 ps | 19.7 ps |
+| worst setup slack | 92.5 ps | 419.2 ps |
+| worst hold slack | 9.0 ps | 16.3 ps |
 | router violations | 0 | |
 | derate, early and late | 5 % | 5 % |
 | word clock and clk_half periods held | 1,332 ps, 666 ps | 1,332 ps, 666 ps |
-| cells, cell area, core | 7,616 cells, 917.6 um2 in 2,343.6 um2 (39 %) | |
+| cells, cell area, core | 7,690 cells, 933.2 um2 in 2,367.2 um2 | |
 
 The slow corner closes only with SLVT cells beside RVT and without the kit's full-adder mapping, which left the
 clock loop's update a ripple chain of full adders (design failures, layout of the logic). ABC's area script, chosen
 for the flow's run time, maps fewer cells and leaves the slow corner with less setup slack than the release run. The routed logic in
-`doc/plots/routed_logic.png` (`scripts/plot_routed_logic.py`) is drawn from the release run's GDS.
+`doc/plots/routed_logic.png` (`scripts/plot_routed_logic.py`) is drawn from the GDS of the release run of commit 2279e86.
 
 ### Sampler and interpolator
 
@@ -491,52 +473,37 @@ the layout fault stops after synthesis, the flow's settings cut its own time by 
 most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
 while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
 
-`.ci/run` on a clean clone of commit c345017, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
-once, each with up to four ngspice runs side by side), with an empty HOME and the machine's other six cores idle, ended
-`SIGNOFF OPEN` on 2026-12-21 after **1 hour 44 minutes 17 s** of wall time and **203.4 CPU minutes** (12,060 s user
-and 142 s system, `/usr/bin/time`): spec 61 of 64 items (5,372 s), faults 4 of 4 (804 s), 294 pytest cases. It ends
-inside 110 minutes on two cores, and so inside CI's 120-minute cut, and misses the 200 CPU minutes by 3.4. The three
-open spec items are the CTLE rows of `signoff/pending`. Each bench's share, from the `bench_cpu_s` that each command
-bench prints (every CPU second of the bench, its ngspice runs and the logic simulator included), beside the two-core
-run of commit 44b5d7c:
+`.ci/run` on a clean clone of commit ba5f115, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
+once), with an empty HOME, ended `SIGNOFF OPEN` on 2026-12-22 after **1 hour 6 minutes 4 s** of wall time and **129.5
+CPU minutes** (7,654 s user and 116 s system, `/usr/bin/time`): spec 68 of 73 items (3,504 s), faults 4 of 4 (398 s),
+325 pytest cases. `make crossed` and `make lane17` ran beside it on the machine's other six cores. The host was faster
+than the slowest one seen: the lane deck at tt took 354.6 CPU s, against 495 CPU s in the two-core run of commit
+c345017. Scaled by that ratio, the run would take 92 minutes of wall time and 181 CPU minutes on the slower host, inside
+the 100 minutes and the 200 CPU minutes of the plan. Each bench's share, from the `bench_cpu_s` that each command bench
+prints (every CPU second of the bench, its ngspice runs and the logic simulator included):
 
-| bench | runs | CPU s | CPU s a run | 44b5d7c, CPU s |
-|---|---|---|---|---|
-| lane | 7 | 5,257 | 687 to 811, of which the deck 454 to 544 and the block runs 178 to 287 | 6,593 |
-| blocks | 6 | 1,973 | 272 (ss) to 373 (ff, wire 2) | 2,031 |
-| flow | 1 | 1,185 | 1,376 s of wall time | 1,279 |
-| interpolator | 4 | 1,061 | 232 to 302 | 1,135 |
-| sampler | 4 | 429 | 96 to 122 | 464 |
-| faults: `blocks` for `detector_band_cap` | 3 | 997 | 307 to 359 | 898 |
-| faults: `sampler` for `sampler_tail_cut` | 2 | 224 | | 191 |
-| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 57 | 105 s of wall time | 46 |
-| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 1,019 | | 1,051 |
+| bench | runs | CPU s | CPU s a run |
+|---|---|---|---|
+| lane | 7 | 3,592 | 441 to 590, of which the deck 292 to 378 |
+| blocks | 6 | 1,126 | 149 (ss, wire 2) to 246 (ff) |
+| flow | 1 | 581 | 706 s of wall time |
+| interpolator | 4 | 606 | |
+| sampler | 4 | 226 | |
+| faults: `blocks` for `detector_band_cap` | 3 | 494 | |
+| faults: `sampler` for `sampler_tail_cut` | 2 | 99 | |
+| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 27 | 58 s of wall time |
+| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 1,018 | |
 
-The lane is 43 % of the whole, 20 % less than before. CPU time on this machine still moves with the host and with what
-runs beside a bench: benches `sampler` and `interpolator`, which nothing between the two runs changes, took 23 to 29 %
-less CPU time than in the run of commit 44b5d7c at wire 1, where they ran early beside the lanes, and 16 to 21 % more
-at wire 2, where they ran late beside the flow; over all their runs they took 7 % less. Each bench ran its block decks
-side by side in this run, after commit 6283688 took out the cap of one ngspice for every four cores under which the
-run of commit 44b5d7c ran them one at a time, and the faults took 804 s of wall time instead of 991. The same clock-path deck of bench `blocks` took 44.8 CPU s at tt on this machine in an earlier session, 72 to
-81 s during the run of commit 44b5d7c and 70.5 s alone on an idle core before this run (hand runs).
+The load-coded CTLE costs CPU time in its own runs. Bench `ctle`'s deck at tt took 56.4 CPU s against 40.8 s for the
+binary array's (hand runs of both decks, one at a time), 1.38 times as much, and the CTLE's AC and transient runs in
+bench `blocks` took 33.3 CPU s at tt against 28.9 s (bench `blocks` at tt on commits d5a8280 and
+86e88ad). Bench `ctle` runs ss at 105 C twice, once for the rows at the corner's own temperature and once for those
+that name 105 C.
 
-On 8 cores, `.ci/run` on a clean clone of commit 11acfae, after bench `ctle` came to run through the bias cell on the
-Sparse solver with its pole sweeps, ended `SIGNOFF OPEN` on 2026-12-22 after **29 minutes 42 s** of wall time and
-**207.9 CPU minutes** (12,319 s user and 157 s system): spec 63 of 69 items (1,464 s), faults 4 of 4 (223 s), 297
-pytest cases. The six open spec items are the CTLE rows of `signoff/pending`. Bench `lane` took 5,333 CPU s, bench
-`blocks` 1,871, the flow 1,115, bench `interpolator` 963, bench `sampler` 444, the detector fault's three blocks runs
-1,023, the sampler fault's runs 233, the layout fault's run 64, and the rest 1,432. Its lane printed the same
-figures as the two-core run. The new `ctle` deck took 66 CPU s at tt on KLU and 78 s on Sparse in hand runs, against
-46 s for the deck before it.
-
-The run of commit 44b5d7c, under the cap, took 2 hours 2 minutes 30 s and 228.1 CPU minutes (spec 6,255 s, faults 991
-s). On 8 cores, `.ci/run` on a clean clone of commit aef1fa3 (the README and design docs after commit 44b5d7c) ended
-`SIGNOFF OPEN` after 35 minutes 21 s of wall time and 243.6 CPU minutes, and one of commit 6283688, after the cap was
-taken out, after 36 minutes 16 s and 255.1 CPU minutes, against aims of 35 minutes and 200 CPU minutes. The landing
-CI run of commit 707a751 on 8 cores took 41 minutes 35 s; its CPU time was not recorded.
-
-The lane deck's step and the runs behind it (a 1.5 ps reference, 3, 3.5 and 4 ps) are in the design failures, under the
-lane deck at a larger time step. Saving only the vectors that the bench reads cut the deck's memory from 540 to 82 MB.
+Earlier runs on a slower host: `.ci/run` on a clean clone of commit c345017 on two cores took 1 hour 44 minutes 17 s
+and 203.4 CPU minutes, and one of commit 11acfae on 8 cores 29 minutes 42 s and 207.9 CPU minutes. The lane deck's
+step and the runs behind it (a 1.5 ps reference, 3, 3.5 and 4 ps) are in the design failures, under the lane deck at
+a larger time step. Saving only the vectors that the bench reads cut the deck's memory from 540 to 82 MB.
 
 ### Crossed corners
 
@@ -578,9 +545,9 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 12 CPU minutes a run (730 CPU s at tt in the two-core CI run of commit c345017) |
+| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 9 CPU minutes a run (525 CPU s at tt in the two-core CI run of commit ba5f115) |
 | `make blocks-plots` | runs bench `blocks` at the typical corner and draws the training trace and the bathtub into `doc/plots/`; about 4 CPU minutes |
-| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 8 CPU minutes (the deck took 495 CPU s at tt in the two-core CI run of commit c345017) |
+| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 6 CPU minutes (the deck took 355 CPU s at tt in the two-core CI run of commit ba5f115) |
 | `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
 | `make release` | the same runs as `make check` with the release bars (`signoff run --release`), at which nothing may stand open |
 | `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes when its cable's line was 4 ns longer |
