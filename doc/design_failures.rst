@@ -478,7 +478,10 @@ Misses under work
         over that octave.
 
       It meets every boost row at ss with wire 1 and 2, ``ls_boost_drop`` and ``stage_pole``, and its operating
-      points converged on the bench's solver at every corner, with dynamic gmin steps as before. Its AC responses went
+      points converged on each bench's solver at every corner and crossing, with dynamic gmin steps as before. At a
+      few codes of bench ``blocks``' AC sweep at ss and -40 C, at ff at 105 C and 0.665 V and at ff with slow
+      passives, gmin stepping failed and source stepping found the point (logs of the CI run of commit ba5f115 and
+      of ``make crossed``). Its AC responses went
       through the model in bench ``blocks`` at tt, ss and ff (commit d5a8280). The best-eye code stayed at 31 at all
       three corners, because code 31 gives only 11.67 dB at tt and 8.53 dB at ff against the about 12 dB that the
       cable's best eye asks. Adaptation from codes 0 and 31 landed on 31 and 31 at tt, 31 and 30 at ss, and 31 and 31
