@@ -37,7 +37,6 @@ CASES = [
     {"name": "best_code_at_0", "kind": "adapt", "loss_db": SHORT_LOSS_DB, "start_code": 16, "pinned_at": 0},
     {"name": "best_code_at_31", "kind": "adapt", "loss_db": LONG_LOSS_DB, "start_code": 16, "pinned_at": 31},
     {"name": "swing_freeze_dither", "kind": "swing_freeze", "start_code": 16},
-    {"name": "swing_waits", "kind": "swing_wait", "start_code": 0, "swing_start": 3},
     {"name": "beyond_reach_prbs", "kind": "no_lock", "loss_db": BEYOND_LOSS_DB, "start_code": 16,
      "expect": "beyond_reach", "expect_pinned": True, "beyond_reach_channel": True},
     {"name": "beyond_reach_video", "kind": "no_lock", "loss_db": BEYOND_LOSS_DB, "start_code": 16, "video": True,

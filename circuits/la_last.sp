@@ -13,15 +13,15 @@ Ninn outp inn tail vss nmos_slvt l=20n nfin=4 nf=25 asej=9.18e-14 adej=9.18e-14 
 Rp outp vdd {357*rscale}
 Rn outn vdd {357*rscale}
 
-* fixed tail, 9 units (129 mVppd), behind an always-on switch that matches the DAC cells
-Nsrcfix srcfix ibias vss vss nmos_slvt l=20n nfin=3 nf=6 asej=1.652e-14 adej=1.652e-14 psej=1.38e-06 pdej=1.38e-06
-Nswfix tail vdd srcfix vss nmos_slvt l=20n nfin=3 nf=6 asej=1.652e-14 adej=1.652e-14 psej=1.38e-06 pdej=1.38e-06
+* fixed tail, 14 units (200 mVppd), behind an always-on switch that matches the DAC cells
+Nsrcfix srcfix ibias vss vss nmos_slvt l=20n nfin=4 nf=7 asej=2.57e-14 adej=2.57e-14 psej=1.988e-06 pdej=1.988e-06
+Nswfix tail vdd srcfix vss nmos_slvt l=20n nfin=4 nf=7 asej=2.57e-14 adej=2.57e-14 psej=1.988e-06 pdej=1.988e-06
 
-* fixed bleed, 13 units a side, behind always-on cascodes that match the DAC cells
-Nsrcbp srcbp ibias vss vss nmos_slvt l=20n nfin=2 nf=13 asej=2.387e-14 adej=2.387e-14 psej=2.288e-06 pdej=2.288e-06
-Nswbp outp vdd srcbp vss nmos_slvt l=20n nfin=2 nf=13 asej=2.387e-14 adej=2.387e-14 psej=2.288e-06 pdej=2.288e-06
-Nsrcbn srcbn ibias vss vss nmos_slvt l=20n nfin=2 nf=13 asej=2.387e-14 adej=2.387e-14 psej=2.288e-06 pdej=2.288e-06
-Nswbn outn vdd srcbn vss nmos_slvt l=20n nfin=2 nf=13 asej=2.387e-14 adej=2.387e-14 psej=2.288e-06 pdej=2.288e-06
+* fixed bleed, 10.5 units a side, behind always-on cascodes that match the DAC cells
+Nsrcbp srcbp ibias vss vss nmos_slvt l=20n nfin=3 nf=7 asej=1.928e-14 adej=1.928e-14 psej=1.61e-06 pdej=1.61e-06
+Nswbp outp vdd srcbp vss nmos_slvt l=20n nfin=3 nf=7 asej=1.928e-14 adej=1.928e-14 psej=1.61e-06 pdej=1.61e-06
+Nsrcbn srcbn ibias vss vss nmos_slvt l=20n nfin=3 nf=7 asej=1.928e-14 adej=1.928e-14 psej=1.61e-06 pdej=1.61e-06
+Nswbn outn vdd srcbn vss nmos_slvt l=20n nfin=3 nf=7 asej=1.928e-14 adej=1.928e-14 psej=1.61e-06 pdej=1.61e-06
 
 * Each unit steers between the tail and the two loads, so the load current
 * stays at 42 units and the output common mode does not move with the code.

@@ -167,8 +167,8 @@ address name                 access reset     meaning
 0x0a    LOCK_TIMEOUT         rw     0x2000    lock state time-out in words (8,192)
 0x0b    CHECK_TIMEOUT        rw     0xc000    check state time-out in words (49,152)
 0x0c    TRANSITION_FLOOR     rw     0x0020    [7:0] fewest data transitions a window needs, per 16 words (32)
-0x0d    PRESET_14DB          rw     0x031e    [4:0] CTLE start code, [10:8] swing start code, 14 dB cable
-0x0e    PRESET_17DB          rw     0x031f    [4:0] CTLE start code, [10:8] swing start code, 17 dB cable
+0x0d    PRESET_14DB          rw     0x001f    [4:0] CTLE start code, [10:8] swing start code, 14 dB cable
+0x0e    PRESET_17DB          rw     0x001f    [4:0] CTLE start code, [10:8] swing start code, 17 dB cable
 0x0f    SCAN_LIMIT           rw     0x0028    [5:0] largest eye-scan offset in codes (40)
 0x10    SCAN_WORDS           rw     0x0100    dwell at each eye-scan step in words (256)
 0x11    SCAN_LATE            r                [5:0] offset reached on the late side
@@ -297,7 +297,7 @@ Two presets hold the start codes of the two cable lengths: PRESET_14DB for the 1
 With adaptation on (``skip_adapt`` clear), the start codes only set where the loops begin. With CONTROL bit 4
 (``skip_adapt``) set, the sequencer goes from the offset state straight to lock, and the preset's codes are the fixed
 codes of the CTLE and the limiter swing. To run a cable of known loss without adaptation, write the preset's codes,
-set ``skip_adapt`` and the preset bit, and set ``run``. The presets reset to 0x031e (CTLE code 30, swing code 3) for the 14 dB cable and 0x031f (CTLE code 31, swing code 3) for the 17 dB one.
+set ``skip_adapt`` and the preset bit, and set ``run``. Both presets reset to 0x001f (CTLE code 31, swing code 0).
 
 Code overrides
 ~~~~~~~~~~~~~~

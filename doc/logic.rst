@@ -128,11 +128,7 @@ steps 4 of its units until its first reversal, then 1. The CTLE unit is one code
 fractional bits, so its unit is a quarter of a swing code, and a first-order sigma-delta dithers the swing code's LSB
 every word to give the fraction. A loop has settled after four reversals in a row, or after four decisions in a row
 that push against the same end of its range. In the second case its pinned bit is set in ``STATUS``, which is a
-status bit only. The swing loop waits at its start code until the CTLE loop has made its first reversal or pushed
-four times against an end. A CTLE far below its balance lets the limiter drop short runs, which swells the
-limiter output's low band, so a swing that followed it there would settle low, and a low reference leaves the
-high-pass comparator too little difference between the codes to lead the CTLE to its balance (Design failures, swing
-range re-centred). The swing loop is frozen when it settles, and the CTLE loop is not allowed to settle until it has
+status bit only. The swing loop is frozen when it settles, and the CTLE loop is not allowed to settle until it has
 made four more decisions on the frozen swing. The freeze holds the swing level, which is the sigma-delta's input,
 and the modulator goes on dithering, so the swing code keeps moving between the two codes either side of the level
 with the level's fraction as its duty. Holding the modulator's last output instead could leave the swing a whole
@@ -190,8 +186,8 @@ address name                 access reset     fields
 0x0a    LOCK_TIMEOUT         rw     8192      words
 0x0b    CHECK_TIMEOUT        rw     49152     words
 0x0c    TRANSITION_FLOOR     rw     32        minimum data transitions per 16 words
-0x0d    PRESET_14DB          rw     0x031e    [4:0] CTLE start code, [10:8] swing start code
-0x0e    PRESET_17DB          rw     0x031f    [4:0] CTLE start code, [10:8] swing start code
+0x0d    PRESET_14DB          rw     0x001f    [4:0] CTLE start code, [10:8] swing start code
+0x0e    PRESET_17DB          rw     0x001f    [4:0] CTLE start code, [10:8] swing start code
 0x0f    SCAN_LIMIT           rw     40        largest scan offset in codes
 0x10    SCAN_WORDS           rw     256       dwell at each scan step in words
 0x11    SCAN_LATE            r                [5:0] offset reached on the late side
@@ -210,10 +206,9 @@ address name                 access reset     fields
 Each cable has a preset, selected by ``preset17``. Its codes are the start codes of adaptation and, with
 ``skip_adapt`` set, the fixed codes: the sequencer then goes from offset straight to lock, and the codes stay at the
 preset's or at their overrides. Both presets reset to the codes that adaptation settles on at tt on the model for
-their cable (CTLE 30 and swing 3 through the 14 dB cable in bench blocks at tt; through the 17 dB cable CTLE 31, and swing 2
-from a start at 3 or 3 from a start at 2, within the low-pass loop's dead band). The preset's swing code is also the reference that the CTLE loop's first run climbs against, so a
-preset swing far below the trained one can stop that run low. Write the preset of your cable before setting ``run``
-when your channel differs.
+their cable (CTLE 31, swing 0 in bench blocks at tt). With the present CTLE the best eye of both cables lies at
+code 31, the end of the range, so the two reset values are equal. Write the preset of your cable before setting
+``run`` when your channel differs.
 
 STATUS bits:
 
@@ -286,8 +281,6 @@ best_code_at_31     the same on a 19 dB cable, and a pinned CTLE loop sits at co
 swing_freeze_dither the swing settles between two codes from CTLE code 16, and over the next 8,192 words its
                     level holds, the code stays on those two codes, and the code summed over the words, and over
                     those after adaptation ends, is within 1 of the level times their count
-swing_waits         from CTLE code 0 and a preset swing of 3, the swing level holds at 3 until the CTLE loop turns
-                    or pins, and moves only after it
 beyond_reach_prbs   a 32 dB cable ends in ``beyond_reach`` with the CTLE loop pinned, never ready
 beyond_reach_video  the same with video requested
 stuck_at_0, _1      a constant input ends in ``beyond_reach``, never ready

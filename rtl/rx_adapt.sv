@@ -47,7 +47,6 @@ module rx_adapt (
     logic [4:0] swing_level;
     logic       swing_fine, swing_have_last, swing_last_up;
     logic [2:0] swing_reversals, swing_pushes;
-    logic       swing_open;
     logic [1:0] sigma_delta;
 
     logic       ctle_down, swing_up;
@@ -105,7 +104,6 @@ module rx_adapt (
             swing_last_up <= 1'b0;
             swing_reversals <= '0;
             swing_pushes <= '0;
-            swing_open <= 1'b0;
             ctle_settled <= 1'b0;
             swing_settled <= 1'b0;
             ctle_pinned <= 1'b0;
@@ -125,7 +123,6 @@ module rx_adapt (
             swing_have_last <= 1'b0;
             swing_reversals <= '0;
             swing_pushes <= '0;
-            swing_open <= 1'b0;
             ctle_settled <= 1'b0;
             swing_settled <= 1'b0;
             ctle_pinned <= 1'b0;
@@ -166,8 +163,6 @@ module rx_adapt (
                         ctle_reversals <= ctle_reversals_next;
                         ctle_pushes <= ctle_pushes_next;
                         ctle_after_freeze <= ctle_after_next;
-                        // Open the swing loop once the CTLE loop has turned or pinned
-                        swing_open <= swing_open || ctle_reversal || ctle_pushes_next >= SETTLE_COUNT;
                         // Settle the CTLE only after a few decisions on the frozen swing
                         if ((ctle_reversals_next >= SETTLE_COUNT || ctle_pushes_next >= SETTLE_COUNT)
                             && ctle_after_next >= SETTLE_COUNT) begin
@@ -176,11 +171,7 @@ module rx_adapt (
                         end
                     end
 
-                    // The swing waits at its start code through the CTLE loop's first run. Under a CTLE far below
-                    // its balance the limiter drops short runs and its low band swells, so a swing that followed
-                    // it there would leave too small a reference for the high-pass comparator to tell the codes
-                    // apart.
-                    if (!swing_settled && swing_open) begin
+                    if (!swing_settled) begin
                         swing_level <= swing_next;
                         swing_fine <= swing_fine || swing_reversal;
                         swing_have_last <= 1'b1;

@@ -117,12 +117,10 @@ module rx_regs (
             lock_timeout <= 16'd8192;
             check_timeout <= 16'd49152;
             transition_floor <= 8'd32;
-            // Each cable's preset resets to the codes that adaptation settles on at tt on the model fitted to
-            // the transistor blocks (bench blocks): CTLE 30 and swing 3 through the 14 dB cable, CTLE 31 and
-            // swing 2 or 3 through the 17 dB one, which settles on 2 from swing 3 and on 3 from swing 2.
-            // The swing code is also where the swing waits through the CTLE loop's first run.
-            preset14 <= 16'h031e;
-            preset17 <= 16'h031f;
+            // Each cable's preset resets to the codes that adaptation settles on at tt on the model. With the
+            // present CTLE the best eye of both cables lies at code 31, the end of the range.
+            preset14 <= 16'h001f;
+            preset17 <= 16'h001f;
             scan_limit_reg <= 16'd40;
             scan_words <= 16'd256;
             scratch <= '0;

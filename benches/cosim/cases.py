@@ -22,8 +22,6 @@ CLOCK_PS = 666
 CODES_PER_WORD_PER_PPM = 16 * 64 * 1e-6
 HISTOGRAM_WORDS = 4096
 CODE_TOLERANCE = 2
-# rx_adapt's SETTLE_COUNT: decisions pushing against an end that pin a loop
-SETTLE_COUNT = 4
 
 # The model has no offset loop to settle, and failing cases end sooner with shorter time-outs
 QUICK = ((reg.OFFSET_WORDS, 64), (reg.LOCK_TIMEOUT, 4096), (reg.CHECK_TIMEOUT, 16384))
@@ -246,45 +244,6 @@ async def case_swing_freeze(lane, case, unknown):
     return result
 
 
-async def case_swing_wait(lane, case, unknown):
-    # The swing level stays at its start until the CTLE loop has turned or pinned, and moves only after it
-    adapt = lane.logic.adapt
-    await lane.configure(control_bits(case), start_code=case["start_code"], swing_start=case["swing_start"],
-                         settings=QUICK)
-    start = lane.words
-    start_level = None
-    opened_word = None
-    moved_word = None
-    while not int(adapt.adapt_done.value):
-        if lane.words - start >= case.get("max_words", 40000):
-            return {"passed": False, "message": f"adaptation not done after {lane.words - start} words"}
-        await lane.run_words(1)
-        level = int(adapt.swing_level.value)
-        if start_level is None and int(adapt.detector_phase.value) != 0:
-            start_level = level
-        turned = int(adapt.ctle_fine.value) or int(adapt.ctle_pushes.value) >= SETTLE_COUNT
-        if opened_word is None and turned:
-            opened_word = lane.words - start
-        if start_level is not None and moved_word is None and level != start_level:
-            moved_word = lane.words - start
-            moved_before_turn = opened_word is None
-    result = {"start_level": start_level, "turn_word": opened_word, "swing_move_word": moved_word,
-              "ctle_code": lane.codes[0], "swing_code": lane.codes[1]}
-    problems = []
-    if opened_word is None:
-        problems.append("the CTLE loop neither turned nor pinned")
-    if moved_word is None:
-        problems.append("the swing level never moved")
-    elif moved_before_turn:
-        problems.append(f"the swing level moved at word {moved_word}, before the CTLE loop turned")
-    if start_level != 4 * case["swing_start"]:
-        problems.append(f"the swing level started at {start_level} quarter codes, not the preset's "
-                        f"{4 * case['swing_start']}")
-    result["passed"] = not problems
-    result["message"] = "; ".join(problems) or (f"swing held at {start_level / 4:.2f} until the CTLE loop turned at "
-                                                 f"word {opened_word}, first moved at word {moved_word}")
-    return result
-
 async def case_no_lock(lane, case, unknown):
     start = case.get("start_code", lane.model.best_code())
     status, flags = await bring_up(lane, case, start)
@@ -449,7 +408,7 @@ async def case_train(lane, case, unknown):
 
 
 KINDS = {"reset": case_reset, "registers": case_registers, "presets": case_presets, "ctle_lines": case_ctle_lines,
-         "adapt": case_adapt, "swing_freeze": case_swing_freeze, "swing_wait": case_swing_wait, "no_lock": case_no_lock, "lock": case_lock,
+         "adapt": case_adapt, "swing_freeze": case_swing_freeze, "no_lock": case_no_lock, "lock": case_lock,
          "eyescan": case_eyescan,
          "errors": case_errors, "aligned": case_aligned, "train": case_train}
 
