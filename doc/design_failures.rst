@@ -48,6 +48,31 @@ Swing range re-centred on the new CTLE's low band
    pinned at code 0 and the larger reference drives the CTLE to the end of its range, where the best eye lies with
    this cell. The swing rows stay open until the CTLE's steps at ss and the swing steps fit each other.
 
+Swing range centred again, with the swing waiting for the CTLE loop
+   Commit 9e3e806 took the 9-unit fixed tail of commit 0f89671 again (swing codes 128 to 226 mVppd at tt) and held
+   the swing loop at its preset code until the CTLE loop had turned or pinned, with both presets at swing code 3. On
+   the model at ss with swing code 0, the limiter output's low-band power is 0.77 at CTLE code 0 against 0.44 at code
+   31 (``detector.band_powers``, in the detector's units), so a swing that follows a low CTLE settles low. Bench ``lane`` at tt, ss and ff on that commit (schematic) trained CTLE 30 and swing 3 at tt, 30 and 5 at ss,
+   31 and 1 at ff, 31 with swing 4, 5 and 1 at wire 2, and 23 and 17 with swing 4 and 6 at -40 C, and carried PRBS7
+   with 0 errors in 264 bits everywhere, so the swing rows were met there. But ``model_eye_height`` failed: the
+   transistor CTLE's eye at code 30 was 91.1 mV at tt and 101.2 mV at ss against the model's 132.6 and 129.2 mV
+   (45.5 and 27.6 %). The lane deck alone at tt gave 91.1 mV at code 30 and 122.1 mV at code 31, and the CTLE alone
+   through the cable 99.2 and 123.7 mV, while the small-signal boost at 6 GHz differs by 0.3 dB between the two codes.
+   At code 30 the shunt's gate sits at 0.37 V, about 0.09 V over the outputs' common mode, so the shunt runs in weak
+   inversion and the sub-amplifiers' swing on its drain and source modulates its conductance; at code 31 it is off.
+   A 1 pF capacitor holding the gate gave 94.4 mV, so the gate's ripple is not the cause. The model takes the
+   large-signal factor at codes 0 and 31 and draws a line between them; a factor fitted at code 30 (0.78) gives a model
+   eye of 119 mV, and the best linear fit over code and factor (code 27.25, factor 0.86, residual 14 %) 113 mV, so no
+   linear response follows this cell within 20 % at code 30. These are hand runs of the decks that bench ``blocks``
+   and bench ``lane`` write. With the 14-unit tail and the swing's wait kept, bench ``blocks`` at ss still trained
+   to code 30 from codes 0 and 31 (a hand run on the working tree), because the wait moves when the CTLE loop may
+   settle. Commit 3d4675f reverts the
+   attempt whole: the 14-unit tail, the presets of 0x001f and the swing loop that starts with the CTLE loop, under
+   which the lane trained to code 31 at tt, ss and ff with wire 1 and 2 in the two-core CI run of commit ba5f115,
+   where the shunt is off and the model holds. The swing rows stay open until the shunt is linear near the top of its range, and the
+   adapted code's large-signal drop stays listed (``ls_boost_drop_adapted``): 0.70 dB at code 30 and 0.85 dB at
+   code 28 at tt, against 0.37 dB at code 31 (hand run of bench ``ctle``'s deck at those codes).
+
 Large-signal bench read the code from a comparison
    In an ngspice ``.control`` block, ``>`` is output redirection, so a loop that set the code bits by comparison wrote
    a stray file and left the code alone, and codes 0 and 31 gave the same figures. The bits are set by arithmetic.
