@@ -334,7 +334,10 @@ the matching item stands in ``signoff/pending``.
      - The pinned swing breaks the adaptation rows once the optimum is inside the range.
      - Serious
      - The optimum did not move inside the range with this cell (row 40). Centring the swing range on the CTLE's low
-       band was tried and broke adaptation at ss instead (row 24), so the 14-unit tail stands.
+       band was tried and broke adaptation at ss instead (row 24). Centring it again with the swing held at its preset
+       until the CTLE loop turned (commit 9e3e806) met the swing rows through bench ``lane`` at tt, ss and ff, but
+       trained the CTLE to code 30, where the shunt runs in weak inversion and the transistor eye was 45 % under the
+       model's at tt; it was reverted (design failures, swing range centred again), so the 14-unit tail stands.
      - Rows ``adapt_from_code0``, ``adapt_from_code31`` and the swing code rows of bench ``blocks``.
    * - 44
      - An 8-core CPU figure is no proxy for the two-core cut.
@@ -345,8 +348,10 @@ the matching item stands in ``signoff/pending``.
    * - 45
      - ``ls_boost_drop`` is read at code 31 alone, where the shunt is off.
      - Minor
-     - Not built. In every bench ``blocks`` run on the cell (commit d5a8280) adaptation landed on code 30 or 31,
-       where the shunt is off or nearly off, so the drop at code 31 stands near the drop at the adapted code today.
+     - Not built as a row. The finding holds: a hand run of bench ``ctle``'s deck at tt gave a drop of 0.70 dB at code
+       30 and 0.85 dB at code 28 against 0.37 dB at code 31, and at code 30 the CTLE's eye through the cable was 99 mV
+       against 124 mV at code 31 (design failures, swing range centred again). With the 14-unit tail bench ``lane``
+       trains to code 31 at tt, ss and ff, where ``ls_boost_drop`` reads it.
      - Not built: a reading at the adapted code (``ls_boost_drop_adapted`` in ``signoff/pending``).
    * - 46
      - Bench ``ctle`` prints only the larger sub-amplifier swing.
@@ -358,4 +363,5 @@ the matching item stands in ``signoff/pending``.
      - Minor
      - Every attempt is a commit named in its design-failure entry, and main ends on the cell that stands. A failing
        attempt is reverted in its own commit.
-     - The design failures (fifth attempt, and the swing range re-centred).
+     - The design failures (fifth attempt, the swing range re-centred, and the swing range centred again, whose
+       attempt 9e3e806 was reverted in 3d4675f).
