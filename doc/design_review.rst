@@ -222,9 +222,9 @@ the matching item stands in ``signoff/pending``.
        time-out allows for two cores, the lane deck steps at 3.5 ps with trtol 3, its cable's lossless line is 4 ns
        shorter so that it does not simulate the lane while the first bit is on its way, and the clock-path run
        holds each code 6 periods instead of 8.
-     - Measured: ``.ci/run`` on a clean clone of commit ba5f115 limited to two cores ended ``SIGNOFF OPEN`` after
-       1 hour 6 minutes 4 s and 129.5 CPU minutes, on a host where the lane deck at tt took 354.6 CPU s. Scaled to
-       the slower host of the run of commit c345017 (495 CPU s), that is 92 minutes and 181 CPU minutes, inside
+     - Measured: ``.ci/run`` on a clean clone of commit 16b11a6 limited to two cores ended ``SIGNOFF OPEN`` after
+       1 hour 2 minutes 34 s and 122.1 CPU minutes, on a host where the lane deck at tt took 315.8 CPU s. Scaled to
+       the slower host of the run of commit c345017 (495 CPU s), that is 98 minutes and 191 CPU minutes, inside
        the 100 minutes and the 200 CPU minutes (README, run time). Every bench ``blocks`` run took under 6 CPU
        minutes and every bench ``lane`` run under 18.
    * - 29

@@ -206,25 +206,27 @@ block decks side by side, each a single-threaded ngspice, while `make check` run
 ## Results
 
 Every figure in this section comes from one run, unless a row says otherwise: `.ci/run` on a clean clone of commit
-ba5f115, limited to two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22, which ran `signoff run
+16b11a6, limited to two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22, which ran `signoff run
 signoff/beicap_rx.toml` with every bench at every corner, the four planted faults and 325 pytest cases. It ended
-`SIGNOFF OPEN` after 1 hour 6 minutes 4 s of wall time and 129.5 CPU minutes (run time, below). Silicon figures are
+`SIGNOFF OPEN` after 1 hour 2 minutes 34 s of wall time and 122.1 CPU minutes (run time, below). Silicon figures are
 schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is extracted. Figures marked
 model come from the link model fitted in the same bench run, and the flow figures from the routed logic. The cable is
 a bench model. `doc/datasheet.rst` gives every row at each corner from the same run, in tables that
-`scripts/datasheet_tables.py` writes from its run folder. The commits after ba5f115 change tests, documents and the
-pending list only.
+`scripts/datasheet_tables.py` writes from its run folder. The commits after 16b11a6 change documents, plots and the
+pending list only. The circuits, logic, benches and model of 16b11a6 are those of commit ba5f115, whose two-core CI run
+printed the same figures: commit 9e3e806 centred the swing range again and commit 3d4675f reverted it (design
+failures, swing range centred again).
 
 ### Open rows
 
-The run's spec group held 68 of 73 items (3,504 s), and all four planted faults were caught (398 s). The five open
+The run's spec group held 68 of 73 items (3,273 s), and all four planted faults were caught (431 s). The five open
 items are these rows of `signoff/pending`:
 
 | row | figure | why it is open |
 |---|---|---|
 | subamp_pole, subamp_pole_wire2x | 4.23 GHz at ss and 105 C (4.21 with wire 2), against at least 15 GHz | out of reach, with the records of three attempts and the analysis of the design review's finding 39 |
 | best_code_range | best-eye code 31 at tt, ss and ff, against 3 to 28 | code 31 gives 11.67 dB at tt and 8.53 dB at ff, under the about 12 dB that the cable's best eye asks; five recorded attempts |
-| swing_code_low, swing_code_low_wire2x | swing code 0 at tt, ss and ff, against at least 1 | the swing range is not centred on the CTLE's low band, because a centred range broke adaptation at ss |
+| swing_code_low, swing_code_low_wire2x | swing code 0 at tt, ss and ff, against at least 1 | the swing range is not centred on the CTLE's low band: a centred range broke adaptation at ss, and a centred range with the swing waiting for the CTLE loop trained the CTLE to code 30, where the shunt runs in weak inversion and the transistor eye fell 45 % under the model's at tt |
 
 A row that analysis and three recorded attempts show out of reach may stand at a release only with its out-of-reach
 records, which the two pole rows carry. No release run was made on the load-coded CTLE. The project's own items in
@@ -419,7 +421,7 @@ around its held level after the freeze.
 
 ### Through the 17 dB cable on transistors
 
-`make lane17` ran bench `lane` at tt and 25 C through the 17 dB cable, on the sources of commit ba5f115 on
+`make lane17` ran bench `lane` at tt and 25 C through the 17 dB cable, on the sources of commit 16b11a6 on
 2026-12-22, at the codes that the logic found on that run's model from the 17 dB preset.
 
 | figure | value | source |
@@ -473,26 +475,27 @@ the layout fault stops after synthesis, the flow's settings cut its own time by 
 most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
 while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
 
-`.ci/run` on a clean clone of commit ba5f115, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
-once), with an empty HOME, ended `SIGNOFF OPEN` on 2026-12-22 after **1 hour 6 minutes 4 s** of wall time and **129.5
-CPU minutes** (7,654 s user and 116 s system, `/usr/bin/time`): spec 68 of 73 items (3,504 s), faults 4 of 4 (398 s),
+`.ci/run` on a clean clone of commit 16b11a6, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
+once), with an empty HOME, ended `SIGNOFF OPEN` on 2026-12-22 after **1 hour 2 minutes 34 s** of wall time and **122.1
+CPU minutes** (7,208 s user and 116 s system, `/usr/bin/time`): spec 68 of 73 items (3,273 s), faults 4 of 4 (431 s),
 325 pytest cases. `make crossed` and `make lane17` ran beside it on the machine's other six cores. The host was faster
-than the slowest one seen: the lane deck at tt took 354.6 CPU s, against 495 CPU s in the two-core run of commit
-c345017. Scaled by that ratio, the run would take 92 minutes of wall time and 181 CPU minutes on the slower host, inside
-the 100 minutes and the 200 CPU minutes of the plan. Each bench's share, from the `bench_cpu_s` that each command bench
-prints (every CPU second of the bench, its ngspice runs and the logic simulator included):
+than the slowest one seen: the lane deck at tt took 315.8 CPU s, against 495 CPU s in the two-core run of commit
+c345017. Scaled by that ratio, the run would take 98 minutes of wall time and 191 CPU minutes on the slower host, inside
+the 100 minutes and the 200 CPU minutes of the plan, with 2 minutes to spare. Each bench's share, from the
+`bench_cpu_s` that each command bench prints (every CPU second of the bench, its ngspice runs and the logic simulator
+included):
 
 | bench | runs | CPU s | CPU s a run |
 |---|---|---|---|
-| lane | 7 | 3,592 | 441 to 590, of which the deck 292 to 378 |
-| blocks | 6 | 1,126 | 149 (ss, wire 2) to 246 (ff) |
-| flow | 1 | 581 | 706 s of wall time |
-| interpolator | 4 | 606 | |
-| sampler | 4 | 226 | |
-| faults: `blocks` for `detector_band_cap` | 3 | 494 | |
-| faults: `sampler` for `sampler_tail_cut` | 2 | 99 | |
-| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 27 | 58 s of wall time |
-| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 1,018 | |
+| lane | 7 | 3,343 | 421 to 543, of which the deck 294 to 359 |
+| blocks | 6 | 1,024 | 151 (ss, wire 2) to 221 (ff) |
+| flow | 1 | 678 | 812 s of wall time |
+| interpolator | 4 | 550 | |
+| sampler | 4 | 206 | |
+| faults: `blocks` for `detector_band_cap` | 3 | 527 | |
+| faults: `sampler` for `sampler_tail_cut` | 2 | 116 | |
+| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 32 | 63 s of wall time |
+| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 847 | |
 
 The load-coded CTLE costs CPU time in its own runs. Bench `ctle`'s deck at tt took 56.4 CPU s against 40.8 s for the
 binary array's (hand runs of both decks, one at a time), 1.38 times as much, and the CTLE's AC and transient runs in
@@ -507,7 +510,7 @@ a larger time step. Saving only the vectors that the bench reads cut the deck's 
 
 ### Crossed corners
 
-`make -j4 crossed` ran each block's shortest bench once, outside CI, on the sources of commit ba5f115 on 2026-12-22,
+`make -j3 crossed` ran each block's shortest bench once, outside CI, on the sources of commit 16b11a6 on 2026-12-22,
 where the specification's ranges cross: ss at -40 C, ff at 105 C and 0.665 V, ss with rscale and cscale of 0.8, and
 ff with 1.2. Each crossing ran at wire 1 and, for the benches that have wire-2 rows, at wire 2. Bench `blocks` stands
 for the CTLE, limiter, detector, clock path and logic. signoff refuses an rscale or cscale setting on a deck whose own
@@ -545,9 +548,9 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 9 CPU minutes a run (525 CPU s at tt in the two-core CI run of commit ba5f115) |
+| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 8 CPU minutes a run (458 CPU s at tt in the two-core CI run of commit 16b11a6) |
 | `make blocks-plots` | runs bench `blocks` at the typical corner and draws the training trace and the bathtub into `doc/plots/`; about 4 CPU minutes |
-| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 6 CPU minutes (the deck took 355 CPU s at tt in the two-core CI run of commit ba5f115) |
+| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 5 CPU minutes (the deck took 316 CPU s at tt in the two-core CI run of commit 16b11a6) |
 | `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
 | `make release` | the same runs as `make check` with the release bars (`signoff run --release`), at which nothing may stand open |
 | `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes when its cable's line was 4 ns longer |
@@ -601,8 +604,14 @@ review, finding 39). The pole rows stay printed with their out-of-reach records.
 
 The limiter's swing range is not centred on the CTLE's low band. With the load-coded CTLE one swing code moved the
 high-pass balance by about six CTLE codes at ss, and a centred range broke adaptation there (design failures, swing
-range re-centred). The swing stays pinned at code 0, and its larger reference drives the CTLE to code 31, where the
-best eye lies with this cell.
+range re-centred). Centring it again with the swing held at its preset until the CTLE loop had turned (commit
+9e3e806) met the swing rows through bench `lane`, but training then ended at CTLE code 30 at tt and ss. There the
+shunt's gate sits about 0.09 V over the outputs' common mode, so the shunt runs in weak inversion and the data on its
+drain and source modulate it: the CTLE's eye through the cable was 99 mV at code 30 against 124 mV at code 31 at tt,
+while the model, which is linear in code between its large-signal fits at codes 0 and 31, gave 132 mV, and row
+`model_eye_height` failed at 45 % (hand runs, design failures, swing range centred again). Commit 3d4675f reverted
+it. The swing stays pinned at code 0, and its larger reference drives the CTLE to code 31, where the shunt is off and
+the best eye lies with this cell.
 
 The detector draws 0.2 mA against the plan's 0.8 mA. Its residual offset is measured over 30 fixed mismatch
 draws with short runs in which the rectifiers start at their settled operating point and a current ramp at their
