@@ -225,7 +225,9 @@ the matching item stands in ``signoff/pending``.
      - Measured: ``.ci/run`` on a clean clone of commit 16b11a6 limited to two cores ended ``SIGNOFF OPEN`` after
        1 hour 2 minutes 34 s and 122.1 CPU minutes, on a host where the lane deck at tt took 315.8 CPU s. Scaled to
        the slower host of the run of commit c345017 (495 CPU s), that is 98 minutes and 191 CPU minutes, inside
-       the 100 minutes and the 200 CPU minutes (README, run time). Every bench ``blocks`` run took under 6 CPU
+       the 100 minutes and the 200 CPU minutes (README, run time). A second run, of commit a5db8ee with the other
+       cores idle, took 52 minutes 16 s with the deck at 254.2 CPU s, which scales to 102 minutes, so the run time
+       stands at the limit (``ci_time_scaled`` in ``signoff/pending``). Every bench ``blocks`` run took under 6 CPU
        minutes and every bench ``lane`` run under 18.
    * - 29
      - A parallel array of switched load segments cannot reach its output pole by current, since its switch

@@ -481,7 +481,12 @@ CPU minutes** (7,208 s user and 116 s system, `/usr/bin/time`): spec 68 of 73 it
 325 pytest cases. `make crossed` and `make lane17` ran beside it on the machine's other six cores. The host was faster
 than the slowest one seen: the lane deck at tt took 315.8 CPU s, against 495 CPU s in the two-core run of commit
 c345017. Scaled by that ratio, the run would take 98 minutes of wall time and 191 CPU minutes on the slower host, inside
-the 100 minutes and the 200 CPU minutes of the plan, with 2 minutes to spare. Each bench's share, from the
+the 100 minutes and the 200 CPU minutes of the plan, with 2 minutes to spare. A second run, on a clean clone of commit
+a5db8ee (documents and plots only after 16b11a6) with the machine's other cores idle, ended `SIGNOFF OPEN` after 52
+minutes 16 s and 102.2 CPU minutes (6,037 s user and 97 s system), with the same verdicts. Its lane deck at tt took
+254.2 CPU s, so scaled by that ratio it comes to 102 minutes and 199 CPU minutes, 2 minutes over the plan. The deck's
+share of the run moves with the load on the other cores, so the two scalings differ by 4 %, and the run time stands
+at the limit. It is listed in `signoff/pending` as `ci_time_scaled`. Each bench's share, from the
 `bench_cpu_s` that each command bench prints (every CPU second of the bench, its ngspice runs and the logic simulator
 included):
 
