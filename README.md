@@ -609,14 +609,10 @@ review, finding 39). The pole rows stay printed with their out-of-reach records.
 
 The limiter's swing range is not centred on the CTLE's low band. With the load-coded CTLE one swing code moved the
 high-pass balance by about six CTLE codes at ss, and a centred range broke adaptation there (design failures, swing
-range re-centred). Centring it again with the swing held at its preset until the CTLE loop had turned (commit
-9e3e806) met the swing rows through bench `lane`, but training then ended at CTLE code 30 at tt and ss. There the
-shunt's gate sits about 0.09 V over the outputs' common mode, so the shunt runs in weak inversion and the data on its
-drain and source modulate it: the CTLE's eye through the cable was 99 mV at code 30 against 124 mV at code 31 at tt,
-while the model, which is linear in code between its large-signal fits at codes 0 and 31, gave 132 mV, and row
-`model_eye_height` failed at 45 % (hand runs, design failures, swing range centred again). Commit 3d4675f reverted
-it. The swing stays pinned at code 0, and its larger reference drives the CTLE to code 31, where the shunt is off and
-the best eye lies with this cell.
+range re-centred). Centring it again with the swing held until the CTLE loop had turned (commit 9e3e806, reverted in
+3d4675f) trained the CTLE to code 30, where the shunt runs in weak inversion and `model_eye_height` failed at 45 % at
+tt (design failures, swing range centred again). The swing stays pinned at code 0, and its larger reference drives
+the CTLE to code 31, where the shunt is off and the best eye lies with this cell.
 
 The detector draws 0.2 mA against the plan's 0.8 mA. Its residual offset is measured over 30 fixed mismatch
 draws with short runs in which the rectifiers start at their settled operating point and a current ramp at their
