@@ -8,8 +8,9 @@ import time
 import numpy as np
 
 import blocks
-from spice import (CLOCK_START, IREF, PERIOD, PI_CODES, ROOT, TX_START, UI, Setup, ctle_therm_lines, log, pi_lines,
-                   report, run_ngspice, swing_lines, transmitter_sources)
+from spice import (CLOCK_START, IREF, KLU_OPTION, PERIOD, PI_CODES, ROOT, SPARSE_OPTION, TX_EMF, TX_START, UI, Setup,
+                   bias_instance, ctle_therm_lines, iref_lines, log, pi_lines, report, run_ngspice, side_by_side,
+                   supply_lines, swing_lines, transmitter_lines, transmitter_sources)
 from measure import MeasureError, bits, energy, eye, margin, waves
 
 DECK = ROOT / "benches" / "lane.sp"
@@ -309,6 +310,93 @@ def transistor_lane(setup, cable, params, trained, instant):
     return figures
 
 
+# large-signal boost at the trained CTLE code, read as bench ctle reads it at codes 0 and 31
+
+# 16 zeros, an isolated one, 24 zeros, a 7-bit run and 6 zeros
+BOOST_PATTERN = [0] * 16 + [1] + [0] * 24 + [1] * 7 + [0] * 6
+BOOST_LAUNCHES = (("ls", TX_EMF), ("lin", TX_EMF / 16))
+BOOST_LEVELS = ("base1", "peak", "base2", "level")
+
+# These lines must stay as they stand in benches/ctle.sp, so that both benches give the same figure at code 31.
+BOOST_MEASURE = [
+    "tran 1p 9.4n 0 3p",
+    "let out = v(ctlep) - v(ctlen)",
+    "meas tran base1 avg out from=5.6n to=5.95n",
+    "meas tran peak max out from=5.95n to=6.6n",
+    "let threshold = peak - 0.002 * (peak - base1)",
+    "meas tran tpeak when out=$&threshold rise=1 td=5.95n",
+    "let at_end = tpeak + 2.5833n",
+    "let from_end = at_end - 10p",
+    "let to_end = at_end + 10p",
+    "meas tran base2 avg out from=7.5n to=8.0n",
+    "meas tran level avg out from=$&from_end to=$&to_end",
+]
+
+
+def boost_lines(setup, code, launch):
+    lines = setup.prologue(f"lane: large-signal boost at CTLE code {code}, {launch} V launch", ["ctle"])
+
+    # Use the Sparse solver from the start, as bench ctle does, because KLU lost this circuit's operating point at
+    # ss and -40 C once the bias cell was in.
+    lines = [SPARSE_OPTION if line == KLU_OPTION else line for line in lines]
+
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la1"])
+    lines += transmitter_lines(BOOST_PATTERN, emf=launch)
+    lines += blocks.ctle_instance("", "padp", "padn", "ctlep", "ctlen")
+    lines += ["cw_padp padp vss {1f*wire}", "cw_padn padn vss {1f*wire}",
+              "xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage"]
+    lines += ctle_therm_lines(setup.vdd, code)
+    lines += [".control"] + BOOST_MEASURE + [f'echo "boost_{name} = $&{name}"' for name in BOOST_LEVELS]
+    lines += ["echo lane-done", ".endc"]
+    return lines
+
+
+def boost_levels(text):
+    levels = {}
+    for name in BOOST_LEVELS:
+        found = re.findall(rf"^\s*boost_{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"the log holds {len(found)} values of boost_{name}, not one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MeasureError(f"boost_{name} reads {found[0]!r}, not a number")
+        if not np.isfinite(value):
+            raise MeasureError(f"boost_{name} is {found[0]}")
+        levels[name] = value
+    return levels
+
+
+def boost_db(levels):
+    # the isolated bit's peak over the run's last bit, each from the zero level before it
+    bit = levels["peak"] - levels["base1"]
+    run = levels["level"] - levels["base2"]
+    if bit <= 0 or run <= 0:
+        raise MeasureError(f"the isolated bit rises {bit * 1e3:.3g} mV and the run {run * 1e3:.3g} mV over their "
+                           "zero levels")
+    return float(20 * np.log10(bit / run))
+
+
+def boost_run(setup, code, name, launch):
+    run = f"lane_boost_{name}"
+    cpu = run_ngspice(setup, run, boost_lines(setup, code, launch))
+    try:
+        boost = boost_db(boost_levels((setup.folder / f"{run}.log").read_text(errors="replace")))
+    except MeasureError as error:
+        raise SystemExit(f"lane: {run}: {error}")
+    return boost, cpu
+
+
+def large_signal_boost(setup, code):
+    launches = " and ".join(f"{launch} V" for _, launch in BOOST_LAUNCHES)
+    log(f"large-signal boost at CTLE code {code} through the 14 dB cable, launches of {launches}")
+    (ls, ls_cpu), (lin, lin_cpu) = side_by_side([(boost_run, setup, code, name, launch)
+                                                  for name, launch in BOOST_LAUNCHES])
+    log(f"boost at code {code}: {ls:.3f} dB large-signal, {lin:.3f} dB linear, drop {lin - ls:.3f} dB")
+    return {"ls_boost_adapted_db": ls, "lin_boost_adapted_db": lin, "ls_boost_drop_adapted_db": lin - ls,
+            "ls_boost_code_adapted": code, "ls_boost_cpu_s": ls_cpu + lin_cpu}
+
+
 def deck_at_codes(setup, cable, codes):
     # the deck alone at given codes, its compared bits from the cable's flight bound
     ctle_code, swing_code, pi_code = codes
@@ -365,7 +453,17 @@ def main():
 
     # the transistor lane at the codes that the logic found
     instant = figures["fit_sampler_instant_ps"] * 1e-12
-    figures.update(transistor_lane(setup, cable, params, trained[start], instant))
+    arguments = (setup, cable, params, trained[start], instant)
+    if cable == "14":
+        # run the large-signal boost at the trained CTLE code beside the lane deck
+        lane_figures, boost_figures = side_by_side([(transistor_lane, *arguments),
+                                                    (large_signal_boost, setup, trained[start]["ctle_code"])])
+        figures.update(lane_figures)
+        figures.update(boost_figures)
+    else:
+        # The boost's windows are set by the 14 dB cable's flight, so it is not read at the 17 dB cable's code.
+        log("no large-signal boost at the code trained on the 17 dB cable")
+        figures.update(transistor_lane(*arguments))
     figures["lane_cable_db"] = int(cable)
     report(figures, started)
 

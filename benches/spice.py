@@ -206,17 +206,17 @@ def bias_instance(used):
 
 # transmitter
 
-def transmitter_sources(pattern):
+def transmitter_sources(pattern, emf=TX_EMF):
     # a B-source table sets no time-step breaks at its corners, unlike a pwl source
-    return [f"btxp txp_s 0 v = pwl(time, {pwl(pattern, +TX_EMF)})",
-            f"btxn txn_s 0 v = pwl(time, {pwl(pattern, -TX_EMF)})"]
+    return [f"btxp txp_s 0 v = pwl(time, {pwl(pattern, +emf)})",
+            f"btxn txn_s 0 v = pwl(time, {pwl(pattern, -emf)})"]
 
 
-def transmitter_lines(pattern=None, ac=False, cable="14"):
+def transmitter_lines(pattern=None, ac=False, cable="14", emf=TX_EMF):
     if ac:
         lines = ["vtxp txp_s 0 dc 0 ac 0.5", "vtxn txn_s 0 dc 0 ac 0.5 180"]
     else:
-        lines = transmitter_sources(pattern)
+        lines = transmitter_sources(pattern, emf)
     lines += ["rtxp txp_s txp 50", "rtxn txn_s txn 50",
               "ctxp txp 0 150f", "ctxn txn 0 150f",
               "cacp txp chp 100n", "cacn txn chn 100n",
