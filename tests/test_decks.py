@@ -68,6 +68,22 @@ def test_every_transient_with_the_cable_starts_from_a_reset(deck):
     assert unreset_transients(deck.read_text()) == []
 
 
+def test_lane_boost_decks_run_one_transient_each():
+    # bench lane writes these decks itself, so the glob above does not read them
+    import sys
+    import types
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+
+    setup = types.SimpleNamespace(vdd=0.7, prologue=lambda title, composites: [f"* {title}"])
+    for _, launch in lane.BOOST_LAUNCHES:
+        text = "\n".join(lane.boost_lines(setup, 31, launch))
+        assert "coax14" in text
+        assert unreset_transients(text) == []
+        assert [line for line in control_lines(text) if line.split()[:1] == ["tran"]] == ["tran 1p 9.4n 0 3p"]
+
+
 def test_a_second_transient_without_reset_is_found():
     text = ".control\nforeach amp 1 2\n  alter vamp dc = $amp\n  tran 1p 9n\nend\n.endc\n"
     assert unreset_transients(text) == ["tran 1p 9n"]

@@ -358,3 +358,115 @@ def test_transient_switches_the_lines_from_code_0_to_31(monkeypatch):
     for line in sources:
         levels = line.split("pwl(")[1].rstrip(")").split()[1::2]
         assert [float(level) for level in levels] == [0.0, 0.0, 0.7]
+
+
+# the large-signal boost at the trained CTLE code
+
+CTLE_DECK = (ROOT / "benches" / "ctle.sp").read_text()
+
+
+def boost_deck(code, launch):
+    import types
+
+    setup = types.SimpleNamespace(vdd=0.7, prologue=lambda title, composites: [f"* {title}", spice.KLU_OPTION])
+    return lane.boost_lines(setup, code, launch)
+
+
+def netlist_of(lines):
+    from spice_text import statements
+
+    return statements("\n".join(lines).split(".control")[0])
+
+
+def pwl_points(netlist, name):
+    line = [line for line in netlist if line.split()[0] == name][0]
+    values = [float(item) for item in line.split("pwl(time,")[1].rsplit(")", 1)[0].split(",")]
+    return values[0::2], values[1::2]
+
+
+def test_boost_deck_measures_as_bench_ctle():
+    section = CTLE_DECK.split("* large-signal boost at codes 0 and 31")[1]
+    ctle_lines = [line.strip() for line in section.splitlines() if line.strip() and not line.strip().startswith("*")]
+    start = ctle_lines.index(lane.BOOST_MEASURE[0])
+    assert ctle_lines[start:start + len(lane.BOOST_MEASURE)] == lane.BOOST_MEASURE
+
+    deck = boost_deck(31, 0.4)
+    control = deck[deck.index(".control") + 1:]
+    assert control[:len(lane.BOOST_MEASURE)] == lane.BOOST_MEASURE
+    assert [line for line in control if line.startswith("echo ")][-1] == "echo lane-done"
+
+
+@pytest.mark.parametrize("name, launch", lane.BOOST_LAUNCHES)
+def test_boost_deck_sends_the_pattern_of_bench_ctle(name, launch):
+    from spice_text import statements
+
+    ctle_times, ctle_levels = pwl_points(statements(CTLE_DECK.split(".control")[0]), "btxp")
+    for side, sign in (("btxp", 1), ("btxn", -1)):
+        times, levels = pwl_points(netlist_of(boost_deck(31, launch)), side)
+        assert times == pytest.approx(ctle_times, abs=1e-16)
+        assert levels == pytest.approx([sign * launch * level for level in ctle_levels], abs=1e-9)
+    assert dict(lane.BOOST_LAUNCHES) == {"ls": 0.4, "lin": 0.025}
+
+
+def test_boost_deck_holds_the_circuit_of_bench_ctle():
+    from spice_text import statements
+
+    ctle_netlist = statements(CTLE_DECK.split(".control")[0])
+    netlist = netlist_of(boost_deck(17, 0.4))
+    for name in ("xcable", "xterm", "xload", "cw_padp", "cw_padn", "cw_ctlep", "cw_ctlen"):
+        assert [line for line in netlist if line.split()[0] == name] == \
+               [line for line in ctle_netlist if line.split()[0] == name], name
+
+    # the same bias outputs end in a diode
+    assert {line.split()[1] for line in netlist if line.startswith("nload_")} == \
+           {line.split()[1] for line in ctle_netlist if line.startswith("nload_")}
+
+    # the Sparse solver of bench ctle, and the lines at the code given
+    assert spice.SPARSE_OPTION in netlist and spice.KLU_OPTION not in netlist
+    assert "vk_therm16 k_therm16_s 0 dc 0.7000" in netlist and "vk_therm17 k_therm17_s 0 dc 0.0000" in netlist
+
+
+LEVELS_LOG = """Note: Simulation executed from .control section
+base1               =  -7.496e-03 from=  5.600000e-09 to=  5.950000e-09
+boost_base1 = -0.0075
+boost_peak = 0.1925
+boost_base2 = -0.0075
+boost_level = 0.0925
+lane-done
+"""
+
+
+def test_boost_levels_read_from_the_log():
+    levels = lane.boost_levels(LEVELS_LOG)
+    assert levels == {"base1": -0.0075, "peak": 0.1925, "base2": -0.0075, "level": 0.0925}
+    assert lane.boost_db(levels) == pytest.approx(20 * np.log10(2), abs=1e-12)
+
+
+@pytest.mark.parametrize("text, words", [
+    (LEVELS_LOG.replace("boost_peak = 0.1925\n", ""), "0 values of boost_peak"),
+    (LEVELS_LOG + "boost_level = 0.0925\n", "2 values of boost_level"),
+    (LEVELS_LOG.replace("boost_base2 = -0.0075", "boost_base2 = nan"), "boost_base2 is nan"),
+    (LEVELS_LOG.replace("boost_base1 = -0.0075", "boost_base1 = x1"), "not a number"),
+])
+def test_missing_or_garbled_levels_fail(text, words):
+    with pytest.raises(lane.MeasureError, match=words):
+        lane.boost_levels(text)
+
+
+def test_a_run_at_its_zero_level_fails():
+    levels = {"base1": 0.0, "peak": 0.2, "base2": 0.01, "level": 0.01}
+    with pytest.raises(lane.MeasureError, match="run"):
+        lane.boost_db(levels)
+
+
+def test_boost_run_without_levels_stops_the_bench(tmp_path, monkeypatch):
+    import types
+
+    def silent_run(setup, name, lines):
+        (tmp_path / f"{name}.log").write_text("lane-done\n")
+        return 1.0
+
+    monkeypatch.setattr(lane, "run_ngspice", silent_run)
+    setup = types.SimpleNamespace(folder=tmp_path, vdd=0.7, prologue=lambda title, composites: [f"* {title}"])
+    with pytest.raises(SystemExit, match="lane_boost_ls: the log holds 0 values of boost_base1"):
+        lane.large_signal_boost(setup, 31)
