@@ -350,11 +350,15 @@ the matching item stands in ``signoff/pending``.
    * - 45
      - ``ls_boost_drop`` is read at code 31 alone, where the shunt is off.
      - Minor
-     - Not built as a row. The finding holds: a hand run of bench ``ctle``'s deck at tt gave a drop of 0.70 dB at code
-       30 and 0.85 dB at code 28 against 0.37 dB at code 31, and at code 30 the CTLE's eye through the cable was 99 mV
-       against 124 mV at code 31 (design failures, swing range centred again). With the 14-unit tail bench ``lane``
-       trains to code 31 at tt, ss and ff, where ``ls_boost_drop`` reads it.
-     - Not built: a reading at the adapted code (``ls_boost_drop_adapted`` in ``signoff/pending``).
+     - The finding holds: a hand run of bench ``ctle``'s deck at tt gave a drop of 0.70 dB at code 30 and 0.85 dB at
+       code 28 against 0.37 dB at code 31, and at code 30 the CTLE's eye through the cable was 99 mV against 124 mV at
+       code 31 (design failures, swing range centred again). Bench ``lane`` now reads the drop at the code that the
+       logic reached from code 0, with bench ``ctle``'s measure: 0.71 dB at code 31 at ss and 105 C, and 0.98 dB at
+       code 17 at ss and -40 C (``signoff sim`` on commit 69dfdec). At code 31 it agrees with bench ``ctle`` within
+       0.0003 dB. At code 17 the figure moves by about 0.03 dB between equivalent decks at the measure's 3 ps step
+       (bench ``ctle``'s deck at that code gave 0.976 dB), and the lane's decks at a 0.5 ps step gave 0.95 dB (hand
+       runs), so the cold row holds with little room.
+     - Project rows ``ls_boost_drop_adapted`` and ``ls_boost_drop_adapted_cold`` of bench ``lane`` at ss, at most 1 dB.
    * - 46
      - Bench ``ctle`` prints only the larger sub-amplifier swing.
      - Minor

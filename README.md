@@ -188,6 +188,19 @@ the waveforms do not depend on the model. The bench compares 264 bits, counted f
 less the trim, after 24 settling bits, and it stops if that flight passes the bound. The model's own CTLE output,
 which the bench compares with the transistors', runs through the whole cable and is read 4 ns later.
 
+Beside the lane deck, bench `lane` reads the CTLE's large-signal boost at the CTLE code that the logic reached, in
+the way bench `ctle` reads it at codes 0 and 31. The bench writes two decks with bench `ctle`'s pattern (an isolated
+bit and a 7-bit run), the 14 dB cable, the termination, the CTLE with its bias cell and a first limiter stage as the
+load, one at a launch of 0.4 V and one at 0.025 V a side, and measures each with bench `ctle`'s windows and peak
+timing. Each launch is its own ngspice run, because ngspice 45's lossless line misbehaves on a second transient in
+one session (`ngspice_tline_history` in `signoff/pending`). The bench prints the large-signal boost
+(`ls_boost_adapted_db`), the linear one (`lin_boost_adapted_db`), the linear less the large-signal
+(`ls_boost_drop_adapted_db`), the code (`ls_boost_code_adapted`) and the CPU time of both runs (`ls_boost_cpu_s`).
+The decks are left in the run folder as `lane_boost_ls.sp` and `lane_boost_lin.sp`. At code 31 the figures match
+bench `ctle`'s within 0.0003 dB at ss at both temperatures (bench `lane` and a hand run of its decks beside bench
+`ctle`, on commit 69dfdec). Through the 17 dB cable (`make lane17`) the boost is not read, because its windows are
+set by the flight through the 14 dB cable.
+
 To run the deck alone at codes of your choice, give the CTLE, swing and interpolator data codes:
 
 ```
@@ -287,6 +300,7 @@ trainings before its transistor run.
 | subamp_pole, subamp_pole_wire2x | 4.23 GHz at ss and 105 C (4.21 with wire 2) | schematic | at least 15 GHz | missed, out of reach, pending |
 | stage_pole, stage_pole_wire2x | 12.9 GHz at ss and 105 C (12.5 with wire 2) | schematic | at least 9 GHz | met |
 | ls_boost_drop | 0.81 dB at ss and -40 C (0.71 at 105 C) | schematic | at most 1 dB | met |
+| ls_boost_drop_adapted, ls_boost_drop_adapted_cold | 0.98 dB at ss and -40 C at code 17 (0.71 at 105 C at code 31), from `signoff sim` of bench `lane` on commit 69dfdec, not from the CI run | schematic | at most 1 dB | met |
 | pi_crossing_jump | 1.75 codes at ss and 105 C (1.59 at -40 C) | schematic | at most 2 codes | met |
 | divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff, edge lag 31.8 to 37.0 ps | schematic | 0, at least 8 | met |
 | return_loss_wire2x | 13.60 dB at ss | schematic | at least 10 dB | met |
@@ -502,6 +516,10 @@ included):
 | faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 32 | 63 s of wall time |
 | the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 847 | |
 
+The large-signal boost runs of bench `lane` came after these CI runs. They add 17.5 to 21.7 CPU s to each lane run
+at ss (`ls_boost_cpu_s`, `signoff sim` on the sources of commit 69dfdec), some 2 to 2.5 CPU minutes over the seven
+lane runs of a CI run before scaling. They run beside the lane deck.
+
 The load-coded CTLE costs CPU time in its own runs. Bench `ctle`'s deck at tt took 56.4 CPU s against 40.8 s for the
 binary array's (hand runs of both decks, one at a time), 1.38 times as much, and the CTLE's AC and transient runs in
 bench `blocks` took 33.3 CPU s at tt against 28.9 s (bench `blocks` at tt on commits d5a8280 and
@@ -580,7 +598,7 @@ cocotb) on a fresh machine. CI runs `.ci/run`, which calls `make check`.
 | sampler | command | worst resolve time and wrong decisions at ±20 mV over 30 fixed mismatch draws of the StrongARM and its output latch, each with its own cml2cmos clock driver and demux load |
 | interpolator | command | average step, reversals and INL over all 128 codes through clk_buffer, pi_slice and cml2cmos, and the largest edge jump at the four quadrant crossings with the clock running |
 | blocks | command, every leaf in cell | block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures |
-| lane | command, every leaf in cell | the block runs and fit of `blocks` and one training, then PRBS7 through the transistor lane deck `benches/lane.sp` at the trained codes, model agreement, margins, energy |
+| lane | command, every leaf in cell | the block runs and fit of `blocks` and one training, then PRBS7 through the transistor lane deck `benches/lane.sp` at the trained codes, model agreement, margins, energy, and the CTLE's large-signal boost and its drop at the trained CTLE code |
 | logic | command, no corners | 22 cocotb cases of the logic in Icarus around the model |
 | flow | command, no corners | worst setup and hold slack of the routed logic at the kit's slow and fast corners with a 5% derate, router violations, derate and both clock periods |
 
