@@ -514,6 +514,120 @@ def detector_runs(setup, freq, seeds):
             "offset_hp": offset_hp, "offset_lp": offset_lp}, cpu
 
 
+# the transistor detector's direction through the cable
+
+DIRECTION_STEP = 4           # codes either side of the best eye
+DIRECTION_SETTLE_BITS = 24   # the code step's own transient has died down
+DIRECTION_DECISIONS = 8      # alternating swap from rest; the last two are judged
+PRBS7_BITS = 127
+DIRECTION_SAMPLES_PER_UI = 32
+
+
+def direction_codes(best):
+    # best-eye code minus and plus the step, kept inside the range, the best code itself left out
+    codes = {min(max(best + step, 0), CODES - 1) for step in (-DIRECTION_STEP, DIRECTION_STEP)}
+    return sorted(codes - {best})
+
+
+def direction_windows(flight, count):
+    # one settle and one PRBS7 period a code, the code switched as the segment's first bit arrives
+    segment = (DIRECTION_SETTLE_BITS + PRBS7_BITS) * UI
+    switches = [TX_START + flight + index * segment for index in range(count)]
+    windows = [(start + DIRECTION_SETTLE_BITS * UI, start + segment) for start in switches]
+    return switches, windows
+
+
+def period_power(t, wave, window, freq, band_filter):
+    # mean square after a band filter, of one whole PRBS7 period resampled on a uniform grid
+    from linkmodel import detector
+    start, stop = window
+    if t[0] > start or t[-1] < stop:
+        raise SystemExit(f"blocks: the direction run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
+                         f"not its window of {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    count = PRBS7_BITS * DIRECTION_SAMPLES_PER_UI
+    step = (stop - start) / count
+    samples = np.interp(start + step * np.arange(count), t, wave)
+    return detector.filtered_power(samples, step, freq, band_filter)
+
+
+def direction_decisions(difference, offset, tau, duration):
+    # alternate the swap from a rectifier at rest, as rx_adapt does, and keep the settled pair of steps
+    from linkmodel import detector
+    state = 0.0
+    downs = []
+    for index in range(DIRECTION_DECISIONS):
+        swap_first = index % 2
+        sense = -1.0 if swap_first else 1.0
+        decision, state = detector.two_phase(sense * difference, state, duration, tau, offset)
+        downs.append(decision ^ swap_first)
+    return downs[-2:]
+
+
+def detector_direction(setup, params, best, swing_code):
+    import detector_sim
+    from linkmodel import detector
+    from linkmodel.lane import LaneModel
+    from linkmodel.params import WORD
+
+    codes = direction_codes(best)
+    log(f"transistor detector through the cable at codes {', '.join(map(str, codes))} around the best eye at "
+        f"{best}, swing {swing_code}")
+    switches, windows = direction_windows(setup.flight_estimate, len(codes))
+    stop = windows[-1][1] + UI
+    pattern = bits.prbs7(int((stop - TX_START) / UI) + 16)
+
+    lines = setup.prologue("blocks: CTLE and limiter through the cable around the best eye", ["ctle", "la"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
+    lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
+    lines += swing_lines(setup.vdd, swing_code)
+    rows = code_table.read_table()
+    for index, name in enumerate(LINE_NAMES):
+        levels = [setup.vdd * rows[code][index] for code in codes]
+        points = [f"0 {levels[0]:.4f}"]
+        for switch, before, after in zip(switches[1:], levels, levels[1:]):
+            points.append(f"{switch:.5e} {before:.4f} {switch + 20e-12:.5e} {after:.4f}")
+        lines += [f"vk_{name} k_{name}_s 0 pwl({' '.join(points)})",
+                  f"rk_{name} k_{name}_s {name} {CONTROL_SOURCE_OHM}"]
+    lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
+              "let ctle = v(ctlep)-v(ctlen)", "let limiter = v(lap)-v(lan)", "linearize ctle limiter",
+              "wrdata direction.txt ctle limiter", "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, "blocks_direction", lines)
+    table = read_table(setup.folder / "direction.txt", ["ctle", "limiter"])
+    t, ctle_out = table["ctle"]
+    _, limiter_out = table["limiter"]
+
+    # Each path's filters from its own port, since the swap steers the CTLE to pair 1 and the limiter to pair 2.
+    freq = params.freq
+    paths, _, _, spent = detector_sim.path_responses(setup, freq)
+    cpu += spent
+    model = LaneModel(params)
+    duration = model.phase_words * WORD
+    figures = {}
+    misses = 0
+    judged = 0
+    for code, window in zip(codes, windows):
+        ctle_hp = period_power(t, ctle_out, window, freq, paths["hp_a"])
+        limiter_hp = period_power(t, limiter_out, window, freq, paths["hp_b"])
+        difference = detector.rectify(ctle_hp - limiter_hp, params.rectifier_gain)
+        model_hp = model.band_powers(code, swing_code)
+        model_difference = detector.rectify(model_hp[0] - model_hp[1], params.rectifier_gain)
+        downs = direction_decisions(difference, params.detector_offset_hp, params.rectifier_tau, duration)
+        wanted = int(code > best)
+        wrong = sum(down != wanted for down in downs)
+        misses += wrong
+        judged += len(downs)
+        side = "below" if code < best else "above"
+        figures[f"direction_{side}_code"] = code
+        figures[f"direction_{side}_hp_mv"] = difference * 1e3
+        figures[f"direction_{side}_model_hp_mv"] = model_difference * 1e3
+        log(f"code {code}: settled hp difference {difference * 1e3:+.2f} mV (model {model_difference * 1e3:+.2f} mV) "
+            f"against offset {params.detector_offset_hp * 1e3:+.2f} mV; steps "
+            f"{', '.join('down' if down else 'up' for down in downs)}, wanted {'down' if wanted else 'up'}")
+    figures["direction_decisions"] = judged
+    figures["direction_misses"] = misses
+    return figures, cpu
+
+
 # adaptation and lock on the logic around the model
 
 TRAIN_WORDS = 40000
@@ -639,7 +753,9 @@ def main():
     log(f"bench blocks, corner {setup.corner}, vdd {setup.vdd} V")
     params, figures, trained, cpu = block_runs(setup, TRAINS)
     figures.update(model_figures(setup, params, trained))
-    figures["block_runs_cpu_s"] = cpu
+    direction, spent = detector_direction(setup, params, figures["best_code"], trained["from0"]["swing_code"])
+    figures.update(direction)
+    figures["block_runs_cpu_s"] = cpu + spent
     report(figures, started)
 
 
