@@ -542,8 +542,8 @@ def period_power(t, wave, window, freq, band_filter):
     from linkmodel import detector
     start, stop = window
     if t[0] > start or t[-1] < stop:
-        raise SystemExit(f"blocks: the direction run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
-                         f"not its window of {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        raise SystemExit(f"blocks: run blocks_direction covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
+                         f"not its window of {start * 1e9:.2f} to {stop * 1e9:.2f} ns, so it ends before the decision")
     count = PRBS7_BITS * DIRECTION_SAMPLES_PER_UI
     step = (stop - start) / count
     samples = np.interp(start + step * np.arange(count), t, wave)

@@ -48,7 +48,7 @@ def test_period_power_of_a_sine_through_a_flat_filter():
 def test_a_run_that_ends_before_its_window_fails():
     t = np.linspace(0, 5e-9, 101)
     freq = np.linspace(0, 80e9, 8001)
-    with pytest.raises(SystemExit, match="direction run covers"):
+    with pytest.raises(SystemExit, match="blocks_direction covers"):
         blocks.period_power(t, np.zeros(t.size), (1e-9, 1e-9 + blocks.PRBS7_BITS * UI), freq,
                             np.ones(freq.size, dtype=complex))
 
