@@ -22,9 +22,15 @@ HP_LEVEL = 0.03               # differential DC levels near the rms at each rect
 LP_LEVEL = 0.035
 AZ_RELEASE = 1.0e-9
 RAMP_START = 1.2e-9
-RAMP_SPAN = 0.006             # the difference ramps to -6 mV, up to +6 mV and back down to -6 mV
+# The first descent is not sampled, so it is fast. It takes 0.4875 ns rather than 0.5 ns, at which one draw at tt
+# stalled at an early clock edge on the 10 ps step.
+DESCENT_TIME = 0.4875e-9
+RAMP_SPAN = 0.006             # the ends of the ramp, where the decisions are only checked
+BAND_SPAN = 0.004             # every trip must fall inside this band, where the ramp is slow
 CLOCK_PERIOD = 300e-12        # the preamplifier recovers from the latch kickback between decisions
-RAMP_TIME = 13.25 * CLOCK_PERIOD  # the way down samples halfway between the way up's points
+# The way up is fast, slow and fast again for these clock periods, and the way down mirrors it. The turn falls a
+# quarter period before an edge, so the way down samples halfway between the way up's points.
+WAY_PERIODS = (0.75, 11.5, 0.5)
 CLOCK_SHARPNESS = 4.0
 OFFSET_STEP = 1e-12
 OFFSET_MAX_STEPS = (10e-12, 5e-12, 3e-12)
@@ -242,15 +248,42 @@ def fin_count(line):
     return int(nfin.group(1)) * (int(nf.group(1)) if nf else 1)
 
 
+def ramp_corners():
+    # times and differences at which the ramp changes slope
+    bottom = RAMP_START + DESCENT_TIME
+    fast_low, slow, fast_high = (periods * CLOCK_PERIOD for periods in WAY_PERIODS)
+    up = [(0.0, -RAMP_SPAN), (fast_low, -BAND_SPAN), (fast_low + slow, BAND_SPAN),
+          (fast_low + slow + fast_high, RAMP_SPAN)]
+    turn = up[-1][0]
+    down = [(2 * turn - time, level) for time, level in reversed(up[:-1])]
+    return [(RAMP_START, 0.0)] + [(bottom + time, level) for time, level in up + down]
+
+
 def ramp_points():
-    # difference ramp as a current into rectifier 1 and out of rectifier 2
-    rate = 2 * RAMP_SPAN / RAMP_TIME
-    current = RECTIFIER_CAP * rate / 2
-    bottom = RAMP_START + RAMP_SPAN / rate
-    times = [0, RAMP_START, RAMP_START + 10e-12, bottom, bottom + 10e-12,
-             bottom + RAMP_TIME, bottom + RAMP_TIME + 10e-12]
-    values = [0, 0, -current, -current, current, current, -current]
-    return times, values, bottom, bottom + 2 * RAMP_TIME
+    # Drive the difference as a current into rectifier 1 and out of rectifier 2. The current follows cscale,
+    # so the band lies at the same difference at every corner.
+    corners = ramp_corners()
+    times = [0.0]
+    currents = [0.0]
+    for (start, low), (end, high) in zip(corners[:-1], corners[1:]):
+        current = RECTIFIER_CAP * (high - low) / (end - start) / 2
+        times += [start, start + 10e-12]
+        currents += [currents[-1], current]
+    times += [corners[-1][0], corners[-1][0] + 10e-12]
+    currents += [currents[-1], 0.0]
+    bottom = corners[1][0]
+    stop = bottom + (len(slow_decisions()) + 0.25) * CLOCK_PERIOD
+    return times, currents, bottom, stop
+
+
+def slow_decisions():
+    # Mark each decision read inside the slow band. One is read at every clock edge from the bottom
+    # up to the last edge before the ramp ends.
+    fast_low, slow, fast_high = WAY_PERIODS
+    turn = fast_low + slow + fast_high
+    edges = np.arange(int(np.floor(2 * turn)) + 1)
+    places = np.where(edges <= turn, edges, 2 * turn - edges)
+    return (places > fast_low) & (places < fast_low + slow)
 
 
 def clock_source(vdd, start):
@@ -270,8 +303,8 @@ def chain_lines(tag, level):
                   f"cw_r{tag}{index} r{tag}{index} vss {{1f*wire}}"]
     lines += [f"xcmp{tag} r{tag}1 r{tag}2 az clk out{tag} ib_cmp{tag} vdd vss cmp_{tag}",
               f"cload_{tag} out{tag} vss 2f"]
-    times, values, _, _ = ramp_points()
-    table = " ".join(f"{t:.5e} {v:.5e}" for t, v in zip(times, values))
+    times, currents, _, _ = ramp_points()
+    table = " ".join(f"{time:.5e} {{{current:.5e}*cscale}}" for time, current in zip(times, currents))
     lines += [f"iramp{tag}1 vss r{tag}1 pwl({table})", f"iramp{tag}2 r{tag}2 vss pwl({table})"]
     return lines
 
@@ -290,27 +323,34 @@ def decisions(t, delta, out, clock, vdd):
     return np.array(values), np.array(levels, dtype=bool)
 
 
-def trip_offset(values, levels):
-    # Each way the trip is placed by the count of decisions on either side, so a decision that
-    # wavers next to the trip moves it by less than a step. Averaging the way up and the way down
-    # cancels the preamplifier's lag behind the ramp.
+def trip_offset(values, levels, slow):
+    # Each way the trip is placed by the count of decisions on either side, halfway between the two sampled
+    # values that bracket it, so a decision that wavers next to the trip moves it by less than a step. Averaging
+    # the way up and the way down cancels the preamplifier's lag behind the ramp.
     values = np.asarray(values, dtype=float)
     levels = np.asarray(levels, dtype=bool)
+    slow = np.asarray(slow, dtype=bool)
+    if not len(values) == len(levels) == len(slow):
+        fail(f"the offset ramp reads {len(values)} decisions against {len(slow)} planned")
     turn = int(np.argmax(values))
-    up_values, up_levels = values[:turn + 1], levels[:turn + 1]
-    down_values, down_levels = values[turn:], levels[turn:]
-    if len(up_values) < 3 or len(down_values) < 3:
+    if turn < 2 or turn > len(values) - 3:
         fail("the offset ramp holds too few decisions each way")
-    for segment in (up_levels, down_levels[::-1]):
-        if segment[0] and not segment[-1]:
+
+    # read both ways upwards
+    ways = [(values[:turn + 1], levels[:turn + 1], slow[:turn + 1]),
+            (values[turn:][::-1], levels[turn:][::-1], slow[turn:][::-1])]
+    trips = []
+    for way_values, way_levels, way_slow in ways:
+        if way_levels[0] and not way_levels[-1]:
             fail("the decision moves against the ramp: comparator polarity is inverted")
-        if segment[0] or not segment[-1]:
+        if way_levels[0] or not way_levels[-1]:
             fail(f"the decision does not trip each way within +-{RAMP_SPAN * 1e3:.0f} mV")
-    up_step = (up_values[-1] - up_values[0]) / (len(up_values) - 1)
-    down_step = (down_values[0] - down_values[-1]) / (len(down_values) - 1)
-    trip_up = up_values[0] + up_step * (np.count_nonzero(~up_levels) - 0.5)
-    trip_down = down_values[0] - down_step * (np.count_nonzero(down_levels) - 0.5)
-    return float((trip_up + trip_down) / 2)
+        low = int(np.count_nonzero(~way_levels))
+        if not (way_slow[low - 1] and way_slow[low]):
+            fail(f"the decision trips near {(way_values[low - 1] + way_values[low]) / 2 * 1e3:+.2f} mV, beyond the "
+                 f"last decisions of the slow band (+-{BAND_SPAN * 1e3:.0f} mV)")
+        trips.append((way_values[low - 1] + way_values[low]) / 2)
+    return float(np.mean(trips))
 
 
 def worst(values):
@@ -397,13 +437,14 @@ def offset_draws(setup, text, seeds, scale, first_step):
         t = table[:, 0]
         clock = table[:, 1]
         release = int(np.searchsorted(t, AZ_RELEASE))
+        slow = slow_decisions()
         results = []
         for index, tag in enumerate(CHAINS):
             delta = table[:, 2 + 2 * index]
             delta = delta - delta[release]
             values, levels = decisions(t, delta, table[:, 3 + 2 * index], clock, setup.vdd)
             try:
-                offset = trip_offset(values, levels)
+                offset = trip_offset(values, levels, slow)
             except SystemExit as error:
                 fail(f"seed {seed}, {tag} chain: {str(error).removeprefix('detector: ')} (see {path})")
             offsets[tag].append(offset)

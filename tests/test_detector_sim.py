@@ -103,43 +103,102 @@ def test_settle_error_known_answer():
 
 # residual offset
 
-def ramp_decisions(trip, step=0.5e-3, span=5e-3, lag=0.0):
-    up = np.arange(-span, span + step / 2, step)
-    down = up[-1] - step / 2 - np.arange(0, 2 * span, step)
-    values = np.concatenate([up, down])
-    levels = np.concatenate([up - lag > trip, down + lag > trip])
-    return values, levels
+def planned_values():
+    # the difference at each clock edge of the planned ramp
+    corners = np.array(detector_sim.ramp_corners())
+    _, _, bottom, _ = detector_sim.ramp_points()
+    slow = detector_sim.slow_decisions()
+    times = bottom + np.arange(len(slow)) * detector_sim.CLOCK_PERIOD
+    return np.interp(times, corners[:, 0], corners[:, 1]), slow
 
 
-@pytest.mark.parametrize("trip", [1.3e-3, -2.0e-3, 0.0])
+def ramp_decisions(trip, lag=0.0):
+    values, slow = planned_values()
+    turn = int(np.argmax(values))
+    rising = np.arange(len(values)) <= turn
+    levels = np.where(rising, values - lag, values + lag) > trip
+    return values, levels, slow
+
+
+def test_ramp_plan_reads_the_band_on_a_finer_grid():
+    values, slow = planned_values()
+    turn = int(np.argmax(values))
+    assert len(values) == 26 and np.count_nonzero(slow) == 23
+    assert values[0] == pytest.approx(-detector_sim.RAMP_SPAN)
+    assert np.all(np.abs(values[slow]) < detector_sim.BAND_SPAN)
+    assert np.all(np.abs(values[~slow]) > detector_sim.BAND_SPAN)
+    # the way down falls halfway between the way up's points
+    band = np.sort(values[slow])
+    assert np.diff(band) == pytest.approx(np.full(len(band) - 1, 2 * detector_sim.BAND_SPAN / 23), rel=1e-6)
+    assert np.all(np.diff(values[:turn + 1]) > 0) and np.all(np.diff(values[turn:]) < 0)
+
+
+def test_ramp_current_follows_the_planned_difference():
+    times, currents, bottom, stop = detector_sim.ramp_points()
+    t = np.linspace(0, stop, 200001)
+    current = np.interp(t, times, currents)
+    difference = np.concatenate([[0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(t))])
+    difference *= 2 / detector_sim.RECTIFIER_CAP
+    for time, level in detector_sim.ramp_corners():
+        assert np.interp(time, t, difference) == pytest.approx(level, abs=0.1e-3)
+    # the clock runs past the edge that closes the last decision
+    edges = len(detector_sim.slow_decisions())
+    assert bottom + edges * detector_sim.CLOCK_PERIOD < stop < bottom + (edges + 0.5) * detector_sim.CLOCK_PERIOD
+
+
+@pytest.mark.parametrize("trip", [1.3e-3, -2.0e-3, 0.0, 3.3e-3, -3.3e-3])
 def test_trip_offset_known_answer(trip):
-    values, levels = ramp_decisions(trip)
-    assert detector_sim.trip_offset(values, levels) == pytest.approx(trip, abs=0.2e-3)
+    values, levels, slow = ramp_decisions(trip)
+    step = 2 * detector_sim.BAND_SPAN / 23
+    assert detector_sim.trip_offset(values, levels, slow) == pytest.approx(trip, abs=step / 2)
+
+
+def test_trip_offset_on_a_non_uniform_grid():
+    values = np.array([-6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 3.5, 2.5, 1.5, 0.5, -0.5, -1.5, -2.5, -3.5, -5]) * 1e-3
+    slow = np.abs(values) < 4.5e-3
+    levels = values > 0.7e-3
+    # up between 0 and 1 mV, down between 1.5 and 0.5 mV
+    assert detector_sim.trip_offset(values, levels, slow) == pytest.approx(0.75e-3, abs=1e-9)
 
 
 def test_trip_offset_cancels_lag():
-    values, levels = ramp_decisions(1.0e-3, lag=0.8e-3)
-    assert detector_sim.trip_offset(values, levels) == pytest.approx(1.0e-3, abs=0.2e-3)
+    values, levels, slow = ramp_decisions(1.0e-3, lag=0.8e-3)
+    step = 2 * detector_sim.BAND_SPAN / 23
+    assert detector_sim.trip_offset(values, levels, slow) == pytest.approx(1.0e-3, abs=step)
 
 
 def test_trip_offset_averages_a_wavering_decision():
-    values, levels = ramp_decisions(0.0)
-    index = int(np.argmin(np.abs(values[:20] - 0.25e-3)))
+    values, levels, slow = ramp_decisions(0.0)
+    index = int(np.argmin(np.abs(values[:12] - 0.2e-3)))
     levels[index] = False
     levels[index + 1] = True
-    assert abs(detector_sim.trip_offset(values, levels)) < 0.5e-3
+    step = 2 * detector_sim.BAND_SPAN / 11.5
+    assert detector_sim.trip_offset(values, levels, slow) == pytest.approx(0.0, abs=step)
 
 
 def test_inverted_polarity_fails():
-    values, levels = ramp_decisions(1.0e-3)
+    values, levels, slow = ramp_decisions(1.0e-3)
     with pytest.raises(SystemExit, match="polarity"):
-        detector_sim.trip_offset(values, ~levels)
+        detector_sim.trip_offset(values, ~levels, slow)
 
 
 def test_trip_outside_the_ramp_fails():
-    values, levels = ramp_decisions(9e-3)
+    values, levels, slow = ramp_decisions(9e-3)
     with pytest.raises(SystemExit, match="does not trip"):
-        detector_sim.trip_offset(values, levels)
+        detector_sim.trip_offset(values, levels, slow)
+
+
+@pytest.mark.parametrize("trip", [4.5e-3, -3.7e-3])
+def test_trip_outside_the_slow_band_fails(trip):
+    values, levels, slow = ramp_decisions(trip)
+    with pytest.raises(SystemExit, match="slow band"):
+        detector_sim.trip_offset(values, levels, slow)
+
+
+def test_decision_count_off_the_plan_fails():
+    values, levels, slow = ramp_decisions(0.0)
+    with pytest.raises(SystemExit, match="planned"):
+        detector_sim.trip_offset(values[:-1], levels[:-1], slow)
 
 
 def test_decisions_are_read_at_each_edge():
