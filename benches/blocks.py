@@ -5,10 +5,11 @@ import time
 
 import numpy as np
 
-from spice import (BIAS_OUTPUTS, CODES, CONTROL_SOURCE_OHM, IREF, IREF_SOURCE_OHM, PERIOD, PI_CODES, PRINT_STEP,
-                   ROOT, STEP, TX_EDGE, TX_EMF, TX_START, UI, Setup, bias_instance, clock_i_rising, clock_lines,
-                   clock_load_lines, code_bits, ctle_therm_lines, iref_lines, log, pi_controls, report, run_ngspice,
-                   side_by_side, supply_lines, swing_lines, transmitter_lines)
+import headroom
+from spice import (BIAS_OUTPUTS, CODES, COMPOSITES, CONTROL_SOURCE_OHM, IREF, IREF_SOURCE_OHM, PERIOD, PI_CODES,
+                   PRINT_STEP, ROOT, STEP, TX_EDGE, TX_EMF, TX_START, UI, Setup, bias_instance, clock_i_rising,
+                   clock_lines, clock_load_lines, code_bits, ctle_therm_lines, iref_lines, log, pi_controls, report,
+                   run_ngspice, side_by_side, supply_lines, swing_lines, transmitter_lines)
 from linkmodel import channel, code_table
 from linkmodel.code_table import LINE_NAMES
 from measure import MeasureError, bits, margin, waves
@@ -167,7 +168,7 @@ def ctle_transient(setup, pattern, swing_code):
     lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
     lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
     lines += swing_lines(setup.vdd, swing_code)
-    switch = TX_START + TRANSIENT_BITS * UI + setup.flight_estimate
+    switch = transient_switch(setup)
     rows = code_table.read_table()
     first, second = (rows[code] for code in TRANSIENT_CODES)
     for name, low, high in zip(LINE_NAMES, first, second):
@@ -175,7 +176,9 @@ def ctle_transient(setup, pattern, swing_code):
         lines += [f"vk_{name} k_{name}_s 0 pwl(0 {a:.4f} {switch:.5e} {a:.4f} {switch + 20e-12:.5e} {b:.4f})",
                   f"rk_{name} k_{name}_s {name} {CONTROL_SOURCE_OHM}"]
     stop = switch + TRANSIENT_BITS * UI
+    lines += [".save v(padp) v(padn) v(ctlep) v(ctlen)"] + headroom.save_lines(transient_devices(setup, lines))
     lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
+              "remzerovec", "set wr_vecnames", f"wrdata {TRANSIENT_HEADROOM} all", "unset wr_vecnames",
               "let pad = v(padp)-v(padn)", "let out = v(ctlep)-v(ctlen)", "linearize pad out",
               "wrdata ctle_tran.txt pad out", "echo lane-done", ".endc"]
     cpu = run_ngspice(setup, "blocks_ctle_tran", lines)
@@ -183,6 +186,30 @@ def ctle_transient(setup, pattern, swing_code):
     t, pad = table["pad"]
     _, out = table["out"]
     return {"t": t, "pad": pad, "ctle": out, "switch": switch}, cpu
+
+
+TRANSIENT_HEADROOM = "ctle_tran_headroom.txt"
+
+
+def transient_switch(setup):
+    # the code changes once the first TRANSIENT_BITS bits have come through the cable
+    return TX_START + TRANSIENT_BITS * UI + setup.flight_estimate
+
+
+def transient_devices(setup, lines):
+    texts = ["\n".join(lines), setup.cells] + [(ROOT / COMPOSITES[name]).read_text() for name in ("ctle", "la")]
+    return headroom.devices(texts, "", "blocks_ctle_tran")
+
+
+def transient_headroom(setup):
+    # least headroom of each device over each code's half after the cable's flight
+    deck = (setup.folder / "blocks_ctle_tran.sp").read_text().splitlines()
+    listed = transient_devices(setup, deck)
+    time, vectors = headroom.read_vectors(setup.folder / TRANSIENT_HEADROOM, "blocks_ctle_tran")
+    switch = transient_switch(setup)
+    spans = [(TX_START + setup.flight_estimate, switch), (switch, switch + TRANSIENT_BITS * UI)]
+    return {code: headroom.least(listed, time, vectors, span, "blocks_ctle_tran")
+            for code, span in zip(TRANSIENT_CODES, spans)}
 
 
 # limiter swing per code and delay

@@ -8,6 +8,7 @@ import time
 import numpy as np
 
 import blocks
+import headroom
 from spice import (CLOCK_START, IREF, KLU_OPTION, PERIOD, PI_CODES, ROOT, SPARSE_OPTION, TX_EMF, TX_START, UI, Setup,
                    bias_instance, ctle_therm_lines, iref_lines, log, pi_lines, report, run_ngspice, side_by_side,
                    supply_lines, swing_lines, transmitter_lines, transmitter_sources)
@@ -16,6 +17,8 @@ from measure import MeasureError, bits, energy, eye, margin, waves
 DECK = ROOT / "benches" / "lane.sp"
 SETUP_INCLUDE = "lane_setup.spice"
 STIMULUS_INCLUDE = "lane_stimulus.spice"
+HEADROOM_INCLUDE = "lane_headroom.spice"
+HEADROOM_WAVES = "lane_headroom.txt"
 WAVES = "lane.txt"
 COMPOSITES = ["ctle", "la", "pi", "detector", "rx_lane"]
 
@@ -132,14 +135,26 @@ def write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code):
     return pattern
 
 
+def lane_devices(setup):
+    texts = [DECK.read_text(), setup.cells] + [(ROOT / "circuits" / f"{name}.sp").read_text() for name in COMPOSITES]
+    return headroom.devices(texts, "xlane.", "lane")
+
+
+def write_headroom_include(setup):
+    lines = ["* drain and source of the CTLE's and limiter's tail and input devices, and their saturation voltage"]
+    lines += headroom.save_lines(lane_devices(setup))
+    (setup.folder / HEADROOM_INCLUDE).write_text("\n".join(lines) + "\n")
+
+
 def run_lane_deck(setup, cable, ctle_code, swing_code, pi_code):
-    # copy the deck as it stands beside its two includes, so that it can be run again by hand from the folder
+    # copy the deck as it stands beside its includes, so that it can be run again by hand from the folder
     text = DECK.read_text()
     names = deck_names(text)
     missing = [name for name in signals_read() if name not in names]
     if missing:
         raise SystemExit(f"lane: {DECK} writes no {', '.join(missing)} into {WAVES}")
     write_setup_include(setup)
+    write_headroom_include(setup)
     pattern = write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code)
     log(f"deck {stop_time(FLIGHT_BOUND[cable]) * 1e9:.1f} ns, {len(pattern)} bits sent, codes ctle {ctle_code}, "
         f"swing {swing_code}, pi {pi_code}")
@@ -268,6 +283,18 @@ def model_agreement(params, model, ctle_code, pi_code, pattern, table, window, f
     return result
 
 
+def headroom_figures(setup, window, ctle_code):
+    # least headroom through the cable at codes 0 and 31 of the block runs and at the adapted code in the lane
+    columns = {f"code {code}": least for code, least in blocks.transient_headroom(setup).items()}
+    time, vectors = headroom.read_vectors(setup.folder / HEADROOM_WAVES, "lane")
+    columns[f"adapted {ctle_code}"] = headroom.least(lane_devices(setup), time, vectors, window, "lane")
+    worst = headroom.report_table(columns)
+    names = [f"headroom_code{code}_mv" for code in blocks.TRANSIENT_CODES] + ["headroom_adapted_mv"]
+    figures = {name: worst[label][0] for name, label in zip(names, columns)}
+    figures["headroom_mv"] = min(figures.values())
+    return figures
+
+
 def within(table, stop):
     # the record up to the last compared word
     clipped = {}
@@ -301,6 +328,7 @@ def transistor_lane(setup, cable, params, trained, instant):
         figures.update(model_agreement(params, model, ctle_code, pi_code, pattern, table, window, figures, instant))
     except MeasureError as error:
         raise SystemExit(f"lane: measurement failed: {error}")
+    figures.update(headroom_figures(setup, window, ctle_code))
     figures["ctle_code"] = ctle_code
     figures["swing_code"] = swing_code
     figures["pi_code"] = pi_code

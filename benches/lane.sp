@@ -6,6 +6,9 @@
 * code levels, transmitter sources, cable and stop time
 .include lane_stimulus.spice
 
+* headroom nodes and saturation voltages of the CTLE and limiter
+.include lane_headroom.spice
+
 * supply and reference current
 * The supply net is not called vdd: ngspice 45 rewrites a node named like a parameter into that
 * parameter's value inside an instance of more than 100 nodes, and the header defines vdd.
@@ -104,6 +107,12 @@ cload_lp lp vss 2f
 set wr_singlescale
 option numdgt=8
 run
+
+* headroom vectors at every time point, less any that the simulator did not report
+remzerovec
+set wr_vecnames
+wrdata lane_headroom.txt all
+unset wr_vecnames
 
 * differential outputs, clocks, data outputs and supply currents
 let ctle = v(xlane.ctlep)-v(xlane.ctlen)

@@ -293,7 +293,8 @@ def test_cells_lacking_a_leaf_are_named(tmp_path):
 def test_garbled_lane_waves_fail_the_bench(tmp_path, monkeypatch):
     import types
 
-    setup = types.SimpleNamespace(folder=tmp_path, vdd=0.7, includes=lambda composites: [".include header.spice"])
+    setup = types.SimpleNamespace(folder=tmp_path, vdd=0.7, includes=lambda composites: [".include header.spice"],
+                                  cells=leaf_cells())
     names = lane.deck_names(lane.DECK.read_text())
 
     def garbled_run(setup, name, lines):
@@ -336,7 +337,8 @@ def captured_deck(monkeypatch, function, *arguments, skip=0):
         return 0.0
 
     monkeypatch.setattr(blocks, "run_ngspice", fake_run)
-    setup = types.SimpleNamespace(vdd=0.7, flight_estimate=5e-9, prologue=lambda title, composites: [f"* {title}"])
+    setup = types.SimpleNamespace(vdd=0.7, flight_estimate=5e-9, prologue=lambda title, composites: [f"* {title}"],
+                                  cells=leaf_cells())
     with pytest.raises(DeckWritten):
         function(setup, *arguments)
     return decks[-1]
