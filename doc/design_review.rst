@@ -203,9 +203,11 @@ the matching item stands in ``signoff/pending``.
    * - 26
      - No headroom table, and the second CTLE stage's tails have 71 to 80 mV above saturation at DC at ss.
      - Serious
-     - Not made yet.
-     - Not built: a project row of the least Vds - Vdsat of every tail and input device of the CTLE and limiter
-       through the cable at ss (``headroom`` in ``signoff/pending``).
+     - The table is made. Bench ``lane`` prints the least Vds - Vdsat of every tail and input device of the CTLE and
+       limiter through the cable at codes 0 and 31 and at the adapted code. The rows miss at ss (-220.0 mV at 105 C
+       and -158.1 mV at -40 C, set by the first Miller sub-amplifier's PMOS at code 31, ``signoff sim`` on commit
+       287e29e), and no circuit has been changed for them.
+     - Rows ``headroom`` and ``headroom_cold``, both in ``signoff/pending``.
    * - 27
      - Benches ``blocks`` and ``lane`` shared block runs through a folder keyed by a hash of the sources, so one bench
        took another's results.

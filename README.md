@@ -176,9 +176,10 @@ sent through the cable into the transistor lane. The loops do not run inside the
 whether the trained codes carry data. It does not show the loops settling.
 
 The transistor lane is a plain ngspice deck, `benches/lane.sp`. The bench copies it unchanged into its run folder
-and writes two includes beside it: `lane_setup.spice` names the corner's header, the cells, the composite levels and
-the cables, and `lane_stimulus.spice` holds the code levels, the transmitter's PRBS7 sources, the cable (14 or 17 dB)
-and the stop time. You can run the deck again from that folder with `ngspice -b lane.sp`, given a `.spiceinit` that
+and writes three includes beside it: `lane_setup.spice` names the corner's header, the cells, the composite levels
+and the cables, `lane_stimulus.spice` holds the code levels, the transmitter's PRBS7 sources, the cable (14 or 17 dB)
+and the stop time, and `lane_headroom.spice` saves the nodes and saturation voltages that the headroom table reads
+(headroom through the cable, below). You can run the deck again from that folder with `ngspice -b lane.sp`, given a `.spiceinit` that
 loads the BSIM-CMG model and sets one thread. The deck's cable carries 4 ns (48 UI, three word periods) less pure
 delay in its lossless line than the cable itself, so that the deck does not run the whole lane while the first bit
 is on its way; the bits meet the clocks and words at the same phase, and the only other change is where an echo of
@@ -301,6 +302,7 @@ trainings before its transistor run.
 | stage_pole, stage_pole_wire2x | 12.9 GHz at ss and 105 C (12.5 with wire 2) | schematic | at least 9 GHz | met |
 | ls_boost_drop | 0.81 dB at ss and -40 C (0.71 at 105 C) | schematic | at most 1 dB | met |
 | ls_boost_drop_adapted, ls_boost_drop_adapted_cold | 0.98 dB at ss and -40 C at code 17 (0.71 at 105 C at code 31), from `signoff sim` of bench `lane` on commit 69dfdec, not from the CI run | schematic | at most 1 dB | met |
+| headroom, headroom_cold | -220.0 mV at ss and 105 C (-158.1 at -40 C), `signoff sim` on commit 287e29e | schematic | at least 50 mV | missed, pending |
 | pi_crossing_jump | 1.75 codes at ss and 105 C (1.59 at -40 C) | schematic | at most 2 codes | met |
 | divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff, edge lag 31.8 to 37.0 ps | schematic | 0, at least 8 | met |
 | return_loss_wire2x | 13.60 dB at ss | schematic | at least 10 dB | met |
@@ -395,6 +397,47 @@ run (schematic). The training trace, `doc/plots/training_tt.png` (`scripts/plot_
 swing codes against words from code 0 and from code 31 on the model, from bench `blocks` at tt in that run. The bathtub, `doc/plots/bathtub_tt.png`
 (`scripts/plot_bathtub.py`), gives the model's error rate against sampling phase at +300 and -300 ppm from the CDR's
 phase histograms of that run.
+
+### Headroom through the cable
+
+Bench `lane` prints the least Vds - Vdsat (Vsd - |Vdsat| for a PMOS) of every tail current source and input device
+of the CTLE, its Miller sub-amplifiers and the limiter, the offset loop's transconductor included. The list is
+`DEVICES` in `benches/headroom.py`, and the bench finds each device's drain and source nets in the netlist that it
+simulates. BSIM-CMG reports the saturation voltage as the operating-point value `vdssat`, which the decks save beside
+the drain and source voltages. la_last's always-on switch `nswfix` and its DAC switches `ntail0p` to `ntail2n` are
+left out, because they run in triode whenever they are on. The least is taken over the data after the cable's flight
+in three runs:
+
+| column | run | span |
+|---|---|---|
+| code 0, code 31 | the CTLE and limiter transient of the block runs (`blocks_ctle_tran`) | each code's half, from the arrival of its first bit |
+| adapted | the transistor lane deck (`lane`), at the CTLE code that the logic reached | the compared bits |
+
+The bench logs a table of every device in each run and the device that sets each least. It prints
+`headroom_code0_mv`, `headroom_code31_mv`, `headroom_adapted_mv` and `headroom_mv`, the least of the three, which rows
+`headroom` (ss at 105 C) and `headroom_cold` (ss at -40 C) hold to at least 50 mV. A listed device that the netlist
+lacks, or a vector that the simulator did not report, stops the bench with the device and the run named.
+
+`signoff sim` of bench `lane` at ss and at ss and -40 C on commit 287e29e gave these least values in mV, each the
+smallest of its group (schematic, 14 dB cable, wire 1):
+
+| devices | code 0, 105 C | code 31, 105 C | adapted 31, 105 C | code 0, -40 C | code 31, -40 C | adapted 17, -40 C |
+|---|---|---|---|---|---|---|
+| CTLE tails | 27.5 | 23.8 | 23.6 | 26.0 | 23.7 | 24.2 |
+| CTLE stage 1 inputs | -116.4 | -120.2 | -120.5 | -89.7 | -94.1 | -94.5 |
+| CTLE stage 2 inputs | 33.8 | 14.8 | 14.9 | 61.9 | 13.6 | 54.6 |
+| Miller sub-amplifier NMOS | 47.5 | -70.9 | -90.8 | 56.3 | -86.2 | -11.6 |
+| Miller sub-amplifier PMOS | -8.9 | -193.8 | -220.0 | 60.8 | -158.1 | -4.0 |
+| limiter tails and DAC sources | 93.5 | 96.3 | 104.6 | 117.1 | 126.3 | 130.3 |
+| limiter stage 1 inputs | 12.7 | -21.3 | -21.2 | 36.0 | -31.4 | 20.5 |
+| limiter stage 2 and 3 inputs | -81.1 | -85.8 | -85.7 | -52.4 | -50.0 | -49.2 |
+| limiter output stage inputs | -55.8 | -57.2 | -56.0 | -14.3 | -17.8 | -12.4 |
+| offset loop pair | 36.1 | 15.5 | 14.6 | 68.3 | 44.2 | 59.8 |
+
+Both rows miss: `headroom_mv` is -220.0 mV at 105 C and -158.1 mV at -40 C, set by `xctle.xmiller1.nsubpn` at code
+31. Each CTLE stage has a tail below 30 mV in every run, and the first CTLE stage's inputs run in triode on data.
+The limiter's tails keep at least 93.5 mV, while its inputs from the second stage on run in triode on data. No
+circuit has been changed for these rows.
 
 ### Supply current at the typical corner
 
@@ -598,7 +641,7 @@ cocotb) on a fresh machine. CI runs `.ci/run`, which calls `make check`.
 | sampler | command | worst resolve time and wrong decisions at ±20 mV over 30 fixed mismatch draws of the StrongARM and its output latch, each with its own cml2cmos clock driver and demux load |
 | interpolator | command | average step, reversals and INL over all 128 codes through clk_buffer, pi_slice and cml2cmos, and the largest edge jump at the four quadrant crossings with the clock running |
 | blocks | command, every leaf in cell | block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures |
-| lane | command, every leaf in cell | the block runs and fit of `blocks` and one training, then PRBS7 through the transistor lane deck `benches/lane.sp` at the trained codes, model agreement, margins, energy, and the CTLE's large-signal boost and its drop at the trained CTLE code |
+| lane | command, every leaf in cell | the block runs and fit of `blocks` and one training, then PRBS7 through the transistor lane deck `benches/lane.sp` at the trained codes, model agreement, margins, energy, headroom of the CTLE's and limiter's tail and input devices, and the CTLE's large-signal boost and its drop at the trained CTLE code |
 | logic | command, no corners | 22 cocotb cases of the logic in Icarus around the model |
 | flow | command, no corners | worst setup and hold slack of the routed logic at the kit's slow and fast corners with a 5% derate, router violations, derate and both clock periods |
 
