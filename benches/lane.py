@@ -482,15 +482,16 @@ def main():
     # the transistor lane at the codes that the logic found
     instant = figures["fit_sampler_instant_ps"] * 1e-12
     arguments = (setup, cable, params, trained[start], instant)
-    if cable == "14":
+    if cable == "14" and setup.corner == "ss":
         # run the large-signal boost at the trained CTLE code beside the lane deck
         lane_figures, boost_figures = side_by_side([(transistor_lane, *arguments),
                                                     (large_signal_boost, setup, trained[start]["ctle_code"])])
         figures.update(lane_figures)
         figures.update(boost_figures)
     else:
-        # The boost's windows are set by the 14 dB cable's flight, so it is not read at the 17 dB cable's code.
-        log("no large-signal boost at the code trained on the 17 dB cable")
+        # The boost's windows are set by the 14 dB cable's flight, and its rows judge it at ss alone, so the other
+        # corners leave out its two runs to spare CI's CPU time.
+        log(f"no large-signal boost at the trained code at {setup.corner} with the {cable} dB cable")
         figures.update(transistor_lane(*arguments))
     figures["lane_cable_db"] = int(cable)
     report(figures, started)
