@@ -555,4 +555,7 @@ Detector offset draws read at a 10 ps step
    reading step (0.44 mV) away, and 1 to 4 at the other corners, and the worst high-pass offset at tt moves from
    -1.66 to -2.10 mV (hand runs of the draws from bench ``blocks``). The worst offsets feed the model's detector. Every
    draw at 5 ps costs about 72 % more iterations at tt and ss, and the draws stay at 10 ps until the CPU time for it
-   is found. The finer reading of the draws (design review, finding 37) is the place to take both up.
+   is found. The ramp that reads the draws on a 0.35 mV grid at every corner (commit deaacf7) keeps the 10 ps step:
+   in hand runs of seeds 1 to 4 at tt, one reading in eight at 10 ps sits one step from the 5 and 3 ps value, which
+   agree, and putting time-step breakpoints at the clock edges moved the readings further off. Every draw at 5 ps
+   would cost about 2.0 CPU s against 1.3, some 300 CPU s more in a CI run that is already over its CPU budget.

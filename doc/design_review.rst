@@ -267,9 +267,13 @@ the matching item stands in ``signoff/pending``.
    * - 33
      - The transistor detector is never checked through the cable at codes around the optimum.
      - Serious
-     - Not made yet.
-     - Not built: a project row of the transistor detector's decisions at the best-eye code minus and plus 4 that
-       do not point towards it (``detector_direction`` in ``signoff/pending``).
+     - Bench ``blocks`` runs the transistor CTLE and limiter through the cable at the best-eye code minus and plus 4,
+       kept inside the range and leaving out the best code itself, at the swing that adaptation reached. The
+       detector's short-run split (its filters from each port, the rectifier's gain and time constant, and the worst
+       offset of the draws) turns one PRBS7 period at each code into the two settled decisions of the CTLE loop.
+       With the best eye at code 31 only code 27 is judged, so the side above the optimum is not yet tried on
+       transistors.
+     - Rows ``detector_direction``, ``detector_direction_wire2x`` and ``detector_direction_decisions``.
    * - 34
      - Each lane run repeats all of bench ``blocks``.
      - Serious
@@ -292,8 +296,12 @@ the matching item stands in ``signoff/pending``.
    * - 37
      - The detector offset draws are read on a 0.44 mV grid, a quarter of the worst figure.
      - Minor
-     - Not made yet: the draws still read the trip on the ramp's sampling points.
-     - Bench ``blocks`` prints the worst offsets (``detector_offset_grid`` in ``signoff/pending``).
+     - The ramp is now slow only through -4 to +4 mV and fast outside, and its current follows ``cscale``, so every
+       corner reads on a 0.35 mV grid in the same CPU time. The draws still run at a 10 ps largest step, at which
+       some of them read one step away from runs at 5 and 3 ps (design failures, detector offset draws read at a
+       10 ps step).
+     - Bench ``blocks`` prints the worst offsets; ``tests/test_detector_sim.py`` holds the ramp and the reading
+       (``detector_offset_grid`` in ``signoff/pending`` for the step).
    * - 38
      - The Miller sub-amplifier leaves its linear range on data, and its large-signal boost through the cable falls
        below the linear one.
