@@ -124,7 +124,7 @@ rst            held high until the 6 GHz clock runs, then released
 
 The lane has been simulated with these inputs only, and with the transmitter of the testbench: 800 mVppd into
 50 ohm with 20 ps edges behind a 150 fF pad, AC-coupled through 100 nF. The lane's supply current by block group at
-tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit 16b11a6):
+tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit edff466):
 
 =========================== =========
 block group                 mA
@@ -358,14 +358,14 @@ Further figures
 figure                                                      value                  source and run
 =========================================================== ====================== ==========================================
 PRBS7 through the 17 dB cable at tt and 25 °C, transistors  0 errors in 264 bits   schematic, ``make lane17`` on the sources
-                                                                                   of commit 16b11a6
+                                                                                   of commit edff466
 codes found from the 17 dB preset (CTLE, swing, phase)      31, 0, 30              model, the same run
 words of adaptation from the 17 dB preset                   4,338                  model, the same run
 CTLE-output eye through the 17 dB cable                     96.4 mV, 0.729 UI      schematic, the same run
 data sampler margin through the 17 dB cable, early, late    16.3 ps, 43.6 ps       schematic, the same run
 model agreement through the 17 dB cable, height, width      13.4 %, 17.8 %         model against schematic, the same run
-energy at tt                                                1.060 pJ/bit           schematic, two-core CI run of commit 16b11a6
-routed logic                                                7,690 cells, 933.2 um2 routed layout, two-core CI run of commit 16b11a6
+energy at tt                                                1.060 pJ/bit           schematic, two-core CI run of commit edff466
+routed logic                                                7,690 cells, 933.2 um2 routed layout, two-core CI run of commit edff466
                                                             in a 2,367 um2 core
 setup and hold slack of the routed logic at the slow corner 92.5 ps, 9.0 ps        routed layout, the same run
 setup and hold slack of the routed logic at the fast corner 419.2 ps, 16.3 ps      routed layout, the same run
@@ -398,12 +398,12 @@ Plots
 .. figure:: plots/bathtub_tt.png
 
    Bathtub of the estimated error rate against sampling phase at +300 and -300 ppm (bench ``blocks`` at tt, model,
-   two-core CI run of commit 16b11a6).
+   two-core CI run of commit edff466).
 
 .. figure:: plots/training_tt.png
 
    CTLE, swing and phase codes during bring-up from code 0 and code 31 (bench ``blocks`` at tt, model, with the
-   logic in Icarus, two-core CI run of commit 16b11a6).
+   logic in Icarus, two-core CI run of commit edff466).
 
 .. figure:: plots/interpolator_ss.png
 
@@ -419,7 +419,7 @@ What is not met
 ---------------
 
 The items below stand in the pending list of the sign-off configuration. signoff still runs and prints each of them.
-The figures are those of the two-core CI run of commit 16b11a6 unless an item says otherwise.
+The figures are those of the two-core CI run of commit edff466 unless an item says otherwise.
 
 ================================ =====================================================================================
 item                             figure and reason
@@ -441,12 +441,24 @@ swing_code_low                   Adaptation leaves the limiter swing code at 0 a
 boost_steps_stretch              The stretch rows ``boost_step_min`` and ``boost_step_max`` give 0.034 dB at ff and
                                  1.09 dB at ss against 0.2 to 0.6 dB. signoff prints a missed stretch row only as a
                                  note, so it is listed here.
+headroom                         The least Vds - Vdsat of the CTLE's and limiter's tail and input devices with PRBS7
+                                 through the 14 dB cable is -220.0 mV at ss and 105 °C and -158.1 mV at -40 °C,
+                                 against at least 50 mV. The first Miller sub-amplifier's PMOS at code 31 and the first
+                                 CTLE stage's inputs run in triode on data, and every CTLE tail has under 30 mV.
+ls_boost_drop_adapted_cold       At ss and -40 °C adaptation reaches CTLE code 21, where the large-signal boost through
+                                 the cable is 1.40 dB under the linear one, against at most 1 dB. The partly-on shunt
+                                 compresses the isolated bit at mid codes.
 crossed_opening_1e12             Outside CI, at ss with resistors and capacitors scaled by 0.8, the estimated opening
-                                 at 1e-12 is 0.228 UI on the model against 0.25 UI, and 0 UI with wire 2 (``make
-                                 crossed`` on the sources of commit 16b11a6).
-crossed_adaptation               Outside CI, adaptation ends 13 and 10 codes from the best-eye code at ss and -40 °C,
+                                 at 1e-12 is 0.228 UI on the model against 0.25 UI, and 0.234 UI with wire 2 (``make
+                                 crossed`` on the sources of commit edff466).
+crossed_adaptation               Outside CI, adaptation ends 9 and 11 codes from the best-eye code at ss and -40 °C,
                                  and 17 and 18 codes from it at ff with passives scaled by 1.2, where the best eye
-                                 lies at code 26 (``make crossed`` on the sources of commit 16b11a6).
+                                 lies at code 26 (``make crossed`` on the sources of commit edff466). There the
+                                 transistor detector points towards the best eye and the model's away from it.
+detector_offset_grid             The detector's offset draws are read on a 0.35 mV grid, but at a 10 ps largest step
+                                 one reading in eight sits one step from the value at 5 and 3 ps.
+ci_time_scaled                   The two-core CI run takes 58 minutes 43 s here, which scales to 106 minutes on the
+                                 slowest host seen, against 100 minutes.
 ================================ =====================================================================================
 
 The pending column of the performance tables is written from the pending list when the tables are generated, so it

@@ -530,6 +530,21 @@ Adaptation away from the best eye at crossed corners
    passives the best eye moves inside the range for the first time, and the balance does not follow it with the swing
    pinned. Not fixed yet: a ladder referred to a replica of the shunt's threshold would spread the boost over the codes
    alike at every corner, and the swing steps must then fit the CTLE's steps (swing range re-centred, above).
+   ``make crossed`` on commit edff466 ran the transistor detector's direction check of bench ``blocks`` at both
+   crossings. At ss and -40 C the transistor CTLE and limiter give a settled high-pass difference of -3.30 mV at code
+   26 and +8.43 mV at code 31, both pointing towards the best eye at 30, where the model gives +7.40 mV at code 26 and
+   so points away. At ff with slow passives it is -2.59 mV against the model's +35.24 mV at code 22. The model's
+   detector, whose CTLE takes a large-signal factor drawn straight between codes 0 and 31, is what holds adaptation
+   low at these crossings. The fix is a large-signal factor read at more codes, which costs a transient segment a code
+   in every block run.
+
+Large-signal drop at the adapted code at ss and -40 C
+   In the two-core CI run of commit edff466 the lane at ss and -40 C trained to CTLE code 21 with swing 2, where the
+   large-signal boost through the cable is 0.00 dB against 1.40 dB linear, so ``ls_boost_drop_adapted_cold`` misses
+   its 1 dB. Before the offset draws were read on the finer grid, the same lane trained to code 17 and gave 0.98 dB
+   (``signoff sim`` on commit 69dfdec), and bench ``ctle`` gives 0.81 dB at code 31. At mid codes the partly-on shunt
+   carries the sub-amplifiers' swing and compresses the isolated bit's peak (design review, row 45). Not fixed yet:
+   the shunt must stay linear at mid codes, which is a CTLE attempt.
 
 Opening at ss with fast passives
    At ss and 105 C with rscale and cscale of 0.8 (``make crossed``), the model's opening at 1e-12 was 0.209 UI against

@@ -205,8 +205,8 @@ the matching item stands in ``signoff/pending``.
      - Serious
      - The table is made. Bench ``lane`` prints the least Vds - Vdsat of every tail and input device of the CTLE and
        limiter through the cable at codes 0 and 31 and at the adapted code. The rows miss at ss (-220.0 mV at 105 C
-       and -158.1 mV at -40 C, set by the first Miller sub-amplifier's PMOS at code 31, ``signoff sim`` on commit
-       287e29e), and no circuit has been changed for them.
+       and -158.1 mV at -40 C, set by the first Miller sub-amplifier's PMOS at code 31, two-core CI run of commit
+       edff466), and no circuit has been changed for them.
      - Rows ``headroom`` and ``headroom_cold``, both in ``signoff/pending``.
    * - 27
      - Benches ``blocks`` and ``lane`` shared block runs through a folder keyed by a hash of the sources, so one bench
@@ -271,8 +271,12 @@ the matching item stands in ``signoff/pending``.
        kept inside the range and leaving out the best code itself, at the swing that adaptation reached. The
        detector's short-run split (its filters from each port, the rectifier's gain and time constant, and the worst
        offset of the draws) turns one PRBS7 period at each code into the two settled decisions of the CTLE loop.
-       With the best eye at code 31 only code 27 is judged, so the side above the optimum is not yet tried on
-       transistors.
+       With the best eye at code 31 only code 27 is judged in CI, where transistor and model agree within 20 % (two-core
+       CI run of commit edff466). ``make crossed`` on the same sources judged both sides where the best eye moves inside
+       the range: at ss and -40 C (best eye 30) and at ff with slow passives (best eye 26) the transistor detector points
+       towards the best eye from below while the model's points away, so adaptation's miss there is the model's; one
+       decision at code 29 at ff with slow passives and wire 2 points away on transistors (``crossed_adaptation`` in
+       ``signoff/pending``).
      - Rows ``detector_direction``, ``detector_direction_wire2x`` and ``detector_direction_decisions``.
    * - 34
      - Each lane run repeats all of bench ``blocks``.
@@ -367,8 +371,10 @@ the matching item stands in ``signoff/pending``.
        code 17 at ss and -40 C (``signoff sim`` on commit 69dfdec). At code 31 it agrees with bench ``ctle`` within
        0.0003 dB. At code 17 the figure moves by about 0.03 dB between equivalent decks at the measure's 3 ps step
        (bench ``ctle``'s deck at that code gave 0.976 dB), and the lane's decks at a 0.5 ps step gave 0.95 dB (hand
-       runs), so the cold row holds with little room.
-     - Project rows ``ls_boost_drop_adapted`` and ``ls_boost_drop_adapted_cold`` of bench ``lane`` at ss, at most 1 dB.
+       runs). In the two-core CI run of commit edff466, with the offset draws read on the finer grid, the lane at ss
+       and -40 C trained to code 21, where the drop is 1.40 dB, so the cold row misses.
+     - Project rows ``ls_boost_drop_adapted`` and ``ls_boost_drop_adapted_cold`` of bench ``lane`` at ss, at most 1 dB
+       (the cold row in ``signoff/pending``).
    * - 46
      - Bench ``ctle`` prints only the larger sub-amplifier swing.
      - Minor

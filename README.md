@@ -199,8 +199,8 @@ one session (`ngspice_tline_history` in `signoff/pending`). The bench prints the
 (`ls_boost_drop_adapted_db`), the code (`ls_boost_code_adapted`) and the CPU time of both runs (`ls_boost_cpu_s`).
 The decks are left in the run folder as `lane_boost_ls.sp` and `lane_boost_lin.sp`. At code 31 the figures match
 bench `ctle`'s within 0.0003 dB at ss at both temperatures (bench `lane` and a hand run of its decks beside bench
-`ctle`, on commit 69dfdec). Through the 17 dB cable (`make lane17`) the boost is not read, because its windows are
-set by the flight through the 14 dB cable.
+`ctle`, on commit 69dfdec). The boost is read only at ss, where its rows judge it, to spare CI's CPU time, and not
+through the 17 dB cable (`make lane17`), because its windows are set by the flight through the 14 dB cable.
 
 To run the deck alone at codes of your choice, give the CTLE, swing and interpolator data codes:
 
@@ -220,26 +220,28 @@ block decks side by side, each a single-threaded ngspice, while `make check` run
 ## Results
 
 Every figure in this section comes from one run, unless a row says otherwise: `.ci/run` on a clean clone of commit
-16b11a6, limited to two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22, which ran `signoff run
-signoff/beicap_rx.toml` with every bench at every corner, the four planted faults and 325 pytest cases. It ended
-`SIGNOFF OPEN` after 1 hour 2 minutes 34 s of wall time and 122.1 CPU minutes (run time, below). Silicon figures are
-schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is extracted. Figures marked
-model come from the link model fitted in the same bench run, and the flow figures from the routed logic. The cable is
-a bench model. `doc/datasheet.rst` gives every row at each corner from the same run, in tables that
-`scripts/datasheet_tables.py` writes from its run folder. The commits after 16b11a6 change documents, plots and the
-pending list only. The circuits, logic, benches and model of 16b11a6 are those of commit ba5f115, whose two-core CI run
-printed the same figures: commit 9e3e806 centred the swing range again and commit 3d4675f reverted it (design
-failures, swing range centred again).
+edff466, limited to two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-23, which ran `signoff run
+signoff/beicap_rx.toml` with every bench at every corner, the four planted faults and 361 pytest cases. It ended
+`SIGNOFF FAIL` after 58 minutes 43 s of wall time and 113.8 CPU minutes (run time, below), because the new row
+`ls_boost_drop_adapted_cold` missed with no item in `signoff/pending`. The next commit lists it, and the run of the
+final commit is given under run time. Silicon figures are schematic simulations in ngspice with junction areas and
+estimated wire loads. Nothing is extracted. Figures marked model come from the link model fitted in the same bench
+run, and the flow figures from the routed logic. The cable is a bench model. `doc/datasheet.rst` gives every row at
+each corner from the same run, in tables that `scripts/datasheet_tables.py` writes from its run folder. The circuits
+and the logic are those of commit ba5f115. The benches of edff466 add the transistor detector's direction, the
+headroom table and the large-signal drop at the adapted code, and read the detector's offset draws on a finer grid.
 
 ### Open rows
 
-The run's spec group held 68 of 73 items (3,273 s), and all four planted faults were caught (431 s). The five open
+The run's spec group held 72 of 80 items (3,073 s), and all four planted faults were caught (404 s). The eight open
 items are these rows of `signoff/pending`:
 
 | row | figure | why it is open |
 |---|---|---|
 | subamp_pole, subamp_pole_wire2x | 4.23 GHz at ss and 105 C (4.21 with wire 2), against at least 15 GHz | out of reach, with the records of three attempts and the analysis of the design review's finding 39 |
 | best_code_range | best-eye code 31 at tt, ss and ff, against 3 to 28 | code 31 gives 11.67 dB at tt and 8.53 dB at ff, under the about 12 dB that the cable's best eye asks; five recorded attempts |
+| headroom, headroom_cold | -220.0 mV at ss and 105 C and -158.1 mV at -40 C, against at least 50 mV | the first Miller sub-amplifier's PMOS at code 31 and the first CTLE stage's inputs run in triode on data, and every CTLE tail has under 30 mV; no circuit has been changed for the rows |
+| ls_boost_drop_adapted_cold | 1.40 dB at ss and -40 C at the adapted code 21, against at most 1 dB | the partly-on shunt compresses the isolated bit at mid codes (design review, row 45) |
 | swing_code_low, swing_code_low_wire2x | swing code 0 at tt, ss and ff, against at least 1 | the swing range is not centred on the CTLE's low band: a centred range broke adaptation at ss, and a centred range with the swing waiting for the CTLE loop trained the CTLE to code 30, where the shunt runs in weak inversion and the transistor eye fell 45 % under the model's at tt |
 
 A row that analysis and three recorded attempts show out of reach may stand at a release only with its out-of-reach
@@ -276,7 +278,7 @@ bar.
 | model_eye_height | 18.0 % at ss (1.8 to 18.0) | model against schematic | at most 20 % | met |
 | model_eye_width | 10.0 % at ff (5.5 to 10.0) | model against schematic | at most 20 % | met |
 | prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss and -40 C | schematic | 0 errors, at least 254 bits | met |
-| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 115.3 mV and 0.712 UI at ss and -40 C | schematic | 50 mV, 0.5 UI | met |
+| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 113.6 mV and 0.734 UI at ss and -40 C | schematic | 50 mV, 0.5 UI | met |
 | prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at tt, ss and ff with wire = 2 | schematic | 0 errors, at least 254 bits | met |
 | ctle_eye_height_wire2x, ctle_eye_width_wire2x | 98.1 mV and 0.747 UI at ff with wire = 2 | schematic | 50 mV, 0.5 UI | met |
 | logic_failures, logic_cases | 0 failures in 24 cases | RTL in Icarus | 0, at least 8 | met |
@@ -301,8 +303,11 @@ trainings before its transistor run.
 | subamp_pole, subamp_pole_wire2x | 4.23 GHz at ss and 105 C (4.21 with wire 2) | schematic | at least 15 GHz | missed, out of reach, pending |
 | stage_pole, stage_pole_wire2x | 12.9 GHz at ss and 105 C (12.5 with wire 2) | schematic | at least 9 GHz | met |
 | ls_boost_drop | 0.81 dB at ss and -40 C (0.71 at 105 C) | schematic | at most 1 dB | met |
-| ls_boost_drop_adapted, ls_boost_drop_adapted_cold | 0.98 dB at ss and -40 C at code 17 (0.71 at 105 C at code 31), from `signoff sim` of bench `lane` on commit 69dfdec, not from the CI run | schematic | at most 1 dB | met |
-| headroom, headroom_cold | -220.0 mV at ss and 105 C (-158.1 at -40 C), `signoff sim` on commit 287e29e | schematic | at least 50 mV | missed, pending |
+| ls_boost_drop_adapted | 0.71 dB at ss and 105 C at the adapted code 31 (0.66 with wire 2) | schematic | at most 1 dB | met |
+| ls_boost_drop_adapted_cold | 1.40 dB at ss and -40 C at the adapted code 21 | schematic | at most 1 dB | missed, pending |
+| headroom, headroom_cold | -220.0 mV at ss and 105 C (-158.1 at -40 C) | schematic | at least 50 mV | missed, pending |
+| detector_direction, detector_direction_wire2x | 0 of 2 decisions at code 27 point away from the best eye at 31, at tt, ss and ff | schematic detector split, model best eye | 0 | met |
+| detector_direction_decisions | 2 at tt, ss and ff | schematic | at least 2 | met |
 | pi_crossing_jump | 1.75 codes at ss and 105 C (1.59 at -40 C) | schematic | at most 2 codes | met |
 | divider_alignment, divider_releases | 0 misaligned in 8 releases at tt, ss and ff, edge lag 31.8 to 37.0 ps | schematic | 0, at least 8 | met |
 | return_loss_wire2x | 13.60 dB at ss | schematic | at least 10 dB | met |
@@ -334,21 +339,21 @@ cable are model figures.
 Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, as printed by
 `scripts/margin_table.py` from the run folder of the same CI run (schematic, except the rows marked model). The lane
 at ss and -40 C runs at wire 1 only. The script reads the model rows from bench `blocks`, which does not run at ss and
--40 C, so that column shows no model figure. At ss and -40 C the logic settled at CTLE code 17 and swing code 1, where
-the early data sampler margin is 8.9 ps and the model's eye errors are 30.4 and 24.9 % (no row judges the model
+-40 C, so that column shows no model figure. At ss and -40 C the logic settled at CTLE code 21 and swing code 2, where
+the early data sampler margin is 12.0 ps and the model's eye errors are 46.1 and 18.3 % (no row judges the model
 there). In the second table the CTLE's boost comes from bench `ctle` in the same run.
 
 | figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 | ss, -40 C, wire 1 |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors in bits | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 | 0 in 264 |
-| CTLE eye height | 116.2 mV | 116.6 mV | 124.3 mV | 124.4 mV | 98.0 mV | 98.1 mV | 115.3 mV |
-| CTLE eye width | 0.810 UI | 0.810 UI | 0.825 UI | 0.826 UI | 0.746 UI | 0.747 UI | 0.712 UI |
-| data sampler margin, early | 22.6 ps | 21.9 ps | 15.1 ps | 15.3 ps | 18.1 ps | 17.0 ps | 8.9 ps |
-| data sampler margin, late | 44.3 ps | 45.0 ps | 52.9 ps | 52.7 ps | 43.5 ps | 44.9 ps | 50.0 ps |
+| CTLE eye height | 116.2 mV | 116.6 mV | 124.3 mV | 124.4 mV | 98.0 mV | 98.1 mV | 113.6 mV |
+| CTLE eye width | 0.810 UI | 0.810 UI | 0.825 UI | 0.826 UI | 0.746 UI | 0.747 UI | 0.734 UI |
+| data sampler margin, early | 22.6 ps | 21.9 ps | 15.1 ps | 15.3 ps | 18.1 ps | 17.0 ps | 12.0 ps |
+| data sampler margin, late | 44.3 ps | 45.0 ps | 52.9 ps | 52.7 ps | 43.5 ps | 44.9 ps | 48.9 ps |
 | smallest demux setup margin | 78.2 ps | 76.0 ps | 76.9 ps | 76.6 ps | 78.4 ps | 80.2 ps | 78.3 ps |
 | smallest demux hold margin | 24.1 ps | 29.4 ps | 32.1 ps | 39.6 ps | 18.6 ps | 22.3 ps | 28.8 ps |
-| model error, eye height | 17.8 % | 17.7 % | 18.0 % | 18.1 % | 1.8 % | 2.0 % | 30.4 % |
-| model error, eye width | 8.9 % | 8.8 % | 5.5 % | 5.3 % | 10.0 % | 10.0 % | 24.9 % |
+| model error, eye height | 17.8 % | 17.7 % | 18.0 % | 18.1 % | 1.8 % | 2.0 % | 46.1 % |
+| model error, eye width | 8.9 % | 8.8 % | 5.5 % | 5.3 % | 10.0 % | 10.0 % | 18.3 % |
 | opening at 1e-12 (model) | 0.611 UI | 0.617 UI | 0.634 UI | 0.616 UI | 0.489 UI | 0.484 UI | not run |
 | adapted code error from 0 and 31 (model) | 0, 0 | 0, 0 | 0, 1 | 0, 1 | 0, 0 | 0, 0 | not run |
 
@@ -380,14 +385,15 @@ sampler margins).
 | tt | 31, 0, 104 | 31.5, 42.0 ps | 1.060 pJ/bit |
 | ss | 31, 0, 26 | 26.5, 46.0 ps | 0.794 pJ/bit |
 | ff | 31, 0, 111 | 29.4, 39.0 ps | 1.479 pJ/bit |
-| ss, -40 C | 17, 1, 89 | 27.1, 47.0 ps | 0.796 pJ/bit |
+| ss, -40 C | 21, 2, 91 | 27.4, 45.0 ps | 0.795 pJ/bit |
 | tt, wire 2 | 31, 0, 100 | 31.2, 42.2 ps | 1.067 pJ/bit |
 | ss, wire 2 | 31, 0, 21 | 26.8, 45.7 ps | 0.802 pJ/bit |
 | ff, wire 2 | 31, 0, 109 | 29.5, 39.0 ps | 1.487 pJ/bit |
 
 The interpolator code of the edge slice is 32 above the data slice's. At ss and -40 C the logic settled at CTLE code
-17 and swing code 1 after 8,132 words, because there the boost rises only 2.7 dB from code 17 to code 31 (design
-failures, adaptation away from the best eye at crossed corners). At every other corner the swing loop pins at code 0,
+21 and swing code 2 after 9,758 words (code 17 and swing 1 before the offset draws were read on the finer grid),
+because there the boost rises only 2.7 dB from code 17 to code 31 and the model's detector points away from the best
+eye below it (design failures, adaptation away from the best eye at crossed corners). At every other corner the swing loop pins at code 0,
 because the CTLE's low-frequency amplitude is below the limiter's smallest swing of 198 mVppd (185 mVppd at ss,
 fitted), so the detector asks for less swing at every step.
 
@@ -418,26 +424,55 @@ The bench logs a table of every device in each run and the device that sets each
 `headroom` (ss at 105 C) and `headroom_cold` (ss at -40 C) hold to at least 50 mV. A listed device that the netlist
 lacks, or a vector that the simulator did not report, stops the bench with the device and the run named.
 
-`signoff sim` of bench `lane` at ss and at ss and -40 C on commit 287e29e gave these least values in mV, each the
-smallest of its group (schematic, 14 dB cable, wire 1):
+Bench `lane` at ss and at ss and -40 C in the same CI run gave these least values in mV, each the smallest of its
+group (schematic, 14 dB cable, wire 1):
 
-| devices | code 0, 105 C | code 31, 105 C | adapted 31, 105 C | code 0, -40 C | code 31, -40 C | adapted 17, -40 C |
+| devices | code 0, 105 C | code 31, 105 C | adapted 31, 105 C | code 0, -40 C | code 31, -40 C | adapted 21, -40 C |
 |---|---|---|---|---|---|---|
-| CTLE tails | 27.5 | 23.8 | 23.6 | 26.0 | 23.7 | 24.2 |
+| CTLE tails | 27.5 | 23.8 | 23.6 | 26.0 | 23.7 | 24.1 |
 | CTLE stage 1 inputs | -116.4 | -120.2 | -120.5 | -89.7 | -94.1 | -94.5 |
-| CTLE stage 2 inputs | 33.8 | 14.8 | 14.9 | 61.9 | 13.6 | 54.6 |
-| Miller sub-amplifier NMOS | 47.5 | -70.9 | -90.8 | 56.3 | -86.2 | -11.6 |
-| Miller sub-amplifier PMOS | -8.9 | -193.8 | -220.0 | 60.8 | -158.1 | -4.0 |
-| limiter tails and DAC sources | 93.5 | 96.3 | 104.6 | 117.1 | 126.3 | 130.3 |
-| limiter stage 1 inputs | 12.7 | -21.3 | -21.2 | 36.0 | -31.4 | 20.5 |
+| CTLE stage 2 inputs | 33.8 | 14.8 | 14.9 | 61.9 | 13.6 | 43.9 |
+| Miller sub-amplifier NMOS | 47.5 | -70.9 | -90.8 | 56.3 | -86.2 | -18.4 |
+| Miller sub-amplifier PMOS | -8.9 | -193.8 | -220.0 | 60.8 | -158.1 | -16.2 |
+| limiter tails and DAC sources | 93.5 | 96.3 | 104.6 | 117.1 | 126.3 | 128.5 |
+| limiter stage 1 inputs | 12.7 | -21.3 | -21.2 | 36.0 | -31.4 | 9.1 |
 | limiter stage 2 and 3 inputs | -81.1 | -85.8 | -85.7 | -52.4 | -50.0 | -49.2 |
-| limiter output stage inputs | -55.8 | -57.2 | -56.0 | -14.3 | -17.8 | -12.4 |
-| offset loop pair | 36.1 | 15.5 | 14.6 | 68.3 | 44.2 | 59.8 |
+| limiter output stage inputs | -55.8 | -57.2 | -56.0 | -14.3 | -17.8 | -13.2 |
+| offset loop pair | 36.1 | 15.5 | 14.6 | 68.3 | 44.2 | 55.9 |
 
 Both rows miss: `headroom_mv` is -220.0 mV at 105 C and -158.1 mV at -40 C, set by `xctle.xmiller1.nsubpn` at code
 31. Each CTLE stage has a tail below 30 mV in every run, and the first CTLE stage's inputs run in triode on data.
 The limiter's tails keep at least 93.5 mV, while its inputs from the second stage on run in triode on data. No
-circuit has been changed for these rows.
+circuit has been changed for these rows. The same bench at tt and ff prints -165.1 and -100.5 mV.
+
+### Detector direction through the cable
+
+Bench `blocks` checks that the transistor detector steers the CTLE loop towards the best eye. After the fit and the
+trainings it runs the transistor CTLE and limiter through the cable (`blocks_direction`) at the model's best-eye code
+minus and plus 4, kept inside the range, with the best code itself left out, at the swing code that adaptation
+reached. Each code holds for 24 bits to settle and then one PRBS7 period. The detector's short-run split turns each
+period into decisions: the high-pass filter of each path from its own port (`detector_sim.path_responses`), the
+rectifier's gain and time constant and the worst offset of the draws, as the model uses them. Eight decisions from rest,
+the swap alternating as `rx_adapt` alternates it, leave the settled pair, which is judged. Rows
+`detector_direction` and `detector_direction_wire2x` count the decisions that step away from the best eye, and
+`detector_direction_decisions` the decisions judged. A run that ends before its window stops the bench and names
+`blocks_direction`.
+
+In the same CI run the best eye sat at code 31 everywhere, so only code 27 was judged (schematic detector split at the
+model's best-eye code):
+
+| corner | settled high-pass difference at code 27, transistors | the model's | worst offset | steps |
+|---|---|---|---|---|
+| tt | -7.87 mV | -6.57 mV | +2.22 mV | up, up |
+| ss | -3.28 mV | -3.43 mV | +2.58 mV | up, up |
+| ff | -16.49 mV | -15.49 mV | +1.86 mV | up, up |
+| tt, wire 2 | -5.84 mV | -4.84 mV | +2.22 mV | up, up |
+| ss, wire 2 | -2.43 mV | -2.53 mV | +2.92 mV | up, up |
+| ff, wire 2 | -12.13 mV | -11.35 mV | +1.86 mV | up, up |
+
+A decision compares the change from the az phase to the swapped phase, about twice the settled difference, with the
+offset, so at ss with wire 2 the margin is 1.9 mV. The run took 19 to 26 CPU s a bench run. `make crossed` judged both
+sides where the best eye moves inside the range (crossed corners, below).
 
 ### Supply current at the typical corner
 
@@ -478,8 +513,8 @@ around its held level after the freeze.
 
 ### Through the 17 dB cable on transistors
 
-`make lane17` ran bench `lane` at tt and 25 C through the 17 dB cable, on the sources of commit 16b11a6 on
-2026-12-22, at the codes that the logic found on that run's model from the 17 dB preset.
+`make lane17` ran bench `lane` at tt and 25 C through the 17 dB cable, on the sources of commit edff466 on
+2026-12-23, at the codes that the logic found on that run's model from the 17 dB preset.
 
 | figure | value | source |
 |---|---|---|
@@ -490,7 +525,8 @@ around its held level after the freeze.
 | model agreement, height and width | 13.4 %, 17.8 % | model against schematic |
 
 The run printed the lane's rows too, but those rows are set for the 14 dB cable and are not judged here. The whole
-bench took 569 CPU s and 830 s of wall time beside `make crossed` on six cores, the lane deck 392 CPU s. The
+bench took 388 CPU s and 313 s of wall time on six cores beside the CI run of the same commit, the lane deck 271 CPU
+s. The run of commit 16b11a6 printed the same figures. The
 model's million-bit run through the same cable is bench `blocks`' `errors_17db` row.
 
 ### Layout of the logic
@@ -532,36 +568,43 @@ the layout fault stops after synthesis, the flow's settings cut its own time by 
 most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
 while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
 
-`.ci/run` on a clean clone of commit 16b11a6, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
-once), with an empty HOME, ended `SIGNOFF OPEN` on 2026-12-22 after **1 hour 2 minutes 34 s** of wall time and **122.1
-CPU minutes** (7,208 s user and 116 s system, `/usr/bin/time`): spec 68 of 73 items (3,273 s), faults 4 of 4 (431 s),
-325 pytest cases. `make crossed` and `make lane17` ran beside it on the machine's other six cores. The host was faster
-than the slowest one seen: the lane deck at tt took 315.8 CPU s, against 495 CPU s in the two-core run of commit
-c345017. Scaled by that ratio, the run would take 98 minutes of wall time and 191 CPU minutes on the slower host, inside
-the 100 minutes and the 200 CPU minutes of the plan, with 2 minutes to spare. A second run, on a clean clone of commit
-a5db8ee (documents and plots only after 16b11a6) with the machine's other cores idle, ended `SIGNOFF OPEN` after 52
-minutes 16 s and 102.2 CPU minutes (6,037 s user and 97 s system), with the same verdicts. Its lane deck at tt took
-254.2 CPU s, so scaled by that ratio it comes to 102 minutes and 199 CPU minutes, 2 minutes over the plan. The deck's
-share of the run moves with the load on the other cores, so the two scalings differ by 4 %, and the run time stands
-at the limit. It is listed in `signoff/pending` as `ci_time_scaled`. Each bench's share, from the
-`bench_cpu_s` that each command bench prints (every CPU second of the bench, its ngspice runs and the logic simulator
-included):
+`.ci/run` on a clean clone of commit edff466, limited to two cores (`taskset -c 0,1`, so `make check` ran 4 benches at
+once), with an empty HOME, ended on 2026-12-23 after **58 minutes 43 s** of wall time and **113.8 CPU minutes**
+(6,726 s user and 101 s system, `/usr/bin/time`): spec 72 of 80 items (3,073 s), faults 4 of 4 (404 s), 361 pytest
+cases. It ended `SIGNOFF FAIL` only because `ls_boost_drop_adapted_cold` had no item in `signoff/pending` yet.
+`make crossed` and `make lane17` ran beside it on the machine's other six cores until about two thirds of the way
+through. The lane deck at tt took 273.3 CPU s, against 495 CPU s on the slowest host seen (the two-core run of commit
+c345017). Scaled by that ratio, the run would take **106 minutes** of wall time and 206 CPU minutes on the slower host,
+over the 100 minutes and 200 CPU minutes of the plan. The runs of commits 16b11a6, d99d614, a5db8ee and 98c8e50, before
+the runs below were added, scaled to 98, 99, 102 and 104 minutes. The overrun is listed in `signoff/pending` as
+`ci_time_scaled`. Each bench's share, from the `bench_cpu_s` that each command bench prints (every CPU second of the
+bench, its ngspice runs and the logic simulator included):
 
 | bench | runs | CPU s | CPU s a run |
 |---|---|---|---|
-| lane | 7 | 3,343 | 421 to 543, of which the deck 294 to 359 |
-| blocks | 6 | 1,024 | 151 (ss, wire 2) to 221 (ff) |
-| flow | 1 | 678 | 812 s of wall time |
-| interpolator | 4 | 550 | |
-| sampler | 4 | 206 | |
-| faults: `blocks` for `detector_band_cap` | 3 | 527 | |
-| faults: `sampler` for `sampler_tail_cut` | 2 | 116 | |
-| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 32 | 63 s of wall time |
-| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 847 | |
+| lane | 7 | 3,023 | 390 to 475, of which the deck 268 to 305 |
+| blocks | 6 | 1,095 | 159 (ss, wire 2) to 211 (ff) |
+| flow | 1 | 535 | the stages that print their time |
+| interpolator | 4 | 513 | |
+| sampler | 4 | 203 | |
+| faults: `blocks` for `detector_band_cap` | 3 | 490 | |
+| faults: `sampler` for `sampler_tail_cut` | 2 | 100 | |
+| faults: the flow's synthesis check for `word_clock_divide_by_4` | 1 | 19 | |
+| the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff | | 850 | |
 
-The large-signal boost runs of bench `lane` came after these CI runs. They add 17.5 to 21.7 CPU s to each lane run
-at ss (`ls_boost_cpu_s`, `signoff sim` on the sources of commit 69dfdec), some 2 to 2.5 CPU minutes over the seven
-lane runs of a CI run before scaling. They run beside the lane deck.
+The runs that this commit's benches added, priced from the same run:
+
+| run | where | CPU s a run | CPU s in the CI run |
+|---|---|---|---|
+| `blocks_direction`, the transistor detector's direction | every bench `blocks` run, the fault's three included | 19 to 26 | about 210 |
+| the large-signal boost at the adapted code, two launches | bench `lane` at ss only, where its rows judge it | 19 to 22 | 62 |
+| headroom saves of `vdssat` and the nodes | the CTLE transient of every block run and the lane deck | within the runs' noise | |
+| the offset draws on the finer ramp | every block run | under 1 s less | |
+
+No saving has yet been found that keeps the figures. A solver tolerance of 2e-3 on the lane deck saved 2.4 % of its
+CPU time (hand runs of the deck at tt), a floorplan at 25 % utilisation made the detailed router slower (a hand run of
+bench `flow` on one thread), and a 4 ns shorter cable line in the CTLE transient saved 14 % of that run but moves its
+fit.
 
 The load-coded CTLE costs CPU time in its own runs. Bench `ctle`'s deck at tt took 56.4 CPU s against 40.8 s for the
 binary array's (hand runs of both decks, one at a time), 1.38 times as much, and the CTLE's AC and transient runs in
@@ -576,26 +619,39 @@ a larger time step. Saving only the vectors that the bench reads cut the deck's 
 
 ### Crossed corners
 
-`make -j3 crossed` ran each block's shortest bench once, outside CI, on the sources of commit 16b11a6 on 2026-12-22,
-where the specification's ranges cross: ss at -40 C, ff at 105 C and 0.665 V, ss with rscale and cscale of 0.8, and
-ff with 1.2. Each crossing ran at wire 1 and, for the benches that have wire-2 rows, at wire 2. Bench `blocks` stands
-for the CTLE, limiter, detector, clock path and logic. signoff refuses an rscale or cscale setting on a deck whose own
-text never names it, although the cells it includes do, so the two passive crossings ran only benches `sampler`,
-`interpolator` and `blocks`. Every bench ran to the end at every crossing.
+`make -j3 crossed` ran each block's shortest bench once, outside CI, on the sources of commit edff466 on 2026-12-23,
+on six cores beside the CI run of the same commit, where the specification's ranges cross: ss at -40 C, ff at 105 C
+and 0.665 V, ss with rscale and cscale of 0.8, and ff with 1.2. Each crossing ran at wire 1 and, for the benches that
+have wire-2 rows, at wire 2. Bench `blocks` stands for the CTLE, limiter, detector, clock path and logic. signoff
+refuses an rscale or cscale setting on a deck whose own text never names it, although the cells it includes do, so the
+two passive crossings ran only benches `sampler`, `interpolator` and `blocks`. Every bench ran to the end at every
+crossing.
 
 | crossing | rows missed (the known open rows aside) | other figures, worst of wire 1 and 2 |
 |---|---|---|
-| ss, -40 C | adaptation from codes 0 and 31 ended 13 and 10 codes from the best-eye code 30 | opening 0.595 UI, resolve 43.2 ps, crossing jump 1.66 codes, code 0 3.81 dB |
+| ss, -40 C | adaptation from codes 0 and 31 ended 9 and 11 codes from the best-eye code 30 | opening 0.611 UI, resolve 43.2 ps, crossing jump 1.66 codes, detector direction 0 of 4 away |
 | ff, 105 C, 0.665 V | none | boost at code 31 6.8 dB (the row is set at ss), opening 0.373 UI, resolve 35.8 ps, crossing jump 1.13 codes |
-| ss, passives 0.8 | opening_1e12 0.228 UI (model), and 0 UI with wire 2, where adaptation from code 0 ended 15 codes from the best-eye code 31 | INL 5.25 degrees, resolve 52.3 ps, crossing jump 1.82 codes |
-| ff, passives 1.2 | adaptation from codes 0 and 31 ended 17 and 18 codes from the best-eye code 26 | opening 0.607 UI, resolve 32.8 ps, INL 5.66 degrees, crossing jump 1.44 codes |
+| ss, passives 0.8 | opening_1e12 0.228 UI (model), and 0.234 UI with wire 2 | INL 5.25 degrees, resolve 52.3 ps, crossing jump 1.82 codes |
+| ff, passives 1.2 | adaptation from codes 0 and 31 ended 17 and 18 codes from the best-eye code 26; with wire 2 one transistor detector decision of 4 at code 29 points away | opening 0.607 UI, resolve 32.8 ps, INL 5.66 degrees, crossing jump 1.44 codes |
 
 The known open rows (`best_code_range`, the pole rows, `swing_code_low` and the stretch boost steps) recur where their
-benches ran. With the load-coded CTLE the detector's balance moves away from the best eye at three crossings. At ss
-and -40 C the boost rises by only 2.7 dB from code 17 to code 31, so the high-pass balance lands near code 17 while
-the best eye lies at 30; the lane at ss and -40 C in CI runs at such a code. At ff with slow passives the best eye
-moves inside the range, to code 26, and adaptation lands 17 codes below it. Both are listed in `signoff/pending` as
-`crossed_adaptation`, and the opening at ss with fast passives as `crossed_opening_1e12`.
+benches ran. With the load-coded CTLE the best eye moves inside the range at two crossings, and there adaptation on
+the model lands far below it. At ss and -40 C the boost rises by only 2.7 dB from code 17 to code 31. The transistor
+detector's direction check shows where the miss comes from:
+
+| crossing | code | settled high-pass difference, transistors | the model's | steps on transistors |
+|---|---|---|---|---|
+| ss, -40 C (best eye 30) | 26 | -3.30 mV | +7.40 mV | up, up |
+| ss, -40 C | 31 | +8.43 mV | +11.07 mV | down, down |
+| ff, passives 1.2 (best eye 26) | 22 | -2.59 mV | +35.24 mV | up, up |
+| ff, passives 1.2 | 30 | +11.87 mV | +37.14 mV | down, down |
+| ff, passives 1.2, wire 2 (best eye 25) | 29 | +0.49 mV | +22.39 mV | down, up |
+
+Below the best eye the transistor detector asks for more boost while the model's asks for less, so the model's
+detector, whose large-signal factor is drawn straight between codes 0 and 31, holds adaptation low. Above it both
+agree. At ff with slow passives and wire 2 the transistor difference at code 29 is under the worst offset of 2.23 mV,
+so one decision of the pair points away. Both crossings are listed in `signoff/pending` as `crossed_adaptation`, and
+the opening at ss with fast passives as `crossed_opening_1e12`.
 
 The first run of the crossings, at commit 3933116, found the interpolator's crossing jump at 2.43 to 2.91 codes at
 three crossings, which the replica pairs of `pi_slice` mended.
@@ -614,9 +670,9 @@ line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that e
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 8 CPU minutes a run (458 CPU s at tt in the two-core CI run of commit 16b11a6) |
+| `make lane` | makes the project venv, runs bench `lane` at the typical corner through `signoff sim`, and draws the eye into `doc/plots/`; about 7 CPU minutes a run (410 CPU s at tt in the two-core CI run of commit edff466) |
 | `make blocks-plots` | runs bench `blocks` at the typical corner and draws the training trace and the bathtub into `doc/plots/`; about 4 CPU minutes |
-| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 5 CPU minutes (the deck took 316 CPU s at tt in the two-core CI run of commit 16b11a6) |
+| `make lane-deck CORNER=tt CODES="31 0 109"` | the transistor lane deck alone at the given CTLE, swing and interpolator codes, into `build/lane_deck/`; about 5 CPU minutes (the deck took 273 CPU s at tt in the two-core CI run of commit edff466) |
 | `make check` | synthesises the RTL, runs the pytest cases, then `signoff run signoff/beicap_rx.toml` whole with twice as many runs as cores, and prints `signoff/pending` |
 | `make release` | the same runs as `make check` with the release bars (`signoff run --release`), at which nothing may stand open |
 | `make lane17` | bench `lane` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into `build/lane17/`; about 17 CPU minutes when its cable's line was 4 ns longer |
