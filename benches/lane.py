@@ -79,13 +79,7 @@ def sent_bits(cable):
 
 def deck_lines(text):
     # join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return headroom.joined_lines(text)
 
 
 def deck_names(text):

@@ -533,10 +533,14 @@ Adaptation away from the best eye at crossed corners
    ``make crossed`` on commit edff466 ran the transistor detector's direction check of bench ``blocks`` at both
    crossings. At ss and -40 C the transistor CTLE and limiter give a settled high-pass difference of -3.30 mV at code
    26 and +8.43 mV at code 31, both pointing towards the best eye at 30, where the model gives +7.40 mV at code 26 and
-   so points away. At ff with slow passives it is -2.59 mV against the model's +35.24 mV at code 22. The model's
-   detector, whose CTLE takes a large-signal factor drawn straight between codes 0 and 31, is what holds adaptation
-   low at these crossings. The fix is a large-signal factor read at more codes, which costs a transient segment a code
-   in every block run.
+   so points away. At ff with slow passives it is -2.59 mV against the model's +35.24 mV at code 22. Split into its
+   two paths (the direction run's waveforms of those ``make crossed`` runs read again through the bench's own
+   ``period_power``, against ``LaneModel.band_powers``), the limiter's high-pass power agrees with the model's within
+   1 %, while the CTLE's is 667 against the model's 1,111 uV2 at code 26 at ss and -40 C (1,151 against 1,266 at code
+   31), and 1,023 against 2,157 uV2 at code 22 at ff with slow passives. The model's CTLE, whose large-signal factor is
+   one number a code drawn straight between codes 0 and 31, overstates the high band where the shunt is partly on,
+   and that holds adaptation low at these crossings. Not fixed yet: the model needs the CTLE's large-signal response
+   at mid codes, which costs transient time in every block run, or a shunt that stays linear there.
 
 Large-signal drop at the adapted code at ss and -40 C
    In the two-core CI run of commit edff466 the lane at ss and -40 C trained to CTLE code 21 with swing 2, where the

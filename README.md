@@ -647,8 +647,11 @@ detector's direction check shows where the miss comes from:
 | ff, passives 1.2 | 30 | +11.87 mV | +37.14 mV | down, down |
 | ff, passives 1.2, wire 2 (best eye 25) | 29 | +0.49 mV | +22.39 mV | down, up |
 
-Below the best eye the transistor detector asks for more boost while the model's asks for less, so the model's
-detector, whose large-signal factor is drawn straight between codes 0 and 31, holds adaptation low. Above it both
+Below the best eye the transistor detector asks for more boost while the model's asks for less. The limiter's
+high-pass power agrees with the model's within 1 %, but the model's CTLE gives 1.67 times the transistor CTLE's at
+code 26 at ss and -40 C and 2.1 times at code 22 at ff with slow passives (the direction runs' waveforms read again
+through the bench's functions), so the model's CTLE, whose large-signal factor is one number a code drawn straight
+between codes 0 and 31, holds adaptation low. Above it both
 agree. At ff with slow passives and wire 2 the transistor difference at code 29 is under the worst offset of 2.23 mV,
 so one decision of the pair points away. Both crossings are listed in `signoff/pending` as `crossed_adaptation`, and
 the opening at ss with fast passives as `crossed_opening_1e12`.
