@@ -246,9 +246,9 @@ items are these rows of `signoff/pending`:
 
 A row that analysis and three recorded attempts show out of reach may stand at a release only with its out-of-reach
 records, which the two pole rows carry. No release run was made on the load-coded CTLE. The project's own items in
-`signoff/pending` (the stretch boost steps, the crossed corners, the ngspice tool item, and the checks of the design
-review that are not built yet, each named by its row in `doc/design_review.rst`) are printed by CI and judged by no
-bar.
+`signoff/pending` (the stretch boost steps, the crossed corners, the ngspice tool item, the offset draws' time step,
+the CI run time, and the checks of the design review that are not built yet, each named by its row in
+`doc/design_review.rst`) are printed by CI and judged by no bar.
 
 ### Rows of the specification
 
