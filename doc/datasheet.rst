@@ -457,8 +457,9 @@ crossed_adaptation               Outside CI, adaptation ends 9 and 11 codes from
                                  transistor detector points towards the best eye and the model's away from it.
 detector_offset_grid             The detector's offset draws are read on a 0.35 mV grid, but at a 10 ps largest step
                                  one reading in eight sits one step from the value at 5 and 3 ps.
-ci_time_scaled                   The two-core CI run takes 58 minutes 43 s here, which scales to 106 minutes on the
-                                 slowest host seen, against 100 minutes.
+ci_time_scaled                   Two two-core CI runs of the same sources took 58 minutes 43 s and 54 minutes 23 s
+                                 here, which scale to 106 and 99 minutes on the slowest host seen, against 100
+                                 minutes.
 ================================ =====================================================================================
 
 The pending column of the performance tables is written from the pending list when the tables are generated, so it

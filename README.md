@@ -577,7 +577,12 @@ through. The lane deck at tt took 273.3 CPU s, against 495 CPU s on the slowest 
 c345017). Scaled by that ratio, the run would take **106 minutes** of wall time and 206 CPU minutes on the slower host,
 over the 100 minutes and 200 CPU minutes of the plan. The runs of commits 16b11a6, d99d614, a5db8ee and 98c8e50, before
 the runs below were added, scaled to 98, 99, 102 and 104 minutes. The overrun is listed in `signoff/pending` as
-`ci_time_scaled`. Each bench's share, from the `bench_cpu_s` that each command bench prints (every CPU second of the
+`ci_time_scaled`. A second run, on a clean clone of commit 959c16b (documents and plots after edff466, the
+cold drop's pending item among them) with the machine's other cores idle, ended `SIGNOFF OPEN` (spec 72 of 80, 2,829
+s; faults 4 of 4, 392 s; 361 pytest cases; exit 0) after **54 minutes 23 s** and 105.3 CPU minutes (6,228 s user and
+92 s system), with the same figures in every bench run. Its lane deck at tt took 271.1 CPU s, so it scales to **99
+minutes** and 192 CPU minutes, inside the plan by under a minute. The two runs of the same sources differ by 7 % in
+scaled time, so the item stays listed. Each bench's share in the first run, from the `bench_cpu_s` that each command bench prints (every CPU second of the
 bench, its ngspice runs and the logic simulator included):
 
 | bench | runs | CPU s | CPU s a run |
