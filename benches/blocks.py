@@ -159,6 +159,20 @@ def cable_on_grid(folder, name, freq):
     return on_grid(f_all, residual, freq) * np.exp(-2j * np.pi * freq * delay)
 
 
+def stepped_code_lines(vdd, codes, switches):
+    # CTLE line sources that hold each code in turn, stepping in 20 ps at each switch time
+    rows = code_table.read_table()
+    lines = []
+    for index, name in enumerate(LINE_NAMES):
+        levels = [vdd * rows[code][index] for code in codes]
+        points = [f"0 {levels[0]:.4f}"]
+        for switch, before, after in zip(switches, levels, levels[1:]):
+            points.append(f"{switch:.5e} {before:.4f} {switch + 20e-12:.5e} {after:.4f}")
+        lines += [f"vk_{name} k_{name}_s 0 pwl({' '.join(points)})",
+                  f"rk_{name} k_{name}_s {name} {CONTROL_SOURCE_OHM}"]
+    return lines
+
+
 # CTLE through the cable at full launch
 
 def ctle_transient(setup, pattern, swing_code):
@@ -169,12 +183,7 @@ def ctle_transient(setup, pattern, swing_code):
     lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
     lines += swing_lines(setup.vdd, swing_code)
     switch = transient_switch(setup)
-    rows = code_table.read_table()
-    first, second = (rows[code] for code in TRANSIENT_CODES)
-    for name, low, high in zip(LINE_NAMES, first, second):
-        a, b = setup.vdd * low, setup.vdd * high
-        lines += [f"vk_{name} k_{name}_s 0 pwl(0 {a:.4f} {switch:.5e} {a:.4f} {switch + 20e-12:.5e} {b:.4f})",
-                  f"rk_{name} k_{name}_s {name} {CONTROL_SOURCE_OHM}"]
+    lines += stepped_code_lines(setup.vdd, TRANSIENT_CODES, [switch])
     stop = switch + TRANSIENT_BITS * UI
     lines += [".save v(padp) v(padn) v(ctlep) v(ctlen)"] + headroom.save_lines(transient_devices(setup, lines))
     lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
@@ -607,14 +616,7 @@ def detector_direction(setup, params, best, swing_code):
     lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
     lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
     lines += swing_lines(setup.vdd, swing_code)
-    rows = code_table.read_table()
-    for index, name in enumerate(LINE_NAMES):
-        levels = [setup.vdd * rows[code][index] for code in codes]
-        points = [f"0 {levels[0]:.4f}"]
-        for switch, before, after in zip(switches[1:], levels, levels[1:]):
-            points.append(f"{switch:.5e} {before:.4f} {switch + 20e-12:.5e} {after:.4f}")
-        lines += [f"vk_{name} k_{name}_s 0 pwl({' '.join(points)})",
-                  f"rk_{name} k_{name}_s {name} {CONTROL_SOURCE_OHM}"]
+    lines += stepped_code_lines(setup.vdd, codes, switches[1:])
     lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
               "let ctle = v(ctlep)-v(ctlen)", "let limiter = v(lap)-v(lan)", "linearize ctle limiter",
               "wrdata direction.txt ctle limiter", "echo lane-done", ".endc"]
