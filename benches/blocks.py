@@ -603,7 +603,7 @@ def detector_direction(setup, params, best, swing_code):
     import detector_sim
     from linkmodel import detector
     from linkmodel.lane import LaneModel
-    from linkmodel.params import WORD
+    from linkmodel.constants import WORD
 
     codes = direction_codes(best)
     log(f"transistor detector through the cable at codes {', '.join(map(str, codes))} around the best eye at "

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .params import TX_EDGE, UI
+from .constants import TX_EDGE, UI
 
 SAMPLES_PER_UI = 64
 PRE_CURSORS = 3

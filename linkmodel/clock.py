@@ -4,7 +4,7 @@ import numpy as np
 
 from pi.encode import ideal_phase_deg
 
-from .params import EDGE_CODE_SHIFT, PERIOD, PI_CODES
+from .constants import EDGE_CODE_SHIFT, PERIOD, PI_CODES
 
 NOMINAL_FIXED_DELAY = 67e-12
 

@@ -3,9 +3,11 @@
 import re
 from pathlib import Path
 
+from .constants import CTLE_CODES
+
 TABLE = Path(__file__).resolve().parent.parent / "circuits" / "ctle_code_table.sp"
-CODES = 32
-LINES = 31
+CODES = CTLE_CODES
+LINES = CTLE_CODES - 1
 LINE_NAMES = tuple(f"therm{line}" for line in range(LINES - 1, -1, -1))
 
 ROW = re.compile(r"compose\s+therm_code(\d+)\s+values((?:\s+\S+)*)\s*$", re.IGNORECASE)

@@ -3,7 +3,7 @@
 import numpy as np
 from scipy import optimize
 
-from .params import CTLE_CODES
+from .constants import CTLE_CODES
 
 STAGES = 2
 DC_GAIN = 0.52

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import channel, ctle, limiter
-from .params import CTLE_CODES, SWING_CODES, UI
+from .constants import CTLE_CODES, SWING_CODES, UI
 
 NOMINAL_HP_CORNER = 1e9
 NOMINAL_HP_BAND = 3e9

@@ -5,7 +5,8 @@ import math
 import numpy as np
 
 from . import channel, clock
-from .params import PERIOD, PI_CODES, ParamsError
+from .constants import PERIOD, PI_CODES
+from .params import ParamsError
 
 SETTLE_TIME = 3e-9
 FIT_STEP = 0.5e-12

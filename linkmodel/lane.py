@@ -10,7 +10,8 @@ from measure.bits import prbs7
 from measure.eye import eye_opening
 
 from . import channel, clock, code_table, ctle, detector, limiter, sampler
-from .params import (CLOCK_START, CTLE_CODES, PERIOD, PI_CODES, SWING_CODES, TX_START, UI, WORD, ParamsError)
+from .constants import CLOCK_START, CTLE_CODES, PERIOD, PI_CODES, SWING_CODES, TX_START, UI, WORD
+from .params import ParamsError
 
 PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "dead")
 CYCLE_BITS = 8

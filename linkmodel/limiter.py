@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .params import SWING_CODES
+from .constants import SWING_CODES
 
 NOMINAL_GAIN = 8.0
 NOMINAL_POLE_HZ = 12e9

@@ -6,20 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-BIT_RATE = 12e9
-UI = 1.0 / BIT_RATE
-PERIOD = 2 * UI
-WORD_BITS = 16
-WORD = WORD_BITS * UI
-TX_START = 100e-12
-TX_EDGE = 20e-12
-CLOCK_START = 7.5e-12
-CTLE_CODES = 32
-SWING_CODES = 8
-PI_CODES = 128
-EDGE_CODE_SHIFT = 32
-FREQ_STEP = 10e6
-FREQ_POINTS = 8000
+from . import channel, clock, ctle, detector, limiter
+from .constants import CTLE_CODES, PERIOD, PI_CODES, SWING_CODES, frequency_grid
 
 
 class ParamsError(ValueError):
@@ -152,14 +140,8 @@ SHAPES = {
 }
 
 
-def frequency_grid(step=FREQ_STEP, points=FREQ_POINTS):
-    return step * np.arange(1, points + 1)
-
-
 def nominal_params(cable_loss_db=14.2, corner="nominal"):
     # Build every block from its equations
-    from . import channel, clock, ctle, detector, limiter
-
     freq = frequency_grid()
     ctle_response = ctle.nominal_response(freq)
     hp_filter, lp_filter = detector.nominal_filters(freq)

@@ -8,7 +8,9 @@ import numba
 import numpy as np
 from scipy import special
 
-from .params import PERIOD, PI_CODES, UI, ParamsError
+from .constants import PERIOD, PI_CODES, UI
+from .lane import LaneModel
+from .params import ParamsError
 
 BER_TARGET = 1e-12
 TRANSITION_DENSITY = 0.5
@@ -192,8 +194,6 @@ def input_threshold(params, swing_code, noise_rms):
 
 def ber_curve(params, ctle_code, swing_code, phase_histogram, jitter_rms=1e-12, noise_rms=1e-3, cable="14"):
     """Phases (s from the pulse peak) and error rate per data transition at the sampler."""
-    from .lane import LaneModel
-
     _, _, _, t, pulse = LaneModel(params, cable=cable).sampler_pulse(int(ctle_code))
     offsets, weights = histogram_offsets(params.clock_delay, phase_histogram)
     threshold, sigma = input_threshold(params, int(swing_code), noise_rms)

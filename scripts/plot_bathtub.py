@@ -16,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from linkmodel import stats  # noqa: E402
-from linkmodel.params import UI, LinkParams, ParamsError  # noqa: E402
+from linkmodel.constants import UI  # noqa: E402
+from linkmodel.params import LinkParams, ParamsError  # noqa: E402
 
 PPMS = (300.0, -300.0)
 JITTER_RMS = 1e-12

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from linkmodel import channel
-from linkmodel.params import TX_EDGE, UI, frequency_grid, nominal_params
+from linkmodel.constants import TX_EDGE, UI, frequency_grid
+from linkmodel.params import nominal_params
 
 
 def reference_pulse(f, response):

@@ -7,7 +7,8 @@ import pytest
 
 from linkmodel import detector
 from linkmodel.lane import LaneModel
-from linkmodel.params import frequency_grid, nominal_params
+from linkmodel.constants import frequency_grid
+from linkmodel.params import nominal_params
 
 
 def test_square_law_of_a_filtered_sine():

@@ -5,7 +5,7 @@ import pytest
 from scipy import signal
 
 from linkmodel import clock, fit
-from linkmodel.params import PERIOD, frequency_grid
+from linkmodel.constants import PERIOD, frequency_grid
 from measure.bits import prbs7
 
 UI = 1 / 12e9

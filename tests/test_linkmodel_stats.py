@@ -7,7 +7,8 @@ import pytest
 from scipy import special
 
 from linkmodel import stats
-from linkmodel.params import UI, ParamsError, nominal_params
+from linkmodel.constants import UI
+from linkmodel.params import ParamsError, nominal_params
 
 Q_1E12 = 7.034
 

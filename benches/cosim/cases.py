@@ -13,7 +13,8 @@ from cocotb.clock import Clock
 
 from linkmodel.fit import clock_delay_fit
 from linkmodel.lane import LaneModel
-from linkmodel.params import PI_CODES, LinkParams, nominal_params
+from linkmodel.constants import PI_CODES
+from linkmodel.params import LinkParams, nominal_params
 
 from . import registers as reg
 from .lane import Lane
