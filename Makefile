@@ -18,9 +18,14 @@ $(VENV)/stamp: requirements.txt
 
 venv: $(VENV)/stamp
 
-# Synthesis of the logic, failing on an error or a latch
+# Lint and synthesis of the logic, failing on a warning that is not waived in place, an error or a latch
 rtl:
 	@mkdir -p build/rtl
+	@echo "rtl: linting rtl/*.sv, log in build/rtl/lint.log"
+	verilator --lint-only -Wall --top-module rx_logic rtl/*.sv > build/rtl/lint.log 2>&1 || \
+		{ grep -E '^%' build/rtl/lint.log; echo "rtl: lint failed"; exit 1; }
+	@if grep -E '^%(Warning|Error)' build/rtl/lint.log; then echo "rtl: lint warning"; exit 1; fi
+	@echo "rtl: lint clean"
 	@echo "rtl: synthesising rtl/*.sv, log in build/rtl/synth.log"
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; check -assert; stat" > /dev/null
 	@if grep -E '\$$_DLATCH|\$$dlatch|^[[:space:]]*Latch inferred' build/rtl/synth.log; then \

@@ -28,8 +28,8 @@ module rx_adapt (
     output logic        adapt_done
 );
 
-    localparam int SETTLE_COUNT = 4;
-    localparam int COARSE_STEP = 4;
+    localparam logic [2:0] SETTLE_COUNT = 3'd4;
+    localparam logic [4:0] COARSE_STEP = 5'd4;
     localparam logic [4:0] SWING_TOP = 5'd28;
 
     typedef enum logic [2:0] {IDLE, AUTOZERO, COMPARE, LATCH, READ} phase_t;
@@ -64,10 +64,10 @@ module rx_adapt (
         ctle_reversal = ctle_have_last && (ctle_down != ctle_last_down);
         if (ctle_down)
             ctle_next = (ctle_fine || ctle_reversal) ? ctle_level - 5'(!ctle_push)
-                      : (ctle_level < COARSE_STEP ? 5'd0 : ctle_level - 5'(COARSE_STEP));
+                      : (ctle_level < COARSE_STEP ? 5'd0 : ctle_level - COARSE_STEP);
         else
             ctle_next = (ctle_fine || ctle_reversal) ? ctle_level + 5'(!ctle_push)
-                      : (ctle_level > 31 - COARSE_STEP ? 5'd31 : ctle_level + 5'(COARSE_STEP));
+                      : (ctle_level > 5'd31 - COARSE_STEP ? 5'd31 : ctle_level + COARSE_STEP);
         ctle_reversals_next = ctle_reversal ? (ctle_reversals == 3'd7 ? 3'd7 : ctle_reversals + 3'd1) : 3'd0;
         ctle_pushes_next = ctle_push ? (ctle_pushes == 3'd7 ? 3'd7 : ctle_pushes + 3'd1) : 3'd0;
         ctle_after_next = (swing_settled && ctle_after_freeze != 3'd7) ? ctle_after_freeze + 3'd1
@@ -77,10 +77,10 @@ module rx_adapt (
         swing_reversal = swing_have_last && (swing_up != swing_last_up);
         if (swing_up)
             swing_next = (swing_fine || swing_reversal) ? swing_level + 5'(!swing_push)
-                       : (swing_level > SWING_TOP - COARSE_STEP ? SWING_TOP : swing_level + 5'(COARSE_STEP));
+                       : (swing_level > SWING_TOP - COARSE_STEP ? SWING_TOP : swing_level + COARSE_STEP);
         else
             swing_next = (swing_fine || swing_reversal) ? swing_level - 5'(!swing_push)
-                       : (swing_level < COARSE_STEP ? 5'd0 : swing_level - 5'(COARSE_STEP));
+                       : (swing_level < COARSE_STEP ? 5'd0 : swing_level - COARSE_STEP);
         swing_reversals_next = swing_reversal ? (swing_reversals == 3'd7 ? 3'd7 : swing_reversals + 3'd1) : 3'd0;
         swing_pushes_next = swing_push ? (swing_pushes == 3'd7 ? 3'd7 : swing_pushes + 3'd1) : 3'd0;
     end

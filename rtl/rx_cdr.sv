@@ -24,7 +24,7 @@ module rx_cdr (
 );
 
     localparam int FRACTION = 10;
-    localparam int ONE_CODE = 1 << FRACTION;
+    localparam logic signed [17:0] ONE_CODE = 18'sd1 <<< FRACTION;
 
     logic        last_data, last_edge;
     logic [16:0] data_bits;
@@ -79,8 +79,8 @@ module rx_cdr (
         else
             vote = 2'sd0;
 
-        proportional_step = 18'(ONE_CODE >> proportional_shift);
-        integral_step = 18'(ONE_CODE >> integral_shift);
+        proportional_step = ONE_CODE >> proportional_shift;
+        integral_step = ONE_CODE >> integral_shift;
         if (vote < 0) begin
             proportional_step = -proportional_step;
             integral_step = -integral_step;

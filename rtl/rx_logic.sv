@@ -59,7 +59,7 @@ module rx_logic (
     );
 
     // Register block wiring
-    logic              run, use_prbs31, video_request, use_preset17, skip_adapt, scan_start, reseed;
+    logic              run, use_prbs31, video_request, skip_adapt, scan_start, reseed;
     logic              ctle_override, swing_override, pi_override;
     logic [4:0]        ctle_override_code, ctle_start;
     logic [2:0]        swing_override_code, swing_start;
@@ -84,7 +84,7 @@ module rx_logic (
 
     rx_regs regs (
         .clk(clk_word), .rst(rst_word), .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
-        .run, .use_prbs31, .video_request, .use_preset17, .skip_adapt, .scan_start, .reseed,
+        .run, .use_prbs31, .video_request, .skip_adapt, .scan_start, .reseed,
         .ctle_override, .ctle_override_code, .swing_override, .swing_override_code,
         .pi_override, .pi_override_code, .proportional_shift, .integral_shift,
         .phase_words, .offset_words, .adapt_timeout, .lock_timeout, .check_timeout,

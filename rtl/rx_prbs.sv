@@ -15,19 +15,23 @@ module rx_prbs (
     localparam logic [4:0] LOSS_ERRORS = 5'd8;
 
     logic [30:0] history, history_next;
-    logic [15:0] predicted7, predicted31, predicted, received, predicted_reversed;
+    logic [15:0] predicted31, predicted, received, predicted_reversed;
+    // Split the PRBS7 prediction per bit for Verilator. Its higher bits read its lower ones, which older releases
+    // take for a combinational loop on the whole vector.
+    logic [15:0] predicted7 /* verilator split_var */;
     logic [5:0]  seeded, seeded_next;
     logic [4:0]  errors_next;
     logic        seed_ready;
 
     // Predict the word from the history, newest history bit at index 0
     for (genvar k = 0; k < 16; k++) begin : predict
-        if (k < 6)
+        if (k < 6) begin : from_history
             assign predicted7[k] = history[6 - k] ^ history[5 - k];
-        else if (k == 6)
+        end else if (k == 6) begin : from_both
             assign predicted7[k] = history[0] ^ predicted7[0];
-        else
+        end else begin : from_predicted
             assign predicted7[k] = predicted7[k - 7] ^ predicted7[k - 6];
+        end
         assign predicted31[k] = history[30 - k] ^ history[27 - k];
         assign received[15 - k] = data_word[k];
         assign predicted_reversed[15 - k] = predicted[k];

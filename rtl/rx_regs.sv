@@ -13,7 +13,6 @@ module rx_regs (
     output logic               run,
     output logic               use_prbs31,
     output logic               video_request,
-    output logic               use_preset17,
     output logic               skip_adapt,
     output logic               scan_start,
     output logic               reseed,
@@ -101,7 +100,7 @@ module rx_regs (
     logic [15:0] preset14, preset17, scan_limit_reg, scratch;
     logic [15:0] error_count;
     logic [16:0] error_sum;
-    logic        write_control;
+    logic        write_control, use_preset17;
 
     // Write the registers
     always_ff @(posedge clk or posedge rst) begin

@@ -100,7 +100,7 @@ module rx_sequencer (
         shift_size = mean_shift[12] ? 13'(-mean_shift) : 13'(mean_shift);
 
         aligned = {mismatch_sum, 4'd0} <= {4'd0, equal_sum};
-        misaligned = (equal_sum >= ALIGN_MINIMUM) && ({mismatch_sum, 2'd0} > {2'd0, equal_sum});
+        misaligned = (equal_sum >= 17'(ALIGN_MINIMUM)) && ({mismatch_sum, 2'd0} > {2'd0, equal_sum});
         lock_ok = (transition_sum >= lock_floor) && (vote_gap <= allowance) && (spread <= allowance)
                   && last_mean_valid && (shift_size <= 13'(LOCK_BALANCE)) && aligned;
         check_ok = (transition_sum >= check_floor) && aligned && !saw_error && !saw_unsynced;
