@@ -103,7 +103,7 @@ the matching item stands in ``signoff/pending``.
      - CI time on two cores.
      - Minor
      - Faults stay on short benches.
-     - The CI run time is recorded in the README.
+     - The CI run time is recorded in the run time page (``doc/run_time.rst``).
    * - R1
      - The data and edge dividers are released by an unrelated reset, so in about a quarter of releases the edge word
        is one 6 GHz cycle off the data word.
@@ -227,7 +227,7 @@ the matching item stands in ``signoff/pending``.
      - Measured: ``.ci/run`` on a clean clone of commit 16b11a6 limited to two cores ended ``SIGNOFF OPEN`` after
        1 hour 2 minutes 34 s and 122.1 CPU minutes, on a host where the lane deck at tt took 315.8 CPU s. Scaled to
        the slower host of the run of commit c345017 (495 CPU s), that is 98 minutes and 191 CPU minutes, inside
-       the 100 minutes and the 200 CPU minutes (README, run time). A second run, of commit a5db8ee with the other
+       the 100 minutes and the 200 CPU minutes (run time page). A second run, of commit a5db8ee with the other
        cores idle, took 52 minutes 16 s with the deck at 254.2 CPU s, which scales to 102 minutes, so the run time
        stands at the limit (``ci_time_scaled`` in ``signoff/pending``). Every bench ``blocks`` run took under 6 CPU
        minutes and every bench ``lane`` run under 18.
@@ -283,7 +283,7 @@ the matching item stands in ``signoff/pending``.
      - Serious
      - The lane pass makes the block runs, the fit, one training and the deck, and bench ``blocks`` keeps both
        starts, the offsets, the opening and the 17 dB run.
-     - Bench ``lane`` prints its block runs' and its deck's CPU time (README, run time).
+     - Bench ``lane`` prints its block runs' and its deck's CPU time (run time page).
    * - 35
      - A fixed ratio of 1 + \|G\| a code gives steps near 0.1 dB at the low codes at ff.
      - Minor
@@ -358,9 +358,9 @@ the matching item stands in ``signoff/pending``.
    * - 44
      - An 8-core CPU figure is no proxy for the two-core cut.
      - Serious
-     - The whole-CI run that closes this work was made on a clean clone limited to two cores, and the README prices
+     - The whole-CI run that closes this work was made on a clean clone limited to two cores, and the run time page prices
        each bench from it and scales its wall time by the lane deck's CPU time at tt.
-     - That run, recorded in the README.
+     - That run, recorded in the run time page.
    * - 45
      - ``ls_boost_drop`` is read at code 31 alone, where the shunt is off.
      - Minor

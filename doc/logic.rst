@@ -247,7 +247,9 @@ bit name                set when
 Synthesis
 ---------
 
-``make rtl`` synthesises ``rtl/`` with Yosys (``read_slang``, then ``synth -top rx_logic`` and ``check -assert``) and
+``make rtl`` first lints ``rtl/`` with ``verilator --lint-only -Wall`` (top ``rx_logic``, log in
+``build/rtl/lint.log``) and fails on any warning that is not waived in place with its reason. No waiver stands
+today. It then synthesises ``rtl/`` with Yosys (``read_slang``, then ``synth -top rx_logic`` and ``check -assert``) and
 fails on a synthesis error or on any latch in the log. ``make test`` and ``make check`` run it first.
 ``tests/test_pi_encode_rtl.py`` compares ``rx_pi_encode`` in Icarus with ``pi/encode.py`` at all 128 codes.
 

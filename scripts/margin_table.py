@@ -3,9 +3,9 @@
 #
 # Usage: margin_table.py RUN_SPEC_FOLDER
 # RUN_SPEC_FOLDER is the spec folder of a signoff run, for example build/signoff/beicap_rx/spec. The script
-# reads the figures that each bench printed into its log and prints the README's margin tables in
-# Markdown. A figure that a run did not print is an error. The model rows come from bench blocks, which
-# runs at every corner at wire 1 and 2 but not at ss and -40 C.
+# reads the figures that each bench printed into its log and prints the margin tables of doc/results.rst as
+# reStructuredText list tables. A figure that a run did not print is an error. The model rows come from bench
+# blocks, which runs at every corner at wire 1 and 2 but not at ss and -40 C.
 
 import sys
 from pathlib import Path
@@ -60,9 +60,10 @@ def demux_smallest(figures, kind):
     return min(values)
 
 
-def markdown(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
     return "\n".join(lines)
 
 
@@ -103,7 +104,7 @@ def lane_table(spec):
             except KeyError as error:
                 raise SystemExit(f"margin_table: the run of bench {bench} at {key} printed no {error.args[0]}")
         rows.append(row)
-    return markdown(header, rows)
+    return list_table(header, rows)
 
 
 def slow_table(spec):
@@ -123,7 +124,7 @@ def slow_table(spec):
         (ctle, "boost_code31_db", "CTLE boost at code 31", "{:.2f} dB"),
     ]
     rows = [[label] + [form.format(figure(table, key, name)) for key in keys] for table, name, label, form in entries]
-    return markdown(header, rows)
+    return list_table(header, rows)
 
 
 def main():

@@ -52,9 +52,19 @@ def margin_table(spec):
     return subprocess.run([sys.executable, str(SCRIPT), str(spec)], capture_output=True, text=True, cwd=ROOT)
 
 
-def table_row(text, label):
+def table_rows(text):
+    # gather each list-table row from its first cell to the next
+    rows = []
     for line in text.splitlines():
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("   * - "):
+            rows.append([line[7:].strip()])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line[7:].strip())
+    return rows
+
+
+def table_row(text, label):
+    for cells in table_rows(text):
         if cells[0] == label:
             return cells[1:]
     raise AssertionError(f"no row {label}")

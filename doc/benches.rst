@@ -1,0 +1,141 @@
+Benches
+=======
+
+Every bench is a row group of ``signoff/beicap_rx.toml`` and runs through ``signoff``. A deck bench is a plain
+ngspice deck under ``benches/``. A command bench is a Python script that reads the netlist and header that signoff
+hands it, makes its own ngspice runs in its run folder, one single-threaded ngspice a run, and prints its figures
+into ``command.log``. Every bench makes its own runs from the sources, and no file carries a figure from one bench or
+one run to another. Benches ``blocks`` and ``lane`` at the same corner therefore both make the block runs, each
+running its independent block decks side by side, while ``make check`` runs twice as many benches as cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - kind
+     - prints
+   * - channel
+     - deck with a post script
+     - loss of both cables at 6 GHz, pulse error against the inverse FFT of S21, delay
+   * - rx_input
+     - deck
+     - worst differential return loss from 10 MHz to 6 GHz
+   * - ctle
+     - deck
+     - boost at every code, smallest and largest step, DC gain, Ceff at code 31, output poles of the Miller sub-amplifiers and of each stage at code 31, large-signal boost through the cable and its drop below the linear one
+   * - dividers
+     - deck
+     - misaligned divider releases over one 6 GHz cycle of reset release
+   * - sampler
+     - command
+     - worst resolve time and wrong decisions at ±20 mV over 30 fixed mismatch draws of the StrongARM and its output latch, each with its own cml2cmos clock driver and demux load
+   * - interpolator
+     - command
+     - average step, reversals and INL over all 128 codes through clk_buffer, pi_slice and cml2cmos, and the largest edge jump at the four quadrant crossings with the clock running
+   * - blocks
+     - command, every leaf in cell
+     - block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures
+   * - lane
+     - command, every leaf in cell
+     - the block runs and fit of ``blocks`` and one training, then PRBS7 through the transistor lane deck ``benches/lane.sp`` at the trained codes, model agreement, margins, energy, headroom of the CTLE's and limiter's tail and input devices, and the CTLE's large-signal boost and its drop at the trained CTLE code
+   * - logic
+     - command, no corners
+     - 22 cocotb cases of the logic in Icarus around the model
+   * - flow
+     - command, no corners
+     - worst setup and hold slack of the routed logic at the kit's slow and fast corners with a 5% derate, router violations, derate and both clock periods
+
+Four faults are planted by patches under ``tests/faults/``, each applied by ``signoff`` to a copy: the early and late
+votes of the phase detector swapped (caught by bench ``logic``), the band-limit capacitors of the detector's high-pass
+filter entered a decade too large (caught by ``adapt_from_code0`` through bench ``blocks``), the StrongARM's tail cut
+from 16 fins to 2 (caught by ``sampler_resolve`` through bench ``sampler``), and the word clock generated from
+``clk_half`` divided by 4 in the flow's SDC, where ``rx_word`` divides by 2 (caught by ``flow_word_clock`` through bench
+``flow``, which stops after synthesis and reports 2,664 ps).
+
+How the codes reach the transistor lane
+---------------------------------------
+
+Bench ``lane`` makes the block runs of bench ``blocks`` at its corner, the 30 detector draws included, fits the model
+from them and trains the logic once in Icarus through cocotb around the model, from code 0 at 0 ppm. With
+``LANE_CABLE=17`` (``make lane17``) it trains through the 17 dB cable from its preset instead. The other trainings, the
+opening and the million-bit run are left to bench ``blocks``. The CTLE, swing and interpolator codes that the logic
+reached are then held as fixed CMOS levels on ``therm``, ``swing``, ``td``/``te``, ``sid``/``sqd`` and ``sie``/``sqe``, and PRBS7 is
+sent through the cable into the transistor lane. The loops do not run inside the transistor deck, so the deck shows
+whether the trained codes carry data. It does not show the loops settling.
+
+The transistor lane is a plain ngspice deck, ``benches/lane.sp``. The bench copies it unchanged into its run folder
+and writes three includes beside it: ``lane_setup.spice`` names the corner's header, the cells, the composite levels
+and the cables, ``lane_stimulus.spice`` holds the code levels, the transmitter's PRBS7 sources, the cable (14 or 17 dB)
+and the stop time, and ``lane_headroom.spice`` saves the nodes and saturation voltages that the headroom table reads
+(the results page, headroom through the cable). You can run the deck again from that folder with ``ngspice -b lane.sp``, given a ``.spiceinit`` that
+loads the BSIM-CMG model and sets one thread. The deck's cable carries 4 ns (48 UI, three word periods) less pure
+delay in its lossless line than the cable itself, so that the deck does not run the whole lane while the first bit
+is on its way; the bits meet the clocks and words at the same phase, and the only other change is where an echo of
+about 1 % of the pulse falls, which moved the CTLE eye by -3.5 to +6.4 mV across the corners (channel README). The deck's length is fixed for each cable, from a bound on the flight
+time to the CTLE output through the deck's cable of 1.0 ns for the 14 dB cable and 2.0 ns for the 17 dB cable, so
+the waveforms do not depend on the model. The bench compares 264 bits, counted from the model's own flight time,
+less the trim, after 24 settling bits, and it stops if that flight passes the bound. The model's own CTLE output,
+which the bench compares with the transistors', runs through the whole cable and is read 4 ns later.
+
+Beside the lane deck, bench ``lane`` reads the CTLE's large-signal boost at the CTLE code that the logic reached, in
+the way bench ``ctle`` reads it at codes 0 and 31. The bench writes two decks with bench ``ctle``'s pattern (an isolated
+bit and a 7-bit run), the 14 dB cable, the termination, the CTLE with its bias cell and a first limiter stage as the
+load, one at a launch of 0.4 V and one at 0.025 V a side, and measures each with bench ``ctle``'s windows and peak
+timing. Each launch is its own ngspice run, because ngspice 45's lossless line misbehaves on a second transient in
+one session (``ngspice_tline_history`` in ``signoff/pending``). The bench prints the large-signal boost
+(``ls_boost_adapted_db``), the linear one (``lin_boost_adapted_db``), the linear less the large-signal
+(``ls_boost_drop_adapted_db``), the code (``ls_boost_code_adapted``) and the CPU time of both runs (``ls_boost_cpu_s``).
+The decks are left in the run folder as ``lane_boost_ls.sp`` and ``lane_boost_lin.sp``. At code 31 the figures match
+bench ``ctle``'s within 0.0003 dB at ss at both temperatures (bench ``lane`` and a hand run of its decks beside bench
+``ctle``, on commit 69dfdec). The boost is read only at ss, where its rows judge it, to spare CI's CPU time, and not
+through the 17 dB cable (``make lane17``), because its windows are set by the flight through the 14 dB cable.
+
+To run the deck alone at codes of your choice, give the CTLE, swing and interpolator data codes:
+
+.. code-block:: text
+
+   make lane-deck CORNER=tt CODES="31 0 109"
+
+This runs bench ``lane`` at the corner, at wire 1 and 25 °C (``TEMP=`` and ``CABLE=17`` change these), with no block
+runs, fit or training, and prints the PRBS7 errors and bits and the CTLE-output eye, whose window starts from the
+cable's flight bound. The deck, its includes and ``lane.txt`` are left in ``build/lane_deck/``. At the codes that bench
+``lane`` used, the deck gives the same waveforms as the bench.
+
+Make targets
+------------
+
+The tools that the targets need are listed in the README. Every target that runs a bench goes through ``signoff
+sim``, whose last line is its verdict on the rows that ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - what it does
+   * - ``make lane``
+     - makes the project venv, runs bench ``lane`` at the typical corner through ``signoff sim``, and draws the eye into ``doc/plots/``; about 7 CPU minutes a run (410 CPU s at tt in the two-core CI run of commit edff466)
+   * - ``make blocks-plots``
+     - runs bench ``blocks`` at the typical corner and draws the training trace and the bathtub into ``doc/plots/``; about 4 CPU minutes
+   * - ``make lane-deck CORNER=tt CODES="31 0 109"``
+     - the transistor lane deck alone at the given CTLE, swing and interpolator codes, into ``build/lane_deck/``; about 5 CPU minutes (the deck took 273 CPU s at tt in the two-core CI run of commit edff466)
+   * - ``make check``
+     - lints and synthesises the RTL, runs the pytest cases, then ``signoff run signoff/beicap_rx.toml`` whole with twice as many runs as cores, and prints ``signoff/pending``
+   * - ``make release``
+     - the same runs as ``make check`` with the release bars (``signoff run --release``), at which nothing may stand open
+   * - ``make lane17``
+     - bench ``lane`` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into ``build/lane17/``; about 17 CPU minutes when its cable's line was 4 ns longer
+   * - ``make flow``
+     - bench ``flow`` (the logic through OpenROAD-flow-scripts) and the drawing of the routed logic into ``doc/plots/routed_logic.png``; about 25 CPU minutes on two threads, 17 minutes of wall time
+   * - ``make test``
+     - the RTL lint and synthesis and the pytest cases alone
+   * - ``make rtl``
+     - the RTL lint (Verilator) and synthesis (Yosys) alone
+   * - ``make bench BENCH=ctle CORNER=ss``
+     - one bench at one corner
+   * - ``make detector-decision``
+     - one full two-phase detector decision at tt, ss and ff, into ``doc/detector_decision.txt``
+   * - ``make -j4 crossed``
+     - the short benches at the four crossed corners, outside CI, logs in ``build/crossed/``
+
+Both ``make lane`` and ``make check`` install what they need into ``.venv`` (numpy, scipy, numba, matplotlib, pytest,
+cocotb) on a fresh machine. CI runs ``.ci/run``, which calls ``make check``.

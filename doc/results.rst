@@ -1,0 +1,929 @@
+Results
+=======
+
+Every figure on this page comes from one run, unless a row says otherwise: ``.ci/run`` on a clean clone of commit
+edff466, limited to two cores (``taskset -c 0,1``) with an empty HOME, on 2026-12-23, which ran ``signoff run
+signoff/beicap_rx.toml`` with every bench at every corner, the four planted faults and 361 pytest cases. It ended
+``SIGNOFF FAIL`` after 58 minutes 43 s of wall time and 113.8 CPU minutes (run time page), because the new row
+``ls_boost_drop_adapted_cold`` missed with no item in ``signoff/pending``. The next commit lists it, and the run of the
+final commit is given under run time. Silicon figures are schematic simulations in ngspice with junction areas and
+estimated wire loads. Nothing is extracted. Figures marked model come from the link model fitted in the same bench
+run, and the flow figures from the routed logic. The cable is a bench model. ``doc/datasheet.rst`` gives every row at
+each corner from the same run, in tables that ``scripts/datasheet_tables.py`` writes from its run folder. The circuits
+and the logic are those of commit ba5f115. The benches of edff466 add the transistor detector's direction, the
+headroom table and the large-signal drop at the adapted code, and read the detector's offset draws on a finer grid.
+
+Open rows
+---------
+
+The run's spec group held 72 of 80 items (3,073 s), and all four planted faults were caught (404 s). The eight open
+items are these rows of ``signoff/pending``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - why it is open
+   * - subamp_pole, subamp_pole_wire2x
+     - 4.23 GHz at ss and 105 C (4.21 with wire 2), against at least 15 GHz
+     - out of reach, with the records of three attempts and the analysis of the design review's finding 39
+   * - best_code_range
+     - best-eye code 31 at tt, ss and ff, against 3 to 28
+     - code 31 gives 11.67 dB at tt and 8.53 dB at ff, under the about 12 dB that the cable's best eye asks; five recorded attempts
+   * - headroom, headroom_cold
+     - -220.0 mV at ss and 105 C and -158.1 mV at -40 C, against at least 50 mV
+     - the first Miller sub-amplifier's PMOS at code 31 and the first CTLE stage's inputs run in triode on data, and every CTLE tail has under 30 mV; no circuit has been changed for the rows
+   * - ls_boost_drop_adapted_cold
+     - 1.40 dB at ss and -40 C at the adapted code 21, against at most 1 dB
+     - the partly-on shunt compresses the isolated bit at mid codes (design review, row 45)
+   * - swing_code_low, swing_code_low_wire2x
+     - swing code 0 at tt, ss and ff, against at least 1
+     - the swing range is not centred on the CTLE's low band: a centred range broke adaptation at ss, and a centred range with the swing waiting for the CTLE loop trained the CTLE to code 30, where the shunt runs in weak inversion and the transistor eye fell 45 % under the model's at tt
+
+A row that analysis and three recorded attempts show out of reach may stand at a release only with its out-of-reach
+records, which the two pole rows carry. No release run was made on the load-coded CTLE. The project's own items in
+``signoff/pending`` (the stretch boost steps, the crossed corners, the ngspice tool item, the offset draws' time step,
+the CI run time, and the checks of the design review that are not built yet, each named by its row in
+``doc/design_review.rst``) are printed by CI and judged by no bar.
+
+Rows of the specification
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst figure, and where
+     - source
+     - limit
+     - status
+   * - channel_loss
+     - 14.24 dB at tt
+     - bench model
+     - 14.0 to 14.5 dB
+     - met
+   * - channel_pulse
+     - 0.019 % at tt
+     - bench model
+     - at most 5 %
+     - met
+   * - channel17_loss
+     - 17.24 dB at tt
+     - bench model
+     - 17.0 to 17.5 dB
+     - stretch, met
+   * - return_loss
+     - 13.64 dB at ss (13.64 to 16.76)
+     - schematic
+     - at least 10 dB
+     - met
+   * - boost_code0
+     - 3.72 dB at ss and -40 C (3.54 at 105 C)
+     - schematic
+     - at most 4 dB
+     - met
+   * - boost_code31
+     - 12.17 dB at ss and 105 C (14.85 at -40 C)
+     - schematic
+     - at least 12 dB
+     - met
+   * - boost_step_min, boost_step_max
+     - 0.034 dB at ff and 1.09 dB at ss
+     - schematic
+     - 0.2 to 0.6 dB
+     - stretch, missed, pending
+   * - sampler_resolve
+     - 41.2 ps at ss and 105 C (33.9 at -40 C)
+     - schematic
+     - at most 60 ps
+     - met
+   * - sampler_wrong, sampler_draws
+     - 0 wrong decisions over 30 draws at ss, both temperatures
+     - schematic
+     - 0, at least 30
+     - met
+   * - pi_step
+     - 2.81 degrees at ss, both temperatures
+     - schematic
+     - 2.52 to 3.08 degrees
+     - met
+   * - pi_monotonic
+     - 0 reversals at ss, both temperatures
+     - schematic
+     - 0
+     - met
+   * - pi_inl
+     - 4.92 degrees at ss and 105 C (1.43 at -40 C)
+     - schematic
+     - at most 15 degrees
+     - met
+   * - adapt_from_code0, adapt_from_code31
+     - 0 and 1 codes at ss (0 at tt and ff)
+     - model and RTL
+     - at most 2 codes
+     - met against the end stop, see below
+   * - adapt_words
+     - 9,216 words at ss (6,506 at tt and ff)
+     - model and RTL
+     - at most 20,000
+     - met
+   * - opening_1e12
+     - 0.489 UI at ff (0.489 to 0.634)
+     - model and RTL
+     - at least 0.25 UI
+     - met
+   * - errors_17db
+     - 0 errors in 999,744 bits at tt, ss and ff, adapted from the 17 dB preset
+     - model and RTL
+     - 0
+     - stretch, met
+   * - prbs_typical, prbs_bits_typical
+     - 0 errors in 264 bits at tt
+     - schematic
+     - 0 errors, at least 254 bits
+     - met
+   * - prbs, prbs_bits
+     - 0 errors in 264 bits at tt, ss and ff
+     - schematic
+     - 0 errors, at least 254 bits
+     - met
+   * - ctle_eye_height
+     - 98.0 mV at ff (98.0 to 124.3)
+     - schematic
+     - at least 50 mV
+     - met
+   * - ctle_eye_width
+     - 0.746 UI at ff (0.746 to 0.825)
+     - schematic
+     - at least 0.5 UI
+     - met
+   * - energy
+     - 1.060 pJ/bit at tt
+     - schematic
+     - at most 1.8 pJ/bit
+     - met
+   * - model_eye_height
+     - 18.0 % at ss (1.8 to 18.0)
+     - model against schematic
+     - at most 20 %
+     - met
+   * - model_eye_width
+     - 10.0 % at ff (5.5 to 10.0)
+     - model against schematic
+     - at most 20 %
+     - met
+   * - prbs_ss_cold, prbs_bits_ss_cold
+     - 0 errors in 264 bits at ss and -40 C
+     - schematic
+     - 0 errors, at least 254 bits
+     - met
+   * - ctle_eye_height_ss_cold, ctle_eye_width_ss_cold
+     - 113.6 mV and 0.734 UI at ss and -40 C
+     - schematic
+     - 50 mV, 0.5 UI
+     - met
+   * - prbs_wire2x, prbs_bits_wire2x
+     - 0 errors in 264 bits at tt, ss and ff with wire = 2
+     - schematic
+     - 0 errors, at least 254 bits
+     - met
+   * - ctle_eye_height_wire2x, ctle_eye_width_wire2x
+     - 98.1 mV and 0.747 UI at ff with wire = 2
+     - schematic
+     - 50 mV, 0.5 UI
+     - met
+   * - logic_failures, logic_cases
+     - 0 failures in 24 cases
+     - RTL in Icarus
+     - 0, at least 8
+     - met
+   * - logic_reset_unknowns
+     - 0 unknown output bits after reset
+     - RTL in Icarus
+     - 0
+     - met
+   * - logic_false_locks, logic_beyond_reach_flagged
+     - 0 ready and 2 time-out flags beyond reach
+     - RTL in Icarus
+     - 0, at least 1
+     - met
+   * - flow_setup_slack
+     - 92.5 ps at the slow corner (419.2 at the fast)
+     - routed layout
+     - at least 0 ps
+     - met
+   * - flow_hold_slack
+     - 9.0 ps at the slow corner (16.3 at the fast)
+     - routed layout
+     - at least 0 ps
+     - met
+   * - flow_route_violations
+     - 0
+     - routed layout
+     - 0
+     - met
+   * - flow_derate
+     - 5 %, early and late
+     - routed layout
+     - at least 5 %
+     - met
+   * - flow_word_clock, flow_half_word_clock
+     - 1,332 ps and 666 ps
+     - routed layout
+     - at most 1,333.4 and 666.7 ps
+     - met
+
+The project's own rows. Each row named ``*_wire2x`` holds the figure of the specification's row of the same stem to
+the same limit with every estimated wire capacitor doubled. The adaptation and opening rows at wire 2 now run bench
+``blocks`` at wire 2. In the release run they read bench ``lane`` at wire 2, which made the same block runs, fit and
+trainings before its transistor run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst figure, and where
+     - source
+     - limit
+     - status
+   * - best_code_range
+     - 31 at tt, ss and ff
+     - model
+     - 3 to 28
+     - missed, pending
+   * - swing_code_low, swing_code_low_wire2x
+     - 0 at tt, ss and ff
+     - model and RTL
+     - at least 1
+     - missed, pending
+   * - swing_code_high, swing_code_high_wire2x
+     - 0 at tt, ss and ff
+     - model and RTL
+     - at most 6
+     - met
+   * - subamp_pole, subamp_pole_wire2x
+     - 4.23 GHz at ss and 105 C (4.21 with wire 2)
+     - schematic
+     - at least 15 GHz
+     - missed, out of reach, pending
+   * - stage_pole, stage_pole_wire2x
+     - 12.9 GHz at ss and 105 C (12.5 with wire 2)
+     - schematic
+     - at least 9 GHz
+     - met
+   * - ls_boost_drop
+     - 0.81 dB at ss and -40 C (0.71 at 105 C)
+     - schematic
+     - at most 1 dB
+     - met
+   * - ls_boost_drop_adapted
+     - 0.71 dB at ss and 105 C at the adapted code 31 (0.66 with wire 2)
+     - schematic
+     - at most 1 dB
+     - met
+   * - ls_boost_drop_adapted_cold
+     - 1.40 dB at ss and -40 C at the adapted code 21
+     - schematic
+     - at most 1 dB
+     - missed, pending
+   * - headroom, headroom_cold
+     - -220.0 mV at ss and 105 C (-158.1 at -40 C)
+     - schematic
+     - at least 50 mV
+     - missed, pending
+   * - detector_direction, detector_direction_wire2x
+     - 0 of 2 decisions at code 27 point away from the best eye at 31, at tt, ss and ff
+     - schematic detector split, model best eye
+     - 0
+     - met
+   * - detector_direction_decisions
+     - 2 at tt, ss and ff
+     - schematic
+     - at least 2
+     - met
+   * - pi_crossing_jump
+     - 1.75 codes at ss and 105 C (1.59 at -40 C)
+     - schematic
+     - at most 2 codes
+     - met
+   * - divider_alignment, divider_releases
+     - 0 misaligned in 8 releases at tt, ss and ff, edge lag 31.8 to 37.0 ps
+     - schematic
+     - 0, at least 8
+     - met
+   * - return_loss_wire2x
+     - 13.60 dB at ss
+     - schematic
+     - at least 10 dB
+     - met
+   * - boost_code0_wire2x
+     - 3.81 dB at ss and -40 C (3.62 at 105 C)
+     - schematic
+     - at most 4 dB
+     - met
+   * - boost_code31_wire2x
+     - 12.13 dB at ss and 105 C (14.79 at -40 C)
+     - schematic
+     - at least 12 dB
+     - met
+   * - sampler_resolve_wire2x
+     - 52.6 ps at ss and 105 C (43.2 at -40 C)
+     - schematic
+     - at most 60 ps
+     - met
+   * - sampler_wrong_wire2x, sampler_draws_wire2x
+     - 0 wrong decisions over 30 draws
+     - schematic
+     - 0, at least 30
+     - met
+   * - pi_step_wire2x, pi_monotonic_wire2x
+     - 2.81 degrees, 0 reversals
+     - schematic
+     - 2.52 to 3.08 degrees, 0
+     - met
+   * - pi_inl_wire2x
+     - 4.79 degrees at ss and 105 C
+     - schematic
+     - at most 15 degrees
+     - met
+   * - pi_crossing_jump_wire2x
+     - 1.79 codes at ss and 105 C
+     - schematic
+     - at most 2 codes
+     - met
+   * - adapt_from_code0_wire2x, adapt_from_code31_wire2x
+     - 0 and 1 codes at ss (0 at tt and ff)
+     - model and RTL
+     - at most 2 codes
+     - met against the end stop
+   * - adapt_words_wire2x
+     - 9,216 words at ss
+     - model and RTL
+     - at most 20,000
+     - met
+   * - opening_1e12_wire2x
+     - 0.484 UI at ff (0.484 to 0.617)
+     - model and RTL
+     - at least 0.25 UI
+     - met
+   * - model_eye_height_wire2x, model_eye_width_wire2x
+     - 18.1 % at ss, 10.0 % at ff
+     - model against schematic
+     - at most 20 %
+     - met
+   * - divider_alignment_wire2x
+     - 0 misaligned, edge lag 19.8 ps at ss (19.8 to 32.5)
+     - schematic
+     - 0
+     - met
+
+The adaptation rows pass only against the end stop. The load-coded CTLE gives its best eye through the 14 dB cable
+at code 31, the top of its range, at tt, ss and ff, so adaptation from either end reaches code 30 or 31 and the code
+error is 0 or 1. The rows will judge a real optimum only once ``best_code_range`` holds. ``make crossed`` shows what
+happens when the optimum moves: at ff with slow passives the best eye lies at code 26, and adaptation lands 17
+codes from it (crossed corners page).
+
+A PRBS7 run of 264 bits shows that the transistor lane works at that corner. It proves no low error rate, and
+ngspice's devices carry no noise in transient. The statistical opening and the million-bit run through the 17 dB
+cable are model figures.
+
+Margins at wire 1 and wire 2
+----------------------------
+
+Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, as printed by
+``scripts/margin_table.py`` from the run folder of the same CI run (schematic, except the rows marked model). The lane
+at ss and -40 C runs at wire 1 only. The script reads the model rows from bench ``blocks``, which does not run at ss and
+-40 C, so that column shows no model figure. At ss and -40 C the logic settled at CTLE code 21 and swing code 2, where
+the early data sampler margin is 12.0 ps and the model's eye errors are 46.1 and 18.3 % (no row judges the model
+there). In the second table the CTLE's boost comes from bench ``ctle`` in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, wire 1
+     - tt, wire 2
+     - ss, wire 1
+     - ss, wire 2
+     - ff, wire 1
+     - ff, wire 2
+     - ss, -40 C, wire 1
+   * - PRBS7 errors in bits
+     - 0 in 264
+     - 0 in 264
+     - 0 in 264
+     - 0 in 264
+     - 0 in 264
+     - 0 in 264
+     - 0 in 264
+   * - CTLE eye height
+     - 116.2 mV
+     - 116.6 mV
+     - 124.3 mV
+     - 124.4 mV
+     - 98.0 mV
+     - 98.1 mV
+     - 113.6 mV
+   * - CTLE eye width
+     - 0.810 UI
+     - 0.810 UI
+     - 0.825 UI
+     - 0.826 UI
+     - 0.746 UI
+     - 0.747 UI
+     - 0.734 UI
+   * - data sampler margin, early
+     - 22.6 ps
+     - 21.9 ps
+     - 15.1 ps
+     - 15.3 ps
+     - 18.1 ps
+     - 17.0 ps
+     - 12.0 ps
+   * - data sampler margin, late
+     - 44.3 ps
+     - 45.0 ps
+     - 52.9 ps
+     - 52.7 ps
+     - 43.5 ps
+     - 44.9 ps
+     - 48.9 ps
+   * - smallest demux setup margin
+     - 78.2 ps
+     - 76.0 ps
+     - 76.9 ps
+     - 76.6 ps
+     - 78.4 ps
+     - 80.2 ps
+     - 78.3 ps
+   * - smallest demux hold margin
+     - 24.1 ps
+     - 29.4 ps
+     - 32.1 ps
+     - 39.6 ps
+     - 18.6 ps
+     - 22.3 ps
+     - 28.8 ps
+   * - model error, eye height
+     - 17.8 %
+     - 17.7 %
+     - 18.0 %
+     - 18.1 %
+     - 1.8 %
+     - 2.0 %
+     - 46.1 %
+   * - model error, eye width
+     - 8.9 %
+     - 8.8 %
+     - 5.5 %
+     - 5.3 %
+     - 10.0 %
+     - 10.0 %
+     - 18.3 %
+   * - opening at 1e-12 (model)
+     - 0.611 UI
+     - 0.617 UI
+     - 0.634 UI
+     - 0.616 UI
+     - 0.489 UI
+     - 0.484 UI
+     - not run
+   * - adapted code error from 0 and 31 (model)
+     - 0, 0
+     - 0, 0
+     - 0, 1
+     - 0, 1
+     - 0, 0
+     - 0, 0
+     - not run
+
+The data sampler margin is the distance from the sampling clock edge to the nearest limiter-output crossing, on the
+early and the late side. The demux margins are the smallest setup and hold over the four handovers of each of the four
+demultiplexers (``demux_*`` figures of bench ``lane``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, -40 C, wire 1
+     - ss, -40 C, wire 2
+     - ss, 105 C, wire 1
+     - ss, 105 C, wire 2
+   * - sampler resolve time
+     - 33.9 ps
+     - 43.2 ps
+     - 41.2 ps
+     - 52.6 ps
+   * - sampler wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+   * - interpolator average step
+     - 2.81 degrees
+     - 2.81 degrees
+     - 2.81 degrees
+     - 2.81 degrees
+   * - interpolator INL
+     - 1.43 degrees
+     - 1.43 degrees
+     - 4.92 degrees
+     - 4.79 degrees
+   * - interpolator reversals
+     - 0
+     - 0
+     - 0
+     - 0
+   * - edge jump at a quadrant crossing
+     - 1.59 codes
+     - 1.66 codes
+     - 1.75 codes
+     - 1.79 codes
+   * - CTLE boost at code 0
+     - 3.72 dB
+     - 3.81 dB
+     - 3.54 dB
+     - 3.62 dB
+   * - CTLE boost at code 31
+     - 14.85 dB
+     - 14.79 dB
+     - 12.17 dB
+     - 12.13 dB
+
+With doubled wires the slow corner's resolve time grows by 9 to 11 ps and keeps 7.4 ps to its limit. The word-latch
+hold is the smallest demux margin everywhere, least at ff (18.6 ps).
+
+Lane at every corner
+--------------------
+
+Bench ``lane`` in the same CI run, at the codes that the logic found from code 0 at 0 ppm (schematic, except the model
+sampler margins).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CTLE, swing, PI code
+     - model sampler margin early, late
+     - energy
+   * - tt
+     - 31, 0, 104
+     - 31.5, 42.0 ps
+     - 1.060 pJ/bit
+   * - ss
+     - 31, 0, 26
+     - 26.5, 46.0 ps
+     - 0.794 pJ/bit
+   * - ff
+     - 31, 0, 111
+     - 29.4, 39.0 ps
+     - 1.479 pJ/bit
+   * - ss, -40 C
+     - 21, 2, 91
+     - 27.4, 45.0 ps
+     - 0.795 pJ/bit
+   * - tt, wire 2
+     - 31, 0, 100
+     - 31.2, 42.2 ps
+     - 1.067 pJ/bit
+   * - ss, wire 2
+     - 31, 0, 21
+     - 26.8, 45.7 ps
+     - 0.802 pJ/bit
+   * - ff, wire 2
+     - 31, 0, 109
+     - 29.5, 39.0 ps
+     - 1.487 pJ/bit
+
+The interpolator code of the edge slice is 32 above the data slice's. At ss and -40 C the logic settled at CTLE code
+21 and swing code 2 after 9,758 words (code 17 and swing 1 before the offset draws were read on the finer grid),
+because there the boost rises only 2.7 dB from code 17 to code 31 and the model's detector points away from the best
+eye below it (design failures, adaptation away from the best eye at crossed corners). At every other corner the swing loop pins at code 0,
+because the CTLE's low-frequency amplitude is below the limiter's smallest swing of 198 mVppd (185 mVppd at ss,
+fitted), so the detector asks for less swing at every step.
+
+The eyes at the CTLE output and at the sampler input are in ``doc/plots/lane_eye_tt.png``, ``lane_eye_ss.png`` and
+``lane_eye_ff.png``, drawn by ``scripts/plot_lane_eye.py`` from the waveforms of bench ``lane`` at each corner in the same
+run (schematic). The training trace, ``doc/plots/training_tt.png`` (``scripts/plot_training.py``), shows the CTLE and
+swing codes against words from code 0 and from code 31 on the model, from bench ``blocks`` at tt in that run. The bathtub, ``doc/plots/bathtub_tt.png``
+(``scripts/plot_bathtub.py``), gives the model's error rate against sampling phase at +300 and -300 ppm from the CDR's
+phase histograms of that run.
+
+Headroom through the cable
+--------------------------
+
+Bench ``lane`` prints the least Vds - Vdsat (Vsd less the magnitude of Vdsat for a PMOS) of every tail current source and input device
+of the CTLE, its Miller sub-amplifiers and the limiter, the offset loop's transconductor included. The list is
+``DEVICES`` in ``benches/headroom.py``, and the bench finds each device's drain and source nets in the netlist that it
+simulates. BSIM-CMG reports the saturation voltage as the operating-point value ``vdssat``, which the decks save beside
+the drain and source voltages. la_last's always-on switch ``nswfix`` and its DAC switches ``ntail0p`` to ``ntail2n`` are
+left out, because they run in triode whenever they are on. The least is taken over the data after the cable's flight
+in three runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - run
+     - span
+   * - code 0, code 31
+     - the CTLE and limiter transient of the block runs (``blocks_ctle_tran``)
+     - each code's half, from the arrival of its first bit
+   * - adapted
+     - the transistor lane deck (``lane``), at the CTLE code that the logic reached
+     - the compared bits
+
+The bench logs a table of every device in each run and the device that sets each least. It prints
+``headroom_code0_mv``, ``headroom_code31_mv``, ``headroom_adapted_mv`` and ``headroom_mv``, the least of the three, which rows
+``headroom`` (ss at 105 C) and ``headroom_cold`` (ss at -40 C) hold to at least 50 mV. A listed device that the netlist
+lacks, or a vector that the simulator did not report, stops the bench with the device and the run named.
+
+Bench ``lane`` at ss and at ss and -40 C in the same CI run gave these least values in mV, each the smallest of its
+group (schematic, 14 dB cable, wire 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - code 0, 105 C
+     - code 31, 105 C
+     - adapted 31, 105 C
+     - code 0, -40 C
+     - code 31, -40 C
+     - adapted 21, -40 C
+   * - CTLE tails
+     - 27.5
+     - 23.8
+     - 23.6
+     - 26.0
+     - 23.7
+     - 24.1
+   * - CTLE stage 1 inputs
+     - -116.4
+     - -120.2
+     - -120.5
+     - -89.7
+     - -94.1
+     - -94.5
+   * - CTLE stage 2 inputs
+     - 33.8
+     - 14.8
+     - 14.9
+     - 61.9
+     - 13.6
+     - 43.9
+   * - Miller sub-amplifier NMOS
+     - 47.5
+     - -70.9
+     - -90.8
+     - 56.3
+     - -86.2
+     - -18.4
+   * - Miller sub-amplifier PMOS
+     - -8.9
+     - -193.8
+     - -220.0
+     - 60.8
+     - -158.1
+     - -16.2
+   * - limiter tails and DAC sources
+     - 93.5
+     - 96.3
+     - 104.6
+     - 117.1
+     - 126.3
+     - 128.5
+   * - limiter stage 1 inputs
+     - 12.7
+     - -21.3
+     - -21.2
+     - 36.0
+     - -31.4
+     - 9.1
+   * - limiter stage 2 and 3 inputs
+     - -81.1
+     - -85.8
+     - -85.7
+     - -52.4
+     - -50.0
+     - -49.2
+   * - limiter output stage inputs
+     - -55.8
+     - -57.2
+     - -56.0
+     - -14.3
+     - -17.8
+     - -13.2
+   * - offset loop pair
+     - 36.1
+     - 15.5
+     - 14.6
+     - 68.3
+     - 44.2
+     - 55.9
+
+Both rows miss: ``headroom_mv`` is -220.0 mV at 105 C and -158.1 mV at -40 C, set by ``xctle.xmiller1.nsubpn`` at code
+31. Each CTLE stage has a tail below 30 mV in every run, and the first CTLE stage's inputs run in triode on data.
+The limiter's tails keep at least 93.5 mV, while its inputs from the second stage on run in triode on data. No
+circuit has been changed for these rows. The same bench at tt and ff prints -165.1 and -100.5 mV.
+
+Detector direction through the cable
+------------------------------------
+
+Bench ``blocks`` checks that the transistor detector steers the CTLE loop towards the best eye. After the fit and the
+trainings it runs the transistor CTLE and limiter through the cable (``blocks_direction``) at the model's best-eye code
+minus and plus 4, kept inside the range, with the best code itself left out, at the swing code that adaptation
+reached. Each code holds for 24 bits to settle and then one PRBS7 period. The detector's short-run split turns each
+period into decisions: the high-pass filter of each path from its own port (``detector_sim.path_responses``), the
+rectifier's gain and time constant and the worst offset of the draws, as the model uses them. Eight decisions from rest,
+the swap alternating as ``rx_adapt`` alternates it, leave the settled pair, which is judged. Rows
+``detector_direction`` and ``detector_direction_wire2x`` count the decisions that step away from the best eye, and
+``detector_direction_decisions`` the decisions judged. A run that ends before its window stops the bench and names
+``blocks_direction``.
+
+In the same CI run the best eye sat at code 31 everywhere, so only code 27 was judged (schematic detector split at the
+model's best-eye code):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled high-pass difference at code 27, transistors
+     - the model's
+     - worst offset
+     - steps
+   * - tt
+     - -7.87 mV
+     - -6.57 mV
+     - +2.22 mV
+     - up, up
+   * - ss
+     - -3.28 mV
+     - -3.43 mV
+     - +2.58 mV
+     - up, up
+   * - ff
+     - -16.49 mV
+     - -15.49 mV
+     - +1.86 mV
+     - up, up
+   * - tt, wire 2
+     - -5.84 mV
+     - -4.84 mV
+     - +2.22 mV
+     - up, up
+   * - ss, wire 2
+     - -2.43 mV
+     - -2.53 mV
+     - +2.92 mV
+     - up, up
+   * - ff, wire 2
+     - -12.13 mV
+     - -11.35 mV
+     - +1.86 mV
+     - up, up
+
+A decision compares the change from the az phase to the swapped phase, about twice the settled difference, with the
+offset, so at ss with wire 2 the margin is 1.9 mV. The run took 19 to 26 CPU s a bench run. ``make crossed`` judged both
+sides where the best eye moves inside the range (crossed corners page).
+
+Supply current at the typical corner
+------------------------------------
+
+Each block group of ``rx_lane.sp`` draws its supply through its own zero-volt monitor, and bench ``lane`` at tt in the
+same run averaged each over the compared bits (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - current
+     - plan
+   * - CTLE, both stages with their Miller sub-amplifiers
+     - 8.53 mA
+     - 9.0 mA
+   * - limiter, four stages and offset loop
+     - 4.79 mA
+     - 5.3 mA
+   * - detector, held in auto-zero as the lane deck drives it
+     - 0.08 mA
+     - 0.8 mA
+   * - clock buffers, interpolator slices and CML-to-CMOS
+     - 3.95 mA
+     - 6.4 mA
+   * - samplers
+     - 0.20 mA
+     - 0.8 mA
+   * - dividers, reset retimer and demultiplexers
+     - 0.12 mA
+     - 2.0 mA
+   * - bias
+     - 0.42 mA
+     - 0.3 mA
+   * - pad tap of rx_term
+     - 0.05 mA
+     - 
+   * - bench reference current and the rest
+     - 0.02 mA
+     - 
+   * - whole lane
+     - 18.15 mA, 1.060 pJ/bit
+     - 30.9 mA, 1.8 pJ/bit
+
+The CTLE draws 8.53 mA on data at code 31, against 8.75 mA at its operating point in bench ``ctle`` at tt.
+
+Model and logic at each corner
+------------------------------
+
+Bench ``blocks`` in the same run (model and RTL):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - best-eye code, 14 and 17 dB
+     - adapted code from 0 and 31
+     - adapt words
+     - opening at +300, -300 ppm
+     - 17 dB: codes and words from its preset
+     - errors through 17 dB
+   * - tt
+     - 31, 31
+     - 31, 31
+     - 6,506
+     - 0.611, 0.630 UI
+     - 31, 0 in 4,338
+     - 0 in 999,744
+   * - ss
+     - 31, 31
+     - 31, 30
+     - 9,216
+     - 0.639, 0.634 UI
+     - 31, 0 in 4,880
+     - 0 in 999,744
+   * - ff
+     - 31, 31
+     - 31, 31
+     - 6,506
+     - 0.491, 0.489 UI
+     - 31, 0 in 4,338
+     - 0 in 999,744
+
+The 17 dB cable is trained from its preset at the reset value (CTLE 31, swing 0), which no start code overwrites, and
+adaptation from it reaches those codes at tt, so both presets keep their reset values. Bench ``logic`` (no corner, RTL
+in Icarus around the model at nominal parameters) ran 24 cases with no failure, among them one that gives the two
+presets unlike codes and checks that each is held as the fixed codes with adaptation off, one that checks that every
+CTLE code step moves exactly one thermometer line, and one that checks that the swing modulator goes on dithering
+around its held level after the freeze.
+
+Through the 17 dB cable on transistors
+--------------------------------------
+
+``make lane17`` ran bench ``lane`` at tt and 25 C through the 17 dB cable, on the sources of commit edff466 on
+2026-12-23, at the codes that the logic found on that run's model from the 17 dB preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - codes from the 17 dB preset (CTLE, swing, phase)
+     - 31, 0, 30 after 4,338 words
+     - model and RTL
+   * - PRBS7 errors
+     - 0 in 264 bits
+     - schematic
+   * - CTLE-output eye
+     - 96.4 mV, 0.729 UI
+     - schematic
+   * - data sampler margin, early and late
+     - 16.3 ps, 43.6 ps
+     - schematic
+   * - model agreement, height and width
+     - 13.4 %, 17.8 %
+     - model against schematic
+
+The run printed the lane's rows too, but those rows are set for the 14 dB cable and are not judged here. The whole
+bench took 388 CPU s and 313 s of wall time on six cores beside the CI run of the same commit, the lane deck 271 CPU
+s. The run of commit 16b11a6 printed the same figures. The
+model's million-bit run through the same cable is bench ``blocks``' ``errors_17db`` row.
+
+Sampler and interpolator
+------------------------
+
+The interpolator's smallest and largest steps were 2.32 and 3.99 degrees at ss and -40 C, and 1.98 and 4.70 degrees
+at ss and 105 C, and one lap of 128 codes came to 359.8 to 360.3 degrees at both wires. Each slice cancels the gate
+coupling of a pair that carries no weight with a replica pair at the same bias, which holds the edge jump at a
+quadrant crossing under 2 codes at every corner and crossing (see the design failures, clock path).
+
+While the sampler clock is low, the held output drooped from 0.70 V to about 0.58 V at tt and 105 C, by charge
+sharing with the demux's first-stage pass gate while only the 1-fin keepers hold q (hand run of bench ``sampler``). It
+is not counted in the resolve time, and the lane's demux margins above include it.
+
+Typical figures from hand runs
+------------------------------
+
+The limiter's swing DAC gives 198 to 295 mVppd at tt (fitted in bench ``blocks`` of that run). The detector draws
+0.2 mA with its comparators clocked (block-level hand simulation at tt, schematic).

@@ -1,0 +1,110 @@
+Run time
+========
+
+Each bench makes its own block runs, the lane pass makes only the block runs, the fit, one training and its deck,
+the layout fault stops after synthesis, the flow's settings cut its own time by about a third, the lane deck steps at
+most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
+while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
+
+``.ci/run`` on a clean clone of commit edff466, limited to two cores (``taskset -c 0,1``, so ``make check`` ran 4 benches at
+once), with an empty HOME, ended on 2026-12-23 after **58 minutes 43 s** of wall time and **113.8 CPU minutes**
+(6,726 s user and 101 s system, ``/usr/bin/time``): spec 72 of 80 items (3,073 s), faults 4 of 4 (404 s), 361 pytest
+cases. It ended ``SIGNOFF FAIL`` only because ``ls_boost_drop_adapted_cold`` had no item in ``signoff/pending`` yet.
+``make crossed`` and ``make lane17`` ran beside it on the machine's other six cores until about two thirds of the way
+through. The lane deck at tt took 273.3 CPU s, against 495 CPU s on the slowest host seen (the two-core run of commit
+c345017). Scaled by that ratio, the run would take **106 minutes** of wall time and 206 CPU minutes on the slower host,
+over the 100 minutes and 200 CPU minutes of the plan. The runs of commits 16b11a6, d99d614, a5db8ee and 98c8e50, before
+the runs below were added, scaled to 98, 99, 102 and 104 minutes. The overrun is listed in ``signoff/pending`` as
+``ci_time_scaled``. A second run, on a clean clone of commit 959c16b (documents and plots after edff466, the
+cold drop's pending item among them) with the machine's other cores idle, ended ``SIGNOFF OPEN`` (spec 72 of 80, 2,829
+s; faults 4 of 4, 392 s; 361 pytest cases; exit 0) after **54 minutes 23 s** and 105.3 CPU minutes (6,228 s user and
+92 s system), with the same figures in every bench run. Its lane deck at tt took 271.1 CPU s, so it scales to **99
+minutes** and 192 CPU minutes, inside the plan by under a minute. The two runs of the same sources differ by 7 % in
+scaled time, so the item stays listed. Two later runs on clean clones of the same circuits, limited to two cores, scaled over the line again. The run of commit 726a277 ended ``SIGNOFF OPEN`` after 53 minutes 52 s and 104.2 CPU minutes with its lane deck at tt at 258.6 CPU s, which scales to 103 minutes and 200 CPU minutes. The run of commit 8f96f7c ended ``SIGNOFF OPEN`` after 1 hour 1 minute 19 s with its deck at 278.5 CPU s, which scales to 109 minutes. Each bench's share in the first run, from the ``bench_cpu_s`` that each command bench prints (every CPU second of the
+bench, its ngspice runs and the logic simulator included):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU s
+     - CPU s a run
+   * - lane
+     - 7
+     - 3,023
+     - 390 to 475, of which the deck 268 to 305
+   * - blocks
+     - 6
+     - 1,095
+     - 159 (ss, wire 2) to 211 (ff)
+   * - flow
+     - 1
+     - 535
+     - the stages that print their time
+   * - interpolator
+     - 4
+     - 513
+     - 
+   * - sampler
+     - 4
+     - 203
+     - 
+   * - faults: ``blocks`` for ``detector_band_cap``
+     - 3
+     - 490
+     - 
+   * - faults: ``sampler`` for ``sampler_tail_cut``
+     - 2
+     - 100
+     - 
+   * - faults: the flow's synthesis check for ``word_clock_divide_by_4``
+     - 1
+     - 19
+     - 
+   * - the rest: benches ctle (7 runs), dividers (6), rx_input (6), channel (1) and logic (2, the fault's run with it), which print no CPU figure, with pytest, synthesis, the venv and signoff
+     - 
+     - 850
+     - 
+
+The runs that this commit's benches added, priced from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - where
+     - CPU s a run
+     - CPU s in the CI run
+   * - ``blocks_direction``, the transistor detector's direction
+     - every bench ``blocks`` run, the fault's three included
+     - 19 to 26
+     - about 210
+   * - the large-signal boost at the adapted code, two launches
+     - bench ``lane`` at ss only, where its rows judge it
+     - 19 to 22
+     - 62
+   * - headroom saves of ``vdssat`` and the nodes
+     - the CTLE transient of every block run and the lane deck
+     - within the runs' noise
+     - 
+   * - the offset draws on the finer ramp
+     - every block run
+     - under 1 s less
+     - 
+
+No saving has yet been found that keeps the figures. A solver tolerance of 2e-3 on the lane deck saved 2.4 % of its
+CPU time (hand runs of the deck at tt), a floorplan at 25 % utilisation made the detailed router slower (a hand run of
+bench ``flow`` on one thread), and a 4 ns shorter cable line in the CTLE transient saved 14 % of that run but moves its
+fit.
+
+The load-coded CTLE costs CPU time in its own runs. Bench ``ctle``'s deck at tt took 56.4 CPU s against 40.8 s for the
+binary array's (hand runs of both decks, one at a time), 1.38 times as much, and the CTLE's AC and transient runs in
+bench ``blocks`` took 33.3 CPU s at tt against 28.9 s (bench ``blocks`` at tt on commits d5a8280 and
+86e88ad). Bench ``ctle`` runs ss at 105 C twice, once for the rows at the corner's own temperature and once for those
+that name 105 C.
+
+Earlier runs on a slower host: ``.ci/run`` on a clean clone of commit c345017 on two cores took 1 hour 44 minutes 17 s
+and 203.4 CPU minutes, and one of commit 11acfae on 8 cores 29 minutes 42 s and 207.9 CPU minutes. The lane deck's
+step and the runs behind it (a 1.5 ps reference, 3, 3.5 and 4 ps) are in the design failures, under the lane deck at
+a larger time step. Saving only the vectors that the bench reads cut the deck's memory from 540 to 82 MB.

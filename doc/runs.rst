@@ -1,0 +1,140 @@
+Runs
+====
+
+Every figure in the documents names the run that made it by the commit it ran on. This page records each of those
+runs, newest first, with what ran and what it is cited for. The date is that of the commit. A run named CI is
+``.ci/run`` on a clean clone of the commit, and a two-core run was limited with ``taskset -c 0,1``. Hand runs are
+copies of a bench's decks run outside ``signoff``. ``tests/test_documents.py`` fails when a document cites a run of a
+commit that this page does not list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - date
+     - runs
+     - cited in
+   * - 8f96f7c
+     - 2026-12-23
+     - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 1 hour 1 minute 19 s, lane deck at tt 278.5 CPU s, scaled to 109 minutes.
+     - run time, pending
+   * - 726a277
+     - 2026-12-23
+     - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 53 minutes 52 s and 104.2 CPU minutes, lane deck at tt 258.6 CPU s, scaled to 103 minutes.
+     - run time, pending
+   * - edff466
+     - 2026-12-23
+     - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF FAIL`` (``ls_boost_drop_adapted_cold`` not yet listed) after 58 minutes 43 s and 113.8 CPU minutes, lane deck at tt 273.3 CPU s. Every result in the README, the datasheet and the results page. ``make crossed`` and ``make lane17`` ran on its sources beside it.
+     - README, results, datasheet, run time, crossed corners, pending
+   * - 959c16b
+     - 2026-12-23
+     - ``.ci/run`` on a clean clone, two cores, other cores idle: ``SIGNOFF OPEN`` after 54 minutes 23 s and 105.3 CPU minutes, lane deck at tt 271.1 CPU s, the same figures as the run of edff466.
+     - run time, pending
+   * - deaacf7
+     - 2026-12-23
+     - Bench ``blocks`` and hand runs of the detector's offset draws on the 0.35 mV grid, seeds 1 to 4 at tt at steps of 10, 5 and 3 ps.
+     - design failures, pending
+   * - ba5f115
+     - 2026-12-22
+     - Two-core CI run (``SIGNOFF OPEN`` after 1 hour 6 minutes 4 s), and ``make crossed`` and ``make lane17`` on its sources. Its circuits and logic are those of the run of edff466.
+     - README, design failures
+   * - 16b11a6
+     - 2026-12-22
+     - ``.ci/run`` on a clean clone, two cores: ``SIGNOFF OPEN`` after 1 hour 2 minutes 34 s and 122.1 CPU minutes, lane deck at tt 315.8 CPU s, scaled to 98 minutes. The lane eyes at ss and ff come from it.
+     - run time, results, datasheet, design review
+   * - a5db8ee
+     - 2026-12-22
+     - ``.ci/run`` on a clean clone, two cores, other cores idle: 52 minutes 16 s, lane deck at tt 254.2 CPU s, scaled to 102 minutes.
+     - run time, design review, pending
+   * - d99d614
+     - 2026-12-22
+     - ``.ci/run`` on a clean clone, two cores: scaled to 99 minutes.
+     - run time, pending
+   * - 98c8e50
+     - 2026-12-22
+     - ``.ci/run`` on a clean clone, two cores: scaled to 104 minutes.
+     - run time, pending
+   * - 9e3e806
+     - 2026-12-22
+     - Bench ``lane`` at tt, ss and ff through ``signoff sim`` on the swing range centred again, which trained the CTLE to code 30.
+     - blocks, design review
+   * - 3d4675f
+     - 2026-12-22
+     - No run of its own is cited. It reverts commit 9e3e806 and is named in the same sentence as the runs of 9e3e806 and ba5f115.
+     - blocks, design failures
+   * - 69dfdec
+     - 2026-12-22
+     - ``signoff sim`` of bench ``lane`` at ss at both temperatures, and hand runs of its large-signal boost decks beside bench ``ctle``.
+     - benches, design failures, design review, pending
+   * - a313ff7
+     - 2026-12-22
+     - ``signoff sim`` of bench ``ctle`` at tt and ff.
+     - blocks, design failures, design review
+   * - d5a8280
+     - 2026-12-22
+     - ``signoff sim`` of bench ``ctle`` at ss and of bench ``blocks`` at tt, ss and ff on the load-coded CTLE.
+     - blocks, design failures, design review, run time
+   * - 86e88ad
+     - 2026-12-22
+     - Bench ``blocks`` at tt, whose CTLE runs took 28.9 CPU s.
+     - run time
+   * - 11acfae
+     - 2026-12-22
+     - ``.ci/run`` on a clean clone, 8 cores: 29 minutes 42 s and 207.9 CPU minutes.
+     - run time
+   * - 2279e86
+     - 2026-12-21
+     - Release run. Its flow gave 119.7 ps of setup slack at the slow corner, and its GDS drew the routed logic.
+     - layout, datasheet
+   * - c345017
+     - 2026-12-21
+     - ``.ci/run`` on a clean clone, two cores: 1 hour 44 minutes 17 s and 203.4 CPU minutes, lane deck at tt 495 CPU s, the slowest host seen. Hand runs of the lane deck's shorter line and the clock-path run.
+     - run time, design failures, design review
+   * - 44b5d7c
+     - 2026-12-21
+     - ``.ci/run`` on a clean clone, two cores: ``SIGNOFF OPEN`` after 2 hours 2 minutes 30 s and 228.1 CPU minutes.
+     - design failures
+   * - 29b7cf6
+     - 2026-12-21
+     - CI run stopped after 81 minutes. Copies of its lane decks were run by hand against a 1.5 ps reference.
+     - design failures, benches
+   * - f7e43ef
+     - 2026-12-21
+     - CI run in which ngspice exited with signal 11 in bench ``ctle``'s deck at ff.
+     - design failures, pending
+   * - d10b14a
+     - 2026-12-21
+     - First release run, in which the lane at ff passed its 30-minute time-out beside the flow.
+     - design failures
+   * - 2195a4e
+     - 2026-12-21
+     - Twenty runs of bench ``ctle`` at ff through ``signoff sim``, with identical logs.
+     - design failures
+   * - 1d21d78
+     - 2026-12-21
+     - ``signoff sim`` of bench ``ctle`` at ss with the CTLE biased through the bias cell.
+     - design review
+   * - 8f2eb2d
+     - 2026-12-21
+     - ``signoff sim`` of bench ``interpolator`` at ss, from which the interpolator plot is drawn.
+     - datasheet
+   * - 6e03f76
+     - 2026-12-20
+     - CI run in which bench ``blocks`` took 460 CPU s at ff.
+     - design failures
+   * - 1bc4211
+     - 2026-12-20
+     - CI runs in which benches ``blocks`` and ``lane`` shared one set of block runs.
+     - design failures
+   * - 242a2a3
+     - 2026-12-20
+     - ``.ci/run`` on a clean clone, 8 cores: 33 minutes 6 s and 226.9 CPU minutes with the wire-2 runs.
+     - design failures
+   * - 795bad1
+     - 2026-12-20
+     - ``.ci/run`` on a clean clone, 8 cores: 37 minutes 29 s and 205.0 CPU minutes without the wire-2 runs.
+     - design failures
+   * - 3933116
+     - 2026-12-20
+     - The first run of ``make crossed``, which found the interpolator's crossing jump at 2.43 to 2.91 codes.
+     - crossed corners
