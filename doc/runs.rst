@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - a254060
+     - 2026-12-23
+     - ``signoff sim`` of bench ``flow`` on the lint-clean RTL: 94.6 ps of setup and 14.9 ps of hold slack at the slow corner.
+     - layout
    * - 8f96f7c
      - 2026-12-23
      - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 1 hour 1 minute 19 s, lane deck at tt 278.5 CPU s, scaled to 109 minutes.
