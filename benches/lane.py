@@ -4,6 +4,7 @@
 import os
 import re
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -31,13 +32,28 @@ PIPELINE = 1.4e-9     # sampler to demux output, with margin
 # model, so that the deck does not run the whole lane for 4 ns before the first bit arrives. 48 UI is three word
 # periods, so the bits meet the clocks and the word boundaries at the same phase as through the whole cable. The
 # echo between the receiver and the loss ladder comes 2.4 UI after the cursor instead of 98 UI (channel README).
+WORD = 16 * UI
 CABLE_TRIM = 48 * UI
+
+# delay per metre of coax_side, in all and in its T line
+CABLE_DELAY = 4.6e-9
+LINE_DELAY = 4.1e-9
+
+# A cable shorter than about 0.98 m holds less than 48 UI in its T line, so its trim is the whole words that the
+# line holds. The line keeps at least 1 ps, so that rounding never leaves it a zero or negative delay.
+LINE_LEFT = 1e-12
 
 # The deck's length is fixed for each cable so that a hand run at any corner repeats the bench's waveforms.
 # Bench lane at tt put the model's flight at 4.78 ns through the 14 dB cable and 5.77 ns through the 17 dB
 # cable, and the CTLE code moves it by 13 ps. The cable model has no corner, so the bounds leave about 0.2 ns
 # for the CTLE's delay at the other corners. The deck's bounds are these less the trim.
+BENCH_CABLES = {"14": "coax14", "17": "coax17"}
 FLIGHT_BOUND = {"14": 5.0e-9 - CABLE_TRIM, "17": 6.0e-9 - CABLE_TRIM}
+
+# Any other cable is bounded by its whole delay plus 0.4 ns. That is the least that the two bounds above leave over
+# their cables' delays (0.4 ns at 1 m, 0.42 ns at 1.213 m), so the rule is never looser than theirs.
+FLIGHT_MARGIN = 0.4e-9
+COAX = ROOT / "channel" / "coax.sp"
 
 # supply monitors in rx_lane.sp: pad load, CTLE, limiter, detector, clock path, samplers, dividers and demux, bias
 SUPPLY_GROUPS = ("term", "ctle", "la", "det", "clk", "samp", "div", "bias")
@@ -71,8 +87,74 @@ def stop_time(flight):
     return float(f"{stop:.5e}")
 
 
-def sent_bits(cable):
-    return int(np.ceil((stop_time(FLIGHT_BOUND[cable]) - TX_START) / UI)) + 8
+def sent_bits(cable, source=COAX):
+    return int(np.ceil((stop_time(DeckCable(cable, source).bound) - TX_START) / UI)) + 8
+
+
+# the deck's cable
+
+def cable_trim(length):
+    # whole words of the T line's delay, at most three
+    words = int((LINE_DELAY * length - LINE_LEFT) // WORD)
+    return min(max(words, 0), round(CABLE_TRIM / WORD)) * WORD
+
+
+def flight_bound(length, trim):
+    return CABLE_DELAY * length + FLIGHT_MARGIN - trim
+
+
+def leg_length(subcircuit, source):
+    # read the length of the two coax_side legs, each of which must take the cable's trim
+    text = source.read_text()
+    body = None
+    for line in deck_lines(text):
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[:2] == [".subckt", subcircuit.lower()]:
+            if not any(word.startswith("trim=") for word in words[2:]):
+                raise SystemExit(f"lane: {subcircuit} in {source} takes no parameter trim")
+            body = []
+        elif body is not None and words[0] == ".ends":
+            break
+        elif body is not None:
+            body.append(words)
+    if body is None:
+        raise SystemExit(f"lane: {source} defines no cable {subcircuit}")
+
+    lengths = []
+    for words in body:
+        if not words[0].startswith("x") or "coax_side" not in words:
+            raise SystemExit(f"lane: {subcircuit} in {source} holds {' '.join(words)}, not a coax_side leg")
+        given = dict(word.split("=", 1) for word in words if "=" in word)
+        if given.get("trim") != "{trim}":
+            raise SystemExit(f"lane: leg {words[0]} of {subcircuit} does not take trim={{trim}}")
+        try:
+            lengths.append(float(given.get("len", "1")))
+        except ValueError:
+            raise SystemExit(f"lane: leg {words[0]} of {subcircuit} has len={given['len']}, not a number in metres")
+    if len(lengths) != 2 or lengths[0] != lengths[1] or lengths[0] <= 0:
+        raise SystemExit(f"lane: {subcircuit} in {source} needs two coax_side legs of one length, not {lengths}")
+    return lengths[0]
+
+
+class DeckCable:
+    """A bench cable by its loss (14 or 17), or any cable of two coax_side legs by its subcircuit name."""
+
+    def __init__(self, cable, source=COAX):
+        self.bench = cable in BENCH_CABLES
+        self.subcircuit = BENCH_CABLES.get(cable, cable)
+        self.label = f"the {cable} dB cable" if self.bench else f"cable {cable}"
+        self.source = Path(source).resolve()
+        self.length = leg_length(self.subcircuit, self.source)
+        self.trim = cable_trim(self.length)
+        if self.bench:
+            self.bound = FLIGHT_BOUND[cable]
+            if self.trim != CABLE_TRIM:
+                raise SystemExit(f"lane: {self.subcircuit} of {self.length} m leaves a trim of "
+                                 f"{self.trim / UI:.0f} UI, not the {CABLE_TRIM / UI:.0f} UI of its flight bound")
+        else:
+            self.bound = flight_bound(self.length, self.trim)
 
 
 # the deck and its includes
@@ -114,14 +196,19 @@ def write_setup_include(setup):
     (setup.folder / SETUP_INCLUDE).write_text("\n".join(lines) + "\n")
 
 
-def write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code):
-    pattern = bits.prbs7(sent_bits(cable))
+def write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code, source=COAX):
+    deck = DeckCable(cable, source)
+    pattern = bits.prbs7(sent_bits(cable, source))
     lines = [f"* CTLE code {ctle_code}, swing code {swing_code}, interpolator code {pi_code} "
-             f"(edge {(pi_code + 32) % PI_CODES}), PRBS7 through the {cable} dB cable",
-             f".param lane_stop = {stop_time(FLIGHT_BOUND[cable]):.5e}", "",
-             f"* cable, its T line {CABLE_TRIM / UI:.0f} UI short", ".subckt lane_cable inp inn outp outn",
-             f"xcoax inp inn outp outn coax{cable} trim={CABLE_TRIM:.5e}", ".ends", "",
-             "* code levels"]
+             f"(edge {(pi_code + 32) % PI_CODES}), PRBS7 through {deck.label}",
+             f".param lane_stop = {stop_time(deck.bound):.5e}", "",
+             f"* cable, its T line {deck.trim / UI:.0f} UI short"]
+    # include a cable from another file
+    if not deck.bench:
+        lines.append(f".include {deck.source}")
+    lines += [".subckt lane_cable inp inn outp outn",
+              f"xcoax inp inn outp outn {deck.subcircuit} trim={deck.trim:.5e}", ".ends", "",
+              "* code levels"]
     lines += ctle_therm_lines(setup.vdd, ctle_code) + swing_lines(setup.vdd, swing_code)
     lines += pi_lines(setup.vdd, pi_code)
     lines += ["", f"* transmitter, {len(pattern)} bits from {TX_START * 1e12:.0f} ps"] + transmitter_sources(pattern)
@@ -150,7 +237,7 @@ def run_lane_deck(setup, cable, ctle_code, swing_code, pi_code):
     write_setup_include(setup)
     write_headroom_include(setup)
     pattern = write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code)
-    log(f"deck {stop_time(FLIGHT_BOUND[cable]) * 1e9:.1f} ns, {len(pattern)} bits sent, codes ctle {ctle_code}, "
+    log(f"deck {stop_time(DeckCable(cable).bound) * 1e9:.1f} ns, {len(pattern)} bits sent, codes ctle {ctle_code}, "
         f"swing {swing_code}, pi {pi_code}")
     cpu = run_ngspice(setup, "lane", text.splitlines())
     try:
@@ -423,7 +510,7 @@ def deck_at_codes(setup, cable, codes):
     # the deck alone at given codes, its compared bits from the cable's flight bound
     ctle_code, swing_code, pi_code = codes
     pattern, table, lane_cpu = run_lane_deck(setup, cable, ctle_code, swing_code, pi_code)
-    flight = FLIGHT_BOUND[cable]
+    flight = DeckCable(cable).bound
     window = (flight + SETTLE_BITS * UI, min(stop_time(flight), table["ctle"][0][-1]))
     try:
         figures = analyse(setup, table, pattern, window)

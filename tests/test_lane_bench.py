@@ -233,6 +233,118 @@ def test_cable_trim_keeps_the_phase_of_clocks_and_words():
 
 
 @pytest.mark.parametrize("cable", ["14", "17"])
+def test_bench_cables_keep_their_trim_and_bound(cable):
+    deck = lane.DeckCable(cable)
+    assert deck.trim == lane.CABLE_TRIM
+    assert deck.bound == lane.FLIGHT_BOUND[cable]
+    # the rule for other lengths is no looser than the bench cables' own bounds
+    assert lane.flight_bound(deck.length, deck.trim) <= deck.bound + 1e-15
+
+
+# short cables through the deck's setup
+
+SHORT_CABLES = ROOT / "tests" / "cases" / "lane_short_cables.sp"
+SHORT = [("coax_half", 0.5, 1), ("coax_quarter", 0.25, 0)]
+
+
+def short_stimulus(folder, cable):
+    import types
+
+    setup = types.SimpleNamespace(folder=folder, vdd=0.7)
+    pattern = lane.write_stimulus_include(setup, cable, 31, 0, 109, source=SHORT_CABLES)
+    return pattern, (folder / lane.STIMULUS_INCLUDE).read_text()
+
+
+@pytest.mark.parametrize("cable, length, words", SHORT)
+def test_short_cable_takes_whole_words_and_keeps_its_line(tmp_path, cable, length, words):
+    print(f"writing the deck's stimulus for {cable}, {length} m")
+    deck = lane.DeckCable(cable, SHORT_CABLES)
+    pattern, text = short_stimulus(tmp_path, cable)
+    assert deck.length == length
+
+    # check the trim: whole words, at most three, the line left a positive delay
+    trim_words = deck.trim / (16 * UI)
+    assert trim_words == pytest.approx(round(trim_words), abs=1e-9) and round(trim_words) == words
+    assert 0 <= deck.trim <= lane.CABLE_TRIM
+    line = 4.1e-9 * length - deck.trim
+    assert line > 0
+    # another word would leave the line no delay
+    assert line - 16 * UI < 1e-12
+    assert f".include {SHORT_CABLES.resolve()}" in text
+    assert f"xcoax inp inn outp outn {cable} trim={deck.trim:.5e}" in text
+    assert f"* cable, its T line {16 * words} UI short" in text
+
+    # check the stop time and the bits sent against the cable's own bound
+    bound = 4.6e-9 * length + 0.4e-9 - deck.trim
+    assert deck.bound == pytest.approx(bound, abs=1e-15)
+    stop = lane.stop_time(bound)
+    assert f".param lane_stop = {stop:.5e}" in text
+    compared = (stop - bound - lane.SETTLE_BITS * UI - lane.PIPELINE) / UI
+    assert compared >= 264 - 0.01
+    assert len(pattern) == lane.sent_bits(cable, SHORT_CABLES)
+    assert spice.TX_START + (len(pattern) - 8) * UI >= stop
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt coax_half inp inn outp outn\nxp inp outp coax_side len=0.5\n.ends\n", "takes no parameter trim"),
+    (".subckt coax_half inp inn outp outn params: trim=0\nxp inp outp coax_side len=0.5 trim={trim}\n"
+     "xn inn outn coax_side len=0.5\n.ends\n", "does not take trim"),
+    (".subckt coax_half inp inn outp outn params: trim=0\nxp inp outp coax_side len=0.5 trim={trim}\n"
+     "xn inn outn coax_side len=0.4 trim={trim}\n.ends\n", "two coax_side legs of one length"),
+    (".subckt coax_half inp inn outp outn params: trim=0\nxp inp outp coax_side len=0.5 trim={trim}\n"
+     "rn inn outn 1\n.ends\n", "not a coax_side leg"),
+    ("* no cable here\n", "defines no cable"),
+])
+def test_cable_the_deck_cannot_trim_is_named(tmp_path, text, words):
+    source = tmp_path / "cable.sp"
+    source.write_text(text)
+    with pytest.raises(SystemExit, match=words):
+        lane.DeckCable("coax_half", source)
+
+
+@pytest.mark.parametrize("cable, length, words", SHORT)
+def test_short_cable_line_runs_in_ngspice(tmp_path, cable, length, words):
+    import os
+    import shutil
+    import subprocess
+
+    # Fail, never skip, when the simulator is missing
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = lane.DeckCable(cable, SHORT_CABLES)
+    short_stimulus(tmp_path, cable)
+
+    # take the transmitter and cable from the lane deck, into 50 ohm a side
+    network = [line for line in lane.deck_lines(lane.DECK.read_text())
+               if line.split()[:1] and line.split()[0] in ("rtxp", "rtxn", "ctxp", "ctxn", "cacp", "cacn", "xcable")]
+    assert len(network) == 7
+    stop = deck.bound + 10 * UI
+    lines = [f"* {cable} through the lane deck's cable", f".include {lane.COAX}", f".include {lane.STIMULUS_INCLUDE}"]
+    lines += network + ["rpadp padp 0 50", "rpadn padn 0 50", ".control", f"tran 1p {stop:.5e} 0 3.5p",
+                        "let far = abs(v(padp) - v(padn))", "meas tran arrival when far=0.04 cross=1",
+                        'echo "arrival = $&arrival"', "echo cable-done", ".endc", ".end"]
+    (tmp_path / "cable.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+
+    # run the line alone
+    print(f"running {cable} alone on ngspice to {stop * 1e9:.2f} ns")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", "cable.sp"], cwd=tmp_path, env=environment, capture_output=True,
+                            text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "cable-done" in output, output[-2000:]
+    found = re.findall(r"^arrival = (\S+)$", output, re.MULTILINE)
+    assert len(found) == 1, output[-2000:]
+    arrival = float(found[0])
+    print(f"{cable}: first bit at the far end {arrival * 1e9:.3f} ns, deck bound {deck.bound * 1e9:.3f} ns")
+
+    # check the first bit arrives after the trimmed cable's delay and inside the deck's bound
+    delay = 4.6e-9 * length - deck.trim
+    assert arrival == pytest.approx(spice.TX_START + delay, abs=50e-12)
+    assert arrival < deck.bound
+
+
+@pytest.mark.parametrize("cable", ["14", "17"])
 def test_stimulus_include_carries_codes_cable_and_stop(tmp_path, cable):
     import types
 
