@@ -68,12 +68,18 @@ and writes three includes beside it: ``lane_setup.spice`` names the corner's hea
 and the cables, ``lane_stimulus.spice`` holds the code levels, the transmitter's PRBS7 sources, the cable (14 or 17 dB)
 and the stop time, and ``lane_headroom.spice`` saves the nodes and saturation voltages that the headroom table reads
 (the results page, headroom through the cable). You can run the deck again from that folder with ``ngspice -b lane.sp``, given a ``.spiceinit`` that
-loads the BSIM-CMG model and sets one thread. The deck's cable carries 4 ns (48 UI, three word periods) less pure
-delay in its lossless line than the cable itself, so that the deck does not run the whole lane while the first bit
-is on its way; the bits meet the clocks and words at the same phase, and the only other change is where an echo of
-about 1 % of the pulse falls, which moved the CTLE eye by -3.5 to +6.4 mV across the corners (channel README). The deck's length is fixed for each cable, from a bound on the flight
-time to the CTLE output through the deck's cable of 1.0 ns for the 14 dB cable and 2.0 ns for the 17 dB cable, so
-the waveforms do not depend on the model. The bench compares 264 bits, counted from the model's own flight time,
+loads the BSIM-CMG model and sets one thread.
+
+The deck's cable carries less pure delay in its lossless line than the cable itself, so that the deck does not run
+the whole lane while the first bit is on its way. The trim is a whole number of word periods (16 UI), so the bits
+meet the clocks and words at the same phase, and it is the most words that the cable's line holds, up to three
+(48 UI, 4 ns), with at least 1 ps left in the line. Both bench cables take the whole 48 UI. A 0.5 m assembly of the
+same ladder takes 16 UI and a 0.25 m assembly none (``tests/test_lane_bench.py``, which also runs the transmitter and
+those two cables alone in ngspice). The only other change is where an echo of about 1 % of the pulse falls, which
+moved the CTLE eye by -3.5 to +6.4 mV across the corners at 48 UI (channel README). The deck's length is fixed for
+each cable, from a bound on the flight time to the CTLE output through the deck's cable of 1.0 ns for the 14 dB
+cable and 2.0 ns for the 17 dB cable, so the waveforms do not depend on the model. Any other cable is bounded by its
+whole delay of 4.6 ns a metre plus 0.4 ns, less its trim, which is no looser than those two bounds. The bench compares 264 bits, counted from the model's own flight time,
 less the trim, after 24 settling bits, and it stops if that flight passes the bound. The model's own CTLE output,
 which the bench compares with the transistors', runs through the whole cable and is read 4 ns later.
 
@@ -97,9 +103,31 @@ To run the deck alone at codes of your choice, give the CTLE, swing and interpol
    make lane-deck CORNER=tt CODES="31 0 109"
 
 This runs bench ``lane`` at the corner, at wire 1 and 25 °C (``TEMP=`` and ``CABLE=17`` change these), with no block
-runs, fit or training, and prints the PRBS7 errors and bits and the CTLE-output eye, whose window starts from the
-cable's flight bound. The deck, its includes and ``lane.txt`` are left in ``build/lane_deck/``. At the codes that bench
-``lane`` used, the deck gives the same waveforms as the bench.
+runs, fit or training. The deck, its includes and ``lane.txt`` are left in ``build/lane_deck/``, and signoff's own
+output in ``build/lane_deck/signoff_sim.log``. At the codes that bench ``lane`` used, the deck gives the same
+waveforms as the bench. The target prints the deck's figures, names the rows that this mode cannot fill, and ends
+without an error when the deck ran. It fails when no run printed an error count. On the sources of commit f24388b at
+tt it printed:
+
+.. code-block:: text
+
+   prbs_errors = 0
+   prbs_bits = 264
+   ctle_eye_mv = 122.124
+   ctle_eye_ui = 0.80958
+   sampler_early_ps = 30.1083
+   sampler_late_ps = 36.6881
+   ctle_code = 31
+   swing_code = 0
+   pi_code = 109
+   lane_deck_cpu_s = 219.233
+   lane_cable_db = 14
+   lane-deck: not measured in this mode since the deck alone at given codes skips the block runs and the training
+   that they need: model_eye_height, model_eye_width, ls_boost_drop_adapted, ls_boost_drop_adapted_cold, headroom,
+   headroom_cold, model_eye_height_wire2x, model_eye_width_wire2x
+
+``make lane17`` prints its run in the same way. It reports the lane's rows that are not met, such as the headroom
+rows, without failing, because those rows are set for the 14 dB cable.
 
 Make targets
 ------------
@@ -117,13 +145,13 @@ sim``, whose last line is its verdict on the rows that ran.
    * - ``make blocks-plots``
      - runs bench ``blocks`` at the typical corner and draws the training trace and the bathtub into ``doc/plots/``; about 4 CPU minutes
    * - ``make lane-deck CORNER=tt CODES="31 0 109"``
-     - the transistor lane deck alone at the given CTLE, swing and interpolator codes, into ``build/lane_deck/``; about 5 CPU minutes (the deck took 273 CPU s at tt in the two-core CI run of commit edff466)
+     - the transistor lane deck alone at the given CTLE, swing and interpolator codes, into ``build/lane_deck/``; 220 CPU s at tt on the sources of commit f24388b (the deck took 273 CPU s at tt in the two-core CI run of commit edff466)
    * - ``make check``
      - lints and synthesises the RTL, runs the pytest cases, then ``signoff run signoff/beicap_rx.toml`` whole with twice as many runs as cores, and prints ``signoff/pending``
    * - ``make release``
      - the same runs as ``make check`` with the release bars (``signoff run --release``), at which nothing may stand open
    * - ``make lane17``
-     - bench ``lane`` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into ``build/lane17/``; about 17 CPU minutes when its cable's line was 4 ns longer
+     - bench ``lane`` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into ``build/lane17/``; 352 CPU s and 4.5 minutes of wall time on the sources of commit f24388b, the deck 230 CPU s
    * - ``make flow``
      - bench ``flow`` (the logic through OpenROAD-flow-scripts) and the drawing of the routed logic into ``doc/plots/routed_logic.png``; about 25 CPU minutes on two threads, 17 minutes of wall time
    * - ``make test``

@@ -907,7 +907,7 @@ Through the 17 dB cable on transistors
 
 The run printed the lane's rows too, but those rows are set for the 14 dB cable and are not judged here. The whole
 bench took 388 CPU s and 313 s of wall time on six cores beside the CI run of the same commit, the lane deck 271 CPU
-s. The run of commit 16b11a6 printed the same figures. The
+s. The run of commit 16b11a6 printed the same figures, and so did ``make lane17`` on the sources of commit f24388b, whose deck trims its line by the cable's own length (352 CPU s for the bench, 230 for the deck). The
 model's million-bit run through the same cable is bench ``blocks``' ``errors_17db`` row.
 
 Sampler and interpolator

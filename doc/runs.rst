@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - f24388b
+     - 2026-12-23
+     - ``make lane-deck CORNER=tt CODES="31 0 109"`` (0 errors in 264 bits, deck 219 CPU s) and ``make lane17`` (0 errors in 264 bits, 96.4 mV), with the trim bounded by the cable.
+     - benches, results
    * - a254060
      - 2026-12-23
      - ``signoff sim`` of bench ``flow`` on the lint-clean RTL: 94.6 ps of setup and 14.9 ps of hold slack at the slow corner.
