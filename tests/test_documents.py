@@ -101,7 +101,7 @@ def missing_files(root):
             name = token.rstrip("/")
             head = name.split("/")[0]
             if token.endswith("/") and "/" not in name:
-                present = name in folders
+                present = name in {folder.split("/")[-1] for folder in folders}
             elif "/" in name and (head in top | {".ci"} or f"{here}/{head}" in folders):
                 present = any(path in files or path in folders for path in (name, f"{here}/{name}"))
             elif "/" in name and head == "build":

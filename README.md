@@ -144,16 +144,16 @@ took 58 minutes 43 s on two cores in CI edff466. `.ci/run` installs the tools an
 
 | folder | contents |
 |---|---|
-| circuits/ | leaf cells, composite levels and the CTLE code table |
+| circuits/ | leaf cells and composite levels |
 | channel/ | bench cable models, kept apart from the IP |
-| rtl/ | the lane logic |
-| flow/ | the logic's layout flow, its configuration and SDC |
-| linkmodel/ | the link model |
-| benches/ | ngspice decks, bench scripts and the cocotb harness |
-| measure/ | eye, bit, energy, margin and loss measurements, flow report readers |
+| rtl/ | the lane logic in SystemVerilog |
+| flow/ | the logic's layout flow script, its OpenROAD-flow-scripts configuration, SDC and hooks |
+| linkmodel/ | the link model, a module a block above its constants |
+| benches/ | ngspice decks with the lane deck `lane.sp`, the ngspice plumbing and shared sources in `spice.py`, the lane, blocks, logic and detector bench scripts, and the cocotb harness in `cosim/` |
+| measure/ | eye, bit comparison, energy, margin and loss measurements, and the readers of the flow's reports |
 | pi/ | interpolator code encoding |
-| standins/ | behavioural stand-ins that closed the first lane, used by no bench |
-| scripts/ | plots, margin and datasheet tables, the CTLE code table generator |
-| tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet, design pages, plots |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| standins/ | behavioural stand-ins that closed the lane before the transistor blocks existed, never listed as cells and used by no bench |
+| scripts/ | plot generators, the margin tables of the results page, the datasheet's tables and the CTLE code table with its testbench |
+| tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | datasheet, design pages, run record, design review table, design failures, detector decisions, plots |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
