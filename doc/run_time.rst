@@ -93,6 +93,8 @@ The runs that this commit's benches added, priced from the same run:
      - under 1 s less
      - 
 
+The RTL lint in ``make rtl`` (0.06 CPU s), the documents test, the nominal-parameter test and the lane deck's short-cable cases (3.8 CPU s together, with their two small ngspice runs) add under 4 CPU s to a CI run (hand runs on commit d78ff44). The lane deck's trim from its cable's length leaves the 14 and 17 dB decks byte for byte as they were, so their CPU time is unchanged.
+
 No saving has yet been found that keeps the figures. A solver tolerance of 2e-3 on the lane deck saved 2.4 % of its
 CPU time (hand runs of the deck at tt), a floorplan at 25 % utilisation made the detailed router slower (a hand run of
 bench ``flow`` on one thread), and a 4 ns shorter cable line in the CTLE transient saved 14 % of that run but moves its

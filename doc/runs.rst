@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - d78ff44
+     - 2026-12-23
+     - Hand runs of the RTL lint and of the new test files, timed for their CPU cost.
+     - run time
    * - f24388b
      - 2026-12-23
      - ``make lane-deck CORNER=tt CODES="31 0 109"`` (0 errors in 264 bits, deck 219 CPU s) and ``make lane17`` (0 errors in 264 bits, 96.4 mV), with the trim bounded by the cable.
