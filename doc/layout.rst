@@ -58,7 +58,7 @@ gave 119.7 and 380.0 ps of setup slack, 12.8 and 17.0 ps of hold slack and 7,890
      - 7,690 cells, 933.2 um2 in 2,367.2 um2
      - 
 
-The lint-clean RTL of commit a254060, which keeps ``use_preset17`` inside ``rx_regs`` and maps to 6,053 generic cells in the Yosys synthesis of ``make rtl`` against 6,026 before (Yosys proves the two netlists equivalent), gave 94.6 ps of setup and 14.9 ps of hold slack at the slow corner and 420.6 and 19.6 ps at the fast corner, with no router violation (``signoff sim`` of bench ``flow`` on that commit, routed layout).
+The lint-clean RTL of commit a254060, which keeps ``use_preset17`` inside ``rx_regs`` and maps to 6,053 generic cells in the Yosys synthesis of ``make rtl`` against 6,026 before (Yosys proves the two netlists equivalent), gave 94.6 ps of setup and 14.9 ps of hold slack at the slow corner and 420.6 and 19.6 ps at the fast corner, with no router violation (``signoff sim`` of bench ``flow`` on that commit, routed layout). The two-core CI run of commit 1b697c9 gave the same slack.
 
 The slow corner closes only with SLVT cells beside RVT and without the kit's full-adder mapping, which left the
 clock loop's update a ripple chain of full adders (design failures, layout of the logic). ABC's area script, chosen

@@ -13,6 +13,8 @@ each corner from the same run, in tables that ``scripts/datasheet_tables.py`` wr
 and the logic are those of commit ba5f115. The benches of edff466 add the transistor detector's direction, the
 headroom table and the large-signal drop at the adapted code, and read the detector's offset draws on a finer grid.
 
+The two-core CI run of commit 1b697c9 printed the same figure in every row, to the printed digit, except the flow's slack at the slow corner (94.57 against 92.54 ps setup, 14.9 against 9.0 ps hold), which follows the lint-clean RTL (``scripts/datasheet_tables.py`` run on both runs' folders and the tables compared).
+
 Open rows
 ---------
 

@@ -20,7 +20,7 @@ cold drop's pending item among them) with the machine's other cores idle, ended 
 s; faults 4 of 4, 392 s; 361 pytest cases; exit 0) after **54 minutes 23 s** and 105.3 CPU minutes (6,228 s user and
 92 s system), with the same figures in every bench run. Its lane deck at tt took 271.1 CPU s, so it scales to **99
 minutes** and 192 CPU minutes, inside the plan by under a minute. The two runs of the same sources differ by 7 % in
-scaled time, so the item stays listed. Two later runs on clean clones of the same circuits, limited to two cores, scaled over the line again. The run of commit 726a277 ended ``SIGNOFF OPEN`` after 53 minutes 52 s and 104.2 CPU minutes with its lane deck at tt at 258.6 CPU s, which scales to 103 minutes and 200 CPU minutes. The run of commit 8f96f7c ended ``SIGNOFF OPEN`` after 1 hour 1 minute 19 s with its deck at 278.5 CPU s, which scales to 109 minutes. Each bench's share in the first run, from the ``bench_cpu_s`` that each command bench prints (every CPU second of the
+scaled time, so the item stays listed. Two later runs on clean clones of the same circuits, limited to two cores, scaled over the line again. The run of commit 726a277 ended ``SIGNOFF OPEN`` after 53 minutes 52 s and 104.2 CPU minutes with its lane deck at tt at 258.6 CPU s, which scales to 103 minutes and 200 CPU minutes. The run of commit 8f96f7c ended ``SIGNOFF OPEN`` after 1 hour 1 minute 19 s with its deck at 278.5 CPU s, which scales to 109 minutes. The run of commit 1b697c9, with the lint-clean RTL, the model's constants in their own module and the deck's trim from its cable, ended ``SIGNOFF OPEN`` (spec 72 of 80, 2,778 s; faults 4 of 4, 401 s; 385 pytest cases; exit 0) after **53 minutes 40 s** and 104.3 CPU minutes (6,158 s user and 102 s system) with the machine's other cores idle. Its lane deck at tt took only 235.5 CPU s, so it scales to **113 minutes** and 219 CPU minutes, although its wall and CPU time are those of the runs before it. The yardstick moves by more than the runs do, which the tool notes put at about 20 %. Each bench's share in the first run, from the ``bench_cpu_s`` that each command bench prints (every CPU second of the
 bench, its ngspice runs and the logic simulator included):
 
 .. list-table::

@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - 1b697c9
+     - 2026-12-23
+     - ``.ci/run`` on a clean clone, two cores, empty HOME, other cores idle: ``SIGNOFF OPEN`` after 53 minutes 40 s and 104.3 CPU minutes, lane deck at tt 235.5 CPU s, scaled to 113 minutes. Every figure as in the run of edff466 but the flow's slack.
+     - README, results, layout, run time, pending
    * - d78ff44
      - 2026-12-23
      - Hand runs of the RTL lint and of the new test files, timed for their CPU cost.

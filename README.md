@@ -46,7 +46,8 @@ Every figure below comes from the run named in its last column. CI edff466 is `.
 edff466, limited to two cores with an empty HOME, on 2026-12-23 (58 minutes 43 s, 113.8 CPU minutes), whose
 circuits and logic are those of commit ba5f115. The source says whether a figure is a schematic simulation, the link
 model, the RTL or the routed layout. A status of pending means that the row stands in `signoff/pending` with its
-reason.
+reason. The two-core CI run of commit 1b697c9 on the present sources printed the same figures, except
+the flow's slack at the slow corner, 94.6 ps setup and 14.9 ps hold (`doc/results.rst`).
 
 | row | worst figure, and where | source | limit | status | run |
 |---|---|---|---|---|---|
