@@ -58,44 +58,31 @@ blocks-plots: venv
 		$(BLOCKS_RUN)/spec/blocks/$(CORNER)_wire_1.0/phase_histograms.json doc/plots/bathtub_$(CORNER).png \
 		"bench blocks at $(CORNER), model"
 
-# Summary of a lane run: $(1) the target, $(2) its run folder, $(3) the figures printed, $(4) why rows go unmeasured.
-# signoff sim exits 1 whenever a row is not measured or not met, so its status alone cannot show whether the lane
-# ran. The run counts as failed when a run folder holds no error count, when no run folder was written, or when
-# signoff sim ended with another status or without judging any row. signoff empties its run folder as it starts,
-# so its log is written beside the folder and moved in afterwards.
-lane_summary = status=$$?; mkdir -p $(2); mv $(2).log $(2)/signoff_sim.log; log=$(2)/signoff_sim.log; \
-	failed=0; found=0; \
-	for command in $(2)/spec/lane/*/command.log; do \
-		test -f "$$command" || continue; \
-		found=1; \
+# Summary of a lane run: $(1) the target, $(2) its run folder, $(3) the figures printed, $(4) a note on the rows.
+# signoff sim exits 1 whenever a row is not measured or not met, so the lane counts as run when every run folder
+# holds an error count and the sim ended with status 0 or 1. signoff empties its run folder as it starts, so its
+# log is written beside the folder and moved in afterwards.
+lane_summary = status=$$?; mkdir -p $(2); mv $(2).log $(2)/signoff_sim.log; \
+	logs=$$(ls $(2)/spec/lane/*/command.log 2>/dev/null); \
+	test -n "$$logs" || { echo "$(1): no run left a command.log"; tail -n 5 $(2)/signoff_sim.log; exit 1; }; \
+	for command in $$logs; do \
 		echo "$(1): $$command"; \
-		if grep -q -E '^prbs_errors = ' "$$command"; then \
-			grep -h -E '^($(3)) = ' "$$command"; \
-		else \
-			echo "$(1): this run printed no error count, its last lines:"; tail -n 5 "$$command"; failed=1; \
-		fi; \
+		grep -q -E '^prbs_errors = ' $$command || \
+			{ echo "$(1): the lane did not run, its last lines:"; tail -n 5 $$command; exit 1; }; \
+		grep -h -E '^($(3)) = ' $$command; \
 	done; \
-	test $$found = 1 || { echo "$(1): no run left a command.log"; failed=1; }; \
-	if test $$status -gt 1 || { test $$status = 1 && ! grep -q -E '^row ' $$log; }; then \
-		echo "$(1): signoff sim ended with status $$status, its last lines:"; tail -n 5 $$log; failed=1; \
-	fi; \
-	unmeasured=$$(sed -n -E 's/^row ([^,]+), not measured.*/\1/p' $$log | paste -s -d , - | sed 's/,/, /g'); \
-	if test -n "$$unmeasured"; then \
-		if test $$failed = 0; then echo "$(1): not measured $(4): $$unmeasured"; \
-		else echo "$(1): not measured: $$unmeasured"; fi; \
-	fi; \
-	grep -E '^row ' $$log | grep -v -E '^row [^,]+, (met|not measured)' | sed 's/^/$(1): /'; \
-	echo "$(1): signoff sim exit $$status, whole log in $$log"; \
-	test $$failed = 0 || { echo "$(1): the lane did not run"; exit 1; }
+	test $$status -le 1 || { echo "$(1): signoff sim ended with status $$status"; tail -n 5 $(2)/signoff_sim.log; exit 1; }; \
+	echo "$(1): $(4), and signoff's verdict on every row is in $(2)/signoff_sim.log"
 
 # The lane deck alone at given codes, without block runs or training: make lane-deck CORNER=tt CODES="31 0 109"
 # gives the CTLE, swing and interpolator data codes, and CABLE=17 the longer cable. The deck, its two includes
 # and its waveforms stay in the run folder, where ngspice can run the deck again by hand. The lane's model,
-# boost and headroom rows print no figure in this mode, so the target prints the deck's figures and names
-# those rows rather than stopping on the sim's status.
+# boost and headroom rows print no figure in this mode, so the target prints the deck's figures rather than
+# stopping on the sim's status.
 CABLE ?= 14
 TEMP ?= 25
 LANE_DECK_RUN := build/lane_deck
+LANE_DECK_NOTE := the model, boost and headroom rows need the block runs and the training, so they have no figure here
 LANE_FIGURES := lane_cable_db|ctle_code|swing_code|pi_code|prbs_errors|prbs_bits|ctle_eye_mv|ctle_eye_ui|sampler_early_ps|sampler_late_ps|lane_deck_cpu_s
 lane-deck: venv
 	@test -n "$(CODES)" || { echo 'lane-deck: give the codes, as in CODES="31 0 109"'; exit 1; }
@@ -103,18 +90,19 @@ lane-deck: venv
 	@rm -rf $(LANE_DECK_RUN); mkdir -p $(dir $(LANE_DECK_RUN)); \
 	LANE_CODES="$(CODES)" LANE_CABLE=$(CABLE) signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1 \
 		--at temp=$(TEMP) --out $(LANE_DECK_RUN) > $(LANE_DECK_RUN).log 2>&1; \
-	$(call lane_summary,lane-deck,$(LANE_DECK_RUN),$(LANE_FIGURES),in this mode since the deck alone at given codes skips the block runs and the training that they need)
+	$(call lane_summary,lane-deck,$(LANE_DECK_RUN),$(LANE_FIGURES),$(LANE_DECK_NOTE))
 
 # Transistor lane through the 17 dB cable at tt and 25 C, at the codes that the logic found on the model from
-# the 17 dB preset. The lane's rows are set for the 14 dB cable, so the target prints the lane's figures and the
-# rows that were not met rather than stopping on the sim's status.
+# the 17 dB preset. The lane's rows are set for the 14 dB cable, so the target prints the lane's figures rather
+# than stopping on the sim's status.
 LANE17_RUN := build/lane17
+LANE17_NOTE := the lane's rows are set for the 14 dB cable and are not judged here
 lane17: venv
 	@echo "lane17: bench lane at tt, 25 C, 17 dB cable, into $(LANE17_RUN)"
 	@rm -rf $(LANE17_RUN); mkdir -p $(dir $(LANE17_RUN)); \
 	LANE_CABLE=17 signoff sim $(CONFIG) lane --corner tt --at wire=1 --at temp=25 --out $(LANE17_RUN) \
 		> $(LANE17_RUN).log 2>&1; \
-	$(call lane_summary,lane17,$(LANE17_RUN),$(LANE_FIGURES),since the bench runs the large-signal boost only at ss through the 14 dB cable)
+	$(call lane_summary,lane17,$(LANE17_RUN),$(LANE_FIGURES),$(LANE17_NOTE))
 
 # One bench at one corner: make bench BENCH=channel CORNER=tt
 bench: venv

@@ -87,8 +87,12 @@ def stop_time(flight):
     return float(f"{stop:.5e}")
 
 
+def bits_to_send(bound):
+    return int(np.ceil((stop_time(bound) - TX_START) / UI)) + 8
+
+
 def sent_bits(cable, source=COAX):
-    return int(np.ceil((stop_time(DeckCable(cable, source).bound) - TX_START) / UI)) + 8
+    return bits_to_send(DeckCable(cable, source).bound)
 
 
 # the deck's cable
@@ -198,7 +202,7 @@ def write_setup_include(setup):
 
 def write_stimulus_include(setup, cable, ctle_code, swing_code, pi_code, source=COAX):
     deck = DeckCable(cable, source)
-    pattern = bits.prbs7(sent_bits(cable, source))
+    pattern = bits.prbs7(bits_to_send(deck.bound))
     lines = [f"* CTLE code {ctle_code}, swing code {swing_code}, interpolator code {pi_code} "
              f"(edge {(pi_code + 32) % PI_CODES}), PRBS7 through {deck.label}",
              f".param lane_stop = {stop_time(deck.bound):.5e}", "",

@@ -105,9 +105,10 @@ To run the deck alone at codes of your choice, give the CTLE, swing and interpol
 This runs bench ``lane`` at the corner, at wire 1 and 25 °C (``TEMP=`` and ``CABLE=17`` change these), with no block
 runs, fit or training. The deck, its includes and ``lane.txt`` are left in ``build/lane_deck/``, and signoff's own
 output in ``build/lane_deck/signoff_sim.log``. At the codes that bench ``lane`` used, the deck gives the same
-waveforms as the bench. The target prints the deck's figures, names the rows that this mode cannot fill, and ends
-without an error when the deck ran. It fails when no run printed an error count. On the sources of commit f24388b at
-tt it printed:
+waveforms as the bench. The target prints the deck's figures and says that the model, boost and headroom rows
+have no figure in this mode. It ends without an error when the deck ran, and fails when no run printed an error
+count or signoff sim ended with a status above 1. On the sources of commit f24388b at
+tt it printed these figures:
 
 .. code-block:: text
 
@@ -122,12 +123,9 @@ tt it printed:
    pi_code = 109
    lane_deck_cpu_s = 219.233
    lane_cable_db = 14
-   lane-deck: not measured in this mode since the deck alone at given codes skips the block runs and the training
-   that they need: model_eye_height, model_eye_width, ls_boost_drop_adapted, ls_boost_drop_adapted_cold, headroom,
-   headroom_cold, model_eye_height_wire2x, model_eye_width_wire2x
 
-``make lane17`` prints its run in the same way. It reports the lane's rows that are not met, such as the headroom
-rows, without failing, because those rows are set for the 14 dB cable.
+``make lane17`` prints its run in the same way and does not fail on the lane's rows, because those rows are set for
+the 14 dB cable. signoff's verdict on every row stays in ``signoff_sim.log`` in the run folder.
 
 Make targets
 ------------
