@@ -1,4 +1,4 @@
-channel bench: coax14 and coax17 between 50 ohm terminations
+channel bench: coax14, coax17 and coax_short between 50 ohm terminations
 
 .include channel/coax.sp
 .option noinit
@@ -20,6 +20,16 @@ x17 in17p in17n out17p out17n coax17
 rl17p out17p 0 50
 rl17n out17n 0 50
 
+* Short cable, AC and pulse drive
+* It rides on the 1 m cable's transient, which is long enough for its window. A transient of its
+* own would cost more, because all three cables are in the circuit for every analysis.
+vshort srcshortp srcshortn dc 0 ac 1 pulse(0 1 100p 20p 20p 63.333p 1)
+rsshortp srcshortp inshortp 50
+rsshortn srcshortn inshortn 50
+xshort inshortp inshortn outshortp outshortn coax_short
+rlshortp outshortp 0 50
+rlshortn outshortn 0 50
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,8 +43,10 @@ set dcgain = "$&gain"
 ac lin 4001 0 40g
 let s21 = 2*v(out14p, out14n)
 let s21_17 = 2*v(out17p, out17n)
+let s21_short = 2*v(outshortp, outshortn)
 wrdata coax14_s21.txt s21
 wrdata coax17_s21.txt s21_17
+wrdata coax_short_s21.txt s21_short
 
 * Print the loss at 6 GHz, which is point 600 of the grid
 if abs(frequency[600] - 6g) gt 1
@@ -43,8 +55,10 @@ if abs(frequency[600] - 6g) gt 1
 end
 let loss14 = -db(s21[600])
 let loss17 = -db(s21_17[600])
+let loss_short = -db(s21_short[600])
 echo "loss_6g_db = $&loss14"
 echo "loss17_6g_db = $&loss17"
+echo "loss_short_6g_db = $&loss_short"
 
 * Run the pulse response
 tran 1p 7.5n 0 1p
@@ -80,5 +94,10 @@ end
 let tend = time[j] + (half - area[j])*(time[k] - time[j])/(area[k] - area[j])
 let delay = (tend - tsrc)/1n
 echo "delay_ns = $&delay"
+
+* Write the short cable's pulse from the same transient
+let vsrc = v(srcshortp, srcshortn)
+let vout = v(outshortp, outshortn)
+wrdata coax_short_pulse.txt vsrc vout
 .endc
 .end

@@ -11,6 +11,7 @@ PRE_UI = 10
 POST_UI = 30
 STEP = 0.25e-12
 TOP = 40e9
+CABLES = [("coax14", "s21", "pulse_error_pct"), ("coax_short", "s21_short", "pulse_short_error_pct")]
 
 
 class ChannelDataError(Exception):
@@ -123,16 +124,21 @@ def rms_error_pct(time, measured, grid, expected, pre=PRE_UI * UI, post=POST_UI 
     return 100.0 * math.sqrt(np.mean(difference**2)) / abs(expected[peak])
 
 
-def main(folder):
-    print(f"channel_pulse: reading S21 and pulse in {folder}")
-    frequency, s21 = read_s21(os.path.join(folder, "coax14_s21.txt"))
-    time, source, measured = read_pulse(os.path.join(folder, "coax14_pulse.txt"))
-
-    # Compare the transient with the inverse FFT
-    print(f"channel_pulse: inverse FFT over {len(frequency)} points to {frequency[-1] / 1e9:g} GHz")
+def pulse_error(folder, cable, vector):
+    """RMS error of one cable's transient pulse against the inverse FFT of its S21, in percent of the peak."""
+    frequency, s21 = read_s21(os.path.join(folder, f"{cable}_s21.txt"), vector)
+    time, source, measured = read_pulse(os.path.join(folder, f"{cable}_pulse.txt"))
     grid, expected = ifft_pulse(frequency, s21, time, source)
-    error = rms_error_pct(time, measured, grid, expected)
-    print(f"pulse_error_pct = {error:.4f}")
+    return rms_error_pct(time, measured, grid, expected)
+
+
+def main(folder):
+    print(f"channel_pulse: reading S21 and pulses in {folder}")
+    for cable, vector, figure in CABLES:
+        # Compare the transient with the inverse FFT
+        print(f"channel_pulse: {cable}, inverse FFT of its S21 against its transient")
+        error = pulse_error(folder, cable, vector)
+        print(f"{figure} = {error:.4f}")
 
 
 if __name__ == "__main__":

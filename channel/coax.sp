@@ -88,3 +88,9 @@ xn inn outn coax_side len=1 trim={trim}
 xp inp outp coax_side len=1.213 trim={trim}
 xn inn outn coax_side len=1.213 trim={trim}
 .ends
+
+* 0.35 m assembly, 5.00 dB at 6 GHz
+.subckt coax_short inp inn outp outn params: trim=0
+xp inp outp coax_side len=0.35 trim={trim}
+xn inn outn coax_side len=0.35 trim={trim}
+.ends

@@ -1,7 +1,7 @@
-"""Insertion loss of coax14 and coax17, written to doc/plots/channel_loss.png.
+"""Insertion loss of coax14, coax17 and coax_short, written to doc/plots/channel_loss.png.
 
 Usage: .venv/bin/python scripts/plot_channel_loss.py RUN_FOLDER [OUTPUT]
-RUN_FOLDER holds coax14_s21.txt and coax17_s21.txt from benches/channel.sp.
+RUN_FOLDER holds coax14_s21.txt, coax17_s21.txt and coax_short_s21.txt from benches/channel.sp.
 """
 
 import sys
@@ -19,12 +19,13 @@ from channel_pulse import ChannelDataError, read_s21  # noqa: E402
 
 TOP = 12e9
 MARK = 6e9
+CABLES = [("coax14", "s21"), ("coax17", "s21_17"), ("coax_short", "s21_short")]
 
 
 def main(folder, output):
-    # Read both cables
+    # Read the three cables
     curves = []
-    for name, vector in (("coax14", "s21"), ("coax17", "s21_17")):
+    for name, vector in CABLES:
         path = Path(folder) / f"{name}_s21.txt"
         print(f"plot_channel_loss: reading {path}")
         frequency, s21 = read_s21(path, vector)
@@ -43,12 +44,12 @@ def main(folder, output):
     axes.set_ylabel("insertion loss (dB)")
     axes.set_title("Channel insertion loss, 100 ohm differential")
     axes.grid(True, linewidth=0.5)
-    axes.legend(loc="lower right")
+    axes.legend(loc="upper left")
     figure.tight_layout()
 
     # Write the PNG
     output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=100)
+    figure.savefig(output, dpi=100, metadata={"Software": f"scripts/plot_channel_loss.py, Matplotlib {matplotlib.__version__}"})
     print(f"plot_channel_loss: wrote {output}")
 
 
