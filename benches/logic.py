@@ -31,6 +31,7 @@ CASES = [
     {"name": "reset", "kind": "reset"},
     {"name": "registers", "kind": "registers"},
     {"name": "cable_presets", "kind": "presets"},
+    {"name": "cable_unknown", "kind": "cable_unknown"},
     {"name": "ctle_lines", "kind": "ctle_lines"},
     {"name": "adapt_from_code0", "kind": "adapt", "start_code": 0},
     {"name": "adapt_from_code31", "kind": "adapt", "start_code": 31},

@@ -181,6 +181,8 @@ address name                 access reset     meaning
 0x18    CODES                r                [4:0] CTLE code, [7:5] swing code, [14:8] data slice phase code
 0x19    INTEGRATOR           r                clock loop integrator, signed, 1024 is one code a word
 0x1a    LOCK_CODE            r                [6:0] clock loop phase code
+0x1b    PRESET_SHORT         rw     0x010f    [4:0] CTLE start code, [10:8] swing start code, short assembly
+0x1c    CABLE                rw     0x0000    [1:0] cable whose preset is used, see below
 0x1f    SCRATCH              rw     0x0000    free for your use
 ======= ==================== ====== ========= ==================================================================
 
@@ -192,14 +194,14 @@ bit name        meaning
 0   run         1 runs the sequencer, 0 holds it in its reset state
 1   prbs31      1 checks PRBS31, 0 checks PRBS7
 2   video       1 enters video mode once ``ready`` is asserted
-3   preset17    1 takes the start codes from PRESET_17DB, 0 from PRESET_14DB
+3   (unused)    reads as 0, and the cable is selected in CABLE
 4   skip_adapt  1 skips adaptation, so the preset's codes are the fixed codes
 5   scan_start  1 starts an eye scan, write only, reads as 0
 6   reseed      1 seeds the checker again, write only, reads as 0
 === =========== =========================================================================================
 
 Note that a write of ``scan_start`` or ``reseed`` also writes bits 4:0. Write them together with the present mode
-bits (0x0021 starts a scan in PRBS7 mode with the 14 dB preset, for example).
+bits (0x0021 starts a scan in PRBS7 mode, for example).
 
 STATUS bits:
 
@@ -218,6 +220,7 @@ bit   name            meaning
 11    swing_pinned    swing loop settled against an end of its range
 12    scan_busy       eye scan running
 13    scan_done       eye scan finished
+14    cable_unknown   the last write to CABLE named no cable
 ===== =============== ===================================================================
 
 FLAGS bits stay set until you write a 1 to them or reset the logic:
@@ -290,14 +293,26 @@ clock loop keeps tracking it.
 Cable presets and fixed codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two presets hold the start codes of the two cable lengths: PRESET_14DB for the 14 dB cable and PRESET_17DB for the
-17 dB cable. Bits 4:0 of each hold the CTLE start code and bits 10:8 the swing start code. CONTROL bit 3
-(``preset17``) selects the 17 dB preset, and the loops load the selected start codes in the reset state.
+Three presets hold the start codes of the cables: PRESET_14DB for the 14 dB cable, PRESET_17DB for the 17 dB cable
+and PRESET_SHORT for the short assembly. Bits 4:0 of each hold the CTLE start code and bits 10:8 the swing start
+code. Bits 1:0 of CABLE select the preset, and the loops load the selected start codes in the reset state.
+
+===== ============== ============
+CABLE cable          preset
+===== ============== ============
+0     14 dB cable    PRESET_14DB
+1     17 dB cable    PRESET_17DB
+2     short assembly PRESET_SHORT
+===== ============== ============
 
 With adaptation on (``skip_adapt`` clear), the start codes only set where the loops begin. With CONTROL bit 4
 (``skip_adapt``) set, the sequencer goes from the offset state straight to lock, and the preset's codes are the fixed
-codes of the CTLE and the limiter swing. To run a cable of known loss without adaptation, write the preset's codes,
-set ``skip_adapt`` and the preset bit, and set ``run``. Both presets reset to 0x001f (CTLE code 31, swing code 0).
+codes of the CTLE and the limiter swing. To run a cable of known loss without adaptation, write CABLE and the
+preset's codes, set ``skip_adapt``, and set ``run``. The 14 dB and 17 dB presets reset to 0x001f (CTLE code 31,
+swing code 0) and PRESET_SHORT to 0x010f (CTLE code 15, swing code 1).
+
+A write of 3 to CABLE names no cable. It is stored as 0, so CABLE reads back 0 and the 14 dB preset is used, and it
+sets ``cable_unknown`` in STATUS. The bit stays set until a write names a cable or the logic is reset.
 
 Code overrides
 ~~~~~~~~~~~~~~

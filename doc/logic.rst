@@ -172,7 +172,7 @@ All registers are 16 bits. Unused bits read as 0.
 ======= ==================== ====== ========= ==================================================================
 address name                 access reset     fields
 ======= ==================== ====== ========= ==================================================================
-0x00    CONTROL              rw     0x0001    [0] run, [1] prbs31, [2] video, [3] preset17, [4] skip_adapt,
+0x00    CONTROL              rw     0x0001    [0] run, [1] prbs31, [2] video, [4] skip_adapt,
                                               [5] scan_start (write only), [6] reseed (write only)
 0x01    STATUS               r                see below
 0x02    FLAGS                r, w1c 0x0000    see below
@@ -200,15 +200,23 @@ address name                 access reset     fields
 0x18    CODES                r                [4:0] CTLE, [7:5] swing, [14:8] data slice phase
 0x19    INTEGRATOR           r                loop integrator, signed, 1024 = one code a word
 0x1a    LOCK_CODE            r                [6:0] loop phase code
+0x1b    PRESET_SHORT         rw     0x010f    [4:0] CTLE start code, [10:8] swing start code
+0x1c    CABLE                rw     0x0000    [1:0] cable: 0 14 dB, 1 17 dB, 2 short assembly
 0x1f    SCRATCH              rw     0x0000    free
 ======= ==================== ====== ========= ==================================================================
 
-Each cable has a preset, selected by ``preset17``. Its codes are the start codes of adaptation and, with
-``skip_adapt`` set, the fixed codes: the sequencer then goes from offset straight to lock, and the codes stay at the
-preset's or at their overrides. Both presets reset to the codes that adaptation settles on at tt on the model for
-their cable (CTLE 31, swing 0 in bench blocks at tt). With the present CTLE the best eye of both cables lies at
-code 31, the end of the range, so the two reset values are equal. Write the preset of your cable before setting
-``run`` when your channel differs.
+Each cable has a preset, and ``CABLE`` selects the one in use: ``PRESET_14DB`` for the 14 dB cable, ``PRESET_17DB``
+for the 17 dB cable and ``PRESET_SHORT`` for the short assembly. The preset's codes are the start codes of adaptation
+and, with ``skip_adapt`` set, the fixed codes: the sequencer then goes from offset straight to lock, and the codes
+stay at the preset's or at their overrides. The 14 dB and 17 dB presets reset to the codes that adaptation settles on
+at tt on the model for their cable (CTLE 31, swing 0 in bench blocks at tt). With the present CTLE the best eye of
+both cables lies at code 31, the end of the range, so the two reset values are equal. The short assembly's preset
+resets to CTLE code 15 and swing code 1, where adaptation from code 0 lands on it in bench blocks at tt (model,
+wire 1). Write ``CABLE`` and the preset of your cable before setting ``run`` when
+your channel differs.
+
+A write of 3 to ``CABLE`` names no cable. It is stored as 0, so ``CABLE`` reads back 0 and the 14 dB preset is used,
+and it sets ``cable_unknown`` in ``STATUS``. The bit stays set until a write names a cable or the logic is reset.
 
 STATUS bits:
 
@@ -227,6 +235,7 @@ bit name                meaning
 11  swing_pinned        swing loop settled against an end
 12  scan_busy           eye scan running
 13  scan_done           eye scan finished
+14  cable_unknown       the last write to ``CABLE`` named no cable
 === =================== ======================================================
 
 FLAGS bits are sticky until a 1 is written to them or until reset:
@@ -272,7 +281,12 @@ the model has no offset loop, the cases set ``OFFSET_WORDS`` to 64, and to end s
 case                passes when
 =================== =========================================================================================
 reset               no output bit is x or z eight words after reset
-registers           five registers read back what was written and a read-only register ignores a write
+registers           six registers read back what was written, ``CONTROL`` drops bit 3 and a read-only register
+                    ignores a write
+cable_presets       every preset reads back what was written, and with adaptation off each cable in ``CABLE``
+                    holds its own preset's codes
+cable_unknown       a write of 3 to ``CABLE`` reads back 0, sets ``cable_unknown`` and holds the 14 dB preset's
+                    codes, and a write that names a cable clears the bit
 ctle_lines          reset leaves the lines of the reset code in ``circuits/ctle_code_table.sp``, and while the
                     override slews the code 0 to 31 and back, every word shows the table's lines for its code
                     and every code step moves exactly one line

@@ -93,14 +93,30 @@ module rx_regs (
     localparam logic [5:0] CODES = 6'h18;
     localparam logic [5:0] INTEGRATOR = 6'h19;
     localparam logic [5:0] LOCK_CODE = 6'h1a;
+    localparam logic [5:0] PRESET_SHORT = 6'h1b;
+    localparam logic [5:0] CABLE = 6'h1c;
     localparam logic [5:0] SCRATCH = 6'h1f;
+
+    // Cable codes
+    localparam logic [1:0] CABLE_14DB = 2'd0;
+    localparam logic [1:0] CABLE_17DB = 2'd1;
+    localparam logic [1:0] CABLE_SHORT = 2'd2;
+    localparam logic [1:0] CABLE_NONE = 2'd3;
+
+    // Each cable's preset resets to the codes that adaptation settles on at tt on the model. With the present
+    // CTLE the best eye of the 14 dB and 17 dB cables lies at code 31, the end of the range.
+    localparam logic [15:0] PRESET_14DB_RESET = 16'h001f;
+    localparam logic [15:0] PRESET_17DB_RESET = 16'h001f;
+    localparam logic [15:0] PRESET_SHORT_RESET = 16'h010f;
 
     logic [15:0] control;
     logic [15:0] ctle_override_reg, swing_override_reg, pi_override_reg, loop_gains;
-    logic [15:0] preset14, preset17, scan_limit_reg, scratch;
+    logic [15:0] preset14, preset17, preset_short, scan_limit_reg, scratch;
+    logic [1:0]  cable;
+    logic        cable_unknown;
     logic [15:0] error_count;
     logic [16:0] error_sum;
-    logic        write_control, use_preset17;
+    logic        write_control;
 
     // Write the registers
     always_ff @(posedge clk or posedge rst) begin
@@ -116,16 +132,17 @@ module rx_regs (
             lock_timeout <= 16'd8192;
             check_timeout <= 16'd49152;
             transition_floor <= 8'd32;
-            // Each cable's preset resets to the codes that adaptation settles on at tt on the model. With the
-            // present CTLE the best eye of both cables lies at code 31, the end of the range.
-            preset14 <= 16'h001f;
-            preset17 <= 16'h001f;
+            preset14 <= PRESET_14DB_RESET;
+            preset17 <= PRESET_17DB_RESET;
+            preset_short <= PRESET_SHORT_RESET;
+            cable <= CABLE_14DB;
+            cable_unknown <= 1'b0;
             scan_limit_reg <= 16'd40;
             scan_words <= 16'd256;
             scratch <= '0;
         end else if (reg_write) begin
             case (reg_addr)
-                CONTROL: control <= reg_wdata & 16'h001f;
+                CONTROL: control <= reg_wdata & 16'h0017;
                 CTLE_OVERRIDE: ctle_override_reg <= reg_wdata & 16'h801f;
                 SWING_OVERRIDE: swing_override_reg <= reg_wdata & 16'h8007;
                 PI_OVERRIDE: pi_override_reg <= reg_wdata & 16'h807f;
@@ -138,6 +155,14 @@ module rx_regs (
                 TRANSITION_FLOOR: transition_floor <= reg_wdata[7:0];
                 PRESET_14DB: preset14 <= reg_wdata & 16'h071f;
                 PRESET_17DB: preset17 <= reg_wdata & 16'h071f;
+                PRESET_SHORT: preset_short <= reg_wdata & 16'h071f;
+
+                // Store a value that names no cable as the 14 dB cable, and flag it until a cable is named
+                CABLE: begin
+                    cable <= (reg_wdata[1:0] == CABLE_NONE) ? CABLE_14DB : reg_wdata[1:0];
+                    cable_unknown <= reg_wdata[1:0] == CABLE_NONE;
+                end
+
                 SCAN_LIMIT: scan_limit_reg <= reg_wdata & 16'h003f;
                 SCAN_WORDS: scan_words <= reg_wdata;
                 SCRATCH: scratch <= reg_wdata;
@@ -152,7 +177,6 @@ module rx_regs (
         run = control[0];
         use_prbs31 = control[1];
         video_request = control[2];
-        use_preset17 = control[3];
         skip_adapt = control[4];
         scan_start = write_control && reg_wdata[5];
         reseed = write_control && reg_wdata[6];
@@ -165,8 +189,11 @@ module rx_regs (
         pi_override_code = pi_override_reg[6:0];
         proportional_shift = loop_gains[3:0];
         integral_shift = loop_gains[7:4];
-        ctle_start = use_preset17 ? preset17[4:0] : preset14[4:0];
-        swing_start = use_preset17 ? preset17[10:8] : preset14[10:8];
+        case (cable)
+            CABLE_17DB: {swing_start, ctle_start} = {preset17[10:8], preset17[4:0]};
+            CABLE_SHORT: {swing_start, ctle_start} = {preset_short[10:8], preset_short[4:0]};
+            default: {swing_start, ctle_start} = {preset14[10:8], preset14[4:0]};
+        endcase
         scan_limit = scan_limit_reg[5:0];
         error_sum = {1'b0, error_count} + 17'(errors);
     end
@@ -188,9 +215,9 @@ module rx_regs (
         end else begin
             case (reg_addr)
                 CONTROL: reg_rdata <= control;
-                STATUS: reg_rdata <= {2'b00, scan_done, scan_busy, swing_pinned, ctle_pinned, swing_settled,
-                                      ctle_settled, video_active, synced, cdr_locked, beyond_reach, ready,
-                                      state_code};
+                STATUS: reg_rdata <= {1'b0, cable_unknown, scan_done, scan_busy, swing_pinned, ctle_pinned,
+                                      swing_settled, ctle_settled, video_active, synced, cdr_locked, beyond_reach,
+                                      ready, state_code};
                 FLAGS: reg_rdata <= {8'd0, flags};
                 CTLE_OVERRIDE: reg_rdata <= ctle_override_reg;
                 SWING_OVERRIDE: reg_rdata <= swing_override_reg;
@@ -216,6 +243,8 @@ module rx_regs (
                 CODES: reg_rdata <= {1'b0, data_code, swing_code, ctle_code};
                 INTEGRATOR: reg_rdata <= 16'(integrator);
                 LOCK_CODE: reg_rdata <= {9'd0, lock_code};
+                PRESET_SHORT: reg_rdata <= preset_short;
+                CABLE: reg_rdata <= {14'd0, cable};
                 SCRATCH: reg_rdata <= scratch;
                 default: reg_rdata <= '0;
             endcase

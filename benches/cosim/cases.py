@@ -27,6 +27,10 @@ CODE_TOLERANCE = 2
 # The model has no offset loop to settle, and failing cases end sooner with shorter time-outs
 QUICK = ((reg.OFFSET_WORDS, 64), (reg.LOCK_TIMEOUT, 4096), (reg.CHECK_TIMEOUT, 16384))
 
+# Unlike CTLE and swing codes for the presets, none at a reset value, so that a swapped or ignored selection shows
+UNLIKE_PRESETS = {"14": (9, 2), "17": (21, 5), "short": (4, 6)}
+UNNAMED_CABLE = 3
+
 
 def model_for(case):
     if "params_path" in case:
@@ -53,13 +57,11 @@ def control_bits(case):
         control |= reg.VIDEO
     if case.get("skip_adapt"):
         control |= reg.SKIP_ADAPT
-    if case.get("preset17"):
-        control |= reg.PRESET17
     return control
 
 
 async def bring_up(lane, case, start_code):
-    await lane.configure(control_bits(case), start_code=start_code, settings=QUICK)
+    await lane.configure(control_bits(case), start_code=start_code, settings=QUICK, cable=case.get("cable", "14"))
     await lane.bring_up(case.get("max_words", 40000))
     status = await lane.status()
     flags = await lane.read(reg.FLAGS)
@@ -87,11 +89,18 @@ async def case_registers(lane, case, unknown):
     await lane.write(reg.CONTROL, 0)
     mismatches = []
     for address, data in ((reg.SCRATCH, 0xA5C3), (reg.SCRATCH, 0x5A3C), (reg.PHASE_WORDS, 300),
-                          (reg.LOOP_GAINS, 0x00A3), (reg.PRESET_17DB, 0x031F)):
+                          (reg.LOOP_GAINS, 0x00A3), (reg.PRESET_17DB, 0x031F), (reg.PRESET_SHORT, 0x0614),
+                          (reg.CABLE, reg.CABLE_SHORT)):
         await lane.write(address, data)
         back = await lane.read(address)
         if back != data:
             mismatches.append(f"{address:#04x}: wrote {data:#06x}, read {back:#06x}")
+
+    # Check that CONTROL drops its spare bit 3
+    await lane.write(reg.CONTROL, 1 << 3)
+    back = await lane.read(reg.CONTROL)
+    if back:
+        mismatches.append(f"CONTROL: wrote 0x0008, read {back:#06x}")
 
     # A read-only register keeps its value. The codes slew one step a word to the preset after reset, so
     # let them settle first.
@@ -103,19 +112,71 @@ async def case_registers(lane, case, unknown):
     return {"passed": not mismatches, "message": "; ".join(mismatches) or "all registers read back"}
 
 
-async def case_presets(lane, case, unknown):
-    # Give the presets unlike codes, so that a swapped or ignored selection shows
-    presets = {reg.PRESET_14DB: (9, 2), reg.PRESET_17DB: (21, 5)}
-    for address, (ctle, swing) in presets.items():
-        await lane.write(address, (swing << 8) | ctle)
+async def write_presets(lane):
+    """Write UNLIKE_PRESETS and return a problem for each preset that does not read back."""
     problems = []
-    for control, address in ((reg.SKIP_ADAPT | reg.PRESET17, reg.PRESET_17DB), (reg.SKIP_ADAPT, reg.PRESET_14DB)):
-        await lane.configure(control, settings=QUICK)
+    for cable, (ctle, swing) in UNLIKE_PRESETS.items():
+        data = (swing << 8) | ctle
+        await lane.write(reg.PRESETS[cable], data)
+        back = await lane.read(reg.PRESETS[cable])
+        if back != data:
+            problems.append(f"{cable} preset: wrote {data:#06x}, read {back:#06x}")
+    return problems
+
+
+async def case_presets(lane, case, unknown):
+    await lane.write(reg.CONTROL, 0)
+    problems = await write_presets(lane)
+
+    # Run each cable with adaptation off, the 14 dB cable last so that it follows another
+    for cable in ("17", "short", "14"):
+        await lane.configure(reg.SKIP_ADAPT, settings=QUICK, cable=cable)
         await lane.run_words(case.get("settle_words", 256))
         ctle, swing, _ = lane.codes
-        if (ctle, swing) != presets[address]:
-            problems.append(f"control {control:#04x}: codes {ctle}, {swing} against the preset's {presets[address]}")
-    return {"passed": not problems, "message": "; ".join(problems) or "each preset's codes held with adaptation off"}
+        if (ctle, swing) != UNLIKE_PRESETS[cable]:
+            problems.append(f"cable {cable}: codes {ctle}, {swing} against the preset's {UNLIKE_PRESETS[cable]}")
+        selected = await lane.read(reg.CABLE)
+        if selected != reg.CABLES[cable]:
+            problems.append(f"cable {cable}: CABLE read {selected}")
+    return {"passed": not problems,
+            "message": "; ".join(problems) or "every preset read back and its codes held with adaptation off"}
+
+
+async def case_cable_unknown(lane, case, unknown):
+    await lane.write(reg.CONTROL, 0)
+    problems = await write_presets(lane)
+
+    # Name the 17 dB cable, then write the value that names none
+    await lane.write(reg.CABLE, reg.CABLE_17DB)
+    await lane.write(reg.CABLE, UNNAMED_CABLE)
+    selected = await lane.read(reg.CABLE)
+    if selected != reg.CABLE_14DB:
+        problems.append(f"CABLE read {selected} after a write of {UNNAMED_CABLE}")
+    if not await lane.status() & reg.CABLE_UNKNOWN:
+        problems.append("cable_unknown clear after the write")
+
+    # Run with adaptation off on the stored cable
+    for address, data in QUICK:
+        await lane.write(address, data)
+    await lane.write(reg.FLAGS, 0xFF)
+    await lane.write(reg.CONTROL, reg.SKIP_ADAPT | reg.RUN)
+    await lane.run_words(case.get("settle_words", 256))
+    ctle, swing, _ = lane.codes
+    if (ctle, swing) != UNLIKE_PRESETS["14"]:
+        problems.append(f"codes {ctle}, {swing} against the 14 dB preset's {UNLIKE_PRESETS['14']}")
+    if not await lane.status() & reg.CABLE_UNKNOWN:
+        problems.append("cable_unknown cleared while running")
+
+    # Name a cable again
+    await lane.write(reg.CABLE, reg.CABLE_SHORT)
+    if await lane.status() & reg.CABLE_UNKNOWN:
+        problems.append("cable_unknown still set after the short assembly was named")
+    selected = await lane.read(reg.CABLE)
+    if selected != reg.CABLE_SHORT:
+        problems.append(f"CABLE read {selected} after naming the short assembly")
+    return {"passed": not problems,
+            "message": "; ".join(problems) or f"a write of {UNNAMED_CABLE} read back as the 14 dB cable, ran its "
+                                               "preset and set cable_unknown until a cable was named"}
 
 
 def line_word(levels):
@@ -190,7 +251,8 @@ async def case_adapt(lane, case, unknown):
 
 async def case_swing_freeze(lane, case, unknown):
     adapt = lane.logic.adapt
-    await lane.configure(control_bits(case), start_code=case["start_code"], settings=QUICK)
+    await lane.configure(control_bits(case), start_code=case["start_code"], settings=QUICK,
+                         cable=case.get("cable", "14"))
 
     # Run to the swing freeze
     start = lane.words
@@ -408,7 +470,8 @@ async def case_train(lane, case, unknown):
     return result
 
 
-KINDS = {"reset": case_reset, "registers": case_registers, "presets": case_presets, "ctle_lines": case_ctle_lines,
+KINDS = {"reset": case_reset, "registers": case_registers, "presets": case_presets,
+         "cable_unknown": case_cable_unknown, "ctle_lines": case_ctle_lines,
          "adapt": case_adapt, "swing_freeze": case_swing_freeze, "no_lock": case_no_lock, "lock": case_lock,
          "eyescan": case_eyescan,
          "errors": case_errors, "aligned": case_aligned, "train": case_train}

@@ -99,13 +99,13 @@ class Lane:
         dut.stream.value = first | second << 16
 
         # Answer a detector latch with the decision for the codes it saw. The rectifiers average the
-        # dithered swing code, so the model is given its mean since the last decision.
+        # dithered swing code, so the model is given its mean since the last decision, unrounded.
         if det_az:
             self.swap_first = det_swap
         self.swing_sum += swing
         self.swing_words += 1
         if det_clk and not self.last_det_clk:
-            mean_swing = int(self.swing_sum / self.swing_words + 0.5)
+            mean_swing = self.swing_sum / self.swing_words
             hp, lp = self.model.detector(ctle, mean_swing, self.swap_first)
             self.swing_sum = self.swing_words = 0
             dut.det_hp.value = int(hp)
@@ -145,12 +145,12 @@ class Lane:
         await self.run_words(2)
         return self.value("reg_rdata")
 
-    async def configure(self, control, start_code=None, swing_start=4, settings=()):
-        """Stop bring-up, load the settings, then start it again with the control bits given."""
+    async def configure(self, control, start_code=None, swing_start=4, settings=(), cable="14"):
+        """Stop bring-up, select the cable, load the settings, then start it again with the control bits given."""
         await self.write(reg.CONTROL, 0)
+        await self.write(reg.CABLE, reg.CABLES[cable])
         if start_code is not None:
-            preset = reg.PRESET_17DB if control & reg.PRESET17 else reg.PRESET_14DB
-            await self.write(preset, (swing_start << 8) | start_code)
+            await self.write(reg.PRESETS[cable], (swing_start << 8) | start_code)
         for address, data in settings:
             await self.write(address, data)
         await self.write(reg.FLAGS, 0xFF)
