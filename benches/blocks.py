@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Block runs for the link model
 
+import json
 import time
 
 import numpy as np
@@ -76,34 +77,27 @@ LIMITER = ("xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibi
 # cable, pads and CTLE at every code; the limiter's small-signal response
 
 def ac_responses(setup, swing_code):
-    log("AC of both cables, the CTLE at every code and the limiter")
+    log("AC of the three cables, the CTLE at every code and the limiter")
     lines = setup.prologue("blocks: AC of cables, CTLE and limiter", ["ctle", "la"])
     lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
     lines += transmitter_lines(ac=True) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
     lines += ctle_therm_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
 
-    # the 17 dB cable into a second CTLE with its own bias, loaded by a limiter stage
-    lines += ["vtx17p tx17p_s 0 dc 0 ac 0.5", "vtx17n tx17n_s 0 dc 0 ac 0.5 180",
-              "rtx17p tx17p_s tx17p 50", "rtx17n tx17n_s tx17n 50", "ctx17p tx17p 0 150f", "ctx17n tx17n 0 150f",
-              "cac17p tx17p ch17p 100n", "cac17n tx17n ch17n 100n", "xcable17 ch17p ch17n pad17p pad17n coax17",
-              f"iref17_src vdd iref17 {IREF}", f"riref17_src vdd iref17 {IREF_SOURCE_OHM}",
-              "xbias17 iref17 " + " ".join(f"{name}_17" for name in BIAS_OUTPUTS) + " vdd vss bias"]
-    lines += ctle_instance("17", "pad17p", "pad17n", "ctle17p", "ctle17n", "_17")
-    lines += ["xload17 ctle17p ctle17n load17p load17n ibias_la1_17 vdd vss la_stage"]
-    for name in BIAS_OUTPUTS:
-        if not name.startswith(("ibias_ctle", "ibias_mil", "ibias_la1")):
-            lines.append(f"nload_{name}_17 {name}_17 {name}_17 vss vss nmos_slvt l=20n nfin=2 nf=1 "
-                         "asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7")
+    # the 17 dB cable and the short assembly, each into a CTLE with its own bias, loaded by a limiter stage
+    for tag, subcircuit in OTHER_CABLES:
+        lines += other_cable_lines(tag, subcircuit)
 
     # A dense linear sweep finds the cable delay, and a log sweep covers the rest with the delay taken out.
     control = [".control", "set wr_singlescale", "option numdgt=8",
                f"ac lin {DENSE_POINTS} {FREQ_STEP} {DENSE_POINTS * FREQ_STEP}",
-               "wrdata pad14_dense.txt real(v(padp)-v(padn)) imag(v(padp)-v(padn))",
-               "wrdata pad17_dense.txt real(v(pad17p)-v(pad17n)) imag(v(pad17p)-v(pad17n))",
-               f"ac dec 100 {DENSE_POINTS * FREQ_STEP} {FREQ_POINTS * FREQ_STEP}",
-               "wrdata pad14_sparse.txt real(v(padp)-v(padn)) imag(v(padp)-v(padn))",
-               "wrdata pad17_sparse.txt real(v(pad17p)-v(pad17n)) imag(v(pad17p)-v(pad17n))",
-               "echo lane-done", ".endc"]
+               "wrdata pad14_dense.txt real(v(padp)-v(padn)) imag(v(padp)-v(padn))"]
+    control += [f"wrdata pad{tag}_dense.txt real(v(pad{tag}p)-v(pad{tag}n)) imag(v(pad{tag}p)-v(pad{tag}n))"
+                for tag, _ in OTHER_CABLES]
+    control += [f"ac dec 100 {DENSE_POINTS * FREQ_STEP} {FREQ_POINTS * FREQ_STEP}",
+                "wrdata pad14_sparse.txt real(v(padp)-v(padn)) imag(v(padp)-v(padn))"]
+    control += [f"wrdata pad{tag}_sparse.txt real(v(pad{tag}p)-v(pad{tag}n)) imag(v(pad{tag}p)-v(pad{tag}n))"
+                for tag, _ in OTHER_CABLES]
+    control += ["echo lane-done", ".endc"]
     cpu = run_ngspice(setup, "blocks_cable_ac", lines + control)
 
     # The CTLE's response over its own input does not depend on what drives the pad, so the code
@@ -130,13 +124,37 @@ def ac_responses(setup, swing_code):
     freq = frequency_grid()
     pad14 = cable_on_grid(setup.folder, "pad14", freq)
     pad17 = cable_on_grid(setup.folder, "pad17", freq)
+    pad_short = cable_on_grid(setup.folder, "pad_short", freq)
     ctle = np.empty((CODES, FREQ_POINTS), dtype=complex)
     for code in range(CODES):
         f_code, response = read_complex(setup.folder / f"ctle_ac_{code}.txt")
         ctle[code] = on_grid(f_code, response, freq)
     f_limiter, limiter = read_complex(setup.folder / "limiter_ac.txt")
-    return {"freq": freq, "pad14": pad14, "pad17": pad17, "ctle": ctle,
+    return {"freq": freq, "pad14": pad14, "pad17": pad17, "pad_short": pad_short, "ctle": ctle,
             "limiter_freq": f_limiter, "limiter_ac": limiter}, cpu
+
+
+OTHER_CABLES = [("17", "coax17"), ("_short", "coax_short")]
+
+
+def other_cable_lines(tag, subcircuit):
+    # a cable other than the 14 dB one, into a CTLE with its own bias, loaded by a limiter stage
+    lines = [f"vtx{tag}p tx{tag}p_s 0 dc 0 ac 0.5", f"vtx{tag}n tx{tag}n_s 0 dc 0 ac 0.5 180",
+             f"rtx{tag}p tx{tag}p_s tx{tag}p 50", f"rtx{tag}n tx{tag}n_s tx{tag}n 50",
+             f"ctx{tag}p tx{tag}p 0 150f", f"ctx{tag}n tx{tag}n 0 150f",
+             f"cac{tag}p tx{tag}p ch{tag}p 100n", f"cac{tag}n tx{tag}n ch{tag}n 100n",
+             f"xcable{tag} ch{tag}p ch{tag}n pad{tag}p pad{tag}n {subcircuit}",
+             f"iref{tag}_src vdd iref{tag} {IREF}", f"riref{tag}_src vdd iref{tag} {IREF_SOURCE_OHM}",
+             f"xbias{tag} iref{tag} " + " ".join(f"{name}_{tag.lstrip('_')}" for name in BIAS_OUTPUTS)
+             + " vdd vss bias"]
+    suffix = "_" + tag.lstrip("_")
+    lines += ctle_instance(tag.lstrip("_"), f"pad{tag}p", f"pad{tag}n", f"ctle{tag}p", f"ctle{tag}n", suffix)
+    lines += [f"xload{tag} ctle{tag}p ctle{tag}n load{tag}p load{tag}n ibias_la1{suffix} vdd vss la_stage"]
+    for name in BIAS_OUTPUTS:
+        if not name.startswith(("ibias_ctle", "ibias_mil", "ibias_la1")):
+            lines.append(f"nload_{name}{suffix} {name}{suffix} {name}{suffix} vss vss nmos_slvt l=20n nfin=2 nf=1 "
+                         "asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7")
+    return lines
 
 
 def cable_on_grid(folder, name, freq):
@@ -463,13 +481,25 @@ def ac_and_transient(setup, swing_code):
 
     # flight time from the code-0 pulse, for the length of the transient run
     ac = runs["ac"]
-    t, pulse = channel.pulse_response(ac["freq"], ac["pad14"] * ac["ctle"][0], 2 * TX_EMF)
-    setup.flight_estimate = float(t[np.argmax(pulse)])
+    setup.flight_estimate = cable_flight(ac["freq"], ac["pad14"], ac["ctle"][0])
 
     pattern = bits.prbs7(2 * TRANSIENT_BITS + int(setup.flight_estimate / UI) + 16)
     runs["ctle_tran"], spent = ctle_transient(setup, pattern, swing_code)
     runs["ctle_tran"]["pattern"] = pattern
     return runs, cpu + spent
+
+
+def cable_flight(freq, pad, ctle_response):
+    # peak of the CTLE-output pulse through the cable that the transient runs through
+    t, pulse = channel.pulse_response(freq, pad * ctle_response, 2 * TX_EMF)
+    return float(t[np.argmax(pulse)])
+
+
+def transient_codes(tran):
+    # each code's part of the transient, the second from a little before its switch
+    t = tran["t"]
+    for code, keep in zip(TRANSIENT_CODES, (t < tran["switch"], t > tran["switch"] - TRANSIENT_LEAD)):
+        yield code, t[keep] - t[keep][0], tran["pad"][keep], tran["ctle"][keep]
 
 
 # the model's parameters from this corner's runs
@@ -482,11 +512,12 @@ def fit_params(setup, runs):
     freq = ac["freq"]
 
     # large-signal factor at the two transient codes, straight in code between them
-    tran = runs["ctle_tran"]
-    t, pad, out = tran["t"], tran["pad"], tran["ctle"]
     scales = []
-    for code, keep in zip(TRANSIENT_CODES, (t < tran["switch"], t > tran["switch"] - TRANSIENT_LEAD)):
-        scales.append(fit.ctle_scale(t[keep] - t[keep][0], pad[keep], out[keep], freq, ac["ctle"][code]))
+    for code, t, pad, out in transient_codes(runs["ctle_tran"]):
+        try:
+            scales.append(fit.ctle_scale(t, pad, out, freq, ac["ctle"][code]))
+        except fit.FitError as error:
+            raise SystemExit(f"blocks: the CTLE transient at code {code} cannot be fitted: {error}")
     ctle_scale = np.interp(np.arange(CODES), TRANSIENT_CODES, scales)
 
     # limiter from its small-signal response, swing per code, delay
@@ -502,7 +533,8 @@ def fit_params(setup, runs):
     detector = runs["detector"]
     sign = np.sign(detector["rectifier_gain"])
     params = LinkParams(
-        corner=setup.corner, freq=freq, pad14=ac["pad14"], pad17=ac["pad17"], ctle=ac["ctle"],
+        corner=setup.corner, freq=freq, pad14=ac["pad14"], pad17=ac["pad17"], pad_short=ac["pad_short"],
+        ctle=ac["ctle"],
         ctle_scale=ctle_scale, limiter_gain=limiter_gain, limiter_pole_hz=limiter_pole,
         limiter_swing=runs["limiter_swing"], limiter_delay=runs["limiter_delay"],
         hp_filter=detector["hp_filter"], lp_filter=detector["lp_filter"],
@@ -662,7 +694,8 @@ def detector_direction(setup, params, best, swing_code):
 TRAIN_WORDS = 40000
 # The 17 dB cable starts from its own preset at the reset value, which no start code overwrites
 TRAINS = [("from0", 0, 0.0, "14"), ("from31", 31, 0.0, "14"), ("plus300", 0, 300.0, "14"),
-          ("minus300", 0, -300.0, "14"), ("cable17", None, 0.0, "17")]
+          ("minus300", 0, -300.0, "14"), ("cable17", None, 0.0, "17"), ("short_from0", 0, 0.0, "short"),
+          ("short_from31", 31, 0.0, "short")]
 MODEL_BITS = 1_000_000
 SKIP_BITS = 256
 JITTER_RMS = 1e-12
@@ -673,7 +706,7 @@ def train(setup, params_path, trains):
     from cosim import runner
 
     cases = [{"name": f"train_{name}", "kind": "train", "params_path": str(params_path), "start_code": start,
-              "preset17": cable == "17", "ppm": ppm, "cable": cable, "max_words": TRAIN_WORDS}
+              "ppm": ppm, "cable": cable, "max_words": TRAIN_WORDS}
              for name, start, ppm, cable in trains]
     log(f"logic in Icarus around the model: {', '.join(name for name, *_ in trains)}")
     results = runner.run_cases(setup.folder / "rtl_build", cases, setup.folder / "train.cases.json",
@@ -690,15 +723,14 @@ def train(setup, params_path, trains):
     return trained
 
 
-def model_figures(setup, params, trained):
-    from linkmodel import stats
+def adaptation_figures(params, trained):
+    """Adaptation from codes 0 and 31 on the 14 dB cable against its best eye."""
     from linkmodel.lane import LaneModel
 
     figures = {}
     model = LaneModel(params)
     best = model.best_code()
     figures["best_code"] = best
-    figures["best_code_17db"] = LaneModel(params, cable="17").best_code()
     balance_ctle, balance_swing = model.balance_codes(trained["from0"]["swing_code"])
     figures["balance_code"] = balance_ctle
     for name in ("from0", "from31"):
@@ -714,9 +746,16 @@ def model_figures(setup, params, trained):
             raise SystemExit(f"blocks: adaptation {name} did not settle within {TRAIN_WORDS} words")
         words.append(trained[name]["adapt_words"])
     figures["adapt_words"] = max(words)
+    figures["ctle_low_band_mvppd"] = low_band_ppd(model, trained["from0"]["ctle_code"]) * 1e3
+    return figures
 
-    # statistical opening at each frequency offset, from the CDR's phase histogram
+
+def opening_figures(setup, params, trained):
+    """Statistical opening at each frequency offset, from the CDR's phase histogram."""
+    from linkmodel import stats
+
     # A lane that never locked at an offset has no opening there.
+    figures = {}
     openings = []
     for name in ("plus300", "minus300"):
         outcome = trained[name]
@@ -734,6 +773,15 @@ def model_figures(setup, params, trained):
         histograms = {300: trained["plus300"]["histogram"], -300: trained["minus300"]["histogram"]}
         stats.save_phase_histograms(setup.folder / "phase_histograms.json", trained["plus300"]["ctle_code"],
                                     trained["plus300"]["swing_code"], histograms)
+    return figures
+
+
+def model_figures(setup, params, trained):
+    from linkmodel.lane import LaneModel
+
+    figures = adaptation_figures(params, trained)
+    figures.update(opening_figures(setup, params, trained))
+    figures["best_code_17db"] = LaneModel(params, cable="17").best_code()
     for name in ("from0", "from31", "cable17"):
         if not trained[name]["ready"]:
             log(f"{name} never reached ready")
@@ -757,6 +805,59 @@ def model_figures(setup, params, trained):
     if outcome["adapt_words"] is not None:
         figures["cable17_adapt_words"] = outcome["adapt_words"]
     figures["model_bits_per_cpu_s"] = received.size / max(spent, 1e-9)
+    figures.update(short_assembly_figures(setup, params, trained))
+    return figures
+
+
+def low_band_ppd(model, ctle_code):
+    # The limiter swing whose low-pass power the CTLE output's matches, scaled from the smallest swing
+    ctle_lp = model.band_powers(ctle_code, 0)[2]
+    limiter_lp = model.band_powers(ctle_code, 0)[3]
+    return float(model.params.limiter_swing[0] * np.sqrt(ctle_lp / limiter_lp))
+
+
+def short_assembly_figures(setup, params, trained):
+    """Adaptation on the short assembly against its balance and its eye against code."""
+    from linkmodel.lane import LaneModel
+
+    model = LaneModel(params, cable="short")
+    eyes = model.eye_heights()
+    best = int(np.argmax(eyes))
+    balance_ctle, balance_swing = model.balance_codes(None)
+    log(f"short assembly: eye against code (mV) {' '.join(f'{eye * 1e3:.1f}' for eye in eyes)}")
+    log(f"short assembly: best eye at code {best}, balance at CTLE code {balance_ctle} and swing {balance_swing:.2f}")
+    figures = {"short_best_code": best, "short_best_eye_mv": eyes[best] * 1e3, "short_balance_code": balance_ctle,
+               "short_balance_swing": balance_swing}
+    shares = []
+    words = []
+    for name in ("from0", "from31"):
+        outcome = trained[f"short_{name}"]
+        code = outcome["ctle_code"]
+        if outcome["adapt_words"] is None:
+            raise SystemExit(f"blocks: adaptation short_{name} did not settle within {TRAIN_WORDS} words")
+        words.append(outcome["adapt_words"])
+        share = 100.0 * eyes[code] / eyes[best]
+        shares.append(share)
+        figures[f"short_{name}_ctle_code"] = code
+        figures[f"short_{name}_swing_code"] = outcome["swing_code"]
+        figures[f"short_{name}_balance_error"] = abs(code - balance_ctle)
+        figures[f"short_{name}_best_distance"] = abs(code - best)
+        figures[f"short_{name}_eye_share_pct"] = share
+        figures[f"short_{name}_low_band_mvppd"] = low_band_ppd(model, code) * 1e3
+        log(f"short_{name}: landed at CTLE code {code}, swing {outcome['swing_code']}, after "
+            f"{outcome['adapt_words']} words, {abs(code - balance_ctle)} codes from the balance and "
+            f"{abs(code - best)} from the best eye, whose {share:.1f} % it keeps")
+    swings = [trained[f"short_{name}"]["swing_code"] for name in ("from0", "from31")]
+    figures["short_adapt_words"] = max(words)
+    figures["short_eye_share_pct"] = min(shares)
+    figures["short_swing_code_min"] = min(swings)
+    figures["short_swing_code_max"] = max(swings)
+
+    # the eye against code of all three cables, for the plot
+    curves = {"short": eyes.tolist()}
+    for cable in ("14", "17"):
+        curves[cable] = LaneModel(params, cable=cable).eye_heights().tolist()
+    (setup.folder / "eye_against_code.json").write_text(json.dumps({"corner": setup.corner, "eye_v": curves}))
     return figures
 
 

@@ -11,6 +11,7 @@ BASELINE_HALF_WIDTH = 1e-9
 
 # Bench coax per metre of length
 LENGTH_17 = 1.213
+LENGTH_SHORT = 0.35
 DELAY_PER_METRE = 4.6e-9
 SKIN_KNEE_HZ = 3.44e6
 SKIN_SHARE = 0.9

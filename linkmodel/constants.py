@@ -14,6 +14,9 @@ TX_START = 100e-12
 TX_EDGE = 20e-12
 CLOCK_START = 7.5e-12
 
+# Cables by name: the 1 m assembly (14 dB at 6 GHz), the 1.213 m one (17 dB) and the short assembly
+CABLES = ("14", "17", "short")
+
 # Code counts
 CTLE_CODES = 32
 SWING_CODES = 8

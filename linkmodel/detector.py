@@ -73,12 +73,43 @@ def periodic_signals(params, ctle_code, swing_code, symbols, cable="14"):
     return step, ctle_out, limiter_out
 
 
-def band_powers(params, ctle_code, swing_code, symbols, cable="14"):
-    # Mean squares after each band filter: (ctle_hp, limiter_hp, ctle_lp, limiter_lp)
+def code_powers(params, ctle_code, swing_code, symbols, cable="14"):
+    # Mean squares after each band filter at a whole swing code: (ctle_hp, limiter_hp, ctle_lp, limiter_lp)
     step, ctle_out, limiter_out = periodic_signals(params, ctle_code, swing_code, symbols, cable)
     return tuple(filtered_power(signal, step, params.freq, band_filter)
                  for band_filter in (params.hp_filter, params.lp_filter)
                  for signal in (ctle_out, limiter_out))
+
+
+def swing_mix(swing):
+    """The two whole swing codes around a mean swing and the share of time at the upper one.
+
+    The logic dithers the swing's last bit, so a window's mean lies between two codes. The rectifiers
+    average power, so a band's power is the duty-weighted mean of its powers at the two codes.
+    """
+    swing = float(swing)
+    if not (math.isfinite(swing) and 0.0 <= swing <= SWING_CODES - 1):
+        raise ValueError(f"mean swing {swing} lies outside swing codes 0 to {SWING_CODES - 1}")
+    low = min(int(math.floor(swing)), SWING_CODES - 2)
+    return low, low + 1, swing - low
+
+
+def mix_powers(low_powers, high_powers, duty):
+    return tuple((1.0 - duty) * low + duty * high for low, high in zip(low_powers, high_powers))
+
+
+def band_powers(params, ctle_code, swing, symbols, cable="14", powers=None):
+    """Mean squares after each band filter at a mean swing: (ctle_hp, limiter_hp, ctle_lp, limiter_lp).
+
+    powers(ctle_code, swing_code), when given, returns the powers at a whole code (a cache).
+    """
+    low, high, duty = swing_mix(swing)
+    at_code = powers or (lambda code, whole: code_powers(params, code, whole, symbols, cable))
+    if duty == 0.0:
+        return tuple(at_code(ctle_code, low))
+    if duty == 1.0:
+        return tuple(at_code(ctle_code, high))
+    return mix_powers(at_code(ctle_code, low), at_code(ctle_code, high), duty)
 
 
 def settle(start, target, duration, tau):
@@ -99,28 +130,40 @@ def two_phase(difference, state, duration, tau, offset):
     return int(az - swapped + offset > 0), swapped
 
 
-def balance_codes(params, swing_code, symbols, cable="14"):
-    """CTLE code where the high-pass decision changes sign, and swing code where the low-pass one does.
+SWING_SEARCH_STEP = 0.25     # the logic's swing level moves in quarter codes
 
-    Noise-free and offset-free. The swing code is found at the CTLE balance code. With swing_code
-    None, both are searched in turn until they stop moving.
+
+def balance_codes(params, swing, symbols, cable="14"):
+    """CTLE code where the high-pass decision changes sign, and mean swing where the low-pass one does.
+
+    Noise-free and offset-free. The swing is searched on quarter codes at the CTLE balance code. With
+    swing None, both are searched in turn until they stop moving.
     """
-    swing = SWING_CODES // 2 if swing_code is None else int(swing_code)
+    cache = {}
+
+    def powers(code, whole):
+        if (code, whole) not in cache:
+            cache[(code, whole)] = code_powers(params, code, whole, symbols, cable)
+        return cache[(code, whole)]
+
+    candidates = SWING_SEARCH_STEP * np.arange(int(round((SWING_CODES - 1) / SWING_SEARCH_STEP)) + 1)
+    current = SWING_CODES // 2 if swing is None else float(swing)
     found = None
-    for _ in range(4 if swing_code is None else 1):
+    for _ in range(4 if swing is None else 1):
         # High-pass balance over the CTLE codes
-        high = [np.subtract(*band_powers(params, code, swing, symbols, cable)[:2]) for code in range(CTLE_CODES)]
+        high = [np.subtract(*band_powers(params, code, current, symbols, cable, powers)[:2])
+                for code in range(CTLE_CODES)]
         code = crossing_code(high)
 
-        # Low-pass balance over the swing codes at that CTLE code
-        low = [np.subtract(*band_powers(params, code, candidate, symbols, cable)[3:1:-1])
-               for candidate in range(SWING_CODES)]
-        result = (code, crossing_code(low))
+        # Low-pass balance over the quarter-code swings at that CTLE code
+        low = [np.subtract(*band_powers(params, code, candidate, symbols, cable, powers)[3:1:-1])
+               for candidate in candidates]
+        result = (code, float(candidates[crossing_code(low)]))
         if result == found:
             break
         found = result
-        if swing_code is None:
-            swing = found[1]
+        if swing is None:
+            current = found[1]
     return found
 
 

@@ -10,7 +10,7 @@ from measure.bits import prbs7
 from measure.eye import eye_opening
 
 from . import channel, clock, code_table, ctle, detector, limiter, sampler
-from .constants import CLOCK_START, CTLE_CODES, PERIOD, PI_CODES, SWING_CODES, TX_START, UI, WORD
+from .constants import CABLES, CLOCK_START, CTLE_CODES, PERIOD, PI_CODES, SWING_CODES, TX_START, UI, WORD
 from .params import ParamsError
 
 PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "dead")
@@ -61,8 +61,8 @@ class LaneModel:
                  phase_words=270):
         if pattern not in PATTERNS:
             raise ValueError(f"LaneModel: pattern must be one of {', '.join(PATTERNS)}, got {pattern!r}")
-        if str(cable) not in ("14", "17"):
-            raise ValueError(f"LaneModel: cable must be '14' or '17', got {cable!r}")
+        if str(cable) not in CABLES:
+            raise ValueError(f"LaneModel: cable must be one of {', '.join(CABLES)}, got {cable!r}")
         for name, value in (("ppm", ppm), ("jitter_rms", jitter_rms), ("noise_rms", noise_rms)):
             if not math.isfinite(value):
                 raise ValueError(f"LaneModel: {name} must be finite")
@@ -266,17 +266,24 @@ class LaneModel:
         level = {"zeros": -1.0, "ones": 1.0, "dead": 0.0}[self.pattern]
         return np.full(128, level * self.params.tx_emf)
 
-    def band_powers(self, ctle_code, swing_code):
+    def _code_powers(self, ctle_code, swing_code):
         key = (int(ctle_code), int(swing_code))
         if key not in self._powers:
-            self._powers[key] = detector.band_powers(self.params, key[0], key[1], self._period_symbols(), self.cable)
+            self._powers[key] = detector.code_powers(self.params, key[0], key[1], self._period_symbols(), self.cable)
         return self._powers[key]
 
-    def detector(self, ctle_code, swing_code, swap_first):
-        """Comparator outputs (hp, lp) of one two-phase decision started with det_swap = swap_first."""
-        ctle_code, swing_code = int(ctle_code), int(swing_code)
-        self._check_codes(ctle_code, swing_code, 0)
-        ctle_hp, limiter_hp, ctle_lp, limiter_lp = self.band_powers(ctle_code, swing_code)
+    def band_powers(self, ctle_code, swing):
+        """Band powers (ctle_hp, limiter_hp, ctle_lp, limiter_lp) at a CTLE code and a mean swing."""
+        return detector.band_powers(self.params, int(ctle_code), swing, None, self.cable, self._code_powers)
+
+    def detector(self, ctle_code, swing, swap_first):
+        """Comparator outputs (hp, lp) of one two-phase decision started with det_swap = swap_first.
+
+        swing is the mean swing code over the decision, a real number, since the logic dithers its last bit.
+        """
+        ctle_code = int(ctle_code)
+        self._check_codes(ctle_code, 0, 0)
+        ctle_hp, limiter_hp, ctle_lp, limiter_lp = self.band_powers(ctle_code, swing)
         params = self.params
         sense = -1.0 if swap_first else 1.0
         duration = self.phase_words * WORD

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import channel, clock, ctle, detector, limiter
-from .constants import CTLE_CODES, PERIOD, PI_CODES, SWING_CODES, frequency_grid
+from .constants import CABLES, CTLE_CODES, PERIOD, PI_CODES, SWING_CODES, frequency_grid
 
 
 class ParamsError(ValueError):
@@ -20,6 +20,7 @@ class LinkParams:
     freq: np.ndarray
     pad14: np.ndarray
     pad17: np.ndarray
+    pad_short: np.ndarray
     ctle: np.ndarray
     ctle_scale: np.ndarray
     limiter_gain: float
@@ -48,7 +49,7 @@ class LinkParams:
             if field.name != "corner":
                 setattr(self, field.name, self._coerce(field.name, SHAPES[field.name], source))
         nf = self.freq.size
-        for name in ("pad14", "pad17", "hp_filter", "lp_filter"):
+        for name in ("pad14", "pad17", "pad_short", "hp_filter", "lp_filter"):
             if getattr(self, name).shape != (nf,):
                 raise ParamsError(f"{source}: {name} has shape {getattr(self, name).shape}, expected ({nf},)")
 
@@ -90,11 +91,10 @@ class LinkParams:
         return value
 
     def pad(self, cable):
-        if str(cable) == "14":
-            return self.pad14
-        if str(cable) == "17":
-            return self.pad17
-        raise ParamsError(f"cable must be '14' or '17', got {cable!r}")
+        pads = {"14": self.pad14, "17": self.pad17, "short": self.pad_short}
+        if str(cable) not in pads:
+            raise ParamsError(f"cable must be one of {', '.join(CABLES)}, got {cable!r}")
+        return pads[str(cable)]
 
     def save(self, path):
         path = Path(path)
@@ -130,9 +130,9 @@ class LinkParams:
             raise ParamsError(message) from None
 
 
-COMPLEX_FIELDS = {"pad14", "pad17", "ctle", "hp_filter", "lp_filter"}
+COMPLEX_FIELDS = {"pad14", "pad17", "pad_short", "ctle", "hp_filter", "lp_filter"}
 SHAPES = {
-    "freq": "nf", "pad14": "nf", "pad17": "nf", "ctle": "code_nf", "ctle_scale": (CTLE_CODES,),
+    "freq": "nf", "pad14": "nf", "pad17": "nf", "pad_short": "nf", "ctle": "code_nf", "ctle_scale": (CTLE_CODES,),
     "limiter_gain": "scalar", "limiter_pole_hz": "scalar", "limiter_swing": (SWING_CODES,),
     "limiter_delay": "scalar", "hp_filter": "nf", "lp_filter": "nf", "rectifier_gain": "scalar",
     "rectifier_tau": "scalar", "detector_offset_hp": "scalar", "detector_offset_lp": "scalar",
@@ -150,6 +150,7 @@ def nominal_params(cable_loss_db=14.2, corner="nominal"):
         freq=freq,
         pad14=channel.nominal_pad(freq, cable_loss_db),
         pad17=channel.nominal_pad(freq, cable_loss_db * channel.LENGTH_17, channel.LENGTH_17),
+        pad_short=channel.nominal_pad(freq, cable_loss_db * channel.LENGTH_SHORT, channel.LENGTH_SHORT),
         ctle=ctle_response,
         ctle_scale=np.ones(CTLE_CODES),
         limiter_gain=limiter.NOMINAL_GAIN,

@@ -90,3 +90,41 @@ def test_balance_sits_near_the_best_code(model):
     code, swing = model.balance_codes(None)
     assert abs(code - model.best_code()) <= 2
     assert 0 < swing < 7
+
+
+# The swing as a real number
+
+@pytest.mark.parametrize("mean, low_share", [(2.25, 0.75), (2.75, 0.25)])
+def test_quarter_duty_mixes_the_two_codes(model, mean, low_share):
+    print(f"mean swing {mean}: the band powers are {low_share:.2f} of code 2's and {1 - low_share:.2f} of code 3's")
+    low = model.band_powers(12, 2)
+    high = model.band_powers(12, 3)
+    mixed = model.band_powers(12, mean)
+    for at_low, at_high, power in zip(low, high, mixed):
+        assert power == pytest.approx(low_share * at_low + (1 - low_share) * at_high, rel=1e-12)
+    assert mixed[1] != pytest.approx(low[1], rel=1e-6)
+
+
+def test_whole_code_mean_is_that_code(model):
+    print("a mean on a whole code gives that code's powers, code 7 included")
+    assert model.band_powers(12, 7.0) == pytest.approx(model.band_powers(12, 7), rel=1e-12)
+    assert detector.swing_mix(7.0) == (6, 7, 1.0)
+    assert detector.swing_mix(0.0) == (0, 1, 0.0)
+
+
+@pytest.mark.parametrize("mean", [-0.25, 7.25, float("nan")])
+def test_mean_outside_the_codes_fails(model, mean):
+    print(f"mean swing {mean} is refused")
+    with pytest.raises(ValueError, match="outside swing codes 0 to 7"):
+        model.band_powers(12, mean)
+    with pytest.raises(ValueError, match="outside swing codes 0 to 7"):
+        model.detector(12, mean, False)
+
+
+def test_balance_swing_on_quarter_codes(model):
+    print("the low-pass balance is searched on quarter codes")
+    code, swing = model.balance_codes(None)
+    assert swing * 4 == int(swing * 4)
+    assert 0.25 <= swing <= 6.75
+    below, above = model.band_powers(code, swing - 0.25), model.band_powers(code, swing + 0.25)
+    assert below[2] - below[3] > 0 > above[2] - above[3]
