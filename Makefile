@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/beicap_rx.toml
 CORNER ?= tt
 
-.PHONY: all venv rtl ctle-code-table test lane blocks-plots lane-deck lane17 bench flow check release clean detector-decision crossed
+.PHONY: all venv rtl ctle-code-table test lane blocks-plots lane-deck lane17 lane-short eye-plot bench flow check release clean detector-decision crossed
 
 all: check
 
@@ -58,6 +58,17 @@ blocks-plots: venv
 		$(BLOCKS_RUN)/spec/blocks/$(CORNER)_wire_1.0/phase_histograms.json doc/plots/bathtub_$(CORNER).png \
 		"bench blocks at $(CORNER), model"
 
+# Model eye at the CTLE output against code for the three cables at tt, ss and ff, from bench blocks at each corner
+EYE_RUN := build/eye_plot
+eye-plot: venv
+	for corner in tt ss ff; do \
+		signoff sim $(CONFIG) blocks --corner $$corner --at wire=1 --out $(EYE_RUN)/$$corner > $(EYE_RUN)_$$corner.log 2>&1; \
+		test -f $(EYE_RUN)/$$corner/spec/blocks/$${corner}_wire_1.0/eye_against_code.json || \
+			{ echo "eye-plot: bench blocks at $$corner left no eye_against_code.json"; exit 1; }; \
+	done
+	$(PY) scripts/plot_eye_against_code.py doc/plots/eye_against_code.png "bench blocks, model" \
+		$(EYE_RUN)/tt/spec/blocks/tt_wire_1.0 $(EYE_RUN)/ss/spec/blocks/ss_wire_1.0 $(EYE_RUN)/ff/spec/blocks/ff_wire_1.0
+
 # Summary of a lane run: $(1) the target, $(2) its run folder, $(3) the figures printed, $(4) a note on the rows.
 # signoff sim exits 1 whenever a row is not measured or not met, so the lane counts as run when every run folder
 # holds an error count and the sim ended with status 0 or 1. signoff empties its run folder as it starts, so its
@@ -75,10 +86,10 @@ lane_summary = status=$$?; mkdir -p $(2); mv $(2).log $(2)/signoff_sim.log; \
 	echo "$(1): $(4), and signoff's verdict on every row is in $(2)/signoff_sim.log"
 
 # The lane deck alone at given codes, without block runs or training: make lane-deck CORNER=tt CODES="31 0 109"
-# gives the CTLE, swing and interpolator data codes, and CABLE=17 the longer cable. The deck, its two includes
-# and its waveforms stay in the run folder, where ngspice can run the deck again by hand. The lane's model,
-# boost and headroom rows print no figure in this mode, so the target prints the deck's figures rather than
-# stopping on the sim's status.
+# gives the CTLE, swing and interpolator data codes, CABLE=17 the longer cable and CABLE=short the short assembly.
+# The deck, its two includes and its waveforms stay in the run folder, where ngspice can run the deck again by hand.
+# The lane's model, boost and headroom rows print no figure in this mode, so the target prints the deck's figures
+# rather than stopping on the sim's status.
 CABLE ?= 14
 TEMP ?= 25
 LANE_DECK_RUN := build/lane_deck
@@ -86,7 +97,7 @@ LANE_DECK_NOTE := the model, boost and headroom rows need the block runs and the
 LANE_FIGURES := lane_cable_db|ctle_code|swing_code|pi_code|prbs_errors|prbs_bits|ctle_eye_mv|ctle_eye_ui|sampler_early_ps|sampler_late_ps|lane_deck_cpu_s
 lane-deck: venv
 	@test -n "$(CODES)" || { echo 'lane-deck: give the codes, as in CODES="31 0 109"'; exit 1; }
-	@echo "lane-deck: bench lane at $(CORNER), $(TEMP) C, codes $(CODES), $(CABLE) dB cable, into $(LANE_DECK_RUN)"
+	@echo "lane-deck: bench lane at $(CORNER), $(TEMP) C, codes $(CODES), cable $(CABLE), into $(LANE_DECK_RUN)"
 	@rm -rf $(LANE_DECK_RUN); mkdir -p $(dir $(LANE_DECK_RUN)); \
 	LANE_CODES="$(CODES)" LANE_CABLE=$(CABLE) signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1 \
 		--at temp=$(TEMP) --out $(LANE_DECK_RUN) > $(LANE_DECK_RUN).log 2>&1; \
@@ -103,6 +114,19 @@ lane17: venv
 	LANE_CABLE=17 signoff sim $(CONFIG) lane --corner tt --at wire=1 --at temp=25 --out $(LANE17_RUN) \
 		> $(LANE17_RUN).log 2>&1; \
 	$(call lane_summary,lane17,$(LANE17_RUN),$(LANE_FIGURES),$(LANE17_NOTE))
+
+# Transistor lane through the short assembly at tt and 25 C, at the codes and phase that the logic found on the
+# model from code 0 there, with the model's CTLE-output eye against the transistors'. The lane's rows are set for
+# the 14 dB cable, so the target prints the lane's figures rather than stopping on the sim's status.
+LANE_SHORT_RUN := build/lane_short
+LANE_SHORT_NOTE := the lane's rows are set for the 14 dB cable and are not judged here
+LANE_SHORT_FIGURES := $(LANE_FIGURES)|lane_cable_length_m|model_ctle_eye_mv|model_ctle_eye_ui|model_height_error_pct|model_width_error_pct|flight_ns
+lane-short: venv
+	@echo "lane-short: bench lane at tt, 25 C, short assembly, into $(LANE_SHORT_RUN)"
+	@rm -rf $(LANE_SHORT_RUN); mkdir -p $(dir $(LANE_SHORT_RUN)); \
+	LANE_CABLE=short signoff sim $(CONFIG) lane --corner tt --at wire=1 --at temp=25 --out $(LANE_SHORT_RUN) \
+		> $(LANE_SHORT_RUN).log 2>&1; \
+	$(call lane_summary,lane-short,$(LANE_SHORT_RUN),$(LANE_SHORT_FIGURES),$(LANE_SHORT_NOTE))
 
 # One bench at one corner: make bench BENCH=channel CORNER=tt
 bench: venv

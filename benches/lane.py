@@ -50,6 +50,10 @@ LINE_LEFT = 1e-12
 BENCH_CABLES = {"14": "coax14", "17": "coax17"}
 FLIGHT_BOUND = {"14": 5.0e-9 - CABLE_TRIM, "17": 6.0e-9 - CABLE_TRIM}
 
+# the model's cables by name, each with its subcircuit in channel/coax.sp and the training that bench lane runs on it
+CABLE_SUBCIRCUITS = dict(BENCH_CABLES, short="coax_short")
+CABLE_TRAINING = {"14": "from0", "17": "cable17", "short": "short_from0"}
+
 # Any other cable is bounded by its whole delay plus 0.4 ns. That is the least that the two bounds above leave over
 # their cables' delays (0.4 ns at 1 m, 0.42 ns at 1.213 m), so the rule is never looser than theirs.
 FLIGHT_MARGIN = 0.4e-9
@@ -147,8 +151,10 @@ class DeckCable:
 
     def __init__(self, cable, source=COAX):
         self.bench = cable in BENCH_CABLES
-        self.subcircuit = BENCH_CABLES.get(cable, cable)
-        self.label = f"the {cable} dB cable" if self.bench else f"cable {cable}"
+        self.subcircuit = CABLE_SUBCIRCUITS.get(cable, cable)
+        self.label = f"the {cable} dB cable" if self.bench else f"cable {self.subcircuit}"
+        if cable == "short":
+            self.label = "the short assembly"
         self.source = Path(source).resolve()
         self.length = leg_length(self.subcircuit, self.source)
         self.trim = cable_trim(self.length)
@@ -343,10 +349,10 @@ def analyse(setup, table, pattern, window):
     return figures
 
 
-def model_agreement(params, model, ctle_code, pi_code, pattern, table, window, figures, instant):
+def model_agreement(params, model, ctle_code, pi_code, pattern, table, window, figures, instant, trim=CABLE_TRIM):
     # the model's CTLE-output eye over the same bits and window as the transistors', through the whole cable
     t, _ = table["ctle"]
-    wave = model.ctle_waveform(ctle_code, pattern, t + CABLE_TRIM)
+    wave = model.ctle_waveform(ctle_code, pattern, t + trim)
     inside = (t >= window[0]) & (t <= window[1])
     if not np.all(np.isfinite(wave[inside])):
         raise MeasureError("the model's CTLE waveform does not cover the lane's window")
@@ -397,10 +403,11 @@ def transistor_lane(setup, cable, params, trained, instant):
     model = LaneModel(params, cable=cable)
     pulse_t, pulse = model.ctle_pulse(ctle_code)
     # the model's flight through the deck's cable
-    flight = TX_START + float(pulse_t[np.argmax(pulse)]) - CABLE_TRIM
-    if flight > FLIGHT_BOUND[cable]:
+    deck = DeckCable(cable)
+    flight = TX_START + float(pulse_t[np.argmax(pulse)]) - deck.trim
+    if flight > deck.bound:
         raise SystemExit(f"lane: the model's flight of {flight * 1e9:.2f} ns through the deck's cable is past the "
-                         f"deck's bound of {FLIGHT_BOUND[cable] * 1e9:.2f} ns for the {cable} dB cable")
+                         f"deck's bound of {deck.bound * 1e9:.2f} ns for {deck.label}")
 
     # the compared bits start from the model's flight, and the deck runs on past them
     stop = stop_time(flight)
@@ -410,7 +417,8 @@ def transistor_lane(setup, cable, params, trained, instant):
     window = (flight + SETTLE_BITS * UI, min(stop, table["ctle"][0][-1]))
     try:
         figures = analyse(setup, table, pattern, window)
-        figures.update(model_agreement(params, model, ctle_code, pi_code, pattern, table, window, figures, instant))
+        figures.update(model_agreement(params, model, ctle_code, pi_code, pattern, table, window, figures, instant,
+                                       deck.trim))
     except MeasureError as error:
         raise SystemExit(f"lane: measurement failed: {error}")
     figures.update(headroom_figures(setup, window, ctle_code))
@@ -542,11 +550,12 @@ def given_codes(text):
 def main():
     setup = Setup()
     started = time.time()
-    # the transistor lane's cable, 14 dB unless make lane17 asks for the longer one
+    # the transistor lane's cable, 14 dB unless make lane17 or make lane-short asks for another
     cable = os.environ.get("LANE_CABLE", "14")
-    if cable not in FLIGHT_BOUND:
-        raise SystemExit(f"lane: LANE_CABLE must be 14 or 17, not {cable!r}")
-    log(f"bench lane, corner {setup.corner}, vdd {setup.vdd} V, {cable} dB cable")
+    if cable not in CABLE_TRAINING:
+        raise SystemExit(f"lane: LANE_CABLE must be one of {', '.join(CABLE_TRAINING)}, not {cable!r}")
+    wire = float(os.environ.get("SIGNOFF_WIRE", "1"))
+    log(f"bench lane, corner {setup.corner}, vdd {setup.vdd} V, wire {wire:g}, {DeckCable(cable).label}")
     check_cells(setup)
 
     # the deck alone at the codes that make lane-deck names
@@ -554,32 +563,53 @@ def main():
         codes = given_codes(os.environ["LANE_CODES"])
         log("codes given, so no block runs, fit or training")
         figures = deck_at_codes(setup, cable, codes)
-        figures["lane_cable_db"] = int(cable)
+        figures.update(cable_figures(cable))
         report(figures, started)
         return
 
-    # block runs, the model's fit and one training on the logic: from code 0, or from the 17 dB preset on that cable
-    start = "cable17" if cable == "17" else "from0"
-    trains = [train for train in blocks.TRAINS if train[0] == start]
+    # Block runs, the model's fit and one training on the logic, from code 0 or from the cable's preset. With the
+    # wires doubled the bench also judges the model's adaptation and opening rows on the 14 dB cable, which bench
+    # blocks judges with the wires as estimated.
+    start = CABLE_TRAINING[cable]
+    names = [start] + (WIRE2_TRAININGS if cable == "14" and wire != 1 else [])
+    trains = [train for train in blocks.TRAINS if train[0] in names]
     params, figures, trained, cpu = blocks.block_runs(setup, trains)
     figures["block_runs_cpu_s"] = cpu
 
-    # the transistor lane at the codes that the logic found
+    # the transistor lane at the codes that the logic found, beside the runs that it does not wait for
     instant = figures["fit_sampler_instant_ps"] * 1e-12
-    arguments = (setup, cable, params, trained[start], instant)
+    calls = [(transistor_lane, setup, cable, params, trained[start], instant)]
     if cable == "14" and setup.corner == "ss":
-        # run the large-signal boost at the trained CTLE code beside the lane deck
-        lane_figures, boost_figures = side_by_side([(transistor_lane, *arguments),
-                                                    (large_signal_boost, setup, trained[start]["ctle_code"])])
-        figures.update(lane_figures)
-        figures.update(boost_figures)
+        calls.append((large_signal_boost, setup, trained[start]["ctle_code"]))
     else:
         # The boost's windows are set by the 14 dB cable's flight, and its rows judge it at ss alone, so the other
         # corners leave out its two runs to spare CI's CPU time.
-        log(f"no large-signal boost at the trained code at {setup.corner} with the {cable} dB cable")
-        figures.update(transistor_lane(*arguments))
-    figures["lane_cable_db"] = int(cable)
+        log(f"no large-signal boost at the trained code at {setup.corner} with {DeckCable(cable).label}")
+    if len(names) > 1:
+        figures.update(blocks.adaptation_figures(params, trained))
+        figures.update(blocks.opening_figures(setup, params, trained))
+        calls.append((blocks.detector_direction, setup, params, figures["best_code"], trained[start]["swing_code"]))
+    for result in side_by_side(calls):
+        if isinstance(result, tuple):
+            direction, spent = result
+            figures.update(direction)
+            figures["direction_cpu_s"] = spent
+        else:
+            figures.update(result)
+    figures.update(cable_figures(cable))
     report(figures, started)
+
+
+# the trainings that the wire-2 rows of the model's adaptation and opening read
+WIRE2_TRAININGS = ["from31", "plus300", "minus300"]
+
+
+def cable_figures(cable):
+    deck = DeckCable(cable)
+    figures = {"lane_cable_length_m": deck.length}
+    if deck.bench:
+        figures["lane_cable_db"] = int(cable)
+    return figures
 
 
 if __name__ == "__main__":
