@@ -450,6 +450,9 @@ ngspice crash in the CTLE deck at ff
 Misses under work
 -----------------
 
+A row out of reach names the record of each of its attempts, and the records are listed in
+`Records of attempts out of reach <attempts/index.rst>`__.
+
 ``best_code_range`` and the boost at code 31, five recorded attempts
    1. The first lane's binary array of five switched resistors (Cs 24 fF, 128-fin sub-amplifier) gives 9.31 dB at ss
       and 105 C and 11.54 dB at ss and -40 C (bench ``ctle``). Its binary array also leaves the boost within 2 dB of

@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second set of cases was later worked through the plan and the
-specification. Nothing was simulated for either review. Rows 18, 19 and 23 also give what later simulations showed.
-Rows 24 to 38 come from a third review, after the whole specification was built, partly from measuring the built lane
-and reading its netlists and logs. Rows 39 to 47 come from a fourth review, after the fourth recorded attempt at the
-CTLE's boost, worked by hand and with a one-stage numerical model. The table keeps each case that held for the plan, its
-severity, what was done about it, and the test or run that covers it. A row whose test is not built yet says so, and
-the matching item stands in ``signoff/pending``.
+specification. Nothing was simulated for either review. Rows 18, 19 and 23 also give what later simulations showed. Rows
+24 to 38 come from a third review, after the whole specification was built, partly from measuring the built lane and
+reading its netlists and logs. Rows 39 to 47 come from a fourth review, after the fourth recorded attempt at the CTLE's
+boost, worked by hand and with a one-stage numerical model. Rows 48 to 63 come from a fifth review, after the fifth
+attempt at the CTLE, also worked by hand, and row 63 was measured on the model after it. The table keeps each case that
+held for the plan, its severity, what was done about it, and the test or run that covers it. A row whose test is not
+built yet says so, and the matching item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -387,3 +388,141 @@ the matching item stands in ``signoff/pending``.
        attempt is reverted in its own commit.
      - The design failures (fifth attempt, the swing range re-centred, and the swing range centred again, whose
        attempt 9e3e806 was reverted in 3d4675f).
+   * - 48
+     - A tapped termination of ratio k divides the CTLE's input by k, and scaling the CTLE's impedance by 1/k does not
+       make up the loss, because gm times RL and gm times Rs stay the same. At k of 0.5 the CTLE would draw about
+       17.5 mA for the same gain, and its eye at ff would fall from 98.0 to about 49 mV against the 50 mV row.
+     - Serious
+     - No tap. A real make-up takes a larger RL or less degeneration, which costs the stage pole or the boost ceiling.
+       Row ``best_code_range`` stays printed with its figure at tt, ss and ff, and carries out_of_reach records of the
+       five attempts, the fifth with this analysis (Design failures, Misses under work).
+     - Row ``best_code_range`` at tt, ss and ff with its five records, and the CTLE eye rows.
+   * - 49
+     - A tap does not buy the headroom it was meant to. At ss the first stage's inputs need 140 to 171 mV more, and a
+       tap of k = 0.5 to 0.7 gives them 60 to 100 mV, while the second stage and the limiter gain nothing.
+     - Serious
+     - No tap. The headroom rows stay as defined (row 59), and no circuit has been changed for them yet.
+     - Rows ``headroom`` and ``headroom_cold``, both missed and in ``signoff/pending`` with their figures.
+   * - 50
+     - More Cs at the same Ceff raises code 0, since code 0's Ceff is at least Cs and code 0 at ss and -40 C keeps only
+       0.19 dB of margin with wire 2. Doubling Cs to halve the sub-amplifier's swing adds about 4 dB at code 0 and
+       takes the lane to about 24.6 mA (1.43 pJ/bit).
+     - Serious
+     - Cs stays, and the sub-amplifier's swing is judged by the large-signal rows.
+     - Rows ``boost_code0``, ``boost_code0_wire2x``, ``ls_boost_drop`` and ``energy``.
+   * - 51
+     - The low-pass decision's dead band at ss is 16 to 22 mVppd on about 180 mVppd, 0.74 to 1.0 dB of reference,
+       against about 0.13 dB a CTLE code, so the loops cannot land within two codes of a balance inside the range. A
+       tap would also divide the detector's square-law CTLE path by k squared, and its direction fails below k of
+       about 0.63 to 0.78.
+     - Serious
+     - Not made yet. Each decision's dead band is to be printed in dB of reference and in CTLE codes at ss and cut to
+       about two CTLE codes there, by offset cancellation or more rectifier gain ahead of the comparators, without
+       cutting the CTLE path's signal.
+     - Not covered yet. The dead-band rows come with the adaptation budget (row 56). Until then the short assembly's
+       rows ``short_adapt_from_code0`` and ``short_adapt_from_code31`` show how far the landing lies from the balance.
+   * - 52
+     - The run-time ledger does not close. Holding the detector fault at tt alone would save about 590 CPU s on the
+       slower host, but a row is held at fewer corners only where the specification names fewer. Large-signal
+       launches at mid codes in every lane run would add about 980 CPU s, 109 to 116 scaled minutes.
+     - Serious
+     - The fault keeps its three corners, and every new run is paid for by a saving that keeps every row, corner, bit
+       count and draw count. The wire-2 adaptation, direction and opening rows are now read from bench ``lane``'s
+       wire-2 runs, which already fit the model at wire 2, so bench ``blocks`` no longer runs at wire 2 (three block
+       runs fewer). The short assembly's trainings run in bench ``blocks`` alone.
+     - The two-core CI run that closes this work, scaled to the slower host. ``ci_time_scaled`` stays in
+       ``signoff/pending`` while the scaled figure is over 100 minutes.
+   * - 53
+     - A 15 mA cap on the CTLE disagrees with the 1.4 pJ/bit aim, which allows about 14.4 mA for the CTLE with the rest
+       of the lane as it is.
+     - Minor
+     - The CTLE's budget stays at 9 mA at tt.
+     - Row ``energy``.
+   * - 54
+     - One large-signal factor a code misses even at the code where it was fitted. At code 31 the model's high-band
+       power is 10 % off the transistor CTLE's (1,266 against 1,151 uV2).
+     - Minor
+     - Not made yet. The model is to take the CTLE's large-signal response in frequency from a stepped-code transient
+       through the cable (row 57).
+     - Not covered yet. It comes with the model's CTLE at large signal, which follows.
+   * - 55
+     - The model rounds away the swing dither. The logic moves the swing in quarter codes, but the model was handed
+       the window's mean swing rounded to a whole code, so its reference moved in 14 mV steps, 0.63 dB or about six
+       CTLE codes at ss.
+     - Serious
+     - The model takes the window's mean swing as a real number and mixes the band powers at the two neighbouring codes
+       by their duty, since the rectifiers average power. The balance search runs on quarter codes.
+     - Cases in ``tests/test_linkmodel_detector.py``: a duty of 0.25 in both orders, a mean outside codes 0 to 7
+       refused, and the balance on quarter codes. The short assembly's adaptation rows.
+   * - 56
+     - The swing loop and the high-pass loop reinforce each other. One swing code moves the high-pass balance by a,
+       about 6 CTLE codes at ss, and one CTLE code moves the swing balance by k, about 0.125 swing codes, so the loop
+       gain L, the product of a and k, is 0.6 to 0.75 and every decision error is divided by (1 - L). The logic also
+       settles the swing while the CTLE still takes coarse steps.
+     - Serious
+     - Not made yet. The loops are to meet one budget, ``(a*e_lp + e_hp + a*q)/(1 - L) + 1 <= 2`` CTLE codes, with
+       ``e_lp`` and ``e_hp`` the dead bands and ``q`` the swing step in swing codes. The logic is to clear the swing
+       loop's counts on every coarse CTLE step and end with one more fine pass of each loop inside the 20,000 words.
+     - Not covered yet. Bench ``blocks`` is to print a, k and L at the landing on both cables at every corner, with
+       the adaptation budget that follows. Until then rows ``short_adapt_from_code0`` and ``short_adapt_from_code31``
+       show how far the landing lies from the balance.
+   * - 57
+     - A 10 % target on the model's high band is about three CTLE codes, and a response fitted from one PRBS period
+       through one cable does not carry to another cable or code. The short assembly drives the sub-amplifiers 1.5 to
+       3 dB harder below the zero, at the mid codes where the partly-on shunt compresses most.
+     - Serious
+     - Not made yet. The target is to be stated in codes, at most half a code at the landing, with the response
+       fitted through the cable that the model trains on, at codes around the landing of a first training.
+     - Not covered yet. It comes with the model's CTLE at large signal, which follows.
+   * - 58
+     - The runs that the fifth review's plan adds do not fit. The two-core runs already scale to 99 and 106 minutes,
+       and the short assembly's trainings with a stepped large-signal run would take 117 to 150 scaled minutes
+       against 100.
+     - Serious
+     - Each new run is priced before it is built and paid for in the same piece of work. The wire-2 rows of bench
+       ``blocks`` are read from bench ``lane``'s wire-2 runs, which drops three block runs, and the short assembly's
+       trainings run in bench ``blocks`` alone.
+     - The two-core CI run that closes this work, scaled to the slower host. ``ci_time_scaled`` stays in
+       ``signoff/pending`` while the scaled figure is over 100 minutes.
+   * - 59
+     - Taking the sub-amplifier devices out of the headroom rows would hide a failure at the mid codes where the short
+       assembly lands. The lane already fails there on the 14 dB cable (1.40 dB of large-signal drop at code 21 at ss
+       and -40 C, with the sub-amplifier's headroom near -17 mV). The first stage cannot meet the rows as levelled
+       either, because its drain must stay at or above about 0.52 V while it swings down to about 0.33 V.
+     - Serious
+     - The headroom rows stay as defined. The large-signal drop at the short assembly's adapted code is not built yet
+       and comes with the model's CTLE at large signal.
+     - Rows ``headroom`` and ``headroom_cold``, and ``ls_boost_drop_adapted_cold``, all three in ``signoff/pending``.
+   * - 60
+     - The lane deck's trim of 4 ns would give a short cable a negative delay, since the lossless line is 4.1 ns a
+       metre less the trim.
+     - Minor
+     - Bench ``lane``'s deck trims its cable by the whole 16-UI words that the cable's T line holds, one word for the
+       0.35 m short assembly, and bounds the flight from the cable's length.
+     - ``tests/test_lane_bench.py`` and ``make lane-short``.
+   * - 61
+     - Swing codes 1 to 6 span about 3 dB, which must hold the low band's spread over corners (155 to 180 mVppd,
+       1.3 dB), its difference between the two cables and its drift with the CTLE code.
+     - Minor
+     - Bench ``blocks`` prints the CTLE's low band at the landing in mVppd at tt, ss and ff, on the 14 dB cable
+       (``ctle_low_band_mvppd``) and on the short assembly (``short_from0_low_band_mvppd`` and
+       ``short_from31_low_band_mvppd``).
+     - Those figures of bench ``blocks``, and the swing code rows on both cables.
+   * - 62
+     - The short assembly's window is narrow. Code 6 at ss and 105 C gives about 5.2 to 5.9 dB and code 25 at ff about
+       6.5 to 7.1 dB, so the best eye must ask for a boost inside a window 0.7 to 1.9 dB wide.
+     - Minor
+     - Not made yet. The codes of margin at each end of the window are not printed.
+     - Row ``short_balance`` (codes 6 to 25) at tt, ss and ff. No figure gives the margin at each end yet.
+   * - 63
+     - On a short assembly the best-eye code is ill-conditioned, and the balance sits above it at ss. The eye against
+       code has two humps and moves by only 10 to 25 % over the range, so its best code jumps with the length: 0 at ss
+       at 0.25 and 0.35 m, 31 at 0.5 m (bench ``blocks`` on the sources of commit 8f96f7c with the 1 m assembly
+       shortened, model, wire 1). The swing code was 0 in every landing.
+     - Serious
+     - The short assembly's rows judge the balance (codes 6 to 25), the landing's distance from it (two codes) and the
+       eye at the landing as a share of the best eye (at least 95 %). Bench ``blocks`` prints the eye against code,
+       the best-eye code and the landing's distance from it. The length, 0.35 m, was chosen once on the model with
+       ``scripts/short_assembly_length.py``.
+     - Rows ``short_balance``, ``short_adapt_from_code0``, ``short_adapt_from_code31``, ``short_adapt_words``,
+       ``short_eye_share``, ``short_swing_code_low`` and ``short_swing_code_high``.

@@ -29,7 +29,7 @@ def tree_files(root):
 
 
 def documents(root):
-    pages = [root / "README.md"] + sorted((root / "doc").glob("*.rst")) + sorted((root / "doc").glob("*.txt"))
+    pages = [root / "README.md"] + sorted((root / "doc").rglob("*.rst")) + sorted((root / "doc").glob("*.txt"))
     return [page for page in pages if page.is_file()]
 
 
