@@ -37,6 +37,17 @@ SOURCES = {
     # the model's eye compared with the transistor lane's eye
     "lane.model_height_error_pct": "model against schematic",
     "lane.model_width_error_pct": "model against schematic",
+    # the model's adaptation, direction and opening, which bench lane prints at wire 2 from its own fit
+    "lane.adapt_from0_code_error": "model",
+    "lane.adapt_from31_code_error": "model",
+    "lane.adapt_words": "model",
+    "lane.adapt_swing_code_min": "model",
+    "lane.adapt_swing_code_max": "model",
+    "lane.opening_1e12_ui": "model",
+    # the transistor detector's direction through the transistor CTLE and limiter, at either wire
+    "lane.direction_misses": "schematic",
+    "blocks.direction_misses": "schematic",
+    "blocks.direction_decisions": "schematic",
     # the RTL in Icarus around the link model
     "logic": "RTL",
     # the logic through the stock OpenROAD flow of the kit

@@ -5,7 +5,8 @@
 # RUN_SPEC_FOLDER is the spec folder of a signoff run, for example build/signoff/beicap_rx/spec. The script
 # reads the figures that each bench printed into its log and prints the margin tables of doc/results.rst as
 # reStructuredText list tables. A figure that a run did not print is an error. The model rows come from bench
-# blocks, which runs at every corner at wire 1 and 2 but not at ss and -40 C.
+# blocks at wire 1 and from bench lane at wire 2, which fits the model and trains the logic there itself; neither
+# bench prints them at ss and -40 C.
 
 import sys
 from pathlib import Path
@@ -67,10 +68,17 @@ def list_table(header, rows):
     return "\n".join(lines)
 
 
+def model_runs(spec, lane):
+    # bench blocks runs at wire 1, and bench lane prints the model's figures at wire 2
+    model = {key: figures for key, figures in runs(spec, "blocks").items() if key[2] == 1.0}
+    model.update({key: figures for key, figures in lane.items() if key[2] == 2.0})
+    return model
+
+
 def lane_table(spec):
     lane = runs(spec, "lane")
-    blocks = runs(spec, "blocks")
-    # the slow corner at -40 C runs at wire 1 only, and bench blocks does not run there
+    blocks = model_runs(spec, lane)
+    # the slow corner at -40 C runs at wire 1 only, and no model figure is printed there
     keys = [(corner, None, wire) for corner in ("tt", "ss", "ff") for wire in (1.0, 2.0)] + [("ss", -40.0, 1.0)]
     model_keys = keys[:-1]
     header = ["figure"] + [f"{corner}, wire {wire:.0f}" if temp is None else f"{corner}, {temp:.0f} C, wire {wire:.0f}"
@@ -91,9 +99,9 @@ def lane_table(spec):
     ]
     rows = []
     for label, table, text in entries:
-        bench = "lane" if table is lane else "blocks"
         row = [label]
         for key in keys:
+            bench = "lane" if table is lane or key[2] == 2.0 else "blocks"
             if table is blocks and key not in model_keys:
                 row.append("not run")
                 continue

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "margin_table.py"
 
 LANE_RUNS = ["tt", "tt_wire_2", "ss", "ss_wire_2.0", "ff", "ff_wire_2", "ss_temp_-40"]
-BLOCKS_RUNS = ["tt", "tt_wire_2", "ss", "ss_wire_2.0", "ff", "ff_wire_2"]
+BLOCKS_RUNS = ["tt", "ss", "ff"]
+MODEL_RUNS = ["tt", "tt_wire_2", "ss", "ss_wire_2.0", "ff", "ff_wire_2"]
 SLOW_RUNS = ["ss_temp_-40", "ss_temp_-40_wire_2", "ss_temp_105", "ss_temp_105_wire_2"]
 
 
@@ -31,14 +32,22 @@ def lane_figures(index):
     return figures
 
 
+def model_figures(index):
+    return {"opening_1e12_ui": 0.5 + index / 100, "adapt_from0_code_error": index, "adapt_from31_code_error": 0,
+            "adapt_words": 6506}
+
+
 @pytest.fixture
 def spec(tmp_path):
     spec = tmp_path / "spec"
+    # the model's figures at wire 1 from bench blocks, at wire 2 from bench lane
     for index, name in enumerate(LANE_RUNS):
-        write_run(spec, "lane", name, lane_figures(index))
-    for index, name in enumerate(BLOCKS_RUNS):
-        write_run(spec, "blocks", name, {"opening_1e12_ui": 0.5 + index / 100, "adapt_from0_code_error": index,
-                                         "adapt_from31_code_error": 0, "adapt_words": 6506})
+        figures = lane_figures(index)
+        if "wire_2" in name:
+            figures.update(model_figures(MODEL_RUNS.index(name)))
+        write_run(spec, "lane", name, figures)
+    for name in BLOCKS_RUNS:
+        write_run(spec, "blocks", name, model_figures(MODEL_RUNS.index(name)))
     for name in SLOW_RUNS:
         write_run(spec, "sampler", name, {"resolve_ps": 41.2, "wrong_decisions": 0})
         write_run(spec, "interpolator", name, {"step_avg_deg": 2.81, "inl_deg": 4.92, "reversals": 0,
@@ -70,7 +79,7 @@ def table_row(text, label):
     raise AssertionError(f"no row {label}")
 
 
-def test_model_rows_come_from_bench_blocks(spec):
+def test_model_rows_come_from_blocks_and_the_wire2_lane(spec):
     result = margin_table(spec)
     assert result.returncode == 0, result.stderr
     assert table_row(result.stdout, "opening at 1e-12 (model)") == [
@@ -87,12 +96,21 @@ def test_lane_rows_keep_their_columns(spec):
 
 
 def test_missing_blocks_run_stops_the_script(spec):
-    (spec / "blocks" / "ff_wire_2" / "command.log").unlink()
-    (spec / "blocks" / "ff_wire_2").rmdir()
+    (spec / "blocks" / "ff" / "command.log").unlink()
+    (spec / "blocks" / "ff").rmdir()
     result = margin_table(spec)
     print(result.stderr.strip())
     assert result.returncode != 0
     assert "no run of bench blocks" in result.stderr and "'ff'" in result.stderr
+
+
+def test_wire2_model_figure_missing_from_the_lane_stops_the_script(spec):
+    path = spec / "lane" / "ss_wire_2.0" / "command.log"
+    path.write_text(path.read_text().replace("adapt_from31_code_error", "other"))
+    result = margin_table(spec)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "bench lane" in result.stderr and "adapt_from31_code_error" in result.stderr
 
 
 def test_missing_model_figure_stops_the_script(spec):
