@@ -34,13 +34,13 @@ running its independent block decks side by side, while ``make check`` runs twic
      - average step, reversals and INL over all 128 codes through clk_buffer, pi_slice and cml2cmos, and the largest edge jump at the four quadrant crossings with the clock running
    * - blocks
      - command, every leaf in cell
-     - block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures
+     - block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures, and adaptation on the short assembly against its balance, with the eye against code of the three cables; run at wire 1 only
    * - lane
      - command, every leaf in cell
-     - the block runs and fit of ``blocks`` and one training, then PRBS7 through the transistor lane deck ``benches/lane.sp`` at the trained codes, model agreement, margins, energy, headroom of the CTLE's and limiter's tail and input devices, and the CTLE's large-signal boost and its drop at the trained CTLE code
+     - the block runs and fit of ``blocks`` and one training, then PRBS7 through the transistor lane deck ``benches/lane.sp`` at the trained codes, model agreement, margins, energy, headroom of the CTLE's and limiter's tail and input devices, and the CTLE's large-signal boost and its drop at the trained CTLE code; at wire 2 also the model's adaptation, direction and opening figures of ``blocks``
    * - logic
      - command, no corners
-     - 22 cocotb cases of the logic in Icarus around the model
+     - 25 cocotb cases of the logic in Icarus around the model
    * - flow
      - command, no corners
      - worst setup and hold slack of the routed logic at the kit's slow and fast corners with a 5% derate, router violations, derate and both clock periods
@@ -57,15 +57,19 @@ How the codes reach the transistor lane
 
 Bench ``lane`` makes the block runs of bench ``blocks`` at its corner, the 30 detector draws included, fits the model
 from them and trains the logic once in Icarus through cocotb around the model, from code 0 at 0 ppm. With
-``LANE_CABLE=17`` (``make lane17``) it trains through the 17 dB cable from its preset instead. The other trainings, the
-opening and the million-bit run are left to bench ``blocks``. The CTLE, swing and interpolator codes that the logic
+``LANE_CABLE=17`` (``make lane17``) it trains through the 17 dB cable from its preset instead, and with
+``LANE_CABLE=short`` (``make lane-short``) through the short assembly from code 0. With every wire capacitor doubled
+(wire 2) on the 14 dB cable, the bench also trains from code 31 and at +300 and -300 ppm, and runs the transistor
+detector's direction check beside the deck, so that the wire-2 rows of the model's adaptation, direction and opening are
+judged from the fit that the lane already makes there, and bench ``blocks`` runs at wire 1 only. The million-bit run
+and the trainings on the 17 dB cable and the short assembly are left to bench ``blocks``. The CTLE, swing and interpolator codes that the logic
 reached are then held as fixed CMOS levels on ``therm``, ``swing``, ``td``/``te``, ``sid``/``sqd`` and ``sie``/``sqe``, and PRBS7 is
 sent through the cable into the transistor lane. The loops do not run inside the transistor deck, so the deck shows
 whether the trained codes carry data. It does not show the loops settling.
 
 The transistor lane is a plain ngspice deck, ``benches/lane.sp``. The bench copies it unchanged into its run folder
 and writes three includes beside it: ``lane_setup.spice`` names the corner's header, the cells, the composite levels
-and the cables, ``lane_stimulus.spice`` holds the code levels, the transmitter's PRBS7 sources, the cable (14 or 17 dB)
+and the cables, ``lane_stimulus.spice`` holds the code levels, the transmitter's PRBS7 sources, the cable (14 dB, 17 dB or the short assembly)
 and the stop time, and ``lane_headroom.spice`` saves the nodes and saturation voltages that the headroom table reads
 (the results page, headroom through the cable). You can run the deck again from that folder with ``ngspice -b lane.sp``, given a ``.spiceinit`` that
 loads the BSIM-CMG model and sets one thread.
@@ -124,8 +128,9 @@ tt it printed these figures:
    lane_deck_cpu_s = 219.233
    lane_cable_db = 14
 
-``make lane17`` prints its run in the same way and does not fail on the lane's rows, because those rows are set for
-the 14 dB cable. signoff's verdict on every row stays in ``signoff_sim.log`` in the run folder.
+``make lane17`` and ``make lane-short`` print their runs in the same way and do not fail on the lane's rows, because
+those rows are set for the 14 dB cable. ``make lane-short`` also prints the model's CTLE-output eye through the short
+assembly against the transistors' (``model_height_error_pct`` and ``model_width_error_pct``). signoff's verdict on every row stays in ``signoff_sim.log`` in the run folder.
 
 Make targets
 ------------
@@ -150,6 +155,10 @@ sim``, whose last line is its verdict on the rows that ran.
      - the same runs as ``make check`` with the release bars (``signoff run --release``), at which nothing may stand open
    * - ``make lane17``
      - bench ``lane`` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into ``build/lane17/``; 352 CPU s and 4.5 minutes of wall time on the sources of commit f24388b, the deck 230 CPU s
+   * - ``make lane-short``
+     - bench ``lane`` at tt and 25 C through the short assembly, at the codes and phase that the logic found there from code 0, into ``build/lane_short/``; 351 CPU s and 4.6 minutes of wall time on commit 2fdf562, the deck 235 CPU s
+   * - ``make eye-plot``
+     - bench ``blocks`` at tt, ss and ff, then the model eye at the CTLE output against code for the three cables into ``doc/plots/eye_against_code.png``; about 3 CPU minutes a corner
    * - ``make flow``
      - bench ``flow`` (the logic through OpenROAD-flow-scripts) and the drawing of the routed logic into ``doc/plots/routed_logic.png``; about 25 CPU minutes on two threads, 17 minutes of wall time
    * - ``make test``

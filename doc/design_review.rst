@@ -412,7 +412,7 @@ built yet says so, and the matching item stands in ``signoff/pending``.
      - Rows ``boost_code0``, ``boost_code0_wire2x``, ``ls_boost_drop`` and ``energy``.
    * - 51
      - The low-pass decision's dead band at ss is 16 to 22 mVppd on about 180 mVppd, 0.74 to 1.0 dB of reference,
-       against about 0.13 dB a CTLE code, so the loops cannot land within two codes of a balance inside the range. A
+       against about 0.13 dB a CTLE code, so a landing within two codes of a balance inside the range is not assured. A
        tap would also divide the detector's square-law CTLE path by k squared, and its direction fails below k of
        about 0.63 to 0.78.
      - Serious

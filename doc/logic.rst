@@ -212,7 +212,7 @@ stay at the preset's or at their overrides. The 14 dB and 17 dB presets reset to
 at tt on the model for their cable (CTLE 31, swing 0 in bench blocks at tt). With the present CTLE the best eye of
 both cables lies at code 31, the end of the range, so the two reset values are equal. The short assembly's preset
 resets to CTLE code 15 and swing code 1, where adaptation from code 0 lands on it in bench blocks at tt (model,
-wire 1). Write ``CABLE`` and the preset of your cable before setting ``run`` when
+two-core CI run of commit 2fdf562, wire 1). Write ``CABLE`` and the preset of your cable before setting ``run`` when
 your channel differs.
 
 A write of 3 to ``CABLE`` names no cable. It is stored as 0, so ``CABLE`` reads back 0 and the 14 dB preset is used,

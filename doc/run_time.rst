@@ -1,7 +1,7 @@
 Run time
 ========
 
-Each bench makes its own block runs, the lane pass makes only the block runs, the fit, one training and its deck,
+Each bench makes its own block runs, bench ``blocks`` runs at wire 1 only, the lane pass makes only the block runs, the fit, one training and its deck (four trainings and the direction check at wire 2),
 the layout fault stops after synthesis, the flow's settings cut its own time by about a third, the lane deck steps at
 most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
 while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
@@ -20,7 +20,47 @@ cold drop's pending item among them) with the machine's other cores idle, ended 
 s; faults 4 of 4, 392 s; 361 pytest cases; exit 0) after **54 minutes 23 s** and 105.3 CPU minutes (6,228 s user and
 92 s system), with the same figures in every bench run. Its lane deck at tt took 271.1 CPU s, so it scales to **99
 minutes** and 192 CPU minutes, inside the plan by under a minute. The two runs of the same sources differ by 7 % in
-scaled time, so the item stays listed. Two later runs on clean clones of the same circuits, limited to two cores, scaled over the line again. The run of commit 726a277 ended ``SIGNOFF OPEN`` after 53 minutes 52 s and 104.2 CPU minutes with its lane deck at tt at 258.6 CPU s, which scales to 103 minutes and 200 CPU minutes. The run of commit 8f96f7c ended ``SIGNOFF OPEN`` after 1 hour 1 minute 19 s with its deck at 278.5 CPU s, which scales to 109 minutes. The run of commit 1b697c9, with the lint-clean RTL, the model's constants in their own module and the deck's trim from its cable, ended ``SIGNOFF OPEN`` (spec 72 of 80, 2,778 s; faults 4 of 4, 401 s; 385 pytest cases; exit 0) after **53 minutes 40 s** and 104.3 CPU minutes (6,158 s user and 102 s system) with the machine's other cores idle. Its lane deck at tt took only 235.5 CPU s, so it scales to **113 minutes** and 219 CPU minutes, although its wall and CPU time are those of the runs before it. The yardstick moves by more than the runs do, which the tool notes put at about 20 %. Each bench's share in the first run, from the ``bench_cpu_s`` that each command bench prints (every CPU second of the
+scaled time, so the item stays listed. Two later runs on clean clones of the same circuits, limited to two cores, scaled over the line again. The run of commit 726a277 ended ``SIGNOFF OPEN`` after 53 minutes 52 s and 104.2 CPU minutes with its lane deck at tt at 258.6 CPU s, which scales to 103 minutes and 200 CPU minutes. The run of commit 8f96f7c ended ``SIGNOFF OPEN`` after 1 hour 1 minute 19 s with its deck at 278.5 CPU s, which scales to 109 minutes. The run of commit 1b697c9, with the lint-clean RTL, the model's constants in their own module and the deck's trim from its cable, ended ``SIGNOFF OPEN`` (spec 72 of 80, 2,778 s; faults 4 of 4, 401 s; 385 pytest cases; exit 0) after **53 minutes 40 s** and 104.3 CPU minutes (6,158 s user and 102 s system) with the machine's other cores idle. Its lane deck at tt took only 235.5 CPU s, so it scales to **113 minutes** and 219 CPU minutes, although its wall and CPU time are those of the runs before it. The yardstick moves by more than the runs do, which the tool notes put at about 20 %. The run of commit 2fdf562 adds the short assembly and pays for it. ``.ci/run`` on a clean clone, limited to two cores,
+with an empty HOME and the machine's other cores running ``make lane-short`` for its first five minutes, ended
+``SIGNOFF OPEN`` (spec 75 of 87, 2,651 s; faults 4 of 4, 424 s; 394 pytest cases; exit 0) after **52 minutes 1 s**
+and **101.0 CPU minutes** (5,952 s user and 109 s system). Its lane deck at tt took 247.4 CPU s, so it scales to **104
+minutes** and 202 CPU minutes, and ``ci_time_scaled`` stays listed. Against the two-core run of commit 44be1d0 (53
+minutes 29 s, 103.6 CPU minutes, the same circuits without the short assembly), the new runs and the saving that pays
+for them were these, each from the ``bench_cpu_s`` that the benches printed in the two runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - runs
+     - CPU s in the run of 44be1d0
+     - CPU s in the run of 2fdf562
+   * - bench ``blocks`` at wire 2 dropped, its rows judged in bench ``lane``'s wire-2 runs
+     - 3
+     - 457.5
+     - 0
+   * - bench ``lane`` at wire 2 trains also from code 31 and at both offsets, and runs the direction check (23 to 24 CPU s) beside its deck
+     - 3
+     - 1,171.4
+     - 1,308.2
+   * - bench ``blocks`` at wire 1 with the short assembly's two trainings, its figures and a third cable in the AC run
+     - 3
+     - 557.6
+     - 528.5
+   * - the detector fault's bench ``blocks`` runs, the same additions
+     - 3
+     - 447.9
+     - 520.2
+
+The CPU time of the same runs moves by up to about 20 % between CI runs, so the short assembly's own cost is priced
+from ``signoff sim`` runs of bench ``blocks`` one corner at a time on an otherwise idle host: 141.1, 129.9 and 170.6 CPU
+s at tt, ss and ff on commit f8a98a1 against 146.8, 144.1 and 184.9 CPU s on the sources of commit 42c1b4c, 6 to 14
+CPU s a run, of which the third cable's AC run is 1 to 1.5 s. Bench ``channel``'s third cable shares the 14 dB cable's
+transient and raised its ngspice time from 9.5 to 15.4 CPU s (hand runs of the deck). In all, the three blocks runs
+that went saved about 460 CPU s, and the new runs took about 200 (three wire-2 lanes about 135, the six blocks runs
+that train the short assembly 40 to 85, the channel 6), so the run came out 2.6 CPU minutes shorter.
+
+Each bench's share in the first run, from the ``bench_cpu_s`` that each command bench prints (every CPU second of the
 bench, its ngspice runs and the logic simulator included):
 
 .. list-table::

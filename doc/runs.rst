@@ -14,6 +14,26 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - 2fdf562
+     - 2026-12-23
+     - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 52 minutes 1 s and 101.0 CPU minutes, spec 75 of 87, faults 4 of 4, lane deck at tt 247.4 CPU s, scaled to 104 minutes. ``make lane-short`` beside it on six cores: 0 errors in 264 bits through the short assembly at tt, 169.1 mV, 351 CPU s.
+     - README, results, datasheet, run time, benches, pending, eye against code plot
+   * - 42c1b4c
+     - 2026-12-23
+     - ``signoff sim`` of bench ``blocks`` at tt, ss and ff and of bench ``lane`` at tt with wire 2, one at a time, on its sources before they were committed (the short assembly's rows and the wire-2 lane), timed for the short assembly's cost.
+     - run time
+   * - 8f98b4e
+     - 2026-12-23
+     - The model that ``scripts/short_assembly_length.py`` ran on the blocks runs of commit f8a98a1 to choose the short assembly's length; the nominal-parameter case was written from it.
+     - results
+   * - f8a98a1
+     - 2026-12-23
+     - ``signoff sim`` of bench ``blocks`` at tt, ss and ff, one at a time on an idle host (141.1, 129.9 and 170.6 CPU s), whose fitted models and cable decks the length script read. ``.ci/run`` on a clean clone, two cores: ``SIGNOFF OPEN`` after 50 minutes 57 s, lane deck at tt 247.3 CPU s, scaled to 102 minutes.
+     - results, run time
+   * - 44be1d0
+     - 2026-12-23
+     - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 53 minutes 29 s and 103.6 CPU minutes, lane deck at tt 251.9 CPU s, scaled to 105 minutes; the runs that the short assembly's CPU time is compared with.
+     - run time
    * - 1b697c9
      - 2026-12-23
      - ``.ci/run`` on a clean clone, two cores, empty HOME, other cores idle: ``SIGNOFF OPEN`` after 53 minutes 40 s and 104.3 CPU minutes, lane deck at tt 235.5 CPU s, scaled to 113 minutes. Every figure as in the run of edff466 but the flow's slack.

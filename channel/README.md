@@ -64,7 +64,7 @@ difference in percent of the peak. Its functions `read_s21`, `read_pulse`, `ifft
 `pulse_error` (one cable's figure from a run folder) can be imported. It exits with 1 when a file is missing or
 garbled, or when a transient does not cover its window.
 
-Results at tt from benches/channel.sp and its post script (ss and ff give the same figures):
+Results at tt from benches/channel.sp and its post script in the two-core CI run of commit 2fdf562 (bench model; ss and ff give the same figures):
 
 | figure | value | limit |
 |---|---|---|
@@ -75,14 +75,14 @@ Results at tt from benches/channel.sp and its post script (ss and ff give the sa
 | pulse_error_pct | 0.019 % | at most 5 |
 | pulse_short_error_pct | 0.043 % | |
 
-The deck took 31 CPU seconds in CI before coax_short was added (AC of 4001 points and 7.5 ns of transient with two
-cables in the circuit). In a hand run on one machine the deck took 15.4 CPU seconds with the three cables against
-9.5 s with two, so you can expect about 50 s in CI.
+The deck's AC of 4001 points and 7.5 ns of transient carry the three cables together, and coax_short has its own
+pulse source in the same transient. In hand runs on one machine the deck took 15.4 CPU seconds with the three cables
+against 9.5 s with two.
 In a lane deck, one coax14 adds about 1.3 ms for every 1 ps time step.
 
 Every assembly takes a parameter `trim` (0 by default, as every bench but the lane uses them), which takes that
-much pure delay out of the T line. The transistor lane deck runs its cable with `trim` at 48 UI (4 ns), three word
-periods, so that the bits meet the clocks and words at the same phase while the deck does not run the whole lane for
+much pure delay out of the T line. The transistor lane deck runs coax14 and coax17 with `trim` at 48 UI (4 ns), three word
+periods, and coax_short with one word (16 UI), the whole words that its 1.44 ns T line holds, so that the bits meet the clocks and words at the same phase while the deck does not run the whole lane for
 4 ns before the first bit arrives. The trim moves the echo between the receiver and the end of the ladder from 98 UI
 after the cursor to 2.4 UI, and changes nothing else. A hand run of a one-UI pulse through coax14 from 50 ohm and
 150 fF into 50 ohm and 250 fF, with and without the trim, put that echo at 1.3 % of the pulse's peak; the two pulses
