@@ -16,7 +16,7 @@ running its independent block decks side by side, while ``make check`` runs twic
      - prints
    * - channel
      - deck with a post script
-     - loss of both cables at 6 GHz, pulse error against the inverse FFT of S21, delay
+     - loss of the three cables at 6 GHz, pulse error of the 14 dB cable and the short assembly against the inverse FFT of their S21, delay
    * - rx_input
      - deck
      - worst differential return loss from 10 MHz to 6 GHz

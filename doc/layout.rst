@@ -60,6 +60,8 @@ gave 119.7 and 380.0 ps of setup slack, 12.8 and 17.0 ps of hold slack and 7,890
 
 The lint-clean RTL of commit a254060, which keeps ``use_preset17`` inside ``rx_regs`` and maps to 6,053 generic cells in the Yosys synthesis of ``make rtl`` against 6,026 before (Yosys proves the two netlists equivalent), gave 94.6 ps of setup and 14.9 ps of hold slack at the slow corner and 420.6 and 19.6 ps at the fast corner, with no router violation (``signoff sim`` of bench ``flow`` on that commit, routed layout). The two-core CI run of commit 1b697c9 gave the same slack.
 
+The RTL of commit 92ad514 adds the short assembly's preset register, the ``CABLE`` register and the ``cable_unknown`` status bit, and retires CONTROL bit 3. In the two-core CI run of commit 2fdf562 it routed to 7,835 cells of 951.5 um2 in a core of 2,422.7 um2, with 93.1 ps of setup and 15.9 ps of hold slack at the slow corner, 420.6 and 20.1 ps at the fast corner and no router violation (bench ``flow``, routed layout).
+
 The slow corner closes only with SLVT cells beside RVT and without the kit's full-adder mapping, which left the
 clock loop's update a ripple chain of full adders (design failures, layout of the logic). ABC's area script, chosen
 for the flow's run time, maps fewer cells and leaves the slow corner with less setup slack than the release run. The routed logic in

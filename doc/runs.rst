@@ -17,7 +17,7 @@ commit that this page does not list.
    * - 2fdf562
      - 2026-12-23
      - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 52 minutes 1 s and 101.0 CPU minutes, spec 75 of 87, faults 4 of 4, lane deck at tt 247.4 CPU s, scaled to 104 minutes. ``make lane-short`` beside it on six cores: 0 errors in 264 bits through the short assembly at tt, 169.1 mV, 351 CPU s.
-     - README, results, datasheet, run time, benches, pending, eye against code plot
+     - README, results, datasheet, layout, logic, run time, benches, channel README, pending, eye against code plot
    * - 42c1b4c
      - 2026-12-23
      - ``signoff sim`` of bench ``blocks`` at tt, ss and ff and of bench ``lane`` at tt with wire 2, one at a time, on its sources before they were committed (the short assembly's rows and the wire-2 lane), timed for the short assembly's cost.
