@@ -104,19 +104,12 @@ def test_missing_blocks_run_stops_the_script(spec):
     assert "no run of bench blocks" in result.stderr and "'ff'" in result.stderr
 
 
-def test_wire2_model_figure_missing_from_the_lane_stops_the_script(spec):
-    path = spec / "lane" / "ss_wire_2.0" / "command.log"
-    path.write_text(path.read_text().replace("adapt_from31_code_error", "other"))
+@pytest.mark.parametrize("bench, run, name", [("lane", "ss_wire_2.0", "adapt_from31_code_error"),
+                                               ("blocks", "ss", "opening_1e12_ui")])
+def test_missing_model_figure_stops_the_script(spec, bench, run, name):
+    path = spec / bench / run / "command.log"
+    path.write_text(path.read_text().replace(name, "other"))
     result = margin_table(spec)
     print(result.stderr.strip())
     assert result.returncode != 0
-    assert "bench lane" in result.stderr and "adapt_from31_code_error" in result.stderr
-
-
-def test_missing_model_figure_stops_the_script(spec):
-    path = spec / "blocks" / "ss" / "command.log"
-    path.write_text(path.read_text().replace("opening_1e12_ui", "other"))
-    result = margin_table(spec)
-    print(result.stderr.strip())
-    assert result.returncode != 0
-    assert "printed no opening_1e12_ui" in result.stderr
+    assert f"bench {bench}" in result.stderr and f"printed no {name}" in result.stderr
