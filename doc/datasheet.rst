@@ -124,7 +124,7 @@ rst            held high until the 6 GHz clock runs, then released
 
 The lane has been simulated with these inputs only, and with the transmitter of the testbench: 800 mVppd into
 50 ohm with 20 ps edges behind a 150 fF pad, AC-coupled through 100 nF. The lane's supply current by block group at
-tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit edff466):
+tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit 2fdf562):
 
 =========================== =========
 block group                 mA
@@ -358,7 +358,9 @@ corner. Each figure is labelled with its source:
 Nothing is extracted. The cables are the project's own RLGC models of a coaxial assembly, and no compliance with any
 standard is claimed. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C) and ff (0.735 V, -40 °C), with every
 resistor and capacitor scaled by 1.0, 1.2 and 0.8. Rows named ``*_wire2x`` hold a row of the same stem with every
-estimated wire capacitor doubled.
+estimated wire capacitor doubled. The rows are judged on the 14 dB cable, except ``channel17_loss`` and
+``errors_17db`` on the 17 dB cable and the ``short_*`` rows on the short assembly (0.35 m, 5.00 dB at 6 GHz), on which
+the detector's balance lies inside the CTLE's range.
 
 The PRBS rows on the transistor lane compare a few hundred bits (row ``prbs_bits``). They show that the codes and
 phase found on the model carry data through the transistors, and they do not show a low error rate. The opening at
@@ -379,11 +381,18 @@ words of adaptation from the 17 dB preset                   4,338               
 CTLE-output eye through the 17 dB cable                     96.4 mV, 0.729 UI      schematic, the same run
 data sampler margin through the 17 dB cable, early, late    16.3 ps, 43.6 ps       schematic, the same run
 model agreement through the 17 dB cable, height, width      13.4 %, 17.8 %         model against schematic, the same run
-energy at tt                                                1.060 pJ/bit           schematic, two-core CI run of commit edff466
-routed logic                                                7,690 cells, 933.2 um2 routed layout, two-core CI run of commit edff466
-                                                            in a 2,367 um2 core
-setup and hold slack of the routed logic at the slow corner 92.5 ps, 9.0 ps        routed layout, the same run
-setup and hold slack of the routed logic at the fast corner 419.2 ps, 16.3 ps      routed layout, the same run
+PRBS7 through the short assembly at tt, 25 °C, transistors  0 errors in 264 bits   schematic, ``make lane-short`` on commit
+                                                                                   2fdf562
+codes found on the short assembly (CTLE, swing, phase)      15, 1, 94              model, the same run
+words of adaptation from code 0 on the short assembly       5,964                  model, the same run
+CTLE-output eye through the short assembly                  169.1 mV, 0.938 UI     schematic, the same run
+data sampler margin through the short assembly, early, late 26.4 ps, 51.4 ps       schematic, the same run
+model agreement through the short assembly, height, width   12.2 %, 3.5 %          model against schematic, the same run
+energy at tt                                                1.060 pJ/bit           schematic, two-core CI run of commit 2fdf562
+routed logic                                                7,835 cells, 951.5 um2 routed layout, two-core CI run of commit 2fdf562
+                                                            in a 2,423 um2 core
+setup and hold slack of the routed logic at the slow corner 93.1 ps, 15.9 ps        routed layout, the same run
+setup and hold slack of the routed logic at the fast corner 420.6 ps, 20.1 ps       routed layout, the same run
 =========================================================== ====================== ==========================================
 
 The figures of bench ``flow`` are timed with the flow's extracted parasitics of the routed logic (``6_final.spef``)
@@ -394,8 +403,14 @@ Plots
 
 .. figure:: plots/channel_loss.png
 
-   Insertion loss of the 14 dB and 17 dB cables with their connectors (bench ``channel``, ngspice run of the cable
-   models).
+   Insertion loss of the three cables with their connectors: the 14 dB cable, the 17 dB cable and the short assembly
+   (bench ``channel``, ngspice run of the cable models, two-core CI run of commit 2fdf562).
+
+.. figure:: plots/eye_against_code.png
+
+   Model eye height at the CTLE output against CTLE code for the three cables at tt, ss and ff, with the best code of
+   each marked (bench ``blocks``, model, two-core CI run of commit 2fdf562, drawn by
+   ``scripts/plot_eye_against_code.py``).
 
 .. figure:: plots/lane_eye_tt.png
 
@@ -434,7 +449,7 @@ What is not met
 ---------------
 
 The items below stand in the pending list of the sign-off configuration. signoff still runs and prints each of them.
-The figures are those of the two-core CI run of commit edff466 unless an item says otherwise.
+The figures are those of the two-core CI run of commit 2fdf562 unless an item says otherwise.
 
 ================================ =====================================================================================
 item                             figure and reason
@@ -447,8 +462,9 @@ subamp_pole                      The output pole of the CTLE's Miller sub-amplif
                                  records.
 best_code_range                  The best-eye code of the 14 dB cable is 31, the top of the range, at tt, ss and ff,
                                  so adaptation is judged against an end stop. Code 31 gives 11.67 dB at tt and 8.53 dB
-                                 at ff, under the about 12 dB that the cable's best eye asks. Five designs were
-                                 recorded, and the fifth stands.
+                                 at ff, under the about 12 dB that the cable's best eye asks. The row carries the
+                                 out-of-reach records of five attempts, the last with the analysis that every
+                                 remaining lever breaks a met row, and the fifth design stands.
 swing_code_low                   Adaptation leaves the limiter swing code at 0 at tt, ss and ff, with wire 1 and 2,
                                  against at least 1. A swing range centred on the CTLE's low band made one swing code
                                  worth about six CTLE codes at ss and broke adaptation there, so the range was taken
@@ -458,11 +474,25 @@ boost_steps_stretch              The stretch rows ``boost_step_min`` and ``boost
                                  note, so it is listed here.
 headroom                         The least Vds - Vdsat of the CTLE's and limiter's tail and input devices with PRBS7
                                  through the 14 dB cable is -220.0 mV at ss and 105 °C and -158.1 mV at -40 °C,
-                                 against at least 50 mV. The first Miller sub-amplifier's PMOS at code 31 and the first
-                                 CTLE stage's inputs run in triode on data, and every CTLE tail has under 30 mV.
-ls_boost_drop_adapted_cold       At ss and -40 °C adaptation reaches CTLE code 21, where the large-signal boost through
-                                 the cable is 1.40 dB under the linear one, against at most 1 dB. The partly-on shunt
-                                 compresses the isolated bit at mid codes.
+                                 against at least 50 mV. The first Miller sub-amplifier's PMOS at code 31 and the
+                                 first CTLE stage's inputs run in triode on data, and every CTLE tail has under 30 mV.
+ls_boost_drop_adapted_cold       At ss and -40 °C adaptation reaches CTLE code 18 and swing code 1, where the
+                                 large-signal boost through the cable is 1.10 dB under the linear one (-0.54 dB
+                                 against 0.56 dB), against at most 1 dB. The partly-on shunt compresses the isolated
+                                 bit at mid codes.
+short_adapt_from_code0           On the short assembly at ss, adaptation from code 0 lands at CTLE code 24 and swing
+                                 code 3, 8 codes from the balance at code 16, against at most 2 (0 at tt and ff). The
+                                 swing loop settles above the joint balance's swing of 1.75, and the high-pass balance
+                                 rises with the swing, so the CTLE loop follows it up.
+short_adapt_from_code31          On the short assembly at ss, adaptation from code 31 lands at CTLE code 22 and swing
+                                 code 3, 6 codes from the balance, against at most 2 (1 at tt and 0 at ff), for the
+                                 same reason.
+short_eye_share                  At ss the model eye at the landing from code 0 (code 24) is 94.7 % of the best eye
+                                 over all codes, against at least 95 % (99.1 % at tt and 99.7 % at ff). The landing's
+                                 distance from the balance costs the eye.
+short_swing_code_low             At ff adaptation on the short assembly leaves the swing code at 0, against at least 1
+                                 (1 at tt and 3 at ss). There the CTLE's low band at the landing, 208.9 mVppd, lies
+                                 under the smallest swing of 210.7 mVppd, as it does for the 14 dB cable.
 crossed_opening_1e12             Outside CI, at ss with resistors and capacitors scaled by 0.8, the estimated opening
                                  at 1e-12 is 0.228 UI on the model against 0.25 UI, and 0.234 UI with wire 2 (``make
                                  crossed`` on the sources of commit edff466).
@@ -472,9 +502,10 @@ crossed_adaptation               Outside CI, adaptation ends 9 and 11 codes from
                                  transistor detector points towards the best eye and the model's away from it.
 detector_offset_grid             The detector's offset draws are read on a 0.35 mV grid, but at a 10 ps largest step
                                  one reading in eight sits one step from the value at 5 and 3 ps.
-ci_time_scaled                   Two two-core CI runs of the same sources took 58 minutes 43 s and 54 minutes 23 s
-                                 here, which scale to 106 and 99 minutes on the slowest host seen, against 100
-                                 minutes.
+ci_time_scaled                   The two-core CI run of commit 2fdf562 took 52 minutes 1 s and 101.0 CPU minutes here,
+                                 which scale to 104 minutes and 202 CPU minutes on the slowest host seen, against 100
+                                 minutes and 200 CPU minutes. Five of the six two-core runs listed in the item scale
+                                 over the limit.
 ================================ =====================================================================================
 
 The pending column of the performance tables is written from the pending list when the tables are generated, so it

@@ -2,23 +2,26 @@ Results
 =======
 
 Every figure on this page comes from one run, unless a row says otherwise: ``.ci/run`` on a clean clone of commit
-edff466, limited to two cores (``taskset -c 0,1``) with an empty HOME, on 2026-12-23, which ran ``signoff run
-signoff/beicap_rx.toml`` with every bench at every corner, the four planted faults and 361 pytest cases. It ended
-``SIGNOFF FAIL`` after 58 minutes 43 s of wall time and 113.8 CPU minutes (run time page), because the new row
-``ls_boost_drop_adapted_cold`` missed with no item in ``signoff/pending``. The next commit lists it, and the run of the
-final commit is given under run time. Silicon figures are schematic simulations in ngspice with junction areas and
+2fdf562, limited to two cores (``taskset -c 0,1``) with an empty HOME, on 2026-12-23, which ran ``signoff run
+signoff/beicap_rx.toml`` with every bench at every corner, the four planted faults and 394 pytest cases. It ended
+``SIGNOFF OPEN`` (exit 0) after 52 minutes 1 s of wall time and 101.0 CPU minutes (run time page), with every missed
+row listed in ``signoff/pending``. Silicon figures are schematic simulations in ngspice with junction areas and
 estimated wire loads. Nothing is extracted. Figures marked model come from the link model fitted in the same bench
-run, and the flow figures from the routed logic. The cable is a bench model. ``doc/datasheet.rst`` gives every row at
-each corner from the same run, in tables that ``scripts/datasheet_tables.py`` writes from its run folder. The circuits
-and the logic are those of commit ba5f115. The benches of edff466 add the transistor detector's direction, the
-headroom table and the large-signal drop at the adapted code, and read the detector's offset draws on a finer grid.
+run, and the flow figures from the routed logic. The cables are bench models. ``doc/datasheet.rst`` gives every row
+at each corner from the same run, in tables that ``scripts/datasheet_tables.py`` writes from its run folder.
 
-The two-core CI run of commit 1b697c9 printed the same figure in every row, to the printed digit, except the flow's slack at the slow corner (94.57 against 92.54 ps setup, 14.9 against 9.0 ps hold), which follows the lint-clean RTL (``scripts/datasheet_tables.py`` run on both runs' folders and the tables compared).
+The transistor circuits are those of commit ba5f115. Since the two-core CI run of commit edff466, which gave this page
+its figures before, the link model takes the swing as a real number, the logic has a third cable preset for the short
+assembly and a CABLE register, bench ``blocks`` trains the logic on the short assembly and runs at wire 1 only, and
+bench ``lane`` at wire 2 prints the model's adaptation, direction and opening rows. Against that run the rows moved
+in five places: adaptation from code 31 at ss (code 31 and swing code 1 after 6,506 words, against code 30 after
+9,216 words before), the openings, the lane at ss and -40 C, the logic's case count and the flow's slack. The short
+assembly's rows are new.
 
 Open rows
 ---------
 
-The run's spec group held 72 of 80 items (3,073 s), and all four planted faults were caught (404 s). The eight open
+The run's spec group held 75 of 87 items (2,651 s), and all four planted faults were caught (424 s). The twelve open
 items are these rows of ``signoff/pending``:
 
 .. list-table::
@@ -29,25 +32,42 @@ items are these rows of ``signoff/pending``:
      - why it is open
    * - subamp_pole, subamp_pole_wire2x
      - 4.23 GHz at ss and 105 C (4.21 with wire 2), against at least 15 GHz
-     - out of reach, with the records of three attempts and the analysis of the design review's finding 39
+     - out of reach, with the out-of-reach records of three attempts (records of attempts out of reach, sub-amplifier
+       pole, attempts 1 to 3) and the analysis of the design review's finding 39
    * - best_code_range
      - best-eye code 31 at tt, ss and ff, against 3 to 28
-     - code 31 gives 11.67 dB at tt and 8.53 dB at ff, under the about 12 dB that the cable's best eye asks; five recorded attempts
-   * - headroom, headroom_cold
-     - -220.0 mV at ss and 105 C and -158.1 mV at -40 C, against at least 50 mV
-     - the first Miller sub-amplifier's PMOS at code 31 and the first CTLE stage's inputs run in triode on data, and every CTLE tail has under 30 mV; no circuit has been changed for the rows
-   * - ls_boost_drop_adapted_cold
-     - 1.40 dB at ss and -40 C at the adapted code 21, against at most 1 dB
-     - the partly-on shunt compresses the isolated bit at mid codes (design review, row 45)
+     - code 31 gives 11.67 dB at tt and 8.53 dB at ff, under the about 12 dB that the cable's best eye asks, and the row
+       carries the out-of-reach records of five attempts (records of attempts out of reach, boost at code 31, attempts 1
+       to 5), the fifth of which stands
    * - swing_code_low, swing_code_low_wire2x
      - swing code 0 at tt, ss and ff, against at least 1
-     - the swing range is not centred on the CTLE's low band: a centred range broke adaptation at ss, and a centred range with the swing waiting for the CTLE loop trained the CTLE to code 30, where the shunt runs in weak inversion and the transistor eye fell 45 % under the model's at tt
+     - the swing range is not centred on the CTLE's low band, because a centred range broke adaptation at ss, and a
+       centred range with the swing waiting for the CTLE loop trained the CTLE to code 30, where the shunt runs in weak
+       inversion and the transistor eye fell 45 % under the model's at tt
+   * - headroom, headroom_cold
+     - -220.0 mV at ss and 105 C and -158.1 mV at -40 C, against at least 50 mV
+     - the first Miller sub-amplifier's PMOS at code 31 and the first CTLE stage's inputs run in triode on data, and
+       every CTLE tail has under 30 mV (no circuit has been changed for the rows)
+   * - ls_boost_drop_adapted_cold
+     - 1.10 dB at ss and -40 C at the adapted code 18, against at most 1 dB
+     - the partly-on shunt compresses the isolated bit at mid codes, so the large-signal boost at code 18 is -0.54 dB
+       against 0.56 dB linear (design review, rows 45 and 59)
+   * - short_adapt_from_code0, short_adapt_from_code31
+     - 8 and 6 codes from the balance at ss (landings 24 and 22 against 16, swing code 3), against at most 2
+     - the swing loop settles above the joint balance's swing of 1.75, and the high-pass balance rises with the swing,
+       so the CTLE loop follows it up (design review, findings 51 and 56)
+   * - short_eye_share
+     - 94.7 % of the best eye at ss, at the landing from code 0, against at least 95 %
+     - the landing's distance from the balance costs the eye at ss
+   * - short_swing_code_low
+     - swing code 0 at ff, against at least 1
+     - the CTLE's low band at the landing, 208.9 mVppd, lies under the smallest swing of 210.7 mVppd
 
 A row that analysis and three recorded attempts show out of reach may stand at a release only with its out-of-reach
-records, which the two pole rows carry. No release run was made on the load-coded CTLE. The project's own items in
-``signoff/pending`` (the stretch boost steps, the crossed corners, the ngspice tool item, the offset draws' time step,
-the CI run time, and the checks of the design review that are not built yet, each named by its row in
-``doc/design_review.rst``) are printed by CI and judged by no bar.
+records, which the two pole rows and ``best_code_range`` carry. No release run was made on the load-coded CTLE. The
+project's own items in ``signoff/pending`` (the stretch boost steps, the crossed corners, the ngspice tool item, the
+offset draws' time step, the CI run time, and the checks of the design review that are not built yet, each named by
+its row of the design review) are printed by CI and judged by no bar.
 
 Rows of the specification
 -------------------------
@@ -121,17 +141,17 @@ Rows of the specification
      - at most 15 degrees
      - met
    * - adapt_from_code0, adapt_from_code31
-     - 0 and 1 codes at ss (0 at tt and ff)
+     - 0 codes at tt, ss and ff
      - model and RTL
      - at most 2 codes
      - met against the end stop, see below
    * - adapt_words
-     - 9,216 words at ss (6,506 at tt and ff)
+     - 6,506 words at tt, ss and ff
      - model and RTL
      - at most 20,000
      - met
    * - opening_1e12
-     - 0.489 UI at ff (0.489 to 0.634)
+     - 0.488 UI at ff (0.488 to 0.633)
      - model and RTL
      - at least 0.25 UI
      - met
@@ -181,7 +201,7 @@ Rows of the specification
      - 0 errors, at least 254 bits
      - met
    * - ctle_eye_height_ss_cold, ctle_eye_width_ss_cold
-     - 113.6 mV and 0.734 UI at ss and -40 C
+     - 114.9 mV and 0.718 UI at ss and -40 C
      - schematic
      - 50 mV, 0.5 UI
      - met
@@ -196,7 +216,7 @@ Rows of the specification
      - 50 mV, 0.5 UI
      - met
    * - logic_failures, logic_cases
-     - 0 failures in 24 cases
+     - 0 failures in 25 cases
      - RTL in Icarus
      - 0, at least 8
      - met
@@ -211,12 +231,12 @@ Rows of the specification
      - 0, at least 1
      - met
    * - flow_setup_slack
-     - 92.5 ps at the slow corner (419.2 at the fast)
+     - 93.1 ps at the slow corner (420.6 at the fast)
      - routed layout
      - at least 0 ps
      - met
    * - flow_hold_slack
-     - 9.0 ps at the slow corner (16.3 at the fast)
+     - 15.9 ps at the slow corner (20.1 at the fast)
      - routed layout
      - at least 0 ps
      - met
@@ -237,9 +257,10 @@ Rows of the specification
      - met
 
 The project's own rows. Each row named ``*_wire2x`` holds the figure of the specification's row of the same stem to
-the same limit with every estimated wire capacitor doubled. The adaptation and opening rows at wire 2 now run bench
-``blocks`` at wire 2. In the release run they read bench ``lane`` at wire 2, which made the same block runs, fit and
-trainings before its transistor run.
+the same limit with every estimated wire capacitor doubled. The adaptation, direction and opening rows at wire 2 read
+bench ``lane`` at wire 2, which fits the model there, trains the logic from codes 0 and 31 and at +300 and -300 ppm,
+and runs the direction check beside its transistor deck. Bench ``blocks`` runs at wire 1 only. The ``short_*`` rows
+judge adaptation on the short assembly, whose balance lies inside the CTLE's range (see the short assembly below).
 
 .. list-table::
    :header-rows: 1
@@ -253,14 +274,44 @@ trainings before its transistor run.
      - 31 at tt, ss and ff
      - model
      - 3 to 28
-     - missed, pending
+     - missed, out of reach, pending
    * - swing_code_low, swing_code_low_wire2x
      - 0 at tt, ss and ff
      - model and RTL
      - at least 1
      - missed, pending
    * - swing_code_high, swing_code_high_wire2x
-     - 0 at tt, ss and ff
+     - 1 at ss (0 at tt and ff, and 0 at every corner with wire 2)
+     - model and RTL
+     - at most 6
+     - met
+   * - short_balance
+     - CTLE code 15 at tt and ff, 16 at ss
+     - model, noise- and offset-free
+     - 6 to 25
+     - met
+   * - short_adapt_from_code0, short_adapt_from_code31
+     - 8 and 6 codes at ss (0 and 1 at tt, 0 and 0 at ff)
+     - model and RTL
+     - at most 2 codes
+     - missed, pending
+   * - short_adapt_words
+     - 7,048 words at ff (5,422 at ss, 6,506 at tt)
+     - model and RTL
+     - at most 20,000
+     - met
+   * - short_eye_share
+     - 94.7 % at ss (99.1 at tt, 99.7 at ff)
+     - model and RTL
+     - at least 95 %
+     - missed, pending
+   * - short_swing_code_low
+     - 0 at ff (1 at tt, 3 at ss)
+     - model and RTL
+     - at least 1
+     - missed, pending
+   * - short_swing_code_high
+     - 3 at ss (1 at tt, 0 at ff)
      - model and RTL
      - at most 6
      - met
@@ -285,7 +336,7 @@ trainings before its transistor run.
      - at most 1 dB
      - met
    * - ls_boost_drop_adapted_cold
-     - 1.40 dB at ss and -40 C at the adapted code 21
+     - 1.10 dB at ss and -40 C at the adapted code 18
      - schematic
      - at most 1 dB
      - missed, pending
@@ -365,7 +416,7 @@ trainings before its transistor run.
      - at most 20,000
      - met
    * - opening_1e12_wire2x
-     - 0.484 UI at ff (0.484 to 0.617)
+     - 0.485 UI at ff (0.485 to 0.617)
      - model and RTL
      - at least 0.25 UI
      - met
@@ -381,10 +432,11 @@ trainings before its transistor run.
      - met
 
 The adaptation rows pass only against the end stop. The load-coded CTLE gives its best eye through the 14 dB cable
-at code 31, the top of its range, at tt, ss and ff, so adaptation from either end reaches code 30 or 31 and the code
-error is 0 or 1. The rows will judge a real optimum only once ``best_code_range`` holds. ``make crossed`` shows what
-happens when the optimum moves: at ff with slow passives the best eye lies at code 26, and adaptation lands 17
-codes from it (crossed corners page).
+at code 31, the top of its range, at tt, ss and ff, so adaptation from either end reaches code 31 at wire 1 and code
+30 or 31 at wire 2, and the code error is 0 or 1. The rows will judge a real optimum only once ``best_code_range``
+holds. ``make crossed`` on the sources of commit edff466 shows what happens when the optimum moves: at ff with slow
+passives the best eye lies at code 26, and adaptation lands 17 codes from it (crossed corners page). The short
+assembly's rows judge the landing against a balance inside the range, and miss at ss.
 
 A PRBS7 run of 264 bits shows that the transistor lane works at that corner. It proves no low error rate, and
 ngspice's devices carry no noise in transient. The statistical opening and the million-bit run through the 17 dB
@@ -395,10 +447,11 @@ Margins at wire 1 and wire 2
 
 Every margin at each corner, at wire 1 and with every estimated wire capacitor doubled, as printed by
 ``scripts/margin_table.py`` from the run folder of the same CI run (schematic, except the rows marked model). The lane
-at ss and -40 C runs at wire 1 only. The script reads the model rows from bench ``blocks``, which does not run at ss and
--40 C, so that column shows no model figure. At ss and -40 C the logic settled at CTLE code 21 and swing code 2, where
-the early data sampler margin is 12.0 ps and the model's eye errors are 46.1 and 18.3 % (no row judges the model
-there). In the second table the CTLE's boost comes from bench ``ctle`` in the same run.
+at ss and -40 C runs at wire 1 only. The script reads the model's opening and code error from bench ``blocks`` at wire
+1 and from bench ``lane`` at wire 2, and neither prints them at ss and -40 C, so that column shows none. At ss and -40 C
+the logic settled at CTLE code 18 and swing code 1, where the early data sampler margin is 9.1 ps and the model's eye
+errors are 36.5 and 23.1 % (no row judges the model there). In the second table the CTLE's boost comes from bench
+``ctle`` in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +479,7 @@ there). In the second table the CTLE's boost comes from bench ``ctle`` in the sa
      - 124.4 mV
      - 98.0 mV
      - 98.1 mV
-     - 113.6 mV
+     - 114.9 mV
    * - CTLE eye width
      - 0.810 UI
      - 0.810 UI
@@ -434,7 +487,7 @@ there). In the second table the CTLE's boost comes from bench ``ctle`` in the sa
      - 0.826 UI
      - 0.746 UI
      - 0.747 UI
-     - 0.734 UI
+     - 0.718 UI
    * - data sampler margin, early
      - 22.6 ps
      - 21.9 ps
@@ -442,7 +495,7 @@ there). In the second table the CTLE's boost comes from bench ``ctle`` in the sa
      - 15.3 ps
      - 18.1 ps
      - 17.0 ps
-     - 12.0 ps
+     - 9.1 ps
    * - data sampler margin, late
      - 44.3 ps
      - 45.0 ps
@@ -450,7 +503,7 @@ there). In the second table the CTLE's boost comes from bench ``ctle`` in the sa
      - 52.7 ps
      - 43.5 ps
      - 44.9 ps
-     - 48.9 ps
+     - 50.4 ps
    * - smallest demux setup margin
      - 78.2 ps
      - 76.0 ps
@@ -474,7 +527,7 @@ there). In the second table the CTLE's boost comes from bench ``ctle`` in the sa
      - 18.1 %
      - 1.8 %
      - 2.0 %
-     - 46.1 %
+     - 36.5 %
    * - model error, eye width
      - 8.9 %
      - 8.8 %
@@ -482,19 +535,19 @@ there). In the second table the CTLE's boost comes from bench ``ctle`` in the sa
      - 5.3 %
      - 10.0 %
      - 10.0 %
-     - 18.3 %
+     - 23.1 %
    * - opening at 1e-12 (model)
-     - 0.611 UI
+     - 0.614 UI
      - 0.617 UI
-     - 0.634 UI
-     - 0.616 UI
-     - 0.489 UI
-     - 0.484 UI
+     - 0.633 UI
+     - 0.615 UI
+     - 0.488 UI
+     - 0.485 UI
      - not run
    * - adapted code error from 0 and 31 (model)
      - 0, 0
      - 0, 0
-     - 0, 1
+     - 0, 0
      - 0, 1
      - 0, 0
      - 0, 0
@@ -582,9 +635,9 @@ sampler margins).
      - 29.4, 39.0 ps
      - 1.479 pJ/bit
    * - ss, -40 C
-     - 21, 2, 91
-     - 27.4, 45.0 ps
-     - 0.795 pJ/bit
+     - 18, 1, 89
+     - 26.6, 47.0 ps
+     - 0.796 pJ/bit
    * - tt, wire 2
      - 31, 0, 100
      - 31.2, 42.2 ps
@@ -599,18 +652,22 @@ sampler margins).
      - 1.487 pJ/bit
 
 The interpolator code of the edge slice is 32 above the data slice's. At ss and -40 C the logic settled at CTLE code
-21 and swing code 2 after 9,758 words (code 17 and swing 1 before the offset draws were read on the finer grid),
-because there the boost rises only 2.7 dB from code 17 to code 31 and the model's detector points away from the best
-eye below it (design failures, adaptation away from the best eye at crossed corners). At every other corner the swing loop pins at code 0,
-because the CTLE's low-frequency amplitude is below the limiter's smallest swing of 198 mVppd (185 mVppd at ss,
-fitted), so the detector asks for less swing at every step.
+18 and swing code 1 after 5,964 words, where the run of edff466 settled at code 21 and swing code 2 after 9,758 words.
+Bench ``lane`` at wire 1 prints no best-eye code, so this run does not say how far code 18 lies from the best eye
+there. ``make crossed`` on the sources of commit edff466 put the best eye at ss and -40 C at code 30, with the model's
+detector pointing away from it below (crossed corners page). At every other corner the training from code 0 leaves
+the swing at code 0, because the CTLE's low band at code 31 (155 to 180 mVppd on the model) lies under the limiter's
+smallest swing of 198 mVppd at tt (185 mVppd at ss and 211 mVppd at ff). From code 31 at ss the swing settled at code
+1 (bench ``blocks``), which ``swing_code_high`` holds.
 
 The eyes at the CTLE output and at the sampler input are in ``doc/plots/lane_eye_tt.png``, ``lane_eye_ss.png`` and
-``lane_eye_ff.png``, drawn by ``scripts/plot_lane_eye.py`` from the waveforms of bench ``lane`` at each corner in the same
-run (schematic). The training trace, ``doc/plots/training_tt.png`` (``scripts/plot_training.py``), shows the CTLE and
-swing codes against words from code 0 and from code 31 on the model, from bench ``blocks`` at tt in that run. The bathtub, ``doc/plots/bathtub_tt.png``
-(``scripts/plot_bathtub.py``), gives the model's error rate against sampling phase at +300 and -300 ppm from the CDR's
-phase histograms of that run.
+``lane_eye_ff.png``, drawn by ``scripts/plot_lane_eye.py`` from the waveforms of bench ``lane`` at each corner
+(schematic). The training trace, ``doc/plots/training_tt.png`` (``scripts/plot_training.py``), shows the CTLE and
+swing codes against words from code 0 and from code 31 on the model, from bench ``blocks`` at tt. Drawn again from the
+folders of this run, the eyes and the training trace match the committed images pixel for pixel. The bathtub,
+``doc/plots/bathtub_tt.png`` (``scripts/plot_bathtub.py``), gives the model's error rate against sampling phase at +300
+and -300 ppm from the CDR's phase histograms of bench ``blocks`` at tt in the two-core CI run of commit edff466, whose
+opening at +300 ppm was 0.611 UI against 0.614 UI in this run.
 
 Headroom through the cable
 --------------------------
@@ -653,14 +710,14 @@ group (schematic, 14 dB cable, wire 1):
      - adapted 31, 105 C
      - code 0, -40 C
      - code 31, -40 C
-     - adapted 21, -40 C
+     - adapted 18, -40 C
    * - CTLE tails
      - 27.5
      - 23.8
      - 23.6
      - 26.0
      - 23.7
-     - 24.1
+     - 24.2
    * - CTLE stage 1 inputs
      - -116.4
      - -120.2
@@ -674,35 +731,35 @@ group (schematic, 14 dB cable, wire 1):
      - 14.9
      - 61.9
      - 13.6
-     - 43.9
+     - 51.9
    * - Miller sub-amplifier NMOS
      - 47.5
      - -70.9
      - -90.8
      - 56.3
      - -86.2
-     - -18.4
+     - -13.3
    * - Miller sub-amplifier PMOS
      - -8.9
      - -193.8
      - -220.0
      - 60.8
      - -158.1
-     - -16.2
+     - -7.0
    * - limiter tails and DAC sources
      - 93.5
      - 96.3
      - 104.6
      - 117.1
      - 126.3
-     - 128.5
+     - 130.3
    * - limiter stage 1 inputs
      - 12.7
      - -21.3
      - -21.2
      - 36.0
      - -31.4
-     - 9.1
+     - 17.5
    * - limiter stage 2 and 3 inputs
      - -81.1
      - -85.8
@@ -716,14 +773,14 @@ group (schematic, 14 dB cable, wire 1):
      - -56.0
      - -14.3
      - -17.8
-     - -13.2
+     - -12.4
    * - offset loop pair
      - 36.1
      - 15.5
      - 14.6
      - 68.3
      - 44.2
-     - 55.9
+     - 58.8
 
 Both rows miss: ``headroom_mv`` is -220.0 mV at 105 C and -158.1 mV at -40 C, set by ``xctle.xmiller1.nsubpn`` at code
 31. Each CTLE stage has a tail below 30 mV in every run, and the first CTLE stage's inputs run in triode on data.
@@ -733,19 +790,19 @@ circuit has been changed for these rows. The same bench at tt and ff prints -165
 Detector direction through the cable
 ------------------------------------
 
-Bench ``blocks`` checks that the transistor detector steers the CTLE loop towards the best eye. After the fit and the
-trainings it runs the transistor CTLE and limiter through the cable (``blocks_direction``) at the model's best-eye code
-minus and plus 4, kept inside the range, with the best code itself left out, at the swing code that adaptation
-reached. Each code holds for 24 bits to settle and then one PRBS7 period. The detector's short-run split turns each
-period into decisions: the high-pass filter of each path from its own port (``detector_sim.path_responses``), the
-rectifier's gain and time constant and the worst offset of the draws, as the model uses them. Eight decisions from rest,
-the swap alternating as ``rx_adapt`` alternates it, leave the settled pair, which is judged. Rows
-``detector_direction`` and ``detector_direction_wire2x`` count the decisions that step away from the best eye, and
-``detector_direction_decisions`` the decisions judged. A run that ends before its window stops the bench and names
-``blocks_direction``.
+Bench ``blocks`` at wire 1, and bench ``lane`` at wire 2 beside its transistor deck, check that the transistor
+detector steers the CTLE loop towards the best eye. After the fit and the trainings each runs the transistor CTLE and
+limiter through the cable (``blocks_direction``) at the model's best-eye code minus and plus 4, kept inside the range,
+with the best code itself left out, at the swing code that adaptation reached. Each code holds for 24 bits to settle
+and then one PRBS7 period. The detector's short-run split turns each period into decisions: the high-pass filter of
+each path from its own port (``detector_sim.path_responses``), the rectifier's gain and time constant and the worst
+offset of the draws, as the model uses them. Eight decisions from rest, the swap alternating as ``rx_adapt``
+alternates it, leave the settled pair, which is judged. Rows ``detector_direction`` and ``detector_direction_wire2x``
+count the decisions that step away from the best eye, and ``detector_direction_decisions`` the decisions judged. A run
+that ends before its window stops the bench and names ``blocks_direction``.
 
 In the same CI run the best eye sat at code 31 everywhere, so only code 27 was judged (schematic detector split at the
-model's best-eye code):
+model's best-eye code, bench ``blocks`` at wire 1 and bench ``lane`` at wire 2):
 
 .. list-table::
    :header-rows: 1
@@ -787,8 +844,8 @@ model's best-eye code):
      - up, up
 
 A decision compares the change from the az phase to the swapped phase, about twice the settled difference, with the
-offset, so at ss with wire 2 the margin is 1.9 mV. The run took 19 to 26 CPU s a bench run. ``make crossed`` judged both
-sides where the best eye moves inside the range (crossed corners page).
+offset, so at ss with wire 2 the margin is 1.9 mV. The direction run took 20 to 24 CPU s a bench run. ``make crossed``
+judged both sides where the best eye moves inside the range (crossed corners page).
 
 Supply current at the typical corner
 ------------------------------------
@@ -838,46 +895,203 @@ The CTLE draws 8.53 mA on data at code 31, against 8.75 mA at its operating poin
 Model and logic at each corner
 ------------------------------
 
-Bench ``blocks`` in the same run (model and RTL):
+Bench ``blocks`` at wire 1 and bench ``lane`` at wire 2 in the same run (model and RTL). Bench ``lane`` does not
+train on the 17 dB cable.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - best-eye code, 14 and 17 dB
-     - adapted code from 0 and 31
+     - adapted CTLE and swing codes from 0, from 31
      - adapt words
      - opening at +300, -300 ppm
      - 17 dB: codes and words from its preset
      - errors through 17 dB
    * - tt
      - 31, 31
-     - 31, 31
+     - 31 and 0, 31 and 0
      - 6,506
-     - 0.611, 0.630 UI
-     - 31, 0 in 4,338
+     - 0.614, 0.630 UI
+     - 31 and 0 in 4,338
      - 0 in 999,744
    * - ss
      - 31, 31
-     - 31, 30
-     - 9,216
-     - 0.639, 0.634 UI
-     - 31, 0 in 4,880
+     - 31 and 0, 31 and 1
+     - 6,506
+     - 0.639, 0.633 UI
+     - 31 and 0 in 4,880
      - 0 in 999,744
    * - ff
      - 31, 31
-     - 31, 31
+     - 31 and 0, 31 and 0
      - 6,506
-     - 0.491, 0.489 UI
-     - 31, 0 in 4,338
+     - 0.491, 0.488 UI
+     - 31 and 0 in 4,338
      - 0 in 999,744
+   * - tt, wire 2
+     - 31, not run
+     - 31 and 0, 31 and 0
+     - 6,506
+     - 0.617, 0.640 UI
+     - not run
+     - not run
+   * - ss, wire 2
+     - 31, not run
+     - 31 and 0, 30 and 0
+     - 9,216
+     - 0.636, 0.615 UI
+     - not run
+     - not run
+   * - ff, wire 2
+     - 31, not run
+     - 31 and 0, 31 and 0
+     - 6,506
+     - 0.485, 0.490 UI
+     - not run
+     - not run
 
-The 17 dB cable is trained from its preset at the reset value (CTLE 31, swing 0), which no start code overwrites, and
-adaptation from it reaches those codes at tt, so both presets keep their reset values. Bench ``logic`` (no corner, RTL
-in Icarus around the model at nominal parameters) ran 24 cases with no failure, among them one that gives the two
-presets unlike codes and checks that each is held as the fixed codes with adaptation off, one that checks that every
-CTLE code step moves exactly one thermometer line, and one that checks that the swing modulator goes on dithering
-around its held level after the freeze.
+The 17 dB cable is trained from its preset at the reset value (CTLE 31, swing 0), and adaptation from it reaches those
+codes at tt, ss and ff, so the 14 dB and 17 dB presets keep their reset values. Bench ``logic`` (no corner, RTL in
+Icarus around the model at nominal parameters) ran 25 cases with no failure. Among them, one gives the three presets
+unlike codes, reads each back and checks that each is held as the fixed codes with adaptation off, and one writes 3 to
+CABLE and checks that it reads back as the 14 dB cable, runs that preset and sets ``cable_unknown`` until a cable is
+named. Others check that every CTLE code step moves exactly one thermometer line and that the swing modulator goes on
+dithering around its held level after the freeze.
+
+Short assembly
+--------------
+
+The short assembly (``coax_short`` in ``channel/coax.sp``, 0.35 m of the same ladder and connectors, 5.00 dB at 6 GHz
+in bench ``channel``) is the cable on which the detector balances inside the CTLE's range. Its length was chosen once
+on the model, before any row judged it, with ``scripts/short_assembly_length.py``. The script took the fitted models of
+bench ``blocks`` at tt, ss and ff (``signoff sim`` runs on commit f8a98a1), ran each run's cable AC deck again with the
+17 dB cable replaced by legs of each candidate length, and searched the joint balance of the two loops with the model
+of commit 8f98b4e (the swing on quarter codes, noise- and offset-free). The losses are those of hand AC runs of the
+cable alone. 0.35 m puts the balance nearest the middle of codes 6 to 25 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - length
+     - balance, CTLE code and swing, at tt
+     - at ss
+     - at ff
+     - best-eye code at tt, ss, ff
+   * - 0.25 m (3.62 dB)
+     - 10, 2.00
+     - 7, 2.75
+     - 11, 0.50
+     - 6, 0, 11
+   * - 0.30 m (4.26 dB)
+     - 12, 1.50
+     - 13, 2.25
+     - 13, 0.25
+     - 16, 3, 20
+   * - 0.35 m (5.00 dB)
+     - 15, 1.25
+     - 16, 1.75
+     - 15, 0.00
+     - 29, 4, 17
+   * - 0.40 m (5.65 dB)
+     - 17, 1.00
+     - 21, 1.50
+     - 18, 0.00
+     - 28, 31, 31
+   * - 0.45 m (6.42 dB)
+     - 19, 0.50
+     - 22, 1.00
+     - 21, 0.00
+     - 31, 31, 31
+
+The eye against code is flat on this cable (over codes 4 to 31 it stays within 4.7 % of the best at tt, 5.3 % at ss
+and 18.8 % at ff in bench ``blocks`` of the CI run below), so its best code jumps between the ends of the plateau
+with the length while the balance moves smoothly. The rows therefore judge the
+balance, the landing's distance from it and the eye at the landing as a share of the best eye, and never the best-eye
+code. ``doc/plots/eye_against_code.png`` shows the model eye against code for the three cables at tt, ss and ff.
+
+Bench ``blocks`` in the same CI run trained the logic on the short assembly from codes 0 and 31 at 0 ppm (model and
+RTL):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - balance, CTLE code and swing
+     - 15, 1.25
+     - 16, 1.75
+     - 15, 0.00
+   * - best-eye code, best eye
+     - 29, 180.3 mV
+     - 4, 174.2 mV
+     - 17, 171.5 mV
+   * - landing from code 0: CTLE, swing, words
+     - 15, 1, 5,964
+     - 24, 3, 5,422
+     - 15, 0, 7,048
+   * - landing from code 31: CTLE, swing, words
+     - 14, 1, 6,506
+     - 22, 3, 5,422
+     - 15, 0, 7,048
+   * - codes from the balance, from 0 and 31
+     - 0, 1
+     - 8, 6
+     - 0, 0
+   * - codes from the best eye, from 0 and 31
+     - 14, 15
+     - 20, 18
+     - 2, 2
+   * - eye at the landing, share of the best, from 0 and 31
+     - 99.1 %, 99.3 %
+     - 94.7 %, 95.7 %
+     - 99.7 %, 99.7 %
+   * - CTLE low band at the landing from code 0
+     - 215.0 mVppd
+     - 208.1 mVppd
+     - 208.9 mVppd
+   * - smallest limiter swing (code 0)
+     - 198.3 mVppd
+     - 185.2 mVppd
+     - 210.7 mVppd
+
+The balance row holds at every corner, and adaptation lands on the balance at ff and within one code of it at tt. At
+ss the swing loop settles at code 3, above the joint balance's 1.75, and the high-pass balance rises with the swing,
+so the CTLE loop follows it to codes 24 and 22 and the eye at the landing from code 0 falls to 94.7 % of the best.
+This is the coupling of the two loops that the design review sets out (findings 51 and 56). At ff the low band at the
+landing lies under the smallest swing, so the swing code stays at 0. The rows that miss stand in ``signoff/pending``.
+The short assembly's preset resets to the landing at tt, CTLE code 15 and swing code 1.
+
+``make lane-short`` ran bench ``lane`` at tt and 25 C through the short assembly on commit 2fdf562, at the codes and
+phase that the logic found there from code 0 (CTLE 15, swing 1, phase 94 after 5,964 words):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - PRBS7 errors
+     - 0 in 264 bits
+     - schematic
+   * - CTLE-output eye
+     - 169.1 mV, 0.938 UI
+     - schematic
+   * - data sampler margin, early and late
+     - 26.4 ps, 51.4 ps
+     - schematic
+   * - model's CTLE-output eye
+     - 189.7 mV, 0.971 UI
+     - model
+   * - model agreement, height and width
+     - 12.2 %, 3.5 %
+     - model against schematic
+
+The deck trimmed the cable's line by one word (16 UI) and bounded the flight at 0.68 ns (the model's flight was
+0.42 ns). The bench took 351 CPU s and 4.6 minutes of wall time on six cores beside the CI run, the deck 235 CPU s.
+The lane's rows are set for the 14 dB cable and are not judged on this run.
 
 Through the 17 dB cable on transistors
 --------------------------------------
@@ -927,5 +1141,5 @@ is not counted in the resolve time, and the lane's demux margins above include i
 Typical figures from hand runs
 ------------------------------
 
-The limiter's swing DAC gives 198 to 295 mVppd at tt (fitted in bench ``blocks`` of that run). The detector draws
+The limiter's swing DAC gives 198 to 295 mVppd at tt (fitted in bench ``blocks`` at tt in the same CI run). The detector draws
 0.2 mA with its comparators clocked (block-level hand simulation at tt, schematic).
