@@ -811,8 +811,7 @@ def model_figures(setup, params, trained):
 
 def low_band_ppd(model, ctle_code):
     # The limiter swing whose low-pass power the CTLE output's matches, scaled from the smallest swing
-    ctle_lp = model.band_powers(ctle_code, 0)[2]
-    limiter_lp = model.band_powers(ctle_code, 0)[3]
+    _, _, ctle_lp, limiter_lp = model.band_powers(ctle_code, 0)
     return float(model.params.limiter_swing[0] * np.sqrt(ctle_lp / limiter_lp))
 
 

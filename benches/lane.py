@@ -349,7 +349,7 @@ def analyse(setup, table, pattern, window):
     return figures
 
 
-def model_agreement(params, model, ctle_code, pi_code, pattern, table, window, figures, instant, trim=CABLE_TRIM):
+def model_agreement(params, model, ctle_code, pi_code, pattern, table, window, figures, instant, trim):
     # the model's CTLE-output eye over the same bits and window as the transistors', through the whole cable
     t, _ = table["ctle"]
     wave = model.ctle_waveform(ctle_code, pattern, t + trim)

@@ -133,18 +133,19 @@ def two_phase(difference, state, duration, tau, offset):
 SWING_SEARCH_STEP = 0.25     # the logic's swing level moves in quarter codes
 
 
-def balance_codes(params, swing, symbols, cable="14"):
+def balance_codes(params, swing, symbols, cable="14", powers=None):
     """CTLE code where the high-pass decision changes sign, and mean swing where the low-pass one does.
 
     Noise-free and offset-free. The swing is searched on quarter codes at the CTLE balance code. With
-    swing None, both are searched in turn until they stop moving.
+    swing None, both are searched in turn until they stop moving. powers is as for band_powers.
     """
-    cache = {}
+    if powers is None:
+        cache = {}
 
-    def powers(code, whole):
-        if (code, whole) not in cache:
-            cache[(code, whole)] = code_powers(params, code, whole, symbols, cable)
-        return cache[(code, whole)]
+        def powers(code, whole):
+            if (code, whole) not in cache:
+                cache[(code, whole)] = code_powers(params, code, whole, symbols, cable)
+            return cache[(code, whole)]
 
     candidates = SWING_SEARCH_STEP * np.arange(int(round((SWING_CODES - 1) / SWING_SEARCH_STEP)) + 1)
     current = SWING_CODES // 2 if swing is None else float(swing)

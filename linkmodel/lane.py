@@ -297,7 +297,7 @@ class LaneModel:
         return outputs[0], outputs[1]
 
     def balance_codes(self, swing_code=None):
-        return detector.balance_codes(self.params, swing_code, self._period_symbols(), self.cable)
+        return detector.balance_codes(self.params, swing_code, None, self.cable, self._code_powers)
 
     # Waveforms
 
