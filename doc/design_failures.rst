@@ -581,3 +581,13 @@ Detector offset draws read at a 10 ps step
    in hand runs of seeds 1 to 4 at tt, one reading in eight at 10 ps sits one step from the 5 and 3 ps value, which
    agree, and putting time-step breakpoints at the clock edges moved the readings further off. Every draw at 5 ps
    would cost about 2.0 CPU s against 1.3, some 300 CPU s more in a CI run that is already over its CPU budget.
+
+Short assembly's landing above its balance at ss
+   With the model taking the swing as a real number (commit 8f98b4e) and the short assembly's rows in place (commit
+   42c1b4c), bench ``blocks`` in the two-core CI run of commit 2fdf562 put the balance at CTLE code 15, 16 and 15 at
+   tt, ss and ff, and adaptation landed on it at tt and ff (0 to 1 codes off). At ss both landings came out high, at
+   codes 24 and 22 with swing code 3, 8 and 6 codes above the balance, and the eye there is 94.7 % of the best. The
+   swing loop settles above the joint balance's swing of 1.75, and each swing code raises the high-pass balance by
+   several CTLE codes, so the CTLE loop follows it up (design review, findings 51 and 56). No fix is made yet. The
+   two loops' budget, printed at the landing, and the detector's dead band come next, and the rows stay in
+   ``signoff/pending`` meanwhile.
