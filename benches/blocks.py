@@ -19,8 +19,6 @@ FREQ_STEP = 10e6
 FREQ_POINTS = 8000
 SWING_CODES = 8
 CLOCK_CODES = list(range(0, PI_CODES, 32))
-TRANSIENT_CODES = (0, 31)
-TRANSIENT_BITS = 64
 LIMITER_DRIVE = 0.3          # differential, far past the limiter's linear range
 VERNIER_STEPS = 48
 DENSE_POINTS = 200
@@ -191,52 +189,129 @@ def stepped_code_lines(vdd, codes, switches):
     return lines
 
 
-# CTLE through the cable at full launch
+# CTLE and limiter through a cable, the code stepped through the landing of a first training
 
-def ctle_transient(setup, pattern, swing_code):
-    # one PRBS7 period at each code, the code switched between them
-    log(f"large-signal CTLE through the cable at codes {TRANSIENT_CODES[0]} and {TRANSIENT_CODES[1]}")
-    lines = setup.prologue("blocks: CTLE through the cable", ["ctle", "la"])
-    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
-    lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
-    lines += swing_lines(setup.vdd, swing_code)
-    switch = transient_switch(setup)
-    lines += stepped_code_lines(setup.vdd, TRANSIENT_CODES, [switch])
-    stop = switch + TRANSIENT_BITS * UI
-    lines += [".save v(padp) v(padn) v(ctlep) v(ctlen)"] + headroom.save_lines(transient_devices(setup, lines))
-    lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
-              "remzerovec", "set wr_vecnames", f"wrdata {TRANSIENT_HEADROOM} all", "unset wr_vecnames",
-              "let pad = v(padp)-v(padn)", "let out = v(ctlep)-v(ctlen)", "linearize pad out",
-              "wrdata ctle_tran.txt pad out", "echo lane-done", ".endc"]
-    cpu = run_ngspice(setup, "blocks_ctle_tran", lines)
-    table = read_table(setup.folder / "ctle_tran.txt", ["pad", "out"])
+STEP_AROUND = 2              # codes either side of the landing
+STEP_LEAD_BITS = 24          # the ISI of the idle start, or of a code step, has died down
+# The shunt gate falls furthest through its ladder after code 0: from code 0 to 14 at tt it was still 10 mV from
+# its end 3 ns after the step (a hand run of this deck), against the 15 mV of two codes, so that step waits longer.
+STEP_FAR_BITS = 48
+PRBS7_BITS = 127
+CABLE_TAGS = {"14": "14", "17": "17", "short": "_short"}
+CABLE_NAMES = {"14": "the 14 dB cable", "17": "the 17 dB cable", "short": "the short assembly"}
+# cable lengths in metres, for a cable that borrows the response of the nearest stepped one
+CABLE_LENGTHS = {"14": 1.0, "17": channel.LENGTH_17, "short": channel.LENGTH_SHORT}
+
+
+def stepped_codes(landing):
+    # the landing and two codes either side, with both ends of the range
+    around = {min(max(landing + step, 0), CODES - 1) for step in (-STEP_AROUND, 0, STEP_AROUND)}
+    return sorted(around | {0, CODES - 1})
+
+
+def stepped_windows(flight, codes):
+    # each code's whole PRBS7 period after its settle, the codes switched as the previous period ends
+    switches = []
+    windows = []
+    start = TX_START + flight
+    for index, code in enumerate(codes):
+        if index:
+            switches.append(start)
+        settle = STEP_FAR_BITS if index and codes[index - 1] == 0 else STEP_LEAD_BITS
+        begin = start + settle * UI
+        windows.append((begin, begin + PRBS7_BITS * UI))
+        start = begin + PRBS7_BITS * UI
+    return switches, windows
+
+
+def stepped_transient(setup, cable, codes, swing_code, flight, headroom_saved=False, tag="", limiter=True):
+    # Without the limiter the CTLE drives one limiter stage, as in the AC runs of the other cables, which costs
+    # about a third less CPU time. The limiter is kept where the direction check or the headroom reads it.
+    run = f"blocks_stepped_{cable}{tag}"
+    log(f"CTLE {'and limiter ' if limiter else ''}through {CABLE_NAMES[cable]} at codes "
+        f"{', '.join(map(str, codes))}, swing {swing_code}")
+    switches, windows = stepped_windows(flight, codes)
+    stop = windows[-1][1] + UI
+    pattern = bits.prbs7(int((stop - TX_START) / UI) + 16)
+    lines = setup.prologue(f"blocks: CTLE through {CABLE_NAMES[cable]}, code stepped", ["ctle", "la"])
+    biased = ["ibias_ctle", "ibias_mil", "ibias_la" if limiter else "ibias_la1"]
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(biased)
+    lines += transmitter_lines(pattern, cable=CABLE_TAGS[cable]) + ctle_instance("", "padp", "padn", "ctlep", "ctlen")
+    if limiter:
+        lines += [LIMITER] + swing_lines(setup.vdd, swing_code)
+    else:
+        lines += ["xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage"]
+    lines += stepped_code_lines(setup.vdd, codes, switches)
+    vectors = ["pad", "ctle"] + (["limiter"] if limiter else [])
+    lines += [".save v(padp) v(padn) v(ctlep) v(ctlen)" + (" v(lap) v(lan)" if limiter else "")]
+    control = [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}"]
+    if headroom_saved:
+        lines += headroom.save_lines(stepped_devices(setup, lines))
+        control += ["remzerovec", "set wr_vecnames", f"wrdata {STEPPED_HEADROOM} all", "unset wr_vecnames"]
+    control += ["let pad = v(padp)-v(padn)", "let ctle = v(ctlep)-v(ctlen)"]
+    control += ["let limiter = v(lap)-v(lan)"] if limiter else []
+    control += [f"linearize {' '.join(vectors)}", f"wrdata stepped_{cable}{tag}.txt {' '.join(vectors)}",
+                "echo lane-done", ".endc"]
+    cpu = run_ngspice(setup, run, lines + control)
+    table = read_table(setup.folder / f"stepped_{cable}{tag}.txt", vectors)
     t, pad = table["pad"]
-    _, out = table["out"]
-    return {"t": t, "pad": pad, "ctle": out, "switch": switch}, cpu
+    return {"run": run, "cable": cable, "codes": list(codes), "windows": windows, "swing_code": swing_code,
+            "flight": flight, "t": t, "pad": pad, "ctle": table["ctle"][1],
+            "limiter": table["limiter"][1] if limiter else None, "cpu": cpu}, cpu
 
 
-TRANSIENT_HEADROOM = "ctle_tran_headroom.txt"
+def code_run(stepped, code):
+    # the stepped run of a cable that holds the code, and the code's window in it
+    for run in stepped:
+        if code in run["codes"]:
+            return run, run["windows"][run["codes"].index(code)]
+    raise SystemExit(f"blocks: no stepped run holds code {code}")
 
 
-def transient_switch(setup):
-    # the code changes once the first TRANSIENT_BITS bits have come through the cable
-    return TX_START + TRANSIENT_BITS * UI + setup.flight_estimate
+def stepped_codes_of(stepped):
+    return sorted(code for run in stepped for code in run["codes"])
 
 
-def transient_devices(setup, lines):
+STEPPED_HEADROOM = "stepped_headroom.txt"
+
+
+def stepped_devices(setup, lines):
     texts = ["\n".join(lines), setup.cells] + [(ROOT / COMPOSITES[name]).read_text() for name in ("ctle", "la")]
-    return headroom.devices(texts, "", "blocks_ctle_tran")
+    return headroom.devices(texts, "", "blocks_stepped")
 
 
-def transient_headroom(setup):
-    # least headroom of each device over each code's half after the cable's flight
-    deck = (setup.folder / "blocks_ctle_tran.sp").read_text().splitlines()
-    listed = transient_devices(setup, deck)
-    time, vectors = headroom.read_vectors(setup.folder / TRANSIENT_HEADROOM, "blocks_ctle_tran")
-    switch = transient_switch(setup)
-    spans = [(TX_START + setup.flight_estimate, switch), (switch, switch + TRANSIENT_BITS * UI)]
-    return {code: headroom.least(listed, time, vectors, span, "blocks_ctle_tran")
-            for code, span in zip(TRANSIENT_CODES, spans)}
+def stepped_headroom(setup, stepped, codes=(0, CODES - 1)):
+    # least headroom of each device over the whole period of each given code, all in the cable's first run
+    stepped = stepped[0]
+    run = stepped["run"]
+    deck = (setup.folder / f"{run}.sp").read_text().splitlines()
+    listed = stepped_devices(setup, deck)
+    time, vectors = headroom.read_vectors(setup.folder / STEPPED_HEADROOM, run)
+    return {code: headroom.least(listed, time, vectors, stepped["windows"][stepped["codes"].index(code)], run)
+            for code in codes}
+
+
+def response_tables(setup, stepped):
+    """The CTLE's response at each stepped code of a cable, written as a table and read back."""
+    from linkmodel import fit, response_table
+
+    cable = stepped[0]["cable"]
+    codes = stepped_codes_of(stepped)
+    responses = []
+    for code in codes:
+        run, window = code_run(stepped, code)
+        try:
+            lines, response = fit.period_response(run["t"], run["pad"], run["ctle"], window[0], PRBS7_BITS, UI)
+        except fit.FitError as error:
+            raise SystemExit(f"blocks: run {run['run']} at code {code} cannot be fitted: {error}")
+        responses.append(response)
+    path = setup.folder / f"ctle_large_signal_{cable}.txt"
+    names = " and ".join(run["run"] for run in stepped)
+    try:
+        response_table.write(path, cable, names, codes, lines, np.array(responses))
+        return response_table.read(path)
+    except response_table.TableError as error:
+        raise SystemExit(f"blocks: {error}")
 
 
 # limiter swing per code and delay
@@ -455,70 +530,67 @@ def sampler_vernier(setup):
 # every block run of one corner
 
 def characterise(setup, swing_code):
-    # The runs do not depend on each other, except the CTLE transient on the AC run, so they run side by
-    # side, the longest first.
-    clock, detector, ac_and_tran, swing, delay, vernier = side_by_side([
+    # The runs do not depend on each other, so they run side by side, the longest first.
+    clock, detector, ac, swing, delay, vernier = side_by_side([
         (clock_delays, setup),
         (detector_runs, setup, frequency_grid(), DETECTOR_SEEDS),
-        (ac_and_transient, setup, swing_code),
+        (ac_responses, setup, swing_code),
         (limiter_swing, setup),
         (data_path_delay, setup, 0.25),
         (sampler_vernier, setup)])
-    runs = dict(ac_and_tran[0])
+    runs = {"ac": ac[0]}
     runs["limiter_swing"] = swing[0]
     runs["limiter_delay"] = delay[0]
     codes, delays, edge_delays, _ = clock
     runs["clock"] = {"codes": codes, "data": delays, "edge": edge_delays}
     runs["sampler"] = {"instant": vernier[0], "resolution": vernier[1]}
     runs["detector"] = detector[0]
-    cpu = clock[3] + detector[1] + ac_and_tran[1] + swing[1] + delay[1] + vernier[2]
+    cpu = clock[3] + detector[1] + ac[1] + swing[1] + delay[1] + vernier[2]
     return runs, cpu
 
 
-def ac_and_transient(setup, swing_code):
-    runs = {}
-    runs["ac"], cpu = ac_responses(setup, swing_code)
-
-    # flight time from the code-0 pulse, for the length of the transient run
-    ac = runs["ac"]
-    setup.flight_estimate = cable_flight(ac["freq"], ac["pad14"], ac["ctle"][0])
-
-    pattern = bits.prbs7(2 * TRANSIENT_BITS + int(setup.flight_estimate / UI) + 16)
-    runs["ctle_tran"], spent = ctle_transient(setup, pattern, swing_code)
-    runs["ctle_tran"]["pattern"] = pattern
-    return runs, cpu + spent
-
-
 def cable_flight(freq, pad, ctle_response):
-    # peak of the CTLE-output pulse through the cable that the transient runs through
+    # peak of the CTLE-output pulse through a cable
     t, pulse = channel.pulse_response(freq, pad * ctle_response, 2 * TX_EMF)
     return float(t[np.argmax(pulse)])
 
 
-def transient_codes(tran):
-    # each code's part of the transient, the second from a little before its switch
-    t = tran["t"]
-    for code, keep in zip(TRANSIENT_CODES, (t < tran["switch"], t > tran["switch"] - TRANSIENT_LEAD)):
-        yield code, t[keep] - t[keep][0], tran["pad"][keep], tran["ctle"][keep]
-
-
 # the model's parameters from this corner's runs
 
-def fit_params(setup, runs):
+def large_signal_fit(ac, tables):
+    """Line grid and ratio at every code for each cable, a cable without a table taking the nearest one's."""
+    from linkmodel import fit
+
+    freq = ac["freq"]
+    if not tables:
+        # before any stepped run the model is the AC response
+        lines = np.fft.rfftfreq(PRBS7_BITS * fit.PERIOD_SAMPLES, UI / fit.PERIOD_SAMPLES)
+        lines = lines[(lines > 0) & (lines <= fit.LINE_TOP)]
+        return lines, {cable: np.ones((CODES, lines.size), dtype=complex) for cable in CABLE_TAGS}
+    grids = [table.freq for table in tables.values()]
+    if any(grid.shape != grids[0].shape or np.any(grid != grids[0]) for grid in grids):
+        raise SystemExit("blocks: the stepped runs' response tables do not share one grid of lines")
+    ratios = {}
+    for cable, table in tables.items():
+        try:
+            ratios[cable] = fit.large_signal_ratios(freq, ac["ctle"], table.codes, table.freq, table.responses, CODES)
+        except fit.FitError as error:
+            raise SystemExit(f"blocks: the response table of {CABLE_NAMES[cable]}: {error}")
+    for cable in CABLE_TAGS:
+        if cable not in ratios:
+            nearest = min(tables, key=lambda other: abs(CABLE_LENGTHS[other] - CABLE_LENGTHS[cable]))
+            log(f"{CABLE_NAMES[cable]} takes the large-signal response of {CABLE_NAMES[nearest]}")
+            ratios[cable] = ratios[nearest]
+    return grids[0], ratios
+
+
+def fit_params(setup, runs, tables=None):
     from linkmodel import fit
     from linkmodel.params import LinkParams
 
     ac = runs["ac"]
     freq = ac["freq"]
-
-    # large-signal factor at the two transient codes, straight in code between them
-    scales = []
-    for code, t, pad, out in transient_codes(runs["ctle_tran"]):
-        try:
-            scales.append(fit.ctle_scale(t, pad, out, freq, ac["ctle"][code]))
-        except fit.FitError as error:
-            raise SystemExit(f"blocks: the CTLE transient at code {code} cannot be fitted: {error}")
-    ctle_scale = np.interp(np.arange(CODES), TRANSIENT_CODES, scales)
+    lines, ratios = large_signal_fit(ac, tables)
 
     # limiter from its small-signal response, swing per code, delay
     limiter_gain, limiter_pole = fit.limiter_fit(ac["limiter_freq"], ac["limiter_ac"])
@@ -534,16 +606,15 @@ def fit_params(setup, runs):
     sign = np.sign(detector["rectifier_gain"])
     params = LinkParams(
         corner=setup.corner, freq=freq, pad14=ac["pad14"], pad17=ac["pad17"], pad_short=ac["pad_short"],
-        ctle=ac["ctle"],
-        ctle_scale=ctle_scale, limiter_gain=limiter_gain, limiter_pole_hz=limiter_pole,
+        ctle=ac["ctle"], ls_freq=lines, ls_ratio14=ratios["14"], ls_ratio17=ratios["17"],
+        ls_ratio_short=ratios["short"], limiter_gain=limiter_gain, limiter_pole_hz=limiter_pole,
         limiter_swing=runs["limiter_swing"], limiter_delay=runs["limiter_delay"],
         hp_filter=detector["hp_filter"], lp_filter=detector["lp_filter"],
         rectifier_gain=abs(detector["rectifier_gain"]), rectifier_tau=detector["rectifier_tau"],
         detector_offset_hp=sign * detector["offset_hp"], detector_offset_lp=sign * detector["offset_lp"],
         sampler_offset=0.0, sampler_aperture=sampler["resolution"], clock_delay=clock_delay,
         tx_emf=2 * TX_EMF)
-    figures = {"fit_ctle_scale_code0": scales[0], "fit_ctle_scale_code31": scales[1],
-               "fit_limiter_gain": limiter_gain, "fit_limiter_pole_ghz": limiter_pole / 1e9,
+    figures = {"fit_limiter_gain": limiter_gain, "fit_limiter_pole_ghz": limiter_pole / 1e9,
                "fit_limiter_swing0_mv": runs["limiter_swing"][0] * 1e3,
                "fit_limiter_swing7_mv": runs["limiter_swing"][-1] * 1e3,
                "fit_limiter_delay_ps": runs["limiter_delay"] * 1e12,
@@ -554,9 +625,6 @@ def fit_params(setup, runs):
                "fit_detector_offset_hp_mv": detector["offset_hp"] * 1e3,
                "fit_detector_offset_lp_mv": detector["offset_lp"] * 1e3}
     return params, figures
-
-
-TRANSIENT_LEAD = 1e-9
 
 
 def clock_edge_error(clock):
@@ -582,36 +650,24 @@ def detector_runs(setup, freq, seeds):
             "offset_hp": offset_hp, "offset_lp": offset_lp}, cpu
 
 
-# the transistor detector's direction through the cable
+# the transistor detector's direction through the cable, from the stepped run
 
-DIRECTION_STEP = 4           # codes either side of the best eye
-DIRECTION_SETTLE_BITS = 24   # the code step's own transient has died down
 DIRECTION_DECISIONS = 8      # alternating swap from rest; the last two are judged
-PRBS7_BITS = 127
 DIRECTION_SAMPLES_PER_UI = 32
 
 
-def direction_codes(best):
-    # best-eye code minus and plus the step, kept inside the range, the best code itself left out
-    codes = {min(max(best + step, 0), CODES - 1) for step in (-DIRECTION_STEP, DIRECTION_STEP)}
-    return sorted(codes - {best})
+def direction_codes(stepped, landing, best):
+    # the stepped codes either side of the landing, the landing and the best-eye code left out
+    return [code for code in stepped_codes_of(stepped) if 0 < abs(code - landing) <= STEP_AROUND and code != best]
 
 
-def direction_windows(flight, count):
-    # one settle and one PRBS7 period a code, the code switched as the segment's first bit arrives
-    segment = (DIRECTION_SETTLE_BITS + PRBS7_BITS) * UI
-    switches = [TX_START + flight + index * segment for index in range(count)]
-    windows = [(start + DIRECTION_SETTLE_BITS * UI, start + segment) for start in switches]
-    return switches, windows
-
-
-def period_power(t, wave, window, freq, band_filter):
+def period_power(t, wave, window, freq, band_filter, run):
     # mean square after a band filter, of one whole PRBS7 period resampled on a uniform grid
     from linkmodel import detector
     start, stop = window
     if t[0] > start or t[-1] < stop:
-        raise SystemExit(f"blocks: run blocks_direction covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
-                         f"not its window of {start * 1e9:.2f} to {stop * 1e9:.2f} ns, so it ends before the decision")
+        raise SystemExit(f"blocks: run {run} covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
+                         f"not its window of {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     count = PRBS7_BITS * DIRECTION_SAMPLES_PER_UI
     step = (stop - start) / count
     samples = np.interp(start + step * np.arange(count), t, wave)
@@ -631,44 +687,29 @@ def direction_decisions(difference, offset, tau, duration):
     return downs[-2:]
 
 
-def detector_direction(setup, params, best, swing_code):
+def detector_direction(setup, params, best, stepped, landing):
     import detector_sim
     from linkmodel import detector
     from linkmodel.lane import LaneModel
     from linkmodel.constants import WORD
 
-    codes = direction_codes(best)
-    log(f"transistor detector through the cable at codes {', '.join(map(str, codes))} around the best eye at "
-        f"{best}, swing {swing_code}")
-    switches, windows = direction_windows(setup.flight_estimate, len(codes))
-    stop = windows[-1][1] + UI
-    pattern = bits.prbs7(int((stop - TX_START) / UI) + 16)
-
-    lines = setup.prologue("blocks: CTLE and limiter through the cable around the best eye", ["ctle", "la"])
-    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
-    lines += transmitter_lines(pattern) + ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
-    lines += swing_lines(setup.vdd, swing_code)
-    lines += stepped_code_lines(setup.vdd, codes, switches[1:])
-    lines += [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}",
-              "let ctle = v(ctlep)-v(ctlen)", "let limiter = v(lap)-v(lan)", "linearize ctle limiter",
-              "wrdata direction.txt ctle limiter", "echo lane-done", ".endc"]
-    cpu = run_ngspice(setup, "blocks_direction", lines)
-    table = read_table(setup.folder / "direction.txt", ["ctle", "limiter"])
-    t, ctle_out = table["ctle"]
-    _, limiter_out = table["limiter"]
+    codes = direction_codes(stepped, landing, best)
+    log(f"transistor detector through the cable at codes {', '.join(map(str, codes))} beside the landing at "
+        f"{landing}, best eye at {best}, from the stepped runs")
 
     # Each path's filters from its own port, since the swap steers the CTLE to pair 1 and the limiter to pair 2.
     freq = params.freq
-    paths, _, _, spent = detector_sim.path_responses(setup, freq)
-    cpu += spent
+    paths, _, _, cpu = detector_sim.path_responses(setup, freq)
     model = LaneModel(params)
     duration = model.phase_words * WORD
     figures = {}
     misses = 0
     judged = 0
-    for code, window in zip(codes, windows):
-        ctle_hp = period_power(t, ctle_out, window, freq, paths["hp_a"])
-        limiter_hp = period_power(t, limiter_out, window, freq, paths["hp_b"])
+    for code in codes:
+        run, window = code_run(stepped, code)
+        swing_code = run["swing_code"]
+        ctle_hp = period_power(run["t"], run["ctle"], window, freq, paths["hp_a"], run["run"])
+        limiter_hp = period_power(run["t"], run["limiter"], window, freq, paths["hp_b"], run["run"])
         difference = detector.rectify(ctle_hp - limiter_hp, params.rectifier_gain)
         model_hp = model.band_powers(code, swing_code)
         model_difference = detector.rectify(model_hp[0] - model_hp[1], params.rectifier_gain)
@@ -681,12 +722,36 @@ def detector_direction(setup, params, best, swing_code):
         figures[f"direction_{side}_code"] = code
         figures[f"direction_{side}_hp_mv"] = difference * 1e3
         figures[f"direction_{side}_model_hp_mv"] = model_difference * 1e3
-        log(f"code {code}: settled hp difference {difference * 1e3:+.2f} mV (model {model_difference * 1e3:+.2f} mV) "
+        log(f"code {code}, swing {swing_code}, run {run['run']}: settled hp difference {difference * 1e3:+.2f} mV (model {model_difference * 1e3:+.2f} mV) "
             f"against offset {params.detector_offset_hp * 1e3:+.2f} mV; steps "
             f"{', '.join('down' if down else 'up' for down in downs)}, wanted {'down' if wanted else 'up'}")
     figures["direction_decisions"] = judged
     figures["direction_misses"] = misses
     return figures, cpu
+
+
+# the model's CTLE high band against the transistor CTLE's at the landing
+
+def high_band_agreement(params, stepped, landing):
+    """Model's high-pass power less the transistor CTLE's at the landing, over the model's change a code."""
+    from linkmodel.lane import LaneModel
+
+    run, window = code_run(stepped, landing)
+    cable = run["cable"]
+    measured = period_power(run["t"], run["ctle"], window, params.freq, params.hp_filter, run["run"])
+    model = LaneModel(params, cable=cable)
+
+    def power(code):
+        return model.band_powers(code, run["swing_code"])[0]
+
+    low, high = max(landing - 1, 0), min(landing + 1, CODES - 1)
+    slope = (power(high) - power(low)) / (high - low)
+    predicted = power(landing)
+    codes = (predicted - measured) / abs(slope)
+    log(f"{CABLE_NAMES[cable]} at code {landing}: high-pass power {predicted * 1e6:.1f} uV2 on the model against "
+        f"{measured * 1e6:.1f} uV2 on the transistors, {slope * 1e6:+.1f} uV2 a code, so {codes:+.2f} codes")
+    return {"model_hp_uv2": predicted * 1e6, "transistor_hp_uv2": measured * 1e6, "hp_per_code_uv2": slope * 1e6,
+            "hp_error_codes": abs(codes), "hp_error_signed_codes": codes, "hp_code": landing}
 
 
 # adaptation and lock on the logic around the model
@@ -702,20 +767,20 @@ JITTER_RMS = 1e-12
 NOISE_RMS = 1e-3
 
 
-def train(setup, params_path, trains):
+def train(setup, params_path, trains, label="train"):
     from cosim import runner
 
     cases = [{"name": f"train_{name}", "kind": "train", "params_path": str(params_path), "start_code": start,
               "ppm": ppm, "cable": cable, "max_words": TRAIN_WORDS}
              for name, start, ppm, cable in trains]
-    log(f"logic in Icarus around the model: {', '.join(name for name, *_ in trains)}")
-    results = runner.run_cases(setup.folder / "rtl_build", cases, setup.folder / "train.cases.json",
-                               setup.folder / "train.log")
+    log(f"logic in Icarus around the model ({label}): {', '.join(name for name, *_ in trains)}")
+    results = runner.run_cases(setup.folder / "rtl_build", cases, setup.folder / f"{label}.cases.json",
+                               setup.folder / f"{label}.log")
     trained = {}
     for (name, *_), result in zip(trains, results):
         if not result.get("passed") or "train" not in result:
             raise SystemExit(f"blocks: training case {name} failed: {result.get('message', 'no result')} "
-                             f"(see {setup.folder / 'train.log'})")
+                             f"(see {setup.folder / f'{label}.log'})")
         trained[name] = result["train"]
         outcome = result["train"]
         log(f"{name}: ctle {outcome['ctle_code']}, swing {outcome['swing_code']}, pi {outcome['pi_code']}, "
@@ -862,27 +927,112 @@ def short_assembly_figures(setup, params, trained):
 
 # bench blocks
 
-def block_runs(setup, trains):
-    """Every block run at the corner, the model's fit from them and the trainings on the logic."""
+# the training whose landing sets the stepped codes of each cable
+FIRST_TRAINING = {"14": "from0", "17": "cable17", "short": "short_from0"}
+
+
+def block_runs(setup, trains, cables, headroom_cable=None):
+    """Every block run at the corner, the model's fit from them and the trainings on the logic.
+
+    A first training on the AC model finds the landing on each of the cables, the CTLE is stepped through it on
+    each, and the trainings that the rows judge run on the model fitted from those runs.
+    """
     # Read the code table before any run starts, because a faulty table would otherwise stop the bench only
     # once the runs beside the CTLE's had spent their time.
     code_table.read_table()
     log(f"CTLE lines from {code_table.TABLE.relative_to(ROOT)}")
     runs, cpu = characterise(setup, SWING_CODE)
-    params, figures = fit_params(setup, runs)
+    ac = runs["ac"]
+
+    # first training on the AC model
+    params, _ = fit_params(setup, runs)
+    first_path = setup.folder / "params_ac.npz"
+    params.save(first_path)
+    firsts = [next(train for train in TRAINS if train[0] == FIRST_TRAINING[cable]) for cable in cables]
+    first = train(setup, first_path, firsts, label="first_train")
+
+    # the CTLE stepped through each cable's landing
+    flights = {cable: cable_flight(ac["freq"], ac[PADS[cable]], ac["ctle"][0]) for cable in cables}
+    landings = {cable: first[FIRST_TRAINING[cable]] for cable in cables}
+    stepped = {cable: [] for cable in cables}
+    cpu += stepped_runs(setup, stepped, landings, flights, headroom_cable, "")
+    figures_first = {f"first_landing_{cable}": outcome["ctle_code"] for cable, outcome in landings.items()}
+
+    # the trainings on the fitted model
+    params, figures, trained = fitted_training(setup, runs, stepped, trains)
+
+    # A landing outside the codes measured around the first one would sit on a ratio drawn across many codes, so
+    # the CTLE is stepped once more around it and the trainings run again, which are then the ones judged.
+    again = {cable: trained[FIRST_TRAINING[cable]] for cable in cables
+             if outside(trained[FIRST_TRAINING[cable]]["ctle_code"], landings[cable]["ctle_code"], stepped[cable])}
+    if again:
+        log(f"landing outside the stepped codes on {', '.join(CABLE_NAMES[cable] for cable in again)}, "
+            "so the CTLE is stepped again around it")
+        cpu += stepped_runs(setup, stepped, again, flights, None, "_again", around=("14",))
+        params, figures, trained = fitted_training(setup, runs, stepped, trains)
+    figures.update(figures_first)
+    for cable, runs_of_cable in stepped.items():
+        figures[f"stepped_{cable}_cpu_s"] = sum(run["cpu"] for run in runs_of_cable)
+        figures[f"stepped_{cable}_runs"] = len(runs_of_cable)
+        # the agreement at the judged landing if it was stepped, else at the stepped code nearest to it
+        landing = trained[FIRST_TRAINING[cable]]["ctle_code"]
+        measured = stepped_codes_of(runs_of_cable)
+        code = min(measured, key=lambda candidate: (abs(candidate - landing), candidate))
+        for name, value in high_band_agreement(params, runs_of_cable, code).items():
+            figures[f"{AGREEMENT_PREFIX[cable]}{name}"] = value
+    return params, figures, trained, cpu, stepped
+
+
+def outside(landing, first, stepped):
+    # a landing more than two codes from the first one that no run has stepped
+    return abs(landing - first) > STEP_AROUND and landing not in stepped_codes_of(stepped)
+
+
+def stepped_runs(setup, stepped, landings, flights, headroom_cable, tag, around=None):
+    # One run a cable through its landing and two codes either side, leaving out codes already stepped. When the
+    # cables that take the codes around are named, the others step their landing alone: only the 14 dB cable's
+    # direction check reads the codes beside a later landing.
+    calls = []
+    cables = []
+    for cable, outcome in landings.items():
+        wanted = stepped_codes(outcome["ctle_code"])
+        if around is not None and cable not in around:
+            wanted = [outcome["ctle_code"]]
+        codes = [code for code in wanted if code not in stepped_codes_of(stepped[cable])]
+        if codes:
+            cables.append(cable)
+            calls.append((stepped_transient, setup, cable, codes, outcome["swing_code"], flights[cable],
+                          cable == headroom_cable, tag, cable in ("14", headroom_cable)))
+    cpu = 0.0
+    for cable, (result, spent) in zip(cables, side_by_side(calls)):
+        result["landing"] = landings[cable]["ctle_code"]
+        stepped[cable].append(result)
+        cpu += spent
+    return cpu
+
+
+def fitted_training(setup, runs, stepped, trains):
+    tables = {cable: response_tables(setup, runs_of_cable) for cable, runs_of_cable in stepped.items()}
+    params, figures = fit_params(setup, runs, tables)
     params_path = setup.folder / "params.npz"
     params.save(params_path)
-    trained = train(setup, params_path, trains)
-    return params, figures, trained, cpu
+    return params, figures, train(setup, params_path, trains)
+
+
+PADS = {"14": "pad14", "17": "pad17", "short": "pad_short"}
+AGREEMENT_PREFIX = {"14": "ctle_", "17": "cable17_ctle_", "short": "short_ctle_"}
+# the cables that bench blocks steps: the 17 dB cable takes the 14 dB cable's response
+BLOCKS_CABLES = ("14", "short")
 
 
 def main():
     setup = Setup()
     started = time.time()
     log(f"bench blocks, corner {setup.corner}, vdd {setup.vdd} V")
-    params, figures, trained, cpu = block_runs(setup, TRAINS)
+    params, figures, trained, cpu, stepped = block_runs(setup, TRAINS, BLOCKS_CABLES)
     figures.update(model_figures(setup, params, trained))
-    direction, spent = detector_direction(setup, params, figures["best_code"], trained["from0"]["swing_code"])
+    direction, spent = detector_direction(setup, params, figures["best_code"], stepped["14"],
+                                          stepped["14"][-1]["landing"])
     figures.update(direction)
     figures["block_runs_cpu_s"] = cpu + spent
     report(figures, started)

@@ -157,3 +157,68 @@ def report_table(columns):
         worst[label] = (columns[label][name], name)
         log(f"least at {label}: {columns[label][name]:.1f} mV, set by {name}")
     return worst
+
+
+# headroom by group
+
+# A prefix names a whole instance or a whole device, never part of a name.
+GROUPS = [
+    ("ctle_tail", "CTLE tails", ("xctle.xstage1.ntailp", "xctle.xstage1.ntailn",
+                                 "xctle.xstage2.ntailp", "xctle.xstage2.ntailn")),
+    ("ctle_input", "CTLE stage inputs", ("xctle.xstage1.ninp", "xctle.xstage1.ninn",
+                                         "xctle.xstage2.ninp", "xctle.xstage2.ninn")),
+    ("miller", "Miller sub-amplifiers", ("xctle.xmiller1", "xctle.xmiller2")),
+    ("limiter_first", "first limiter stage", ("xla.xstage1",)),
+    ("limiter_later", "later limiter stages", ("xla.xstage2", "xla.xstage3", "xla.xlast", "xla.xoffset")),
+]
+
+
+def matches(name, prefixes):
+    return any(name == prefix or name.startswith(prefix + ".") for prefix in prefixes)
+
+
+def group_of(name):
+    # Only the rows are grouped. The Miller shunt and the DAC switches of the last limiter stage run in triode
+    # and must not take a group from their instance prefix.
+    if name in device_names():
+        for key, _, prefixes in GROUPS:
+            if matches(name, prefixes):
+                return key
+    raise SystemExit(f"{BENCH}: device {name} falls in no headroom group")
+
+
+def group_least(column, run=None):
+    """Return the least figure of each group with the device that sets it, the first device on a tie."""
+    least = {}
+    for name in device_names():
+        if name not in column:
+            where = f" of run {run}" if run is not None else ""
+            raise SystemExit(f"{BENCH}: the headroom column{where} has no figure for device {name}")
+        key = group_of(name)
+        if key not in least or column[name] < least[key][0]:
+            least[key] = (column[name], name)
+    return {key: least[key] for key, _, _ in GROUPS}
+
+
+def report_groups(columns):
+    """Log the least headroom of each group, one column a run, and return the least over all runs with its run."""
+    labels = list(columns)
+    least = {label: group_least(columns[label], label) for label in labels}
+    cells = {label: {key: f"{figure:.1f} {name}" for key, (figure, name) in least[label].items()} for label in labels}
+
+    # lay out the table
+    width = max(len(group) for _, group, _ in GROUPS)
+    spans = {label: max([len(label), *(len(cell) for cell in cells[label].values())]) for label in labels}
+    log("least headroom in mV by group")
+    log((f"{'group':<{width}}" + "".join(f"  {label:<{spans[label]}}" for label in labels)).rstrip())
+    for key, group, _ in GROUPS:
+        log((f"{group:<{width}}" + "".join(f"  {cells[label][key]:<{spans[label]}}" for label in labels)).rstrip())
+
+    # least of each group over the runs, the first run on a tie
+    worst = {}
+    for key, _, _ in GROUPS:
+        for label in labels:
+            figure, name = least[label][key]
+            if key not in worst or figure < worst[key][0]:
+                worst[key] = (figure, name, label)
+    return worst

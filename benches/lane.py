@@ -374,15 +374,19 @@ def model_agreement(params, model, ctle_code, pi_code, pattern, table, window, f
     return result
 
 
-def headroom_figures(setup, window, ctle_code):
-    # least headroom through the cable at codes 0 and 31 of the block runs and at the adapted code in the lane
-    columns = {f"code {code}": least for code, least in blocks.transient_headroom(setup).items()}
+def headroom_figures(setup, window, ctle_code, stepped):
+    # least headroom through the cable at codes 0 and 31 of the stepped run and at the adapted code in the lane
+    columns = {f"code {code}": least for code, least in blocks.stepped_headroom(setup, stepped).items()}
     time, vectors = headroom.read_vectors(setup.folder / HEADROOM_WAVES, "lane")
     columns[f"adapted {ctle_code}"] = headroom.least(lane_devices(setup), time, vectors, window, "lane")
     worst = headroom.report_table(columns)
-    names = [f"headroom_code{code}_mv" for code in blocks.TRANSIENT_CODES] + ["headroom_adapted_mv"]
+    names = [f"headroom_code{code}_mv" for code in (0, blocks.CODES - 1)] + ["headroom_adapted_mv"]
     figures = {name: worst[label][0] for name, label in zip(names, columns)}
     figures["headroom_mv"] = min(figures.values())
+
+    # the same least figures by group of devices
+    for key, (least, _, _) in headroom.report_groups(columns).items():
+        figures[f"headroom_{key}_mv"] = least
     return figures
 
 
@@ -395,7 +399,7 @@ def within(table, stop):
     return clipped
 
 
-def transistor_lane(setup, cable, params, trained, instant):
+def transistor_lane(setup, cable, params, trained, instant, stepped):
     from linkmodel.lane import LaneModel
 
     ctle_code, swing_code, pi_code = trained["ctle_code"], trained["swing_code"], trained["pi_code"]
@@ -421,7 +425,7 @@ def transistor_lane(setup, cable, params, trained, instant):
                                        deck.trim))
     except MeasureError as error:
         raise SystemExit(f"lane: measurement failed: {error}")
-    figures.update(headroom_figures(setup, window, ctle_code))
+    figures.update(headroom_figures(setup, window, ctle_code, stepped))
     figures["ctle_code"] = ctle_code
     figures["swing_code"] = swing_code
     figures["pi_code"] = pi_code
@@ -454,20 +458,33 @@ BOOST_MEASURE = [
 ]
 
 
-def boost_lines(setup, code, launch):
-    lines = setup.prologue(f"lane: large-signal boost at CTLE code {code}, {launch} V launch", ["ctle"])
+def shifted_measure(shift):
+    # the boost's windows earlier by a shorter cable's flight, the windows that follow the peak left as they are
+    def earlier(match):
+        return f"{match.group(1)}={float(match.group(2)) - shift * 1e9:.4f}n"
+
+    lines = [re.sub(r"\b(from|to|td)=([\d.]+)n", earlier, line) for line in BOOST_MEASURE]
+    lines[0] = re.sub(r"^tran 1p ([\d.]+)n", lambda match: f"tran 1p {float(match.group(1)) - shift * 1e9:.4f}n",
+                      lines[0])
+    return lines
+
+
+def boost_lines(setup, code, launch, cable="14", shift=0.0):
+    lines = setup.prologue(f"lane: large-signal boost at CTLE code {code}, {launch} V launch, through "
+                           f"{blocks.CABLE_NAMES[cable]}", ["ctle"])
 
     # Use the Sparse solver from the start, as bench ctle does, because KLU lost this circuit's operating point at
     # ss and -40 C once the bias cell was in.
     lines = [SPARSE_OPTION if line == KLU_OPTION else line for line in lines]
 
     lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la1"])
-    lines += transmitter_lines(BOOST_PATTERN, emf=launch)
+    lines += transmitter_lines(BOOST_PATTERN, cable=blocks.CABLE_TAGS[cable], emf=launch)
     lines += blocks.ctle_instance("", "padp", "padn", "ctlep", "ctlen")
     lines += ["cw_padp padp vss {1f*wire}", "cw_padn padn vss {1f*wire}",
               "xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage"]
     lines += ctle_therm_lines(setup.vdd, code)
-    lines += [".control"] + BOOST_MEASURE + [f'echo "boost_{name} = $&{name}"' for name in BOOST_LEVELS]
+    measure = BOOST_MEASURE if shift == 0 else shifted_measure(shift)
+    lines += [".control"] + measure + [f'echo "boost_{name} = $&{name}"' for name in BOOST_LEVELS]
     lines += ["echo lane-done", ".endc"]
     return lines
 
@@ -498,9 +515,9 @@ def boost_db(levels):
     return float(20 * np.log10(bit / run))
 
 
-def boost_run(setup, code, name, launch):
-    run = f"lane_boost_{name}"
-    cpu = run_ngspice(setup, run, boost_lines(setup, code, launch))
+def boost_run(setup, code, name, launch, cable="14", shift=0.0):
+    run = f"lane_boost_{name}" if cable == "14" else f"lane_boost_{cable}_{name}"
+    cpu = run_ngspice(setup, run, boost_lines(setup, code, launch, cable, shift))
     try:
         boost = boost_db(boost_levels((setup.folder / f"{run}.log").read_text(errors="replace")))
     except MeasureError as error:
@@ -508,14 +525,17 @@ def boost_run(setup, code, name, launch):
     return boost, cpu
 
 
-def large_signal_boost(setup, code):
+def large_signal_boost(setup, code, cable="14", shift=0.0):
     launches = " and ".join(f"{launch} V" for _, launch in BOOST_LAUNCHES)
-    log(f"large-signal boost at CTLE code {code} through the 14 dB cable, launches of {launches}")
-    (ls, ls_cpu), (lin, lin_cpu) = side_by_side([(boost_run, setup, code, name, launch)
+    log(f"large-signal boost at CTLE code {code} through {blocks.CABLE_NAMES[cable]}, launches of {launches}, "
+        f"windows {shift * 1e12:.0f} ps earlier than the 14 dB cable's")
+    (ls, ls_cpu), (lin, lin_cpu) = side_by_side([(boost_run, setup, code, name, launch, cable, shift)
                                                   for name, launch in BOOST_LAUNCHES])
     log(f"boost at code {code}: {ls:.3f} dB large-signal, {lin:.3f} dB linear, drop {lin - ls:.3f} dB")
-    return {"ls_boost_adapted_db": ls, "lin_boost_adapted_db": lin, "ls_boost_drop_adapted_db": lin - ls,
-            "ls_boost_code_adapted": code, "ls_boost_cpu_s": ls_cpu + lin_cpu}
+    prefix = "" if cable == "14" else f"{cable}_"
+    return {f"{prefix}ls_boost_adapted_db": ls, f"{prefix}lin_boost_adapted_db": lin,
+            f"{prefix}ls_boost_drop_adapted_db": lin - ls, f"{prefix}ls_boost_code_adapted": code,
+            f"{prefix}ls_boost_cpu_s": ls_cpu + lin_cpu}
 
 
 def deck_at_codes(setup, cable, codes):
@@ -569,26 +589,39 @@ def main():
 
     # Block runs, the model's fit and one training on the logic, from code 0 or from the cable's preset. With the
     # wires doubled the bench also judges the model's adaptation and opening rows on the 14 dB cable, which bench
-    # blocks judges with the wires as estimated.
+    # blocks judges with the wires as estimated. At ss the short assembly is trained and stepped too, for the
+    # large-signal drop at its adapted code.
     start = CABLE_TRAINING[cable]
     names = [start] + (WIRE2_TRAININGS if cable == "14" and wire != 1 else [])
+    cables = [cable]
+    short_drop = cable == "14" and setup.corner == "ss" and wire == 1
+    if short_drop:
+        names.append(CABLE_TRAINING["short"])
+        cables.append("short")
     trains = [train for train in blocks.TRAINS if train[0] in names]
-    params, figures, trained, cpu = blocks.block_runs(setup, trains)
+    params, figures, trained, cpu, stepped = blocks.block_runs(setup, trains, cables, headroom_cable=cable)
     figures["block_runs_cpu_s"] = cpu
 
     # the transistor lane at the codes that the logic found, beside the runs that it does not wait for
     instant = figures["fit_sampler_instant_ps"] * 1e-12
-    calls = [(transistor_lane, setup, cable, params, trained[start], instant)]
+    calls = [(transistor_lane, setup, cable, params, trained[start], instant, stepped[cable])]
     if cable == "14" and setup.corner == "ss":
         calls.append((large_signal_boost, setup, trained[start]["ctle_code"]))
     else:
         # The boost's windows are set by the 14 dB cable's flight, and its rows judge it at ss alone, so the other
         # corners leave out its two runs to spare CI's CPU time.
         log(f"no large-signal boost at the trained code at {setup.corner} with {DeckCable(cable).label}")
-    if len(names) > 1:
+    if short_drop:
+        outcome = trained[CABLE_TRAINING["short"]]
+        shift = round(stepped["14"][0]["flight"] - stepped["short"][0]["flight"], 12)
+        figures["short_ctle_code"] = outcome["ctle_code"]
+        figures["short_swing_code"] = outcome["swing_code"]
+        calls.append((large_signal_boost, setup, outcome["ctle_code"], "short", shift))
+    if len(names) > 1 and wire != 1:
         figures.update(blocks.adaptation_figures(params, trained))
         figures.update(blocks.opening_figures(setup, params, trained))
-        calls.append((blocks.detector_direction, setup, params, figures["best_code"], trained[start]["swing_code"]))
+        calls.append((blocks.detector_direction, setup, params, figures["best_code"], stepped["14"],
+                      stepped["14"][-1]["landing"]))
     for result in side_by_side(calls):
         if isinstance(result, tuple):
             direction, spent = result

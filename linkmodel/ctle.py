@@ -14,6 +14,11 @@ BOOST_CODE0_DB = 3.5
 BOOST_CODE31_DB = 13.0
 DC_LOSS_PER_BOOST = 0.2
 
+# The large-signal ratio is measured at the pattern's lines up to about 8 GHz, above which the pad holds too
+# little to divide by. It fades to 1 by 10 GHz, so that the AC response stands above.
+LARGE_SIGNAL_TOP_HZ = 8e9
+LARGE_SIGNAL_FADE_HZ = 10e9
+
 
 def stage(freq, zero_hz, pole_hz=STAGE_POLE_HZ, output_pole_hz=OUTPUT_POLE_HZ):
     # Degenerated pair: zero, degeneration pole and load pole
@@ -47,6 +52,14 @@ def nominal_response(freq):
     return responses
 
 
-def response(params, code):
-    # Small-signal response scaled by the large-signal factor of the code
-    return params.ctle[code] * params.ctle_scale[code]
+def large_signal_ratio(freq, lines, ratio):
+    # Hold below the first line, fade from the last line to the fade frequency
+    ratio = np.asarray(ratio, dtype=complex)
+    exponent = np.interp(freq, lines, np.log(np.abs(ratio))) + 1j * np.interp(freq, lines, np.unwrap(np.angle(ratio)))
+    fade = np.clip((LARGE_SIGNAL_FADE_HZ - freq) / (LARGE_SIGNAL_FADE_HZ - lines[-1]), 0.0, 1.0)
+    return np.exp(np.where(freq > lines[-1], fade, 1.0) * exponent)
+
+
+def response(params, code, cable="14"):
+    # Small-signal response times the large-signal ratio through the cable at the code
+    return params.ctle[code] * large_signal_ratio(params.freq, params.ls_freq, params.ls_ratio(cable)[code])

@@ -8,9 +8,11 @@ from . import channel, clock
 from .constants import PERIOD, PI_CODES
 from .params import ParamsError
 
-SETTLE_TIME = 3e-9
-FIT_STEP = 0.5e-12
-WORST_RESIDUAL = 0.3
+LINE_TOP = 8e9
+PERIOD_SAMPLES = 32
+# PRBS7's lines up to 8 GHz lie within 3 dB of each other at the transmitter, and the 14 dB cable takes about 20 dB
+# more at 8 GHz than at 100 MHz, so a line 60 dB under the strongest means a pad record that is not the pattern.
+WEAKEST_LINE = 1e-3
 
 
 class FitError(ParamsError):
@@ -38,48 +40,64 @@ def increasing(name, values):
     return array
 
 
-def filter_through(t, v, freq, response):
-    """Linear response of a transient record v(t) to a filter sampled at freq, on a uniform grid."""
-    grid = np.arange(t[0], t[-1], FIT_STEP)
-    samples = np.interp(grid, t, v)
-    length = 1 << int(math.ceil(math.log2(2 * samples.size)))
-    harmonics = np.fft.rfftfreq(length, FIT_STEP)
-    values = np.zeros(harmonics.size, dtype=complex)
-    inside = (harmonics >= freq[0]) & (harmonics <= freq[-1])
-    values[inside] = channel.interpolate_smooth(freq, response, harmonics[inside])
-    # Hold the lowest point's magnitude down to DC, where the response is real
-    values[harmonics < freq[0]] = abs(response[0])
-    out = np.fft.irfft(np.fft.rfft(samples, n=length) * values, n=length)[:samples.size]
-    return grid, out
-
-
-def ctle_scale(t, v_pad, v_ctle, freq, ctle_response):
-    """Large-signal factor of one code: least-squares ratio of the transient CTLE output to the linear one."""
+def period_response(t, v_pad, v_ctle, start, bits, ui, top=LINE_TOP):
+    """CTLE response at the lines of one whole pattern period from start: the output's Fourier series over the pad's."""
     t = increasing("t", t)
     v_pad = series("v_pad", v_pad, t.size)
     v_ctle = series("v_ctle", v_ctle, t.size)
-    freq = increasing("freq", freq)
-    ctle_response = series("ctle_response", ctle_response, freq.size, complex)
-    if freq[0] <= 0:
-        raise FitError("freq must start above 0 Hz")
-    if t[-1] - t[0] <= 2 * SETTLE_TIME:
-        raise FitError(f"the transient spans {t[-1] - t[0]:.3g} s, too short to drop the first {SETTLE_TIME:.3g} s")
+    count = int(bits) * PERIOD_SAMPLES
+    step = bits * ui / count
+    stop = start + bits * ui
+    if start < t[0] or stop > t[-1]:
+        raise FitError(f"the record spans {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns, not the period from "
+                       f"{start * 1e9:.3f} to {stop * 1e9:.3f} ns")
 
-    # Predict from the pad voltage and drop the start-up
-    grid, predicted = filter_through(t, v_pad, freq, ctle_response)
-    measured = np.interp(grid, t, v_ctle)
-    keep = grid >= t[0] + SETTLE_TIME
-    predicted, measured = predicted[keep], measured[keep]
+    # Fourier series of both records over the period
+    grid = start + step * np.arange(count)
+    pad = np.fft.rfft(np.interp(grid, t, v_pad))
+    out = np.fft.rfft(np.interp(grid, t, v_ctle))
+    lines = np.fft.rfftfreq(count, step)
+    keep = (lines > 0) & (lines <= top)
+    if not np.any(keep):
+        raise FitError(f"a period of {bits} bits has no line up to {top / 1e9:g} GHz")
+    weakest = np.min(np.abs(pad[keep])) / np.max(np.abs(pad[keep]))
+    if weakest < WEAKEST_LINE:
+        raise FitError(f"the pad's weakest line up to {top / 1e9:g} GHz is {weakest:.2g} of its strongest, too "
+                       "little to divide by")
+    return lines[keep], out[keep] / pad[keep]
 
-    # Least squares and its residual
-    energy = float(np.dot(predicted, predicted))
-    if energy <= 0:
-        raise FitError("the linear prediction is zero: the pad record carries no signal")
-    scale = float(np.dot(measured, predicted)) / energy
-    residual = np.sqrt(np.mean((measured - scale * predicted) ** 2)) / np.sqrt(np.mean(measured ** 2))
-    if scale <= 0 or residual > WORST_RESIDUAL:
-        raise FitError(f"bad large-signal fit: scale {scale:.3g}, residual {residual:.1%} of the CTLE output")
-    return scale
+
+def large_signal_ratios(freq, ctle, codes, lines, responses, all_codes):
+    """Large-signal over small-signal response at every code, straight in code between the measured ones.
+
+    The ratio's log magnitude and unwrapped phase are drawn straight between neighbouring measured codes, and
+    codes 0 and 31 must be among them.
+    """
+    codes = np.asarray(codes, dtype=int)
+    lines = increasing("lines", lines)
+    responses = np.asarray(responses, dtype=complex)
+    if responses.shape != (codes.size, lines.size):
+        raise FitError(f"responses have shape {responses.shape}, expected ({codes.size}, {lines.size})")
+    if codes.size < 2 or codes[0] != 0 or codes[-1] != all_codes - 1 or np.any(np.diff(codes) <= 0):
+        raise FitError(f"the measured codes {codes.tolist()} must rise from 0 to {all_codes - 1}")
+    if lines[-1] > freq[-1]:
+        raise FitError("the lines run past the AC grid")
+
+    # Ratio at each measured code
+    log_magnitude = np.empty(responses.shape)
+    phase = np.empty(responses.shape)
+    for row, code in enumerate(codes):
+        ratio = responses[row] / channel.interpolate_smooth(freq, ctle[code], lines)
+        log_magnitude[row] = np.log(np.abs(ratio))
+        phase[row] = np.unwrap(np.angle(ratio))
+
+    # Every code from its two neighbours
+    every = np.arange(all_codes)
+    result = np.empty((all_codes, lines.size), dtype=complex)
+    for column in range(lines.size):
+        result[:, column] = np.exp(np.interp(every, codes, log_magnitude[:, column])
+                                   + 1j * np.interp(every, codes, phase[:, column]))
+    return result
 
 
 def limiter_fit(freq, gain_complex):

@@ -137,8 +137,8 @@ class LaneModel:
         """Linear pulse at the sampler input, with limiter gain, pole and delay and the aperture."""
         if ctle_code not in self._pulses:
             params = self.params
-            path = (params.pad(self.cable) * ctle.response(params, ctle_code) * limiter.response(params, params.freq)
-                    * sampler.aperture(params.freq, params.sampler_aperture))
+            path = (params.pad(self.cable) * ctle.response(params, ctle_code, self.cable)
+                    * limiter.response(params, params.freq) * sampler.aperture(params.freq, params.sampler_aperture))
             t, pulse = channel.without_baseline(*channel.pulse_response(params.freq, path, params.tx_emf))
             dt = t[1] - t[0]
             per_ui = int(round(UI / dt))
@@ -150,7 +150,7 @@ class LaneModel:
 
     def ctle_pulse(self, ctle_code):
         params = self.params
-        path = params.pad(self.cable) * ctle.response(params, ctle_code)
+        path = params.pad(self.cable) * ctle.response(params, ctle_code, self.cable)
         return channel.pulse_response(params.freq, path, params.tx_emf)
 
     def eye_heights(self):

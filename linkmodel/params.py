@@ -22,7 +22,10 @@ class LinkParams:
     pad17: np.ndarray
     pad_short: np.ndarray
     ctle: np.ndarray
-    ctle_scale: np.ndarray
+    ls_freq: np.ndarray
+    ls_ratio14: np.ndarray
+    ls_ratio17: np.ndarray
+    ls_ratio_short: np.ndarray
     limiter_gain: float
     limiter_pole_hz: float
     limiter_swing: np.ndarray
@@ -62,8 +65,20 @@ class LinkParams:
         for name in ("limiter_gain", "limiter_pole_hz", "rectifier_gain", "rectifier_tau", "tx_emf"):
             if getattr(self, name) <= 0:
                 raise ParamsError(f"{source}: {name} must be positive")
-        if np.any(self.limiter_swing <= 0) or np.any(self.ctle_scale <= 0):
-            raise ParamsError(f"{source}: limiter_swing and ctle_scale must be positive")
+        if np.any(self.limiter_swing <= 0):
+            raise ParamsError(f"{source}: limiter_swing must be positive")
+
+        # Large-signal ratios at the pattern's lines, below the frequency where they fade out
+        lines = self.ls_freq
+        if lines[0] <= 0 or np.any(np.diff(lines) <= 0) or lines[-1] >= ctle.LARGE_SIGNAL_FADE_HZ:
+            raise ParamsError(f"{source}: ls_freq must rise from above 0 Hz to below "
+                              f"{ctle.LARGE_SIGNAL_FADE_HZ / 1e9:g} GHz")
+        for name in ("ls_ratio14", "ls_ratio17", "ls_ratio_short"):
+            ratio = getattr(self, name)
+            if ratio.shape != (CTLE_CODES, lines.size):
+                raise ParamsError(f"{source}: {name} has shape {ratio.shape}, expected ({CTLE_CODES}, {lines.size})")
+            if np.any(ratio == 0):
+                raise ParamsError(f"{source}: {name} holds a zero")
         if self.sampler_aperture < 0:
             raise ParamsError(f"{source}: sampler_aperture must not be negative")
         if np.any(self.clock_delay < 0) or np.any(self.clock_delay >= PERIOD * (1 + 1e-9)):
@@ -95,6 +110,12 @@ class LinkParams:
         if str(cable) not in pads:
             raise ParamsError(f"cable must be one of {', '.join(CABLES)}, got {cable!r}")
         return pads[str(cable)]
+
+    def ls_ratio(self, cable):
+        ratios = {"14": self.ls_ratio14, "17": self.ls_ratio17, "short": self.ls_ratio_short}
+        if str(cable) not in ratios:
+            raise ParamsError(f"cable must be one of {', '.join(CABLES)}, got {cable!r}")
+        return ratios[str(cable)]
 
     def save(self, path):
         path = Path(path)
@@ -130,14 +151,20 @@ class LinkParams:
             raise ParamsError(message) from None
 
 
-COMPLEX_FIELDS = {"pad14", "pad17", "pad_short", "ctle", "hp_filter", "lp_filter"}
+COMPLEX_FIELDS = {"pad14", "pad17", "pad_short", "ctle", "ls_ratio14", "ls_ratio17", "ls_ratio_short", "hp_filter",
+                  "lp_filter"}
 SHAPES = {
-    "freq": "nf", "pad14": "nf", "pad17": "nf", "pad_short": "nf", "ctle": "code_nf", "ctle_scale": (CTLE_CODES,),
+    "freq": "nf", "pad14": "nf", "pad17": "nf", "pad_short": "nf", "ctle": "code_nf", "ls_freq": "nf",
+    "ls_ratio14": "code_nf", "ls_ratio17": "code_nf", "ls_ratio_short": "code_nf",
     "limiter_gain": "scalar", "limiter_pole_hz": "scalar", "limiter_swing": (SWING_CODES,),
     "limiter_delay": "scalar", "hp_filter": "nf", "lp_filter": "nf", "rectifier_gain": "scalar",
     "rectifier_tau": "scalar", "detector_offset_hp": "scalar", "detector_offset_lp": "scalar",
     "sampler_offset": "scalar", "sampler_aperture": "scalar", "clock_delay": (PI_CODES,), "tx_emf": "scalar",
 }
+
+
+# The nominal CTLE is linear: a ratio of 1 at two lines
+NOMINAL_LINES = np.array([1e8, ctle.LARGE_SIGNAL_TOP_HZ])
 
 
 def nominal_params(cable_loss_db=14.2, corner="nominal"):
@@ -152,7 +179,10 @@ def nominal_params(cable_loss_db=14.2, corner="nominal"):
         pad17=channel.nominal_pad(freq, cable_loss_db * channel.LENGTH_17, channel.LENGTH_17),
         pad_short=channel.nominal_pad(freq, cable_loss_db * channel.LENGTH_SHORT, channel.LENGTH_SHORT),
         ctle=ctle_response,
-        ctle_scale=np.ones(CTLE_CODES),
+        ls_freq=NOMINAL_LINES,
+        ls_ratio14=np.ones((CTLE_CODES, NOMINAL_LINES.size)),
+        ls_ratio17=np.ones((CTLE_CODES, NOMINAL_LINES.size)),
+        ls_ratio_short=np.ones((CTLE_CODES, NOMINAL_LINES.size)),
         limiter_gain=limiter.NOMINAL_GAIN,
         limiter_pole_hz=limiter.NOMINAL_POLE_HZ,
         limiter_swing=limiter.nominal_swing(),

@@ -1,7 +1,6 @@
-# CTLE transient window of bench blocks
+# Stepped CTLE run of bench blocks
 
 import sys
-import types
 from pathlib import Path
 
 import numpy as np
@@ -17,28 +16,35 @@ from linkmodel.constants import UI  # noqa: E402
 from linkmodel.params import nominal_params  # noqa: E402
 
 
-def transient_through(length):
-    """A stand-in CTLE transient through a nominal cable of the given length, on bench blocks' own window."""
+def flight_through(length):
     params = nominal_params()
     pad = channel.nominal_pad(params.freq, 14.2 * length, length)
-    setup = types.SimpleNamespace(flight_estimate=blocks.cable_flight(params.freq, pad, params.ctle[0]))
-    switch = blocks.transient_switch(setup)
-    t = np.arange(0.0, switch + blocks.TRANSIENT_BITS * UI, 1e-12)
+    return blocks.cable_flight(params.freq, pad, params.ctle[0])
+
+
+def test_windows_follow_the_cable():
+    print("the first code's period starts after the flight through its own cable")
+    codes = blocks.stepped_codes(15)
+    _, long = blocks.stepped_windows(flight_through(1.0), codes)
+    _, short = blocks.stepped_windows(flight_through(0.35), codes)
+    assert long[0][0] - short[0][0] == pytest.approx(0.65 * channel.DELAY_PER_METRE, rel=0.05)
+    assert long[-1][1] - long[0][0] == pytest.approx(short[-1][1] - short[0][0])
+
+
+def test_a_record_that_stops_inside_the_last_period_fails():
+    print("a record cut short of the last code's period cannot be fitted")
+    _, windows = blocks.stepped_windows(flight_through(0.35), [0, 13, 15, 17, 31])
+    t = np.arange(0.0, windows[-1][1] - 10 * UI, 1e-12)
     wave = 0.1 * np.sin(2 * np.pi * 1.5e9 * t)
-    return params, {"t": t, "pad": wave, "ctle": 0.8 * wave, "switch": switch}
+    with pytest.raises(fit.FitError, match=r"the record spans 0\.000 to \d+\.\d+ ns, not the period from"):
+        fit.period_response(t, wave, 0.8 * wave, windows[-1][0], blocks.PRBS7_BITS, UI)
 
 
-def test_window_follows_the_cable():
-    print("the code-0 part of the transient lasts 64 bits and the flight through its cable")
-    _, long = transient_through(1.0)
-    _, short = transient_through(0.1)
-    assert long["switch"] - short["switch"] == pytest.approx(0.9 * channel.DELAY_PER_METRE, rel=0.05)
-
-
-def test_a_tenth_of_a_metre_is_too_short():
-    print("through 0.1 m of cable the code-0 part cannot drop its start-up")
-    params, tran = transient_through(0.1)
-    code, t, pad, out = next(blocks.transient_codes(tran))
-    assert code == 0
-    with pytest.raises(fit.FitError, match=r"the transient spans 5\.9\de-09 s, too short to drop the first 3e-09 s"):
-        fit.ctle_scale(t, pad, out, params.freq, params.ctle[0])
+def test_a_later_landing_is_stepped_again_only_when_far_and_unmeasured():
+    print("a landing within two codes of the first, or already stepped, needs no second run")
+    first = [{"codes": blocks.stepped_codes(20)}]
+    assert not blocks.outside(21, 20, first)
+    assert not blocks.outside(18, 20, first)
+    assert blocks.outside(26, 20, first)
+    assert not blocks.outside(31, 20, first)
+    assert not blocks.outside(26, 20, first + [{"codes": [24, 26, 28]}])

@@ -56,14 +56,14 @@ def test_lane_devices_reach_their_nets_through_the_hierarchy():
 def test_transient_deck_saves_every_listed_device(monkeypatch):
     import test_lane_bench
 
-    lines = test_lane_bench.captured_deck(monkeypatch, blocks.ctle_transient, [0, 1] * 8, 4)
+    lines = test_lane_bench.captured_deck(monkeypatch, blocks.stepped_transient, "14", [0, 29, 31], 4, 5e-9, True)
     saves = " ".join(line for line in lines if line.startswith(".save "))
     for name in ("padp", "padn", "ctlep", "ctlen", "xctle.src1p", "xla.xlast.tail", "vdd", "vss"):
         assert f"v({name})" in saves.split(), name
     for name in headroom.device_names():
         assert f"@n.{name}[vdssat]" in saves.split(), name
     control = lines[lines.index(".control"):]
-    assert control.index("remzerovec") < control.index(f"wrdata {blocks.TRANSIENT_HEADROOM} all")
+    assert control.index("remzerovec") < control.index(f"wrdata {blocks.STEPPED_HEADROOM} all")
 
 
 def test_lane_deck_includes_its_saves_and_writes_them():

@@ -465,13 +465,27 @@ def test_code_sweep_sets_every_line_from_the_table(monkeypatch):
     assert "alter vk_therm4 dc = 0.7000" in code5 and "alter vk_therm5 dc = 0.0000" in code5
 
 
-def test_transient_switches_the_lines_from_code_0_to_31(monkeypatch):
-    lines = captured_deck(monkeypatch, blocks.ctle_transient, [0, 1] * 8, 4)
-    sources = [line for line in lines if line.startswith("vk_therm")]
+def test_stepped_run_switches_the_lines_through_its_codes(monkeypatch):
+    print("the stepped deck: code 0, then 29, then 31, through the 14 dB cable")
+    lines = captured_deck(monkeypatch, blocks.stepped_transient, "14", [0, 29, 31], 4, 5e-9)
+    sources = {line.split()[0]: line for line in lines if line.startswith("vk_therm")}
     assert len(sources) == 31
-    for line in sources:
-        levels = line.split("pwl(")[1].rstrip(")").split()[1::2]
-        assert [float(level) for level in levels] == [0.0, 0.0, 0.7]
+    levels = {name: [float(level) for level in line.split("pwl(")[1].rstrip(")").split()[1::2]]
+              for name, line in sources.items()}
+    assert levels["vk_therm0"] == [0.0, 0.0, 0.7, 0.7, 0.7]
+    assert levels["vk_therm29"] == [0.0, 0.0, 0.0, 0.0, 0.7]
+    assert any(line.endswith(" coax14") for line in lines)
+
+
+def test_stepped_run_through_the_short_assembly(monkeypatch):
+    print("the short assembly's deck drives one limiter stage and saves no headroom")
+    lines = captured_deck(monkeypatch, blocks.stepped_transient, "short", [0, 13, 15, 17, 31], 1, 2e-9, False, "",
+                          False)
+    assert any(line.endswith(" coax_short") for line in lines)
+    assert not any("wrdata " + blocks.STEPPED_HEADROOM in line for line in lines)
+    assert "xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage" in lines
+    assert blocks.LIMITER not in lines
+    assert "wrdata stepped_short.txt pad ctle" in lines
 
 
 # the large-signal boost at the trained CTLE code

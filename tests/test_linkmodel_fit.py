@@ -62,36 +62,62 @@ def test_limiter_fit_rejects_garbled_input():
         fit.limiter_fit(freq, np.ones(10))
 
 
-def test_ctle_scale_recovers_a_known_factor():
-    print("large-signal factor of a peaking filter driven by PRBS7")
-    zero, pole = 2e9, 8e9
+def peaking_filter(zero=2e9, pole=8e9):
     freq = frequency_grid()
     response = 0.6 * (1 + 1j * freq / zero) / (1 + 1j * freq / pole)
-    step = 1e-12
-    bits = prbs7(200)
-    t = np.arange(0, 200 * UI, step)
-    pad = 0.3 * np.interp(t, (np.arange(200) + 0.5) * UI, 2.0 * bits - 1)
     system = signal.lti([0.6 / (2 * np.pi * zero), 0.6], [1 / (2 * np.pi * pole), 1])
-    _, linear, _ = signal.lsim(system, pad, t)
-    assert fit.ctle_scale(t, pad, 0.8 * linear, freq, response) == pytest.approx(0.8, rel=0.01)
+    return freq, response, system
 
 
-def test_ctle_scale_fails_on_a_bad_fit_and_garbled_input():
-    freq = frequency_grid()
-    response = np.ones(freq.size, dtype=complex)
-    t = np.arange(0, 10e-9, 1e-12)
-    pad = np.sin(2 * np.pi * 1e9 * t)
-    noise = np.random.default_rng(1).standard_normal(t.size)
-    with pytest.raises(fit.FitError, match="bad large-signal fit"):
-        fit.ctle_scale(t, pad, noise, freq, response)
+def prbs7_record(periods=3, step=0.25e-12):
+    bits = np.tile(prbs7(127), periods)
+    t = np.arange(0, bits.size * UI, step)
+    # ramps between bit centres, smooth enough for 32 samples a UI
+    pad = 0.3 * np.interp(t, (np.arange(bits.size) + 0.5) * UI, 2.0 * bits - 1)
+    return t, pad
+
+
+def test_period_response_recovers_a_known_filter_at_the_lines():
+    print("response of a peaking filter at PRBS7's lines up to 8 GHz")
+    freq, response, system = peaking_filter()
+    t, pad = prbs7_record()
+    _, out, _ = signal.lsim(system, pad, t)
+    lines, measured = fit.period_response(t, pad, 0.8 * out, 127 * UI, 127, UI)
+    assert lines[0] == pytest.approx(12e9 / 127) and lines[-1] <= fit.LINE_TOP
+    expected = 0.8 * np.interp(lines, freq, response.real) + 0.8j * np.interp(lines, freq, response.imag)
+    assert np.max(np.abs(measured / expected - 1)) < 0.02
+
+
+def test_period_response_refuses_garbled_input():
+    t, pad = prbs7_record()
+    with pytest.raises(fit.FitError, match="not the period"):
+        fit.period_response(t, pad, pad, 2.5 * 127 * UI, 127, UI)
+    with pytest.raises(fit.FitError, match="too little to divide by"):
+        fit.period_response(t, np.sin(2 * np.pi * 12e9 / 127 * t), pad, 0.0, 127, UI)
     bad = pad.copy()
     bad[5] = np.nan
     with pytest.raises(fit.FitError):
-        fit.ctle_scale(t, bad, pad, freq, response)
+        fit.period_response(t, bad, pad, 0.0, 127, UI)
     with pytest.raises(fit.FitError):
-        fit.ctle_scale(t[::-1], pad, pad, freq, response)
+        fit.period_response(t[::-1], pad, pad, 0.0, 127, UI)
     with pytest.raises(fit.FitError):
-        fit.ctle_scale(t, pad, pad[:-1], freq, response)
+        fit.period_response(t, pad, pad[:-1], 0.0, 127, UI)
+
+
+def test_large_signal_ratios_run_straight_in_code_between_measured_codes():
+    print("ratio of 0.9 at code 0 and 0.7 at code 31, with 0.5 at code 15")
+    freq = frequency_grid()
+    ctle = np.ones((32, freq.size), dtype=complex)
+    lines = np.array([1e8, 1e9, 8e9])
+    responses = np.array([[0.9] * 3, [0.5] * 3, [0.7] * 3], dtype=complex)
+    ratios = fit.large_signal_ratios(freq, ctle, [0, 15, 31], lines, responses, 32)
+    assert ratios.shape == (32, 3)
+    assert np.allclose(ratios[[0, 15, 31]], responses)
+    assert abs(ratios[7, 0]) == pytest.approx(np.exp(np.log(0.9) + 7 / 15 * np.log(0.5 / 0.9)))
+    with pytest.raises(fit.FitError, match="must rise from 0 to 31"):
+        fit.large_signal_ratios(freq, ctle, [0, 15], lines, responses[:2], 32)
+    with pytest.raises(fit.FitError, match="shape"):
+        fit.large_signal_ratios(freq, ctle, [0, 15, 31], lines, responses[:, :2], 32)
 
 
 def test_sampler_fits():

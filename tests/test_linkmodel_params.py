@@ -57,3 +57,31 @@ def test_wrong_shape_and_nan_fail(params, tmp_path):
             np.savez(handle, **arrays)
         with pytest.raises(ParamsError, match=f"bad_{name}.npz.*{name}"):
             LinkParams.load(path)
+
+
+def test_large_signal_lines_and_ratios_are_checked(params):
+    print("the large-signal lines must rise below the fade, and every cable's ratios must match them")
+    fields = {field.name: getattr(params, field.name) for field in dataclasses.fields(LinkParams)}
+    with pytest.raises(ParamsError, match="ls_freq must rise"):
+        LinkParams(**dict(fields, ls_freq=np.array([1e8, 12e9])))
+    with pytest.raises(ParamsError, match="ls_freq must rise"):
+        LinkParams(**dict(fields, ls_freq=np.array([8e9, 1e8])))
+    with pytest.raises(ParamsError, match="ls_ratio_short has shape"):
+        LinkParams(**dict(fields, ls_ratio_short=np.ones((32, 3))))
+    with pytest.raises(ParamsError, match="ls_ratio17 holds a zero"):
+        LinkParams(**dict(fields, ls_ratio17=np.zeros((32, 2))))
+
+
+def test_each_cable_takes_its_own_ratio(params):
+    from linkmodel import ctle
+
+    ratio = np.ones((32, 2), dtype=complex)
+    ratio[10] = 0.5
+    changed = LinkParams(**dict({field.name: getattr(params, field.name) for field in dataclasses.fields(LinkParams)},
+                                ls_ratio_short=ratio))
+    low = changed.freq < 8e9
+    assert np.allclose(ctle.response(changed, 10, "short")[low], 0.5 * changed.ctle[10][low])
+    assert np.allclose(ctle.response(changed, 10, "14"), changed.ctle[10])
+    print("above 10 GHz the AC response stands")
+    high = changed.freq >= 10e9
+    assert np.allclose(ctle.response(changed, 10, "short")[high], changed.ctle[10][high])
