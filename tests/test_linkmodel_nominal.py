@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from linkmodel.params import LinkParams, nominal_params  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "linkmodel_nominal.json"
-MODEL_COMMIT = "8f98b4e"
+MODEL_COMMIT = "fed45ba"
 
 # Losses that the testbenches and tests pass to nominal_params
 DEFAULT_LOSS_DB = 14.2
