@@ -293,6 +293,18 @@ Bits skipped at the code wrap
    The absolute clock delay modulo one period jumps by a whole period between codes 127 and 0, and two bits were
    skipped each time the phase wrapped. Each slice's phase is now accumulated as the shortest move of every code step.
 
+Large-signal response drawn across a far landing
+   The first form of the stepped CTLE run stepped each cable once, around the landing of a training on the AC model.
+   At ss and -40 C that training landed the 14 dB cable at code 20 and the short assembly at code 0, while the
+   training on the fitted model landed them at 26 and 5. There the ratio was drawn straight between codes 22 and 31,
+   across the codes where the partly-on shunt compresses most, and the model's CTLE eye at code 26 came out 44 % over
+   the transistor lane's (158.4 against 110.0 mV, bench ``lane`` at ss and -40 C on a snapshot of the working tree
+   before commit fed45ba, which was never committed in that form). Commit fed45ba steps the CTLE once more around a
+   judged landing more than two codes from the first one and not yet stepped (the landing alone on the short
+   assembly, the landing and two codes either side on the 14 dB cable, whose direction check reads them), and trains
+   again. The same corner then landed at codes 28 and 5, each within 0.1 code of the transistor CTLE's high band
+   (the same bench on a snapshot of the working tree that became commit fed45ba).
+
 Logic and its benches
 ---------------------
 

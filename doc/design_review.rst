@@ -442,9 +442,9 @@ built yet says so, and the matching item stands in ``signoff/pending``.
      - One large-signal factor a code misses even at the code where it was fitted. At code 31 the model's high-band
        power is 10 % off the transistor CTLE's (1,266 against 1,151 uV2).
      - Minor
-     - Not made yet. The model is to take the CTLE's large-signal response in frequency from a stepped-code transient
-       through the cable (row 57).
-     - Not covered yet. It comes with the model's CTLE at large signal, which follows.
+     - The model takes the CTLE's large-signal response in frequency from a stepped-code transient through the cable
+       that it trains on (row 57, and the link model page, CTLE at large signal).
+     - Rows ``ctle_hp_agreement`` and ``short_ctle_hp_agreement`` at tt, ss and ff in bench ``blocks``.
    * - 55
      - The model rounds away the swing dither. The logic moves the swing in quarter codes, but the model was handed
        the window's mean swing rounded to a whole code, so its reference moved in 14 mV steps, 0.63 dB or about six
@@ -471,9 +471,12 @@ built yet says so, and the matching item stands in ``signoff/pending``.
        through one cable does not carry to another cable or code. The short assembly drives the sub-amplifiers 1.5 to
        3 dB harder below the zero, at the mid codes where the partly-on shunt compresses most.
      - Serious
-     - Not made yet. The target is to be stated in codes, at most half a code at the landing, with the response
-       fitted through the cable that the model trains on, at codes around the landing of a first training.
-     - Not covered yet. It comes with the model's CTLE at large signal, which follows.
+     - The target is stated in codes, at most half a code at the landing. The response is fitted through each cable
+       that the model trains on, at the landing of a first training and the codes two either side, with codes 0 and
+       31, each code held until the shunt's gate has settled, and the AC response stands above 8 GHz. Where the
+       judged training lands outside those codes, the CTLE is stepped once more around the new landing.
+     - Rows ``ctle_hp_agreement`` and ``short_ctle_hp_agreement`` at tt, ss and ff, and the model's eye rows in every
+       lane run.
    * - 58
      - The runs that the fifth review's plan adds do not fit. The two-core runs already scale to 99 and 106 minutes,
        and the short assembly's trainings with a stepped large-signal run would take 117 to 150 scaled minutes
@@ -490,9 +493,11 @@ built yet says so, and the matching item stands in ``signoff/pending``.
        and -40 C, with the sub-amplifier's headroom near -17 mV). The first stage cannot meet the rows as levelled
        either, because its drain must stay at or above about 0.52 V while it swings down to about 0.33 V.
      - Serious
-     - The headroom rows stay as defined. The large-signal drop at the short assembly's adapted code is not built yet
-       and comes with the model's CTLE at large signal.
-     - Rows ``headroom`` and ``headroom_cold``, and ``ls_boost_drop_adapted_cold``, all three in ``signoff/pending``.
+     - The headroom rows stay as defined, and bench ``lane`` prints their least figure by group of devices with the
+       device that sets each. The large-signal drop at the short assembly's adapted code is measured in bench
+       ``lane`` at ss at both temperatures, beside the 14 dB cable's.
+     - Rows ``headroom`` and ``headroom_cold`` (in ``signoff/pending``), ``ls_boost_drop_adapted_cold``,
+       ``short_ls_boost_drop_adapted`` and ``short_ls_boost_drop_adapted_cold``.
    * - 60
      - The lane deck's trim of 4 ns would give a short cable a negative delay, since the lossless line is 4.1 ns a
        metre less the trim.
