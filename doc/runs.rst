@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - 191e202
+     - 2026-12-23
+     - ``signoff run --only spec`` on a clone, six cores (``taskset -c 2-7``, ``-j 6``), the same sources as commit fed45ba: spec 79 of 92 in 1,377 s, every miss listed in ``signoff/pending`` but the stale ``short_eye_share`` and the new ``short_balance`` miss at ff. ``make crossed`` on a second clone beside it.
+     - pending, results, crossed corners
    * - 2fdf562
      - 2026-12-23
      - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 52 minutes 1 s and 101.0 CPU minutes, spec 75 of 87, faults 4 of 4, lane deck at tt 247.4 CPU s, scaled to 104 minutes. ``make lane-short`` beside it on six cores: 0 errors in 264 bits through the short assembly at tt, 169.1 mV, 351 CPU s.
