@@ -18,6 +18,10 @@ commit that this page does not list.
      - 2026-12-23
      - ``signoff run --only spec`` on a clone, six cores (``taskset -c 2-7``, ``-j 6``), the same sources as commit fed45ba: spec 79 of 92 in 1,377 s, every miss listed in ``signoff/pending`` but the stale ``short_eye_share`` and the new ``short_balance`` miss at ff. ``make crossed`` on a second clone beside it.
      - pending, results, crossed corners
+   * - fed45ba
+     - 2026-12-23
+     - ``signoff sim`` of bench ``lane`` at ss and -40 C on two snapshots of the working tree before the commit: the first form of the stepped CTLE run (landings 26 and 5, the model's CTLE eye 44 % over the transistor lane's), and the form that was committed (landings 28 and 5, each within 0.1 code of the transistor CTLE's high band).
+     - design failures
    * - 2fdf562
      - 2026-12-23
      - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 52 minutes 1 s and 101.0 CPU minutes, spec 75 of 87, faults 4 of 4, lane deck at tt 247.4 CPU s, scaled to 104 minutes. ``make lane-short`` beside it on six cores: 0 errors in 264 bits through the short assembly at tt, 169.1 mV, 351 CPU s.
