@@ -196,6 +196,7 @@ STEP_LEAD_BITS = 24          # the ISI of the idle start, or of a code step, has
 # The shunt gate falls furthest through its ladder after code 0: from code 0 to 14 at tt it was still 10 mV from
 # its end 3 ns after the step (a hand run of this deck), against the 15 mV of two codes, so that step waits longer.
 STEP_FAR_BITS = 48
+AGAIN_STEPPINGS = 2          # further steppings after the first, each with its trainings again
 PRBS7_BITS = 127
 CABLE_TAGS = {"14": "14", "17": "17", "short": "_short"}
 CABLE_NAMES = {"14": "the 14 dB cable", "17": "the 17 dB cable", "short": "the short assembly"}
@@ -958,18 +959,25 @@ def block_runs(setup, trains, cables, headroom_cable=None):
     cpu += stepped_runs(setup, stepped, landings, flights, headroom_cable, "")
     figures_first = {f"first_landing_{cable}": outcome["ctle_code"] for cable, outcome in landings.items()}
 
-    # the trainings on the fitted model
-    params, figures, trained = fitted_training(setup, runs, stepped, trains)
+    # the first trainings again on the fitted model, to see where they land on it
+    params, figures, trained = fitted_training(setup, runs, stepped, firsts)
 
-    # A landing outside the codes measured around the first one would sit on a ratio drawn across many codes, so
-    # the CTLE is stepped once more around it and the trainings run again, which are then the ones judged.
-    again = {cable: trained[FIRST_TRAINING[cable]] for cable in cables
-             if outside(trained[FIRST_TRAINING[cable]]["ctle_code"], landings[cable]["ctle_code"], stepped[cable])}
-    if again:
+    # A landing on a code that no run has stepped would be judged on a ratio drawn between other codes, so the
+    # CTLE is stepped again through it and the trainings run again, which are then the ones judged. The training
+    # on the new model may land elsewhere once more, so this is repeated at most AGAIN_STEPPINGS times.
+    for again_index in range(AGAIN_STEPPINGS):
+        again = {cable: trained[FIRST_TRAINING[cable]] for cable in cables
+                 if outside(trained[FIRST_TRAINING[cable]]["ctle_code"], stepped[cable])}
+        if not again:
+            break
         log(f"landing outside the stepped codes on {', '.join(CABLE_NAMES[cable] for cable in again)}, "
-            "so the CTLE is stepped again around it")
-        cpu += stepped_runs(setup, stepped, again, flights, None, "_again", around=("14",))
-        params, figures, trained = fitted_training(setup, runs, stepped, trains)
+            "so the CTLE is stepped again through it")
+        tag = "_again" if again_index == 0 else f"_again{again_index + 1}"
+        cpu += stepped_runs(setup, stepped, again, flights, None, tag)
+        params, figures, trained = fitted_training(setup, runs, stepped, firsts)
+    # every training on the model that the rows judge; each training runs alone from its own seed, so the first
+    # ones land where they landed just above
+    params, figures, trained = fitted_training(setup, runs, stepped, trains)
     figures.update(figures_first)
     for cable, runs_of_cable in stepped.items():
         figures[f"stepped_{cable}_cpu_s"] = sum(run["cpu"] for run in runs_of_cable)
@@ -983,21 +991,18 @@ def block_runs(setup, trains, cables, headroom_cable=None):
     return params, figures, trained, cpu, stepped
 
 
-def outside(landing, first, stepped):
-    # a landing more than two codes from the first one that no run has stepped
-    return abs(landing - first) > STEP_AROUND and landing not in stepped_codes_of(stepped)
+def outside(landing, stepped):
+    # a landing that no run has stepped
+    return landing not in stepped_codes_of(stepped)
 
 
-def stepped_runs(setup, stepped, landings, flights, headroom_cable, tag, around=None):
-    # One run a cable through its landing and two codes either side, leaving out codes already stepped. When the
-    # cables that take the codes around are named, the others step their landing alone: only the 14 dB cable's
-    # direction check reads the codes beside a later landing.
+def stepped_runs(setup, stepped, landings, flights, headroom_cable, tag):
+    # One run a cable through its landing and two codes either side, leaving out codes already stepped, so that a
+    # training that moves by two codes on the new model still lands on measured codes
     calls = []
     cables = []
     for cable, outcome in landings.items():
         wanted = stepped_codes(outcome["ctle_code"])
-        if around is not None and cable not in around:
-            wanted = [outcome["ctle_code"]]
         codes = [code for code in wanted if code not in stepped_codes_of(stepped[cable])]
         if codes:
             cables.append(cable)

@@ -299,11 +299,25 @@ Large-signal response drawn across a far landing
    training on the fitted model landed them at 26 and 5. There the ratio was drawn straight between codes 22 and 31,
    across the codes where the partly-on shunt compresses most, and the model's CTLE eye at code 26 came out 44 % over
    the transistor lane's (158.4 against 110.0 mV, bench ``lane`` at ss and -40 C on a snapshot of the working tree
-   before commit fed45ba, which was never committed in that form). Commit fed45ba steps the CTLE once more around a
+   before commit fed45ba). Commit fed45ba steps the CTLE once more around a
    judged landing more than two codes from the first one and not yet stepped (the landing alone on the short
    assembly, the landing and two codes either side on the 14 dB cable, whose direction check reads them), and trains
-   again. The same corner then landed at codes 28 and 5, each within 0.1 code of the transistor CTLE's high band
-   (the same bench on a snapshot of the working tree that became commit fed45ba).
+   again. The same corner then landed at codes 28 and 5, and the model's high band came within 0.1 code of the
+   transistor CTLE's at code 28 and at code 7, the stepped code nearest the short assembly's landing (the same bench on
+   a snapshot of the working tree that became commit fed45ba). The first form was run from the working tree and never
+   committed, so it lives only in this note.
+
+High-band agreement read away from the landing
+   Commit fed45ba stepped the CTLE once more around a judged landing that lay more than two codes from the first
+   one, and trained again. On the short assembly that training moved once more, at ss from code 28 to 23 and at ff
+   from 24 to 26, so the agreement row was read at the stepped code nearest the landing, five codes from it at ss
+   (``signoff run --only spec`` on a clone of commit 191e202, the same sources). The ratio at the landing was drawn
+   between codes 3 and 28 there. The fix steps every judged landing that no run has measured, with two codes either
+   side, at most twice more, and runs only the first trainings between steppings and every training once at the
+   end. At ss the short assembly then stepped codes 26 to 30 and 13 to 17 and landed at code 15, where the agreement
+   is read, and at ff it stepped 22 to 26 and 28 to 30 and landed at 31. The landing at ss moved from 23 to 15 and the
+   balance from 24 to 14, because the high band there is nearly flat in code (4.6 uV2 a code at code 15 on the
+   transistors), so where the codes were measured moves the balance by many codes.
 
 Logic and its benches
 ---------------------

@@ -40,11 +40,13 @@ def test_a_record_that_stops_inside_the_last_period_fails():
         fit.period_response(t, wave, 0.8 * wave, windows[-1][0], blocks.PRBS7_BITS, UI)
 
 
-def test_a_later_landing_is_stepped_again_only_when_far_and_unmeasured():
-    print("a landing within two codes of the first, or already stepped, needs no second run")
+def test_a_later_landing_is_stepped_again_only_when_unmeasured():
+    print("a landing that a run has stepped needs no further run; any other landing does")
     first = [{"codes": blocks.stepped_codes(20)}]
-    assert not blocks.outside(21, 20, first)
-    assert not blocks.outside(18, 20, first)
-    assert blocks.outside(26, 20, first)
-    assert not blocks.outside(31, 20, first)
-    assert not blocks.outside(26, 20, first + [{"codes": [24, 26, 28]}])
+    assert not blocks.outside(20, first)
+    assert not blocks.outside(18, first)
+    assert not blocks.outside(31, first)
+    assert blocks.outside(21, first)
+    assert blocks.outside(26, first)
+    assert not blocks.outside(26, first + [{"codes": [24, 26, 28]}])
+    assert blocks.AGAIN_STEPPINGS >= 1
