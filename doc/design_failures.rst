@@ -308,16 +308,17 @@ Large-signal response drawn across a far landing
    committed, so it lives only in this note.
 
 High-band agreement read away from the landing
-   Commit fed45ba stepped the CTLE once more around a judged landing that lay more than two codes from the first
-   one, and trained again. On the short assembly that training moved once more, at ss from code 28 to 23 and at ff
-   from 24 to 26, so the agreement row was read at the stepped code nearest the landing, five codes from it at ss
-   (``signoff run --only spec`` on a clone of commit 191e202, the same sources). The ratio at the landing was drawn
-   between codes 3 and 28 there. The fix steps every judged landing that no run has measured, with two codes either
-   side, at most twice more, and runs only the first trainings between steppings and every training once at the
-   end. At ss the short assembly then stepped codes 26 to 30 and 13 to 17 and landed at code 15, where the agreement
-   is read, and at ff it stepped 22 to 26 and 28 to 30 and landed at 31. The landing at ss moved from 23 to 15 and the
-   balance from 24 to 14, because the high band there is nearly flat in code (4.6 uV2 a code at code 15 on the
-   transistors), so where the codes were measured moves the balance by many codes.
+   Commit fed45ba stepped the CTLE once more around a judged landing that lay more than two codes from the first one,
+   and trained again. On the short assembly that training moved once more, at ss from code 28 to 23 and at ff from 24
+   to 26, so the agreement row was read at the stepped code nearest the landing, five codes from it at ss (``signoff
+   run --only spec`` on a clone of commit 191e202, the same sources). The ratio at the landing was drawn between
+   codes 3 and 28 there. Commit b375e7a steps every judged landing that no run has measured, with two codes either
+   side, at most twice more, and runs only the first trainings between steppings and every training once at the end
+   (``signoff sim`` of bench ``blocks`` at ss and ff on its sources). At ss the short assembly then stepped codes 26
+   to 30 and 13 to 17 and landed at code 15, where the agreement is read, and at ff it stepped 22 to 26 and 28 to 30
+   and landed at 31. The landing at ss moved from 23 to 15 and the balance from 24 to 14, because the high band there
+   is nearly flat in code (4.6 uV2 a code at code 15 on the transistors), so where the codes were measured moves the
+   balance by many codes.
 
 Logic and its benches
 ---------------------

@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - b375e7a
+     - 2026-12-23
+     - ``signoff sim`` of bench ``blocks`` at ss and ff on its sources, and of bench ``lane`` at ss at 105 and -40 C on its sources before the first trainings alone ran between steppings (the same landings): the short assembly stepped until its landing was measured, at codes 15 and 31, and its large-signal drop at ss at code 15.
+     - pending, design failures
    * - 191e202
      - 2026-12-23
      - ``signoff run --only spec`` on a clone, six cores (``taskset -c 2-7``, ``-j 6``), the same sources as commit fed45ba: spec 79 of 92 in 1,377 s, every miss listed in ``signoff/pending`` but the stale ``short_eye_share`` and the new ``short_balance`` miss at ff. ``make crossed`` on a second clone beside it.
