@@ -34,10 +34,10 @@ running its independent block decks side by side, while ``make check`` runs twic
      - average step, reversals and INL over all 128 codes through clk_buffer, pi_slice and cml2cmos, and the largest edge jump at the four quadrant crossings with the clock running
    * - blocks
      - command, every leaf in cell
-     - block runs, the model's fit, training on the logic, adaptation, opening and 17 dB figures, and adaptation on the short assembly against its balance, with the eye against code of the three cables; run at wire 1 only
+     - block runs, a first training on the AC model, the CTLE stepped through each cable's landing, the model's fit with the CTLE's large-signal response, training on the logic, adaptation, opening and 17 dB figures, the high-band agreement in codes on the 14 dB cable and the short assembly, the detector's direction from the stepped run, and adaptation on the short assembly against its balance, with the eye against code of the three cables; run at wire 1 only
    * - lane
      - command, every leaf in cell
-     - the block runs and fit of ``blocks`` and one training, then PRBS7 through the transistor lane deck ``benches/lane.sp`` at the trained codes, model agreement, margins, energy, headroom of the CTLE's and limiter's tail and input devices, and the CTLE's large-signal boost and its drop at the trained CTLE code; at wire 2 also the model's adaptation, direction and opening figures of ``blocks``
+     - the block runs and fit of ``blocks`` and one training, then PRBS7 through the transistor lane deck ``benches/lane.sp`` at the trained codes, model agreement, margins, energy, headroom of the CTLE's and limiter's tail and input devices by group, and the CTLE's large-signal boost and its drop at the trained CTLE code (at ss, also at the short assembly's trained code); at wire 2 also the model's adaptation, direction and opening figures of ``blocks``
    * - logic
      - command, no corners
      - 25 cocotb cases of the logic in Icarus around the model
@@ -55,8 +55,10 @@ from 16 fins to 2 (caught by ``sampler_resolve`` through bench ``sampler``), and
 How the codes reach the transistor lane
 ---------------------------------------
 
-Bench ``lane`` makes the block runs of bench ``blocks`` at its corner, the 30 detector draws included, fits the model
-from them and trains the logic once in Icarus through cocotb around the model, from code 0 at 0 ppm. With
+Bench ``lane`` makes the block runs of bench ``blocks`` at its corner, the 30 detector draws and the stepped CTLE run
+through the cable included, fits the model from them and trains the logic once in Icarus through cocotb around the
+model, from code 0 at 0 ppm. At ss it also trains the short assembly from code 0 and steps the CTLE through that
+landing, for the large-signal drop at the short assembly's adapted code. With
 ``LANE_CABLE=17`` (``make lane17``) it trains through the 17 dB cable from its preset instead, and with
 ``LANE_CABLE=short`` (``make lane-short``) through the short assembly from code 0. With every wire capacitor doubled
 (wire 2) on the 14 dB cable, the bench also trains from code 31 and at +300 and -300 ppm, and runs the transistor

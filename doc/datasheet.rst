@@ -124,7 +124,7 @@ rst            held high until the 6 GHz clock runs, then released
 
 The lane has been simulated with these inputs only, and with the transmitter of the testbench: 800 mVppd into
 50 ohm with 20 ps edges behind a 150 fF pad, AC-coupled through 100 nF. The lane's supply current by block group at
-tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit 2fdf562):
+tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit 5ef23fc):
 
 =========================== =========
 block group                 mA
@@ -388,8 +388,8 @@ words of adaptation from code 0 on the short assembly       5,964               
 CTLE-output eye through the short assembly                  169.1 mV, 0.938 UI     schematic, the same run
 data sampler margin through the short assembly, early, late 26.4 ps, 51.4 ps       schematic, the same run
 model agreement through the short assembly, height, width   12.2 %, 3.5 %          model against schematic, the same run
-energy at tt                                                1.060 pJ/bit           schematic, two-core CI run of commit 2fdf562
-routed logic                                                7,835 cells, 951.5 um2 routed layout, two-core CI run of commit 2fdf562
+energy at tt                                                1.060 pJ/bit           schematic, two-core CI run of commit 5ef23fc
+routed logic                                                7,835 cells, 951.5 um2 routed layout, two-core CI run of commit 5ef23fc
                                                             in a 2,423 um2 core
 setup and hold slack of the routed logic at the slow corner 93.1 ps, 15.9 ps        routed layout, the same run
 setup and hold slack of the routed logic at the fast corner 420.6 ps, 20.1 ps       routed layout, the same run
@@ -409,31 +409,31 @@ Plots
 .. figure:: plots/eye_against_code.png
 
    Model eye height at the CTLE output against CTLE code for the three cables at tt, ss and ff, with the best code of
-   each marked (bench ``blocks``, model, two-core CI run of commit 2fdf562, drawn by
+   each marked (bench ``blocks``, model, two-core CI run of commit 5ef23fc, drawn by
    ``scripts/plot_eye_against_code.py``).
 
 .. figure:: plots/lane_eye_tt.png
 
    Eyes at the CTLE output and at the sampler input, PRBS7 at 12 Gb/s through the 14 dB cable (bench ``lane`` at tt,
-   schematic, two-core CI run of commit 16b11a6).
+   schematic, two-core CI run of commit 5ef23fc).
 
 .. figure:: plots/lane_eye_ss.png
 
-   The same at ss (bench ``lane`` at ss, schematic, two-core CI run of commit 16b11a6).
+   The same at ss (bench ``lane`` at ss, schematic, two-core CI run of commit 5ef23fc).
 
 .. figure:: plots/lane_eye_ff.png
 
-   The same at ff (bench ``lane`` at ff, schematic, two-core CI run of commit 16b11a6).
+   The same at ff (bench ``lane`` at ff, schematic, two-core CI run of commit 5ef23fc).
 
 .. figure:: plots/bathtub_tt.png
 
    Bathtub of the estimated error rate against sampling phase at +300 and -300 ppm (bench ``blocks`` at tt, model,
-   two-core CI run of commit edff466).
+   two-core CI run of commit 5ef23fc).
 
 .. figure:: plots/training_tt.png
 
    CTLE, swing and phase codes during bring-up from code 0 and code 31 (bench ``blocks`` at tt, model, with the
-   logic in Icarus, two-core CI run of commit edff466).
+   logic in Icarus, two-core CI run of commit 5ef23fc).
 
 .. figure:: plots/interpolator_ss.png
 
@@ -449,7 +449,7 @@ What is not met
 ---------------
 
 The items below stand in the pending list of the sign-off configuration. signoff still runs and prints each of them.
-The figures are those of the two-core CI run of commit 2fdf562 unless an item says otherwise.
+The figures are those of the two-core CI run of commit 5ef23fc unless an item says otherwise.
 
 ================================ =====================================================================================
 item                             figure and reason
@@ -473,39 +473,38 @@ boost_steps_stretch              The stretch rows ``boost_step_min`` and ``boost
                                  1.09 dB at ss against 0.2 to 0.6 dB. signoff prints a missed stretch row only as a
                                  note, so it is listed here.
 headroom                         The least Vds - Vdsat of the CTLE's and limiter's tail and input devices with PRBS7
-                                 through the 14 dB cable is -220.0 mV at ss and 105 °C and -158.1 mV at -40 °C,
+                                 through the 14 dB cable is -220.0 mV at ss and 105 °C and -181.3 mV at -40 °C,
                                  against at least 50 mV. The first Miller sub-amplifier's PMOS at code 31 and the
                                  first CTLE stage's inputs run in triode on data, and every CTLE tail has under 30 mV.
-ls_boost_drop_adapted_cold       At ss and -40 °C adaptation reaches CTLE code 18 and swing code 1, where the
-                                 large-signal boost through the cable is 1.10 dB under the linear one (-0.54 dB
-                                 against 0.56 dB), against at most 1 dB. The partly-on shunt compresses the isolated
-                                 bit at mid codes.
-short_adapt_from_code0           On the short assembly at ss, adaptation from code 0 lands at CTLE code 24 and swing
-                                 code 3, 8 codes from the balance at code 16, against at most 2 (0 at tt and ff). The
-                                 swing loop settles above the joint balance's swing of 1.75, and the high-pass balance
-                                 rises with the swing, so the CTLE loop follows it up.
-short_adapt_from_code31          On the short assembly at ss, adaptation from code 31 lands at CTLE code 22 and swing
-                                 code 3, 6 codes from the balance, against at most 2 (1 at tt and 0 at ff), for the
-                                 same reason.
-short_eye_share                  At ss the model eye at the landing from code 0 (code 24) is 94.7 % of the best eye
-                                 over all codes, against at least 95 % (99.1 % at tt and 99.7 % at ff). The landing's
-                                 distance from the balance costs the eye.
-short_swing_code_low             At ff adaptation on the short assembly leaves the swing code at 0, against at least 1
-                                 (1 at tt and 3 at ss). There the CTLE's low band at the landing, 208.9 mVppd, lies
-                                 under the smallest swing of 210.7 mVppd, as it does for the 14 dB cable.
+ls_boost_drop_adapted_cold       At ss and -40 °C adaptation reaches CTLE code 28 and swing code 1, where the
+                                 large-signal boost through the cable is 1.57 dB under the linear one (1.48 dB against
+                                 3.05 dB), against at most 1 dB. The partly-on shunt compresses the isolated bit at
+                                 mid codes.
+short_balance                    The short assembly's detector balance lies at CTLE code 30 at ff, against 6 to 25 (18
+                                 at tt and 14 at ss). With the CTLE at large signal in the model the balance moved
+                                 from codes 15, 16 and 15, and the assembly's length, chosen on the earlier model,
+                                 leaves no margin at ff.
+short_adapt_from_code0           On the short assembly at tt, adaptation from code 0 lands at CTLE code 15, 3 codes
+                                 from the balance at code 18, against at most 2 (1 at ss and ff).
+short_adapt_from_code31          On the short assembly at ss, adaptation from code 31 lands at CTLE code 27, 13 codes
+                                 from the balance at code 14 and one from the best eye, against at most 2 (1 at tt and
+                                 0 at ff). The high band there is nearly flat in code around the balance.
+short_swing_code_low             At tt and ff adaptation on the short assembly leaves the swing code at 0, against at
+                                 least 1 (1 at ss). There the CTLE's low band at the landing lies under the smallest
+                                 swing, as it does for the 14 dB cable.
 crossed_opening_1e12             Outside CI, at ss with resistors and capacitors scaled by 0.8, the estimated opening
-                                 at 1e-12 is 0.228 UI on the model against 0.25 UI, and 0.234 UI with wire 2 (``make
-                                 crossed`` on the sources of commit edff466).
-crossed_adaptation               Outside CI, adaptation ends 9 and 11 codes from the best-eye code at ss and -40 °C,
-                                 and 17 and 18 codes from it at ff with passives scaled by 1.2, where the best eye
-                                 lies at code 26 (``make crossed`` on the sources of commit edff466). There the
-                                 transistor detector points towards the best eye and the model's away from it.
+                                 at 1e-12 is 0.227 UI on the model against 0.25 UI (``make crossed`` on the sources of
+                                 commit 5ef23fc).
+crossed_adaptation               Outside CI, adaptation ends 10 codes from the best-eye code 31 at ff with passives
+                                 scaled by 1.2, although both detectors point towards the best eye at the codes
+                                 judged, and 2 codes from it at ss and -40 °C, where one transistor detector decision
+                                 of 4 points away (``make crossed`` on the sources of commit 5ef23fc).
 detector_offset_grid             The detector's offset draws are read on a 0.35 mV grid, but at a 10 ps largest step
                                  one reading in eight sits one step from the value at 5 and 3 ps.
-ci_time_scaled                   The two-core CI run of commit 2fdf562 took 52 minutes 1 s and 101.0 CPU minutes here,
-                                 which scale to 104 minutes and 202 CPU minutes on the slowest host seen, against 100
-                                 minutes and 200 CPU minutes. Five of the six two-core runs listed in the item scale
-                                 over the limit.
+ci_time_scaled                   The two-core CI run of commit 5ef23fc took 1 hour 39 minutes 4 s and 190.4 CPU
+                                 minutes here, which scale to 132 minutes and 253 CPU minutes on the slowest host
+                                 seen, against 100 minutes and 200 CPU minutes. The stepped CTLE runs through the
+                                 cables are not paid for.
 ================================ =====================================================================================
 
 The pending column of the performance tables is written from the pending list when the tables are generated, so it

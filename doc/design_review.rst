@@ -473,8 +473,9 @@ built yet says so, and the matching item stands in ``signoff/pending``.
      - Serious
      - The target is stated in codes, at most half a code at the landing. The response is fitted through each cable
        that the model trains on, at the landing of a first training and the codes two either side, with codes 0 and
-       31, each code held until the shunt's gate has settled, and the AC response stands above 8 GHz. Where the
-       judged training lands outside those codes, the CTLE is stepped once more around the new landing.
+       31, each code held until the shunt's gate has settled, and the AC response stands above 8 GHz. Where a
+       training on the fitted model lands on a code that no run has stepped, the CTLE is stepped through that landing
+       with two codes either side, at most twice more, so that the rows read the agreement at the landing.
      - Rows ``ctle_hp_agreement`` and ``short_ctle_hp_agreement`` at tt, ss and ff, and the model's eye rows in every
        lane run.
    * - 58

@@ -77,12 +77,13 @@ without rows, no code 0 or 31, a grid that does not rise or a non-finite value i
 The ratio of that response to the AC response at the same code is drawn straight in code (log magnitude and phase)
 between the measured codes and interpolated between the lines. Above 8 GHz the pad holds too little to divide by, so
 the ratio fades to 1 by 10 GHz and the AC response stands above. The 17 dB cable takes the ratio of the 14 dB cable,
-the nearest stepped cable in length. The trainings that the rows judge run on this model. Where such a training lands
-more than two codes from the first landing, on a code that no run has stepped, the ratio there would be drawn across
-many codes, so the CTLE is stepped once more (the landing alone on the short assembly, the landing and two codes either
-side on the 14 dB cable, whose direction check reads them) and the trainings run again. Bench ``blocks`` prints the
-model's CTLE high-pass power less the transistor CTLE's at the judged landing, or at the stepped code nearest it, over
-the model's change a code there (``ctle_hp_error_codes`` and ``short_ctle_hp_error_codes``). The same stepped run gives the detector's direction check
-on the 14 dB cable and, in bench ``lane``, the headroom at codes 0 and 31.
+the nearest stepped cable in length. Where a training on the fitted model lands on a code that no run has stepped,
+the ratio there would be drawn between other codes, so the CTLE is stepped again through that landing with two codes
+either side and the first trainings run again, at most twice more. Every training then runs once on the last model,
+and those are the trainings that the rows judge. Bench ``blocks`` prints the model's CTLE high-pass power less the
+transistor CTLE's at the judged landing, or at the stepped code nearest it where the last stepping still left the
+landing unmeasured, over the model's change a code there (``ctle_hp_error_codes`` and
+``short_ctle_hp_error_codes``). The same stepped runs give the detector's direction check on the 14 dB cable and, in
+bench ``lane``, the headroom at codes 0 and 31.
 
 The model runs a million bits in 2 to 4 CPU seconds (``model_bits_per_cpu_s`` of bench ``blocks``).

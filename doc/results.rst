@@ -2,26 +2,29 @@ Results
 =======
 
 Every figure on this page comes from one run, unless a row says otherwise: ``.ci/run`` on a clean clone of commit
-2fdf562, limited to two cores (``taskset -c 0,1``) with an empty HOME, on 2026-12-23, which ran ``signoff run
-signoff/beicap_rx.toml`` with every bench at every corner, the four planted faults and 394 pytest cases. It ended
-``SIGNOFF OPEN`` (exit 0) after 52 minutes 1 s of wall time and 101.0 CPU minutes (run time page), with every missed
-row listed in ``signoff/pending``. Silicon figures are schematic simulations in ngspice with junction areas and
-estimated wire loads. Nothing is extracted. Figures marked model come from the link model fitted in the same bench
-run, and the flow figures from the routed logic. The cables are bench models. ``doc/datasheet.rst`` gives every row
-at each corner from the same run, in tables that ``scripts/datasheet_tables.py`` writes from its run folder.
+5ef23fc, limited to two cores (``taskset -c 0,1``) with an empty HOME, on 2026-12-24, which ran ``signoff run
+signoff/beicap_rx.toml`` with every bench at every corner, the four planted faults and 431 pytest cases. It ended
+``SIGNOFF OPEN`` (exit 0) after 1 hour 39 minutes 4 s of wall time and 190.4 CPU minutes (run time page), with every
+missed row listed in ``signoff/pending``. A spec run on six cores of commit 191e202 (runs page), before every landing
+was stepped, printed the same figure for every row but the short assembly's at ss and ff. Silicon figures are
+schematic simulations in ngspice with junction areas and estimated wire loads. Nothing is extracted. Figures marked
+model come from the link model fitted in the same bench run, and the flow figures from the routed logic. The cables
+are bench models. ``doc/datasheet.rst`` gives every row at each corner from the same run, in tables that
+``scripts/datasheet_tables.py`` writes from its run folder.
 
-The transistor circuits are those of commit ba5f115. Since the two-core CI run of commit edff466, which gave this page
-its figures before, the link model takes the swing as a real number, the logic has a third cable preset for the short
-assembly and a CABLE register, bench ``blocks`` trains the logic on the short assembly and runs at wire 1 only, and
-bench ``lane`` at wire 2 prints the model's adaptation, direction and opening rows. Against that run the rows moved
-in five places: adaptation from code 31 at ss (code 31 and swing code 1 after 6,506 words, against code 30 after
-9,216 words before), the openings, the lane at ss and -40 C, the logic's case count and the flow's slack. The short
-assembly's rows are new.
+The transistor circuits are those of commit ba5f115. Since the two-core CI run of commit 2fdf562, which gave this page
+its figures before, the link model takes the CTLE's large-signal response in frequency from a stepped-code transient
+through each cable that it trains on, in place of one large-signal factor a code (link model page, CTLE at large
+signal). The same stepped run now serves the headroom table at codes 0 and 31 and the detector's direction check.
+Against that run the rows moved in these places: the model's openings and its eye against the transistors', the
+swing that adaptation reaches at ss, the lane at ss and -40 C, which now trains to CTLE code 28, the headroom at -40 C,
+the short assembly's balance, landings and swing, and the new rows of the high-band agreement and the short assembly's
+large-signal drop.
 
 Open rows
 ---------
 
-The run's spec group held 75 of 87 items (2,651 s), and all four planted faults were caught (424 s). The twelve open
+The run's spec group held 79 of 91 items (5,043 s), and all four planted faults were caught (834 s). The twelve open
 items are these rows of ``signoff/pending``:
 
 .. list-table::
@@ -45,29 +48,31 @@ items are these rows of ``signoff/pending``:
        centred range with the swing waiting for the CTLE loop trained the CTLE to code 30, where the shunt runs in weak
        inversion and the transistor eye fell 45 % under the model's at tt
    * - headroom, headroom_cold
-     - -220.0 mV at ss and 105 C and -158.1 mV at -40 C, against at least 50 mV
+     - -220.0 mV at ss and 105 C and -181.3 mV at -40 C, against at least 50 mV
      - the first Miller sub-amplifier's PMOS at code 31 and the first CTLE stage's inputs run in triode on data, and
        every CTLE tail has under 30 mV (no circuit has been changed for the rows)
    * - ls_boost_drop_adapted_cold
-     - 1.10 dB at ss and -40 C at the adapted code 18, against at most 1 dB
-     - the partly-on shunt compresses the isolated bit at mid codes, so the large-signal boost at code 18 is -0.54 dB
-       against 0.56 dB linear (design review, rows 45 and 59)
+     - 1.57 dB at ss and -40 C at the adapted code 28, against at most 1 dB
+     - the partly-on shunt compresses the isolated bit at mid codes, so the large-signal boost at code 28 is 1.48 dB
+       against 3.05 dB linear (design review, rows 45 and 59)
+   * - short_balance
+     - CTLE code 30 at ff, against 6 to 25
+     - the model's high band now follows the CTLE at large signal at the codes around each landing, so the balance
+       moved from 15, 16 and 15 to 18, 14 and 30; the short assembly's length was chosen on the earlier model
    * - short_adapt_from_code0, short_adapt_from_code31
-     - 8 and 6 codes from the balance at ss (landings 24 and 22 against 16, swing code 3), against at most 2
-     - the swing loop settles above the joint balance's swing of 1.75, and the high-pass balance rises with the swing,
-       so the CTLE loop follows it up (design review, findings 51 and 56)
-   * - short_eye_share
-     - 94.7 % of the best eye at ss, at the landing from code 0, against at least 95 %
-     - the landing's distance from the balance costs the eye at ss
+     - 3 codes from the balance at tt from code 0 and 13 codes at ss from code 31, against at most 2
+     - at ss the short assembly's high band is nearly flat in code around the balance, so from code 31 adaptation
+       stops at code 27, near the best eye; at tt the design review's findings 51 and 56 (the low-pass decision's dead
+       band and the two loops' reinforcement) give the likely cause, which no run here has taken apart
    * - short_swing_code_low
-     - swing code 0 at ff, against at least 1
-     - the CTLE's low band at the landing, 208.9 mVppd, lies under the smallest swing of 210.7 mVppd
+     - swing code 0 at tt and ff, against at least 1
+     - the CTLE's low band at the landing, 195.1 mVppd at tt and 192.3 to 195.9 mVppd at ff, lies under the smallest swing
 
 A row that analysis and three recorded attempts show out of reach may stand at a release only with its out-of-reach
 records, which the two pole rows and ``best_code_range`` carry. No release run was made on the load-coded CTLE. The
 project's own items in ``signoff/pending`` (the stretch boost steps, the crossed corners, the ngspice tool item, the
-offset draws' time step, the CI run time, and the checks of the design review that are not built yet, each named by
-its row of the design review) are printed by CI and judged by no bar.
+offset draws' time step, the CI run time, the high-band agreement away from the landing, and the checks of the design
+review that are not built yet, each named by its row of the design review) are printed by CI and judged by no bar.
 
 Rows of the specification
 -------------------------
@@ -151,7 +156,7 @@ Rows of the specification
      - at most 20,000
      - met
    * - opening_1e12
-     - 0.488 UI at ff (0.488 to 0.633)
+     - 0.473 UI at ff (0.473 to 0.563)
      - model and RTL
      - at least 0.25 UI
      - met
@@ -186,12 +191,12 @@ Rows of the specification
      - at most 1.8 pJ/bit
      - met
    * - model_eye_height
-     - 18.0 % at ss (1.8 to 18.0)
+     - 11.5 % at ss (3.0 to 11.5)
      - model against schematic
      - at most 20 %
      - met
    * - model_eye_width
-     - 10.0 % at ff (5.5 to 10.0)
+     - 6.5 % at ff (4.2 to 6.5)
      - model against schematic
      - at most 20 %
      - met
@@ -201,7 +206,7 @@ Rows of the specification
      - 0 errors, at least 254 bits
      - met
    * - ctle_eye_height_ss_cold, ctle_eye_width_ss_cold
-     - 114.9 mV and 0.718 UI at ss and -40 C
+     - 108.7 mV and 0.763 UI at ss and -40 C
      - schematic
      - 50 mV, 0.5 UI
      - met
@@ -281,39 +286,50 @@ judge adaptation on the short assembly, whose balance lies inside the CTLE's ran
      - at least 1
      - missed, pending
    * - swing_code_high, swing_code_high_wire2x
-     - 1 at ss (0 at tt and ff, and 0 at every corner with wire 2)
+     - 0 at tt, ss and ff, at both wires
      - model and RTL
      - at most 6
      - met
    * - short_balance
-     - CTLE code 15 at tt and ff, 16 at ss
+     - CTLE code 30 at ff (18 at tt, 14 at ss)
      - model, noise- and offset-free
      - 6 to 25
-     - met
+     - missed, pending
    * - short_adapt_from_code0, short_adapt_from_code31
-     - 8 and 6 codes at ss (0 and 1 at tt, 0 and 0 at ff)
+     - 3 and 1 codes at tt, 1 and 13 at ss (1 and 0 at ff)
      - model and RTL
      - at most 2 codes
      - missed, pending
    * - short_adapt_words
-     - 7,048 words at ff (5,422 at ss, 6,506 at tt)
+     - 8,132 words at tt (5,964 at ss, 6,506 at ff)
      - model and RTL
      - at most 20,000
      - met
    * - short_eye_share
-     - 94.7 % at ss (99.1 at tt, 99.7 at ff)
+     - 98.0 % at ss and ff (98.2 at tt)
      - model and RTL
      - at least 95 %
-     - missed, pending
+     - met
    * - short_swing_code_low
-     - 0 at ff (1 at tt, 3 at ss)
+     - 0 at tt and ff (1 at ss)
      - model and RTL
      - at least 1
      - missed, pending
    * - short_swing_code_high
-     - 3 at ss (1 at tt, 0 at ff)
+     - 1 at ss (0 at tt and ff)
      - model and RTL
      - at most 6
+     - met
+   * - ctle_hp_agreement
+     - 0.012 codes at ff (0.002 at ss, under 0.001 at tt), the model's CTLE high-pass power less the transistors' at
+       the judged landing through the 14 dB cable
+     - model against schematic
+     - at most 0.5 codes
+     - met
+   * - short_ctle_hp_agreement
+     - 0.38 codes at tt (0.33 at ss, 0.02 at ff), the same through the short assembly
+     - model against schematic
+     - at most 0.5 codes
      - met
    * - subamp_pole, subamp_pole_wire2x
      - 4.23 GHz at ss and 105 C (4.21 with wire 2)
@@ -336,17 +352,27 @@ judge adaptation on the short assembly, whose balance lies inside the CTLE's ran
      - at most 1 dB
      - met
    * - ls_boost_drop_adapted_cold
-     - 1.10 dB at ss and -40 C at the adapted code 18
+     - 1.57 dB at ss and -40 C at the adapted code 28
      - schematic
      - at most 1 dB
      - missed, pending
+   * - short_ls_boost_drop_adapted
+     - -0.61 dB at ss and 105 C through the short assembly at the adapted code 15
+     - schematic
+     - at most 1 dB
+     - met
+   * - short_ls_boost_drop_adapted_cold
+     - -0.85 dB at ss and -40 C through the short assembly at the adapted code 5
+     - schematic
+     - at most 1 dB
+     - met
    * - headroom, headroom_cold
-     - -220.0 mV at ss and 105 C (-158.1 at -40 C)
+     - -220.0 mV at ss and 105 C (-181.3 at -40 C)
      - schematic
      - at least 50 mV
      - missed, pending
    * - detector_direction, detector_direction_wire2x
-     - 0 of 2 decisions at code 27 point away from the best eye at 31, at tt, ss and ff
+     - 0 of 2 decisions at code 29 (28 at tt with wire 2) point away from the best eye at 31, at tt, ss and ff
      - schematic detector split, model best eye
      - 0
      - met
@@ -406,22 +432,22 @@ judge adaptation on the short assembly, whose balance lies inside the CTLE's ran
      - at most 2 codes
      - met
    * - adapt_from_code0_wire2x, adapt_from_code31_wire2x
-     - 0 and 1 codes at ss (0 at tt and ff)
+     - 0 codes at tt, ss and ff
      - model and RTL
      - at most 2 codes
      - met against the end stop
    * - adapt_words_wire2x
-     - 9,216 words at ss
+     - 6,506 words at tt, ss and ff
      - model and RTL
      - at most 20,000
      - met
    * - opening_1e12_wire2x
-     - 0.485 UI at ff (0.485 to 0.617)
+     - 0.473 UI at ff (0.473 to 0.566)
      - model and RTL
      - at least 0.25 UI
      - met
    * - model_eye_height_wire2x, model_eye_width_wire2x
-     - 18.1 % at ss, 10.0 % at ff
+     - 11.6 % at ss, 6.5 % at ff
      - model against schematic
      - at most 20 %
      - met
@@ -432,11 +458,12 @@ judge adaptation on the short assembly, whose balance lies inside the CTLE's ran
      - met
 
 The adaptation rows pass only against the end stop. The load-coded CTLE gives its best eye through the 14 dB cable
-at code 31, the top of its range, at tt, ss and ff, so adaptation from either end reaches code 31 at wire 1 and code
-30 or 31 at wire 2, and the code error is 0 or 1. The rows will judge a real optimum only once ``best_code_range``
-holds. ``make crossed`` on the sources of commit edff466 shows what happens when the optimum moves: at ff with slow
-passives the best eye lies at code 26, and adaptation lands 17 codes from it (crossed corners page). The short
-assembly's rows judge the landing against a balance inside the range, and miss at ss.
+at code 31, the top of its range, at tt, ss and ff, so adaptation from either end reaches code 31 at both wires, and
+the code error is 0. The rows will judge a real optimum only once ``best_code_range`` holds. ``make crossed`` on the
+sources of commit edff466 shows what happens when the optimum moves: at ff with slow passives the best eye lies at
+code 26, and adaptation lands 17 codes from it (crossed corners page). The short assembly's rows judge the landing
+against a balance inside the range. The balance lies above the window at ff (code 27), and the landing lies 3 codes
+from it at tt from code 0 and at ss from code 31.
 
 A PRBS7 run of 264 bits shows that the transistor lane works at that corner. It proves no low error rate, and
 ngspice's devices carry no noise in transient. The statistical opening and the million-bit run through the 17 dB
@@ -449,8 +476,8 @@ Every margin at each corner, at wire 1 and with every estimated wire capacitor d
 ``scripts/margin_table.py`` from the run folder of the same CI run (schematic, except the rows marked model). The lane
 at ss and -40 C runs at wire 1 only. The script reads the model's opening and code error from bench ``blocks`` at wire
 1 and from bench ``lane`` at wire 2, and neither prints them at ss and -40 C, so that column shows none. At ss and -40 C
-the logic settled at CTLE code 18 and swing code 1, where the early data sampler margin is 9.1 ps and the model's eye
-errors are 36.5 and 23.1 % (no row judges the model there). In the second table the CTLE's boost comes from bench
+the logic settled at CTLE code 28 and swing code 1, where the early data sampler margin is 14.2 ps and the model's eye
+errors are 14.8 and 12.1 % (no row judges the model there). In the second table the CTLE's boost comes from bench
 ``ctle`` in the same run.
 
 .. list-table::
@@ -479,7 +506,7 @@ errors are 36.5 and 23.1 % (no row judges the model there). In the second table 
      - 124.4 mV
      - 98.0 mV
      - 98.1 mV
-     - 114.9 mV
+     - 108.7 mV
    * - CTLE eye width
      - 0.810 UI
      - 0.810 UI
@@ -487,68 +514,68 @@ errors are 36.5 and 23.1 % (no row judges the model there). In the second table 
      - 0.826 UI
      - 0.746 UI
      - 0.747 UI
-     - 0.718 UI
+     - 0.763 UI
    * - data sampler margin, early
-     - 22.6 ps
-     - 21.9 ps
-     - 15.1 ps
-     - 15.3 ps
+     - 24.2 ps
+     - 24.5 ps
      - 18.1 ps
+     - 16.4 ps
+     - 21.1 ps
      - 17.0 ps
-     - 9.1 ps
+     - 14.2 ps
    * - data sampler margin, late
-     - 44.3 ps
-     - 45.0 ps
-     - 52.9 ps
-     - 52.7 ps
-     - 43.5 ps
+     - 42.9 ps
+     - 42.4 ps
+     - 49.7 ps
+     - 51.5 ps
+     - 40.5 ps
      - 44.9 ps
-     - 50.4 ps
+     - 49.6 ps
    * - smallest demux setup margin
-     - 78.2 ps
-     - 76.0 ps
-     - 76.9 ps
      - 76.6 ps
-     - 78.4 ps
+     - 74.1 ps
+     - 76.3 ps
+     - 76.3 ps
+     - 79.7 ps
      - 80.2 ps
      - 78.3 ps
    * - smallest demux hold margin
      - 24.1 ps
-     - 29.4 ps
+     - 29.5 ps
      - 32.1 ps
      - 39.6 ps
-     - 18.6 ps
+     - 18.5 ps
      - 22.3 ps
-     - 28.8 ps
+     - 28.7 ps
    * - model error, eye height
-     - 17.8 %
-     - 17.7 %
-     - 18.0 %
-     - 18.1 %
-     - 1.8 %
-     - 2.0 %
-     - 36.5 %
+     - 7.8 %
+     - 7.8 %
+     - 11.5 %
+     - 11.6 %
+     - 3.0 %
+     - 2.5 %
+     - 14.8 %
    * - model error, eye width
-     - 8.9 %
-     - 8.8 %
-     - 5.5 %
-     - 5.3 %
-     - 10.0 %
-     - 10.0 %
-     - 23.1 %
+     - 5.1 %
+     - 5.1 %
+     - 4.2 %
+     - 4.0 %
+     - 6.5 %
+     - 6.5 %
+     - 12.1 %
    * - opening at 1e-12 (model)
-     - 0.614 UI
-     - 0.617 UI
-     - 0.633 UI
-     - 0.615 UI
-     - 0.488 UI
-     - 0.485 UI
+     - 0.563 UI
+     - 0.566 UI
+     - 0.546 UI
+     - 0.526 UI
+     - 0.473 UI
+     - 0.473 UI
      - not run
    * - adapted code error from 0 and 31 (model)
      - 0, 0
      - 0, 0
      - 0, 0
-     - 0, 1
+     - 0, 0
      - 0, 0
      - 0, 0
      - not run
@@ -607,7 +634,7 @@ demultiplexers (``demux_*`` figures of bench ``lane``).
      - 12.13 dB
 
 With doubled wires the slow corner's resolve time grows by 9 to 11 ps and keeps 7.4 ps to its limit. The word-latch
-hold is the smallest demux margin everywhere, least at ff (18.6 ps).
+hold is the smallest demux margin everywhere, least at ff (18.5 ps).
 
 Lane at every corner
 --------------------
@@ -623,51 +650,170 @@ sampler margins).
      - model sampler margin early, late
      - energy
    * - tt
-     - 31, 0, 104
-     - 31.5, 42.0 ps
+     - 31, 0, 105
+     - 30.4, 40.5 ps
      - 1.060 pJ/bit
    * - ss
-     - 31, 0, 26
-     - 26.5, 46.0 ps
+     - 31, 0, 28
+     - 28.1, 43.5 ps
      - 0.794 pJ/bit
    * - ff
-     - 31, 0, 111
-     - 29.4, 39.0 ps
+     - 31, 0, 112
+     - 28.6, 37.6 ps
      - 1.479 pJ/bit
    * - ss, -40 C
-     - 18, 1, 89
-     - 26.6, 47.0 ps
-     - 0.796 pJ/bit
+     - 28, 1, 92
+     - 24.8, 46.5 ps
+     - 0.789 pJ/bit
    * - tt, wire 2
-     - 31, 0, 100
-     - 31.2, 42.2 ps
-     - 1.067 pJ/bit
+     - 31, 0, 102
+     - 31.1, 39.8 ps
+     - 1.068 pJ/bit
    * - ss, wire 2
-     - 31, 0, 21
-     - 26.8, 45.7 ps
+     - 31, 0, 22
+     - 27.6, 44.0 ps
      - 0.802 pJ/bit
    * - ff, wire 2
      - 31, 0, 109
-     - 29.5, 39.0 ps
+     - 27.0, 39.2 ps
      - 1.487 pJ/bit
 
 The interpolator code of the edge slice is 32 above the data slice's. At ss and -40 C the logic settled at CTLE code
-18 and swing code 1 after 5,964 words, where the run of edff466 settled at code 21 and swing code 2 after 9,758 words.
-Bench ``lane`` at wire 1 prints no best-eye code, so this run does not say how far code 18 lies from the best eye
-there. ``make crossed`` on the sources of commit edff466 put the best eye at ss and -40 C at code 30, with the model's
-detector pointing away from it below (crossed corners page). At every other corner the training from code 0 leaves
-the swing at code 0, because the CTLE's low band at code 31 (155 to 180 mVppd on the model) lies under the limiter's
-smallest swing of 198 mVppd at tt (185 mVppd at ss and 211 mVppd at ff). From code 31 at ss the swing settled at code
-1 (bench ``blocks``), which ``swing_code_high`` holds.
+28 and swing code 1 after 9,758 words, against code 18 and swing code 1 after 5,964 words in the two-core CI run of
+commit 2fdf562. Bench ``lane`` at wire 1 prints no best-eye code, so this run does not say how far code 28 lies from
+the best eye there. ``make crossed`` on the same sources (run 191e202) put the best eye at ss and -40 C at code 30,
+two codes above the landing, where both detectors balance near code 28 (crossed corners page). At every other corner the training from
+code 0 and from code 31 leaves the swing at code 0, because the CTLE's low band at code 31 (152 to 176 mVppd on the
+model) lies under the limiter's smallest swing of 198 mVppd at tt (185 mVppd at ss and 211 mVppd at ff).
 
 The eyes at the CTLE output and at the sampler input are in ``doc/plots/lane_eye_tt.png``, ``lane_eye_ss.png`` and
 ``lane_eye_ff.png``, drawn by ``scripts/plot_lane_eye.py`` from the waveforms of bench ``lane`` at each corner
 (schematic). The training trace, ``doc/plots/training_tt.png`` (``scripts/plot_training.py``), shows the CTLE and
-swing codes against words from code 0 and from code 31 on the model, from bench ``blocks`` at tt. Drawn again from the
-folders of this run, the eyes and the training trace match the committed images pixel for pixel. The bathtub,
+swing codes against words from code 0 and from code 31 on the model, from bench ``blocks`` at tt. The bathtub,
 ``doc/plots/bathtub_tt.png`` (``scripts/plot_bathtub.py``), gives the model's error rate against sampling phase at +300
-and -300 ppm from the CDR's phase histograms of bench ``blocks`` at tt in the two-core CI run of commit edff466, whose
-opening at +300 ppm was 0.611 UI against 0.614 UI in this run.
+and -300 ppm from the CDR's phase histograms of bench ``blocks`` at tt (opening 0.563 UI at +300 ppm). The eyes, the
+training trace, the bathtub and the eye against code were drawn again by their scripts from the folders of this run.
+
+CTLE at large signal through the cable
+--------------------------------------
+
+The model takes the CTLE's large-signal response from a stepped-code transient through each cable that it trains on
+(link model page, CTLE at large signal). Bench ``blocks`` at tt, ss and ff, and bench ``lane`` at ss and -40 C, which
+trains both cables there for its drop rows, stepped the CTLE as follows in the same CI run (model and RTL for the
+landings, schematic for the high-pass power):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, cable
+     - first landing on the AC model
+     - codes stepped
+     - judged landing
+     - agreement read at
+     - high-pass power, model and transistors
+     - change a code
+     - agreement
+   * - tt, 14 dB
+     - 31
+     - 0, 29, 31
+     - 31
+     - 31
+     - 545.5, 545.5 uV2
+     - 90.2 uV2
+     - +0.00 codes
+   * - tt, short
+     - 15
+     - 0, 13, 15, 17, 31
+     - 15
+     - 15
+     - 757.5, 754.2 uV2
+     - 8.9 uV2
+     - +0.38 codes
+   * - ss, 14 dB
+     - 31
+     - 0, 29, 31
+     - 31
+     - 31
+     - 498.9, 499.2 uV2
+     - 143.0 uV2
+     - -0.00 codes
+   * - ss, short
+     - 1
+     - 0, 1, 3, 31, then 26, 28, 30, then 13, 15, 17
+     - 15
+     - 15
+     - 578.1, 576.5 uV2
+     - 4.6 uV2
+     - +0.33 codes
+   * - ff, 14 dB
+     - 31
+     - 0, 29, 31
+     - 31
+     - 31
+     - 368.0, 367.6 uV2
+     - 28.0 uV2
+     - +0.01 codes
+   * - ff, short
+     - 15
+     - 0, 13, 15, 17, 31, then 22, 24, 26, then 28, 30
+     - 31
+     - 31
+     - 1,268.1, 1,263.2 uV2
+     - 250.5 uV2
+     - +0.02 codes
+   * - ss, -40 C, 14 dB (bench ``lane``)
+     - 20
+     - 0, 18, 20, 22, 31, then 24, 26, 28
+     - 28
+     - 28
+     - 724.7, 725.9 uV2
+     - 74.6 uV2
+     - -0.02 codes
+   * - ss, -40 C, short (bench ``lane``)
+     - 0
+     - 0, 2, 31, then 5, 7, 9
+     - 5
+     - 5
+     - 1,082.3, 1,080.8 uV2
+     - 25.4 uV2
+     - +0.06 codes
+
+Rows ``ctle_hp_agreement`` and ``short_ctle_hp_agreement`` hold the agreement to half a code at tt, ss and ff, and
+both are met: 0.01 codes at most on the 14 dB cable and 0.38 codes on the short assembly at tt. Where the training on
+the fitted model landed on a code that no run had stepped, the CTLE was stepped again through that landing with two
+codes either side and the first trainings ran again, at most twice (the codes after each "then"), and every training
+then ran once on the last model. Every judged landing was a stepped code, so each agreement is read at the landing.
+At ss the short assembly's landing moved from code 1 to 28 and then to 15, and at ff from 15 to 24, 28 and 31. At ss
+the high band is nearly flat in code around code 15 (4.6 uV2 a code on the transistors, against 49.0 at code 28), so
+the codes that are measured move the detector's balance by many codes: on the model of commit fed45ba (run 191e202),
+stepped at codes 0, 1, 3, 28 and 31 only, it lay at code 24. On the 14 dB cable the landing sits at code 31 at tt, ss and ff,
+where the agreement is that of the end of the range, and at code 28 at ss and -40 C, inside it.
+
+The same run's eye rows compare the model's CTLE eye with the transistor lane's at every lane run: 7.8 %, 11.5 % and
+3.0 % in height at tt, ss and ff (7.8, 11.6 and 2.5 % at wire 2) and 14.8 % at ss and -40 C at code 28, against 17.8,
+18.0 and 1.8 % in the run of commit 2fdf562 (36.5 % at ss and -40 C at code 18); the widths are 4.0 to 6.5 % and 12.1 %
+at ss and -40 C. All stay within the specification's 20 %.
+
+Bench ``lane`` at ss measures the large-signal boost at the short assembly's adapted code beside the 14 dB cable's,
+through its own cable and with its launch windows moved earlier by the difference in flight:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 14 dB cable: code, large-signal and linear boost, drop
+     - short assembly: code, large-signal and linear boost, drop
+   * - ss, 105 C
+     - 31: 0.67, 1.37 dB, 0.71 dB
+     - 15: 1.94, 1.34 dB, -0.61 dB
+   * - ss, -40 C
+     - 28: 1.48, 3.05 dB, 1.57 dB
+     - 5: 2.71, 1.86 dB, -0.85 dB
+
+``short_ls_boost_drop_adapted`` and ``short_ls_boost_drop_adapted_cold`` are met at both temperatures. On the short
+assembly the pattern's isolated bit gains more boost at large signal than the linear response gives (a negative
+drop). ``ls_boost_drop_adapted_cold`` misses on the 14 dB cable: the lane at ss and -40 C now trains to code 28, where
+the partly-on shunt compresses the isolated bit by 1.57 dB (1.10 dB at code 18 in the run of commit 2fdf562).
 
 Headroom through the cable
 --------------------------
@@ -678,7 +824,7 @@ of the CTLE, its Miller sub-amplifiers and the limiter, the offset loop's transc
 simulates. BSIM-CMG reports the saturation voltage as the operating-point value ``vdssat``, which the decks save beside
 the drain and source voltages. la_last's always-on switch ``nswfix`` and its DAC switches ``ntail0p`` to ``ntail2n`` are
 left out, because they run in triode whenever they are on. The least is taken over the data after the cable's flight
-in three runs:
+in two runs:
 
 .. list-table::
    :header-rows: 1
@@ -687,165 +833,150 @@ in three runs:
      - run
      - span
    * - code 0, code 31
-     - the CTLE and limiter transient of the block runs (``blocks_ctle_tran``)
-     - each code's half, from the arrival of its first bit
+     - the stepped CTLE and limiter run through the 14 dB cable (``blocks_stepped_14``), which also gives the model its
+       large-signal response
+     - each code's whole pattern period, after its settling bits
    * - adapted
      - the transistor lane deck (``lane``), at the CTLE code that the logic reached
      - the compared bits
 
-The bench logs a table of every device in each run and the device that sets each least. It prints
-``headroom_code0_mv``, ``headroom_code31_mv``, ``headroom_adapted_mv`` and ``headroom_mv``, the least of the three, which rows
-``headroom`` (ss at 105 C) and ``headroom_cold`` (ss at -40 C) hold to at least 50 mV. A listed device that the netlist
-lacks, or a vector that the simulator did not report, stops the bench with the device and the run named.
+The bench logs a table of every device in each run and the device that sets each least, and then the least of each
+group of devices with the device that sets it: CTLE tails, CTLE stage inputs, the listed devices of both Miller
+sub-amplifiers, the first limiter stage, and the later limiter stages (stages 2 and 3, the last stage and the offset
+loop), as ``GROUPS`` in ``benches/headroom.py`` sorts them. It
+prints ``headroom_code0_mv``, ``headroom_code31_mv``, ``headroom_adapted_mv``, ``headroom_mv``, the least of the three,
+and each group's least as ``headroom_ctle_tail_mv``, ``headroom_ctle_input_mv``, ``headroom_miller_mv``,
+``headroom_limiter_first_mv`` and ``headroom_limiter_later_mv``. Rows ``headroom`` (ss at 105 C) and
+``headroom_cold`` (ss at -40 C) hold ``headroom_mv`` to at least 50 mV. A listed device that the netlist lacks, or a
+vector that the simulator did not report, stops the bench with the device and the run named.
 
-Bench ``lane`` at ss and at ss and -40 C in the same CI run gave these least values in mV, each the smallest of its
-group (schematic, 14 dB cable, wire 1):
+Bench ``lane`` at ss and at ss and -40 C in the same CI run gave these least values by group in mV, with the device
+that sets each (schematic, 14 dB cable, wire 1):
 
 .. list-table::
    :header-rows: 1
 
-   * - devices
+   * - group
      - code 0, 105 C
      - code 31, 105 C
      - adapted 31, 105 C
      - code 0, -40 C
      - code 31, -40 C
-     - adapted 18, -40 C
+     - adapted 28, -40 C
    * - CTLE tails
-     - 27.5
-     - 23.8
-     - 23.6
-     - 26.0
-     - 23.7
-     - 24.2
-   * - CTLE stage 1 inputs
-     - -116.4
-     - -120.2
-     - -120.5
-     - -89.7
-     - -94.1
-     - -94.5
-   * - CTLE stage 2 inputs
-     - 33.8
-     - 14.8
-     - 14.9
-     - 61.9
-     - 13.6
-     - 51.9
-   * - Miller sub-amplifier NMOS
-     - 47.5
-     - -70.9
-     - -90.8
-     - 56.3
-     - -86.2
-     - -13.3
-   * - Miller sub-amplifier PMOS
-     - -8.9
-     - -193.8
-     - -220.0
-     - 60.8
-     - -158.1
-     - -7.0
-   * - limiter tails and DAC sources
-     - 93.5
-     - 96.3
-     - 104.6
-     - 117.1
-     - 126.3
-     - 130.3
-   * - limiter stage 1 inputs
-     - 12.7
-     - -21.3
-     - -21.2
-     - 36.0
-     - -31.4
-     - 17.5
-   * - limiter stage 2 and 3 inputs
-     - -81.1
-     - -85.8
-     - -85.7
-     - -52.4
-     - -50.0
-     - -49.2
-   * - limiter output stage inputs
-     - -55.8
-     - -57.2
-     - -56.0
-     - -14.3
-     - -17.8
-     - -12.4
-   * - offset loop pair
-     - 36.1
-     - 15.5
-     - 14.6
-     - 68.3
-     - 44.2
-     - 58.8
+     - 24.2, ``xctle.xstage1.ntailn``
+     - 23.8, ``xctle.xstage1.ntailn``
+     - 23.6, ``xctle.xstage1.ntailn``
+     - 24.6, ``xctle.xstage2.ntailn``
+     - 23.7, ``xctle.xstage2.ntailn``
+     - 24.0, ``xctle.xstage2.ntailn``
+   * - CTLE stage inputs
+     - -120.3, ``xctle.xstage1.ninp``
+     - -120.2, ``xctle.xstage1.ninp``
+     - -120.5, ``xctle.xstage1.ninp``
+     - -94.1, ``xctle.xstage1.ninp``
+     - -94.2, ``xctle.xstage1.ninp``
+     - -94.5, ``xctle.xstage1.ninp``
+   * - Miller sub-amplifiers
+     - -9.8, ``xctle.xmiller2.nsubpp``
+     - -217.0, ``xctle.xmiller1.nsubpp``
+     - -220.0, ``xctle.xmiller1.nsubpn``
+     - 53.0, ``xctle.xmiller1.nsubnn``
+     - -181.3, ``xctle.xmiller1.nsubpp``
+     - -47.1, ``xctle.xmiller2.nsubpp``
+   * - first limiter stage
+     - 11.6, ``xla.xstage1.ninp``
+     - -21.5, ``xla.xstage1.ninn``
+     - -21.2, ``xla.xstage1.ninp``
+     - 35.3, ``xla.xstage1.ninp``
+     - -31.8, ``xla.xstage1.ninn``
+     - -10.9, ``xla.xstage1.ninp``
+   * - later limiter stages
+     - -81.3, ``xla.xstage3.ninp``
+     - -85.7, ``xla.xstage3.ninn``
+     - -85.7, ``xla.xstage3.ninn``
+     - -51.9, ``xla.xstage3.ninp``
+     - -49.8, ``xla.xstage3.ninp``
+     - -49.6, ``xla.xstage3.ninp``
 
-Both rows miss: ``headroom_mv`` is -220.0 mV at 105 C and -158.1 mV at -40 C, set by ``xctle.xmiller1.nsubpn`` at code
-31. Each CTLE stage has a tail below 30 mV in every run, and the first CTLE stage's inputs run in triode on data.
-The limiter's tails keep at least 93.5 mV, while its inputs from the second stage on run in triode on data. No
-circuit has been changed for these rows. The same bench at tt and ff prints -165.1 and -100.5 mV.
+Both rows miss: ``headroom_mv`` is -220.0 mV at 105 C, set by ``xctle.xmiller1.nsubpn`` at the adapted code 31, and
+-181.3 mV at -40 C, set by ``xctle.xmiller1.nsubpp`` at code 31 in the stepped run. The run of commit 2fdf562 read
+codes 0 and 31 from another transient at swing code 4, the swing of the stepped run at -40 C too, over half of that
+transient a code from the arrival of its first bit, and gave -158.1 mV at -40 C at code 31. The stepped run reads each
+code over a whole pattern period after its settling bits. Which bits of that period set the lower figure was not
+looked at. Each CTLE stage has a tail below 30 mV in every run, and the first CTLE stage's inputs and the later limiter
+stages' inputs run in triode on data. No circuit has been changed for these rows. The same bench at tt and ff prints
+-165.1 and -100.5 mV, both set in the Miller sub-amplifiers.
 
 Detector direction through the cable
 ------------------------------------
 
-Bench ``blocks`` at wire 1, and bench ``lane`` at wire 2 beside its transistor deck, check that the transistor
-detector steers the CTLE loop towards the best eye. After the fit and the trainings each runs the transistor CTLE and
-limiter through the cable (``blocks_direction``) at the model's best-eye code minus and plus 4, kept inside the range,
-with the best code itself left out, at the swing code that adaptation reached. Each code holds for 24 bits to settle
-and then one PRBS7 period. The detector's short-run split turns each period into decisions: the high-pass filter of
-each path from its own port (``detector_sim.path_responses``), the rectifier's gain and time constant and the worst
-offset of the draws, as the model uses them. Eight decisions from rest, the swap alternating as ``rx_adapt``
-alternates it, leave the settled pair, which is judged. Rows ``detector_direction`` and ``detector_direction_wire2x``
-count the decisions that step away from the best eye, and ``detector_direction_decisions`` the decisions judged. A run
-that ends before its window stops the bench and names ``blocks_direction``.
+Bench ``blocks`` at wire 1, and bench ``lane`` at wire 2, check that the transistor detector steers the CTLE loop
+towards the best eye. Each reads the stepped CTLE and limiter run through the 14 dB cable (``blocks_stepped_14``),
+which also gives the model its large-signal response, at the stepped codes within two of the judged landing, the
+landing and the model's best-eye code left out, so no run of its own is made. Each code holds for its settling bits
+and then one PRBS7 period, at the swing code of the first landing. The detector's short-run split turns each period
+into decisions: the high-pass filter of each path from its own port (``detector_sim.path_responses``), the
+rectifier's gain and time constant and the worst offset of the draws, as the model uses them. Eight decisions from
+rest, the swap alternating as ``rx_adapt`` alternates it, leave the settled pair, which is judged. Rows
+``detector_direction`` and ``detector_direction_wire2x`` count the decisions that step away from the best eye, and
+``detector_direction_decisions`` the decisions judged.
 
-In the same CI run the best eye sat at code 31 everywhere, so only code 27 was judged (schematic detector split at the
-model's best-eye code, bench ``blocks`` at wire 1 and bench ``lane`` at wire 2):
+In the same CI run the best eye sat at code 31 everywhere, so one code below it was judged (schematic detector split,
+bench ``blocks`` at wire 1 and bench ``lane`` at wire 2):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - settled high-pass difference at code 27, transistors
+     - code, swing code
+     - settled high-pass difference, transistors
      - the model's
      - worst offset
      - steps
    * - tt
-     - -7.87 mV
-     - -6.57 mV
+     - 29, 0
+     - -7.27 mV
+     - -7.26 mV
      - +2.22 mV
      - up, up
    * - ss
-     - -3.28 mV
-     - -3.43 mV
+     - 29, 2
+     - -5.01 mV
+     - -5.05 mV
      - +2.58 mV
      - up, up
    * - ff
-     - -16.49 mV
-     - -15.49 mV
+     - 29, 0
+     - -16.09 mV
+     - -16.08 mV
      - +1.86 mV
      - up, up
    * - tt, wire 2
-     - -5.84 mV
-     - -4.84 mV
+     - 28, 0
+     - -5.63 mV
+     - -5.62 mV
      - +2.22 mV
      - up, up
    * - ss, wire 2
-     - -2.43 mV
-     - -2.53 mV
+     - 29, 2
+     - -3.77 mV
+     - -3.79 mV
      - +2.92 mV
      - up, up
    * - ff, wire 2
-     - -12.13 mV
-     - -11.35 mV
+     - 29, 0
+     - -11.85 mV
+     - -11.84 mV
      - +1.86 mV
      - up, up
 
-A decision compares the change from the az phase to the swapped phase, about twice the settled difference, with the
-offset, so at ss with wire 2 the margin is 1.9 mV. The direction run took 20 to 24 CPU s a bench run. ``make crossed``
-judged both sides where the best eye moves inside the range (crossed corners page).
+At tt with wire 2 the first training landed at code 30, so code 28 was stepped and judged. The model's difference now
+follows the transistors' within 0.05 mV, where the run of commit 2fdf562, on one large-signal factor a code, was up to
+1.3 mV off at code 27. A decision compares the change from the az phase to the swapped phase, about twice the settled
+difference, with the offset, so at ss with wire 2 the margin is 4.6 mV. The check reads the stepped run's waveforms
+and took under 0.2 CPU s a run beside the filters' own AC runs. ``make crossed`` judged both sides where the best eye
+moves inside the range (crossed corners page).
 
 Supply current at the typical corner
 ------------------------------------
@@ -912,42 +1043,42 @@ train on the 17 dB cable.
      - 31, 31
      - 31 and 0, 31 and 0
      - 6,506
-     - 0.614, 0.630 UI
+     - 0.563, 0.584 UI
      - 31 and 0 in 4,338
      - 0 in 999,744
    * - ss
      - 31, 31
-     - 31 and 0, 31 and 1
+     - 31 and 0, 31 and 0
      - 6,506
-     - 0.639, 0.633 UI
-     - 31 and 0 in 4,880
+     - 0.547, 0.546 UI
+     - 31 and 0 in 4,338
      - 0 in 999,744
    * - ff
      - 31, 31
      - 31 and 0, 31 and 0
      - 6,506
-     - 0.491, 0.488 UI
+     - 0.479, 0.473 UI
      - 31 and 0 in 4,338
      - 0 in 999,744
    * - tt, wire 2
      - 31, not run
      - 31 and 0, 31 and 0
      - 6,506
-     - 0.617, 0.640 UI
+     - 0.566, 0.591 UI
      - not run
      - not run
    * - ss, wire 2
      - 31, not run
-     - 31 and 0, 30 and 0
-     - 9,216
-     - 0.636, 0.615 UI
+     - 31 and 0, 31 and 0
+     - 6,506
+     - 0.553, 0.526 UI
      - not run
      - not run
    * - ff, wire 2
      - 31, not run
      - 31 and 0, 31 and 0
      - 6,506
-     - 0.485, 0.490 UI
+     - 0.473, 0.479 UI
      - not run
      - not run
 
@@ -1010,8 +1141,8 @@ with the length while the balance moves smoothly. The rows therefore judge the
 balance, the landing's distance from it and the eye at the landing as a share of the best eye, and never the best-eye
 code. ``doc/plots/eye_against_code.png`` shows the model eye against code for the three cables at tt, ss and ff.
 
-Bench ``blocks`` in the same CI run trained the logic on the short assembly from codes 0 and 31 at 0 ppm (model and
-RTL):
+Bench ``blocks`` in the same CI run trained the logic on the short assembly from codes 0 and 31 at 0 ppm, on the
+model that takes the CTLE's large-signal response (model and RTL):
 
 .. list-table::
    :header-rows: 1
@@ -1021,48 +1152,54 @@ RTL):
      - ss
      - ff
    * - balance, CTLE code and swing
-     - 15, 1.25
-     - 16, 1.75
-     - 15, 0.00
+     - 18, 0.00
+     - 14, 0.50
+     - 30, 0.00
    * - best-eye code, best eye
-     - 29, 180.3 mV
-     - 4, 174.2 mV
-     - 17, 171.5 mV
+     - 17, 168.0 mV
+     - 28, 164.6 mV
+     - 30, 164.3 mV
    * - landing from code 0: CTLE, swing, words
+     - 15, 0, 7,048
      - 15, 1, 5,964
-     - 24, 3, 5,422
-     - 15, 0, 7,048
+     - 31, 0, 6,506
    * - landing from code 31: CTLE, swing, words
-     - 14, 1, 6,506
-     - 22, 3, 5,422
-     - 15, 0, 7,048
+     - 19, 0, 8,132
+     - 27, 1, 5,964
+     - 30, 0, 6,506
    * - codes from the balance, from 0 and 31
-     - 0, 1
-     - 8, 6
-     - 0, 0
+     - 3, 1
+     - 1, 13
+     - 1, 0
    * - codes from the best eye, from 0 and 31
-     - 14, 15
-     - 20, 18
      - 2, 2
+     - 13, 1
+     - 1, 0
    * - eye at the landing, share of the best, from 0 and 31
-     - 99.1 %, 99.3 %
-     - 94.7 %, 95.7 %
-     - 99.7 %, 99.7 %
+     - 99.5 %, 98.2 %
+     - 98.0 %, 99.2 %
+     - 98.0 %, 100.0 %
    * - CTLE low band at the landing from code 0
-     - 215.0 mVppd
-     - 208.1 mVppd
-     - 208.9 mVppd
+     - 195.1 mVppd
+     - 191.7 mVppd
+     - 195.9 mVppd
    * - smallest limiter swing (code 0)
      - 198.3 mVppd
      - 185.2 mVppd
      - 210.7 mVppd
 
-The balance row holds at every corner, and adaptation lands on the balance at ff and within one code of it at tt. At
-ss the swing loop settles at code 3, above the joint balance's 1.75, and the high-pass balance rises with the swing,
-so the CTLE loop follows it to codes 24 and 22 and the eye at the landing from code 0 falls to 94.7 % of the best.
-This is the coupling of the two loops that the design review sets out (findings 51 and 56). At ff the low band at the
-landing lies under the smallest swing, so the swing code stays at 0. The rows that miss stand in ``signoff/pending``.
-The short assembly's preset resets to the landing at tt, CTLE code 15 and swing code 1.
+Against the run of commit 2fdf562, whose model scaled the AC response by one large-signal factor a code, the balance
+moved from codes 15, 16 and 15 to 18, 14 and 30. At ff that is five codes over the window of 6 to 25, which the
+length table above, drawn on the earlier model, did not foresee. ``short_balance`` misses there and stands in
+``signoff/pending``, with the margin at each end of the window (``short_window_margin``) as the work that chooses the
+length again. Adaptation lands within one code of the balance from code 0 at ss and ff and from code 31 at tt and ff.
+From code 0 at tt it stops three codes under the balance, and from code 31 at ss at code 27, 13 codes above it and one
+under the best eye. There the high band is nearly flat in code around the balance (CTLE at large signal, above), and
+the two starts stop 12 codes apart; which decisions hold the loop at code 27 was not taken apart. ``short_adapt_from_code0`` and
+``short_adapt_from_code31`` miss there. The eye at every landing keeps at least 98.0 % of the best, so
+``short_eye_share`` is met. At tt and ff the low band at the landing lies under the smallest swing and the swing code
+stays at 0, so ``short_swing_code_low`` misses there. The short assembly's preset still resets to CTLE code 15 and
+swing code 1, the landing at tt on the earlier model.
 
 ``make lane-short`` ran bench ``lane`` at tt and 25 C through the short assembly on commit 2fdf562, at the codes and
 phase that the logic found there from code 0 (CTLE 15, swing 1, phase 94 after 5,964 words):

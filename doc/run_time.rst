@@ -6,6 +6,65 @@ the layout fault stops after synthesis, the flow's settings cut its own time by 
 most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
 while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
 
+The run that stands
+-------------------
+
+``.ci/run`` on a clean clone of commit 5ef23fc, limited to two cores (``taskset -c 0,1``) with an empty HOME, ended
+``SIGNOFF OPEN`` (exit 0) on 2026-12-24 after **1 hour 39 minutes 4 s** of wall time and **190.4 CPU minutes** (11,272
+s user and 149 s system, ``/usr/bin/time``): spec 79 of 91 items (5,043 s), faults 4 of 4 (834 s), 431 pytest cases.
+``make crossed`` ran on the machine's other six cores for its first 20 minutes. The lane deck at tt took 372.3 CPU s,
+1.50 times the 247.4 CPU s of the run of commit 2fdf562 on the same kind of host, so this host ran slower that day.
+Scaled to the slowest host seen (495 CPU s for the deck), the run takes **132 minutes** and 253 CPU minutes, over the
+100 minutes and 200 CPU minutes of the plan, and ``ci_time_scaled`` stays listed. Scaled instead to the host of the
+run of 2fdf562, it takes 66 minutes and 126.5 CPU minutes, against 52 minutes 1 s and 101.0 CPU minutes then, so the
+stepped CTLE runs cost about 25 CPU minutes a CI run.
+
+Each bench run now steps the CTLE through the cable once a cable that it trains on, and again through a landing that
+no run has measured (link model page, CTLE at large signal). That replaced the CTLE and limiter transient at codes 0
+and 31 (33.6 CPU s) and the direction run (43.4 CPU s) of every block run, in bench ``blocks`` at tt on commit 1fa929b,
+whose whole run took 331.5 CPU s. Against the run of 2fdf562, from the ``bench_cpu_s`` that the benches printed (this
+run's figures also divided by 1.50, the ratio of the two lane decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - count
+     - CPU s in the run of 2fdf562
+     - CPU s in this run
+     - divided by 1.50
+   * - bench ``blocks`` at wire 1, both cables stepped, the short assembly stepped three times at ss and ff
+     - 3
+     - 528.5
+     - 1,840.6
+     - 1,223
+   * - the detector fault's bench ``blocks`` runs
+     - 3
+     - 520.2
+     - 1,059.0
+     - 704
+   * - bench ``lane`` at wire 2, the 14 dB cable stepped once
+     - 3
+     - 1,308.2
+     - 2,081.6
+     - 1,383
+   * - bench ``lane`` at wire 1, at ss also the short assembly trained, stepped and its boost measured
+     - 4
+     - not recorded
+     - 3,312.4
+     - 2,201
+
+In this run the stepped run of the 14 dB cable took 72 to 118 CPU s a bench run (207 CPU s in bench ``lane`` at ss and
+-40 C, which stepped it twice), and the short assembly's 44 to 134 CPU s where it was stepped once and 120 to 243 CPU
+s where it was stepped two or three times. Bench ``blocks`` at ss took 317.3 CPU s in the spec run of commit 191e202,
+466.1 with every landing stepped and 440.0 once the first trainings alone ran between steppings (``signoff sim`` runs
+beside other runs on six cores), so training only the first trainings between steppings saved 26 CPU s there.
+No saving has been found that pays for the rest while keeping the figures, so the runs are not paid for, and the
+overrun stays listed as ``ci_time_scaled`` with these figures.
+
+Runs before
+-----------
+
 ``.ci/run`` on a clean clone of commit edff466, limited to two cores (``taskset -c 0,1``, so ``make check`` ran 4 benches at
 once), with an empty HOME, ended on 2026-12-23 after **58 minutes 43 s** of wall time and **113.8 CPU minutes**
 (6,726 s user and 101 s system, ``/usr/bin/time``): spec 72 of 80 items (3,073 s), faults 4 of 4 (404 s), 361 pytest

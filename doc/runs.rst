@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - 5ef23fc
+     - 2026-12-23
+     - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 1 hour 39 minutes 4 s and 190.4 CPU minutes, spec 79 of 91, faults 4 of 4, 431 pytest cases, lane deck at tt 372.3 CPU s, scaled to 132 minutes. ``make crossed`` on a second clone beside it on six cores. The eye, training, bathtub and eye-against-code plots and the datasheet's tables drawn from its folders.
+     - README, results, datasheet, run time, crossed corners, pending
    * - b375e7a
      - 2026-12-23
      - ``signoff sim`` of bench ``blocks`` at ss and ff on its sources, and of bench ``lane`` at ss at 105 and -40 C on its sources before the first trainings alone ran between steppings (the same landings): the short assembly stepped until its landing was measured, at codes 15 and 31, and its large-signal drop at ss at code 15.
@@ -26,6 +30,10 @@ commit that this page does not list.
      - 2026-12-23
      - ``signoff sim`` of bench ``lane`` at ss and -40 C on two snapshots of the working tree before the commit: the first form of the stepped CTLE run (landings 26 and 5, the model's CTLE eye 44 % over the transistor lane's), and the form that was committed (landings 28 and 5, each within 0.1 code of the transistor CTLE's high band).
      - design failures
+   * - 1fa929b
+     - 2026-12-23
+     - ``signoff sim`` of bench ``blocks`` at tt on its sources: 331.5 CPU s, of which the CTLE and limiter transient at codes 0 and 31 33.6 CPU s and the direction run 43.4 CPU s, the runs that the stepped CTLE runs replaced.
+     - run time
    * - 2fdf562
      - 2026-12-23
      - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 52 minutes 1 s and 101.0 CPU minutes, spec 75 of 87, faults 4 of 4, lane deck at tt 247.4 CPU s, scaled to 104 minutes. ``make lane-short`` beside it on six cores: 0 errors in 264 bits through the short assembly at tt, 169.1 mV, 351 CPU s.

@@ -223,7 +223,9 @@ def row_cells(row, spec, corners, pending, skipped):
                 raise TableError(f"row {name}: {error}") from None
         columns[corner].append(f"{label}: {text}" if label else text)
     title = f"**{name}**" + (" (stretch)" if row.get("stretch") else "")
-    return [f"{title}\n\n{row.get('about', '')}", limit_text(row)] + \
+    # a bar in the text would open a reStructuredText substitution, as in |Vdsat|
+    about = row.get('about', '').replace('|', '\\|')
+    return [f"{title}\n\n{about}", limit_text(row)] + \
         ["\n\n".join(columns[corner]) for corner in corners] + \
         [source_of(row["figure"]), ", ".join(f"``{key}``" for key in pending_keys(row, pending))]
 

@@ -43,70 +43,78 @@ Verilog around the link model, and its codes reach the transistor lane as static
 
 ## Results
 
-Every figure below comes from the run named in its last column. CI 2fdf562 is `.ci/run` on a clean clone of commit
-2fdf562, limited to two cores with an empty HOME, on 2026-12-23 (52 minutes 1 s, 101.0 CPU minutes). The source says
-whether a figure is a schematic simulation, the link model, the RTL or the routed layout. A status of pending means
-that the row stands in `signoff/pending` with its reason. Against the two-core run of commit edff466, the figures that
-moved are the model's adaptation and opening (the model now takes the swing as a real number), the lane at ss and
--40 C, which trains to CTLE code 18, and the flow's slack, which follows the logic's new cable register.
+Every figure below comes from the run named in its last column. CI 5ef23fc is `.ci/run` on a clean clone of commit
+5ef23fc, limited to two cores with an empty HOME, on 2026-12-24 (1 hour 39 minutes 4 s, 190.4 CPU minutes). The
+source says whether a figure is a schematic simulation, the link model, the RTL or the routed layout. A status of
+pending means that the row stands in `signoff/pending` with its reason. Against the two-core run of commit 2fdf562,
+the link model now takes the CTLE's large-signal response from a stepped-code transient through each cable that it
+trains on, so the figures that moved are the model's openings and its eye against the transistors', the short
+assembly's rows and the lane at ss and -40 C, which trains to CTLE code 28.
 
 | row | worst figure, and where | source | limit | status | run |
 |---|---|---|---|---|---|
-| channel_loss | 14.24 dB at tt | bench model | 14.0 to 14.5 dB | met | CI 2fdf562 |
-| channel_pulse | 0.019 % at tt | bench model | at most 5 % | met | CI 2fdf562 |
-| channel17_loss | 17.24 dB at tt | bench model | 17.0 to 17.5 dB | stretch, met | CI 2fdf562 |
-| return_loss | 13.64 dB at ss | schematic | at least 10 dB | met | CI 2fdf562 |
-| boost_code0 | 3.72 dB at ss, -40 C | schematic | at most 4 dB | met | CI 2fdf562 |
-| boost_code31 | 12.17 dB at ss, 105 C | schematic | at least 12 dB | met | CI 2fdf562 |
-| boost_step_min, boost_step_max | 0.034 dB at ff, 1.09 dB at ss | schematic | 0.2 to 0.6 dB | stretch, missed, pending | CI 2fdf562 |
-| sampler_resolve | 41.2 ps at ss, 105 C | schematic | at most 60 ps | met | CI 2fdf562 |
-| sampler_wrong, sampler_draws | 0 wrong in 30 draws at ss | schematic | 0, at least 30 | met | CI 2fdf562 |
-| pi_step | 2.81 degrees at ss | schematic | 2.52 to 3.08 degrees | met | CI 2fdf562 |
-| pi_monotonic | 0 reversals at ss | schematic | 0 | met | CI 2fdf562 |
-| pi_inl | 4.92 degrees at ss, 105 C | schematic | at most 15 degrees | met | CI 2fdf562 |
-| adapt_from_code0, adapt_from_code31 | 0 codes at tt, ss, ff | model and RTL | at most 2 codes | met against the end stop | CI 2fdf562 |
-| adapt_words | 6,506 words at tt, ss, ff | model and RTL | at most 20,000 | met | CI 2fdf562 |
-| opening_1e12 | 0.488 UI at ff | model and RTL | at least 0.25 UI | met | CI 2fdf562 |
-| errors_17db | 0 in 999,744 bits at tt, ss, ff | model and RTL | 0 | stretch, met | CI 2fdf562 |
-| prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0, at least 254 bits | met | CI 2fdf562 |
-| prbs, prbs_bits | 0 errors in 264 bits at tt, ss, ff | schematic | 0, at least 254 bits | met | CI 2fdf562 |
-| ctle_eye_height | 98.0 mV at ff | schematic | at least 50 mV | met | CI 2fdf562 |
-| ctle_eye_width | 0.746 UI at ff | schematic | at least 0.5 UI | met | CI 2fdf562 |
-| energy | 1.060 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met | CI 2fdf562 |
-| model_eye_height | 18.0 % at ss | model against schematic | at most 20 % | met | CI 2fdf562 |
-| model_eye_width | 10.0 % at ff | model against schematic | at most 20 % | met | CI 2fdf562 |
-| prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss, -40 C | schematic | 0, at least 254 bits | met | CI 2fdf562 |
-| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 114.9 mV, 0.718 UI at ss, -40 C | schematic | 50 mV, 0.5 UI | met | CI 2fdf562 |
-| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits, wire 2 | schematic | 0, at least 254 bits | met | CI 2fdf562 |
-| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 98.1 mV, 0.747 UI at ff, wire 2 | schematic | 50 mV, 0.5 UI | met | CI 2fdf562 |
-| logic_failures, logic_cases | 0 failures in 25 cases | RTL | 0, at least 8 | met | CI 2fdf562 |
-| logic_reset_unknowns | 0 unknown bits after reset | RTL | 0 | met | CI 2fdf562 |
-| logic_false_locks, logic_beyond_reach_flagged | 0 ready, 2 flagged | RTL | 0, at least 1 | met | CI 2fdf562 |
-| flow_setup_slack | 93.1 ps at the slow corner | routed layout | at least 0 ps | met | CI 2fdf562 |
-| flow_hold_slack | 15.9 ps at the slow corner | routed layout | at least 0 ps | met | CI 2fdf562 |
-| flow_route_violations | 0 | routed layout | 0 | met | CI 2fdf562 |
-| flow_derate | 5 %, early and late | routed layout | at least 5 % | met | CI 2fdf562 |
-| flow_word_clock, flow_half_word_clock | 1,332 ps, 666 ps | routed layout | 1,333.4, 666.7 ps | met | CI 2fdf562 |
+| channel_loss | 14.24 dB at tt | bench model | 14.0 to 14.5 dB | met | CI 5ef23fc |
+| channel_pulse | 0.019 % at tt | bench model | at most 5 % | met | CI 5ef23fc |
+| channel17_loss | 17.24 dB at tt | bench model | 17.0 to 17.5 dB | stretch, met | CI 5ef23fc |
+| return_loss | 13.64 dB at ss | schematic | at least 10 dB | met | CI 5ef23fc |
+| boost_code0 | 3.72 dB at ss, -40 C | schematic | at most 4 dB | met | CI 5ef23fc |
+| boost_code31 | 12.17 dB at ss, 105 C | schematic | at least 12 dB | met | CI 5ef23fc |
+| boost_step_min, boost_step_max | 0.034 dB at ff, 1.09 dB at ss | schematic | 0.2 to 0.6 dB | stretch, missed, pending | CI 5ef23fc |
+| sampler_resolve | 41.2 ps at ss, 105 C | schematic | at most 60 ps | met | CI 5ef23fc |
+| sampler_wrong, sampler_draws | 0 wrong in 30 draws at ss | schematic | 0, at least 30 | met | CI 5ef23fc |
+| pi_step | 2.81 degrees at ss | schematic | 2.52 to 3.08 degrees | met | CI 5ef23fc |
+| pi_monotonic | 0 reversals at ss | schematic | 0 | met | CI 5ef23fc |
+| pi_inl | 4.92 degrees at ss, 105 C | schematic | at most 15 degrees | met | CI 5ef23fc |
+| adapt_from_code0, adapt_from_code31 | 0 codes at tt, ss, ff | model and RTL | at most 2 codes | met against the end stop | CI 5ef23fc |
+| adapt_words | 6,506 words at tt, ss, ff | model and RTL | at most 20,000 | met | CI 5ef23fc |
+| opening_1e12 | 0.473 UI at ff | model and RTL | at least 0.25 UI | met | CI 5ef23fc |
+| errors_17db | 0 in 999,744 bits at tt, ss, ff | model and RTL | 0 | stretch, met | CI 5ef23fc |
+| prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0, at least 254 bits | met | CI 5ef23fc |
+| prbs, prbs_bits | 0 errors in 264 bits at tt, ss, ff | schematic | 0, at least 254 bits | met | CI 5ef23fc |
+| ctle_eye_height | 98.0 mV at ff | schematic | at least 50 mV | met | CI 5ef23fc |
+| ctle_eye_width | 0.746 UI at ff | schematic | at least 0.5 UI | met | CI 5ef23fc |
+| energy | 1.060 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met | CI 5ef23fc |
+| model_eye_height | 11.5 % at ss | model against schematic | at most 20 % | met | CI 5ef23fc |
+| model_eye_width | 6.5 % at ff | model against schematic | at most 20 % | met | CI 5ef23fc |
+| prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss, -40 C | schematic | 0, at least 254 bits | met | CI 5ef23fc |
+| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 108.7 mV, 0.763 UI at ss, -40 C | schematic | 50 mV, 0.5 UI | met | CI 5ef23fc |
+| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits, wire 2 | schematic | 0, at least 254 bits | met | CI 5ef23fc |
+| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 98.1 mV, 0.747 UI at ff, wire 2 | schematic | 50 mV, 0.5 UI | met | CI 5ef23fc |
+| logic_failures, logic_cases | 0 failures in 25 cases | RTL | 0, at least 8 | met | CI 5ef23fc |
+| logic_reset_unknowns | 0 unknown bits after reset | RTL | 0 | met | CI 5ef23fc |
+| logic_false_locks, logic_beyond_reach_flagged | 0 ready, 2 flagged | RTL | 0, at least 1 | met | CI 5ef23fc |
+| flow_setup_slack | 93.1 ps at the slow corner | routed layout | at least 0 ps | met | CI 5ef23fc |
+| flow_hold_slack | 15.9 ps at the slow corner | routed layout | at least 0 ps | met | CI 5ef23fc |
+| flow_route_violations | 0 | routed layout | 0 | met | CI 5ef23fc |
+| flow_derate | 5 %, early and late | routed layout | at least 5 % | met | CI 5ef23fc |
+| flow_word_clock, flow_half_word_clock | 1,332 ps, 666 ps | routed layout | 1,333.4, 666.7 ps | met | CI 5ef23fc |
 
 The adaptation rows are met only against the end stop, because the best eye of the 14 dB cable lies at code 31, the
 top of the CTLE's range, at tt, ss and ff. The short assembly is the cable on which the detector balances inside the
-range, and its project rows show how well the two loops land there (model and RTL, CI 2fdf562):
+range, and its project rows show how well the two loops land there (model and RTL, CI 5ef23fc):
 
 | row | figure at tt, ss, ff | limit | status |
 |---|---|---|---|
-| short_balance | CTLE code 15, 16, 15 | 6 to 25 | met |
-| short_adapt_from_code0, short_adapt_from_code31 | 0 and 1, 8 and 6, 0 and 0 codes from the balance | at most 2 | missed at ss, pending |
-| short_adapt_words | 6,506, 5,422, 7,048 words | at most 20,000 | met |
-| short_eye_share | 99.1 %, 94.7 %, 99.7 % of the best eye | at least 95 % | missed at ss, pending |
-| short_swing_code_low, short_swing_code_high | 1 and 1, 3 and 3, 0 and 0 | 1 to 6 | low missed at ff, pending |
+| short_balance | CTLE code 18, 14, 30 | 6 to 25 | missed at ff, pending |
+| short_adapt_from_code0, short_adapt_from_code31 | 3 and 1, 1 and 13, 1 and 0 codes from the balance | at most 2 | missed at tt and ss, pending |
+| short_adapt_words | 8,132, 5,964, 6,506 words | at most 20,000 | met |
+| short_eye_share | 98.2 %, 98.0 %, 98.0 % of the best eye | at least 95 % | met |
+| short_swing_code_low, short_swing_code_high | 0 and 0, 1 and 1, 0 and 0 | 1 to 6 | low missed at tt and ff, pending |
+| ctle_hp_agreement, short_ctle_hp_agreement | 0.00 and 0.38, 0.00 and 0.33, 0.01 and 0.02 codes | at most 0.5 | met |
+| short_ls_boost_drop_adapted, _cold | -0.61 dB at code 15, -0.85 dB at code 5, at ss | at most 1 dB | met |
 
-At ss the swing loop settles above the joint balance and the CTLE loop follows it up, and at ff the low band lies under
-the smallest swing. The project's own rows stand in `doc/results.rst` with the same run. Of them these stay open in
-`signoff/pending` besides the short assembly's: the sub-amplifier pole (4.23 GHz against 15 GHz, out of reach),
-`best_code_range` (31 everywhere, out of reach with the records of five attempts), `swing_code_low` (0 everywhere),
-`headroom` (-220.0 mV at ss and 105 C) and `ls_boost_drop_adapted_cold` (1.10 dB at ss and -40 C). A PRBS7 run of
-264 bits shows that the transistor lane works at its corner. It proves no low error rate, and the statistical opening
-is a model figure.
+The agreement rows give the model's CTLE high-band power less the transistor CTLE's at the landing, in codes of the
+model's change a code. With the CTLE at large signal in the model the short assembly's balance moved to codes 18, 14
+and 30, past the window at ff, for which its length, chosen on the earlier model, leaves no margin. At ss its high
+band is nearly flat in code near the balance, and adaptation from code 31 stops at code 27, by the best eye. The
+project's own rows stand in `doc/results.rst` with the same run. Of them these stay open in `signoff/pending` besides
+the short assembly's: the sub-amplifier pole (4.23 GHz against 15 GHz, out of reach), `best_code_range` (31
+everywhere, out of reach with the records of five attempts), `swing_code_low` (0 everywhere), `headroom` (-220.0 mV
+at ss and 105 C, -181.3 mV at -40 C) and `ls_boost_drop_adapted_cold` (1.57 dB at ss and -40 C at code 28).
+`make crossed` on the new model (run 5ef23fc, outside CI) missed `crossed_adaptation` (10 codes from the best eye
+with slow passives, 2 codes at ss and -40 C) and `crossed_opening_1e12` (0.227 UI with fast passives), both
+pending. A PRBS7 run of 264 bits shows that the transistor lane works at its corner. It proves no low error rate, and
+the statistical opening is a model figure.
 
 ## Using it
 
@@ -125,7 +133,7 @@ This makes the project venv (numpy, scipy, numba, matplotlib, pytest, cocotb), r
 `signoff sim`, and draws the eye into `doc/plots/lane_eye_tt.png`. The bench fits the model, trains the logic on it,
 runs PRBS7 through the transistor lane at the trained codes, and prints the errors and bits, the CTLE eye, the
 sampler and demux margins, the model's agreement, the energy per bit and the headroom, with signoff's verdict on
-each row. It took 370 CPU s at tt in CI 2fdf562, on two cores of the 8-core host.
+each row. It took 669 CPU s at tt in CI 5ef23fc, on two cores of the 8-core host.
 
 To run the tests, as CI does:
 
@@ -135,13 +143,10 @@ make check
 
 This lints and synthesises the RTL, runs the pytest cases, runs `signoff run signoff/beicap_rx.toml` with every
 bench at every corner and the planted faults, with twice as many runs as cores, and prints `signoff/pending`. It
-took 52 minutes 1 s and 101.0 CPU minutes on two cores in CI 2fdf562. `.ci/run` installs the tools and calls it.
-The short assembly's new runs, its two trainings in every bench `blocks` run (the fault's three included), the wire-2
-lanes' three more trainings and direction check, and the third cable in bench `channel`, took about 200 CPU s. They
-are paid for by judging the model's wire-2 rows in bench `lane`'s wire-2 runs, so that the three bench `blocks` runs
-at wire 2 (about 460 CPU s) no longer run, and the whole run came out 2.6 CPU minutes shorter than the two-core run of
-commit 44be1d0 (`doc/run_time.rst`). Scaled to the slower host seen, it takes 104 minutes, so `ci_time_scaled` stays
-listed.
+took 1 hour 39 minutes 4 s and 190.4 CPU minutes on two cores in CI 5ef23fc. `.ci/run` installs the tools and calls
+it. The stepped CTLE runs through the cables (one a cable that a bench run trains on, more where a landing was not yet
+measured) cost about 25 CPU minutes at the speed of the run of 2fdf562 and are not paid for (`doc/run_time.rst`).
+Scaled to the slower host seen, the run takes 132 minutes, so `ci_time_scaled` stays listed.
 
 To run the transistor lane through the short assembly at tt, at the codes and phase that the logic found there:
 
@@ -149,9 +154,7 @@ To run the transistor lane through the short assembly at tt, at the codes and ph
 make lane-short
 ```
 
-On commit 2fdf562 it gave 0 errors in 264 bits at CTLE code 15, swing 1 and phase 94, a CTLE eye of 169.1 mV and
-0.938 UI (schematic) against the model's 189.7 mV and 0.971 UI (12.2 % and 3.5 % apart), in 351 CPU s and 4.6
-minutes beside the CI run.
+On commit 2fdf562 it gave 0 errors in 264 bits at CTLE code 15, swing 1 and phase 94 (schematic), in 351 CPU s.
 
 ## Documents
 
