@@ -151,17 +151,53 @@ chold2gpn xctle.xmiller2.gpn 0 1e-21
 
 .control
 * check the code table before any figure
-* A vector that the table lacks leaves its length at 0, so a missing code shows as a short row.
+* A vector that the table lacks leaves its length at 0, so a missing code shows as a row of no lines. A row ends
+* with therm0, so a row of more than 31 values sets therm31 and up.
 set table_faults = 0
-let line_index = vector(31)
 set code = 0
 dowhile $code < 32
   let row_lines = 0
   let row_lines = length(therm_code$code)
-  let row_faults = 1
-  if row_lines = 31
+  let row_faults = 0
+  if row_lines = 0
+    echo "ctle: code $code in circuits/ctle_code_table.sp has no row, so no line has a level"
+    let row_faults = 1
+  else
     let row = therm_code$code
-    let row_faults = vecmax(abs(row - ((30 - line_index) lt $code)))
+
+    * compare each value with the code's thermometer
+    * These loops use while, because dowhile runs its body once before the first test.
+    let row_position = 0
+    while row_position < row_lines
+      let row_line = row_lines - 1 - row_position
+      set line = "$&row_line"
+      let row_level = row[row_position]
+      let row_expected = row_line lt $code
+      if row_line > 30
+        echo "ctle: code $code sets therm$line, a line the CTLE does not have"
+        let row_faults = row_faults + 1
+      else
+        if (row_level ne 0) & (row_level ne 1)
+          echo "ctle: code $code sets therm$line to $&row_level, neither 0 (vss) nor 1 (vdd)"
+          let row_faults = row_faults + 1
+        else
+          if row_level ne row_expected
+            echo "ctle: code $code sets therm$line to $&row_level where a thermometer of $code lines sets $&row_expected"
+            let row_faults = row_faults + 1
+          end
+        end
+      end
+      let row_position = row_position + 1
+    end
+
+    * name the lines that a short row leaves out
+    let row_line = row_lines
+    while row_line < 31
+      set line = "$&row_line"
+      echo "ctle: code $code gives therm$line no level"
+      let row_faults = row_faults + 1
+      let row_line = row_line + 1
+    end
   end
   if row_faults > 0
     echo "ctle: code $code in circuits/ctle_code_table.sp is not a thermometer of $code lines out of 31"

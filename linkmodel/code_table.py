@@ -17,7 +17,7 @@ def read_table(path=None):
     """Levels of the lines therm30 .. therm0 at each CTLE code, one row a code, as the RTL decodes them.
 
     The committed table is read unless a path is given. Any fault in the table ends the run with a message that
-    names the file."""
+    names the file, the code and, where one is at fault, the line."""
     path = Path(path or TABLE)
     if not path.is_file():
         raise SystemExit(f"{path}: missing CTLE code table")
@@ -52,17 +52,34 @@ def read_table(path=None):
     table = []
     for code in range(CODES):
         number, values = rows[code]
-        if len(values) != LINES:
-            raise SystemExit(f"{path}: line {number} gives code {code} a row of {len(values)} lines, "
-                             f"expected {LINES}")
-        if any(value not in ("0", "1") for value in values):
-            raise SystemExit(f"{path}: line {number} gives code {code} a level other than 0 or 1")
+        where = f"{path}: line {number}"
+
+        # count the values from therm0, the last of a row
+        if len(values) > LINES:
+            raise SystemExit(f"{where} gives code {code} a row of {len(values)} lines, expected {LINES}, "
+                             f"and sets {span(len(values) - 1, LINES)}, which the CTLE does not have")
+        if len(values) < LINES:
+            raise SystemExit(f"{where} gives code {code} a row of {len(values)} lines, expected {LINES}, "
+                             f"and gives {span(LINES - 1, len(values))} no level")
+
+        odd = [f"{name} ({value})" for name, value in zip(LINE_NAMES, values) if value not in ("0", "1")]
+        if odd:
+            raise SystemExit(f"{where} gives code {code} a level other than 0 or 1 on {', '.join(odd)}")
         levels = tuple(int(value) for value in values)
+
+        # name every line that differs from the code's thermometer
+        expected = tuple(int(line < code) for line in range(LINES - 1, -1, -1))
+        wrong = ", ".join(f"{name} {'high' if level else 'low'}"
+                          for name, level, want in zip(LINE_NAMES, levels, expected) if level != want)
 
         # therm30 comes first, so a thermometer reads as zeros then ones
         if list(levels) != sorted(levels):
-            raise SystemExit(f"{path}: line {number} gives code {code} a pattern that is not a thermometer")
+            raise SystemExit(f"{where} gives code {code} a pattern that is not a thermometer, with {wrong}")
         if sum(levels) != code:
-            raise SystemExit(f"{path}: line {number} sets {sum(levels)} lines for code {code}")
+            raise SystemExit(f"{where} sets {sum(levels)} lines for code {code}, with {wrong}")
         table.append(levels)
     return tuple(table)
+
+
+def span(high, low):
+    return f"therm{high}" if high == low else f"therm{high} to therm{low}"

@@ -1,5 +1,6 @@
 # CTLE code table: generated from the RTL, refused when faulty
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,8 +8,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import blocks  # noqa: E402
+import spice  # noqa: E402
+from linkmodel import code_table  # noqa: E402
 from linkmodel.code_table import CODES, LINE_NAMES, LINES, TABLE, read_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -36,19 +41,48 @@ def test_each_code_raises_its_own_lines():
             assert level == (code > int(name[len("therm"):])), f"code {code}, {name}"
 
 
-@pytest.mark.parametrize("case, words", [
+FAULTS = [
     ("ctle_code_table_missing_code.sp", "no lines for code 17"),
-    ("ctle_code_table_not_thermometer.sp", "code 9 a pattern that is not a thermometer"),
-    ("ctle_code_table_30_lines.sp", "code 12 a row of 30 lines"),
-    ("ctle_code_table_wrong_count.sp", "sets 6 lines for code 5"),
+    ("ctle_code_table_not_thermometer.sp", "code 9 a pattern that is not a thermometer, with therm5 low"),
+    ("ctle_code_table_30_lines.sp", "code 12 a row of 30 lines, expected 31, and gives therm30 no level"),
+    ("ctle_code_table_wrong_count.sp", "sets 6 lines for code 5, with therm5 high"),
     ("ctle_code_table_unparsed.sp", "line 23 is not part of a code table"),
-])
+    ("ctle_code_table_half_level.sp", "code 20 a level other than 0 or 1 on therm14 (0.5)"),
+    ("ctle_code_table_extra_line.sp", "code 7 a row of 32 lines, expected 31, and sets therm31, which the CTLE"),
+]
+
+
+@pytest.mark.parametrize("case, words", FAULTS)
 def test_faulty_table_is_refused_by_name(case, words):
+    print(f"reading {case}")
     path = CASES / case
     with pytest.raises(SystemExit) as stop:
         read_table(path)
     assert str(path) in str(stop.value)
     assert words in str(stop.value)
+
+
+def test_a_shifted_thermometer_names_both_ends(tmp_path):
+    print("reading a table whose code 3 is shifted up by one line")
+    right = "compose therm_code3 values " + "0 " * 28 + "1 1 1"
+    shifted = "compose therm_code3 values " + "0 " * 27 + "1 1 1 0"
+    assert right in TABLE.read_text()
+    path = tmp_path / "shifted.sp"
+    path.write_text(TABLE.read_text().replace(right, shifted))
+    with pytest.raises(SystemExit, match="code 3 a pattern that is not a thermometer, with therm3 high, therm0 low"):
+        read_table(path)
+
+
+@pytest.mark.parametrize("case, words", FAULTS)
+def test_bench_line_sources_stop_on_a_faulty_table(monkeypatch, case, words):
+    # the lane and blocks benches set the lines through the same reader
+    monkeypatch.setattr(code_table, "TABLE", CASES / case)
+    print(f"setting the lane's lines from {case}")
+    with pytest.raises(SystemExit, match=re.escape(words)):
+        spice.ctle_therm_lines(0.7, 12)
+    print(f"stepping the blocks run's lines from {case}")
+    with pytest.raises(SystemExit, match=re.escape(words)):
+        blocks.stepped_code_lines(0.7, [12, 14], [1e-9])
 
 
 def test_missing_table_is_refused(tmp_path):

@@ -97,14 +97,26 @@ def test_committed_table_passes_the_check(tmp_path):
     assert "table-accepted" in result.stdout
 
 
-@pytest.mark.parametrize("case", ["ctle_code_table_missing_code.sp", "ctle_code_table_not_thermometer.sp",
-                                  "ctle_code_table_30_lines.sp", "ctle_code_table_wrong_count.sp"])
-def test_faulty_table_stops_the_deck(tmp_path, case):
+@pytest.mark.parametrize("case, code, words", [
+    ("ctle_code_table_missing_code.sp", 17, "has no row"),
+    ("ctle_code_table_not_thermometer.sp", 9, "sets therm5 to 0 where a thermometer of 9 lines sets 1"),
+    ("ctle_code_table_30_lines.sp", 12, "gives therm30 no level"),
+    ("ctle_code_table_wrong_count.sp", 5, "sets therm5 to 1 where a thermometer of 5 lines sets 0"),
+    ("ctle_code_table_half_level.sp", 20, "sets therm14 to 0.5, neither 0 (vss) nor 1 (vdd)"),
+    ("ctle_code_table_extra_line.sp", 7, "sets therm31, a line the CTLE does not have"),
+])
+def test_faulty_table_stops_the_deck(tmp_path, case, code, words):
     print(f"running the deck's table check on {case}")
     result = run_table_check(tmp_path, CASES / case)
     assert result.returncode != 0
-    assert "circuits/ctle_code_table.sp" in result.stdout
     assert "table-accepted" not in result.stdout
+    assert "ctle: circuits/ctle_code_table.sp is faulty" in result.stdout
+    assert f"ctle: code {code} in circuits/ctle_code_table.sp is not a thermometer of {code} lines" in result.stdout
+
+    # the faulty line is named, and no other code is blamed
+    faults = [line for line in result.stdout.splitlines() if line.startswith("ctle: code ")]
+    assert any(words in line for line in faults), result.stdout
+    assert all(line.startswith(f"ctle: code {code} ") for line in faults), result.stdout
 
 
 def test_lines_follow_the_table_at_every_code():

@@ -165,5 +165,6 @@ def test_model_carries_the_table_lines(params):
 def test_faulty_table_stops_the_model(params, monkeypatch):
     faulty = Path(__file__).resolve().parent / "cases" / "ctle_code_table_not_thermometer.sp"
     monkeypatch.setattr(code_table, "TABLE", faulty)
-    with pytest.raises(SystemExit, match="ctle_code_table_not_thermometer.sp"):
+    with pytest.raises(SystemExit, match="ctle_code_table_not_thermometer.sp") as stop:
         LaneModel(params)
+    assert "code 9" in str(stop.value) and "therm5 low" in str(stop.value)

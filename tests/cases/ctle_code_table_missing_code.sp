@@ -1,4 +1,4 @@
-* CTLE code table without code 17
+* Deliberately faulty CTLE code table without code 17
 .control
 compose therm_code0 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose therm_code1 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1

@@ -1,4 +1,4 @@
-* CTLE code table with a row that names no code
+* Deliberately faulty CTLE code table with a row that names no code
 .control
 compose therm_code0 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose therm_code1 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1

@@ -1,4 +1,4 @@
-* CTLE code table whose code 5 sets 6 lines
+* Deliberately faulty CTLE code table whose code 5 sets 6 lines
 .control
 compose therm_code0 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose therm_code1 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1
