@@ -6,20 +6,30 @@
 + therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 + ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vdd vss
 
-* first stage
-xstage1 inp inn mid_p mid_n src1p src1n ibias_ctle1 vdd vss ctle_stage
-xmiller1 src1p src1n
+* code driver, one inverter a line for both stages
+xdriver
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
 + therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
 + therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21 seg20
++ seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10
++ seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ vdd vss ctle_code_driver
+
+* first stage
+xstage1 inp inn mid_p mid_n src1p src1n ibias_ctle1 vdd vss ctle_stage
+xmiller1 src1p src1n
++ seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21 seg20
++ seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10
++ seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
 + ibias_mil1 vdd vss miller_cap
 
 * second stage
 xstage2 mid_p mid_n outp outn src2p src2n ibias_ctle2 vdd vss ctle_stage
 xmiller2 src2p src2n
-+ therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
-+ therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
-+ therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21 seg20
++ seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10
++ seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
 + ibias_mil2 vdd vss miller_cap
 
 * wire between leaves
@@ -60,4 +70,35 @@ cw_therm3 therm3 vss {1f*wire}
 cw_therm2 therm2 vss {1f*wire}
 cw_therm1 therm1 vss {1f*wire}
 cw_therm0 therm0 vss {1f*wire}
+cw_seg30 seg30 vss {1f*wire}
+cw_seg29 seg29 vss {1f*wire}
+cw_seg28 seg28 vss {1f*wire}
+cw_seg27 seg27 vss {1f*wire}
+cw_seg26 seg26 vss {1f*wire}
+cw_seg25 seg25 vss {1f*wire}
+cw_seg24 seg24 vss {1f*wire}
+cw_seg23 seg23 vss {1f*wire}
+cw_seg22 seg22 vss {1f*wire}
+cw_seg21 seg21 vss {1f*wire}
+cw_seg20 seg20 vss {1f*wire}
+cw_seg19 seg19 vss {1f*wire}
+cw_seg18 seg18 vss {1f*wire}
+cw_seg17 seg17 vss {1f*wire}
+cw_seg16 seg16 vss {1f*wire}
+cw_seg15 seg15 vss {1f*wire}
+cw_seg14 seg14 vss {1f*wire}
+cw_seg13 seg13 vss {1f*wire}
+cw_seg12 seg12 vss {1f*wire}
+cw_seg11 seg11 vss {1f*wire}
+cw_seg10 seg10 vss {1f*wire}
+cw_seg9 seg9 vss {1f*wire}
+cw_seg8 seg8 vss {1f*wire}
+cw_seg7 seg7 vss {1f*wire}
+cw_seg6 seg6 vss {1f*wire}
+cw_seg5 seg5 vss {1f*wire}
+cw_seg4 seg4 vss {1f*wire}
+cw_seg3 seg3 vss {1f*wire}
+cw_seg2 seg2 vss {1f*wire}
+cw_seg1 seg1 vss {1f*wire}
+cw_seg0 seg0 vss {1f*wire}
 .ends

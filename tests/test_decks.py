@@ -117,17 +117,34 @@ def instances(path, model):
             if line.lower().startswith("x") and line.split()[-1] == model]
 
 
-def test_ctle_takes_the_31_lines_and_passes_them_to_both_miller_caps():
+def test_ctle_takes_the_31_lines_and_drives_both_miller_caps_through_one_driver():
     ctle = ROOT / "circuits" / "ctle.sp"
     ports = subckt_ports(ctle, "ctle")
     assert ports == ["inp", "inn", "outp", "outn"] + THERM_LINES + ["ibias_ctle1", "ibias_ctle2", "ibias_mil1",
                                                                      "ibias_mil2", "vdd", "vss"]
+    segments = [name.replace("therm", "seg") for name in THERM_LINES]
+    driver_ports = subckt_ports(ROOT / "circuits" / "ctle_code_driver.sp", "ctle_code_driver")
+    assert driver_ports == THERM_LINES + segments + ["vdd", "vss"]
+    drivers = instances(ctle, "ctle_code_driver")
+    assert drivers == [THERM_LINES + segments + ["vdd", "vss"]]
     millers = instances(ctle, "miller_cap")
     assert len(millers) == 2
     for stage, nodes in zip((1, 2), millers):
-        assert nodes == [f"src{stage}p", f"src{stage}n"] + THERM_LINES + [f"ibias_mil{stage}", "vdd", "vss"]
+        assert nodes == [f"src{stage}p", f"src{stage}n"] + segments + [f"ibias_mil{stage}", "vdd", "vss"]
     wires = [line.split()[:3] for line in statements(ctle.read_text()) if line.startswith("cw_therm")]
     assert wires == [[f"cw_{name}", name, "vss"] for name in THERM_LINES]
+    wires = [line.split()[:3] for line in statements(ctle.read_text()) if line.startswith("cw_seg")]
+    assert wires == [[f"cw_{name}", name, "vss"] for name in segments]
+
+
+def test_driver_inverts_each_line_onto_its_segment():
+    driver = ROOT / "circuits" / "ctle_code_driver.sp"
+    devices = [line.split()[:4] for line in statements(driver.read_text()) if line[0] in "Nn"]
+    for line in THERM_LINES:
+        segment = line.replace("therm", "seg")
+        pair = [device for device in devices if device[2] == line]
+        assert sorted(device[1] for device in pair) == [segment, segment]
+        assert sorted(device[3] for device in pair) == ["vdd", "vss"]
 
 
 @pytest.mark.parametrize("path", ["circuits/rx_lane.sp", "benches/ctle.sp", "benches/rx_input.sp"])
