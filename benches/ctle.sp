@@ -147,7 +147,9 @@ chold2gpp xctle.xmiller2.gpp 0 1e-21
 chold2gpn xctle.xmiller2.gpn 0 1e-21
 
 * Sparse, because KLU lost the operating point at ss and -40 C once the bias cell was in
-.option sparse
+* No gmin stepping: with the code driver's inverters it failed at most codes before source stepping found
+* the point, and going to source stepping at once takes a third of the time for the same point.
+.option sparse gminsteps=0
 
 .control
 * check the code table before any figure
