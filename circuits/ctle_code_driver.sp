@@ -4,7 +4,7 @@
 + seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21 seg20 seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss
 
 * inverters, 2+2 slvt fins
-* Each line sees one inverter, 0.22 fF, and seg0 (420 fins over both stages) settles in about 150 ps at ss.
+* Each line sees one inverter, about 0.22 fF, and seg0 (420 fins over both stages) settles in under 220 ps at ss.
 * Slvt, because rvt inverters left the CTLE benches' operating point unsolved at ss and -40 C.
 Ninvn30 seg30 therm30 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Ninvp30 seg30 therm30 vdd vdd pmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07

@@ -73,6 +73,31 @@ Swing range centred again, with the swing waiting for the CTLE loop
    adapted code's large-signal drop stays listed (``ls_boost_drop_adapted``): 0.70 dB at code 30 and 0.85 dB at
    code 28 at tt, against 0.37 dB at code 31 (hand run of bench ``ctle``'s deck at those codes).
 
+Load segments with inverters inside each Miller capacitor
+   Commit eb4131e replaced the triode shunt and its gate ladder with 31 NMOS switches between the sub-amplifier
+   outputs, 597 fins in all (2 to 210 a segment), each gate driven by a 2+2-fin inverter on its code line inside each
+   ``miller_cap``. The sizes came from the boost against closed fins at tt, ss and ff (hand runs of bench ``ctle``'s
+   AC sweep with a trial array), chosen for 0.2 to 0.6 dB steps at tt and ss. ``signoff sim`` of bench ``ctle`` on
+   that commit met every boost row at ss (12.204 dB at code 31 at 105 C, 3.764 dB at code 0 at -40 C, 12.16 and 3.851
+   dB with wire 2), with steps of 0.206 to 0.518 dB at tt, 0.214 to 0.427 dB at ss and 0.112 to 0.520 dB at ff. But
+   the deck at ss and -40 C took 103.6 CPU s against 44.9 s for the shunt cell, run side by side, because the 62
+   inverters (124 devices) more than doubled the CTLE's devices and slowed its AC sweep's operating points. Rvt
+   inverters had left the deck's operating point unsolved at ss and -40 C in the hand runs, so the inverters are
+   slvt. Commit 1e6a03b moves the inverters into one ``ctle_code_driver`` for both stages, which gave 78.2 against
+   43.8 CPU s at ss and -40 C, and commit 27c9086 turns off gmin stepping in bench ``ctle``, whose dynamic gmin steps
+   failed at most codes before source stepping found the point: bench ``ctle`` at ss then took 315 CPU s against 289
+   s for the shunt cell, with the same boost figures.
+
+Cell's operating point by direct iteration
+   A deck of ``miller_cap`` alone on an ideal 20 uA bias, solved by direct Newton iteration with gmin stepping,
+   source stepping and the transient operating point turned off, found no point at tt and ss beyond code 2. The
+   shunt cell of commit 4d64389 found none either, because the sub-amplifier's PMOS gates follow the output common
+   mode through 20 kohm and the iteration runs away from an all-zero start. A lone 2+2-fin slvt inverter with the
+   kit's junction areas and its input high does not converge from zero either, while it does without the junction
+   areas or with its output seeded at 0 V (hand runs). Bench ``miller_cap_op`` (commit 47b7321) therefore writes one
+   deck a code, seeding each segment gate at that code's rail and the sub-amplifier near 0.3 V, and every code at
+   tt, ss, ff and the crossings then converges directly.
+
 Large-signal bench read the code from a comparison
    In an ngspice ``.control`` block, ``>`` is output redirection, so a loop that set the code bits by comparison wrote
    a stray file and left the code alone, and codes 0 and 31 gave the same figures. The bits are set by arithmetic.

@@ -6,7 +6,9 @@ specification. Nothing was simulated for either review. Rows 18, 19 and 23 also 
 24 to 38 come from a third review, after the whole specification was built, partly from measuring the built lane and
 reading its netlists and logs. Rows 39 to 47 come from a fourth review, after the fourth recorded attempt at the CTLE's
 boost, worked by hand and with a one-stage numerical model. Rows 48 to 63 come from a fifth review, after the fifth
-attempt at the CTLE, also worked by hand, and row 63 was measured on the model after it. The table keeps each case that
+attempt at the CTLE, also worked by hand, and row 63 was measured on the model after it. Rows 64 to 67 come from a sixth
+review of the code element as switched segments, worked on the netlists and AC responses of the CI run of commit
+4d64389. The table keeps each case that
 held for the plan, its severity, what was done about it, and the test or run that covers it. A row whose test is not
 built yet says so, and the matching item stands in ``signoff/pending``.
 
@@ -532,3 +534,38 @@ built yet says so, and the matching item stands in ``signoff/pending``.
        ``scripts/short_assembly_length.py``.
      - Rows ``short_balance``, ``short_adapt_from_code0``, ``short_adapt_from_code31``, ``short_adapt_words``,
        ``short_eye_share``, ``short_swing_code_low`` and ``short_swing_code_high``.
+   * - 64
+     - Switches at a tenth of their segments break code 31 or code 0. Code 0 at ss and -40 C needs at least three
+       quarters of the shunt's conductance, which such switches give only with 210 to 280 fF a side, while at code 31
+       each open switch hangs on its output through half its segment, and the pole falls towards 1 GHz.
+     - Serious
+     - The open array's capacitance at code 31 is budgeted in ``miller_cap``'s comments at ss, 105 C and wire 2. Every
+       segment is a switch alone, 597 fins in all against the shunt's 640, so it hangs about 26 fF on each output, and
+       no segment needs a series resistor.
+     - Rows ``boost_code0`` and ``boost_code31`` with wire 1 and 2 (3.851 and 12.16 dB with wire 2 at ss, ``signoff
+       sim`` of bench ``ctle`` on commit 27c9086).
+   * - 65
+     - Switches driven straight from the lines make code 0 all lines high, which every reader of the code table
+       refuses, and ``rx_adapt``'s reset of the lines would mean code 31.
+     - Serious
+     - ``ctle_code_driver`` places one inverter on each line, driving the matching segment of both stages, so the table
+       and its readers keep their meaning.
+     - ``tests/test_decks.py`` (each line inverted onto its segment), the code-table tests, bench ``ctle``'s check and
+       the logic case on the CTLE lines.
+   * - 66
+     - Bench ``ctle`` cannot show that the cell converges without gmin stepping, because the bias cell and other blocks
+       already take gmin or source steps there.
+     - Minor
+     - Bench ``miller_cap_op`` solves the cell and its driver on an ideal 20 uA bias at every code by direct Newton
+       iteration alone, with gmin stepping, source stepping and the transient operating point turned off. From an
+       all-zero start a lone driver inverter whose input is high does not converge (the shunt cell's sub-amplifier
+       does not either), so each code's deck seeds its gates at that code's rails and the sub-amplifier near 0.3 V.
+     - Rows ``miller_cap_op_solved`` and ``segment_gate_rails`` at every corner, and bench ``miller_cap_op`` in the
+       four crossings of ``make crossed``.
+   * - 67
+     - The lines' load grows many times over while the flow still times 2 fF on ``ctle_therm``.
+     - Minor
+     - Each line drives one 2+2-fin inverter, 0.21 to 0.25 fF at tt and ss, against the two 2-fin ladder switches of
+       the shunt cell. The inverter takes the gates of segment 0 in both stages (420 fins and 1 fF of wire) to within
+       10 % of the supply in 124 to 216 ps at tt and ss (hand runs of the inverter alone).
+     - The flow's slack rows, with ``flow/constraints.sdc`` unchanged.
