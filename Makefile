@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/beicap_rx.toml
 CORNER ?= tt
 
-.PHONY: all venv rtl ctle-code-table test lane blocks-plots lane-deck lane17 lane-short eye-plot bench flow check release clean detector-decision crossed
+.PHONY: all venv rtl ctle-code-table test lane blocks-plots lane-deck lane17 lane-short ctle-large-signal eye-plot bench flow check release clean detector-decision crossed
 
 all: check
 
@@ -40,13 +40,19 @@ ctle-code-table: venv
 test: venv rtl
 	$(PY) -m pytest tests -q
 
-# Typical lane, its figures and its eye plot
-# The sim exits non-zero while pending rows print no figure, so its status is not used here.
-# The plot step fails when the lane left no waveforms.
-LANE_RUN := build/signoff/beicap_rx.sim.lane/spec/lane/$(CORNER)_wire_1.0
+# Lane at one corner and wire 1, its figures and its eye plot
+# The bench runs at 25 C and at the -40 C of the cold rows, and both runs print their figures. signoff sim also
+# judges the rows set for another corner or for wire 2 at this corner and wire 1, so its row lines stay in the log,
+# and the run is judged as lane_summary judges it. LANE_RUN_FIGURES is recursive because LANE_FIGURES is set below.
+LANE_OUT := build/lane
+LANE_NOTE := the rows set for another corner or for wire 2 were judged here at $(CORNER) and wire 1
+LANE_RUN_FIGURES = $(LANE_FIGURES)|energy_pj_per_bit|model_ctle_eye_mv|model_ctle_eye_ui|model_height_error_pct|model_width_error_pct|headroom_mv|bench_cpu_s
 lane: venv
-	-signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1
-	$(PY) scripts/plot_lane_eye.py $(LANE_RUN) doc/plots/lane_eye_$(CORNER).png
+	@echo "lane: bench lane at $(CORNER) and wire 1, into $(LANE_OUT), signoff's output in $(LANE_OUT).log while it runs"
+	@rm -rf $(LANE_OUT); mkdir -p $(dir $(LANE_OUT)); \
+	signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1 --out $(LANE_OUT) > $(LANE_OUT).log 2>&1; \
+	$(call lane_summary,lane,$(LANE_OUT),$(LANE_RUN_FIGURES),$(LANE_NOTE))
+	@$(PY) scripts/plot_lane_eye.py $(LANE_OUT)/spec/lane/$(CORNER)_wire_1.0 doc/plots/lane_eye_$(CORNER).png
 
 # Bench blocks at one corner, then the training trace and the bathtub from its trainings on the model
 BLOCKS_RUN := build/blocks_plots
@@ -128,6 +134,41 @@ lane-short: venv
 		> $(LANE_SHORT_RUN).log 2>&1; \
 	$(call lane_summary,lane-short,$(LANE_SHORT_RUN),$(LANE_SHORT_FIGURES),$(LANE_SHORT_NOTE))
 
+# The CTLE's large-signal drop at every code through the 14 dB cable and the short assembly, at ss and 105 C and
+# then at ss and -40 C, outside CI. LARGE_SIGNAL_CODES="0 31" runs some codes only. The two runs go one after the
+# other, because each runs its two launches side by side. The lane's rows print no figure in this mode, so the sim
+# ends with status 1 and each run is judged by the worst drop of both cables in its command.log.
+LARGE_SIGNAL_CODES ?= all
+LARGE_SIGNAL_RUN := build/ctle_large_signal
+LARGE_SIGNAL_TEMPS := 105 -40
+LARGE_SIGNAL_CABLES := coax14: coax_short:short_
+ctle-large-signal: venv
+	@rm -rf $(LARGE_SIGNAL_RUN); mkdir -p $(LARGE_SIGNAL_RUN); \
+	for temp in $(LARGE_SIGNAL_TEMPS); do \
+		run=$(LARGE_SIGNAL_RUN)/ss_$$temp; \
+		echo "ctle-large-signal: bench lane at ss and $$temp C, codes $(LARGE_SIGNAL_CODES), into $$run"; \
+		LANE_LARGE_SIGNAL="$(LARGE_SIGNAL_CODES)" signoff sim $(CONFIG) lane --corner ss --at wire=1 \
+			--at temp=$$temp --out $$run > $$run.log 2>&1; \
+		status=$$?; mkdir -p $$run; mv $$run.log $$run/signoff_sim.log; \
+		command=$$(ls $$run/spec/lane/*/command.log 2>/dev/null); \
+		test -n "$$command" || \
+			{ echo "ctle-large-signal: the run at $$temp C left no command.log"; tail -n 5 $$run/signoff_sim.log; exit 1; }; \
+		for pair in $(LARGE_SIGNAL_CABLES); do \
+			cable=$${pair%%:*}; prefix=$${pair#*:}; \
+			drop=$$(sed -n "s/^$${prefix}ls_boost_drop_worst_db = //p" $$command); \
+			code=$$(sed -n "s/^$${prefix}ls_boost_drop_worst_code = //p" $$command); \
+			test -n "$$drop" -a -n "$$code" || \
+				{ echo "ctle-large-signal: no worst drop through $$cable at $$temp C, the run's last lines:"; \
+				tail -n 5 $$command; exit 1; }; \
+			echo "ctle-large-signal: ss, $$temp C, $$cable: worst drop $$drop dB at code $$code"; \
+		done; \
+		table=$$(dirname $$command)/ls_boost_drop_codes.txt; \
+		test -s $$table || { echo "ctle-large-signal: the run at $$temp C wrote no $$table"; exit 1; }; \
+		echo "ctle-large-signal: ss, $$temp C: every code in $$table, $$(grep -h '^bench_cpu_s = ' $$command)"; \
+		test $$status -le 1 || \
+			{ echo "ctle-large-signal: signoff sim ended with status $$status"; tail -n 5 $$run/signoff_sim.log; exit 1; }; \
+	done
+
 # One bench at one corner: make bench BENCH=channel CORNER=tt
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -168,8 +209,8 @@ detector-decision: venv
 # make -j4 crossed runs the four crossings side by side.
 # signoff refuses rscale or cscale on a deck whose own text never names them, although the cells
 # do, so the passive crossings leave out the rx_input, ctle and dividers decks.
-CROSSED_BENCHES := rx_input ctle dividers sampler interpolator blocks
-PASSIVE_BENCHES := sampler interpolator blocks
+CROSSED_BENCHES := rx_input ctle dividers miller_cap_op sampler interpolator blocks
+PASSIVE_BENCHES := miller_cap_op sampler interpolator blocks
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 crossed_ss_cold := --corner ss --at temp=-40
 crossed_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665

@@ -515,8 +515,8 @@ def boost_db(levels):
     return float(20 * np.log10(bit / run))
 
 
-def boost_run(setup, code, name, launch, cable="14", shift=0.0):
-    run = f"lane_boost_{name}" if cable == "14" else f"lane_boost_{cable}_{name}"
+def boost_run(setup, code, name, launch, cable="14", shift=0.0, tag=""):
+    run = f"lane_boost_{name}{tag}" if cable == "14" else f"lane_boost_{cable}_{name}{tag}"
     cpu = run_ngspice(setup, run, boost_lines(setup, code, launch, cable, shift))
     try:
         boost = boost_db(boost_levels((setup.folder / f"{run}.log").read_text(errors="replace")))
@@ -525,17 +525,101 @@ def boost_run(setup, code, name, launch, cable="14", shift=0.0):
     return boost, cpu
 
 
-def large_signal_boost(setup, code, cable="14", shift=0.0):
+def large_signal_boost(setup, code, cable="14", shift=0.0, tag=""):
     launches = " and ".join(f"{launch} V" for _, launch in BOOST_LAUNCHES)
     log(f"large-signal boost at CTLE code {code} through {blocks.CABLE_NAMES[cable]}, launches of {launches}, "
         f"windows {shift * 1e12:.0f} ps earlier than the 14 dB cable's")
-    (ls, ls_cpu), (lin, lin_cpu) = side_by_side([(boost_run, setup, code, name, launch, cable, shift)
+    (ls, ls_cpu), (lin, lin_cpu) = side_by_side([(boost_run, setup, code, name, launch, cable, shift, tag)
                                                   for name, launch in BOOST_LAUNCHES])
     log(f"boost at code {code}: {ls:.3f} dB large-signal, {lin:.3f} dB linear, drop {lin - ls:.3f} dB")
     prefix = "" if cable == "14" else f"{cable}_"
     return {f"{prefix}ls_boost_adapted_db": ls, f"{prefix}lin_boost_adapted_db": lin,
             f"{prefix}ls_boost_drop_adapted_db": lin - ls, f"{prefix}ls_boost_code_adapted": code,
             f"{prefix}ls_boost_cpu_s": ls_cpu + lin_cpu}
+
+
+def window_shift(reference, flight):
+    # round the shift of a cable's boost windows against the 14 dB cable's to the picosecond
+    return round(reference - flight, 12)
+
+
+# large-signal drop at every CTLE code through the 14 dB cable and the short assembly
+
+SWEEP_CABLES = ("14", "short")
+SWEEP_TABLE = "ls_boost_drop_codes.txt"
+
+
+def sweep_codes(text):
+    # read all, or CTLE codes in the order given
+    if text.strip() == "all":
+        return list(range(blocks.CODES))
+    words = text.split()
+    if not words or not all(re.fullmatch(r"\d+", word) for word in words):
+        raise SystemExit(f"lane: LANE_LARGE_SIGNAL must be all or CTLE codes from 0 to {blocks.CODES - 1}, "
+                         f"not {text!r}")
+    codes = [int(word) for word in words]
+    for code in codes:
+        if code >= blocks.CODES:
+            raise SystemExit(f"lane: LANE_LARGE_SIGNAL gives CTLE code {code}, past its range of 0 to "
+                             f"{blocks.CODES - 1}")
+    if len(set(codes)) != len(codes):
+        raise SystemExit(f"lane: LANE_LARGE_SIGNAL names a code twice in {text!r}")
+    return codes
+
+
+def worst_drop(drops, codes):
+    # pick the largest drop over the codes, each of which must have a figure
+    if not codes:
+        raise MeasureError("no CTLE code to judge")
+    missing = [code for code in codes if code not in drops]
+    if missing:
+        raise MeasureError(f"no large-signal drop at code {', '.join(map(str, missing))}")
+    for code in codes:
+        if not np.isfinite(drops[code]):
+            raise MeasureError(f"the large-signal drop at code {code} is {drops[code]}")
+    code = max(codes, key=lambda candidate: (drops[candidate], -candidate))
+    return code, drops[code]
+
+
+def sweep_shifts(setup):
+    # The short assembly's windows are moved by the flights at code 0 from the AC runs of bench blocks, as bench
+    # lane moves them for the short assembly's adapted code.
+    ac, cpu = blocks.ac_responses(setup, blocks.SWING_CODE)
+    flights = {cable: blocks.cable_flight(ac["freq"], ac[blocks.PADS[cable]], ac["ctle"][0]) for cable in SWEEP_CABLES}
+    return {cable: window_shift(flights["14"], flights[cable]) for cable in SWEEP_CABLES}, cpu
+
+
+def drop_sweep(setup, codes):
+    shifts, ac_cpu = sweep_shifts(setup)
+    figures = {"ls_boost_sweep_ac_cpu_s": ac_cpu}
+    rows = []
+    for cable in SWEEP_CABLES:
+        prefix = "" if cable == "14" else f"{cable}_"
+        drops = {}
+        for code in codes:
+            result = large_signal_boost(setup, code, cable, shifts[cable], tag=f"_code{code}")
+            drops[code] = result[f"{prefix}ls_boost_drop_adapted_db"]
+            rows.append((CABLE_SUBCIRCUITS[cable], code, result[f"{prefix}ls_boost_adapted_db"],
+                         result[f"{prefix}lin_boost_adapted_db"], drops[code], result[f"{prefix}ls_boost_cpu_s"]))
+            figures[f"{prefix}ls_boost_drop_code{code}_db"] = drops[code]
+        try:
+            worst, drop = worst_drop(drops, codes)
+        except MeasureError as error:
+            raise SystemExit(f"lane: {blocks.CABLE_NAMES[cable]}: {error}")
+        log(f"{blocks.CABLE_NAMES[cable]}: worst large-signal drop {drop:.3f} dB at code {worst}")
+        figures[f"{prefix}ls_boost_shift_ps"] = shifts[cable] * 1e12
+        figures[f"{prefix}ls_boost_drop_worst_db"] = drop
+        figures[f"{prefix}ls_boost_drop_worst_code"] = worst
+
+    # write the table of every code
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    title = setup.corner if temperature is None else f"{setup.corner} and {temperature} C"
+    lines = [f"# large-signal boost at {title}", "# cable code ls_db lin_db drop_db cpu_s"]
+    lines += [f"{cable} {code} {ls:.4f} {lin:.4f} {drop:.4f} {cpu:.1f}" for cable, code, ls, lin, drop, cpu in rows]
+    table = setup.folder / SWEEP_TABLE
+    table.write_text("\n".join(lines) + "\n")
+    log(f"drop at every code in {table}")
+    return figures
 
 
 def deck_at_codes(setup, cable, codes):
@@ -578,6 +662,17 @@ def main():
     log(f"bench lane, corner {setup.corner}, vdd {setup.vdd} V, wire {wire:g}, {DeckCable(cable).label}")
     check_cells(setup)
 
+    # the large-signal drop alone at the codes that make ctle-large-signal names
+    if "LANE_LARGE_SIGNAL" in os.environ:
+        given = [name for name in ("LANE_CODES", "LANE_CABLE") if name in os.environ]
+        if given:
+            raise SystemExit(f"lane: LANE_LARGE_SIGNAL runs the 14 dB cable and the short assembly at its own codes, "
+                             f"so it takes no {' or '.join(given)}")
+        codes = sweep_codes(os.environ["LANE_LARGE_SIGNAL"])
+        log(f"large-signal drop at codes {' '.join(map(str, codes))}, so no block runs, fit, training or lane deck")
+        report(drop_sweep(setup, codes), started)
+        return
+
     # the deck alone at the codes that make lane-deck names
     if "LANE_CODES" in os.environ:
         codes = given_codes(os.environ["LANE_CODES"])
@@ -613,7 +708,7 @@ def main():
         log(f"no large-signal boost at the trained code at {setup.corner} with {DeckCable(cable).label}")
     if short_drop:
         outcome = trained[CABLE_TRAINING["short"]]
-        shift = round(stepped["14"][0]["flight"] - stepped["short"][0]["flight"], 12)
+        shift = window_shift(stepped["14"][0]["flight"], stepped["short"][0]["flight"])
         figures["short_ctle_code"] = outcome["ctle_code"]
         figures["short_swing_code"] = outcome["swing_code"]
         calls.append((large_signal_boost, setup, outcome["ctle_code"], "short", shift))

@@ -26,6 +26,9 @@ running its independent block decks side by side, while ``make check`` runs twic
    * - dividers
      - deck
      - misaligned divider releases over one 6 GHz cycle of reset release
+   * - miller_cap_op
+     - command
+     - the codes at which the miller_cap cell and its code driver, on an ideal 20 uA bias, reach their operating point by direct Newton iteration with gmin stepping, source stepping and the transient operating point turned off, the largest distance of a load segment's gate from its rail over all codes, and the output common mode at codes 0 and 31
    * - sampler
      - command
      - worst resolve time and wrong decisions at ±20 mV over 30 fixed mismatch draws of the StrongARM and its output latch, each with its own cml2cmos clock driver and demux load
@@ -51,6 +54,42 @@ filter entered a decade too large (caught by ``adapt_from_code0`` through bench 
 from 16 fins to 2 (caught by ``sampler_resolve`` through bench ``sampler``), and the word clock generated from
 ``clk_half`` divided by 4 in the flow's SDC, where ``rx_word`` divides by 2 (caught by ``flow_word_clock`` through bench
 ``flow``, which stops after synthesis and reports 2,664 ps).
+
+The Miller capacitor's operating point
+--------------------------------------
+
+Bench ``miller_cap_op`` checks that the miller_cap cell and its code driver reach their operating point at every CTLE code by
+direct Newton iteration, with gmin stepping, source stepping and the transient operating point turned off. It writes
+one deck a code into its run folder (``code_0.sp`` to ``code_31.sp``, each with its log beside it) and runs them two
+at a time. Each deck holds the cell and ``ctle_code_driver`` on the benches' ideal bias (20 uA with 100 kohm across it), ``srcp`` and ``srcn``
+at 0.3 V, and the code's levels on ``therm30`` to ``therm0`` from ``circuits/ctle_code_table.sp``.
+
+Each deck seeds its operating point with a ``.nodeset``. The sub-amplifiers' bias, outputs, common mode and PMOS
+gates are seeded at 0.3 V, and every segment gate at the rail that the code sets (vdd for a closed segment, 0 V for
+an open one). The seeds are needed because the kit's BSIM-CMG model has no junction-voltage limiting in ngspice. A
+driver inverter whose devices carry junction areas and whose input is high does not converge from an all-zero start at tt,
+while it converges at once with its output seeded at 0 V. A ``.nodeset`` cannot be changed from a control
+block, so every code has its own deck. ngspice lets the seeded nodes go once the seeded solution converges, so the
+figures are those of the free circuit.
+
+A code counts as solved when its log shows none of these: "Too many iterations", a singular matrix, a stepping note
+or a transient operating point. The bench prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``op_codes_solved``
+     - codes, of 32, solved by direct iteration
+   * - ``segment_gate_off_rail_mv``
+     - largest distance of a segment gate from its rail over all codes, printed only when all 32 codes solve
+   * - ``output_cm_code0_mv``, ``output_cm_code31_mv``
+     - output common mode, the mean of ``dp`` and ``dn``, at codes 0 and 31
+
+The bench exits non-zero when a code is left unsolved, or when a log is missing, ends early or lacks a node voltage.
+The whole bench takes about one CPU second a corner. You can run one code again by hand with ``ngspice -b code_5.sp``
+in the run folder, given a ``.spiceinit`` that loads the BSIM-CMG model.
 
 How the codes reach the transistor lane
 ---------------------------------------
@@ -102,6 +141,26 @@ bench ``ctle``'s within 0.0003 dB at ss at both temperatures (bench ``lane`` and
 ``ctle``, on commit 69dfdec). The boost is read only at ss, where its rows judge it, to spare CI's CPU time, and not
 through the 17 dB cable (``make lane17``), because its windows are set by the flight through the 14 dB cable.
 
+To read the drop at every CTLE code rather than at the trained one, use this target:
+
+.. code-block:: text
+
+   make ctle-large-signal
+
+It runs bench ``lane`` at ss through ``signoff sim``, first at 105 °C and then at -40 °C, with
+``LANE_LARGE_SIGNAL=all``. In this mode the bench makes no block runs, fit, training or lane deck. It runs the two
+boost decks above at every code from 0 to 31, through the 14 dB cable (``coax14``) and through the short assembly
+(``coax_short``). The short assembly's windows are moved earlier by the difference of the two flights at code 0,
+which the AC runs of bench ``blocks`` give, exactly as for its trained code. The two launches of a code run side by
+side and the codes one after another, so no more than two ngspice runs are active at once. For each cable and
+temperature the target prints the worst drop and its code (``ls_boost_drop_worst_db`` and
+``ls_boost_drop_worst_code``, with the prefix ``short_`` for the short assembly), followed by the bench's CPU time.
+The large-signal and linear boost, the drop and the CPU time at every code are written into
+``ls_boost_drop_codes.txt`` in each run folder under ``build/ctle_large_signal/``, and each code's decks and logs stay
+beside it. The target fails when a run prints no worst drop for a cable or writes no table, or when ``signoff sim``
+ends with a status above 1. A code outside 0 to 31, a garbled list of codes or a boost that cannot be read stops the
+bench with a message. To run some codes only, give them as in ``make ctle-large-signal LARGE_SIGNAL_CODES="0 31"``.
+
 To run the deck alone at codes of your choice, give the CTLE, swing and interpolator data codes:
 
 .. code-block:: text
@@ -130,6 +189,11 @@ tt it printed these figures:
    lane_deck_cpu_s = 219.233
    lane_cable_db = 14
 
+``make lane`` prints its two runs (25 °C and the -40 °C of the cold rows) in the same way and fails only when the
+lane did not run. signoff's verdicts on the rows are left in ``build/lane/signoff_sim.log`` and not printed,
+because ``signoff sim`` also judges the rows set for another corner or for wire 2 at the corner given and wire 1. A
+corner that the configuration does not hold ends with signoff's own line and a make error.
+
 ``make lane17`` and ``make lane-short`` print their runs in the same way and do not fail on the lane's rows, because
 those rows are set for the 14 dB cable. ``make lane-short`` also prints the model's CTLE-output eye through the short
 assembly against the transistors' (``model_height_error_pct`` and ``model_width_error_pct``). signoff's verdict on every row stays in ``signoff_sim.log`` in the run folder.
@@ -146,7 +210,7 @@ sim``, whose last line is its verdict on the rows that ran.
    * - command
      - what it does
    * - ``make lane``
-     - makes the project venv, runs bench ``lane`` at the typical corner through ``signoff sim``, and draws the eye into ``doc/plots/``; about 7 CPU minutes a run (410 CPU s at tt in the two-core CI run of commit edff466)
+     - makes the project venv, runs bench ``lane`` at tt (or ``CORNER=``) and wire 1 at 25 °C and -40 °C through ``signoff sim`` into ``build/lane/``, prints each run's figures and draws the eye at 25 °C into ``doc/plots/``; about 7 CPU minutes a run (410 CPU s at tt in the two-core CI run of commit edff466)
    * - ``make blocks-plots``
      - runs bench ``blocks`` at the typical corner and draws the training trace and the bathtub into ``doc/plots/``; about 4 CPU minutes
    * - ``make lane-deck CORNER=tt CODES="31 0 109"``
@@ -159,6 +223,8 @@ sim``, whose last line is its verdict on the rows that ran.
      - bench ``lane`` at tt and 25 C through the 17 dB cable, at the codes that the logic found there from the 17 dB preset, into ``build/lane17/``; 352 CPU s and 4.5 minutes of wall time on the sources of commit f24388b, the deck 230 CPU s
    * - ``make lane-short``
      - bench ``lane`` at tt and 25 C through the short assembly, at the codes and phase that the logic found there from code 0, into ``build/lane_short/``; 351 CPU s and 4.6 minutes of wall time on commit 2fdf562, the deck 235 CPU s
+   * - ``make ctle-large-signal``
+     - bench ``lane`` at ss, at 105 °C and at -40 °C, for the CTLE's large-signal drop at every code through the 14 dB cable and the short assembly, into ``build/ctle_large_signal/``; outside CI
    * - ``make eye-plot``
      - bench ``blocks`` at tt, ss and ff, then the model eye at the CTLE output against code for the three cables into ``doc/plots/eye_against_code.png``; about 3 CPU minutes a corner
    * - ``make flow``

@@ -26,15 +26,30 @@ def main():
         raise SystemExit("usage: plot_lane_eye.py RUN_FOLDER OUTPUT.png")
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
 
+    # check that the folder holds a lane run
+    if not folder.is_dir():
+        raise SystemExit(f"plot_lane_eye: no lane run in {folder}, the folder does not exist")
+    for name in ("lane.sp", "lane.txt", "command.log"):
+        if not (folder / name).is_file():
+            raise SystemExit(f"plot_lane_eye: no lane run in {folder}, it holds no {name}")
+
     # read the saved vectors named in the deck's copy, its continuation lines joined
     deck = (folder / "lane.sp").read_text().replace("\n+", " ").splitlines()
-    names = next(line.split()[2:] for line in deck if line.startswith("wrdata lane.txt"))
-    figures = read_figures(folder / "command.log") if (folder / "command.log").exists() else {}
+    names = next((line.split()[2:] for line in deck if line.startswith("wrdata lane.txt")), None)
+    if names is None:
+        raise SystemExit(f"plot_lane_eye: {folder / 'lane.sp'} writes no lane.txt")
     try:
         table = waves.read_wrdata(folder / "lane.txt", names)
     except MeasureError as error:
         raise SystemExit(f"plot_lane_eye: {error}")
-    start = figures.get("flight_ns", figures.get("flight_bound_ns", 5.0)) * 1e-9 + 24 * UI
+
+    # fold from 24 UI past the flight, so the settling bits are left out
+    figures = read_figures(folder / "command.log")
+    flight = figures.get("flight_ns", figures.get("flight_bound_ns"))
+    if flight is None:
+        raise SystemExit(f"plot_lane_eye: {folder / 'command.log'} gives no flight_ns or flight_bound_ns, "
+                         "so the lane did not finish")
+    start = flight * 1e-9 + 24 * UI
 
     # fold two UIs of the CTLE and limiter outputs
     print(f"plot_lane_eye: folding {folder / 'lane.txt'} from {start * 1e9:.2f} ns")

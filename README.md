@@ -129,11 +129,14 @@ To set up and run the lane at the typical corner:
 make lane
 ```
 
-This makes the project venv (numpy, scipy, numba, matplotlib, pytest, cocotb), runs bench `lane` at tt through
-`signoff sim`, and draws the eye into `doc/plots/lane_eye_tt.png`. The bench fits the model, trains the logic on it,
-runs PRBS7 through the transistor lane at the trained codes, and prints the errors and bits, the CTLE eye, the
-sampler and demux margins, the model's agreement, the energy per bit and the headroom, with signoff's verdict on
-each row. It took 669 CPU s at tt in CI 5ef23fc, on two cores of the 8-core host.
+This makes the project venv (numpy, scipy, numba, matplotlib, pytest, cocotb), runs bench `lane` at tt and wire 1
+through `signoff sim` into `build/lane/`, and draws the eye at 25 °C into `doc/plots/lane_eye_tt.png`. The bench fits
+the model, trains the logic on it and runs PRBS7 through the transistor lane at the trained codes, once at 25 °C and
+once at -40 °C. For each run the target prints the errors and bits, the CTLE eye, the sampler margins, the energy per
+bit, the model's agreement, the headroom and the codes and phase. signoff's verdict on every row is left in
+`build/lane/signoff_sim.log`, because `signoff sim` there also judges the rows set for another corner or for wire 2 at
+tt and wire 1. `make lane CORNER=ss` runs another corner. The target fails only when the lane did not run. The run at
+25 °C took 669 CPU s at tt in CI 5ef23fc, on two cores of the 8-core host.
 
 To run the tests, as CI does:
 
