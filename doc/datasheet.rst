@@ -7,9 +7,10 @@ pre-layout design on the ASAP7 predictive FinFET PDK and runs from one 0.7 V sup
 105 °C. The analog path is clocked at half rate from a 6 GHz quadrature clock.
 
 The equaliser is a two-stage CTLE whose source degeneration capacitance comes from a Miller active capacitor: a fixed
-capacitor Cs around an inverting sub-amplifier of gain -G, so that Ceff = Cs(1 + G). The sub-amplifier's load is a
-triode shunt between its outputs, whose gate a resistor ladder sets from the 5-bit CTLE code decoded into 31
-thermometer lines, so code 0 leaves the shunt on (least boost) and code 31 turns it off (most boost).
+capacitor Cs around an inverting sub-amplifier of gain -G, so that Ceff = Cs(1 + G). The sub-amplifier's load is 31
+switched segments between its outputs, one for each line of the 5-bit CTLE code decoded into 31 thermometer lines.
+Each segment is fully on or fully off, so code 0 closes every segment (least boost) and code 31 opens them all (most
+boost).
 The lane adapts this code itself. A spectral-balance detector compares the high-band and low-band power of the CTLE
 output with that of the limiter output, and the logic steps the CTLE code from the high-band decision and the
 limiter's swing code from the low-band decision. A bang-bang CDR steers a quadrature phase interpolator that clocks

@@ -14,6 +14,30 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - 7837be0
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at tt and ff, of bench ``lane`` at tt through the short assembly (``make lane-short``'s run), ``make lane`` at tt on the working tree of that commit with the target of this change, and bench ``miller_cap_op`` at the crossings ss at -40 C, ff at 105 C and 0.665 V, and ss and ff with passives at 0.8 and 1.2 (32 codes solved at each, gates within 0.17 mV of their rails): the switched-segment CTLE with one code driver.
+     - README, results, pending
+   * - 27c9086
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at ss, of bench ``blocks`` at tt, ss and ff at wire 1 (the eye against code plot drawn from these), and of bench ``lane`` at ss with wire 2: the switched-segment CTLE with one code driver and bench ``ctle`` without gmin stepping.
+     - README, results, pending, design failures, design review, blocks
+   * - 47b7321
+     - 2026-12-24
+     - ``signoff sim`` of bench ``lane`` at ss at wire 1, at 105 and -40 C, and of bench ``miller_cap_op`` at tt, ss and ff, on the sources of that commit.
+     - README, results, pending, design failures
+   * - 1e6a03b
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at ss on the sources of that commit, and its deck at ss and -40 C run again beside the shunt cell's (78.2 against 43.8 CPU s).
+     - design failures
+   * - eb4131e
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at tt, ss and ff on the sources of that commit, the inverters inside each ``miller_cap``, and its deck at ss and -40 C run again beside the shunt cell's of commit 4d64389 (103.6 against 44.9 CPU s).
+     - design failures
+   * - 4d64389
+     - 2026-12-24
+     - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 1 hour 27 minutes 24 s, scaled to 127 minutes. Its bench ``blocks`` AC sweeps give the triode shunt's boost against code that the sixth design review read, and its sources carry the shunt cell that the switched segments were compared with.
+     - design review, design failures
    * - 5ef23fc
      - 2026-12-23
      - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 1 hour 39 minutes 4 s and 190.4 CPU minutes, spec 79 of 91, faults 4 of 4, 431 pytest cases, lane deck at tt 372.3 CPU s, scaled to 132 minutes. ``make crossed`` on a second clone beside it on six cores. The eye, training, bathtub and eye-against-code plots and the datasheet's tables drawn from its folders.
