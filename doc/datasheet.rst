@@ -450,56 +450,54 @@ What is not met
 ---------------
 
 The items below stand in the pending list of the sign-off configuration. signoff still runs and prints each of them.
-The figures are those of the two-core CI run of commit 5ef23fc unless an item says otherwise.
+The figures are those of ``signoff sim`` runs of benches ``ctle``, ``blocks`` and ``lane`` on commits 27c9086 and
+47b7321, the switched-segment CTLE, unless an item says otherwise.
 
 ================================ =====================================================================================
 item                             figure and reason
 ================================ =====================================================================================
-subamp_pole                      The output pole of the CTLE's Miller sub-amplifiers at code 31 is 4.23 GHz at ss and
-                                 105 °C (4.21 GHz with wire 2), against at least 15 GHz. The boost at 6 GHz that the
+subamp_pole                      The output pole of the CTLE's Miller sub-amplifiers at code 31 is 4.29 GHz at ss and
+                                 105 °C (4.27 GHz with wire 2), against at least 15 GHz. The boost at 6 GHz that the
                                  sub-amplifier's gain-bandwidth product buys meets every boost row, and the same boost
                                  with a 15 GHz pole would take about 1.8 times that product, some 26 mA against the
                                  energy row. Three attempts measured the pole, and the row carries their out-of-reach
                                  records.
-best_code_range                  The best-eye code of the 14 dB cable is 31, the top of the range, at tt, ss and ff,
-                                 so adaptation is judged against an end stop. Code 31 gives 11.67 dB at tt and 8.53 dB
-                                 at ff, under the about 12 dB that the cable's best eye asks. The row carries the
-                                 out-of-reach records of five attempts, the last with the analysis that every
-                                 remaining lever breaks a met row, and the fifth design stands.
-swing_code_low                   Adaptation leaves the limiter swing code at 0 at tt, ss and ff, with wire 1 and 2,
-                                 against at least 1. A swing range centred on the CTLE's low band made one swing code
-                                 worth about six CTLE codes at ss and broke adaptation there, so the range was taken
-                                 back.
-boost_steps_stretch              The stretch rows ``boost_step_min`` and ``boost_step_max`` give 0.034 dB at ff and
-                                 1.09 dB at ss against 0.2 to 0.6 dB. signoff prints a missed stretch row only as a
-                                 note, so it is listed here.
+best_code_range                  The best-eye code of the 14 dB cable is 31 at tt and ff and 30 at ss, against 3 to
+                                 28. Code 31 gives about 11.7 dB at tt and 8.5 dB at ff, under the about 12 dB that
+                                 the cable's best eye asks. The row carries the out-of-reach records of five attempts,
+                                 the last with the analysis that every remaining lever breaks a met row. The switched
+                                 segments changed the steps, not the top of the range.
+swing_code_low                   Adaptation leaves the limiter swing code at 0 at tt, ss and ff, against at least 1. A
+                                 swing range centred on the CTLE's low band made one swing code worth about six CTLE
+                                 codes at ss and broke adaptation there, so the range was taken back.
+detector_direction               At ss, with wire 1 and 2, the best eye sits at code 30 and code 31 is judged above it
+                                 for the first time. There the transistor detector, like the model, asks for more
+                                 boost, which counts 2 misses against 0. The high-pass balance lies at or above code
+                                 31, one code over the best eye, and adaptation still lands within 0 codes of the best
+                                 eye.
+boost_steps_stretch              The stretch rows ``boost_step_min`` and ``boost_step_max`` give 0.206 to 0.518 dB at
+                                 tt and 0.214 to 0.427 dB at ss, inside 0.2 to 0.6 dB, and 0.112 to 0.520 dB at ff. At
+                                 ff the closed segments swamp the sub-amplifier's transconductance at the low codes.
+                                 signoff prints a missed stretch row only as a note, so it is listed here.
 headroom                         The least Vds - Vdsat of the CTLE's and limiter's tail and input devices with PRBS7
-                                 through the 14 dB cable is -220.0 mV at ss and 105 °C and -181.3 mV at -40 °C,
-                                 against at least 50 mV. The first Miller sub-amplifier's PMOS at code 31 and the
-                                 first CTLE stage's inputs run in triode on data, and every CTLE tail has under 30 mV.
-ls_boost_drop_adapted_cold       At ss and -40 °C adaptation reaches CTLE code 28 and swing code 1, where the
-                                 large-signal boost through the cable is 1.57 dB under the linear one (1.48 dB against
-                                 3.05 dB), against at most 1 dB. The partly-on shunt compresses the isolated bit at
-                                 mid codes.
-short_balance                    The short assembly's detector balance lies at CTLE code 30 at ff, against 6 to 25 (18
-                                 at tt and 14 at ss). With the CTLE at large signal in the model the balance moved
-                                 from codes 15, 16 and 15, and the assembly's length, chosen on the earlier model,
-                                 leaves no margin at ff.
-short_adapt_from_code0           On the short assembly at tt, adaptation from code 0 lands at CTLE code 15, 3 codes
-                                 from the balance at code 18, against at most 2 (1 at ss and ff).
-short_adapt_from_code31          On the short assembly at ss, adaptation from code 31 lands at CTLE code 27, 13 codes
-                                 from the balance at code 14 and one from the best eye, against at most 2 (1 at tt and
-                                 0 at ff). The high band there is nearly flat in code around the balance.
+                                 through the 14 dB cable is -216.6 mV at ss and 105 °C and -181.3 mV at -40 °C,
+                                 against at least 50 mV. The first Miller sub-amplifier at code 31 and the first CTLE
+                                 stage's inputs run in triode on data, and every CTLE tail has under 30 mV.
+short_adapt_from_code0           On the short assembly at ss, adaptation from code 0 lands at CTLE code 15, 9 codes
+                                 from the balance at code 6, against at most 2 (1 at tt and ff). The landing keeps
+                                 99.6 % of the best eye.
+short_adapt_from_code31          On the short assembly at ss, adaptation from code 31 lands at CTLE code 11, 5 codes
+                                 from the balance at code 6, against at most 2 (1 at tt and 0 at ff).
 short_swing_code_low             At tt and ff adaptation on the short assembly leaves the swing code at 0, against at
                                  least 1 (1 at ss). There the CTLE's low band at the landing lies under the smallest
                                  swing, as it does for the 14 dB cable.
 crossed_opening_1e12             Outside CI, at ss with resistors and capacitors scaled by 0.8, the estimated opening
                                  at 1e-12 is 0.227 UI on the model against 0.25 UI (``make crossed`` on the sources of
-                                 commit 5ef23fc).
+                                 commit 5ef23fc, with the triode shunt).
 crossed_adaptation               Outside CI, adaptation ends 10 codes from the best-eye code 31 at ff with passives
                                  scaled by 1.2, although both detectors point towards the best eye at the codes
-                                 judged, and 2 codes from it at ss and -40 °C, where one transistor detector decision
-                                 of 4 points away (``make crossed`` on the sources of commit 5ef23fc).
+                                 judged, and 2 codes from it at ss and -40 °C (``make crossed`` on the sources of
+                                 commit 5ef23fc, with the triode shunt).
 detector_offset_grid             The detector's offset draws are read on a 0.35 mV grid, but at a 10 ps largest step
                                  one reading in eight sits one step from the value at 5 and 3 ps.
 ci_time_scaled                   The two-core CI run of commit 5ef23fc took 1 hour 39 minutes 4 s and 190.4 CPU

@@ -21,6 +21,59 @@ swing that adaptation reaches at ss, the lane at ss and -40 C, which now trains 
 the short assembly's balance, landings and swing, and the new rows of the high-band agreement and the short assembly's
 large-signal drop.
 
+Switched-segment CTLE
+---------------------
+
+Since that run the CTLE takes its load code from 31 switched segments (blocks page), and the rest of this page still
+gives the figures of the triode shunt. The rows that moved were run again one bench at a time with ``signoff sim``
+(runs page), and ``signoff/pending`` holds the open rows of those runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - triode shunt, CI 5ef23fc
+     - switched segments
+     - run
+   * - boost_code31, boost_code0 at ss (wire 2)
+     - 12.17 (12.13) and 3.72 (3.81) dB
+     - 12.204 (12.16) and 3.764 (3.851) dB
+     - bench ``ctle``, 27c9086
+   * - boost_step_min to boost_step_max at tt, ss, ff
+     - 0.200 to 0.472, 0.121 to 1.09, 0.034 to 0.344 dB
+     - 0.206 to 0.518, 0.214 to 0.427, 0.112 to 0.520 dB
+     - bench ``ctle``, 27c9086 and 7837be0
+   * - best_code_range at tt, ss, ff
+     - 31, 31, 31
+     - 31, 30, 31
+     - bench ``blocks``, 27c9086
+   * - ls_boost_drop_adapted_cold
+     - 1.57 dB at code 28
+     - -0.41 dB at code 24
+     - bench ``lane`` at ss, 47b7321
+   * - detector_direction at ss (wire 2)
+     - 0 (0)
+     - 2 (2), code 31 judged above the best eye at 30
+     - bench ``blocks`` and ``lane`` at ss, 27c9086
+   * - short_balance at tt, ss, ff
+     - 18, 14, 30
+     - 12, 6, 25
+     - bench ``blocks``, 27c9086
+   * - short_adapt_from_code0 and _code31 at tt, ss, ff
+     - 3 and 1, 1 and 13, 1 and 0
+     - 1 and 1, 9 and 5, 1 and 0
+     - bench ``blocks``, 27c9086
+   * - headroom, headroom_cold
+     - -220.0 and -181.3 mV
+     - -216.6 and -181.3 mV
+     - bench ``lane`` at ss, 47b7321
+   * - energy at tt
+     - 1.060 pJ/bit
+     - 1.059 pJ/bit
+     - ``make lane``, 7837be0
+
+The open rows below are those of the run of commit 5ef23fc.
+
 Open rows
 ---------
 

@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - c258e8d
+     - 2026-12-24
+     - ``make ctle-large-signal`` on the working tree that this commit took in, with the CTLE of commit 1e6a03b: 2,262 CPU s and 20.3 minutes, the large-signal drop at every code through the 14 dB cable and the short assembly at ss at 105 and -40 C.
+     - README, results
    * - 7837be0
      - 2026-12-24
      - ``signoff sim`` of bench ``ctle`` at tt and ff, of bench ``lane`` at tt through the short assembly (``make lane-short``'s run), ``make lane`` at tt on the working tree of that commit with the target of this change, and bench ``miller_cap_op`` at the crossings ss at -40 C, ff at 105 C and 0.665 V, and ss and ff with passives at 0.8 and 1.2 (32 codes solved at each, gates within 0.17 mV of their rails): the switched-segment CTLE with one code driver.

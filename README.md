@@ -44,12 +44,11 @@ Verilog around the link model, and its codes reach the transistor lane as static
 ## Results
 
 Every figure below comes from the run named in its last column. CI 5ef23fc is `.ci/run` on a clean clone of commit
-5ef23fc, limited to two cores with an empty HOME, on 2026-12-24 (1 hour 39 minutes 4 s, 190.4 CPU minutes). The
-source says whether a figure is a schematic simulation, the link model, the RTL or the routed layout. A status of
-pending means that the row stands in `signoff/pending` with its reason. Against the two-core run of commit 2fdf562,
-the link model now takes the CTLE's large-signal response from a stepped-code transient through each cable that it
-trains on, so the figures that moved are the model's openings and its eye against the transistors', the short
-assembly's rows and the lane at ss and -40 C, which trains to CTLE code 28.
+5ef23fc, limited to two cores with an empty HOME, on 2026-12-24 (1 hour 39 minutes 4 s, 190.4 CPU minutes), with the
+CTLE's triode shunt. The CTLE now takes its load code from 31 switched segments, and sim X is a `signoff sim` run of
+the bench that makes the row on the sources of commit X, with that CTLE (`doc/runs.rst`). Rows that name only CI
+5ef23fc were not run again on the segments. The source column says what made each figure. A status of pending means that the row stands in
+`signoff/pending` with its reason.
 
 | row | worst figure, and where | source | limit | status | run |
 |---|---|---|---|---|---|
@@ -57,29 +56,29 @@ assembly's rows and the lane at ss and -40 C, which trains to CTLE code 28.
 | channel_pulse | 0.019 % at tt | bench model | at most 5 % | met | CI 5ef23fc |
 | channel17_loss | 17.24 dB at tt | bench model | 17.0 to 17.5 dB | stretch, met | CI 5ef23fc |
 | return_loss | 13.64 dB at ss | schematic | at least 10 dB | met | CI 5ef23fc |
-| boost_code0 | 3.72 dB at ss, -40 C | schematic | at most 4 dB | met | CI 5ef23fc |
-| boost_code31 | 12.17 dB at ss, 105 C | schematic | at least 12 dB | met | CI 5ef23fc |
-| boost_step_min, boost_step_max | 0.034 dB at ff, 1.09 dB at ss | schematic | 0.2 to 0.6 dB | stretch, missed, pending | CI 5ef23fc |
+| boost_code0 | 3.764 dB at ss, -40 C (3.851 dB with wire 2) | schematic | at most 4 dB | met | sim 27c9086 |
+| boost_code31 | 12.204 dB at ss, 105 C (12.16 dB with wire 2) | schematic | at least 12 dB | met | sim 27c9086 |
+| boost_step_min, boost_step_max | 0.206 to 0.518 dB at tt, 0.214 to 0.427 dB at ss, 0.112 to 0.520 dB at ff | schematic | 0.2 to 0.6 dB | stretch, missed at ff, pending | sim 27c9086, 7837be0 |
 | sampler_resolve | 41.2 ps at ss, 105 C | schematic | at most 60 ps | met | CI 5ef23fc |
 | sampler_wrong, sampler_draws | 0 wrong in 30 draws at ss | schematic | 0, at least 30 | met | CI 5ef23fc |
 | pi_step | 2.81 degrees at ss | schematic | 2.52 to 3.08 degrees | met | CI 5ef23fc |
 | pi_monotonic | 0 reversals at ss | schematic | 0 | met | CI 5ef23fc |
 | pi_inl | 4.92 degrees at ss, 105 C | schematic | at most 15 degrees | met | CI 5ef23fc |
-| adapt_from_code0, adapt_from_code31 | 0 codes at tt, ss, ff | model and RTL | at most 2 codes | met against the end stop | CI 5ef23fc |
-| adapt_words | 6,506 words at tt, ss, ff | model and RTL | at most 20,000 | met | CI 5ef23fc |
-| opening_1e12 | 0.473 UI at ff | model and RTL | at least 0.25 UI | met | CI 5ef23fc |
-| errors_17db | 0 in 999,744 bits at tt, ss, ff | model and RTL | 0 | stretch, met | CI 5ef23fc |
-| prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0, at least 254 bits | met | CI 5ef23fc |
-| prbs, prbs_bits | 0 errors in 264 bits at tt, ss, ff | schematic | 0, at least 254 bits | met | CI 5ef23fc |
-| ctle_eye_height | 98.0 mV at ff | schematic | at least 50 mV | met | CI 5ef23fc |
-| ctle_eye_width | 0.746 UI at ff | schematic | at least 0.5 UI | met | CI 5ef23fc |
-| energy | 1.060 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met | CI 5ef23fc |
-| model_eye_height | 11.5 % at ss | model against schematic | at most 20 % | met | CI 5ef23fc |
-| model_eye_width | 6.5 % at ff | model against schematic | at most 20 % | met | CI 5ef23fc |
-| prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss, -40 C | schematic | 0, at least 254 bits | met | CI 5ef23fc |
-| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 108.7 mV, 0.763 UI at ss, -40 C | schematic | 50 mV, 0.5 UI | met | CI 5ef23fc |
-| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits, wire 2 | schematic | 0, at least 254 bits | met | CI 5ef23fc |
-| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 98.1 mV, 0.747 UI at ff, wire 2 | schematic | 50 mV, 0.5 UI | met | CI 5ef23fc |
+| adapt_from_code0, adapt_from_code31 | 0 codes at tt, ss, ff | model and RTL | at most 2 codes | met, at the end stop at tt and ff | sim 27c9086 |
+| adapt_words | 8,132 words at ss | model and RTL | at most 20,000 | met | sim 27c9086 |
+| opening_1e12 | 0.474 UI at ff | model and RTL | at least 0.25 UI | met | sim 27c9086 |
+| errors_17db | 0 in 999,744 bits at tt, ss, ff | model and RTL | 0 | stretch, met | sim 27c9086 |
+| prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0, at least 254 bits | met | sim 7837be0 |
+| prbs, prbs_bits | 0 errors in 264 bits at tt, ss (ff in CI 5ef23fc) | schematic | 0, at least 254 bits | met | sim 7837be0, 47b7321 |
+| ctle_eye_height | 115.8 mV at tt, 124.6 mV at ss (98.0 mV at ff in CI 5ef23fc) | schematic | at least 50 mV | met | sim 7837be0, 47b7321 |
+| ctle_eye_width | 0.810 UI at tt, 0.822 UI at ss (0.746 UI at ff in CI 5ef23fc) | schematic | at least 0.5 UI | met | sim 7837be0, 47b7321 |
+| energy | 1.059 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met | sim 7837be0 |
+| model_eye_height | 10.8 % at ss, 8.1 % at tt | model against schematic | at most 20 % | met | sim 7837be0, 47b7321 |
+| model_eye_width | 5.1 % at tt, 4.9 % at ss (6.5 % at ff in CI 5ef23fc) | model against schematic | at most 20 % | met | sim 7837be0, 47b7321 |
+| prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss, -40 C | schematic | 0, at least 254 bits | met | sim 47b7321 |
+| ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 148.3 mV, 0.801 UI at ss, -40 C | schematic | 50 mV, 0.5 UI | met | sim 47b7321 |
+| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at ss, wire 2 (tt and ff in CI 5ef23fc) | schematic | 0, at least 254 bits | met | sim 27c9086 |
+| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 124.6 mV, 0.823 UI at ss, wire 2 (98.1 mV, 0.747 UI at ff in CI 5ef23fc) | schematic | 50 mV, 0.5 UI | met | sim 27c9086 |
 | logic_failures, logic_cases | 0 failures in 25 cases | RTL | 0, at least 8 | met | CI 5ef23fc |
 | logic_reset_unknowns | 0 unknown bits after reset | RTL | 0 | met | CI 5ef23fc |
 | logic_false_locks, logic_beyond_reach_flagged | 0 ready, 2 flagged | RTL | 0, at least 1 | met | CI 5ef23fc |
@@ -89,32 +88,34 @@ assembly's rows and the lane at ss and -40 C, which trains to CTLE code 28.
 | flow_derate | 5 %, early and late | routed layout | at least 5 % | met | CI 5ef23fc |
 | flow_word_clock, flow_half_word_clock | 1,332 ps, 666 ps | routed layout | 1,333.4, 666.7 ps | met | CI 5ef23fc |
 
-The adaptation rows are met only against the end stop, because the best eye of the 14 dB cable lies at code 31, the
-top of the CTLE's range, at tt, ss and ff. The short assembly is the cable on which the detector balances inside the
-range, and its project rows show how well the two loops land there (model and RTL, CI 5ef23fc):
+The adaptation rows are met at tt and ff against the end stop, because the best eye of the 14 dB cable lies at code
+31, the top of the CTLE's range, there, and at code 30 at ss. The short assembly is the cable on which the detector
+balances inside the range, and its project rows show how well the two loops land there (model and RTL, sim 27c9086,
+the switched segments):
 
 | row | figure at tt, ss, ff | limit | status |
 |---|---|---|---|
-| short_balance | CTLE code 18, 14, 30 | 6 to 25 | missed at ff, pending |
-| short_adapt_from_code0, short_adapt_from_code31 | 3 and 1, 1 and 13, 1 and 0 codes from the balance | at most 2 | missed at tt and ss, pending |
-| short_adapt_words | 8,132, 5,964, 6,506 words | at most 20,000 | met |
-| short_eye_share | 98.2 %, 98.0 %, 98.0 % of the best eye | at least 95 % | met |
+| short_balance | CTLE code 12, 6, 25 | 6 to 25 | met, at the window's ends at ss and ff |
+| short_adapt_from_code0, short_adapt_from_code31 | 1 and 1, 9 and 5, 1 and 0 codes from the balance | at most 2 | missed at ss, pending |
+| short_adapt_words | 11,384, 5,964, 8,132 words | at most 20,000 | met |
+| short_eye_share | 99.7 %, 99.6 %, 99.5 % of the best eye | at least 95 % | met |
 | short_swing_code_low, short_swing_code_high | 0 and 0, 1 and 1, 0 and 0 | 1 to 6 | low missed at tt and ff, pending |
-| ctle_hp_agreement, short_ctle_hp_agreement | 0.00 and 0.38, 0.00 and 0.33, 0.01 and 0.02 codes | at most 0.5 | met |
-| short_ls_boost_drop_adapted, _cold | -0.61 dB at code 15, -0.85 dB at code 5, at ss | at most 1 dB | met |
+| ctle_hp_agreement, short_ctle_hp_agreement | 0.00 and 0.03, 0.02 and 0.09, 0.02 and 0.03 codes | at most 0.5 | met |
+| short_ls_boost_drop_adapted, _cold | -0.26 dB at code 15, -0.92 dB at code 5, at ss (sim 47b7321) | at most 1 dB | met |
 
-The agreement rows give the model's CTLE high-band power less the transistor CTLE's at the landing, in codes of the
-model's change a code. With the CTLE at large signal in the model the short assembly's balance moved to codes 18, 14
-and 30, past the window at ff, for which its length, chosen on the earlier model, leaves no margin. At ss its high
-band is nearly flat in code near the balance, and adaptation from code 31 stops at code 27, by the best eye. The
-project's own rows stand in `doc/results.rst` with the same run. Of them these stay open in `signoff/pending` besides
-the short assembly's: the sub-amplifier pole (4.23 GHz against 15 GHz, out of reach), `best_code_range` (31
-everywhere, out of reach with the records of five attempts), `swing_code_low` (0 everywhere), `headroom` (-220.0 mV
-at ss and 105 C, -181.3 mV at -40 C) and `ls_boost_drop_adapted_cold` (1.57 dB at ss and -40 C at code 28).
-`make crossed` on the new model (run 5ef23fc, outside CI) missed `crossed_adaptation` (10 codes from the best eye
-with slow passives, 2 codes at ss and -40 C) and `crossed_opening_1e12` (0.227 UI with fast passives), both
-pending. A PRBS7 run of 264 bits shows that the transistor lane works at its corner. It proves no low error rate, and
-the statistical opening is a model figure.
+With the switched segments the short assembly's balance lies at codes 12, 6 and 25, inside the window but at its ends
+at ss and ff. At ss adaptation lands at codes 15 and 11, 9 and 5 codes above the balance, and keeps 99.6 % of the
+best eye. The project's own rows stand in `doc/results.rst`. Of them these stay open in `signoff/pending` besides the
+short assembly's: the sub-amplifier pole (4.29 GHz against 15 GHz, out of reach), `best_code_range` (31 at tt and ff,
+30 at ss, out of reach with the records of five attempts), `swing_code_low` (0 everywhere), `headroom` (-216.6 mV at
+ss and 105 C, -181.3 mV at -40 C) and `detector_direction` at ss with wire 1 and 2, where the best eye at code 30
+puts code 31 above it and the detector, like the model, asks for more boost there. `ls_boost_drop_adapted_cold` is
+met now, -0.41 dB at code 24 at ss and -40 C (sim 47b7321, 1.57 dB with the triode shunt). `make ctle-large-signal`
+(the working tree of commit c258e8d, outside CI) gives a worst large-signal drop at ss of 0.71 dB at 105 C and 0.82
+dB at -40 C through the 14 dB cable, both at code 31, and through the short assembly 1.19 dB at 105 C and 3.02 dB at
+-40 C at code 31, over 1 dB from code 25 up at -40 C. `make crossed` (run 5ef23fc, with the triode shunt) missed
+`crossed_adaptation` and `crossed_opening_1e12`, both pending. A PRBS7 run of 264 bits shows that the transistor lane
+works at its corner. It proves no low error rate, and the statistical opening is a model figure.
 
 ## Using it
 
@@ -130,13 +131,11 @@ make lane
 ```
 
 This makes the project venv (numpy, scipy, numba, matplotlib, pytest, cocotb), runs bench `lane` at tt and wire 1
-through `signoff sim` into `build/lane/`, and draws the eye at 25 °C into `doc/plots/lane_eye_tt.png`. The bench fits
-the model, trains the logic on it and runs PRBS7 through the transistor lane at the trained codes, once at 25 °C and
-once at -40 °C. For each run the target prints the errors and bits, the CTLE eye, the sampler margins, the energy per
-bit, the model's agreement, the headroom and the codes and phase. signoff's verdict on every row is left in
-`build/lane/signoff_sim.log`, because `signoff sim` there also judges the rows set for another corner or for wire 2 at
-tt and wire 1. `make lane CORNER=ss` runs another corner. The target fails only when the lane did not run. The run at
-25 °C took 669 CPU s at tt in CI 5ef23fc, on two cores of the 8-core host.
+through `signoff sim` into `build/lane/`, at 25 °C and at -40 °C, and draws the eye at 25 °C into
+`doc/plots/lane_eye_tt.png`. The bench fits the model, trains the logic on it and runs PRBS7 through the transistor
+lane at the trained codes. For each run the target prints the errors and bits, the CTLE eye, the sampler margins, the
+energy, the model's agreement, the headroom and the codes. signoff's verdicts stay in `build/lane/signoff_sim.log`.
+`make lane CORNER=ss` runs another corner. The run at 25 °C took 473 CPU s on commit 7837be0.
 
 To run the tests, as CI does:
 
@@ -146,10 +145,8 @@ make check
 
 This lints and synthesises the RTL, runs the pytest cases, runs `signoff run signoff/beicap_rx.toml` with every
 bench at every corner and the planted faults, with twice as many runs as cores, and prints `signoff/pending`. It
-took 1 hour 39 minutes 4 s and 190.4 CPU minutes on two cores in CI 5ef23fc. `.ci/run` installs the tools and calls
-it. The stepped CTLE runs through the cables (one a cable that a bench run trains on, more where a landing was not yet
-measured) cost about 25 CPU minutes at the speed of the run of 2fdf562 and are not paid for (`doc/run_time.rst`).
-Scaled to the slower host seen, the run takes 132 minutes, so `ci_time_scaled` stays listed.
+took 1 hour 39 minutes 4 s and 190.4 CPU minutes on two cores in CI 5ef23fc, 132 minutes scaled to the slower host
+seen, so `ci_time_scaled` stays listed (`doc/run_time.rst`). `.ci/run` installs the tools and calls it.
 
 To run the transistor lane through the short assembly at tt, at the codes and phase that the logic found there:
 
@@ -157,13 +154,13 @@ To run the transistor lane through the short assembly at tt, at the codes and ph
 make lane-short
 ```
 
-On commit 2fdf562 it gave 0 errors in 264 bits at CTLE code 15, swing 1 and phase 94 (schematic), in 351 CPU s.
+On commit 7837be0 it gave 0 errors in 264 bits at CTLE code 15, swing 0 and phase 95 (schematic), a CTLE eye of
+168.5 mV against the model's 174.0 mV, in 504 CPU s.
 
 ## Documents
 
 - `doc/datasheet.rst`: function, ports, registers, operation and every row at each corner.
-- `doc/results.rst`: the project's rows, margins at wire 1 and 2, the lane at every corner, headroom, detector
-  direction, supply current, the model and logic at each corner, and the 17 dB cable on transistors.
+- `doc/results.rst`: the project's rows, margins, the lane at every corner, headroom and the model at each corner.
 - `doc/blocks.rst`: the cells, the CTLE that stands, how the codes reach the cells, the detector, and the
   deviations from the plan.
 - `doc/logic.rst`: the lane logic, its registers, bring-up and loops.
@@ -174,8 +171,8 @@ On commit 2fdf562 it gave 0 errors in 264 bits at CTLE code 15, swing 1 and phas
 - `doc/crossed_corners.rst`: the short benches where the specification's ranges cross.
 - `doc/runs.rst`: every run that the documents cite.
 - `doc/design_review.rst`, `doc/design_failures.rst`, `doc/attempts/`, `doc/planned_blocks.rst` and
-  `doc/detector_decision.txt`: the review table, the failed attempts with their causes, the out-of-reach records of
-  each attempt, the rules set before the later blocks, and one detector decision a corner.
+  `doc/detector_decision.txt`: the review, the failed attempts, the out-of-reach records, the later blocks' rules
+  and one detector decision a corner.
 
 ## Repository
 
