@@ -6,6 +6,43 @@ the layout fault stops after synthesis, the flow's settings cut its own time by 
 most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
 while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
 
+The switched-segment CTLE
+-------------------------
+
+The CTLE's 31 segments and their code driver add 93 devices to the CTLE, and bench ``miller_cap_op`` is a new run at
+every corner. Both were priced on this host from ``signoff sim`` runs, against the triode shunt's runs on the same
+host under a like load (runs page):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - triode shunt, CPU s
+     - switched segments, CPU s
+   * - bench ``ctle`` at ss, five runs (wire 1 and 2, 105 and -40 C)
+     - 289 (commit 4d64389)
+     - 315 (commit 27c9086, without gmin stepping); with it the deck at ss and -40 C alone took 78.2 against 43.8
+   * - bench ``lane`` at tt and 25 C, whole bench
+     - 439.1 (commit 4d64389)
+     - 473.3 (commit 7837be0)
+   * - of which the 14 dB cable's stepped CTLE run
+     - 45.1
+     - 79.7
+   * - of which the block runs
+     - 123.5
+     - 159.4
+   * - of which the lane deck
+     - 273.9
+     - 267.5
+   * - bench ``miller_cap_op``, a corner
+     - none
+     - about 1
+
+The CTLE's transients cost more at the high codes, where every segment is open and the sub-amplifiers swing most, so
+the stepped runs, which every bench ``blocks`` and ``lane`` run makes, grow by about three quarters, while the lane
+deck at the trained code does not move. At these rates the whole of CI grows by about 8 %, some 15 CPU minutes, which
+nothing in this change pays for, so ``ci_time_scaled`` stays listed.
+
 The run that stands
 -------------------
 
