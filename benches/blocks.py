@@ -193,8 +193,9 @@ def stepped_code_lines(vdd, codes, switches):
 
 STEP_AROUND = 2              # codes either side of the landing
 STEP_LEAD_BITS = 24          # the ISI of the idle start, or of a code step, has died down
-# The shunt gate falls furthest through its ladder after code 0: from code 0 to 14 at tt it was still 10 mV from
-# its end 3 ns after the step (a hand run of this deck), against the 15 mV of two codes, so that step waits longer.
+# The triode shunt's gate fell furthest through its ladder after code 0, still 10 mV from its end 3 ns after the
+# step from code 0 to 14 at tt (a hand run of this deck), so that step waits longer. The segments' gates settle in
+# under 220 ps, and the wait is kept so that the stepped windows stay those of the runs on record.
 STEP_FAR_BITS = 48
 AGAIN_STEPPINGS = 2          # further steppings after the first, each with its trainings again
 PRBS7_BITS = 127

@@ -62,14 +62,14 @@ swing on quarter codes, the logic's own swing step. ``tests/test_linkmodel_detec
 CTLE at large signal
 --------------------
 
-At mid codes the CTLE's triode shunt runs near its threshold and the sub-amplifiers' swing modulates it, so the
-small-signal response overstates the high band there. The model therefore multiplies the AC response at each code by a
+The sub-amplifiers swing far at the high codes, and the triode shunt that the switched segments replaced ran near its
+threshold at mid codes, so the small-signal response overstates the high band there. The model therefore multiplies the AC response at each code by a
 large-signal ratio that is measured through the cable the model trains on. Bench ``blocks`` first trains the logic on
 the AC model alone, from code 0 on the 14 dB cable and on the short assembly. It then runs one transient a cable of
 the transistor CTLE and limiter with PRBS7, stepping the CTLE's lines through that landing and the codes two either side
 of it, with codes 0 and 31 (on the 14 dB cable, which lands at code 31, that is codes 0, 29 and 31). Each code is held
-for 24 bits before its whole pattern period, and for 48 bits after code 0, whose shunt gate moves furthest through its
-ladder. The response at each code is the Fourier series of the CTLE output over one period divided by the pad's, at the
+for 24 bits before its whole pattern period, and for 48 bits after code 0, a wait set for the shunt's gate ladder
+and kept for the segments. The response at each code is the Fourier series of the CTLE output over one period divided by the pad's, at the
 pattern's lines (94.5 MHz apart) up to 8 GHz. It is written to ``ctle_large_signal_14.txt`` and
 ``ctle_large_signal_short.txt`` in the run folder and read back. A table with a code outside 0 to 31, a listed code
 without rows, no code 0 or 31, a grid that does not rise or a non-finite value is refused with its file and line.
