@@ -464,9 +464,9 @@ subamp_pole                      The output pole of the CTLE's Miller sub-amplif
                                  records.
 best_code_range                  The best-eye code of the 14 dB cable is 31 at tt and ff and 30 at ss, against 3 to
                                  28. Code 31 gives about 11.7 dB at tt and 8.5 dB at ff, under the about 12 dB that
-                                 the cable's best eye asks. The row carries the out-of-reach records of five attempts,
-                                 the last with the analysis that every remaining lever breaks a met row. The switched
-                                 segments changed the steps, not the top of the range.
+                                 the cable's best eye asks. The row carries the out-of-reach records of six attempts,
+                                 the fifth with the analysis that every remaining lever breaks a met row. The sixth,
+                                 the switched segments, changed the steps, not the top of the range.
 swing_code_low                   Adaptation leaves the limiter swing code at 0 at tt, ss and ff, against at least 1. A
                                  swing range centred on the CTLE's low band made one swing code worth about six CTLE
                                  codes at ss and broke adaptation there, so the range was taken back.

@@ -26,7 +26,10 @@ was not kept, and the row names these records in its out_of_reach list.
      - Triode shunt and ladder, with ideal bias
    * - `best_code_range_5 <best_code_range_5.rst>`__
      - ``best_code_range``
-     - The load-coded cell that stands, with the analysis of the remaining levers
+     - The load-coded cell with a triode shunt, with the analysis of the remaining levers
+   * - `best_code_range_6 <best_code_range_6.rst>`__
+     - ``best_code_range``
+     - The switched-segment load that stands
    * - `subamp_pole_1 <subamp_pole_1.rst>`__
      - ``subamp_pole``, ``subamp_pole_wire2x``
      - Binary load array of the first lane

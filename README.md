@@ -107,7 +107,7 @@ With the switched segments the short assembly's balance lies at codes 12, 6 and 
 at ss and ff. At ss adaptation lands at codes 15 and 11, 9 and 5 codes above the balance, and keeps 99.6 % of the
 best eye. The project's own rows stand in `doc/results.rst`. Of them these stay open in `signoff/pending` besides the
 short assembly's: the sub-amplifier pole (4.29 GHz against 15 GHz, out of reach), `best_code_range` (31 at tt and ff,
-30 at ss, out of reach with the records of five attempts), `swing_code_low` (0 everywhere), `headroom` (-216.6 mV at
+30 at ss, out of reach with the records of six attempts), `swing_code_low` (0 everywhere), `headroom` (-216.6 mV at
 ss and 105 C, -181.3 mV at -40 C) and `detector_direction` at ss with wire 1 and 2, where the best eye at code 30
 puts code 31 above it and the detector, like the model, asks for more boost there. `ls_boost_drop_adapted_cold` is
 met now, -0.41 dB at code 24 at ss and -40 C (sim 47b7321, 1.57 dB with the triode shunt). `make ctle-large-signal`
