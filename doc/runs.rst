@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - f589903
+     - 2026-12-24
+     - ``signoff sim`` of bench ``lane`` at ff with wire 1 and with wire 2 on the sources of that commit: 0 errors in 264 bits, CTLE eye 97.9 and 98.1 mV, the model within 6.6 % in width.
+     - README
    * - c258e8d
      - 2026-12-24
      - ``make ctle-large-signal`` on the working tree that this commit took in, with the CTLE of commit 1e6a03b: 2,262 CPU s and 20.3 minutes, the large-signal drop at every code through the 14 dB cable and the short assembly at ss at 105 and -40 C.

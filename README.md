@@ -69,16 +69,16 @@ the bench that makes the row on the sources of commit X, with that CTLE (`doc/ru
 | opening_1e12 | 0.474 UI at ff | model and RTL | at least 0.25 UI | met | sim 27c9086 |
 | errors_17db | 0 in 999,744 bits at tt, ss, ff | model and RTL | 0 | stretch, met | sim 27c9086 |
 | prbs_typical, prbs_bits_typical | 0 errors in 264 bits at tt | schematic | 0, at least 254 bits | met | sim 7837be0 |
-| prbs, prbs_bits | 0 errors in 264 bits at tt, ss (ff in CI 5ef23fc) | schematic | 0, at least 254 bits | met | sim 7837be0, 47b7321 |
-| ctle_eye_height | 115.8 mV at tt, 124.6 mV at ss (98.0 mV at ff in CI 5ef23fc) | schematic | at least 50 mV | met | sim 7837be0, 47b7321 |
-| ctle_eye_width | 0.810 UI at tt, 0.822 UI at ss (0.746 UI at ff in CI 5ef23fc) | schematic | at least 0.5 UI | met | sim 7837be0, 47b7321 |
+| prbs, prbs_bits | 0 errors in 264 bits at tt, ss, ff | schematic | 0, at least 254 bits | met | sim 7837be0, 47b7321, f589903 |
+| ctle_eye_height | 97.9 mV at ff | schematic | at least 50 mV | met | sim f589903 |
+| ctle_eye_width | 0.745 UI at ff | schematic | at least 0.5 UI | met | sim f589903 |
 | energy | 1.059 pJ/bit at tt | schematic | at most 1.8 pJ/bit | met | sim 7837be0 |
-| model_eye_height | 10.8 % at ss, 8.1 % at tt | model against schematic | at most 20 % | met | sim 7837be0, 47b7321 |
-| model_eye_width | 5.1 % at tt, 4.9 % at ss (6.5 % at ff in CI 5ef23fc) | model against schematic | at most 20 % | met | sim 7837be0, 47b7321 |
+| model_eye_height | 11.2 % at ss, wire 2 | model against schematic | at most 20 % | met | sim 27c9086 |
+| model_eye_width | 6.6 % at ff | model against schematic | at most 20 % | met | sim f589903 |
 | prbs_ss_cold, prbs_bits_ss_cold | 0 errors in 264 bits at ss, -40 C | schematic | 0, at least 254 bits | met | sim 47b7321 |
 | ctle_eye_height_ss_cold, ctle_eye_width_ss_cold | 148.3 mV, 0.801 UI at ss, -40 C | schematic | 50 mV, 0.5 UI | met | sim 47b7321 |
-| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at ss, wire 2 (tt and ff in CI 5ef23fc) | schematic | 0, at least 254 bits | met | sim 27c9086 |
-| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 124.6 mV, 0.823 UI at ss, wire 2 (98.1 mV, 0.747 UI at ff in CI 5ef23fc) | schematic | 50 mV, 0.5 UI | met | sim 27c9086 |
+| prbs_wire2x, prbs_bits_wire2x | 0 errors in 264 bits at ss and ff, wire 2 (tt in CI 5ef23fc) | schematic | 0, at least 254 bits | met | sim 27c9086, f589903 |
+| ctle_eye_height_wire2x, ctle_eye_width_wire2x | 98.1 mV, 0.746 UI at ff, wire 2 | schematic | 50 mV, 0.5 UI | met | sim f589903 |
 | logic_failures, logic_cases | 0 failures in 25 cases | RTL | 0, at least 8 | met | CI 5ef23fc |
 | logic_reset_unknowns | 0 unknown bits after reset | RTL | 0 | met | CI 5ef23fc |
 | logic_false_locks, logic_beyond_reach_flagged | 0 ready, 2 flagged | RTL | 0, at least 1 | met | CI 5ef23fc |
