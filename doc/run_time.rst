@@ -41,7 +41,10 @@ host under a like load (runs page):
 The CTLE's transients cost more at the high codes, where every segment is open and the sub-amplifiers swing most, so
 the stepped runs, which every bench ``blocks`` and ``lane`` run makes, grow by about three quarters, while the lane
 deck at the trained code does not move. At these rates the whole of CI grows by about 8 %, some 15 CPU minutes, which
-nothing in this change pays for, so ``ci_time_scaled`` stays listed.
+nothing in this change pays for. ``.ci/run`` on a clean clone of commit 3144c5e, limited to two cores with an empty
+HOME, ended ``SIGNOFF OPEN`` after 1 hour 8 minutes 3 s and 130.3 CPU minutes (spec 81 of 93 in 3,449 s, faults 4 of 4
+in 580 s), with its lane deck at tt at 280.5 CPU s, so it scales to 120 minutes and 230 CPU minutes on the slowest host
+seen, and ``ci_time_scaled`` stays listed.
 
 The run that stands
 -------------------

@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - 3144c5e
+     - 2026-12-24
+     - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 1 hour 8 minutes 3 s and 130.3 CPU minutes, spec 81 of 93, faults 4 of 4, 480 pytest cases, lane deck at tt 280.5 CPU s, scaled to 120 minutes. Every figure that the documents cite from the ``signoff sim`` runs of the switched-segment CTLE came out the same. Bench ``blocks`` with passives at 0.8 at ss and at 1.2 at ff beside it on four other cores.
+     - run time, pending
    * - f589903
      - 2026-12-24
      - ``signoff sim`` of bench ``lane`` at ff with wire 1 and with wire 2 on the sources of that commit: 0 errors in 264 bits, CTLE eye 97.9 and 98.1 mV, the model within 6.6 % in width.
