@@ -7,10 +7,11 @@ import time
 import numpy as np
 
 import headroom
-from spice import (BIAS_OUTPUTS, CODES, COMPOSITES, CONTROL_SOURCE_OHM, IREF, IREF_SOURCE_OHM, PERIOD, PI_CODES,
-                   PRINT_STEP, ROOT, STEP, TX_EDGE, TX_EMF, TX_START, UI, Setup, bias_instance, clock_i_rising,
-                   clock_lines, clock_load_lines, code_bits, ctle_therm_lines, iref_lines, log, pi_controls, report,
-                   run_ngspice, side_by_side, supply_lines, swing_lines, transmitter_lines)
+from spice import (BIAS_OUTPUTS, CODES, COMPOSITES, CONTROL_SOURCE_OHM, IREF, IREF_SOURCE_OHM, LIMITER, LOAD_BIASES,
+                   LOAD_COMPOSITES, PERIOD, PI_CODES, PRINT_STEP, ROOT, STEP, TX_EDGE, TX_EMF, TX_START, UI, Setup,
+                   bias_instance, clock_i_rising, clock_lines, clock_load_lines, code_bits, ctle_load_lines,
+                   ctle_therm_lines, iref_lines, log, pi_controls, report, run_ngspice, side_by_side, supply_lines,
+                   swing_lines, transmitter_lines)
 from linkmodel import channel, code_table
 from linkmodel.code_table import LINE_NAMES
 from measure import MeasureError, bits, margin, waves
@@ -68,10 +69,6 @@ def ctle_instance(tag, pad_p, pad_n, out_p, out_n, bias_tag=""):
             f"cw_{out_p} {out_p} vss {{1f*wire}}", f"cw_{out_n} {out_n} vss {{1f*wire}}"]
 
 
-LIMITER = ("xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff "
-           "vdd vss la")
-
-
 # cable, pads and CTLE at every code; the limiter's small-signal response
 
 def ac_responses(setup, swing_code):
@@ -99,13 +96,13 @@ def ac_responses(setup, swing_code):
     cpu = run_ngspice(setup, "blocks_cable_ac", lines + control)
 
     # The CTLE's response over its own input does not depend on what drives the pad, so the code
-    # sweep runs without the cables.
-    lines = setup.prologue("blocks: AC of CTLE and limiter", ["ctle", "la"])
-    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la"])
+    # sweep runs without the cables. The CTLE carries its load in the lane.
+    lines = setup.prologue("blocks: AC of CTLE and limiter", ["ctle"] + LOAD_COMPOSITES)
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil"] + LOAD_BIASES)
     lines += ["vtxp txp_s 0 dc 0 ac 0.5", "vtxn txn_s 0 dc 0 ac 0.5 180", "rtxp txp_s txp 50", "rtxn txn_s txn 50",
               "cacp txp padp 100n", "cacn txn padn 100n"]
-    lines += ctle_instance("", "padp", "padn", "ctlep", "ctlen") + [LIMITER]
-    lines += ctle_therm_lines(setup.vdd, 0) + swing_lines(setup.vdd, swing_code)
+    lines += ctle_instance("", "padp", "padn", "ctlep", "ctlen") + ctle_load_lines(setup.vdd, swing_code)
+    lines += ctle_therm_lines(setup.vdd, 0)
     control = [".control", "set wr_singlescale", "option numdgt=8", "ac dec 10 1e7 80e9",
                "wrdata limiter_ac.txt real((v(lap)-v(lan))/(v(ctlep)-v(ctlen))) "
                "imag((v(lap)-v(lan))/(v(ctlep)-v(ctlen)))"]
@@ -226,32 +223,25 @@ def stepped_windows(flight, codes):
     return switches, windows
 
 
-def stepped_transient(setup, cable, codes, swing_code, flight, headroom_saved=False, tag="", limiter=True):
-    # Without the limiter the CTLE drives one limiter stage, as in the AC runs of the other cables, which costs
-    # about a third less CPU time. The limiter is kept where the direction check or the headroom reads it.
+def stepped_transient(setup, cable, codes, swing_code, flight, headroom_saved=False, tag=""):
+    # the CTLE with its load in the lane, whose limiter output the direction check reads
     run = f"blocks_stepped_{cable}{tag}"
-    log(f"CTLE {'and limiter ' if limiter else ''}through {CABLE_NAMES[cable]} at codes "
-        f"{', '.join(map(str, codes))}, swing {swing_code}")
+    log(f"CTLE and its load through {CABLE_NAMES[cable]} at codes {', '.join(map(str, codes))}, swing {swing_code}")
     switches, windows = stepped_windows(flight, codes)
     stop = windows[-1][1] + UI
     pattern = bits.prbs7(int((stop - TX_START) / UI) + 16)
-    lines = setup.prologue(f"blocks: CTLE through {CABLE_NAMES[cable]}, code stepped", ["ctle", "la"])
-    biased = ["ibias_ctle", "ibias_mil", "ibias_la" if limiter else "ibias_la1"]
-    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(biased)
+    lines = setup.prologue(f"blocks: CTLE through {CABLE_NAMES[cable]}, code stepped", ["ctle"] + LOAD_COMPOSITES)
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil"] + LOAD_BIASES)
     lines += transmitter_lines(pattern, cable=CABLE_TAGS[cable]) + ctle_instance("", "padp", "padn", "ctlep", "ctlen")
-    if limiter:
-        lines += [LIMITER] + swing_lines(setup.vdd, swing_code)
-    else:
-        lines += ["xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage"]
+    lines += ctle_load_lines(setup.vdd, swing_code)
     lines += stepped_code_lines(setup.vdd, codes, switches)
-    vectors = ["pad", "ctle"] + (["limiter"] if limiter else [])
-    lines += [".save v(padp) v(padn) v(ctlep) v(ctlen)" + (" v(lap) v(lan)" if limiter else "")]
+    vectors = ["pad", "ctle", "limiter"]
+    lines += [".save v(padp) v(padn) v(ctlep) v(ctlen) v(lap) v(lan)"]
     control = [".control", "set wr_singlescale", "option numdgt=8", f"tran {PRINT_STEP} {stop:.5e} 0 {STEP}"]
     if headroom_saved:
         lines += headroom.save_lines(stepped_devices(setup, lines))
         control += ["remzerovec", "set wr_vecnames", f"wrdata {STEPPED_HEADROOM} all", "unset wr_vecnames"]
-    control += ["let pad = v(padp)-v(padn)", "let ctle = v(ctlep)-v(ctlen)"]
-    control += ["let limiter = v(lap)-v(lan)"] if limiter else []
+    control += ["let pad = v(padp)-v(padn)", "let ctle = v(ctlep)-v(ctlen)", "let limiter = v(lap)-v(lan)"]
     control += [f"linearize {' '.join(vectors)}", f"wrdata stepped_{cable}{tag}.txt {' '.join(vectors)}",
                 "echo lane-done", ".endc"]
     cpu = run_ngspice(setup, run, lines + control)
@@ -259,7 +249,7 @@ def stepped_transient(setup, cable, codes, swing_code, flight, headroom_saved=Fa
     t, pad = table["pad"]
     return {"run": run, "cable": cable, "codes": list(codes), "windows": windows, "swing_code": swing_code,
             "flight": flight, "t": t, "pad": pad, "ctle": table["ctle"][1],
-            "limiter": table["limiter"][1] if limiter else None, "cpu": cpu}, cpu
+            "limiter": table["limiter"][1], "cpu": cpu}, cpu
 
 
 def code_run(stepped, code):
@@ -1008,7 +998,7 @@ def stepped_runs(setup, stepped, landings, flights, headroom_cable, tag):
         if codes:
             cables.append(cable)
             calls.append((stepped_transient, setup, cable, codes, outcome["swing_code"], flights[cable],
-                          cable == headroom_cable, tag, cable in ("14", headroom_cable)))
+                          cable == headroom_cable, tag))
     cpu = 0.0
     for cable, (result, spent) in zip(cables, side_by_side(calls)):
         result["landing"] = landings[cable]["ctle_code"]

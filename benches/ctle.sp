@@ -1,5 +1,7 @@
 * ctle bench: boost at every code, Ceff, output poles and large-signal boost through the cable
 .include circuits/ctle.sp
+.include circuits/la.sp
+.include circuits/detector.sp
 .include circuits/ctle_code_table.sp
 .include channel/coax.sp
 
@@ -16,20 +18,10 @@ xbias iref ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 ibias_la1 ibias_la2 ibi
 + ibias_cmp_lp vdd vss bias
 
 * outputs that no block here sinks go into a diode like a block's own
-nload_la2 ibias_la2 ibias_la2 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_la3 ibias_la3 ibias_la3 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_la4 ibias_la4 ibias_la4 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_laoff ibias_laoff ibias_laoff vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
 nload_clki ibias_clki ibias_clki vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
 nload_clkq ibias_clkq ibias_clkq vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
 nload_pid ibias_pid ibias_pid vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
 nload_pie ibias_pie ibias_pie vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_rect_hp1 ibias_rect_hp1 ibias_rect_hp1 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_rect_lp1 ibias_rect_lp1 ibias_rect_lp1 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_rect_hp2 ibias_rect_hp2 ibias_rect_hp2 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_rect_lp2 ibias_rect_lp2 ibias_rect_lp2 vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_cmp_hp ibias_cmp_hp ibias_cmp_hp vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
-nload_cmp_lp ibias_cmp_lp ibias_cmp_lp vss vss nmos_slvt l=20n nfin=2 nf=1 asej=1.836e-15 adej=1.836e-15 psej=1.76e-7 pdej=1.76e-7
 
 * transmitter, 800 mVppd EMF into 50 ohm a side, 20 ps edges, starts at 0 V differential
 * The pattern is 16 zeros, an isolated one, 24 zeros, a 7-bit run and 6 zeros, one bit every 83.33 ps from 100 ps.
@@ -49,18 +41,40 @@ cacp txp chp 100n
 cacn txn chn 100n
 xcable chp chn padp padn coax14
 
-* termination, CTLE, first limiter stage as the load
+* termination, CTLE, and its load in the lane: the whole limiter and the detector with their wires
 xterm padp padn vdd vss rx_term
 xctle padp padn ctlep ctlen
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
 + therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
 + therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 + ibias_ctle1 ibias_ctle2 ibias_mil1 ibias_mil2 vddctle vss ctle
-xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage
+xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff vdd vss la
+xdet ctlep ctlen lap lan swap az dclk hp lp ibias_rect_hp1 ibias_rect_lp1 ibias_rect_hp2 ibias_rect_lp2 ibias_cmp_hp ibias_cmp_lp vdd vss detector
 cw_padp padp vss {1f*wire}
 cw_padn padn vss {1f*wire}
 cw_ctlep ctlep vss {1f*wire}
 cw_ctlen ctlen vss {1f*wire}
+cw_lap lap vss {1f*wire}
+cw_lan lan vss {1f*wire}
+cw_swap swap vss {1f*wire}
+cw_az az vss {1f*wire}
+cw_dclk dclk vss {1f*wire}
+cw_hp hp vss {1f*wire}
+cw_lp lp vss {1f*wire}
+
+* swing code 0, and the detector held in auto-zero with swap low and no clock, as in the lane deck
+vk_swing2 k_swing2_s 0 dc 0
+rk_swing2 k_swing2_s swing2 100
+vk_swing1 k_swing1_s 0 dc 0
+rk_swing1 k_swing1_s swing1 100
+vk_swing0 k_swing0_s 0 dc 0
+rk_swing0 k_swing0_s swing0 100
+vk_swap k_swap_s 0 dc 0
+rk_swap k_swap_s swap 100
+vk_az k_az_s 0 dc {vdd}
+rk_az k_az_s az 100
+vk_dclk k_dclk_s 0 dc 0
+rk_dclk k_dclk_s dclk 100
 
 * code lines through 1 kohm, set from the code table
 vk30 k30 0 dc 0
@@ -147,9 +161,9 @@ chold2gpp xctle.xmiller2.gpp 0 1e-21
 chold2gpn xctle.xmiller2.gpn 0 1e-21
 
 * Sparse, because KLU lost the operating point at ss and -40 C once the bias cell was in
-* No gmin stepping: with the code driver's inverters it failed at most codes before source stepping found
-* the point, and going to source stepping at once takes a third of the time for the same point.
-.option sparse gminsteps=0
+* Gmin stepping stays on. With the limiter and the detector as the load, source stepping alone found no
+* operating point at ss and -40 C, while gmin stepping finds it at every code.
+.option sparse
 
 .control
 * check the code table before any figure

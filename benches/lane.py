@@ -10,9 +10,10 @@ import numpy as np
 
 import blocks
 import headroom
-from spice import (CLOCK_START, IREF, KLU_OPTION, PERIOD, PI_CODES, ROOT, SPARSE_OPTION, TX_EMF, TX_START, UI, Setup,
-                   bias_instance, ctle_therm_lines, iref_lines, log, pi_lines, report, run_ngspice, side_by_side,
-                   supply_lines, swing_lines, transmitter_lines, transmitter_sources)
+from spice import (CLOCK_START, IREF, KLU_OPTION, LOAD_BIASES, LOAD_COMPOSITES, PERIOD, PI_CODES, ROOT, SPARSE_OPTION,
+                   TX_EMF, TX_START, UI, Setup, bias_instance, ctle_load_lines, ctle_therm_lines, iref_lines, log,
+                   pi_lines, report, run_ngspice, side_by_side, supply_lines, swing_lines, transmitter_lines,
+                   transmitter_sources)
 from measure import MeasureError, bits, energy, eye, margin, waves
 
 DECK = ROOT / "benches" / "lane.sp"
@@ -441,6 +442,7 @@ def transistor_lane(setup, cable, params, trained, instant, stepped):
 BOOST_PATTERN = [0] * 16 + [1] + [0] * 24 + [1] * 7 + [0] * 6
 BOOST_LAUNCHES = (("ls", TX_EMF), ("lin", TX_EMF / 16))
 BOOST_LEVELS = ("base1", "peak", "base2", "level")
+BOOST_SWING_CODE = 0
 
 # These lines must stay as they stand in benches/ctle.sp, so that both benches give the same figure at code 31.
 BOOST_MEASURE = [
@@ -471,17 +473,17 @@ def shifted_measure(shift):
 
 def boost_lines(setup, code, launch, cable="14", shift=0.0):
     lines = setup.prologue(f"lane: large-signal boost at CTLE code {code}, {launch} V launch, through "
-                           f"{blocks.CABLE_NAMES[cable]}", ["ctle"])
+                           f"{blocks.CABLE_NAMES[cable]}", ["ctle"] + LOAD_COMPOSITES)
 
     # Use the Sparse solver from the start, as bench ctle does, because KLU lost this circuit's operating point at
     # ss and -40 C once the bias cell was in.
     lines = [SPARSE_OPTION if line == KLU_OPTION else line for line in lines]
 
-    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil", "ibias_la1"])
+    lines += supply_lines(setup.vdd) + iref_lines() + bias_instance(["ibias_ctle", "ibias_mil"] + LOAD_BIASES)
     lines += transmitter_lines(BOOST_PATTERN, cable=blocks.CABLE_TAGS[cable], emf=launch)
     lines += blocks.ctle_instance("", "padp", "padn", "ctlep", "ctlen")
-    lines += ["cw_padp padp vss {1f*wire}", "cw_padn padn vss {1f*wire}",
-              "xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage"]
+    lines += ["cw_padp padp vss {1f*wire}", "cw_padn padn vss {1f*wire}"]
+    lines += ctle_load_lines(setup.vdd, BOOST_SWING_CODE)
     lines += ctle_therm_lines(setup.vdd, code)
     measure = BOOST_MEASURE if shift == 0 else shifted_measure(shift)
     lines += [".control"] + measure + [f'echo "boost_{name} = $&{name}"' for name in BOOST_LEVELS]

@@ -153,6 +153,25 @@ def swing_lines(vdd, code):
     return control_sources(vdd, "k", [f"swing{b}" for b in range(2, -1, -1)], code_bits(code, 3))
 
 
+# the CTLE's load in rx_lane
+
+LIMITER = ("xla ctlep ctlen lap lan swing2 swing1 swing0 ibias_la1 ibias_la2 ibias_la3 ibias_la4 ibias_laoff "
+           "vdd vss la")
+DETECTOR = ("xdet ctlep ctlen lap lan swap az dclk hp lp ibias_rect_hp1 ibias_rect_lp1 ibias_rect_hp2 "
+            "ibias_rect_lp2 ibias_cmp_hp ibias_cmp_lp vdd vss detector")
+# bias outputs that the load sinks, for bias_instance
+LOAD_BIASES = ["ibias_la", "ibias_rect", "ibias_cmp"]
+LOAD_COMPOSITES = ["la", "detector"]
+LOAD_WIRES = ("lap", "lan", "swap", "az", "dclk", "hp", "lp")
+
+
+def ctle_load_lines(vdd, swing_code):
+    # The whole limiter and the detector with their wires, as in rx_lane. The detector waits in auto-zero with its
+    # inputs straight and no clock, as in the lane deck; swap high gives the same CTLE response.
+    lines = [LIMITER, DETECTOR] + [f"cw_{net} {net} vss {{1f*wire}}" for net in LOAD_WIRES]
+    return lines + swing_lines(vdd, swing_code) + control_sources(vdd, "k", ["swap", "az", "dclk"], [0, 1, 0])
+
+
 def pi_lines(vdd, code_data):
     lines = []
     for tag, code in (("d", code_data), ("e", (code_data + 32) % PI_CODES)):

@@ -22,7 +22,7 @@ running its independent block decks side by side, while ``make check`` runs twic
      - worst differential return loss from 10 MHz to 6 GHz
    * - ctle
      - deck
-     - boost at every code, smallest and largest step, DC gain, Ceff at code 31, output poles of the Miller sub-amplifiers and of each stage at code 31, large-signal boost through the cable and its drop below the linear one
+     - with the CTLE loaded as in the lane by the whole limiter and the detector with their wires: boost at every code, smallest and largest step, DC gain, Ceff at code 31, output poles of the Miller sub-amplifiers and of each stage at code 31, large-signal boost through the cable and its drop below the linear one
    * - dividers
      - deck
      - misaligned divider releases over one 6 GHz cycle of reset release
@@ -130,8 +130,8 @@ which the bench compares with the transistors', runs through the whole cable and
 
 Beside the lane deck, bench ``lane`` reads the CTLE's large-signal boost at the CTLE code that the logic reached, in
 the way bench ``ctle`` reads it at codes 0 and 31. The bench writes two decks with bench ``ctle``'s pattern (an isolated
-bit and a 7-bit run), the 14 dB cable, the termination, the CTLE with its bias cell and a first limiter stage as the
-load, one at a launch of 0.4 V and one at 0.025 V a side, and measures each with bench ``ctle``'s windows and peak
+bit and a 7-bit run), the 14 dB cable, the termination, the CTLE with its bias cell and its load in the lane (the
+whole limiter at swing code 0 and the detector in auto-zero), one at a launch of 0.4 V and one at 0.025 V a side, and measures each with bench ``ctle``'s windows and peak
 timing. Each launch is its own ngspice run, because ngspice 45's lossless line misbehaves on a second transient in
 one session (``ngspice_tline_history`` in ``signoff/pending``). The bench prints the large-signal boost
 (``ls_boost_adapted_db``), the linear one (``lin_boost_adapted_db``), the linear less the large-signal

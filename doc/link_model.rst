@@ -18,7 +18,7 @@ corner from that run's own block simulations and reads no figure from an earlier
      - AC runs of ``channel/coax.sp`` with ``rx_term``
    * - ctle
      - CTLE response at each of the 32 codes, times its large-signal ratio through each cable
-     - AC run at every code, and one stepped transient a cable through the landing of a first training
+     - AC run at every code, and one stepped transient a cable through the landing of a first training, each with the CTLE loaded as in the lane by the whole limiter and the detector
    * - limiter
      - small-signal gain and pole, swing at each of the 8 swing codes, delay
      - AC run, stepped swing run, delay run
@@ -66,7 +66,7 @@ The sub-amplifiers swing far at the high codes, and the triode shunt that the sw
 threshold at mid codes, so the small-signal response overstates the high band there. The model therefore multiplies the AC response at each code by a
 large-signal ratio that is measured through the cable the model trains on. Bench ``blocks`` first trains the logic on
 the AC model alone, from code 0 on the 14 dB cable and on the short assembly. It then runs one transient a cable of
-the transistor CTLE and limiter with PRBS7, stepping the CTLE's lines through that landing and the codes two either side
+the transistor CTLE, loaded by the whole limiter and the detector as in the lane, with PRBS7, stepping the CTLE's lines through that landing and the codes two either side
 of it, with codes 0 and 31 (on the 14 dB cable, which lands at code 31, that is codes 0, 29 and 31). Each code is held
 for 24 bits before its whole pattern period, and for 48 bits after code 0, a wait set for the shunt's gate ladder
 and kept for the segments. The response at each code is the Fourier series of the CTLE output over one period divided by the pad's, at the

@@ -22,7 +22,7 @@ SOURCES = {
     "channel": "cable model",
     # pad, ESD load and first CTLE stage in ngspice
     "rx_input": "schematic",
-    # both CTLE stages loaded by the limiter in ngspice
+    # both CTLE stages loaded by the limiter and the detector in ngspice
     "ctle": "schematic",
     # dividers and reset retimer in ngspice
     "dividers": "schematic",

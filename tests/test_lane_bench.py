@@ -478,14 +478,28 @@ def test_stepped_run_switches_the_lines_through_its_codes(monkeypatch):
 
 
 def test_stepped_run_through_the_short_assembly(monkeypatch):
-    print("the short assembly's deck drives one limiter stage and saves no headroom")
-    lines = captured_deck(monkeypatch, blocks.stepped_transient, "short", [0, 13, 15, 17, 31], 1, 2e-9, False, "",
-                          False)
+    print("the short assembly's deck loads the CTLE as the lane does and saves no headroom")
+    lines = captured_deck(monkeypatch, blocks.stepped_transient, "short", [0, 13, 15, 17, 31], 1, 2e-9, False, "")
     assert any(line.endswith(" coax_short") for line in lines)
     assert not any("wrdata " + blocks.STEPPED_HEADROOM in line for line in lines)
-    assert "xload ctlep ctlen loadp loadn ibias_la1 vdd vss la_stage" in lines
-    assert blocks.LIMITER not in lines
-    assert "wrdata stepped_short.txt pad ctle" in lines
+    assert spice.LIMITER in lines and spice.DETECTOR in lines
+    assert not any(line.startswith("xload ") for line in lines)
+    assert "wrdata stepped_short.txt pad ctle limiter" in lines
+
+
+def test_ctle_runs_carry_the_load_of_the_lane(monkeypatch):
+    print("the CTLE code sweep and the stepped run load the CTLE with the limiter and detector of rx_lane")
+    lane_text = (ROOT / "circuits" / "rx_lane.sp").read_text()
+    instances = {line.split()[0]: line.split() for line in lane_text.splitlines() if line.startswith(("xla ", "xdet "))}
+    assert spice.LIMITER.split()[:5] == instances["xla"][:5] and spice.DETECTOR.split()[:5] == instances["xdet"][:5]
+    for net in spice.LOAD_WIRES:
+        assert f"cw_{net} {net} vss {{1f*wire}}" in lane_text, net
+    sweep = captured_deck(monkeypatch, blocks.ac_responses, 4, skip=1)
+    stepped = captured_deck(monkeypatch, blocks.stepped_transient, "14", [0, 29, 31], 4, 5e-9)
+    for lines in (sweep, stepped):
+        assert spice.LIMITER in lines and spice.DETECTOR in lines
+        assert "vk_az k_az_s 0 dc 0.7000" in lines and "vk_swap k_swap_s 0 dc 0.0000" in lines
+        assert not any(line.startswith(("nload_ibias_rect", "nload_ibias_cmp", "nload_ibias_la")) for line in lines)
 
 
 # the large-signal boost at the trained CTLE code
@@ -541,9 +555,16 @@ def test_boost_deck_holds_the_circuit_of_bench_ctle():
 
     ctle_netlist = statements(CTLE_DECK.split(".control")[0])
     netlist = netlist_of(boost_deck(17, 0.4))
-    for name in ("xcable", "xterm", "xload", "cw_padp", "cw_padn", "cw_ctlep", "cw_ctlen"):
+    wires = [f"cw_{net}" for net in spice.LOAD_WIRES]
+    for name in ["xcable", "xterm", "xla", "xdet", "cw_padp", "cw_padn", "cw_ctlep", "cw_ctlen"] + wires:
         assert [line for line in netlist if line.split()[0] == name] == \
                [line for line in ctle_netlist if line.split()[0] == name], name
+
+    # the same control lines, at swing code 0 with the detector in auto-zero
+    controls = {line.split()[0]: line.split()[-1] for line in netlist if line.startswith("vk_") and "therm" not in line}
+    assert controls == {"vk_swing2": "0.0000", "vk_swing1": "0.0000", "vk_swing0": "0.0000", "vk_swap": "0.0000",
+                        "vk_az": "0.7000", "vk_dclk": "0.0000"}
+    assert {line.split()[0] for line in ctle_netlist if line.startswith("vk_") and "therm" not in line} == set(controls)
 
     # the same bias outputs end in a diode
     assert {line.split()[1] for line in netlist if line.startswith("nload_")} == \
