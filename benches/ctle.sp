@@ -380,59 +380,54 @@ echo "stage2_pole_ghz = $pole_stage2"
 echo "subamp_pole_ghz = $&subamp"
 echo "stage_pole_ghz = $&stage"
 
-* large-signal boost at codes 0 and 31
+* large-signal boost at code 31, the code that its row judges
 * The figure is the isolated bit's peak over the level of the run's last bit, each from the zero level
 * before it. A launch of 1/16 gives the linear figure. The cable's 4.6 ns puts the isolated bit at the
 * output near 6.05 ns and the run near 8.1 ns.
 * ngspice 45's T line keeps the history count of the last transient when the next one sets it up, and
 * reads past its new delay table at the first time point, so every transient starts from a reset. The
 * reset drops earlier alters, so the code and the launch are set after it.
-foreach code 0 31
-  foreach amp 0.4 0.025
-    reset
-    let levels = therm_code$code * $supply
-    foreach line 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
-      let value = levels[30 - $line]
-      alter vk$line dc = $&value
-    end
-    alter vamp dc = $amp
-    tran 1p 9.4n 0 3p
-    let out = v(ctlep) - v(ctlen)
-    meas tran base1 avg out from=5.6n to=5.95n
-    meas tran peak max out from=5.95n to=6.6n
-
-    * time the peak just before its top, then step to the last bit of the run 2.5833 ns later
-    let threshold = peak - 0.002 * (peak - base1)
-    meas tran tpeak when out=$&threshold rise=1 td=5.95n
-    let at_end = tpeak + 2.5833n
-    let from_end = at_end - 10p
-    let to_end = at_end + 10p
-    meas tran base2 avg out from=7.5n to=8.0n
-    meas tran level avg out from=$&from_end to=$&to_end
-    let ratio = db((peak - base1) / (level - base2))
-    if $amp = 0.4
-      echo "ls_boost_code$code$suffix = $&ratio"
-      set ls_boost = "$&ratio"
-      if $code = 31
-        let swing1 = abs(v(xctle.xmiller1.dp) - v(xctle.xmiller1.dn))
-        let swing2 = abs(v(xctle.xmiller2.dp) - v(xctle.xmiller2.dn))
-        let peak1_mv = vecmax(swing1) * 1000
-        let peak2_mv = vecmax(swing2) * 1000
-        let peak_mv = max(peak1_mv, peak2_mv)
-        echo "subamp1_peak_mv = $&peak1_mv"
-        echo "subamp2_peak_mv = $&peak2_mv"
-        echo "subamp_peak_mv = $&peak_mv"
-      end
-    else
-      echo "lin_boost_code$code$suffix = $&ratio"
-      if $code = 31
-        * the large-signal run comes first, so its figure is set
-        let drop = ratio - $ls_boost
-        echo "ls_boost_drop_code31_db = $&drop"
-      end
-    end
-    destroy all
+set code = 31
+foreach amp 0.4 0.025
+  reset
+  let levels = therm_code$code * $supply
+  foreach line 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+    let value = levels[30 - $line]
+    alter vk$line dc = $&value
   end
+  alter vamp dc = $amp
+  tran 1p 9.4n 0 3p
+  let out = v(ctlep) - v(ctlen)
+  meas tran base1 avg out from=5.6n to=5.95n
+  meas tran peak max out from=5.95n to=6.6n
+
+  * time the peak just before its top, then step to the last bit of the run 2.5833 ns later
+  let threshold = peak - 0.002 * (peak - base1)
+  meas tran tpeak when out=$&threshold rise=1 td=5.95n
+  let at_end = tpeak + 2.5833n
+  let from_end = at_end - 10p
+  let to_end = at_end + 10p
+  meas tran base2 avg out from=7.5n to=8.0n
+  meas tran level avg out from=$&from_end to=$&to_end
+  let ratio = db((peak - base1) / (level - base2))
+  if $amp = 0.4
+    echo "ls_boost_code31$suffix = $&ratio"
+    set ls_boost = "$&ratio"
+    let swing1 = abs(v(xctle.xmiller1.dp) - v(xctle.xmiller1.dn))
+    let swing2 = abs(v(xctle.xmiller2.dp) - v(xctle.xmiller2.dn))
+    let peak1_mv = vecmax(swing1) * 1000
+    let peak2_mv = vecmax(swing2) * 1000
+    let peak_mv = max(peak1_mv, peak2_mv)
+    echo "subamp1_peak_mv = $&peak1_mv"
+    echo "subamp2_peak_mv = $&peak2_mv"
+    echo "subamp_peak_mv = $&peak_mv"
+  else
+    echo "lin_boost_code31$suffix = $&ratio"
+    * the large-signal run comes first, so its figure is set
+    let drop = ratio - $ls_boost
+    echo "ls_boost_drop_code31_db = $&drop"
+  end
+  destroy all
 end
 .endc
 .end

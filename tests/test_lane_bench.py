@@ -527,7 +527,7 @@ def pwl_points(netlist, name):
 
 
 def test_boost_deck_measures_as_bench_ctle():
-    section = CTLE_DECK.split("* large-signal boost at codes 0 and 31")[1]
+    section = CTLE_DECK.split("* large-signal boost at code 31")[1]
     ctle_lines = [line.strip() for line in section.splitlines() if line.strip() and not line.strip().startswith("*")]
     start = ctle_lines.index(lane.BOOST_MEASURE[0])
     assert ctle_lines[start:start + len(lane.BOOST_MEASURE)] == lane.BOOST_MEASURE
