@@ -2,11 +2,11 @@
 * detector low-pass filter
 .subckt band_filter_lp inp inn outp outn vdd vss
 
-* low-pass, 40 kohm and 6.5 fF: 3 dB near 0.46 GHz behind the swap, and a light load on the CTLE output
-Rlp inp lowp {40k*rscale}
-Rln inn lown {40k*rscale}
-Clp lowp vss {6.5f*cscale}
-Cln lown vss {6.5f*cscale}
+* low-pass, 20 kohm and 13 fF: 3 dB near 0.46 GHz behind the swap
+Rlp inp lowp {20k*rscale}
+Rln inn lown {20k*rscale}
+Clp lowp vss {13f*cscale}
+Cln lown vss {13f*cscale}
 
 * AC coupling, 20 fF against the rectifier's 1 Mohm bias resistors: 8 MHz
 * It is kept small so that a common-mode step at a swap dies in 20 ns.

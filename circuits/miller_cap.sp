@@ -19,9 +19,8 @@ Nsubnp dp gnp vss vss nmos_slvt l=20n nfin=4 nf=80 asej=2.938e-13 adej=2.938e-13
 Nsubpp dp gpp vdd vdd pmos_slvt l=20n nfin=4 nf=36 asej=1.322e-13 adej=1.322e-13 psej=1.022e-05 pdej=1.022e-05
 * common-mode sense, 1.8 kohm of load a side
 Rfixp dp cm {1800*rscale}
-* Miller capacitor, 23 fF: code 31 reaches 12 dB at ss and 105 C in the lane's load while code 0 stays under
-* 4 dB at -40 C, and the top steps at ss stay over 0.2 dB
-Cmilp srcp dp {23f*cscale}
+* Miller capacitor, 22 fF: code 31 reaches 12 dB at ss and 105 C while code 0 stays under 4 dB at -40 C
+Cmilp srcp dp {22f*cscale}
 Cw_gnp gnp vss {0.15f*wire}
 Cw_gpp gpp vss {0.15f*wire}
 Cw_dp dp vss {0.3f*wire}
@@ -34,7 +33,7 @@ Rbiaspn gpn cm {20k*rscale}
 Nsubnn dn gnn vss vss nmos_slvt l=20n nfin=4 nf=80 asej=2.938e-13 adej=2.938e-13 psej=2.272e-05 pdej=2.272e-05
 Nsubpn dn gpn vdd vdd pmos_slvt l=20n nfin=4 nf=36 asej=1.322e-13 adej=1.322e-13 psej=1.022e-05 pdej=1.022e-05
 Rfixn dn cm {1800*rscale}
-Cmiln srcn dn {23f*cscale}
+Cmiln srcn dn {22f*cscale}
 Cw_gnn gnn vss {0.15f*wire}
 Cw_gpn gpn vss {0.15f*wire}
 Cw_dn dn vss {0.3f*wire}
