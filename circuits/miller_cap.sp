@@ -7,10 +7,12 @@ Ndiode ibias ibias vss vss nmos_slvt l=20n nfin=4 nf=1 asej=3.672e-15 adej=3.672
 
 * sub-amplifier, p side
 * Each gate has its own coupling, with a 20 kohm bias so that the network adds little
-* code-independent boost. The 25 fF cap against the gate sets a corner near 0.3 GHz.
-Ccoupnp srcp gnp {25f*cscale}
+* code-independent boost. The 30 fF cap against the gate sets a corner near 0.27 GHz. Its size sets the
+* reach at code 31 in the lane's load, 12 dB at ss and 105 C. It lifts the gain without loading the outputs,
+* so the top steps at ss stay over 0.2 dB, where a larger Miller capacitor would shrink them.
+Ccoupnp srcp gnp {30f*cscale}
 Rbiasnp gnp ibias {20k*rscale}
-Ccouppp srcp gpp {25f*cscale}
+Ccouppp srcp gpp {30f*cscale}
 Rbiaspp gpp cm {20k*rscale}
 * NMOS, 320 fins: 80 times the diode, 1.6 mA at tt
 Nsubnp dp gnp vss vss nmos_slvt l=20n nfin=4 nf=80 asej=2.938e-13 adej=2.938e-13 psej=2.272e-05 pdej=2.272e-05
@@ -19,16 +21,16 @@ Nsubnp dp gnp vss vss nmos_slvt l=20n nfin=4 nf=80 asej=2.938e-13 adej=2.938e-13
 Nsubpp dp gpp vdd vdd pmos_slvt l=20n nfin=4 nf=36 asej=1.322e-13 adej=1.322e-13 psej=1.022e-05 pdej=1.022e-05
 * common-mode sense, 1.8 kohm of load a side
 Rfixp dp cm {1800*rscale}
-* Miller capacitor, 22 fF: code 31 reaches 12 dB at ss and 105 C while code 0 stays under 4 dB at -40 C
+* Miller capacitor, 22 fF: code 0 stays under 4 dB at ss and -40 C
 Cmilp srcp dp {22f*cscale}
 Cw_gnp gnp vss {0.15f*wire}
 Cw_gpp gpp vss {0.15f*wire}
 Cw_dp dp vss {0.3f*wire}
 
 * sub-amplifier, n side, sized as the p side
-Ccoupnn srcn gnn {25f*cscale}
+Ccoupnn srcn gnn {30f*cscale}
 Rbiasnn gnn ibias {20k*rscale}
-Ccouppn srcn gpn {25f*cscale}
+Ccouppn srcn gpn {30f*cscale}
 Rbiaspn gpn cm {20k*rscale}
 Nsubnn dn gnn vss vss nmos_slvt l=20n nfin=4 nf=80 asej=2.938e-13 adej=2.938e-13 psej=2.272e-05 pdej=2.272e-05
 Nsubpn dn gpn vdd vdd pmos_slvt l=20n nfin=4 nf=36 asej=1.322e-13 adej=1.322e-13 psej=1.022e-05 pdej=1.022e-05
