@@ -98,6 +98,36 @@ Cell's operating point by direct iteration
    deck a code, seeding each segment gate at that code's rail and the sub-amplifier near 0.3 V, and every code at
    tt, ss, ff and the crossings then converges directly.
 
+Boost at code 31 in the lane's load
+   Bench ``ctle`` loaded the CTLE with one limiter stage, and the model's AC sweep with the limiter alone, while in
+   the lane the CTLE output also drives the detector's pass gates and filters. In that load (commit c4dc909, which
+   loads bench ``ctle``, the model's CTLE runs and bench ``lane``'s boost decks as the lane does) code 31 gave 11.858 dB
+   at ss and 105 C and 11.784 dB with wire 2 (``signoff sim`` of bench ``ctle`` at ss). The detector took about
+   0.25 dB at 6 GHz and the whole limiter 0.1 dB more than one stage.
+
+   Commit 35ff0d4 raised the sub-amplifiers' gate couplings from 25 to 30 fF, which lifts their gain at code 31
+   without loading their outputs. It meets the boost rows (12.202 dB, 12.126 dB with wire 2, 3.48 dB at code 0 at
+   -40 C) and the steps at tt and ss, but the higher gain compresses at large signal: the drop at code 31 through the
+   cable rose from 0.754 to 1.134 dB at ss and -40 C, over the 1 dB of ``ls_boost_drop`` (``signoff sim`` of bench
+   ``ctle`` at ss on commits c4dc909 and 35ff0d4, and again on bc138a8), and the headroom at ss fell from -216.6 to
+   -231.7 mV (bench ``lane`` at ss on commits 47b7321 and 35ff0d4). Hand runs of the lane-loaded AC sweep had ruled
+   out a 24 fF Miller capacitor, which reached 12.19 dB but cut the last step at ss to 0.19 dB.
+
+   Commit ade7289 took the load off at its cause instead and added a little reach. The detector's pass gates dropped
+   to 1 fin, both band filters ran at twice the impedance with half the capacitance, and the Miller capacitors grew
+   from 22 to 23 fF, with the couplings at 25 fF. Bench ``ctle`` met every boost row at ss (12.126 dB at code 31,
+   12.05 dB with wire 2, 3.652 dB at code 0 at -40 C, drop 0.782 dB), but the detector's high band moved by about a
+   fifth at 4.7 GHz (hand run of the lane-loaded AC at code 15 at ss). Bench ``blocks`` put the short assembly's
+   balance at code 26 at ff, outside codes 6 to 25, and adaptation from code 31 on it 8 codes from the balance at tt.
+   Commit 64d2491 went back to the circuit of commit c4dc909, where bench ``blocks`` put that balance at code 27 at
+   ff and that landing 3 codes off at tt (``signoff sim`` of bench ``blocks`` at tt and ff on both commits): the
+   model's CTLE in the lane's load has less boost at every code, and the short assembly's balance climbs with it.
+
+   Commit d3e5360 keeps the 30 fF couplings, under which every row of bench ``blocks`` at tt, ss and ff holds and the
+   lane at ss carries PRBS7 with no error at 105 and -40 C. ``ls_boost_drop`` at ss and -40 C stays open at
+   1.134 dB, with the headroom rows it shares a cause with. A fix must keep the sub-amplifiers linear on data at
+   -40 C while adding about 0.2 dB at code 31 at 105 C.
+
 Large-signal bench read the code from a comparison
    In an ngspice ``.control`` block, ``>`` is output redirection, so a loop that set the code bits by comparison wrote
    a stray file and left the code alone, and codes 0 and 31 gave the same figures. The bits are set by arithmetic.

@@ -569,3 +569,8 @@ built yet says so, and the matching item stands in ``signoff/pending``.
        the shunt cell. The inverter takes the gates of segment 0 in both stages (420 fins and 1 fF of wire) to within
        10 % of the supply in 124 to 216 ps at tt and ss (hand runs of the inverter alone).
      - The flow's slack rows, with ``flow/constraints.sdc`` unchanged.
+   * - 68
+     - In the lane's load code 31 gives 11.86 dB at ss, where bench ``ctle`` loaded one limiter stage.
+     - Minor
+     - Benches load the CTLE as the lane does, and 30 fF gate couplings add the boost.
+     - Row ``boost_code31`` and its wire-2 row, and ``ls_boost_drop``.

@@ -6,6 +6,33 @@ the layout fault stops after synthesis, the flow's settings cut its own time by 
 most 3.5 ps with trtol 3, its cable's lossless line is 4 ns (48 UI) shorter so that it does not simulate the whole lane
 while the first bit is on its way (channel README), and the clock-path run holds each code 6 periods instead of 8.
 
+The CTLE in the lane's load
+---------------------------
+
+Bench ``ctle``, the CTLE's AC sweep and stepped runs of benches ``blocks`` and ``lane``, and bench ``lane``'s boost
+decks load the CTLE with the whole limiter and the detector, as the lane does. No run was added, but each of these
+runs carries more devices, and bench ``ctle`` needs gmin stepping again to find its operating points at ss and
+-40 C. Priced from hand runs of each bench's decks side by side on this host:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - before, CPU s
+     - lane's load, CPU s
+   * - bench ``ctle`` at ss and -40 C
+     - 143.0 (commit 3144c5e)
+     - 252.0 (commit 35ff0d4, both large-signal codes); 109.6 against 151.0 (commit c4dc909 with the transients at
+       code 31 alone, as bench ``ctle`` runs them from commit bc138a8), run again beside four bench runs
+   * - the 14 dB cable's stepped run of bench ``blocks`` at tt
+     - 153.9 (the same deck without the detector)
+     - 194.9 (commit 35ff0d4)
+
+The limiter already loaded the 14 dB cable's stepped run, so the detector adds about 27 % there. The short
+assembly's stepped run drove one limiter stage before, which saved about a third against the whole limiter, and now
+drives the whole limiter and the detector. It was not timed against its former deck. Bench ``ctle`` drops its large-signal transients at code 0, whose figures fed no row, which
+pays for about half of its own increase. The rest is not paid for, and ``ci_time_scaled`` stays listed.
+
 The switched-segment CTLE
 -------------------------
 

@@ -14,6 +14,26 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - 64d2491
+     - 2026-12-24
+     - ``signoff sim`` of bench ``blocks`` at tt, ss and ff at wire 1 and of bench ``lane`` at ss at wire 1 at 105 and -40 C: the circuit of commit c4dc909, with bench ``ctle``'s transients at code 31 alone.
+     - README, results, pending
+   * - ade7289
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at tt, ss and ff and of bench ``blocks`` at tt and ff at wire 1: 23 fF Miller capacitors, the detector's pass gates at 1 fin and its band filters at twice the impedance. Hand runs of bench ``ctle``'s decks at ss with this circuit and with 1-fin pass gates alone.
+     - design failures, pending
+   * - bc138a8
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at ss with the large-signal transients at code 31 alone, on the 30 fF couplings of commit 35ff0d4.
+     - design failures
+   * - 35ff0d4
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at tt, ss and ff, of bench ``blocks`` at tt, ss and ff at wire 1, and of bench ``lane`` at ss at wire 1 at 105 and -40 C: 30 fF gate couplings. Its bench ``ctle`` deck at ss and -40 C and its stepped run of the 14 dB cable at tt run again beside the deck of commit 3144c5e and a copy without the detector.
+     - design failures, run time
+   * - c4dc909
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at tt, ss and ff, the CTLE loaded as in the lane by the whole limiter and the detector: 11.858 dB at code 31 at ss and 105 C (11.784 dB with wire 2). Its deck at ss and -40 C, with the transients at code 31 alone, run again beside the deck of commit 3144c5e (151.0 against 109.6 CPU s).
+     - README, blocks, pending, design failures, run time
    * - 3144c5e
      - 2026-12-24
      - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 1 hour 8 minutes 3 s and 130.3 CPU minutes, spec 81 of 93, faults 4 of 4, 480 pytest cases, lane deck at tt 280.5 CPU s, scaled to 120 minutes. Every figure that the documents cite from the ``signoff sim`` runs of the switched-segment CTLE came out the same. Bench ``blocks`` with passives at 0.8 at ss and at 1.2 at ff beside it on four other cores.

@@ -46,8 +46,10 @@ Verilog around the link model, and its codes reach the transistor lane as static
 Every figure below comes from the run named in its last column. CI 5ef23fc is `.ci/run` on a clean clone of commit
 5ef23fc, limited to two cores with an empty HOME, on 2026-12-24 (1 hour 39 minutes 4 s, 190.4 CPU minutes), with the
 CTLE's triode shunt. The CTLE now takes its load code from 31 switched segments, and sim X is a `signoff sim` run of
-the bench that makes the row on the sources of commit X, with that CTLE (`doc/runs.rst`). Rows that name only CI
-5ef23fc were not run again on the segments. The source column says what made each figure. A status of pending means that the row stands in
+the bench that makes the row on the sources of commit X, with that CTLE (`doc/runs.rst`). From commit c4dc909 on,
+bench `ctle` and the model's CTLE runs load the CTLE as the lane does, with the whole limiter and the detector, and
+from commit 35ff0d4 the Miller sub-amplifiers take 30 fF gate couplings; the rows marked lane's load were run so.
+Rows that name only CI 5ef23fc were not run again on the segments. The source column says what made each figure. A status of pending means that the row stands in
 `signoff/pending` with its reason.
 
 | row | worst figure, and where | source | limit | status | run |
@@ -56,9 +58,9 @@ the bench that makes the row on the sources of commit X, with that CTLE (`doc/ru
 | channel_pulse | 0.019 % at tt | bench model | at most 5 % | met | CI 5ef23fc |
 | channel17_loss | 17.24 dB at tt | bench model | 17.0 to 17.5 dB | stretch, met | CI 5ef23fc |
 | return_loss | 13.64 dB at ss | schematic | at least 10 dB | met | CI 5ef23fc |
-| boost_code0 | 3.764 dB at ss, -40 C (3.851 dB with wire 2) | schematic | at most 4 dB | met | sim 27c9086 |
-| boost_code31 | 12.204 dB at ss, 105 C (12.16 dB with wire 2) | schematic | at least 12 dB | met | sim 27c9086 |
-| boost_step_min, boost_step_max | 0.206 to 0.518 dB at tt, 0.214 to 0.427 dB at ss, 0.112 to 0.520 dB at ff | schematic | 0.2 to 0.6 dB | stretch, missed at ff, pending | sim 27c9086, 7837be0 |
+| boost_code0 | 3.48 dB at ss, -40 C (3.534 dB with wire 2) | schematic, lane's load | at most 4 dB | met | sim 35ff0d4 |
+| boost_code31 | 12.202 dB at ss, 105 C (12.126 dB with wire 2) | schematic, lane's load | at least 12 dB | met | sim 35ff0d4 |
+| boost_step_min, boost_step_max | 0.221 to 0.548 dB at tt, 0.205 to 0.438 dB at ss, 0.126 to 0.568 dB at ff | schematic, lane's load | 0.2 to 0.6 dB | stretch, missed at ff, pending | sim 35ff0d4 |
 | sampler_resolve | 41.2 ps at ss, 105 C | schematic | at most 60 ps | met | CI 5ef23fc |
 | sampler_wrong, sampler_draws | 0 wrong in 30 draws at ss | schematic | 0, at least 30 | met | CI 5ef23fc |
 | pi_step | 2.81 degrees at ss | schematic | 2.52 to 3.08 degrees | met | CI 5ef23fc |
