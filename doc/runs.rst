@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - d3e5360
+     - 2026-12-24
+     - No run of its own: its circuits and benches are those of commit bc138a8, whose runs and those of commit 35ff0d4 it is cited with.
+     - design failures
    * - 64d2491
      - 2026-12-24
      - ``signoff sim`` of bench ``blocks`` at tt, ss and ff at wire 1 and of bench ``lane`` at ss at wire 1 at 105 and -40 C: the circuit of commit c4dc909, with bench ``ctle``'s transients at code 31 alone.

@@ -46,10 +46,8 @@ Verilog around the link model, and its codes reach the transistor lane as static
 Every figure below comes from the run named in its last column. CI 5ef23fc is `.ci/run` on a clean clone of commit
 5ef23fc, limited to two cores with an empty HOME, on 2026-12-24 (1 hour 39 minutes 4 s, 190.4 CPU minutes), with the
 CTLE's triode shunt. The CTLE now takes its load code from 31 switched segments, and sim X is a `signoff sim` run of
-the bench that makes the row on the sources of commit X, with that CTLE (`doc/runs.rst`). From commit c4dc909 on,
-bench `ctle` and the model's CTLE runs load the CTLE as the lane does, with the whole limiter and the detector, and
-from commit 35ff0d4 the Miller sub-amplifiers take 30 fF gate couplings; the rows marked lane's load were run so.
-Rows that name only CI 5ef23fc were not run again on the segments. The source column says what made each figure. A status of pending means that the row stands in
+the bench that makes the row on the sources of commit X, with that CTLE (`doc/runs.rst`). Rows marked lane's load ran with
+the CTLE loaded by the whole limiter and the detector, as in the lane, and 30 fF gate couplings. Rows that name only CI 5ef23fc were not run again on the segments. The source column says what made each figure. A status of pending means that the row stands in
 `signoff/pending` with its reason.
 
 | row | worst figure, and where | source | limit | status | run |
