@@ -21,6 +21,51 @@ swing that adaptation reaches at ss, the lane at ss and -40 C, which now trains 
 the short assembly's balance, landings and swing, and the new rows of the high-band agreement and the short assembly's
 large-signal drop.
 
+CTLE in the lane's load
+-----------------------
+
+Bench ``ctle``, the model's CTLE runs in benches ``blocks`` and ``lane`` and bench ``lane``'s boost decks load the
+CTLE with the whole limiter and the detector, as the lane does, and the Miller sub-amplifiers take 30 fF gate
+couplings (blocks page, design failures). These rows moved against the switched-segment runs below, in ``signoff
+sim`` of benches ``ctle`` and ``blocks`` at tt, ss and ff and of bench ``lane`` at ss on commit 35ff0d4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - before (table below, or as named)
+     - lane's load, 30 fF couplings
+   * - boost_code31, boost_code0 at ss (wire 2)
+     - 12.204 (12.16) and 3.764 (3.851) dB
+     - 12.202 (12.126) and 3.48 (3.534) dB
+   * - boost_step_min to boost_step_max at tt, ss, ff
+     - 0.206 to 0.518, 0.214 to 0.427, 0.112 to 0.520 dB
+     - 0.221 to 0.548, 0.205 to 0.438, 0.126 to 0.568 dB
+   * - ls_boost_drop at ss, 105 and -40 C
+     - 0.706 and 0.815 dB (sim 0190971)
+     - 0.847 and 1.134 dB, missed at -40 C
+   * - subamp_pole at ss
+     - 4.285 GHz
+     - 4.294 GHz
+   * - short_balance at tt, ss, ff
+     - 12, 6, 25
+     - 13, 8, 25
+   * - short_adapt_from_code0 and _code31 at tt, ss, ff
+     - 1 and 1, 9 and 5, 1 and 0
+     - 2 and 2, 7 and 3, 1 and 2
+   * - opening_1e12 at tt, ss, ff
+     - 0.474 UI at ff, the least
+     - 0.544, 0.533, 0.494 UI
+   * - lane at ss, 105 and -40 C
+     - trained to codes 30 and 24, PRBS7 with no error (sim 47b7321)
+     - trained to codes 30 and 22, PRBS7 with no error in 264 bits, CTLE eye 124.8 and 150.3 mV
+   * - headroom, headroom_cold
+     - -216.6 and -181.3 mV
+     - -231.7 and -194.4 mV
+   * - ls_boost_drop_adapted_cold
+     - -0.41 dB at code 24 (sim 47b7321)
+     - -0.512 dB at code 22 (0.699 dB at code 30 at 105 C)
+
 Switched-segment CTLE
 ---------------------
 

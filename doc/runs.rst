@@ -38,6 +38,10 @@ commit that this page does not list.
      - 2026-12-24
      - ``signoff sim`` of bench ``ctle`` at tt, ss and ff, the CTLE loaded as in the lane by the whole limiter and the detector: 11.858 dB at code 31 at ss and 105 C (11.784 dB with wire 2). Its deck at ss and -40 C, with the transients at code 31 alone, run again beside the deck of commit 3144c5e (151.0 against 109.6 CPU s).
      - README, blocks, pending, design failures, run time
+   * - 0190971
+     - 2026-12-24
+     - ``signoff sim`` of bench ``ctle`` at ss at wire 1, the CTLE loaded by one limiter stage, before the change to the lane's load.
+     - results
    * - 3144c5e
      - 2026-12-24
      - ``.ci/run`` on a clean clone, two cores, empty HOME: ``SIGNOFF OPEN`` after 1 hour 8 minutes 3 s and 130.3 CPU minutes, spec 81 of 93, faults 4 of 4, 480 pytest cases, lane deck at tt 280.5 CPU s, scaled to 120 minutes. Every figure that the documents cite from the ``signoff sim`` runs of the switched-segment CTLE came out the same. Bench ``blocks`` with passives at 0.8 at ss and at 1.2 at ff beside it on four other cores.
