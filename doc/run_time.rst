@@ -33,6 +33,11 @@ assembly's stepped run drove one limiter stage before, which saved about a third
 drives the whole limiter and the detector. It was not timed against its former deck. Bench ``ctle`` drops its large-signal transients at code 0, whose figures fed no row, which
 pays for about half of its own increase. The rest is not paid for, and ``ci_time_scaled`` stays listed.
 
+``.ci/run`` on a clean clone of commit 8e85ac2 with an empty HOME, limited to two cores, had not ended after 1 hour
+19 minutes, with its spec group still in the lanes at wire 1, and its lane deck at tt took 498.3 CPU s, as slow as
+the slowest host seen. It was then widened to eight cores so that it could end inside the session, and its spec group
+passed 80 of 93 items in 6,654 s. This run therefore gives no two-core figure, and ``ci_time_scaled`` stays listed.
+
 The switched-segment CTLE
 -------------------------
 

@@ -26,6 +26,8 @@ SOURCES = {
     "ctle": "schematic",
     # dividers and reset retimer in ngspice
     "dividers": "schematic",
+    # the Miller capacitor cell and its code driver on an ideal bias in ngspice
+    "miller_cap_op": "schematic",
     # StrongARM, clock driver and demux load in ngspice
     "sampler": "schematic",
     # clock buffers, interpolator slices and converters in ngspice
