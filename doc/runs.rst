@@ -16,7 +16,7 @@ commit that this page does not list.
      - cited in
    * - 8e85ac2
      - 2026-12-24
-     - ``.ci/run`` on a clean clone, empty HOME, limited to two cores for its first 1 hour 19 minutes and then widened to eight cores so that it ended inside the session: spec 80 of 93 items in 6,654 s, every miss pending, PRBS7 with no error in 264 bits at all seven lane corners, lane deck at tt 498.3 CPU s. The datasheet's tables drawn from its folders.
+     - ``.ci/run`` on a clean clone, empty HOME, limited to two cores for its first 1 hour 19 minutes and then widened to eight cores so that it ended inside the session: ended ``SIGNOFF OPEN`` (exit 0) after 2 hours 22 minutes 39 s and 352.9 CPU minutes, spec 80 of 93 items in 6,654 s, every miss pending, faults 4 of 4 in 1,766 s, PRBS7 with no error in 264 bits at all seven lane corners, lane deck at tt 498.3 CPU s. The datasheet's tables drawn from its folders.
      - datasheet, pending, run time
    * - d3e5360
      - 2026-12-24
