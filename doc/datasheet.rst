@@ -113,19 +113,22 @@ rises. When you time the logic, put the generated clock on that buffer and not o
 Supplies, bias and clocks
 -------------------------
 
-============== ========================================================================================
+============== ==============================================================================================
 input          requirement
-============== ========================================================================================
+============== ==============================================================================================
 vdd            0.7 V, 5% either way, one supply for every block
 iref           20 uA into the bias block
-6 GHz clock    four phases (I, I inverted, Q, Q inverted), 0.15 V a side around vdd - 0.15 V, from 50 ohm
-               with about 15 ps from 20% to 80%
+6 GHz clock    four phases (I, I inverted, Q, Q inverted), Q a quarter period after I, each line 0.3 V peak
+               to peak from vdd - 0.3 V to vdd, from 50 ohm with about 15 ps from 20% to 80%
 rst            held high until the 6 GHz clock runs, then released
-============== ========================================================================================
+============== ==============================================================================================
 
-The lane has been simulated with these inputs only, and with the transmitter of the testbench: 800 mVppd into
-50 ohm with 20 ps edges behind a 150 fF pad, AC-coupled through 100 nF. The lane's supply current by block group at
-tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit 5ef23fc):
+In ngspice 45, do not call the supply net vdd in a deck that defines a parameter vdd, because ngspice then renames
+the node inside ``rx_lane`` and the lane draws no current. The lane bench calls it supply.
+
+The lane has been simulated with the inputs of the table above only, and with the transmitter of the testbench:
+800 mVppd into 50 ohm with 20 ps edges behind a 150 fF pad, AC-coupled through 100 nF. The lane's supply current by
+block group at tt was 18.2 mA in all (bench ``lane``, schematic, two-core CI run of commit 5ef23fc):
 
 =========================== =========
 block group                 mA
