@@ -14,6 +14,10 @@ commit that this page does not list.
      - date
      - runs
      - cited in
+   * - 3224371
+     - 2026-12-25
+     - ``.ci/run`` on a clean clone, empty HOME, limited to two cores throughout: ended ``SIGNOFF OPEN`` (exit 0) after 1 hour 35 minutes 27 s and 181.3 CPU minutes, spec 80 of 93 items in 4,638 s with the same misses and figures as the run of commit 8e85ac2, every miss pending, faults 4 of 4 in 1,032 s, lane deck at tt 318.6 CPU s. Its circuits and benches are those of commit 8e85ac2; the commit changes the datasheet alone.
+     - README, pending, run time
    * - 8e85ac2
      - 2026-12-24
      - ``.ci/run`` on a clean clone, empty HOME, limited to two cores for its first 1 hour 19 minutes and then widened to eight cores so that it ended inside the session: ended ``SIGNOFF OPEN`` (exit 0) after 2 hours 22 minutes 39 s and 352.9 CPU minutes, spec 80 of 93 items in 6,654 s, every miss pending, faults 4 of 4 in 1,766 s, PRBS7 with no error in 264 bits at all seven lane corners, lane deck at tt 498.3 CPU s. The datasheet's tables drawn from its folders.

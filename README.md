@@ -145,8 +145,8 @@ make check
 
 This lints and synthesises the RTL, runs the pytest cases, runs `signoff run signoff/beicap_rx.toml` with every
 bench at every corner and the planted faults, with twice as many runs as cores, and prints `signoff/pending`. It
-took 1 hour 39 minutes 4 s and 190.4 CPU minutes on two cores in CI 5ef23fc, 132 minutes scaled to the slower host
-seen, so `ci_time_scaled` stays listed (`doc/run_time.rst`). `.ci/run` installs the tools and calls it.
+took 1 hour 35 minutes 27 s and 181.3 CPU minutes on two cores in CI 3224371, 148 minutes scaled to the slower
+host seen, so `ci_time_scaled` stays listed (`doc/run_time.rst`). `.ci/run` installs the tools and calls it.
 
 To run the transistor lane through the short assembly at tt, at the codes and phase that the logic found there:
 
