@@ -36,11 +36,12 @@ pays for about half of its own increase. The rest is not paid for, and ``ci_time
 ``.ci/run`` on a clean clone of commit 8e85ac2 with an empty HOME, limited to two cores, had not ended after 1 hour
 19 minutes, with its spec group still in the lanes at wire 1, and its lane deck at tt took 498.3 CPU s, as slow as
 the slowest host seen. It was then widened to eight cores so that it could end inside the session, and its spec group
-passed 80 of 93 items in 6,654 s. It ended ``SIGNOFF OPEN`` (exit 0) after 2 hours 22 minutes 39 s and 352.9 CPU minutes in all, with the four faults caught in 1,766 s. This run therefore gives no two-core figure.
+passed 80 of 93 items in 6,654 s. It ended ``SIGNOFF OPEN`` (exit 0) after 2 hours 22 minutes 39 s and 352.9 CPU
+minutes in all, with the four faults caught in 1,766 s. This run therefore gives no two-core figure.
 
 ``.ci/run`` on a clean clone of commit 3224371, whose circuits and benches are those of commit 8e85ac2, with an empty
 HOME and limited to two cores throughout, ended ``SIGNOFF OPEN`` (exit 0) after 1 hour 35 minutes 27 s and 181.3 CPU
-minutes, its spec group in 4,638 s and its faults in 1,032 s, on a faster host: its lane deck at tt took 318.6 CPU s.
+minutes, its spec group in 4,638 s and its faults in 1,032 s, on a faster host whose lane deck at tt took 318.6 CPU s.
 Scaled to the 495 CPU s host, that is 148 minutes and 282 CPU minutes, against 100 minutes and 200 CPU minutes, so
 ``ci_time_scaled`` stays listed.
 
